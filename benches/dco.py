@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+"""DCO bench (`dco`, a signoff command bench): tuning, fine steps, kick, power and restart delay.
+
+Three transients on dco (dco_core + dco_bank), 1 fF on out, codes set by PWL (benches/dcolib.py):
+  cal    c=63 f=255 and c=0 f=0, 2 ps step: scales the window estimate to this corner.
+  bands  every band's two ends (f=0 and f=255, kick 0), 64 x 2 codes, 2 ps step.
+  fine   all 256 fine codes of the band holding 5.0 GHz, its mid code with kick 1, the power window,
+         and the major carries of the band holding 2.5 GHz; 1 ps step.
+Each coarse change parks and restarts the ring (so no coarse change is made while it runs: D7 is not
+addressed here). Periods come from cubic-interpolated out crossings at vdd/2 (dcolib.crossings).
+
+Figures (stdout, `name = number`):
+  f_low_ghz           c=0, f=0, kick 0
+  f_high_ghz          c=63, f=255, kick 0 (the honest top for tuning; kick 1 is faster still)
+  overlap_codes       least overlap over adjacent band pairs (c, c+1) that reach into 2.5..5.0 GHz.
+                      Overlap = fine codes of band c+1 whose frequency lies inside band c's range,
+                      counted in band c+1's LSBs: (P(c+1,0) - P(c,255)) / lsb(c+1) + 1, in 0..256,
+                      with lsb(c) = (P(c,0) - P(c,255)) / 255; the smaller of that and the same count in
+                      band c's LSBs.
+  fine_step_pct       largest adjacent-code step as % of the period over the bands holding 2.5..5.0 GHz:
+                      all 255 steps measured in the 5 GHz band; in every other band, that band's mean LSB
+                      (from its two ends) times the 5 GHz band's largest/mean step ratio, and, in the
+                      2.5 GHz band, the measured major carries 63/64, 127/128, 191/192 as a check.
+  lsb_ps              mean fine step of the 5 GHz band, ps of period
+  coarse_step_max_ps  largest step P(c, f=128) - P(c+1, f=128) over all bands, ps of period
+  coarse_step_min_ps  smallest such step (negative = not monotonic)
+  band_5g             the band holding 5.0 GHz nearest its middle fine code
+  fine_step_ratio     largest / mean step in the 5 GHz band (D6: <= 1.2)
+  kick_codes          kick effect at band_5g, f=128, in that band's LSBs
+  power_mw            supply power of dco at the fine code nearest 5.0 GHz
+  d0_ps               ref rise at vdd/2 (en high) to the first rising out edge
+"""
+import os
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import dcolib as L  # noqa: E402
+
+
+def log(msg):
+    print(f"[dco] {msg}", file=sys.stderr, flush=True)
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        wd = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as e:
+        log(f"missing environment variable {e}: run through signoff")
+        return 2
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    wl = os.environ.get("SIGNOFF_WLBANK", "1")
+    t0 = time.time()
+    log(f"corner {corner}, wlbank {wl}")
+
+    # --- cal: scale the tt window estimate to this corner (fast and slow ends separately)
+    pc, _ = L.measure(header, netlist, [(63, 255, 0), (0, 0, 0)], wd, vdd,
+                      est=lambda c, f, k: 1.7 * L.est_period(c, f, k), name="cal", n_meas=2, maxstep=2e-12)
+    k_hi = pc[0] / L.est_period(63, 255, 0)
+    k_lo = pc[1] / L.est_period(0, 0, 0)
+
+    def est(c, f, k):
+        return L.est_period(c, f, k) * (k_lo + (k_hi - k_lo) * c / 63)
+    log(f"cal {pc[0] * 1e12:.2f} / {pc[1] * 1e12:.2f} ps ({time.time() - t0:.0f} s)")
+
+    # --- bands: every band's two ends; f alternates so a restart never changes f as well
+    codes = []
+    for i, c in enumerate(range(63, -1, -1)):
+        fs = (255, 0) if i % 2 == 0 else (0, 255)
+        codes += [(c, fs[0], 0), (c, fs[1], 0)]
+    pb, d0 = L.measure(header, netlist, codes, wd, vdd, est=est, name="bands", maxstep=2e-12)
+    P0 = np.zeros(64)
+    P255 = np.zeros(64)
+    for (c, f, _), p in zip(codes, pb):
+        (P0 if f == 0 else P255)[c] = p
+    log(f"bands done ({time.time() - t0:.0f} s)")
+
+    # --- the bands that hold 2.5 and 5.0 GHz (nearest their middle code)
+    def holding(fhz):
+        pt = 1 / fhz
+        best = None
+        for c in range(64):
+            if P255[c] <= pt <= P0[c]:
+                pos = (P0[c] - pt) / (P0[c] - P255[c]) * 255
+                if best is None or abs(pos - 127.5) < abs(best[1] - 127.5):
+                    best = (c, pos)
+        return best
+    h5 = holding(5.0e9)
+    h25 = holding(2.5e9)
+    if h5 is None or h25 is None:
+        log("2.5 or 5.0 GHz lies in no band: range not covered")
+    c5 = h5[0] if h5 else 63
+    c25 = h25[0] if h25 else 0
+    f5 = int(round(h5[1])) if h5 else 128
+
+    # --- fine: all 256 codes of the 5 GHz band, kick, power, the 2.5 GHz band's major carries
+    fine = [(c5, f, 0) for f in range(256)]
+    fine += [(c5, 128, 0), (c5, 128, 1), (c5, f5, 0)]
+    carries = [(c25, f, 0) for f in (63, 64, 127, 128, 191, 192)]
+    codes2 = fine + carries
+    w = L.plan(codes2, lambda c, f, k: P0[c] + (P255[c] - P0[c]) * f / 255 - (0.5e-12 if k else 0), n_meas=1)
+    vec = L.run_retry(lambda ms: L.deck(header, netlist, w, maxstep=ms), wd, "fine", 1e-12)
+    pf = L.periods(vec, w, vdd, 1)
+    power = L.supply_power(vec, w, vdd, len(fine) - 1)
+    log(f"fine done ({time.time() - t0:.0f} s)")
+
+    P5 = pf[:256]
+    steps5 = P5[:-1] - P5[1:]                        # positive = faster with larger f
+    lsb5 = (P5[0] - P5[255]) / 255
+    ratio = np.max(np.abs(steps5)) / lsb5
+    kick_codes = (pf[256] - pf[257]) / lsb5
+    pc25 = pf[len(fine):]
+    carry_steps = np.array([pc25[0] - pc25[1], pc25[2] - pc25[3], pc25[4] - pc25[5]])
+    carry_pct = np.max(np.abs(carry_steps) / pc25[[1, 3, 5]]) * 100
+
+    # bands reaching into 2.5..5.0 GHz
+    inband = [c for c in range(64) if P255[c] <= 1 / 2.5e9 and P0[c] >= 1 / 5.0e9]
+    lsb = (P0 - P255) / 255
+    step_pct = [ratio * lsb[c] / P255[c] * 100 for c in inband if c != c5]
+    step_pct.append(np.max(np.abs(steps5) / P5[1:]) * 100)
+    step_pct.append(carry_pct)
+    fine_step_pct = max(step_pct)
+
+    def ov(c):   # overlap of bands c and c+1 (faster), in fine codes: band c+1's periods >= P255[c]
+        a = (P0[c + 1] - P255[c]) / lsb[c + 1] + 1
+        b = (P0[c + 1] - P255[c]) / lsb[c] + 1
+        return max(0.0, min(256.0, a, b))
+    pairs = [c for c in range(63) if c in inband or c + 1 in inband]
+    overlap = min(ov(c) for c in pairs)
+    mid128 = (P0 + P255) / 2
+    cstep = mid128[:-1] - mid128[1:]
+
+    # write the tuning table for the plot script
+    with open(os.path.join(wd, "dco_tuning.csv"), "w") as fh:
+        fh.write("# c, period_f0_ps, period_f255_ps\n")
+        for c in range(64):
+            fh.write(f"{c},{P0[c] * 1e12:.4f},{P255[c] * 1e12:.4f}\n")
+    with open(os.path.join(wd, "dco_fine.csv"), "w") as fh:
+        fh.write(f"# band {c5}: f, period_ps\n")
+        for f in range(256):
+            fh.write(f"{f},{P5[f] * 1e12:.5f}\n")
+    log(f"carry steps in band {c25} (ps): {np.round(carry_steps * 1e12, 4)}; total {time.time() - t0:.0f} s")
+
+    figs = [("f_low_ghz", 1e-9 / P0[0]), ("f_high_ghz", 1e-9 / P255[63]), ("overlap_codes", overlap),
+            ("fine_step_pct", fine_step_pct), ("lsb_ps", lsb5 * 1e12),
+            ("coarse_step_max_ps", np.max(cstep) * 1e12), ("coarse_step_min_ps", np.min(cstep) * 1e12),
+            ("band_5g", c5), ("band_2g5", c25), ("fine_step_ratio", ratio), ("kick_codes", kick_codes),
+            ("power_mw", power * 1e3), ("d0_ps", d0 * 1e12)]
+    bad = [n for n, v in figs if not np.isfinite(v)]
+    for n, v in figs:
+        print(f"{n} = {v:.6g}")
+    if bad or h5 is None or h25 is None:
+        log(f"missing or non-finite figures: {bad}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except RuntimeError as e:
+        log(f"FAILED: {e}")
+        sys.exit(1)

@@ -1,0 +1,254 @@
+"""Shared helpers for the DCO: one transient holds many (c, f, kick) codes, each held for a window set
+by PWL sources on the code inputs; the period of each code is the mean of the rising `out` crossings at
+vdd/2 that follow its settling time in that window.
+
+Used by benches/dco.py and by the loop scripts (measure(), codes_for()).
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+T_EDGE = 20e-12         # code-input edge time (5 ps met "timestep too small" when all eight switches turned on)
+T_RESTART = 400e-12     # ref rise that starts the ring (en set at 250 ps, after a ref rise that clears enr)
+T_PARK = 450e-12        # a coarse change parks the ring this long: longer than the longest path, so it drains
+
+
+def est_period(c, f=128, kick=0):
+    """Rough tt period in s (fixed path, 3.7 ps a band and 8 ps of bank, one way); sizes windows only."""
+    return 2 * (61e-12 + 3.7e-12 * (63 - c) + 8.1e-12 * (255 - f) / 255 + 0.25e-12 * (1 - kick))
+
+
+def read_raw(path):
+    """ngspice binary rawfile (real transient) -> {name: array}."""
+    with open(path, "rb") as fh:
+        data = fh.read()
+    pos = data.index(b"Binary:\n")
+    head = data[:pos].decode("latin-1")
+    nvar = int(re.search(r"No\. Variables:\s*(\d+)", head).group(1))
+    npt = int(re.search(r"No\. Points:\s*(\d+)", head).group(1))
+    names = re.search(r"Variables:\s*\n(.*)", head, re.S).group(1).strip().splitlines()
+    names = [ln.split()[1].lower() for ln in names[:nvar]]
+    arr = np.frombuffer(data[pos + 8:pos + 8 + 8 * nvar * npt], dtype=np.float64).reshape(npt, nvar)
+    return {n: arr[:, i] for i, n in enumerate(names)}
+
+
+def crossings(t, v, level, rising=True):
+    """Crossing times of v through level: cubic through the two points either side of each crossing,
+    solved for time (inverse interpolation); about 0.001 ps at a 1 ps step against 0.01 ps for linear."""
+    s = v - level
+    if rising:
+        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    idx = idx[(idx >= 1) & (idx + 2 < len(t))]
+    out = np.empty(len(idx))
+    for j, i in enumerate(idx):
+        x = s[i - 1:i + 3]
+        y = t[i - 1:i + 3] - t[i]
+        if np.all(np.diff(x) > 0) or np.all(np.diff(x) < 0):
+            out[j] = t[i] + np.polyval(np.polyfit(x, y, 3), 0.0)
+        else:   # not monotonic over four points: linear between the two either side
+            out[j] = t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+    return out
+
+
+def plan(codes, est, n_meas=1, guard=0.2, margin=1.04, park=None):
+    """Windows for a list of (c, f, kick) codes: (c, f, kick, t_start, t_end, t_settled, restart, t_restart).
+    est(c, f, kick) is the expected period. A window whose coarse code differs from the previous one parks
+    the ring (en low, ref rise), changes the code and restarts it (ref rise) after park(period) s, so a
+    coarse change never leaves extra edges in the ring, and the first period after the restart is measured.
+    Otherwise the code changes while the ring runs and guard periods are skipped. Periods are measured
+    between out edges of one polarity over either polarity (see periods()), so a window holds the wait for
+    the first edge (half a period at most), n_meas periods, and margin."""
+    park = park or (lambda p: 0.6 * p + 60e-12)
+    t = T_RESTART - 20e-12
+    out = []
+    prev_c = None
+    for c, f, k in codes:
+        p = est(c, f, k)
+        if prev_c is None:
+            ts = T_RESTART + 10e-12
+            out.append((c, f, k, t, ts + margin * (n_meas + 0.6) * p, ts, False, None))
+        elif c != prev_c:
+            tr = t + park(p)
+            ts = tr + 10e-12
+            out.append((c, f, k, t, ts + margin * (n_meas + 0.6) * p, ts, True, tr))
+        else:
+            ts = t + guard * p
+            out.append((c, f, k, t, ts + margin * (n_meas + 0.5) * p, ts, False, None))
+        t = out[-1][4]
+        prev_c = c
+    return out
+
+
+def deck(header, netlist, windows, maxstep=1e-12, reltol=1e-3, cload=1e-15, title="dco codes"):
+    """The ngspice deck: DCO, 1 fF on out, ref/en restart, code bits by PWL, one transient."""
+    # first window codes apply from t = 0 so the parked ring starts on them
+    lines = [f"* {title}", f".include {header}", f".include {netlist}", f".include {ROOT}/cells/dco.sp",
+             "vdd vdd 0 {vdd}", "vss vss 0 0",
+             "* ref rises at 20 ps with en = 0 (clears enr), en rises at 250 ps, ref rises again at 400 ps;",
+             "* each coarse change: en falls, ref rises (ring parks), code changes, en rises, ref rises (restart)",
+             "vref ref 0 " + _restart_pwl(windows, "ref"), "ven en 0 " + _restart_pwl(windows, "en"),
+             "Xd vdd vss en ref c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 kick out enr dco",
+             f"Cl out vss {cload:.3e}"]
+    for k in range(6):
+        lines.append(f"vc{k} c{k} 0 " + _pwl_from(windows, lambda w, k=k: (w[0] >> k) & 1))
+    for k in range(8):
+        lines.append(f"vf{k} f{k} 0 " + _pwl_from(windows, lambda w, k=k: (w[1] >> k) & 1))
+    lines.append("vk kick 0 " + _pwl_from(windows, lambda w: w[2] & 1))
+    tstop = windows[-1][4]
+    lines += [f".options method=trap reltol={reltol:g}",
+              f".tran {maxstep / 4:.3e} {tstop:.4e} 0 {maxstep:.3e} uic",
+              ".save v(out) v(enr) v(ref) i(vdd)", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _restart_pwl(windows, which):
+    """ref and en waveforms: the first start at T_RESTART, then a park-and-restart at each window
+    flagged restart (ref rises at the window start with en low, and again t_park later with en high)."""
+    e = 5e-12       # 10 ps ref and en edges
+    if which == "ref":
+        ev = [(20e-12, 1), (150e-12, 0), (T_RESTART, 1)]
+    else:
+        ev = [(250e-12, 1)]
+    for w in windows:
+        if w[6]:
+            t = w[3]
+            if which == "ref":
+                ev += [(t - 100e-12, 0), (t, 1), (t + 100e-12, 0), (w[7], 1)]
+            else:
+                ev += [(t - 40e-12, 0), (t + 60e-12, 1)]
+    return "pwl(0 0 " + " ".join(f"{tt - e:.5e} {{vdd*{1 - v}}} {tt + e:.5e} {{vdd*{v}}}" for tt, v in ev) + ")"
+
+
+def _pwl_from(windows, value_of):
+    """PWL for one code bit, holding the first window's value from t = 0."""
+    v0 = value_of(windows[0])
+    vs = lambda v: "{vdd}" if v else "0"
+    pts = [f"0 {vs(v0)}"]
+    last = v0
+    for w in windows[1:]:
+        v = value_of(w)
+        if v != last:
+            tc = w[3] + (30e-12 if w[6] else 0.0)     # after a park, change once enr is low
+            pts.append(f"{tc:.5e} {vs(last)}")
+            pts.append(f"{tc + T_EDGE:.5e} {vs(v)}")
+            last = v
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def run(deck_text, workdir, name):
+    """Write and run one deck; returns the raw vectors. Raises RuntimeError on any failure."""
+    os.makedirs(workdir, exist_ok=True)
+    sp = os.path.join(workdir, name + ".sp")
+    raw = os.path.join(workdir, name + ".raw")
+    log = os.path.join(workdir, name + ".log")
+    with open(sp, "w") as fh:
+        fh.write(deck_text)
+    if os.path.exists(raw):
+        os.remove(raw)
+    with open(log, "w") as lf:
+        rc = subprocess.call(["ngspice", "-b", "-r", raw, sp], cwd=workdir, stdout=lf, stderr=subprocess.STDOUT)
+    text = open(log, errors="replace").read()
+    bad = re.search(r"(?i)(timestep too small|singular matrix|simulation aborted|doAnalyses: |"
+                    r"error on line|could not find|unknown subckt|fatal)", text)
+    if rc != 0 or bad or not os.path.exists(raw):
+        raise RuntimeError(f"ngspice failed on {sp} (rc={rc}{', ' + bad.group(0) if bad else ''}); see {log}")
+    return read_raw(raw)
+
+
+def periods(vec, windows, vdd, n_meas=1):
+    """Period of each window's code: from the first out crossing at vdd/2 after the settling time (either
+    direction) to the crossing 2*n_meas later (same direction), divided by n_meas."""
+    t = vec["time"]
+    if t[-1] < windows[-1][4] * 0.999:
+        raise RuntimeError(f"transient stopped at {t[-1]:.3e} s before {windows[-1][4]:.3e} s")
+    v = vec["v(out)"]
+    e = np.sort(np.concatenate([crossings(t, v, vdd / 2, True), crossings(t, v, vdd / 2, False)]))
+    res = []
+    for w in windows:
+        x = e[(e >= w[5]) & (e < w[4])]
+        if len(x) < 2 * n_meas + 1:
+            raise RuntimeError(f"code c={w[0]} f={w[1]} kick={w[2]}: {len(x)} settled edges in its window")
+        res.append((x[2 * n_meas] - x[0]) / n_meas)
+    return np.array(res)
+
+
+def supply_power(vec, windows, vdd, i):
+    """Mean supply power over one whole period of window i (vdd source current; the period from the
+    first out crossing after settling to the crossing two later, as in periods())."""
+    t = vec["time"]
+    w = windows[i]
+    v = vec["v(out)"]
+    e = np.sort(np.concatenate([crossings(t, v, vdd / 2, True), crossings(t, v, vdd / 2, False)]))
+    e = e[(e >= w[5]) & (e < w[4])]
+    if len(e) < 3:
+        raise RuntimeError("power window holds no whole period")
+    sel = (t >= e[0]) & (t <= e[2])
+    q = np.trapezoid(-vec["i(vdd)"][sel], t[sel])
+    return vdd * q / (t[sel][-1] - t[sel][0])
+
+
+def first_edge(vec, vdd):
+    """d0: ref rise (vdd/2) at the restart to the first rising edge of out."""
+    t = vec["time"]
+    tref = crossings(t, vec["v(ref)"], vdd / 2, True)
+    tref = tref[np.argmin(np.abs(tref - T_RESTART))]
+    tout = crossings(t, vec["v(out)"], vdd / 2, True)
+    tout = tout[tout > tref]
+    if len(tout) == 0:
+        raise RuntimeError("no out edge after the restart")
+    return tout[0] - tref
+
+
+def measure(header, netlist, codes, workdir, vdd, est=None, name="codes", n_meas=1, maxstep=1e-12,
+            reltol=1e-3):
+    """Periods (s) of a list of (c, f, kick) codes in one transient, and d0 (s).
+    est(c, f, kick) gives each window's expected period (est_period, a tt guess, when not given:
+    pass a measured one at other corners)."""
+    w = plan(codes, est or est_period, n_meas=n_meas)
+    vec = run_retry(lambda ms: deck(header, netlist, w, maxstep=ms, reltol=reltol), workdir, name, maxstep)
+    return periods(vec, w, vdd, n_meas), first_edge(vec, vdd)
+
+
+def run_retry(make_deck, workdir, name, maxstep):
+    """run() at maxstep; if ngspice stops (a 2 ps step met 'timestep too small' once at tt, at a
+    restart), once more at half the step. Raises when the second run fails too."""
+    try:
+        return run(make_deck(maxstep), workdir, name)
+    except RuntimeError as e:
+        print(f"[dcolib] {e}; again at {maxstep / 2:.2g} s", file=sys.stderr, flush=True)
+        return run(make_deck(maxstep / 2), workdir, name + "_half")
+
+
+def codes_for(header, netlist, f_target_hz, workdir, vdd, band_ends=None):
+    """(c, f) for a target frequency: the band whose range holds the target nearest its middle code
+    (from band_ends {c: (period at f=0, period at f=255)}, measured here when not given), then a
+    successive approximation on f (8 one-code runs, in one transient each), kick 0."""
+    if band_ends is None:
+        codes = [(c, f, 0) for c in range(64) for f in (0, 255)]
+        p, _ = measure(header, netlist, codes, workdir, vdd, est=lambda c, f, k: 1.6 * est_period(c, f, k),
+                       name="bandends", maxstep=2e-12)
+        band_ends = {c: (p[2 * c], p[2 * c + 1]) for c in range(64)}
+    pt = 1.0 / f_target_hz
+    best = None
+    for c, (p0, p255) in band_ends.items():
+        if p255 <= pt <= p0:
+            pos = (p0 - pt) / (p0 - p255) * 255
+            if best is None or abs(pos - 127.5) < abs(best[1] - 127.5):
+                best = (c, pos)
+    if best is None:
+        raise RuntimeError(f"no band holds {f_target_hz / 1e9:.4f} GHz")
+    c = best[0]
+    f = 0
+    for bit in range(7, -1, -1):
+        trial = f | (1 << bit)
+        p, _ = measure(header, netlist, [(c, trial, 0)], workdir, vdd, est=lambda *_: pt, name=f"sa_{bit}",
+                       n_meas=4)
+        if p[0] >= pt:      # still slow (or equal): keep the bit
+            f = trial
+    return c, f

@@ -1,0 +1,428 @@
+#!/usr/bin/env python3
+"""Bench `pfd`: pfd -> gfilt -> uo_latch on transistors, at the corner signoff gives.
+
+An ideal 250 MHz ref (10 ps edges) and fb = ref delayed by e (fb - ref, positive = fb late) drive
+the PFD; up goes through gfilt into uo_latch; dec is read after each ref fall. Three decks:
+
+  sweep    one e per cycle, -20 .. +30 ps in 1 ps steps, after a restart (en rises 5 ps after a
+           ref rise, as enr from dco_core does).
+  follow   the threshold refined in 0.1 ps steps; two restarts; 16 cycles at m - 5 / m + 5 ps
+           (alternating and in runs); 10 cycles with e = 0..20 ps for the power.
+  pulse    uo_latch alone, one ideal uo pulse per cycle (1 ps edges), width at vdd/2 0.8 .. 3 ps in
+           0.1 ps steps.
+  mc       mismatch: for each of N_SEEDS fixed seeds, a copy of the netlist with delvtrand appended
+           to every FinFET line (a normal draw, sigma = sigvt1 / sqrt(nfin * l / 20n)), and the
+           threshold of that copy found by bisection on a 0.1 ps grid, from m - 3.2 .. m + 3.2 ps
+           (about 6 sigma; widened when the threshold is outside): one short deck a step (en
+           released while ref is low, one ref rise with fb at e, dec read 300 ps after the ref
+           fall), six steps a seed.
+           These decks run at reltol 1e-3 (the main decks at 1e-4) to keep the bench within 10
+           minutes a corner; the same search on the netlist without mismatch (m_mc_nom_ps) shows
+           what that and the short start move against m_ps.
+
+Figures (standard output, `name = number`):
+  m_ps            least e at which dec captures 1 (refined to 0.1 ps)
+  follow_errors   follow cycles where dec is not the sign of e - m at any of: ref fall + 100 ps,
+                  ref fall + 1 ns, just after the next ref rise (where the logic reads it), just
+                  before the next ref fall
+  restart_errors  wrong decisions around the two restarts (the restart edge must be ignored)
+  kick_errors     follow cycles where kick is not dec AND (ref low) (kick_en is held at 1)
+  sweep_zeros_above_m, latch_zeros_above_min
+                  sweep cycles above the first 1 that read 0 (both should be 0: monotonic)
+  t_rst_ps        up pulse width less e, for fb late by 10..30 ps: the reset path's share of up
+  dtf_ps          the least up pulse width that sets dec (up width at e = m): the filter's delay,
+                  so that m = dtf - t_rst
+  min_pulse_ps    least uo pulse width (at vdd/2) that uo_latch catches
+  dec_tcq_ps      ref fall to dec (vdd/2), worst over the follow cycles where dec changes
+  power_uw        the three blocks' supply power at 250 MHz, e = 0..20 ps, kick_en = 1
+  m_mc_nom_ps     the mismatch search's threshold for the netlist without mismatch
+  m_mc_mean_ps, m_min_ps, m_max_ps, m_sigma_ps
+                  the threshold over the mismatch seeds: mean, least, largest, standard deviation
+  m_lo_4sigma_ps  m - 4 m_sigma (must stay above 0: reset glitches never pass)
+  static_hi_ps    m + 4 m_sigma + min_pulse (the filter's share of the static phase error, <= 12)
+Every intermediate file goes to $SIGNOFF_DIR; any failed run or missing measure exits non-zero.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+RUN = os.environ["SIGNOFF_DIR"]
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+VDD = float(os.environ["SIGNOFF_VDD"])
+SIGVT1 = float(os.environ["SIGNOFF_SIGVT1"])
+HALF = VDD / 2
+
+T = 4e-9          # reference period, 250 MHz
+T0 = 1e-9         # first ref rise (vdd/2 crossing)
+EDGE = 10e-12     # ref, fb and en edges, 0..100 %
+C_DEC = 1e-15     # the logic's input on dec
+C_KICK = 0.5e-15  # the kick switch's gate
+# (largest step, trapezoidal damping xmu) tried in turn until a deck runs to its end
+LADDER = [("10p", 0.5), ("5p", 0.4), ("3p", 0.4), ("2p", 0.5)]
+N_SEEDS = 20      # mismatch seeds (numpy default_rng(1000 + k), the same draws at every corner)
+MC_SPAN = 3.2     # ps either side of m searched first (2^6 steps of 0.1 ps)
+
+
+class BenchError(Exception):
+    pass
+
+
+def log(msg):
+    print(msg, file=sys.stderr, flush=True)
+
+
+def clock_pwl(edges):
+    """PWL points for a 0/vdd wave; edges = [(t_mid, level)] in time order, each EDGE long."""
+    pts = [(0.0, 0.0)]
+    for t, lev in edges:
+        a, b = t - EDGE / 2, t + EDGE / 2
+        if a <= pts[-1][0]:
+            raise BenchError("stimulus edges overlap")
+        pts.append((a, pts[-1][1]))
+        pts.append((b, lev))
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
+
+
+def stimuli(plan):
+    """plan: list of cycles {e: fb offset or None (no fb edge), en: level during the cycle}.
+    en changes at 5 ps after the ref rise of the first cycle with a new level (as enr does),
+    except falls, which come 1 ns after the ref fall of the cycle before."""
+    ref, fb, en = [], [], []
+    level = 0.0
+    for k, c in enumerate(plan):
+        tk = T0 + k * T
+        ref += [(tk, VDD), (tk + T / 2, 0.0)]
+        want = VDD if c["en"] else 0.0
+        if want != level:
+            if want > level:
+                en.append((tk + 5e-12, want))
+            else:
+                en.append((tk - T / 2 + 1e-9, want))
+            level = want
+        if c["e"] is not None:
+            fb += [(tk + c["e"], VDD), (tk + c["e"] + T / 2, 0.0)]
+    return clock_pwl(ref), clock_pwl(fb) if fb else "0 0", clock_pwl(en)
+
+
+def run_deck(name, body, tend, vectors, netlist=NETLIST, reltol="1e-4"):
+    """Write and run one deck. A run that stops on "timestep too small" (the kit's BSIM-CMG does so
+    at points that move with the step settings) is run again with the next settings of LADDER;
+    the figures come only from a run that reached its end. Returns the wrdata array."""
+    deck = os.path.join(RUN, f"{name}.sp")
+    data = os.path.join(RUN, f"{name}.dat")
+    logf = os.path.join(RUN, f"{name}.log")
+    for tmax, xmu in LADDER:
+        if os.path.exists(data):
+            os.remove(data)
+        with open(deck, "w") as f:
+            f.write(f"* pfd bench, deck {name}\n")
+            f.write(f".include {HEADER}\n.include {netlist}\n")
+            f.write(body)
+            # chgtol: the default 1e-14 C is 100x the charge of a node here (0.2 fF x 0.7 V), which
+            # leaves the step uncontrolled and ends runs on "timestep too small"; minbreak: PWL
+            # corners closer than 10 fs are merged; uic: the operating point does not converge
+            # at ff_cold with reltol=1e-4 (en = 0 holds the PFD reset and the latch clears
+            # before the first ref edge, so the start state does not matter)
+            f.write(f".options method=trap reltol={reltol} chgtol=1e-17 minbreak=1e-14 xmu={xmu}\n")
+            f.write(f".tran 1p {tend:.6e} 0 {tmax} uic\n")
+            f.write(".control\nset wr_singlescale\nset wr_vecnames\nrun\n")
+            f.write(f"wrdata {data} {' '.join(vectors)}\n.endc\n.end\n")
+        log(f"pfd bench: running {name} ({tend * 1e9:.0f} ns, largest step {tmax}, xmu {xmu})")
+        with open(logf, "w") as lf:
+            r = subprocess.run(["ngspice", "-b", deck], cwd=RUN, stdout=lf,
+                               stderr=subprocess.STDOUT)
+        text = open(logf).read()
+        bad = [w for w in ("Error", "error:", "aborted", "too small", "interrupted") if w in text]
+        arr = np.loadtxt(data, skiprows=1) if os.path.exists(data) else None
+        if r.returncode == 0 and not bad and arr is not None and arr.ndim == 2 \
+                and arr[-1, 0] >= tend * 0.999:
+            return arr
+        log(f"pfd bench: deck {name} failed at largest step {tmax}, xmu {xmu} ({bad})")
+    raise BenchError(f"deck {name} failed; see {logf}")
+
+
+def crossings(t, v, rising):
+    """Times where v crosses vdd/2 (linear interpolation)."""
+    s = v >= HALF
+    idx = np.nonzero(s[1:] != s[:-1])[0]
+    idx = idx[s[idx + 1] == rising]
+    return t[idx] + (HALF - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def level(t, v, when):
+    return int(np.interp(when, t, v) > HALF)
+
+
+def first_in(times, a, b):
+    sel = times[(times >= a) & (times < b)]
+    return sel[0] if len(sel) else None
+
+
+def dut(kick_en="vdd"):
+    return (
+        "Vdd vdd 0 {vdd}\n"
+        "Xpfd vdd 0 en ref fb up dn pfd\n"
+        "Xgf vdd 0 up uo gfilt\n"
+        f"Xlat vdd 0 uo ref {kick_en} dec kick uo_latch\n"
+        f"Cdec dec 0 {C_DEC:.3e}\nCkick kick 0 {C_KICK:.3e}\n"
+    )
+
+
+def chain_deck(name, plan):
+    ref, fb, en = stimuli(plan)
+    body = dut() + f"Vref ref 0 PWL({ref})\nVfb fb 0 PWL({fb})\nVen en 0 PWL({en})\n"
+    tend = T0 + len(plan) * T
+    a = run_deck(name, body, tend, ["v(ref)", "v(fb)", "v(en)", "v(up)", "v(dn)", "v(uo)",
+                                    "v(dec)", "v(kick)", "i(vdd)"])
+    return dict(t=a[:, 0], ref=a[:, 1], fb=a[:, 2], en=a[:, 3], up=a[:, 4], dn=a[:, 5],
+                uo=a[:, 6], dec=a[:, 7], kick=a[:, 8], idd=a[:, 9])
+
+
+def dec_after_fall(w, k):
+    return level(w["t"], w["dec"], T0 + k * T + T / 2 + 100e-12)
+
+
+def up_width(w, k):
+    tk = T0 + k * T
+    r = first_in(crossings(w["t"], w["up"], True), tk - 0.5e-9, tk + 1.5e-9)
+    if r is None:
+        return None
+    f = first_in(crossings(w["t"], w["up"], False), r, tk + 2e-9)
+    if f is None:
+        raise BenchError(f"up pulse of cycle {k} has no end")
+    return f - r
+
+
+DEVICE = re.compile(r"^\s*N\S*\s.*\b(?:nmos|pmos)_lvt\b", re.IGNORECASE)
+
+
+def mismatch_netlist(seed):
+    """A copy of the netlist with delvtrand on every FinFET line: a normal draw of sigma
+    sigvt1 / sqrt(nfin * l / 20n) (the device's own area), seeded by numpy. Returns the path."""
+    rng = np.random.default_rng(1000 + seed)
+    out, n = [], 0
+    for line in open(NETLIST).read().splitlines():
+        if DEVICE.match(line):
+            nfin = re.search(r"\bnfin\s*=\s*([0-9.]+)", line, re.IGNORECASE)
+            ln = re.search(r"\bl\s*=\s*([0-9.]+)n\b", line, re.IGNORECASE)
+            if not nfin or not ln:
+                raise BenchError(f"device line without nfin= or l= (in nm): {line}")
+            sigma = SIGVT1 / np.sqrt(float(nfin.group(1)) * float(ln.group(1)) / 20.0)
+            line += f" delvtrand={rng.normal(0.0, sigma):.6f}"
+            n += 1
+        out.append(line)
+    if n == 0:
+        raise BenchError("no FinFET line in the netlist")
+    path = os.path.join(RUN, f"mc{seed:02d}_cells.spice")
+    with open(path, "w") as f:
+        f.write("\n".join(out) + "\n")
+    return path
+
+
+def mc_decision(tag, step, netlist, e_ps):
+    """One short deck: en released while ref is low, one ref rise with fb at e, dec read 300 ps
+    after the ref fall. Returns dec (0/1)."""
+    t0 = 0.6e-9
+    ref = clock_pwl([(t0, VDD), (t0 + T / 2, 0.0)])
+    fb = clock_pwl([(t0 + e_ps * 1e-12, VDD), (t0 + e_ps * 1e-12 + T / 2, 0.0)])
+    en = clock_pwl([(0.3e-9, VDD)])
+    body = dut() + f"Vref ref 0 PWL({ref})\nVfb fb 0 PWL({fb})\nVen en 0 PWL({en})\n"
+    tend = t0 + T / 2 + 300e-12
+    a = run_deck(f"mc{tag:02d}_{step}", body, tend, ["v(dec)"], netlist=netlist, reltol="1e-3")
+    return int(a[-1, 1] > HALF)
+
+
+def mc_threshold(seed, m_nom):
+    """Least e (0.1 ps grid) at which dec captures 1, for one mismatch seed (None: the netlist as
+    it is), by bisection. The bracket ends are assumed (0 at m - MC_SPAN, 1 at m + MC_SPAN) until
+    the search reaches them; then they are tested and the bracket widened when that fails."""
+    netlist = NETLIST if seed is None else mismatch_netlist(seed)
+    tag = 99 if seed is None else seed
+    lo, hi = round(m_nom - MC_SPAN, 1), round(m_nom + MC_SPAN, 1)
+    lo_known, hi_known = False, False
+    step = 0
+    while True:
+        if hi - lo > 0.1 + 1e-9:
+            mid = round(0.5 * (lo + hi), 1)
+            d = mc_decision(tag, step, netlist, mid)
+            step += 1
+            if d:
+                hi, hi_known = mid, True
+            else:
+                lo, lo_known = mid, True
+        elif not hi_known:
+            step += 1
+            if mc_decision(tag, step, netlist, hi):
+                hi_known = True
+            else:
+                lo, lo_known, hi = hi, True, round(hi + MC_SPAN, 1)
+        elif not lo_known:
+            step += 1
+            if mc_decision(tag, step, netlist, lo):
+                hi, hi_known, lo = lo, True, round(lo - MC_SPAN, 1)
+            else:
+                lo_known = True
+        else:
+            return hi
+        if step > 40:
+            raise BenchError(f"mismatch seed {tag}: no threshold within 40 decks")
+
+
+def main():
+    os.makedirs(RUN, exist_ok=True)
+    figures = {}
+
+    # ---- sweep: restart in cycle 0 (no fb edge), then one e per cycle -----------------------
+    es = np.round(np.arange(-20.0, 30.0 + 1e-9, 1.0), 3)
+    plan = [{"e": None, "en": 1}] + [{"e": e * 1e-12, "en": 1} for e in es]
+    w = chain_deck("sweep", plan)
+    decs = np.array([dec_after_fall(w, k + 1) for k in range(len(es))])
+    ones = np.nonzero(decs == 1)[0]
+    if len(ones) == 0:
+        raise BenchError("dec never captured 1 in the sweep")
+    m_coarse = es[ones[0]]
+    nonmono = int(np.sum(decs[ones[0]:] == 0))
+    log(f"pfd bench: sweep threshold {m_coarse} ps, {nonmono} zero(s) above it")
+    tr = []
+    for k, e in enumerate(es):
+        if 10.0 <= e <= 30.0:
+            wd = up_width(w, k + 1)
+            if wd is None:
+                raise BenchError(f"no up pulse at e = {e} ps")
+            tr.append(wd - e * 1e-12)
+    t_rst = float(np.mean(tr))
+
+    # ---- follow: refine, restarts, m -/+ 5 ps, power cycles --------------------------------
+    fine = np.round(np.arange(m_coarse - 1.0, m_coarse + 0.3 + 1e-9, 0.1), 3)
+    pattern = "+-+-++--+++---+-"
+    lo, hi = m_coarse - 5.0, m_coarse + 5.0
+    plan, expect = [], {}
+    plan.append({"e": None, "en": 1})                      # restart 1: edge ignored
+    expect[0] = 0
+    plan.append({"e": lo * 1e-12, "en": 1}); expect[1] = 0
+    plan.append({"e": hi * 1e-12, "en": 1}); expect[2] = 1
+    k_fine = len(plan)
+    plan += [{"e": e * 1e-12, "en": 1} for e in fine]
+    k_follow = len(plan)
+    plan += [{"e": (hi if s == "+" else lo) * 1e-12, "en": 1} for s in pattern]
+    k_r2 = len(plan)
+    plan.append({"e": None, "en": 0})                      # restart 2: held for a cycle
+    plan.append({"e": None, "en": 1}); expect[k_r2 + 1] = 0
+    plan.append({"e": hi * 1e-12, "en": 1}); expect[k_r2 + 2] = 1
+    plan.append({"e": lo * 1e-12, "en": 1}); expect[k_r2 + 3] = 0
+    k_pow = len(plan)
+    pow_es = [0, 5, 10, 15, 20, 0, 5, 10, 15, 20]
+    plan += [{"e": e * 1e-12, "en": 1} for e in pow_es]
+    plan.append({"e": None, "en": 1})                      # tail: the last cycle's hold window
+    w = chain_deck("follow", plan)
+
+    fdec = np.array([dec_after_fall(w, k_fine + i) for i in range(len(fine))])
+    f1 = np.nonzero(fdec == 1)[0]
+    if len(f1) == 0:
+        raise BenchError("dec never captured 1 in the refinement")
+    m = float(fine[f1[0]])
+    if m_coarse - 1.0 + 1e-9 >= m and f1[0] == 0:
+        raise BenchError("threshold below the refinement window")
+
+    t, ref, dec, kick = w["t"], w["ref"], w["dec"], w["kick"]
+    ref_fall = crossings(t, ref, False)
+    dec_x = np.sort(np.concatenate([crossings(t, dec, True), crossings(t, dec, False)]))
+    follow_err, kick_err, tcq = 0, 0, []
+    prev = None
+    for i, s in enumerate(pattern):
+        k = k_follow + i
+        tk = T0 + k * T
+        want = 1 if s == "+" else 0
+        samples = [tk + T / 2 + 100e-12, tk + T / 2 + 1e-9, tk + T + 20e-12, tk + 1.5 * T - 5e-12]
+        if any(level(t, dec, x) != want for x in samples):
+            follow_err += 1
+        kick_samples = [(tk + T / 2 + 200e-12, want), (tk + T - 50e-12, want),
+                        (tk + T + 100e-12, 0), (tk + T + 1.5e-9, 0)]
+        if any(level(t, kick, x) != v for x, v in kick_samples):
+            kick_err += 1
+        if prev is not None and want != prev:
+            tf = first_in(ref_fall, tk + T / 2 - 0.1e-9, tk + T / 2 + 0.1e-9)
+            td = first_in(dec_x, tf, tf + 1e-9) if tf is not None else None
+            if td is None:
+                raise BenchError(f"dec did not change in follow cycle {i}")
+            tcq.append(td - tf)
+        prev = want
+    restart_err = sum(int(dec_after_fall(w, k) != v) for k, v in expect.items())
+
+    ta, tb = T0 + k_pow * T, T0 + (k_pow + len(pow_es)) * T
+    sel = (t >= ta) & (t <= tb)
+    power = -VDD * np.trapezoid(w["idd"][sel], t[sel]) / (tb - ta)
+
+    # dtf: the up pulse width at the threshold, from the refinement cycle at e = m
+    wd = up_width(w, k_fine + int(f1[0]))
+    if wd is None:
+        raise BenchError("no up pulse at the threshold")
+
+    # ---- pulse: the latch's least uo pulse ---------------------------------------------------
+    widths = np.round(np.arange(0.8, 3.0 + 1e-9, 0.1), 3)
+    n = len(widths) + 1
+    ref_e, uo_pts = [], [(0.0, 0.0)]
+    for k in range(n):
+        tk = T0 + k * T
+        ref_e += [(tk, VDD), (tk + T / 2, 0.0)]
+        if k < len(widths):
+            wdt = widths[k] * 1e-12      # 1 ps ramps: plateau wdt - 1 ps
+            tc = tk + 200e-12
+            uo_pts += [(tc - wdt / 2 - 0.5e-12, 0), (tc - wdt / 2 + 0.5e-12, VDD),
+                       (tc + wdt / 2 - 0.5e-12, VDD), (tc + wdt / 2 + 0.5e-12, 0)]
+    uo_pwl = " ".join(f"{a:.6e} {b:.4f}" for a, b in uo_pts)
+    body = ("Vdd vdd 0 {vdd}\n"
+            f"Vref ref 0 PWL({clock_pwl(ref_e)})\nVuo uo 0 PWL({uo_pwl})\n"
+            "Xlat vdd 0 uo ref vdd dec kick uo_latch\n"
+            f"Cdec dec 0 {C_DEC:.3e}\nCkick kick 0 {C_KICK:.3e}\n")
+    a = run_deck("pulse", body, T0 + n * T, ["v(ref)", "v(uo)", "v(dec)"])
+    pw = dict(t=a[:, 0], dec=a[:, 3])
+    caught = np.array([dec_after_fall(pw, k) for k in range(len(widths))])
+    c1 = np.nonzero(caught == 1)[0]
+    if len(c1) == 0:
+        raise BenchError("uo_latch caught no pulse up to 3 ps")
+    if c1[0] == 0:
+        raise BenchError("uo_latch caught the shortest pulse: widen the pulse list")
+    min_pulse = float(widths[c1[0]])
+
+    # ---- mc: the threshold over the mismatch seeds ------------------------------------------
+    m_mc = []
+    for seed in range(N_SEEDS):
+        m_mc.append(mc_threshold(seed, m))
+        log(f"pfd bench: mismatch seed {seed}: m = {m_mc[-1]:.1f} ps")
+    m_mc = np.array(m_mc)
+    m_mc_nom = mc_threshold(None, m)
+    m_sigma = float(np.std(m_mc, ddof=1))
+
+    figures["m_ps"] = m
+    figures["follow_errors"] = follow_err
+    figures["restart_errors"] = restart_err
+    figures["kick_errors"] = kick_err
+    figures["sweep_zeros_above_m"] = nonmono
+    figures["t_rst_ps"] = t_rst * 1e12
+    figures["dtf_ps"] = wd * 1e12
+    figures["min_pulse_ps"] = min_pulse
+    figures["latch_zeros_above_min"] = int(np.sum(caught[c1[0]:] == 0))
+    figures["dec_tcq_ps"] = max(tcq) * 1e12
+    figures["power_uw"] = power * 1e6
+    figures["m_mc_nom_ps"] = m_mc_nom
+    figures["m_mc_mean_ps"] = float(np.mean(m_mc))
+    figures["m_min_ps"] = float(np.min(m_mc))
+    figures["m_max_ps"] = float(np.max(m_mc))
+    figures["m_sigma_ps"] = m_sigma
+    figures["m_lo_4sigma_ps"] = m - 4 * m_sigma
+    figures["static_hi_ps"] = m + 4 * m_sigma + min_pulse
+    for k, v in figures.items():
+        print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, ValueError, KeyError) as exc:
+        log(f"pfd bench: FAILED: {exc}")
+        sys.exit(1)

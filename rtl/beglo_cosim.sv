@@ -1,0 +1,27 @@
+// beglo_cosim: beglo_ctrl for ngspice's d_cosim (Verilator). Verilator reorders a module's ports,
+// so this wrapper has one input vector and one output vector; d_cosim connects its k-th input node
+// to bit (msb - k) of the input vector and its k-th output node to bit (msb - k) of the output
+// vector, in the node order of model/ctrl.sp. rdata, err and state are not brought out.
+module beglo_cosim (
+  // [14] ref, [13] dec, [12] rst_n, [11] we, [10:8] a2..a0, [7:0] d7..d0
+  input  logic [14:0] i,
+  // [22] en, [21:16] c5..c0, [15:8] f7..f0, [7] kick_en, [6:2] n4..n0, [1] lock, [0] lol
+  output logic [22:0] o
+);
+  logic       en, kick_en, lock, lol, err;
+  logic [5:0] c;
+  logic [7:0] f, rdata;
+  logic [4:0] n;
+  logic [3:0] state;
+
+  beglo_ctrl u_ctrl (
+    .clk_ref(i[14]), .dec(i[13]), .rst_n(i[12]), .we(i[11]), .addr(i[10:8]), .wdata(i[7:0]),
+    .rdata(rdata), .en(en), .c(c), .f(f), .kick_en(kick_en), .n(n), .lock(lock), .lol(lol),
+    .err(err), .state(state)
+  );
+
+  assign o = {en, c, f, kick_en, n, lock, lol};
+
+  logic unused;
+  assign unused = ^{rdata, err, state};
+endmodule

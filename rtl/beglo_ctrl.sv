@@ -1,0 +1,497 @@
+// beglo_ctrl: BEGLO's acquisition and tracking logic (architecture, "Acquisition and tracking";
+// design review D1, D2, D4, D5, D7; doc/conventions.md).
+//
+// One clock, the 250 MHz reference, rising edge only. rst_n asserts asynchronously and is released
+// on a ref rise (beglo_rst_sync). Every counter saturates (D5).
+//
+// ---- Register map (bus synchronous on the rising edge of ref: we, addr[2:0], wdata[7:0]; rdata is
+// ---- the register at addr, combinational)
+//  addr  name    access  bits
+//  0     RATIO   rw      [4:0] divide ratio N, 10..20, reset 20. A write of 10..20 restarts
+//                        acquisition; any other value is refused: the old ratio is kept and
+//                        STATUS.error is set (nothing restarts).
+//  1     BAND    rw      [7] band override enable, [5:0] band c. With override, the coarse search,
+//                        the rail moves of fine acquisition, the neighbour band and the drift carry
+//                        are all off: c stays as written. Reset 0x00.
+//  2     FINE    rw      [7:0] fine preset f. Reset 0x80.
+//  3     CTRL    rw/w1   [0] fine preset enable (rw). [6] write 1: clear the sticky LOL and error
+//                        bits. [7] write 1: restart (as a valid RATIO write). [6] and [7] read 0.
+//                        With BAND[7] and CTRL[0] both set, a restart skips acquisition: one
+//                        aligned restart with c and f as written, then tracking (the warm start).
+//  4     STATUS  ro      [0] lock, [1] loss of lock (sticky), [2] error (sticky), [7:4] state.
+//  5     CODE_C  ro      [5:0] c
+//  6     CODE_F  ro      [7:0] f
+//  7     STEP    ro      [7:0] band step in use by the drift carry (learned, else the table's)
+//  state: 0 start (en low one cycle), 1 coarse search, 2 hand-off window, 3 fine acquisition,
+//         4 fine acquisition in the neighbour band (band step learning), 5 last aligned restart,
+//         6 tracking.
+// The logic leaves reset on the second ref rise after rst_n rises (beglo_rst_sync): a write before
+// that is lost. It then starts a cold acquisition at once, at the reset ratio 20.
+// Warm start at N = 20 with band C and fine code F, one write a ref rise, from the third rise after
+// rst_n rises:  BAND = 0x80 | C;  FINE = F;  CTRL = 0x01;  RATIO = 20 (this write starts it: en low
+// for the cycle after it, high from the next rise, the DCO restarts on the rise after that, kick_en
+// one cycle later, and tracking reads dec from the fourth rise after the RATIO write).
+//
+// ---- Restart windows (D4)
+// The DCO's transistor flop retimes en on the ref rise after the logic drives it, and the ring,
+// divider and PFD restart from that edge R; comparison j is made at the ref rise R + j, captured by
+// the flop in uo_latch at the fall that follows, and read here at the rise R + j + 1. A window of
+// K comparisons: en set high at L0 (R = L0 + 1), en low at L0 + K + 1 (so the DCO stops at
+// L0 + K + 2, after comparison K has been captured), comparison K read at L0 + K + 2, which is also
+// the next window's L0. One window is K + 2 reference cycles, en low for one of them; c and f
+// change only at a read, the rise on which the DCO's flop stops the ring, a cycle before the next
+// restart, so a window runs on one code.
+//   coarse:   K = 6: one step per 8 reference cycles, the ref/8 count clock. (The architecture
+//             reads the 7th comparison; with en low for one cycle in each count period, the 6th is
+//             the last one a ref/8 step can read. K_COARSE = 7 gives the 7th at ref/9.)
+//   hand-off: K = 31: the timer starts at the count tick R; the flop captures comparison 31 at
+//             R + 31.5, the 63rd half reference period, and the logic reads it at R + 32, the 64th.
+//   fine:     K = 8 for the steps 64 and 32 of the successive approximation, K = 16 for the steps
+//             16, 8, 8, 4, 2, 1 and the final reading. The restart latency biases a reading by
+//             d0 / (K N lsb) codes, twice as much at K = 8 as at 16: a K = 8 reading made between
+//             the two biased crossings goes the wrong way by up to that difference. Binary steps
+//             can't undo it (64 = 32 + ... + 1 + 1); the repeated step of 8 gives the later steps
+//             room to, so both bands of the band-step learning end at the same K = 16 bias, which
+//             cancels.
+//
+// ---- Hand-off, the specification's 63/64 rule as read here
+// Once c has reversed twice (or two readings were made at a rail), the step of that reading is
+// taken and the hand-off window runs on the new code. At its end, dec = 0 (DCO fast) stops the
+// search on the current code; dec = 1 (slow) takes the step up at the 64th half period and stops.
+// Either way the search ends on the faster code of the toggling pair, whose band holds the target
+// above the slower band's f = 255 point, that is a band step's worth of codes above its bottom.
+//
+// ---- Fine acquisition (D5, D7)
+// Successive approximation from f = 128 (steps 64, 32, 16, 8, 8, 4, 2, 1), saturating. A final
+// reading (K = 16) at the result: at f = 255 reading slow, or at f <= 1 reading fast, c moves by
+// one and the search repeats (at most twice). Then, if the neighbouring band holds the target at
+// least NB_MARGIN codes inside (judged with the table's band step), the same search runs there:
+// the difference of the two codes is the band step the drift carry uses, and tracking starts in
+// whichever band has f nearer 128.
+//
+// ---- Tracking, drift carry, lock (D1, D7)
+// f +-1 a reference cycle from dec. f <= 8 or >= 247 moves c by one and f by the band step, at most
+// once in BLANK cycles; lock and loss of lock ignore those cycles. Lock: f within +-4 codes of its
+// running centre (mean of f, weight 1/16 a cycle) for 64 cycles with both decisions seen. Loss of
+// lock (sticky), armed once lock has been reached since the restart: 16 equal decisions in a row
+// outside a carry, or f at a rail with no carry possible. First cut: one learned step serves both
+// directions and every band pair; it is not learned again after a carry.
+module beglo_ctrl
+  import beglo_start_band_pkg::*;
+(
+  input  logic       clk_ref,  // 250 MHz reference, rising edge only
+  input  logic       rst_n,    // asynchronous assert, synchronous release
+  input  logic       dec,      // 1 = DCO slow (step up); captured at ref fall, held a period
+  input  logic       we,       // register bus
+  input  logic [2:0] addr,
+  input  logic [7:0] wdata,
+  output logic [7:0] rdata,
+  output logic       en,       // DCO, divider and PFD run; retimed in dco_core
+  output logic [5:0] c,        // coarse band
+  output logic [7:0] f,        // fine code
+  output logic       kick_en,  // tracking: the latch's kick follows its capture
+  output logic [4:0] n,        // divide ratio
+  output logic       lock,
+  output logic       lol,      // loss of lock, sticky
+  output logic       err,      // refused register write, sticky
+  output logic [3:0] state
+);
+  localparam logic [3:0] ST_START   = 4'd0;
+  localparam logic [3:0] ST_COARSE  = 4'd1;
+  localparam logic [3:0] ST_HANDOFF = 4'd2;
+  localparam logic [3:0] ST_FINE    = 4'd3;
+  localparam logic [3:0] ST_NEIGH   = 4'd4;
+  localparam logic [3:0] ST_TSTART  = 4'd5;
+  localparam logic [3:0] ST_TRACK   = 4'd6;
+
+  localparam logic [5:0] K_COARSE  = 6'd6;   // comparisons read by a coarse step (ref/8)
+  localparam logic [5:0] K_HANDOFF = 6'd31;  // 63rd half period captured, 64th read
+  localparam logic [5:0] K_WIDE    = 6'd8;   // fine steps 64 and 32
+  localparam logic [5:0] K_NARROW  = 6'd16;  // fine steps 16..1 and the final reading
+  localparam logic [7:0] STEP_WIDE = 8'd32;  // the smallest step read with K_WIDE
+
+  localparam logic [7:0] GUARD_LO  = 8'd8;   // drift carry down at f <= 8
+  localparam logic [7:0] GUARD_HI  = 8'd247; // drift carry up at f >= 247
+  localparam logic [7:0] NB_MARGIN = 8'd24;  // the neighbour band must hold the target this far in
+  localparam logic [6:0] BLANK     = 7'd64;  // cycles lock and LOL ignore after a carry
+  localparam logic [4:0] LOL_RUN   = 5'd16;  // equal decisions in a row that mean loss of lock
+  localparam logic [6:0] LOCK_CYC  = 7'd64;  // cycles within +-4 codes of the centre for lock
+  localparam logic [7:0] LOCK_WIN  = 8'd4;
+
+  // ---- saturating arithmetic (D5)
+  function automatic logic [7:0] f_add(input logic [7:0] a, input logic [7:0] b);
+    logic [8:0] s;
+    s = {1'b0, a} + {1'b0, b};
+    return s[8] ? 8'd255 : s[7:0];
+  endfunction
+  function automatic logic [7:0] f_sub(input logic [7:0] a, input logic [7:0] b);
+    return (a > b) ? a - b : 8'd0;
+  endfunction
+  function automatic logic [7:0] f_dist(input logic [7:0] a, input logic [7:0] b);
+    return (a > b) ? a - b : b - a;
+  endfunction
+  function automatic logic [5:0] c_inc(input logic [5:0] a);
+    return (a == 6'd63) ? a : a + 6'd1;
+  endfunction
+  function automatic logic [5:0] c_dec(input logic [5:0] a);
+    return (a == 6'd0) ? a : a - 6'd1;
+  endfunction
+
+  logic rst_i_n;
+  beglo_rst_sync u_rst (.clk_ref(clk_ref), .rst_n(rst_n), .rst_sync_n(rst_i_n));
+
+  // ---- registers
+  logic [4:0] ratio;
+  logic       bov_en, fpre_en;
+  logic [5:0] bov_c;
+  logic [7:0] fpre;
+
+  // ---- sequencer state
+  logic [3:0]  st;
+  logic [5:0]  wcnt, wk;         // window cycle count and its K
+  logic        bov_q, warm_q;    // mode taken at the restart
+  logic        have_dir, last_up;
+  logic [1:0]  revs, rails;      // coarse reversals, coarse rail readings
+  logic [7:0]  step;             // successive approximation step; 0 = final reading
+  logic        dup;              // the step of 8 has been taken once (it is taken twice)
+  logic [7:0]  step_nx;
+  logic [1:0]  rail_cnt;         // band moves made by fine rail readings
+  logic        nb_up;            // the neighbour band is c + 1
+  logic [5:0]  c1;               // first band's result while the neighbour is measured
+  logic [7:0]  f1;
+  logic [7:0]  bstep;            // band step in use by the drift carry
+
+  // ---- tracking, lock and loss of lock
+  logic [11:0] centre_q;         // running centre of f, 8.4 fixed point
+  logic [6:0]  lock_cnt, blank;
+  logic [4:0]  run;
+  logic        last_dec, seen0, seen1;
+  logic        armed;            // lock has been reached since the last restart: LOL armed
+
+  // ---- bus decode
+  logic       ratio_ok, wr_ratio, wr_ctrl, restart, fpre_en_new, warm_new;
+  logic [4:0] ratio_new;
+  assign ratio_ok    = (wdata >= 8'd10) && (wdata <= 8'd20);
+  assign wr_ratio    = we && (addr == 3'd0);
+  assign wr_ctrl     = we && (addr == 3'd3);
+  assign restart     = (wr_ratio && ratio_ok) || (wr_ctrl && wdata[7]);
+  assign ratio_new   = (wr_ratio && ratio_ok) ? wdata[4:0] : ratio;
+  assign fpre_en_new = wr_ctrl ? wdata[0] : fpre_en;
+  assign warm_new    = bov_en && fpre_en_new;
+
+  // ---- window timing
+  logic win, w_read;
+  assign win    = (st == ST_COARSE) || (st == ST_HANDOFF) || (st == ST_FINE) || (st == ST_NEIGH);
+  assign w_read = win && (wcnt == wk + 6'd1);
+
+  // ---- coarse reading
+  logic       at_rail, rev;
+  logic [1:0] revs_n, rails_n;
+  assign at_rail = dec ? (c == 6'd63) : (c == 6'd0);
+  assign rev     = !at_rail && have_dir && (dec != last_up);
+  assign revs_n  = (rev && revs != 2'd3) ? revs + 2'd1 : revs;
+  assign rails_n = (at_rail && rails != 2'd3) ? rails + 2'd1 : rails;
+
+  // ---- fine acquisition: steps 64, 32, 16, 8, 8, 4, 2, 1 (the second 8 is the redundancy that
+  // ---- lets the later steps undo one biased K = 8 reading)
+  assign step_nx = (step == 8'd8 && !dup) ? 8'd8 : step >> 1;
+
+  // ---- fine final reading
+  logic       rail_hi, rail_lo, move_hi, move_lo, nb_hi_ok, nb_lo_ok, nb_valid, nb_better;
+  logic [8:0] learned;
+  assign rail_hi  = dec && (f == 8'd255);
+  assign rail_lo  = !dec && (f <= 8'd1);
+  assign move_hi  = !bov_q && (rail_cnt != 2'd2) && rail_hi && (c != 6'd63);
+  assign move_lo  = !bov_q && (rail_cnt != 2'd2) && rail_lo && (c != 6'd0);
+  // the band above holds the target near f - STEP_DEF, the band below near f + STEP_DEF
+  assign nb_hi_ok = !bov_q && !rail_hi && !rail_lo && (c != 6'd63)
+                    && ({1'b0, f} >= {1'b0, STEP_DEF} + {1'b0, NB_MARGIN});
+  assign nb_lo_ok = !bov_q && !rail_hi && !rail_lo && (c != 6'd0)
+                    && ({1'b0, f} + {1'b0, STEP_DEF} + {1'b0, NB_MARGIN} <= 9'd255);
+  // neighbour pass: the band step between the two bands, from the two fine codes
+  assign learned   = nb_up ? {1'b0, f1} - {1'b0, f} : {1'b0, f} - {1'b0, f1};
+  assign nb_valid  = !rail_hi && !rail_lo && !learned[8]
+                     && (learned[7:0] >= {1'b0, STEP_DEF[7:1]})
+                     && ({1'b0, learned[7:0]} <= {1'b0, STEP_DEF} + {2'b0, STEP_DEF[7:1]});
+  assign nb_better = f_dist(f, 8'd128) < f_dist(f1, 8'd128);
+
+  // ---- tracking decisions
+  logic       can_up, can_dn, carry_up, carry_dn, stuck, in_win, blanking;
+  logic [7:0] centre;
+  assign can_up   = !bov_q && (c != 6'd63);
+  assign can_dn   = !bov_q && (c != 6'd0);
+  assign blanking = (blank != 7'd0);
+  assign carry_up = (f >= GUARD_HI) && can_up && !blanking;
+  assign carry_dn = (f <= GUARD_LO) && can_dn && !blanking;
+  assign stuck    = (dec && (f == 8'd255) && !can_up) || (!dec && (f == 8'd0) && !can_dn);
+  assign centre   = centre_q[11:4];
+  assign in_win   = f_dist(f, centre) <= LOCK_WIN;
+
+  always_ff @(posedge clk_ref or negedge rst_i_n) begin
+    if (!rst_i_n) begin
+      ratio    <= 5'd20;
+      bov_en   <= 1'b0;
+      bov_c    <= 6'd0;
+      fpre     <= 8'd128;
+      fpre_en  <= 1'b0;
+      st       <= ST_START;
+      en       <= 1'b0;
+      c        <= start_band(5'd20);
+      f        <= 8'd255;
+      kick_en  <= 1'b0;
+      wcnt     <= 6'd0;
+      wk       <= K_COARSE;
+      bov_q    <= 1'b0;
+      warm_q   <= 1'b0;
+      have_dir <= 1'b0;
+      last_up  <= 1'b0;
+      revs     <= 2'd0;
+      rails    <= 2'd0;
+      step     <= 8'd64;
+      dup      <= 1'b0;
+      rail_cnt <= 2'd0;
+      nb_up    <= 1'b0;
+      c1       <= 6'd0;
+      f1       <= 8'd0;
+      bstep    <= STEP_DEF;
+      centre_q <= 12'd0;
+      lock_cnt <= 7'd0;
+      blank    <= 7'd0;
+      run      <= 5'd0;
+      last_dec <= 1'b0;
+      seen0    <= 1'b0;
+      seen1    <= 1'b0;
+      armed    <= 1'b0;
+      lock     <= 1'b0;
+      lol      <= 1'b0;
+      err      <= 1'b0;
+    end else begin
+      // ---- register writes
+      if (we) begin
+        unique case (addr)
+          3'd0: if (ratio_ok) ratio <= wdata[4:0]; else err <= 1'b1;
+          3'd1: begin bov_en <= wdata[7]; bov_c <= wdata[5:0]; end
+          3'd2: fpre <= wdata;
+          3'd3: begin
+            fpre_en <= wdata[0];
+            if (wdata[6]) begin lol <= 1'b0; err <= 1'b0; end
+          end
+          default: ;
+        endcase
+      end
+
+      if (restart) begin
+        // ---- (re)start: en low for this cycle, codes for the first window set now
+        st       <= ST_START;
+        en       <= 1'b0;
+        kick_en  <= 1'b0;
+        lock     <= 1'b0;
+        lol      <= 1'b0;
+        armed    <= 1'b0;
+        bov_q    <= bov_en;
+        warm_q   <= warm_new;
+        bstep    <= STEP_DEF;
+        if (warm_new) begin
+          c <= bov_c;
+          f <= fpre;
+        end else if (bov_en) begin
+          c <= bov_c;
+          f <= 8'd128;
+        end else begin
+          c <= start_band(ratio_new);
+          f <= 8'd255;                     // coarse search at the band's fastest fine code
+        end
+      end else begin
+        unique case (st)
+          // ---- one cycle of en low is over: start the first window
+          ST_START: begin
+            en       <= 1'b1;
+            wcnt     <= 6'd0;
+            have_dir <= 1'b0;
+            revs     <= 2'd0;
+            rails    <= 2'd0;
+            rail_cnt <= 2'd0;
+            step     <= 8'd64;
+            dup      <= 1'b0;
+            if (warm_q) begin
+              st <= ST_TSTART;
+            end else if (bov_q) begin
+              st <= ST_FINE;
+              f  <= 8'd128;
+              wk <= K_WIDE;
+            end else begin
+              st <= ST_COARSE;
+              wk <= K_COARSE;
+            end
+          end
+
+          // ---- restart windows: en low one cycle before the read, the read starts the next
+          ST_COARSE, ST_HANDOFF, ST_FINE, ST_NEIGH: begin
+            if (wcnt == wk) en <= 1'b0;
+            if (w_read) begin
+              wcnt <= 6'd0;
+              en   <= 1'b1;
+              // Review case 1: dec was captured by the transistor flop in uo_latch on the
+              // falling edge of ref and is held a whole period; it is read here on the rising
+              // edge, half a period after the capture, so capture and read never race.
+              if (st == ST_COARSE) begin
+                // one count-clock step: up when the DCO is slow
+                have_dir <= 1'b1;
+                last_up  <= dec;
+                revs     <= revs_n;
+                rails    <= rails_n;
+                c        <= dec ? c_inc(c) : c_dec(c);
+                if (revs_n >= 2'd2 || rails_n >= 2'd2) begin
+                  st <= ST_HANDOFF;
+                  wk <= K_HANDOFF;
+                end
+              end else if (st == ST_HANDOFF) begin
+                // 64th half period: slow takes the step up, fast stays; both stop the search
+                if (dec) c <= c_inc(c);
+                st   <= ST_FINE;
+                f    <= 8'd128;
+                step <= 8'd64;
+                dup  <= 1'b0;
+                wk   <= K_WIDE;
+              end else if (step != 8'd0) begin
+                // successive approximation from 128: +-64 .. +-1, saturating
+                f    <= dec ? f_add(f, step) : f_sub(f, step);
+                step <= step_nx;
+                if (step == 8'd8) dup <= 1'b1;
+                wk   <= (step_nx >= STEP_WIDE) ? K_WIDE : K_NARROW;
+              end else if (st == ST_FINE) begin
+                // final reading of the first band (D5: a rail reading moves c and repeats)
+                if (move_hi || move_lo) begin
+                  c        <= move_hi ? c_inc(c) : c_dec(c);
+                  rail_cnt <= rail_cnt + 2'd1;
+                  f        <= 8'd128;
+                  step     <= 8'd64;
+                  dup      <= 1'b0;
+                  wk       <= K_WIDE;
+                end else if (nb_hi_ok || nb_lo_ok) begin
+                  // D7: the same in the neighbour band that holds the target, to learn the step
+                  st    <= ST_NEIGH;
+                  c1    <= c;
+                  f1    <= f;
+                  nb_up <= nb_hi_ok;
+                  c     <= nb_hi_ok ? c_inc(c) : c_dec(c);
+                  f     <= 8'd128;
+                  step  <= 8'd64;
+                  dup   <= 1'b0;
+                  wk    <= K_WIDE;
+                end else begin
+                  st   <= ST_TSTART;             // one last aligned restart (en high again)
+                end
+              end else begin
+                // final reading of the neighbour band: learn the step, keep the band whose f is
+                // nearer mid-range (farther from both carry guards)
+                if (nb_valid) bstep <= learned[7:0];
+                if (!(nb_valid && nb_better)) begin
+                  c <= c1;
+                  f <= f1;
+                end
+                st <= ST_TSTART;
+              end
+            end else begin
+              wcnt <= wcnt + 6'd1;
+            end
+          end
+
+          // ---- last aligned restart: restart at L0 + 1, comparison 1 at L0 + 2, read at L0 + 3
+          ST_TSTART: begin
+            wcnt <= wcnt + 6'd1;
+            if (wcnt == 6'd1) begin
+              kick_en  <= 1'b1;               // the capture at L0 + 2.5 may kick
+              st       <= ST_TRACK;
+              centre_q <= {f, 4'd0};
+              lock_cnt <= 7'd0;
+              blank    <= 7'd0;
+              run      <= 5'd0;
+              seen0    <= 1'b0;
+              seen1    <= 1'b0;
+            end
+          end
+
+          // ---- tracking: f +-1 a reference cycle; drift carry; lock and loss of lock
+          ST_TRACK: begin
+            // Review case 1: dec was captured at the ref fall half a period ago by the transistor
+            // flop and is held a whole period; it is read here on the rise and f steps on this
+            // same rise, so the integral path has one reference period of latency from the phase
+            // sample. The latch's kick (12 unit cells, beta = 6 alpha) acts from its own capture,
+            // which keeps the loop stable at that latency.
+            if (carry_up) begin
+              c     <= c_inc(c);
+              f     <= f_sub(f, bstep);
+              blank <= BLANK;
+            end else if (carry_dn) begin
+              c     <= c_dec(c);
+              f     <= f_add(f, bstep);
+              blank <= BLANK;
+            end else begin
+              f <= dec ? f_add(f, 8'd1) : f_sub(f, 8'd1);
+              if (blanking) blank <= blank - 7'd1;
+            end
+
+            // equal decisions in a row, outside a carry's transient
+            last_dec <= dec;
+            if (blanking || carry_up || carry_dn) run <= 5'd0;
+            else if (dec == last_dec && run != 5'd0) run <= (run == 5'd31) ? run : run + 5'd1;
+            else run <= 5'd1;
+
+            // lock window: f within +-4 codes of its running centre (mean of f, 1/16 a cycle)
+            if (blanking || carry_up || carry_dn) begin
+              centre_q <= {f, 4'd0};
+              lock_cnt <= 7'd0;
+              seen0    <= 1'b0;
+              seen1    <= 1'b0;
+            end else begin
+              centre_q <= centre_q
+                          + 12'(($signed({1'b0, f, 4'd0}) - $signed({1'b0, centre_q})) >>> 4);
+              if (in_win) begin
+                lock_cnt <= (lock_cnt == LOCK_CYC) ? lock_cnt : lock_cnt + 7'd1;
+                if (dec) seen1 <= 1'b1; else seen0 <= 1'b1;
+              end else begin
+                lock_cnt <= 7'd0;
+                seen0    <= 1'b0;
+                seen1    <= 1'b0;
+              end
+              if (lock_cnt == LOCK_CYC && seen0 && seen1 && !lock) begin
+                lock  <= 1'b1;
+                armed <= 1'b1;
+              end
+            end
+
+            // loss of lock, once lock has been reached: 16 equal decisions outside a carry, or f
+            // at a rail with no carry possible (before the first lock, pull-in may touch a rail)
+            if (armed && ((run >= LOL_RUN && !blanking) || stuck)) begin
+              lol  <= 1'b1;
+              lock <= 1'b0;
+            end
+          end
+
+          default: begin
+            st <= ST_START;
+            en <= 1'b0;
+          end
+        endcase
+      end
+    end
+  end
+
+  // ---- outputs
+  assign n     = ratio;
+  assign state = st;
+
+  always_comb begin
+    unique case (addr)
+      3'd0: rdata = {3'd0, ratio};
+      3'd1: rdata = {bov_en, 1'b0, bov_c};
+      3'd2: rdata = fpre;
+      3'd3: rdata = {7'd0, fpre_en};
+      3'd4: rdata = {st, 1'b0, err, lol, lock};
+      3'd5: rdata = {2'd0, c};
+      3'd6: rdata = f;
+      default: rdata = bstep;
+    endcase
+  end
+endmodule

@@ -1,0 +1,45 @@
+# rtl/rtl.mk: the logic's rules, included by the top Makefile and run from the project root.
+#   make cosim        build/cosim/beglo_cosim.so, beglo_ctrl for ngspice's d_cosim (model/ctrl.sp)
+#   make logic-bench  the Verilator bench: beglo_ctrl against a behavioural DCO and detector;
+#                     prints only "failures = N" on standard output
+#   make start-band   regenerate rtl/beglo_start_band_pkg.sv (BANDS=FILE.csv: the tt DCO table)
+# Build products go under build/ (not committed). Verilator's own C++ flags (no -march=native).
+
+VERILATOR ?= verilator
+NGSPICE   ?= ngspice
+RTL_SRC   := rtl/beglo_start_band_pkg.sv rtl/beglo_rst_sync.sv rtl/beglo_ctrl.sv
+TB_SRC    := tb/tb_logic.cpp tb/dco_model.h
+
+.PHONY: logic-bench cosim start-band
+
+start-band:
+	$(PYTHON) rtl/start_band.py $(if $(BANDS),--bands $(BANDS))
+
+# vlnggen names its output after a .v argument; with .sv sources it writes ".so": renamed here.
+# It exits 0 when Verilator or the compiler fails, so the library's presence is the check. Each
+# build runs in its own folder and the library is renamed into place, so two builds at once (the
+# checkout is shared) never see each other's half-built files.
+build/cosim/beglo_cosim.so: $(RTL_SRC) rtl/beglo_cosim.sv
+	@command -v $(VERILATOR) >/dev/null || { echo "cosim: verilator not found" >&2; exit 1; }
+	@mkdir -p build/cosim
+	@tmp=$$(mktemp -d build/cosim/vlnggen.XXXXXX) && \
+	( cd $$tmp && $(NGSPICE) vlnggen -- --top-module beglo_cosim \
+	  $(abspath $(RTL_SRC) rtl/beglo_cosim.sv) > vlnggen.log 2>&1 ) ; \
+	if test -f $$tmp/.so; then mv -f $$tmp/.so $@ && mv -f $$tmp/vlnggen.log build/cosim/ \
+	  && rm -rf $$tmp; else tail -20 $$tmp/vlnggen.log >&2; \
+	  echo "cosim: build failed ($$tmp/vlnggen.log)" >&2; exit 1; fi
+
+cosim: build/cosim/beglo_cosim.so
+
+build/logic/Vtb_logic: $(RTL_SRC) $(TB_SRC)
+	@command -v $(VERILATOR) >/dev/null || { echo "logic-bench: verilator not found" >&2; exit 1; }
+	@mkdir -p build/logic
+	@tmp=$$(mktemp -d build/logic/obj.XXXXXX) && \
+	if $(VERILATOR) --cc --exe --build -j 2 -Wall --top-module beglo_ctrl --Mdir $$tmp \
+	  -o Vtb_logic -CFLAGS -O2 $(RTL_SRC) $(abspath tb/tb_logic.cpp) > $$tmp/build.log 2>&1; \
+	then mv -f $$tmp/Vtb_logic $@ && mv -f $$tmp/build.log build/logic/ && rm -rf $$tmp; \
+	else tail -30 $$tmp/build.log >&2; echo "logic-bench: build failed ($$tmp/build.log)" >&2; \
+	  exit 1; fi
+
+logic-bench: build/logic/Vtb_logic
+	@build/logic/Vtb_logic

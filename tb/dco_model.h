@@ -1,0 +1,87 @@
+// dco_model.h: the logic bench's behavioural DCO and phase detector.
+//
+// DCO period, in ps:  T(c, f, kick) = off + t0[c] - lsb[c] * (f + KICK_CELLS * kick)
+//   t0[c]   band c's period at f = 0: 570 ps at c = 0, falling by a coarse step of 440/63 ps
+//           (the seed line of model/dco_beh.sp) times 1 +- 6 % from band to band;
+//   lsb[c]  the fine step, 0.064 ps at 200 ps, growing as sqrt(t0/200 ps) in slower bands, so the
+//           coarse step is about 109 codes at 5 GHz and about 65 codes at 1.75 GHz: the logic's
+//           default band step is wrong away from 5 GHz, as the design review's D7 case has it;
+//   off     a shift of every band, which places a case's target where the case wants it.
+// Detector, per reference cycle (ref rise k to k + 1), as doc/conventions.md states it:
+//   phase e = t(fb rise) - t(ref rise); it grows by N * (T - Tref / N) a cycle (+ ring noise);
+//   after a restart it starts from d0 (the restart latency), so after k comparisons it is
+//   d0 + k * N * (T - Tref / N); dec = (e > 0), captured at ref fall, held a period;
+//   kick = captured dec AND kick_en, from ref fall to ref rise: 12 unit cells for half of the
+//   N DCO periods, a phase step of beta = 6 * N * lsb = 6 alpha.
+#pragma once
+#include <cmath>
+#include <cstdint>
+
+struct Rng {  // xorshift64*, fixed seeds
+    uint64_t s;
+    explicit Rng(uint64_t seed) : s(seed ? seed : 0x9E3779B97F4A7C15ull) {}
+    uint64_t next() {
+        s ^= s >> 12; s ^= s << 25; s ^= s >> 27;
+        return s * 0x2545F4914F6CDD1Dull;
+    }
+    double uniform() { return (next() >> 11) * (1.0 / 9007199254740992.0); }  // [0, 1)
+    double gauss() {                                                            // Box-Muller
+        double u1 = uniform(), u2 = uniform();
+        if (u1 < 1e-300) u1 = 1e-300;
+        return std::sqrt(-2.0 * std::log(u1)) * std::cos(6.283185307179586 * u2);
+    }
+};
+
+struct DcoModel {
+    static constexpr double T_REF = 4000.0;    // ps, 250 MHz
+    static constexpr int KICK_CELLS = 12;        // kick capacitor in unit cells
+    double t0[64];
+    double lsb[64];
+    double off = 0.0;
+
+    explicit DcoModel(uint64_t seed) {
+        Rng r(seed);
+        t0[0] = 570.0;
+        for (int c = 1; c < 64; ++c)
+            t0[c] = t0[c - 1] - 440.0 / 63.0 * (1.0 + 0.06 * (2.0 * r.uniform() - 1.0));
+        for (int c = 0; c < 64; ++c) lsb[c] = 0.064 * std::sqrt(t0[c] / 200.0);
+    }
+    double period(int c, int f, bool kick) const {
+        return off + t0[c] - lsb[c] * (f + (kick ? KICK_CELLS : 0));
+    }
+    // the fine code (real) of band c whose period is the target; outside 0..255 if c misses it
+    double code_for(int c, int n) const { return (off + t0[c] - T_REF / n) / lsb[c]; }
+    // shift every band so that band c at fine code fc has the target period
+    void place(int c, double fc, int n) { off = T_REF / n - (t0[c] - lsb[c] * fc); }
+};
+
+// The detector and the DCO's restart, advanced one reference cycle at a time around the logic.
+struct Loop {
+    const DcoModel &dco;
+    Rng rng;
+    double d0;            // ps: phase after a restart (restart latency; the bench's bias)
+    double sigma;         // ps rms of ring noise added to the phase each cycle
+    bool enr = false;     // en retimed on the ref rise (dco_core's flop)
+    double phase = 0.0;   // ps, e at the next ref rise
+    bool dec_held = false;
+
+    Loop(const DcoModel &d, uint64_t seed, double d0_ps, double sigma_ps)
+        : dco(d), rng(seed), d0(d0_ps), sigma(sigma_ps) {}
+
+    // At a ref rise: the DCO's flop takes en (the logic's output before this edge), the PFD
+    // compares. Returns the comparison that the flop in uo_latch captures at the next fall.
+    bool edge(bool en_logic) {
+        bool was = enr;
+        enr = en_logic;
+        if (was && enr) return phase > 0.0;      // a comparison
+        if (was && !enr) return rng.next() & 1;  // the PFD's reset races this edge: garbage
+        return false;                            // parked, or the restart edge (not compared)
+    }
+    // The cycle after the ref rise, with the logic's codes after that edge and the kick.
+    void cycle(int n, int c, int f, bool kick, bool restarted) {
+        if (!enr) return;
+        if (restarted) phase = d0;
+        phase += n * (dco.period(c, f, false) - DcoModel::T_REF / n) + sigma * rng.gauss();
+        if (kick) phase -= 0.5 * n * DcoModel::KICK_CELLS * dco.lsb[c];  // beta = 6 alpha
+    }
+};

@@ -1,0 +1,403 @@
+// tb_logic: the logic bench. beglo_ctrl (Verilator) against the behavioural DCO and detector of
+// dco_model.h, one reference cycle at a time. Cases:
+//   cold   cold start at N = 10..20, restart bias d0 of -15, 0, +15 codes (at K = 8); the
+//          learned band step within 4 codes (D7)
+//   sweep  targets at every f in 0..255 of one band, d0 of -15, 0, +15 codes (D5); the learned
+//          band step
+//   ends   targets in the slowest and the fastest band (c = 0, 63), d0 of -15, 0, +15 codes (D5)
+//   warm   warm start through the registers (band override + fine preset), at N = 20
+//   refuse refused ratio writes (25, 9, 0, 255): old ratio kept, error set, no restart; clear;
+//          a valid write restarts; CTRL[7] restarts
+//   override band override without the fine preset: fine acquisition in that band only
+//   lol    a frequency step under band override: loss of lock, sticky
+//   drift  slow drift in both directions: the drift carry moves c, lock holds, the phase error
+//          stays within 100 ps (D7's target)
+// Standard output carries one line, "failures = N" (failed checks); each failed check is named on
+// standard error with its figures, and a summary of the cases follows there.
+#include "Vbeglo_ctrl.h"
+#include "verilated.h"
+#include "dco_model.h"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <memory>
+#include <string>
+#include <vector>
+
+namespace {
+
+constexpr int ST_TRACK = 6;
+constexpr int LOCK_LIMIT = 1000;    // cycles: 4 us, the specification's cold-start lock time
+constexpr double CODE_TOL = 4.0;    // |mean f - the target's code| in lock, codes
+constexpr int TAIL = 128;           // cycles averaged at the end of a run
+
+int g_checks = 0;
+int g_failures = 0;
+// coverage over all runs, printed on standard error
+long g_rail_moves = 0, g_neighbour = 0, g_carries = 0, g_runs = 0;
+int g_lock_worst = 0;
+
+// BEGLO_TRACE=text: a cycle-by-cycle trace (standard error) of the runs whose name holds text
+bool traced(const std::string &name) {
+    const char *t = std::getenv("BEGLO_TRACE");
+    return t && *t && name.find(t) != std::string::npos;
+}
+
+void check(bool ok, const std::string &name, const char *what, double got, double want) {
+    ++g_checks;
+    if (!ok) {
+        ++g_failures;
+        std::fprintf(stderr, "MISS %s: %s (got %.3f, want %.3f)\n", name.c_str(), what, got, want);
+    }
+}
+
+// One bench run: the DUT, the DCO, the detector and the monitors.
+class Run {
+public:
+    Run(uint64_t seed, double d0_codes_k8, double sigma_ps)
+        : ctx(new VerilatedContext), dut(new Vbeglo_ctrl(ctx.get())), dco(seed),
+          loop(dco, seed * 7919 + 1, 0.0, sigma_ps), d0_codes(d0_codes_k8) {
+        dut->clk_ref = 0; dut->rst_n = 0; dut->dec = 0; dut->we = 0; dut->addr = 0; dut->wdata = 0;
+        dut->eval();
+    }
+    ~Run() {
+        dut->final();
+        ++g_runs;
+        g_carries += carries;
+    }
+
+    // d0 in ps from codes of bias at a K = 8 reading, for the band and ratio given
+    void set_bias(int c, int n) { loop.d0 = d0_codes * 8.0 * n * dco.lsb[c]; }
+
+    void reset() {
+        dut->rst_n = 0;
+        dut->eval();
+        for (int i = 0; i < 3; ++i) tick();
+        dut->rst_n = 1;
+        tick();                  // beglo_rst_sync releases the logic on the second ref rise:
+        tick();                  // the bus is ignored until then
+        mark();
+    }
+    void write(int addr, int data) {
+        dut->we = 1; dut->addr = addr; dut->wdata = data;
+        tick();
+        dut->we = 0;
+    }
+    int read(int addr) { dut->addr = addr; dut->eval(); return dut->rdata; }
+    // start of the measured part of a run (lock time, state history)
+    void mark() { t_mark = cyc; lock_cycle = -1; acq_states_seen = false; en_low_cycles = 0; }
+
+    void tick() {
+        int c0 = dut->c, f0 = dut->f, st0 = dut->state;
+        bool cmp = loop.edge(dut->en);
+        bool restarted = loop.enr && !was_enr;
+        was_enr = loop.enr;
+        dut->dec = loop.dec_held;            // captured at the last fall, read at this rise
+        dut->clk_ref = 1;
+        dut->eval();
+        bool kick = cmp && dut->kick_en;      // the latch's kick from its own capture
+        if (drift != 0.0) dco_shift(drift);
+        loop.cycle(dut->n, dut->c, dut->f, kick, restarted);
+        dut->clk_ref = 0;
+        dut->eval();
+        loop.dec_held = cmp;                  // the flop in uo_latch, at ref fall
+        // monitors
+        int dc = int(dut->c) - c0, df = int(dut->f) - f0;
+        bool restart_edge = dut->state == 0 || st0 == 0;   // ST_START: codes set anew
+        if (!restart_edge && (dc > 1 || dc < -1)) wrap = true;
+        if (st0 == ST_TRACK && dut->state == ST_TRACK) {
+            if (dc == 0 && (df > 1 || df < -1)) wrap = true;
+            if (dc != 0) ++carries;
+        }
+        if (dut->state >= 1 && dut->state <= 4) acq_states_seen = true;
+        if (st0 == 3 && dut->state == 3 && dc != 0) ++g_rail_moves;   // D5: a fine rail reading
+        if (st0 == 3 && dut->state == 4) ++g_neighbour;               // D7: neighbour pass
+        if (!dut->en) ++en_low_cycles;
+        if (dut->lock && lock_cycle < 0) lock_cycle = int(cyc - t_mark);
+        if (lock_cycle >= 0 && dut->state == ST_TRACK && std::fabs(loop.phase) > phase_max)
+            phase_max = std::fabs(loop.phase);
+        tail_f.push_back(dut->f + (kick ? 0.5 * DcoModel::KICK_CELLS : 0.0));
+        tail_raw.push_back(dut->f);
+        tail_c.push_back(dut->c);
+        if (tail_f.size() > TAIL) {
+            tail_f.erase(tail_f.begin()); tail_raw.erase(tail_raw.begin());
+            tail_c.erase(tail_c.begin());
+        }
+        if (trace)
+            std::fprintf(stderr, "%6llu st=%d en=%d c=%2d f=%3d dec=%d kick=%d lock=%d lol=%d "
+                         "phase=%8.2f\n", (unsigned long long)cyc, dut->state, dut->en, dut->c,
+                         dut->f, int(cmp), int(kick), dut->lock, dut->lol, loop.phase);
+        ++cyc;
+    }
+    void run(int cycles) { for (int i = 0; i < cycles; ++i) tick(); }
+    void dco_shift(double codes) { dco.off += codes * dco.lsb[dut->c]; }
+
+    // checks at the end of a run in lock
+    void check_locked(const std::string &name, int lock_limit) {
+        int n = dut->n, c = dut->c;
+        double fr = dco.code_for(c, n);
+        double fm = 0, fe = 0;
+        bool c_steady = true;
+        for (size_t i = 0; i < tail_f.size(); ++i) {
+            fm += tail_raw[i]; fe += tail_f[i];
+            if (tail_c[i] != c) c_steady = false;
+        }
+        fm /= tail_raw.size(); fe /= tail_f.size();
+        check(lock_cycle >= 0 && lock_cycle <= lock_limit, name, "lock time, cycles",
+              lock_cycle, lock_limit);
+        if (lock_limit == LOCK_LIMIT && lock_cycle > g_lock_worst) g_lock_worst = lock_cycle;
+        check(dut->lock, name, "lock at the end", dut->lock, 1);
+        check(!dut->lol, name, "no loss of lock", dut->lol, 0);
+        check(!wrap, name, "no wrap of c or f", wrap, 0);
+        check(c_steady, name, "c steady at the end", c, c);
+        check(fr >= 0 && fr <= 255, name, "the final band holds the target (code)", fr, 128);
+        check(std::fabs(fm - fr) <= CODE_TOL, name, "mean f within 4 codes of the target", fm, fr);
+        check(std::fabs(fe - fr) <= 1.0, name, "mean f with the kick within 1 code", fe, fr);
+    }
+
+    std::unique_ptr<VerilatedContext> ctx;
+    std::unique_ptr<Vbeglo_ctrl> dut;
+    DcoModel dco;
+    Loop loop;
+    double d0_codes;
+    double drift = 0.0;   // codes a cycle added to every band's period (temperature drift)
+    uint64_t cyc = 0, t_mark = 0;
+    bool was_enr = false, wrap = false, acq_states_seen = false;
+    int lock_cycle = -1, carries = 0, en_low_cycles = 0;
+    double phase_max = 0.0;   // ps, largest |phase error| in tracking once locked
+    bool trace = false;
+    std::vector<double> tail_f;
+    std::vector<int> tail_raw, tail_c;
+};
+
+constexpr double SIGMA = 0.3;   // ps rms of ring noise a cycle
+const double BIAS[3] = {-15.0, 0.0, 15.0};
+
+std::string nm(const char *fmt, int a, int b, double d) {
+    char buf[96];
+    std::snprintf(buf, sizeof buf, fmt, a, b, d);
+    return buf;
+}
+
+// cold start: reset, the ratio written at once (it restarts), lock within 4 us
+void case_cold() {
+    for (int n = 10; n <= 20; ++n)
+        for (double b : BIAS) {
+            std::string name = nm("cold N=%d seed=%d d0=%+.0f", n, 1000 + n, b);
+            Run r(1000 + n, b, SIGMA);
+            r.trace = traced(name);
+            r.set_bias(40, n);
+            r.reset();
+            if (n != 20) { r.write(0, n); r.mark(); }
+            r.run(1600);
+            r.check_locked(name, LOCK_LIMIT);
+            // D7: the learned band step (STEP) against the difference of the target's codes in
+            // the final band and the neighbour it was learned with (either side)
+            int c = r.dut->c, n = r.dut->n, step = r.read(7);
+            double below = c > 0 ? r.dco.code_for(c - 1, n) - r.dco.code_for(c, n) : 1e9;
+            double above = c < 63 ? r.dco.code_for(c, n) - r.dco.code_for(c + 1, n) : 1e9;
+            double best = std::fabs(step - below) < std::fabs(step - above) ? below : above;
+            check(std::fabs(step - best) <= 4.0, name, "learned band step within 4 codes",
+                  step, best);
+        }
+}
+
+// every fine code of band 51 (N = 20's start band) as the target
+void case_sweep() {
+    for (int ft = 0; ft <= 255; ++ft)
+        for (double b : BIAS) {
+            std::string name = nm("sweep c=51 f=%d n=%d d0=%+.0f", ft, 20, b);
+            Run r(7, b, SIGMA);
+            r.trace = traced(name);
+            r.dco.place(51, ft, 20);
+            r.set_bias(51, 20);
+            r.reset();
+            r.run(1600);
+            r.check_locked(name, LOCK_LIMIT);
+            // D7: the learned band step (STEP) against the difference of the target's codes in
+            // the final band and the neighbour it was learned with (either side)
+            int c = r.dut->c, n = r.dut->n, step = r.read(7);
+            double below = c > 0 ? r.dco.code_for(c - 1, n) - r.dco.code_for(c, n) : 1e9;
+            double above = c < 63 ? r.dco.code_for(c, n) - r.dco.code_for(c + 1, n) : 1e9;
+            double best = std::fabs(step - below) < std::fabs(step - above) ? below : above;
+            check(std::fabs(step - best) <= 4.0, name, "learned band step within 4 codes",
+                  step, best);
+        }
+}
+
+// the slowest and the fastest band: the coarse search runs from band 51 to the end
+void case_ends() {
+    const int fts[] = {12, 32, 64, 128, 192, 224, 243};
+    for (int ct : {0, 63})
+        for (int ft : fts)
+            for (double b : BIAS) {
+                std::string name = nm("ends c=%d f=%d d0=%+.0f", ct, ft, b);
+                Run r(11, b, SIGMA);
+                r.trace = traced(name);
+                r.dco.place(ct, ft, 20);
+                r.set_bias(ct, 20);
+                r.reset();
+                r.run(2400);
+                r.check_locked(name, 2 * LOCK_LIMIT);
+            }
+}
+
+// warm start: band override and fine preset, then the ratio write; no acquisition
+void case_warm() {
+    for (double b : BIAS) {
+        std::string name = nm("warm c=%d f=%d d0=%+.0f", 40, 147, b);
+        Run r(21, b, SIGMA);
+        r.trace = traced(name);
+        r.dco.place(40, 150.4, 20);
+        r.set_bias(40, 20);
+        r.reset();
+        r.write(1, 0x80 | 40);
+        r.write(2, 147);
+        r.write(3, 0x01);
+        r.mark();
+        r.write(0, 20);
+        r.run(600);
+        r.check_locked(name, 200);
+        check(!r.acq_states_seen, name, "no acquisition state after the warm-start write",
+              r.acq_states_seen, 0);
+        check(r.en_low_cycles == 1, name, "one aligned restart (en low one cycle)",
+              r.en_low_cycles, 1);
+        check(r.dut->c == 40, name, "c as written", r.dut->c, 40);
+    }
+}
+
+// refused ratio writes keep the ratio, set error, restart nothing; CTRL[6] clears; 12 restarts
+void case_refuse() {
+    std::string name = "refuse";
+    Run r(31, 0.0, SIGMA);
+    r.trace = traced(name);
+    r.reset();
+    r.run(1200);
+    check(r.dut->lock && r.dut->state == ST_TRACK, name, "locked at N = 20 first", r.dut->lock, 1);
+    for (int bad : {25, 9, 0, 255}) {
+        r.mark();
+        r.write(0, bad);
+        r.run(50);
+        check(r.dut->n == 20, name, "ratio kept after a refused write", r.dut->n, 20);
+        check(r.dut->err, name, "error set by a refused write", r.dut->err, 1);
+        check(r.en_low_cycles == 0 && r.dut->state == ST_TRACK, name, "no restart",
+              r.en_low_cycles, 0);
+        check(r.dut->lock, name, "lock kept", r.dut->lock, 1);
+        check(r.read(0) == 20, name, "RATIO reads 20", r.read(0), 20);
+        check((r.read(4) & 0x04) != 0, name, "STATUS.error reads 1", r.read(4), 4);
+        r.write(3, 0x40);
+        check(!r.dut->err && (r.read(4) & 0x04) == 0, name, "error cleared by CTRL[6]",
+              r.dut->err, 0);
+    }
+    r.write(0, 12);
+    r.mark();
+    r.run(1400);
+    check(r.dut->n == 12, name, "ratio 12 taken", r.dut->n, 12);
+    r.check_locked("refuse then N=12", LOCK_LIMIT);
+    // CTRL[7] restarts acquisition at the same ratio
+    r.mark();
+    r.write(3, 0x80);
+    check(r.dut->state == 0 && !r.dut->lock, "ctrl restart", "restart state, lock cleared",
+          r.dut->state, 0);
+    r.run(1400);
+    check(r.acq_states_seen, "ctrl restart", "acquisition ran again", r.acq_states_seen, 1);
+    r.check_locked("ctrl restart N=12", LOCK_LIMIT);
+}
+
+// band override without the fine preset: fine acquisition in the given band, c never moves
+void case_override() {
+    for (double b : BIAS) {
+        std::string name = nm("override c=%d f=%d d0=%+.0f", 33, 100, b);
+        Run r(61, b, SIGMA);
+        r.trace = traced(name);
+        r.dco.place(33, 100.3, 20);
+        r.set_bias(33, 20);
+        r.reset();
+        r.write(1, 0x80 | 33);
+        r.mark();
+        r.write(0, 20);
+        bool c_fixed = true;
+        for (int i = 0; i < 1200; ++i) {
+            r.tick();
+            if (r.dut->c != 33) c_fixed = false;
+        }
+        check(c_fixed, name, "c stays at the override", r.dut->c, 33);
+        r.check_locked(name, LOCK_LIMIT);
+    }
+}
+
+// loss of lock: locked under band override, then a step of 24 codes: a run of equal decisions
+void case_lol() {
+    std::string name = "lol";
+    Run r(41, 0.0, SIGMA);
+    r.trace = traced(name);
+    r.dco.place(30, 128.2, 20);
+    r.reset();
+    r.write(1, 0x80 | 30);
+    r.write(2, 126);
+    r.write(3, 0x01);
+    r.write(0, 20);
+    r.run(400);
+    check(r.dut->lock && !r.dut->lol, name, "locked before the step", r.dut->lock, 1);
+    r.dco_shift(24.0);
+    r.run(100);
+    check(r.dut->lol, name, "loss of lock after a 24-code step", r.dut->lol, 1);
+    r.run(800);
+    check(r.dut->lol, name, "loss of lock sticky", r.dut->lol, 1);
+    check(r.dut->lock, name, "lock regained after the step", r.dut->lock, 1);
+    check((r.read(4) & 0x02) != 0, name, "STATUS.lol reads 1", r.read(4), 2);
+}
+
+// drift: the target moves slowly through the guard bands; carries keep lock (D7)
+void case_drift() {
+    for (int dir : {+1, -1})
+        for (int ft : {128, 180, 70}) {
+            std::string name = nm("drift dir=%+d f=%d d0=%.0f", dir, ft, 0.0);
+            Run r(51 + ft, 0.0, SIGMA);
+            r.trace = traced(name);
+            r.dco.place(45, ft, 20);
+            r.reset();
+            r.run(1200);
+            check(r.dut->lock, name, "locked before the drift", r.dut->lock, 1);
+            int c_before = r.dut->c;
+            r.drift = dir * 0.05;        // codes a cycle: 200 codes in 4000 cycles
+            r.phase_max = 0.0;
+            r.run(4000);
+            r.drift = 0.0;
+            r.run(400);
+            r.lock_cycle = 0;            // lock time is not this case's figure
+            check(r.carries >= 1, name, "a drift carry made", r.carries, 1);
+            check(r.phase_max <= 100.0, name, "phase excursion over the carries, ps (D7 target)",
+                  r.phase_max, 100.0);
+            std::fprintf(stderr, "%s: %d carries, phase excursion %.1f ps, band step %d\n",
+                         name.c_str(), r.carries, r.phase_max, r.read(7));
+            check(std::abs(int(r.dut->c) - c_before) >= 1, name, "c moved by the carry",
+                  r.dut->c, c_before + dir);
+            r.check_locked(name, LOCK_LIMIT);
+        }
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+    Verilated::commandArgs(argc, argv);
+    struct { const char *name; void (*fn)(); } cases[] = {
+        {"cold", case_cold}, {"sweep", case_sweep}, {"ends", case_ends}, {"warm", case_warm},
+        {"refuse", case_refuse}, {"override", case_override}, {"lol", case_lol},
+        {"drift", case_drift},
+    };
+    for (auto &k : cases) {
+        int before = g_failures, checks = g_checks;
+        k.fn();
+        std::fprintf(stderr, "case %-8s checks %5d  failed %d\n", k.name, g_checks - checks,
+                     g_failures - before);
+    }
+    std::fprintf(stderr, "runs %ld, checks %d; fine rail moves %ld, neighbour-band passes %ld, "
+                 "drift carries %ld; worst lock time of the cold, sweep and warm runs %d cycles "
+                 "(%.2f us)\n", g_runs, g_checks, g_rail_moves, g_neighbour, g_carries,
+                 g_lock_worst, g_lock_worst * 0.004);
+    std::printf("failures = %d\n", g_failures);
+    return 0;
+}

@@ -2,10 +2,12 @@
 """DCO bench (`dco`, a signoff command bench): tuning, fine steps, kick, power and restart delay.
 
 Three transients on dco (dco_core + dco_bank), 1 fF on out, codes set by PWL (benches/dcolib.py):
-  cal    c=63 f=255 and c=0 f=0, 2 ps step: scales the window estimate to this corner.
-  bands  every band's two ends (f=0 and f=255, kick 0), 64 x 2 codes, 2 ps step.
+  cal    c=63 f=255 and c=0 f=0, 3 ps cap: scales the window estimate to this corner.
+  bands  every band's two ends (f=0 and f=255, kick 0), 64 x 2 codes, 3 ps cap.
   fine   all 256 fine codes of the band holding 5.0 GHz, its mid code with kick 1, the power window,
-         and the major carries of the band holding 2.5 GHz; 1 ps step.
+         two drift windows (255 -> 0 and 0 -> 255, held 22 periods each), and the major carries of the
+         band holding 2.5 GHz; 1 ps cap.
+A fine code changes while the ring runs; its period is measured after 0.45 period of settling.
 Each coarse change parks and restarts the ring (so no coarse change is made while it runs: D7 is not
 addressed here). Periods come from cubic-interpolated out crossings at vdd/2 (dcolib.crossings).
 
@@ -29,6 +31,9 @@ Figures (stdout, `name = number`):
   kick_codes          kick effect at band_5g, f=128, in that band's LSBs
   power_mw            supply power of dco at the fine code nearest 5.0 GHz
   d0_ps               ref rise at vdd/2 (en high) to the first rising out edge
+  drift_ps            largest |first settled period - the period 20 periods later| after the code
+                      changes 255 -> 0 and 0 -> 255 in the 5 GHz band (a bank with memory drifts here)
+  coarse_step_ratio   largest / mean coarse step (evenness of the bands)
 """
 import os
 import sys
@@ -38,6 +43,24 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dcolib as L  # noqa: E402
+
+
+BAND_STEP = 3e-12   # band ends: a 3 ps cap (the solver's own control takes about 1 ps near edges)
+FINE_STEP = 1e-12   # fine codes: 1 ps with reltol 1e-3 keeps a near-uniform grid; steps scatter about
+#                     0.015 LSB (against a reltol 1e-4 run); 2 ps scattered them by 0.3 LSB
+DRIFT_N = 22        # periods a drift window holds: the first settled period against the 21st
+
+
+def drift_of(vec, w, vdd):
+    """(first settled period, the period 20 periods later) of one long window, from out crossings of one
+    polarity after the settling time (the same measure as dcolib.periods)."""
+    t = vec["time"]
+    v = vec["v(out)"]
+    e = np.sort(np.concatenate([L.crossings(t, v, vdd / 2, True), L.crossings(t, v, vdd / 2, False)]))
+    x = e[(e >= w[5]) & (e < w[4])]
+    if len(x) < 43:
+        raise RuntimeError(f"drift window c={w[0]} f={w[1]}: {len(x)} settled edges")
+    return x[2] - x[0], x[42] - x[40]
 
 
 def log(msg):
@@ -60,7 +83,7 @@ def main():
 
     # --- cal: scale the tt window estimate to this corner (fast and slow ends separately)
     pc, _ = L.measure(header, netlist, [(63, 255, 0), (0, 0, 0)], wd, vdd,
-                      est=lambda c, f, k: 1.7 * L.est_period(c, f, k), name="cal", n_meas=2, maxstep=2e-12)
+                      est=lambda c, f, k: 1.6 * L.est_period(c, f, k), name="cal", n_meas=1, maxstep=BAND_STEP)
     k_hi = pc[0] / L.est_period(63, 255, 0)
     k_lo = pc[1] / L.est_period(0, 0, 0)
 
@@ -73,7 +96,7 @@ def main():
     for i, c in enumerate(range(63, -1, -1)):
         fs = (255, 0) if i % 2 == 0 else (0, 255)
         codes += [(c, fs[0], 0), (c, fs[1], 0)]
-    pb, d0 = L.measure(header, netlist, codes, wd, vdd, est=est, name="bands", maxstep=2e-12)
+    pb, d0 = L.measure(header, netlist, codes, wd, vdd, est=est, name="bands", maxstep=BAND_STEP)
     P0 = np.zeros(64)
     P255 = np.zeros(64)
     for (c, f, _), p in zip(codes, pb):
@@ -98,25 +121,33 @@ def main():
     c25 = h25[0] if h25 else 0
     f5 = int(round(h5[1])) if h5 else 128
 
-    # --- fine: all 256 codes of the 5 GHz band, kick, power, the 2.5 GHz band's major carries
-    fine = [(c5, f, 0) for f in range(256)]
+    # --- fine: all 256 codes of the 5 GHz band; kick; power; drift after the two largest code changes
+    # (255 -> 0 and 0 -> 255, each held DRIFT_N periods); the 2.5 GHz band's major carries
+    fine = [(c5, 0, 0)] + [(c5, f, 0) for f in range(256)]          # first window: settling after t = 0
     fine += [(c5, 128, 0), (c5, 128, 1), (c5, f5, 0)]
+    i_drift = len(fine)
+    fine += [(c5, 0, 0, DRIFT_N), (c5, 255, 0, DRIFT_N)]
     carries = [(c25, f, 0) for f in (63, 64, 127, 128, 191, 192)]
     codes2 = fine + carries
     w = L.plan(codes2, lambda c, f, k: P0[c] + (P255[c] - P0[c]) * f / 255 - (0.5e-12 if k else 0), n_meas=1)
-    vec = L.run_retry(lambda ms: L.deck(header, netlist, w, maxstep=ms), wd, "fine", 1e-12)
-    pf = L.periods(vec, w, vdd, 1)
-    power = L.supply_power(vec, w, vdd, len(fine) - 1)
-    log(f"fine done ({time.time() - t0:.0f} s)")
+    vec = L.run_retry(lambda ms, o: L.deck(header, netlist, w, maxstep=ms, opts=o), wd, "fine", FINE_STEP)
+    wn = [x for i, x in enumerate(w) if i not in (i_drift, i_drift + 1)]
+    pf_n = L.periods(vec, wn, vdd, 1)
+    pf = np.concatenate([pf_n[:i_drift], [np.nan, np.nan], pf_n[i_drift:]])
+    power = L.supply_power(vec, w, vdd, i_drift - 1)
+    drift = [drift_of(vec, w[i], vdd) for i in (i_drift, i_drift + 1)]
+    log(f"fine done ({time.time() - t0:.0f} s); drift first/20th period (ps): "
+        + "; ".join(f"{a * 1e12:.4f}/{b * 1e12:.4f}" for a, b in drift))
 
-    P5 = pf[:256]
+    P5 = pf[1:257]
     steps5 = P5[:-1] - P5[1:]                        # positive = faster with larger f
     lsb5 = (P5[0] - P5[255]) / 255
     ratio = np.max(np.abs(steps5)) / lsb5
-    kick_codes = (pf[256] - pf[257]) / lsb5
-    pc25 = pf[len(fine):]
+    kick_codes = (pf[257] - pf[258]) / lsb5
+    pc25 = pf[i_drift + 2:]
     carry_steps = np.array([pc25[0] - pc25[1], pc25[2] - pc25[3], pc25[4] - pc25[5]])
     carry_pct = np.max(np.abs(carry_steps) / pc25[[1, 3, 5]]) * 100
+    drift_ps = max(abs(a - b) for a, b in drift) * 1e12
 
     # bands reaching into 2.5..5.0 GHz
     inband = [c for c in range(64) if P255[c] <= 1 / 2.5e9 and P0[c] >= 1 / 5.0e9]
@@ -150,7 +181,8 @@ def main():
             ("fine_step_pct", fine_step_pct), ("lsb_ps", lsb5 * 1e12),
             ("coarse_step_max_ps", np.max(cstep) * 1e12), ("coarse_step_min_ps", np.min(cstep) * 1e12),
             ("band_5g", c5), ("band_2g5", c25), ("fine_step_ratio", ratio), ("kick_codes", kick_codes),
-            ("power_mw", power * 1e3), ("d0_ps", d0 * 1e12)]
+            ("power_mw", power * 1e3), ("d0_ps", d0 * 1e12), ("drift_ps", drift_ps),
+            ("coarse_step_ratio", np.max(cstep) / np.mean(cstep))]
     bad = [n for n, v in figs if not np.isfinite(v)]
     for n, v in figs:
         print(f"{n} = {v:.6g}")

@@ -18,8 +18,9 @@ T_PARK = 450e-12        # a coarse change parks the ring this long: longer than 
 
 
 def est_period(c, f=128, kick=0):
-    """Rough tt period in s (fixed path, 3.7 ps a band and 8 ps of bank, one way); sizes windows only."""
-    return 2 * (61e-12 + 3.7e-12 * (63 - c) + 8.1e-12 * (255 - f) / 255 + 0.25e-12 * (1 - kick))
+    """Rough tt period in s (measured at tt: 7.04 ps a band, 13.1 ps of bank, 0.6 ps of kick); sizes
+    windows only."""
+    return 131.4e-12 + 7.04e-12 * (63 - c) + 13.1e-12 * (255 - f) / 255 + 0.6e-12 * (1 - kick)
 
 
 def read_raw(path):
@@ -56,36 +57,40 @@ def crossings(t, v, level, rising=True):
     return out
 
 
-def plan(codes, est, n_meas=1, guard=0.2, margin=1.04, park=None):
+def plan(codes, est, n_meas=1, guard=0.45, margin=1.04, park=None):
     """Windows for a list of (c, f, kick) codes: (c, f, kick, t_start, t_end, t_settled, restart, t_restart).
+    A code may carry a fourth element, the periods to hold it (default n_meas).
     est(c, f, kick) is the expected period. A window whose coarse code differs from the previous one parks
     the ring (en low, ref rise), changes the code and restarts it (ref rise) after park(period) s, so a
     coarse change never leaves extra edges in the ring, and the first period after the restart is measured.
-    Otherwise the code changes while the ring runs and guard periods are skipped. Periods are measured
+    Otherwise the code changes while the ring runs and guard periods are skipped (0.45: the largest bit's
+    gate drivers and the PWL edge take about 60 ps; 0.2 left a 127 -> 128 step of 2.6 LSB). Periods are measured
     between out edges of one polarity over either polarity (see periods()), so a window holds the wait for
     the first edge (half a period at most), n_meas periods, and margin."""
     park = park or (lambda p: 0.6 * p + 60e-12)
     t = T_RESTART - 20e-12
     out = []
     prev_c = None
-    for c, f, k in codes:
+    for code in codes:
+        c, f, k = code[:3]
+        n = code[3] if len(code) > 3 else n_meas
         p = est(c, f, k)
         if prev_c is None:
             ts = T_RESTART + 10e-12
-            out.append((c, f, k, t, ts + margin * (n_meas + 0.6) * p, ts, False, None))
+            out.append((c, f, k, t, ts + margin * (n + 0.6) * p, ts, False, None))
         elif c != prev_c:
             tr = t + park(p)
             ts = tr + 10e-12
-            out.append((c, f, k, t, ts + margin * (n_meas + 0.6) * p, ts, True, tr))
+            out.append((c, f, k, t, ts + margin * (n + 0.6) * p, ts, True, tr))
         else:
             ts = t + guard * p
-            out.append((c, f, k, t, ts + margin * (n_meas + 0.5) * p, ts, False, None))
+            out.append((c, f, k, t, ts + margin * (n + 0.5) * p, ts, False, None))
         t = out[-1][4]
         prev_c = c
     return out
 
 
-def deck(header, netlist, windows, maxstep=1e-12, reltol=1e-3, cload=1e-15, title="dco codes"):
+def deck(header, netlist, windows, maxstep=1e-12, reltol=1e-3, cload=1e-15, title="dco codes", opts=""):
     """The ngspice deck: DCO, 1 fF on out, ref/en restart, code bits by PWL, one transient."""
     # first window codes apply from t = 0 so the parked ring starts on them
     lines = [f"* {title}", f".include {header}", f".include {netlist}", f".include {ROOT}/cells/dco.sp",
@@ -101,9 +106,9 @@ def deck(header, netlist, windows, maxstep=1e-12, reltol=1e-3, cload=1e-15, titl
         lines.append(f"vf{k} f{k} 0 " + _pwl_from(windows, lambda w, k=k: (w[1] >> k) & 1))
     lines.append("vk kick 0 " + _pwl_from(windows, lambda w: w[2] & 1))
     tstop = windows[-1][4]
-    lines += [f".options method=trap reltol={reltol:g}",
+    lines += [f".options method=trap reltol={reltol:g} {opts}".rstrip(),
               f".tran {maxstep / 4:.3e} {tstop:.4e} 0 {maxstep:.3e} uic",
-              ".save v(out) v(enr) v(ref) i(vdd)", ".end"]
+              ".save v(out) v(enr) v(ref) v(xd.mid) i(vdd)", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -207,22 +212,29 @@ def first_edge(vec, vdd):
 
 def measure(header, netlist, codes, workdir, vdd, est=None, name="codes", n_meas=1, maxstep=1e-12,
             reltol=1e-3):
-    """Periods (s) of a list of (c, f, kick) codes in one transient, and d0 (s).
+    """Periods (s) of a list of (c, f, kick) codes in one transient, and d0 (s). The first code is held
+    once more before the list (the bank's drivers settle from t = 0 during it) and not returned.
     est(c, f, kick) gives each window's expected period (est_period, a tt guess, when not given:
     pass a measured one at other corners)."""
+    codes = [codes[0]] + list(codes)     # the first window settles the bank's drivers after t = 0: dropped
     w = plan(codes, est or est_period, n_meas=n_meas)
-    vec = run_retry(lambda ms: deck(header, netlist, w, maxstep=ms, reltol=reltol), workdir, name, maxstep)
-    return periods(vec, w, vdd, n_meas), first_edge(vec, vdd)
+    vec = run_retry(lambda ms, o: deck(header, netlist, w, maxstep=ms, reltol=reltol, opts=o), workdir, name,
+                    maxstep)
+    return periods(vec, w, vdd, n_meas)[1:], first_edge(vec, vdd)
+
+
+RETRY_OPTS = "chgtol=1e-17 minbreak=1e-14"
 
 
 def run_retry(make_deck, workdir, name, maxstep):
-    """run() at maxstep; if ngspice stops (a 2 ps step met 'timestep too small' once at tt, at a
-    restart), once more at half the step. Raises when the second run fails too."""
+    """run() at maxstep; if ngspice stops ('timestep too small' at a restart or a code edge), once more
+    with chgtol 1e-17 C (the default 1e-14 C is far above a node's charge here) and minbreak 1e-14 s.
+    make_deck(maxstep, opts) returns the deck. Raises when the second run fails too."""
     try:
-        return run(make_deck(maxstep), workdir, name)
+        return run(make_deck(maxstep, ""), workdir, name)
     except RuntimeError as e:
-        print(f"[dcolib] {e}; again at {maxstep / 2:.2g} s", file=sys.stderr, flush=True)
-        return run(make_deck(maxstep / 2), workdir, name + "_half")
+        print(f"[dcolib] {e}; again with {RETRY_OPTS}", file=sys.stderr, flush=True)
+        return run(make_deck(maxstep, RETRY_OPTS), workdir, name + "_retry")
 
 
 def codes_for(header, netlist, f_target_hz, workdir, vdd, band_ends=None):

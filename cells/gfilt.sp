@@ -1,15 +1,16 @@
 * gfilt: buffer-capacitor-AND glitch filter on the PFD's up output: uo = up AND (up delayed).
-*   The delay matches the PFD's reset path gate for gate (pfd.sp: the reset gate rst, the nand4
-*   with its enable hold, then the inverters rd1, rstd into the output gate): here a replica of
-*   rst (same devices, same stack order, same load), the replica of rd1 (rrb), and the AND
-*   (nand, inverter) in place of rstd; plus a capacitor increment. So m = dt_f - t_rst is a
+*   The delay matches the PFD's reset path gate for gate (in the pfd cell: the reset gate rst,
+*   the nand4 with its enable hold, then the inverters rd1, rstd into the output gate): here a
+*   replica of rst (same devices, same stack order, same load), the replica of rd1 (rrb), and the
+*   AND (nand, inverter) in place of rstd; plus a capacitor increment. So m = dt_f - t_rst is a
 *   difference of like gates and tracks the corners (D3): a pulse of up passes only when it is
 *   longer than the reset's share of it by more than m, i.e. only when fb is late by more than m.
 *   The AND is uo = not(nand(up, rrb)), rrb = not(rr): rr is the replica's output (up delayed,
 *   inverted).
 * Ports: vdd vss up uo
-* Sizes: as the PFD's decision path (l=20n: the pulses near the threshold are about 20 ps wide;
-*   8-fin PMOS, 12-fin NMOS, four times the first cut, for mismatch: review case 2, see pfd.sp).
+* Sizes: as the PFD's decision path (l=20n: the pulses near the threshold are 14..24 ps wide;
+*   8-fin PMOS, 12-fin NMOS, four times the first cut, for mismatch: review case 2, see the pfd
+*   cell).
 *   In the first cut (2..3 fins, 0.1 fF increment) the filter gave most of the spread of m:
 *   sigma(m) 1.2 ps at tt from gfilt's devices alone (8 seeds), led by rrb's PMOS, which turns on
 *   from the slow fall of rr (stack plus increment).
@@ -36,9 +37,9 @@ Nl_g5_n lg5 rr vss vss nmos_lvt nfin=2 l=40n
 Nl_g6_p lg6 rr vdd vdd pmos_lvt nfin=2 l=40n
 Nl_g6_n lg6 rr vss vss nmos_lvt nfin=2 l=40n
 
-* the capacitor increment: sets m at tt (4.1 ps at tt, 3.1 at ff_cold, 5.6 at ss_hot in the
-* bench's bisection; the datasheet gives m at each corner). 0.4 fF centres m between its two
-* mismatch limits: m - 4 sigma > 0 at ff, m + 4 sigma + least pulse <= 12 ps at ss
+* the capacitor increment: sets m (bench: 3.9 ps at tt, 2.9 at ff_cold, 5.2 at ss_hot). 0.4 fF
+* places m between its two mismatch limits: m - 4 sigma > 0 (tightest at ff_cold: 0.8 ps) and
+* m + 4 sigma + least pulse <= 12 ps (tightest at ss_hot: 10.2 ps)
 Cinc rr vss {0.4f*cspread}
 
 * rrb = not(rr): up delayed, upright again; the replica of rd1 (same devices)

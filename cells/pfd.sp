@@ -16,15 +16,16 @@
 *   fins the bench's seed loop gave sigma(m) = 1.3 ps at tt (6 seeds), with m = 4.8 ps, so
 *   m - 4 sigma < 0. The path is now 8 fins (PMOS) and 12 fins (NMOS of stacks and the output
 *   inverters), four times the first cut: sigma(vt) halves, and the fixed wire loads weigh less,
-*   so the delays shrink too. The input inverters stay at 4 fins: they load the divider's fb
-*   driver and the reference buffer. The arming latches (g3..g6) and the enable delay are off
-*   that path: g5, g6 and the enable delay 1..2 fins at l=40n; g3, g4 4 fins at l=20n, since they
-*   drive the large reset and output gates and must fall before the reset releases (below).
+*   so the delays shrink too (bench, 20 seeds: sigma(m) 0.66 ps at tt, 0.53 at ff_cold, 0.86 at
+*   ss_hot). The input inverters stay at 4 fins: they load the divider's fb driver and the
+*   reference buffer. The arming latches (g3..g6) and the enable delay are off that path: g5, g6
+*   and the enable delay 1..2 fins at l=40n; g3, g4 4 fins at l=20n, since they drive the large
+*   reset and output gates and must fall before the reset releases (below).
 .subckt pfd vdd vss en ref fb up dn
 
 * input inverters: the 9-NAND core acts on falling edges, so ref and fb are inverted (ri, vi);
 * they also give both inputs the same single-inverter load (4 fins: about 0.3 fF on fb, which the
-* divider's 6/3-fin driver takes; each drives g1 or g2 and the reset gate, fan-out about 4)
+* divider's 6/3-fin driver takes; each drives g1 or g2, 8 + 8 fins of gate)
 Nri_p ri ref vdd vdd pmos_lvt nfin=4 l=20n
 Nri_n ri ref vss vss nmos_lvt nfin=4 l=20n
 Nvi_p vi fb vdd vdd pmos_lvt nfin=4 l=20n
@@ -45,8 +46,8 @@ Ng2_nb g2x db vss vss nmos_lvt nfin=8 l=20n
 * g3 = nand(g1, g5), g5 = nand(g3, rst): the ref-side arming latch (off the decision path).
 * g3 = 0 marks "ref edge taken": at a restart it must fall from the ref edge that raised en before
 * rstd releases the output gate, or that edge sets up. g3 drives rst and ub (20 fins of gate each):
-* 4 fins at l=20n (with 1 fin at l=40n it lost that race: see notes). g5 drives only g3: 2 fins,
-* l=40n (gfilt's replica carries its gate load on rr)
+* 4 fins at l=20n (at 1 fin, l=40n it lost that race and the restart edge set up). g5 drives only
+* g3: 2 fins, l=40n (gfilt's replica carries its gate load on rr)
 Ng3_pa g3 g1 vdd vdd pmos_lvt nfin=4 l=20n
 Ng3_pb g3 g5 vdd vdd pmos_lvt nfin=4 l=20n
 Ng3_na g3 g1 g3x vss nmos_lvt nfin=4 l=20n

@@ -45,7 +45,9 @@ Ncl_nb clx d4 vss vss nmos_lvt nfin=1 l=40n
 * delay budget needs l=20n); q inverter skewed high (PMOS 4 fins, NMOS 1 fin, l=20n: q rises
 * fast, and falls only at the clear, which has nanoseconds); keeper pull-up two 1-fin l=40n
 * PMOS in series (half the weakest single device), keeper pull-down 1 fin l=40n. Clear: a PMOS
-* on sb (2 fins, l=20n) that overpowers the keeper's pull-down.
+* on sb (2 fins, l=20n) that overpowers the keeper's pull-down. Least pulse caught (bench):
+* 1.1..1.5 ps over the five corners (the first cut, 4-fin set, 2/2-fin q inverter and a single
+* keeper PMOS, needed 2.6 ps at tt and 3.2 at ss_hot).
 Nset sb uo vss vss nmos_lvt nfin=8 l=20n
 Nclr sb clrb vdd vdd pmos_lvt nfin=2 l=20n
 Nq_p q sb vdd vdd pmos_lvt nfin=4 l=20n

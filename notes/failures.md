@@ -28,3 +28,78 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   came on clock edge N after the restart, i.e. one DCO period early (d0 = first-edge delay - T).
   Fix: first fb edge on clock edge N + 1, so d0 is the ring's and divider's first-edge delay (tens of
   ps) at every ratio (D4).
+
+## Logic (rtl/, tb/)
+- **Loss of lock fired before lock** for targets near c = 0 or 63 with a restart bias. Cause: after the
+  last restart the phase starts at d0, and pulling it in drove f to a rail where no carry is possible.
+  Fix: loss of lock is armed only once lock has been reached since the restart.
+- **The learned band step was off by up to 12 codes.** Cause: an 8-comparison reading biased by d0 can go
+  the wrong way by the difference in bias between 8- and 16-comparison readings, and a binary search
+  can't undo a wrong step. Fix: 8 comparisons only for the steps of 64 and 32; the step of 8 is taken
+  twice.
+- **Warm-start writes were lost in the bench.** Cause: the reset synchroniser holds the logic for two
+  ref rises after rst_n rises. Fix: the bench (and the loop deck) write from the third rise on.
+- **The co-simulation build gave no library.** Cause: vlnggen names its output `.so` for .sv sources
+  and exits 0 when the build fails. Fix: rtl/rtl.mk renames it and fails on a missing library; each
+  build runs in its own folder, since two builds at once in one checkout collided.
+
+## Divider and output buffer
+- **The operating point failed at ss_cold.** Cause: TSPC stack nodes between two off devices are set
+  only by leakage at -40 C. Fix: the divider's bench starts from a supply ramp (`uic`) with en = 0
+  presetting the divider; no shunt resistors in the cells.
+- **outbuf's duty was 46.5 % at ss_hot** with equal last-stage fins. Cause: P is weakest there. Fix:
+  last stage 54P/46N: 50.2..51.3 % at the five corners (no mismatch).
+- **The first fb edge came one clock period early against ref.** Cause: the first cut preset the
+  prescaler to A = 1. Fix: preset A = 0, B = 0, so fb rises on clock edge N counted from the restart's
+  own edge (edge N + 1 counted from 1).
+- **Caught on paper:** presetting the counter to S = 1 would raise fb the moment en rises. Fix: preset
+  S = 0, reload on S <= 1.
+
+## Detector (pfd, gfilt, uo_latch)
+- **up never fired after the first cycles of the sweep.** Cause: gates at l=40n with fan-outs of 3..4
+  have 15..20 ps edges, so up pulses of 10..25 ps were runts. Fix: the decision path at l=20n, and the
+  reset stretched by two inverters so that pulses near the threshold are full swing.
+- **m was 10..16 ps at tt.** Cause: the filter's NOR output (two PMOS in series driving the set
+  device) was slow, and the reset path had no counterpart in the filter. Fix: NAND + inverter, and the
+  filter's chain mirrors the reset path's inverters.
+- **ngspice stopped on "timestep too small" at points that moved with every option change, and the
+  operating point failed at ff_cold.** Cause: the default chgtol (1e-14 C) is about 100x a node's charge
+  here (0.2 fF x 0.7 V). Fix in the detector's bench: chgtol=1e-17, minbreak=1e-14, `uic`.
+
+## DCO, first round
+- **The operating point failed** (bistable flop, floating switch nodes). Fix: transient with `uic` from
+  a parked ring.
+- **The first segments broke the coarse binary weights** (31 -> 32 step of -1.3 ps one way). Cause: the
+  multiplexer adds 2.3..2.5 ps on the through path over the bypass. Fix: an l=20n first stage in each
+  chain; the first stages of bits 4 and 5 sized.
+- **The half step made with an ideal capacitor did not track the gates** (ratio 1.15 at ss_hot, 0.84 at
+  ff_cold). Cause: the capacitor follows cspread, not the process. Fix: a MOS gate load through a
+  transmission gate.
+- **The fixed path was too slow** (5.13 GHz at ss_hot). Cause: 2-fin multiplexer stages of about
+  9.5 ps. Fix: 3-fin stages, a larger NAND and an 18-fin taper.
+- **The period drifted for many cycles after a bank bit turned off** (0.1..0.5 ps at major carries, up
+  to 4 ps after 0 -> 255), so the fine step and overlap figures were wrong. Cause: with the switch at the
+  capacitor's foot, the off cell's switch node swings with mid by C/(C+Cx) x vdd (about 0.47 V), past
+  the rail by more than |Vt|, so the "off" switch conducts on each swing and the node's level creeps.
+  Fix: second round (below).
+
+## Whole loop
+- **The transistor loop's warm start was 2 % off frequency.** Cause: at the loop deck's 4 ps largest
+  step the simulated ring runs about 2 % slower than at 1 ps (203.9 against 200.0 ps at c = 53,
+  f = 153), so codes found by the DCO bench at 1 ps started the loop far from lock and the phase error
+  grew to 1.9 ns. Fix: the loop script finds its codes with its own numerics.
+- **"Timestep too small" at 268 ns, at a reference fall** (the kick switching with reltol 1e-3 and the
+  default chgtol). Fix: the loop script retries with chgtol=1e-15 and a damped trapezoid (xmu 0.4).
+
+## Detector, second round
+- **The latch missed 2 ps uo pulses** (it needed 2.6 ps at tt, 3.2 at ss_hot). Cause: the pulse pulls
+  sb to ground, but q (a 2/2-fin inverter) rose slowly while the keeper and the set device's coupling
+  pulled sb back. Fix: 8-fin set device, q skewed 4P/1N, keeper two 1-fin l=40n PMOS in series: it
+  catches 1.1..1.5 ps at the five corners.
+- **Mismatch could drive m negative** (m - 4 sigma < 0 at tt with the first cut, sigma 1.3 ps).
+  Cause: m is the difference of two ~20 ps paths of 2..3-fin devices, and the filter's slow node
+  (4-high stack plus the capacitor) into a 2-fin inverter turned threshold offsets into large delay
+  shifts. Fix: the decision path four times larger, the increment 0.4 fF: sigma 0.53..0.86 ps.
+- **After the resize the PFD no longer ignored the restart edge.** Cause: the 1-fin l=40n arming gates
+  now drove 40 fins, fell late, and let the ref edge that raised en set up. Fix: arming gates 4 fins
+  at l=20n (and their copies in the filter 2 fins at l=40n): no restart error at any corner.

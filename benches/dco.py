@@ -83,7 +83,8 @@ def main():
 
     # --- cal: scale the tt window estimate to this corner (fast and slow ends separately)
     pc, _ = L.measure(header, netlist, [(63, 255, 0), (0, 0, 0)], wd, vdd,
-                      est=lambda c, f, k: 1.6 * L.est_period(c, f, k), name="cal", n_meas=1, maxstep=BAND_STEP)
+                      est=lambda c, f, k: 1.6 * L.est_period(c, f, k), name="cal", n_meas=1, maxstep=BAND_STEP,
+                      opts=L.RETRY_OPTS)
     k_hi = pc[0] / L.est_period(63, 255, 0)
     k_lo = pc[1] / L.est_period(0, 0, 0)
 
@@ -96,7 +97,8 @@ def main():
     for i, c in enumerate(range(63, -1, -1)):
         fs = (255, 0) if i % 2 == 0 else (0, 255)
         codes += [(c, fs[0], 0), (c, fs[1], 0)]
-    pb, d0 = L.measure(header, netlist, codes, wd, vdd, est=est, name="bands", maxstep=BAND_STEP)
+    pb, d0 = L.measure(header, netlist, codes, wd, vdd, est=est, name="bands", maxstep=BAND_STEP,
+                       opts=L.RETRY_OPTS)     # at ss_hot the default options stopped both band runs
     P0 = np.zeros(64)
     P255 = np.zeros(64)
     for (c, f, _), p in zip(codes, pb):

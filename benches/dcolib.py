@@ -211,28 +211,32 @@ def first_edge(vec, vdd):
 
 
 def measure(header, netlist, codes, workdir, vdd, est=None, name="codes", n_meas=1, maxstep=1e-12,
-            reltol=1e-3):
+            reltol=1e-3, opts=""):
     """Periods (s) of a list of (c, f, kick) codes in one transient, and d0 (s). The first code is held
     once more before the list (the bank's drivers settle from t = 0 during it) and not returned.
     est(c, f, kick) gives each window's expected period (est_period, a tt guess, when not given:
-    pass a measured one at other corners)."""
+    pass a measured one at other corners). opts: extra .options for the first run (RETRY_OPTS: the
+    small-charge options from the start, as the band runs do)."""
     codes = [codes[0]] + list(codes)     # the first window settles the bank's drivers after t = 0: dropped
     w = plan(codes, est or est_period, n_meas=n_meas)
     vec = run_retry(lambda ms, o: deck(header, netlist, w, maxstep=ms, reltol=reltol, opts=o), workdir, name,
-                    maxstep)
+                    maxstep, first_opts=opts)
     return periods(vec, w, vdd, n_meas)[1:], first_edge(vec, vdd)
 
 
 RETRY_OPTS = "chgtol=1e-17 minbreak=1e-14"
 
 
-def run_retry(make_deck, workdir, name, maxstep):
+def run_retry(make_deck, workdir, name, maxstep, first_opts=""):
     """run() at maxstep; if ngspice stops ('timestep too small' at a restart or a code edge), once more
     with chgtol 1e-17 C (the default 1e-14 C is far above a node's charge here) and minbreak 1e-14 s.
-    make_deck(maxstep, opts) returns the deck. Raises when the second run fails too."""
+    make_deck(maxstep, opts) returns the deck; first_opts are the first run's (RETRY_OPTS: no second run).
+    Raises when the second run fails too."""
     try:
-        return run(make_deck(maxstep, ""), workdir, name)
+        return run(make_deck(maxstep, first_opts), workdir, name)
     except RuntimeError as e:
+        if first_opts == RETRY_OPTS:
+            raise
         print(f"[dcolib] {e}; again with {RETRY_OPTS}", file=sys.stderr, flush=True)
         return run(make_deck(maxstep, RETRY_OPTS), workdir, name + "_retry")
 

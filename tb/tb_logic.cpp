@@ -181,6 +181,16 @@ std::string nm(const char *fmt, int a, int b, double d) {
     return buf;
 }
 
+// D7: the learned band step (STEP) against the difference of the target's codes in the final
+// band and the neighbour it was learned with (either side)
+void check_band_step(Run &r, const std::string &name) {
+    int c = r.dut->c, n = r.dut->n, step = r.read(7);
+    double below = c > 0 ? r.dco.code_for(c - 1, n) - r.dco.code_for(c, n) : 1e9;
+    double above = c < 63 ? r.dco.code_for(c, n) - r.dco.code_for(c + 1, n) : 1e9;
+    double best = std::fabs(step - below) < std::fabs(step - above) ? below : above;
+    check(std::fabs(step - best) <= 4.0, name, "learned band step within 4 codes", step, best);
+}
+
 // cold start: reset, the ratio written at once (it restarts), lock within 4 us
 void case_cold() {
     for (int n = 10; n <= 20; ++n)
@@ -193,14 +203,7 @@ void case_cold() {
             if (n != 20) { r.write(0, n); r.mark(); }
             r.run(1600);
             r.check_locked(name, LOCK_LIMIT);
-            // D7: the learned band step (STEP) against the difference of the target's codes in
-            // the final band and the neighbour it was learned with (either side)
-            int c = r.dut->c, n = r.dut->n, step = r.read(7);
-            double below = c > 0 ? r.dco.code_for(c - 1, n) - r.dco.code_for(c, n) : 1e9;
-            double above = c < 63 ? r.dco.code_for(c, n) - r.dco.code_for(c + 1, n) : 1e9;
-            double best = std::fabs(step - below) < std::fabs(step - above) ? below : above;
-            check(std::fabs(step - best) <= 4.0, name, "learned band step within 4 codes",
-                  step, best);
+            check_band_step(r, name);
         }
 }
 
@@ -216,14 +219,7 @@ void case_sweep() {
             r.reset();
             r.run(1600);
             r.check_locked(name, LOCK_LIMIT);
-            // D7: the learned band step (STEP) against the difference of the target's codes in
-            // the final band and the neighbour it was learned with (either side)
-            int c = r.dut->c, n = r.dut->n, step = r.read(7);
-            double below = c > 0 ? r.dco.code_for(c - 1, n) - r.dco.code_for(c, n) : 1e9;
-            double above = c < 63 ? r.dco.code_for(c, n) - r.dco.code_for(c + 1, n) : 1e9;
-            double best = std::fabs(step - below) < std::fabs(step - above) ? below : above;
-            check(std::fabs(step - best) <= 4.0, name, "learned band step within 4 codes",
-                  step, best);
+            check_band_step(r, name);
         }
 }
 

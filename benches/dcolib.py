@@ -62,7 +62,9 @@ def plan(codes, est, n_meas=1, guard=0.45, margin=1.04, park=None):
     A code may carry a fourth element, the periods to hold it (default n_meas).
     est(c, f, kick) is the expected period. A window whose coarse code differs from the previous one parks
     the ring (en low, ref rise), changes the code and restarts it (ref rise) after park(period) s, so a
-    coarse change never leaves extra edges in the ring, and the first period after the restart is measured.
+    coarse change never leaves extra edges in the ring; after a restart the measure starts half a period
+    later, past the first out edge: that edge is launched by eni through the NAND's top device, every later
+    one by m through its bottom device, and a period from it read 0.1..0.2 ps off (4 LSB at a carry).
     Otherwise the code changes while the ring runs and guard periods are skipped (0.45: the largest bit's
     gate drivers and the PWL edge take about 60 ps; 0.2 left a 127 -> 128 step of 2.6 LSB). Periods are measured
     between out edges of one polarity over either polarity (see periods()), so a window holds the wait for
@@ -76,11 +78,11 @@ def plan(codes, est, n_meas=1, guard=0.45, margin=1.04, park=None):
         n = code[3] if len(code) > 3 else n_meas
         p = est(c, f, k)
         if prev_c is None:
-            ts = T_RESTART + 10e-12
+            ts = T_RESTART + 10e-12 + 0.5 * p
             out.append((c, f, k, t, ts + margin * (n + 0.6) * p, ts, False, None))
         elif c != prev_c:
             tr = t + park(p)
-            ts = tr + 10e-12
+            ts = tr + 10e-12 + 0.5 * p
             out.append((c, f, k, t, ts + margin * (n + 0.6) * p, ts, True, tr))
         else:
             ts = t + guard * p

@@ -214,10 +214,11 @@ def prepare(folder, transistor_blocks):
     shutil.copy(ROOT / "build" / "cosim" / "beglo_cosim.so", folder / "beglo_cosim.so")
 
 
-# Numerical settings tried in turn when ngspice stops on "timestep too small": the default charge
+# Numerical settings, tried in turn when ngspice stops on "timestep too small": the default charge
 # tolerance (1e-14 C) is far above a node's charge here (0.2 fF x 0.7 V), and a sharp switching event
-# can then stall the step control; a tighter one and a damped trapezoid rule cost about 25 % more.
-RETRIES = ["", " chgtol=1e-15 xmu=0.4"]
+# then stalls the step control (two whole-loop runs stopped so, at 26 and 268 ns); a tighter one and
+# a damped trapezoid rule (xmu): chgtol=1e-15 cost 25 % more time on a 30 ns stretch of the deck.
+RETRIES = [" chgtol=1e-15 xmu=0.4", " chgtol=1e-16 xmu=0.3"]
 
 
 def run_ngspice(folder, name, text, minutes):

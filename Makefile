@@ -12,7 +12,7 @@ pytest:
 
 # The project's sign-off; its last line is the verdict (only SIGNOFF PASS is signed off).
 signoff:
-	signoff run signoff/beglo.toml
+	signoff run -j 12 signoff/beglo.toml
 
 clean:
 	rm -rf build

@@ -218,7 +218,9 @@ def prepare(folder, transistor_blocks):
 # tolerance (1e-14 C) is far above a node's charge here (0.2 fF x 0.7 V), and a sharp switching event
 # then stalls the step control (two whole-loop runs stopped so, at 26 and 268 ns); a tighter one and
 # a damped trapezoid rule (xmu): chgtol=1e-15 cost 25 % more time on a 30 ns stretch of the deck.
-RETRIES = [" chgtol=1e-15 xmu=0.4", " chgtol=1e-16 xmu=0.3"]
+# That too stopped at 358 ns at tt in the sign-off run of commit a1eba0f; a second try would
+# take the bench past CI's time, so there is one try until the deck is made robust (pending).
+RETRIES = [" chgtol=1e-15 xmu=0.4"]
 
 
 def run_ngspice(folder, name, text, minutes):
@@ -390,7 +392,7 @@ def main():
     ap.add_argument("--dir", help="run folder when not run by signoff")
     ap.add_argument("--codes", help="c,f for 5 GHz, skipping the DCO search (runs by hand)")
     ap.add_argument("--maxstep", type=float, default=4e-12)
-    ap.add_argument("--minutes", type=float, default=70)
+    ap.add_argument("--minutes", type=float, default=80, help="time-out of each ngspice run")
     a = ap.parse_args()
 
     c = corner_env()

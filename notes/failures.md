@@ -103,3 +103,43 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
 - **After the resize the PFD no longer ignored the restart edge.** Cause: the 1-fin l=40n arming gates
   now drove 40 fins, fell late, and let the ref edge that raised en set up. Fix: arming gates 4 fins
   at l=20n (and their copies in the filter 2 fins at l=40n): no restart error at any corner.
+
+## DCO, second round
+- **Coarse steps of 4..19 ps with unbuffered taps.** Cause: the multiplexer tree's switched-on branches
+  loaded the chain taps, so the tap spacing depended on the code. Fix: a buffer on every tap; to stay
+  within 200 devices, 8 taps (c[5:3]) plus three binary gate loads (c[2:0]) on an isolated node.
+- **Tap 0's step was 15 % larger than the others.** Cause: the switched loads sat on tap 0 itself. Fix:
+  the loads on their own node `na`, isolated by an inverter.
+- **Large fine bits lost weight** (127 -> 128 step of -2.7 LSB). Cause: the gates' channel capacitance
+  couples mid's swing into the control nodes, and 1..2-fin drivers let them bounce. Fix: each bit's
+  gate drivers at a constant ratio of half its gates' fins.
+- **The bench read the 127 -> 128 step as 2.6 LSB.** Cause: a settling guard of 0.2 period is shorter
+  than the large bits' switching (about 60 ps). Fix: a guard of 0.45 period.
+- **The bench read 0.1..0.2 ps off after each restart.** Cause: the first out edge is launched by the
+  enable through the NAND's top device, every later one by the ring through its bottom device. Fix: the
+  bench measures from half a period after a restart.
+- **Open: fine-step precision of the bench.** At a 1 ps step with default options the steps scatter by
+  0.015..0.04 LSB but a run sometimes stops on "timestep too small"; the retry with chgtol 1e-17 scatters
+  them by 0.07..0.4 LSB (adjacent pairs that cancel), which is what fails dco_fine_ratio where it fails.
+- **Open: bench run time** 14..26 minutes against the 10 budgeted (about 5 ms a time point for 236
+  devices at about one point a ps).
+- **Open: a small drift after a code change** (0.002..0.06 ps, largest at 125 C). Likely cause: the
+  switch nodes of off cells float and settle by leakage. Proposed: a keeper holding off nodes at vss,
+  gated so that it never overlaps the transmission gate.
+- **Open: the DCO's share of the restart latency** is 22..37 ps against the 20 ps share (ref -> flop
+  slave -> enable -> NAND -> out).
+
+## Whole loop, sign-off run of commit a1eba0f
+- **The whole transistor loop at tt stopped on "timestep too small" at 358 ns**, with chgtol 1e-15 and
+  a damped trapezoid (xmu 0.4). Cause not found yet (the kick's and the bank's switching edges at a
+  ref fall are the suspects, as at 268 ns before). Open.
+- **The loop deck's operating point failed at ss_cold and ff_cold** ("Transient op failed"). Cause:
+  as in the divider's bench, TSPC and flop nodes set only by leakage at -40 C. Fix for the next step:
+  `uic`, with en = 0 presetting the divider and parking the ring.
+- **At ff_hot the model run did not settle within the 40 cycles after the phase step**, and the
+  script stopped. Cause: the fine step is smallest at ff (0.035 ps), so alpha and beta are smaller and
+  a 50 ps step takes longer to slew out. Fix for the next step: a longer window after the step, and a
+  run that does not settle prints the figures it has.
+- **The model run's warm start was 17 codes off its own lock point at tt** (f = 58 from the transistor
+  DCO's search, lock near 41). Cause: the fitted model takes one mean LSB for every band and the band
+  table at f = 0 only. Fix for the next step: fit f per band from the search's own runs.

@@ -392,7 +392,7 @@ def main():
     ap.add_argument("--dir", help="run folder when not run by signoff")
     ap.add_argument("--codes", help="c,f for 5 GHz, skipping the DCO search (runs by hand)")
     ap.add_argument("--maxstep", type=float, default=4e-12)
-    ap.add_argument("--minutes", type=float, default=80, help="time-out of each ngspice run")
+    ap.add_argument("--minutes", type=float, default=70, help="time-out of each ngspice run (keeps the sign-off within CI's time)")
     a = ap.parse_args()
 
     c = corner_env()

@@ -23,7 +23,8 @@ Figures (stdout, "name = number"):
     power_mw     supply power of every block of the top (clk_out into 100 fF), lock window
     power_<block>_mw   the same by block (dco, div, pd: pfd + gfilt + uo_latch, buf)
     settle_ns    settling after the phase step: from the step to the first cycle from which the
-                 8-cycle running mean of e stays within 5 ps of its pre-step mean
+                 8-cycle running mean of e stays within 5 ps of its pre-step mean (not printed where
+                 the loop has not settled by the end of the window)
     d0_ps        restart latency: the phase error at the first comparison after the restart (D4)
     lock_cycles  reference cycles in the lock window, locked_ns the lock flag's first rise
 """
@@ -297,8 +298,11 @@ def figures(v, vdd, t_track, t_step, t, t_first_cmp):
             settled = i + 7          # the last cycle of the first good 8-cycle window
             break
     if settled is None:
-        raise RuntimeError("the loop did not settle after the phase step")
-    res["settle_ns"] = (ra[settled] - t_step) * 1e9
+        # a figure, not a failed simulation: no settle_ns is printed (so no settle_diff_pct), and the
+        # other figures stand
+        print(f"the loop did not settle in the {ra.size} cycles after the phase step", file=sys.stderr)
+    else:
+        res["settle_ns"] = (ra[settled] - t_step) * 1e9
     # restart latency d0 (D4): the phase error at the first comparison after the warm restart,
     # one reference period after the ring starts (the codes are the preset ones, so the frequency
     # error adds well under a ps in that one period)
@@ -431,10 +435,11 @@ def main():
         mfold = folder / "model"
         mfold.mkdir(exist_ok=True)
         model = run_loop(mfold, header, netlist, set(), c_code, f_code, a.maxstep, a.minutes, beh_files)
-        res["model_settle_ns"] = model["settle_ns"]
+        if "settle_ns" in model:
+            res["model_settle_ns"] = model["settle_ns"]
         res["model_pe_pp_ps"] = model["pe_pp_ps"]
     res.update(run_loop(folder, header, netlist, blocks, c_code, f_code, a.maxstep, a.minutes, beh_files))
-    if "model_settle_ns" in res:
+    if "model_settle_ns" in res and "settle_ns" in res:
         res["settle_diff_pct"] = abs(res["settle_ns"] - res["model_settle_ns"]) / res["model_settle_ns"] * 100
     res["c_5g"], res["f_5g"] = c_code, f_code
     res.update(fit)

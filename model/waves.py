@@ -48,11 +48,6 @@ def crossings(t, v, level, rising=True):
     return t[idx] + (level - v0) / (v1 - v0) * (t[idx + 1] - t[idx])
 
 
-def sample(t, v, times):
-    """v at the given times (linear interpolation)."""
-    return np.interp(times, t, v)
-
-
 def pair_edges(ref, fb, window):
     """For each reference edge, the feedback edge nearest to it within +-window: (ref, fb - ref).
 

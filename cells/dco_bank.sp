@@ -20,7 +20,7 @@
 *       and the bit loses weight (1-fin drivers on every bit gave a 127 -> 128 step of -2.7 LSB: notes).
 *       A constant driver/gate ratio keeps the bounce, and so the weights, the same for every bit.
 *       f7 presents a 16-fin inverter (about 1.3 fF) to the logic.
-* Kick: 12 unit cells (conventions: beta = 6 alpha), ON when kick = 0.
+* Kick: one small gated capacitor (below), ON when kick = 0.
 .subckt dco_bank vdd vss mid f7 f6 f5 f4 f3 f2 f1 f0 kick
 * ---- bit 0: 1 unit
 Nna0 fa0 f0 vss vss nmos_lvt nfin=1 l=20n
@@ -134,19 +134,28 @@ Nns7 mid g7 x7 vss nmos_lvt nfin=128 l=20n
 Nps7 mid gb7 x7 vdd pmos_lvt nfin=128 l=20n
 C7 x7 vss {128*0.40f*cspread}
 Cw7 x7 vss {128*0.15f*cspread*wlbank}
-* ---- kick: 12 units
+* ---- kick: one small gated capacitor, a fraction of a unit's switched charge (tracking gear 2's
+* proportional path, review R1). Ck = 0.08 fF with its 0.15 fF local wire and the 1-fin gate's
+* diffusion. Sized from runs of this ring at tt and the loop deck's numerics (c = 54, f = 145) with the
+* kick toggling every reference period, as the loop drives it: the mean period moved by 0.013 ps
+* against kick = 0 (0.028 ps at Ck = 0.20 fF), so the kick is about 0.027 ps of period, two thirds of
+* an LSB, and moves the phase by +-0.27 ps a reference period at N = 20 (+-10 x 0.027 ps): the plan's
+* +-0.1..0.3 ps. A kick held on reads larger (0.035..0.04 ps): the off cell's switch node settles
+* slowly. The model takes this kick in LSBs at every corner (model/loop.py, KICK_LSB). A first
+* size: the final one comes from the ring's noise (the pn bench, a later issue), at the quietest
+* corner, where the bandwidth row wants a smaller kick. Gate and drivers as bit 0's (1 fin, l=20n).
 Nnak fak kick vss vss nmos_lvt nfin=1 l=20n
 Npak fak kick vdd vdd pmos_lvt nfin=1 l=20n
 Cwfak fak vss {0.15f*cspread*wlbank}
-Nnbk gbk fak vss vss nmos_lvt nfin=6 l=20n
-Npbk gbk fak vdd vdd pmos_lvt nfin=6 l=20n
+Nnbk gbk fak vss vss nmos_lvt nfin=1 l=20n
+Npbk gbk fak vdd vdd pmos_lvt nfin=1 l=20n
 Cwgbk gbk vss {0.15f*cspread*wlbank}
-Nnck gk gbk vss vss nmos_lvt nfin=6 l=20n
-Npck gk gbk vdd vdd pmos_lvt nfin=6 l=20n
+Nnck gk gbk vss vss nmos_lvt nfin=1 l=20n
+Npck gk gbk vdd vdd pmos_lvt nfin=1 l=20n
 Cwgk gk vss {0.15f*cspread*wlbank}
-Nnsk mid gk xk vss nmos_lvt nfin=12 l=20n
-Npsk mid gbk xk vdd pmos_lvt nfin=12 l=20n
-Ck xk vss {12*0.40f*cspread}
-Cwk xk vss {12*0.15f*cspread*wlbank}
+Nnsk mid gk xk vss nmos_lvt nfin=1 l=20n
+Npsk mid gbk xk vdd pmos_lvt nfin=1 l=20n
+Ck xk vss {0.08f*cspread}
+Cwk xk vss {0.15f*cspread*wlbank}
 Cwm mid vss {1f*cspread*wlbank}
 .ends dco_bank

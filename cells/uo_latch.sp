@@ -6,9 +6,12 @@
 *   gate delays of the ref rise, long before the PFD can send the next uo.
 *   The master opens late (ma = ref AND ref delayed), so at the ref rise the slave is closed well
 *   before the master passes the cleared latch: dec cannot change at the ref rise, where the logic
-*   reads it. kick = dec AND kick_en AND (ref low): a pulse from the capture to the next ref rise.
+*   reads it. kick = dec AND kick_en: while kick_en, the kick follows the captured decision for the
+*   whole period after the capture, two-sided (kick = 1, the faster DCO, after a slow decision;
+*   kick = 0 after a fast one): the proportional path of the tracking loop's gear 2 (review R1).
 * Ports: vdd vss uo ref kick_en dec kick
-* Loads assumed outside: dec drives the logic's input (1 fF), kick the kick switch gate (0.5 fF).
+* Loads assumed outside: dec drives the logic's input (1 fF), kick the kick cell's first inverter in
+* dco_bank plus the route to it (0.5 fF).
 .subckt uo_latch vdd vss uo ref kick_en dec kick
 
 * local clock: rb = not ref (slave clock, clear and kick gating), rbb = ref buffered
@@ -84,15 +87,15 @@ Nsf_n sf dec vss vss nmos_lvt nfin=1 l=40n
 Ntf2_n sf rbb s1 vss nmos_lvt nfin=1 l=40n
 Ntf2_p sf rb s1 vdd pmos_lvt nfin=1 l=40n
 
-* kick = and(dec, kick_en, rb): nand3 (rb next to the output: it ends the pulse at the ref rise)
-Nk3_pd kb dec vdd vdd pmos_lvt nfin=1 l=40n
-Nk3_pe kb kick_en vdd vdd pmos_lvt nfin=1 l=40n
-Nk3_pr kb rb vdd vdd pmos_lvt nfin=1 l=40n
-Nk3_nr kb rb kx1 vss nmos_lvt nfin=2 l=40n
-Nk3_nd kx1 dec kx2 vss nmos_lvt nfin=2 l=40n
-Nk3_ne kx2 kick_en vss vss nmos_lvt nfin=2 l=40n
-Nki_p kick kb vdd vdd pmos_lvt nfin=2 l=40n
-Nki_n kick kb vss vss nmos_lvt nfin=2 l=40n
+* kick = and(dec, kick_en): nand2 and an inverter; it changes only when dec does (at the capture)
+* or when the logic moves kick_en, so its delay adds nothing to the decision path. 1-fin gates:
+* the kick switch's gate drivers in dco_bank are a minimum inverter (about 0.1 fF).
+Nk2_pd kb dec vdd vdd pmos_lvt nfin=1 l=40n
+Nk2_pe kb kick_en vdd vdd pmos_lvt nfin=1 l=40n
+Nk2_nd kb dec kx1 vss nmos_lvt nfin=1 l=40n
+Nk2_ne kx1 kick_en vss vss nmos_lvt nfin=1 l=40n
+Nki_p kick kb vdd vdd pmos_lvt nfin=1 l=40n
+Nki_n kick kb vss vss nmos_lvt nfin=1 l=40n
 
 * wire loads: 0.15 fF on every internal net and output (all local)
 Cw_rb rb vss {0.15f*cspread}

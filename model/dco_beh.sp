@@ -1,5 +1,6 @@
 * dco_beh: behavioural DCO with the ports of cells/dco.sp, for the seed loop and the model.
-* Period T(c, f, kick) = tband(c) - lsb*(f + kcells*kick), in ps, from the DCO bench's fit.
+* Period T(c, f, kick) = tband(c) - lsb*(f + kcells*kick), in ps, from the DCO bench's fit; kcells is
+* the kick capacitor's step in fine LSBs (about 0.65 toggled, cells/dco_bank.sp).
 * The phase x (in cycles) integrates 1/T while enr is high; out is high in the first half of each
 * cycle. With enr low the phase is pulled to -tstart/T, so the first rising edge of out comes
 * tstart after enr rises, as the transistor ring's does (D4).
@@ -7,7 +8,7 @@
 * The band table pwl(c, period at f = 0 in ps) below is the seed's straight line; model/loop.py
 * writes the table fitted to the corner's DCO bench into its own copy (the line marked TBAND).
 .subckt dco_beh vdd vss en ref c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 kick out enr
-+ lsb=0.064 kcells=12 tstart=20 tq=15
++ lsb=0.051 kcells=0.65 tstart=20 tq=15
 * codes as numbers: each input bit is 1 above vdd/2
 Bc cv vss V = u(v(c5)-{vdd/2})*32 + u(v(c4)-{vdd/2})*16 + u(v(c3)-{vdd/2})*8 + u(v(c2)-{vdd/2})*4
 + + u(v(c1)-{vdd/2})*2 + u(v(c0)-{vdd/2})

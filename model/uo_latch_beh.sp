@@ -1,7 +1,8 @@
 * uo_latch_beh: behavioural decision latch with the ports of cells/uo_latch.sp.
 * A rising edge of uo sets the latch; a flop on ref's falling edge captures it into dec (held a
 * whole period); the latch clears while ref and ref delayed by tclr are both low, after the capture
-* (D2). kick = dec AND kick_en AND ref low: a pulse from ref fall to ref rise (D1).
+* (D2). kick = dec AND kick_en: two-sided, it follows the capture for the whole period after it
+* (review R1), as cells/uo_latch.sp does.
 .subckt uo_latch_beh vdd vss uo ref kick_en dec kick tcq=15 tclr=40
 aadc [uo ref kick_en] [duo dref dken] ul_beh_adc
 .model ul_beh_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
@@ -19,7 +20,7 @@ adly dref drefd ul_beh_dly
 .model ul_beh_dly d_buffer(rise_delay={tclr*1e-12} fall_delay={tclr*1e-12})
 aclr [dref drefd] clr ul_beh_nor
 .model ul_beh_nor d_nor(rise_delay=1e-12 fall_delay=1e-12)
-akick [ddec dken nref] dkick ul_beh_and
+akick [ddec dken] dkick ul_beh_and
 .model ul_beh_and d_and(rise_delay=1e-12 fall_delay=1e-12)
 adac [ddec dkick] [dec kick] ul_beh_dac
 .model ul_beh_dac dac_bridge(out_low=0 out_high={vdd} t_rise=2e-12 t_fall=2e-12)

@@ -1,12 +1,13 @@
 // beglo_cosim: beglo_ctrl for ngspice's d_cosim (Verilator). Verilator reorders a module's ports,
 // so this wrapper has one input vector and one output vector; d_cosim connects its k-th input node
 // to bit (msb - k) of the input vector and its k-th output node to bit (msb - k) of the output
-// vector, in the node order of model/ctrl.sp. rdata, err and state are not brought out.
+// vector, in the node order of model/ctrl.sp. rdata, err and state are not brought out; the gear
+// of tracking (STATUS[3]) is, read through the hierarchy, for the decks' plots.
 module beglo_cosim (
   // [14] ref, [13] dec, [12] rst_n, [11] we, [10:8] a2..a0, [7:0] d7..d0
   input  logic [14:0] i,
-  // [22] en, [21:16] c5..c0, [15:8] f7..f0, [7] kick_en, [6:2] n4..n0, [1] lock, [0] lol
-  output logic [22:0] o
+  // [23] en, [22:17] c5..c0, [16:9] f7..f0, [8] kick_en, [7:3] n4..n0, [2] lock, [1] lol, [0] gear
+  output logic [23:0] o
 );
   logic       en, kick_en, lock, lol, err;
   logic [5:0] c;
@@ -20,7 +21,7 @@ module beglo_cosim (
     .err(err), .state(state)
   );
 
-  assign o = {en, c, f, kick_en, n, lock, lol};
+  assign o = {en, c, f, kick_en, n, lock, lol, u_ctrl.gear};
 
   logic unused;
   assign unused = ^{rdata, err, state};

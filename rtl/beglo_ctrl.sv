@@ -18,7 +18,8 @@
 //                        bits. [7] write 1: restart (as a valid RATIO write). [6] and [7] read 0.
 //                        With BAND[7] and CTRL[0] both set, a restart skips acquisition: one
 //                        aligned restart with c and f as written, then tracking (the warm start).
-//  4     STATUS  ro      [0] lock, [1] loss of lock (sticky), [2] error (sticky), [7:4] state.
+//  4     STATUS  ro      [0] lock, [1] loss of lock (sticky), [2] error (sticky), [3] gear 2,
+//                        [7:4] state.
 //  5     CODE_C  ro      [5:0] c
 //  6     CODE_F  ro      [7:0] f
 //  7     STEP    ro      [7:0] band step in use by the drift carry (learned, else the table's)
@@ -69,13 +70,36 @@
 // the difference of the two codes is the band step the drift carry uses, and tracking starts in
 // whichever band has f nearer 128.
 //
-// ---- Tracking, drift carry, lock (D1, D7)
-// f +-1 a reference cycle from dec. f <= 8 or >= 247 moves c by one and f by the band step, at most
-// once in BLANK cycles; lock and loss of lock ignore those cycles. Lock: f within +-4 codes of its
-// running centre (mean of f, weight 1/16 a cycle) for 64 cycles with both decisions seen. Loss of
-// lock (sticky), armed once lock has been reached since the restart: 16 equal decisions in a row
-// outside a carry, or f at a rail with no carry possible. First cut: one learned step serves both
-// directions and every band pair; it is not learned again after a carry.
+// ---- Tracking in two gears, drift carry, lock (D1, D7, D8; design review R1)
+// The integral path is an accumulator acc of 8 integer and 7 fractional bits (acc / 128 is a fine
+// code); a first-order sigma-delta at the reference rate turns it into f (f toggles between
+// adjacent codes, its mean equal to acc / 128). d = +1 when dec = 1 (DCO slow), -1 otherwise.
+//   Gear 1, pull-in, from the last aligned restart: f = SD(acc) + P d. P starts at 8 and halves at
+//     each reversal of the decision (8, 4, 2, 1); the integral acc += (P / 8) d a cycle starts at
+//     the first reversal (so a restart's phase offset d0 winds up no integral). beta = P alpha and
+//     an integral step of P / 8 codes keep beta at 8 integral steps (the one-period latency needs
+//     3, review D1). The reversal at P = 1 changes gear.
+//   Gear 2, track: P = 0; the proportional path is the latch's two-sided kick (kick_en is high all
+//     through tracking); acc += 2^-4 d for the first 4 cycles, 2^-5 for 4, 2^-6 for 8, then 2^-7 d.
+//     The change is bumpless:
+//     acc, fraction included, carries on.
+//   Gear 2 back to gear 1 (not in the lead's first cut; the logic bench needs them): a carry
+//     goes back to gear 1 at P = 4 with the integral running, its reversals ignored for the
+//     CARRY_HOLD = 3 cycles whose decisions were taken before the carry's step could show (the
+//     learned band step serves every band pair, so a carry leaves an error of several codes that
+//     gear 2's 2^-7 a cycle would slew for hundreds of cycles and hundreds of ps); a run of LOL_RUN
+//     equal decisions in gear 2 before lock goes back to gear 1 at P = 8 with the integral running.
+// Drift carry: acc's integer part <= 8 or >= 247 moves c by one and acc by the band step, at most
+// once in BLANK cycles; lock and loss of lock ignore those cycles. Lock, in gear 2 only: in a block
+// of 16 cycles, acc's integer part stays within +-4 codes of its value at the block's start and the
+// decision reverses at least 4 times (a ring-down, whose decisions come in long runs, does not pass);
+// lock is set at the end of the first such block. Loss of lock (sticky), armed once lock has been
+// reached since the restart: 48 equal decisions in a row outside a carry (a +10 ps phase step slews
+// in about 30 at gear 2's kick and integral), or f at a rail with no carry possible. Loss of lock
+// restarts acquisition (as CTRL[7], never warm; lol stays set): once gear 2 has let a frequency
+// step run the phase for LOL_RUN cycles, gear 1's halving gains ring at that phase error. First
+// cut: one learned band step serves both directions and every band pair; it is not learned again
+// after a carry.
 module beglo_ctrl
   import beglo_start_band_pkg::*;
 (
@@ -114,9 +138,13 @@ module beglo_ctrl
   localparam logic [7:0] GUARD_HI  = 8'd247; // drift carry up at f >= 247
   localparam logic [7:0] NB_MARGIN = 8'd24;  // the neighbour band must hold the target this far in
   localparam logic [6:0] BLANK     = 7'd64;  // cycles lock and LOL ignore after a carry
-  localparam logic [4:0] LOL_RUN   = 5'd16;  // equal decisions in a row that mean loss of lock
-  localparam logic [6:0] LOCK_CYC  = 7'd64;  // cycles within +-4 codes of the centre for lock
-  localparam logic [7:0] LOCK_WIN  = 8'd4;
+  localparam logic [5:0] LOL_RUN   = 6'd48;  // equal decisions in a row that mean loss of lock
+  localparam logic [4:0] LOCK_BLK  = 5'd16;  // cycles of a lock block
+  localparam logic [4:0] LOCK_REVS = 5'd4;   // reversals a lock block needs
+  localparam logic [7:0] LOCK_WIN  = 8'd4;   // codes acc may move in a lock block
+  localparam logic [4:0] G2_FAST   = 5'd16;  // gear 2's first cycles, at a falling integral step
+  localparam logic [1:0] CARRY_PLEV = 2'd1;  // a carry goes back to gear 1 at P = 8 >> 1 = 4
+  localparam logic [6:0] CARRY_HOLD = 7'd3;  // cycles after a carry whose reversals P ignores
 
   // ---- saturating arithmetic (D5)
   function automatic logic [7:0] f_add(input logic [7:0] a, input logic [7:0] b);
@@ -162,10 +190,18 @@ module beglo_ctrl
   logic [7:0]  bstep;            // band step in use by the drift carry
 
   // ---- tracking, lock and loss of lock
-  logic [11:0] centre_q;         // running centre of f, 8.4 fixed point
-  logic [6:0]  lock_cnt, blank;
-  logic [4:0]  run;
-  logic        last_dec, seen0, seen1;
+  logic [14:0] acc /*verilator public_flat_rd*/;   // integral path: a fine code, 8.7 fixed point
+  logic [6:0]  sd_q;             // first-order sigma-delta's residue
+  logic        gear /*verilator public_flat_rd*/;  // 0: gear 1 (pull-in), 1: gear 2 (track)
+  logic [1:0]  plev;             // gear 1: P = 8 >> plev
+  logic        integ;            // gear 1's integral runs (after the first reversal)
+  logic [4:0]  g2cnt;            // gear 2's cycles, up to G2_FAST
+  logic        have_dec, last_dec;
+  logic [7:0]  centre;           // acc's integer part at the start of a lock block
+  logic [4:0]  blk_cnt, blk_revs;
+  logic        blk_ok;
+  logic [6:0]  blank;
+  logic [5:0]  run;
   logic        armed;            // lock has been reached since the last restart: LOL armed
 
   // ---- bus decode
@@ -215,17 +251,63 @@ module beglo_ctrl
                      && ({1'b0, learned[7:0]} <= {1'b0, STEP_DEF} + {2'b0, STEP_DEF[7:1]});
   assign nb_better = f_dist(f, 8'd128) < f_dist(f1, 8'd128);
 
-  // ---- tracking decisions
-  logic       can_up, can_dn, carry_up, carry_dn, stuck, in_win, blanking;
-  logic [7:0] centre;
+  // ---- tracking: the next gear, the integral step, the sigma-delta and f
+  logic        trev, gear_n, integ_n;  // trev: the decision reversed
+  logic [1:0]  plev_n;
+  logic [14:0] istep, acc_i, acc_n;
+  logic [7:0]  acc_int, pgain, f_sd, f_n;
+  logic [7:0]  sd_sum;
+  logic        can_up, can_dn, carry_up, carry_dn, stuck, blanking, slip, hold;
+  assign trev      = have_dec && (dec != last_dec);
+  always_comb begin
+    gear_n  = gear;
+    plev_n  = plev;
+    integ_n = integ || trev;
+    if (carry_up || carry_dn) begin
+      // a carry's band step error (the learned step serves every band pair) is pulled in by
+      // gear 1 from P = 4 with the integral running, not slewed at gear 2's 2^-7
+      gear_n  = 1'b0;
+      plev_n  = CARRY_PLEV;
+      integ_n = 1'b1;
+    end else if (slip) begin
+      // gear 2 lost the frequency (a run of LOL_RUN equal decisions): gear 1 again from P = 8
+      gear_n  = 1'b0;
+      plev_n  = 2'd0;
+      integ_n = 1'b1;
+    end else if (!gear && trev && !hold) begin
+      if (plev == 2'd3) gear_n = 1'b1;
+      else plev_n = plev + 2'd1;
+    end
+    // integral step in 2^-7 codes: gear 1 P / 8 codes (64, 32, 16 at P = 4, 2, 1)
+    // gear 2: 2^-4 code for 4 cycles, 2^-5 for 4, 2^-6 for 8, then 2^-7: the residual that gear 1
+    // hands over (a fraction of a code) is pulled in sooner, and the last step sets the bandwidth
+    if (gear_n) istep = (g2cnt < 5'd4) ? 15'd8 : (g2cnt < 5'd8) ? 15'd4 : (g2cnt < G2_FAST) ? 15'd2 : 15'd1;
+    else if (!integ_n) istep = 15'd0;
+    else istep = 15'd128 >> plev_n;
+    pgain = gear_n ? 8'd0 : (8'd8 >> plev_n);
+  end
   assign can_up   = !bov_q && (c != 6'd63);
   assign can_dn   = !bov_q && (c != 6'd0);
   assign blanking = (blank != 7'd0);
-  assign carry_up = (f >= GUARD_HI) && can_up && !blanking;
-  assign carry_dn = (f <= GUARD_LO) && can_dn && !blanking;
+  assign acc_int  = acc[14:7];
+  assign carry_up = (acc_int >= GUARD_HI) && can_up && !blanking;
+  assign carry_dn = (acc_int <= GUARD_LO) && can_dn && !blanking;
   assign stuck    = (dec && (f == 8'd255) && !can_up) || (!dec && (f == 8'd0) && !can_dn);
-  assign centre   = centre_q[11:4];
-  assign in_win   = f_dist(f, centre) <= LOCK_WIN;
+  assign slip     = gear && (run >= LOL_RUN) && !blanking;
+  // the first decisions after a carry were taken before its step could show: no gear change
+  assign hold     = blank > (BLANK - CARRY_HOLD);
+  // the integral, saturating at codes 0 and 255 + 127/128; a carry moves it by the band step
+  always_comb begin
+    if (carry_up)      acc_i = {f_sub(acc_int, bstep), acc[6:0]};
+    else if (carry_dn) acc_i = {f_add(acc_int, bstep), acc[6:0]};
+    else               acc_i = acc;
+    if (dec) acc_n = (acc_i > 15'h7FFF - istep) ? 15'h7FFF : acc_i + istep;
+    else     acc_n = (acc_i < istep) ? 15'd0 : acc_i - istep;
+  end
+  // first-order sigma-delta on acc's fraction, then gear 1's proportional step, saturating
+  assign sd_sum = {1'b0, sd_q} + {1'b0, acc_n[6:0]};
+  assign f_sd   = sd_sum[7] ? f_add(acc_n[14:7], 8'd1) : acc_n[14:7];
+  assign f_n    = dec ? f_add(f_sd, pgain) : f_sub(f_sd, pgain);
 
   always_ff @(posedge clk_ref or negedge rst_i_n) begin
     if (!rst_i_n) begin
@@ -254,13 +336,20 @@ module beglo_ctrl
       c1       <= 6'd0;
       f1       <= 8'd0;
       bstep    <= STEP_DEF;
-      centre_q <= 12'd0;
-      lock_cnt <= 7'd0;
-      blank    <= 7'd0;
-      run      <= 5'd0;
+      acc      <= 15'd0;
+      sd_q     <= 7'd0;
+      gear     <= 1'b0;
+      plev     <= 2'd0;
+      integ    <= 1'b0;
+      g2cnt    <= 5'd0;
+      have_dec <= 1'b0;
       last_dec <= 1'b0;
-      seen0    <= 1'b0;
-      seen1    <= 1'b0;
+      centre   <= 8'd0;
+      blk_cnt  <= 5'd0;
+      blk_revs <= 5'd0;
+      blk_ok   <= 1'b0;
+      blank    <= 7'd0;
+      run      <= 6'd0;
       armed    <= 1'b0;
       lock     <= 1'b0;
       lol      <= 1'b0;
@@ -401,71 +490,92 @@ module beglo_ctrl
           ST_TSTART: begin
             wcnt <= wcnt + 6'd1;
             if (wcnt == 6'd1) begin
-              kick_en  <= 1'b1;               // the capture at L0 + 2.5 may kick
+              kick_en  <= 1'b1;               // the capture at L0 + 2.5 kicks, two-sided
               st       <= ST_TRACK;
-              centre_q <= {f, 4'd0};
-              lock_cnt <= 7'd0;
+              acc      <= {f, 7'd0};
+              sd_q     <= 7'd64;              // the sigma-delta starts half way
+              gear     <= 1'b0;
+              plev     <= 2'd0;
+              integ    <= 1'b0;
+              g2cnt    <= 5'd0;
+              have_dec <= 1'b0;
+              blk_cnt  <= 5'd0;
               blank    <= 7'd0;
-              run      <= 5'd0;
-              seen0    <= 1'b0;
-              seen1    <= 1'b0;
+              run      <= 6'd0;
             end
           end
 
-          // ---- tracking: f +-1 a reference cycle; drift carry; lock and loss of lock
+          // ---- tracking: gear 1 pull-in, gear 2 track; drift carry; lock and loss of lock
           ST_TRACK: begin
             // Review case 1: dec was captured at the ref fall half a period ago by the transistor
             // flop and is held a whole period; it is read here on the rise and f steps on this
-            // same rise, so the integral path has one reference period of latency from the phase
-            // sample. The latch's kick (12 unit cells, beta = 6 alpha) acts from its own capture,
-            // which keeps the loop stable at that latency.
-            if (carry_up) begin
-              c     <= c_inc(c);
-              f     <= f_sub(f, bstep);
-              blank <= BLANK;
-            end else if (carry_dn) begin
-              c     <= c_dec(c);
-              f     <= f_add(f, bstep);
-              blank <= BLANK;
-            end else begin
-              f <= dec ? f_add(f, 8'd1) : f_sub(f, 8'd1);
-              if (blanking) blank <= blank - 7'd1;
-            end
+            // same rise (one reference period of integral latency). The latch's two-sided kick
+            // acts from its own capture.
+            have_dec <= 1'b1;
+            last_dec <= dec;
+            gear     <= gear_n;
+            plev     <= plev_n;
+            integ    <= integ_n;
+            if (!gear_n) g2cnt <= 5'd0;
+            else if (g2cnt != G2_FAST) g2cnt <= g2cnt + 5'd1;
+            acc      <= acc_n;
+            sd_q     <= sd_sum[6:0];
+            f        <= f_n;
+            if (carry_up) c <= c_inc(c);
+            if (carry_dn) c <= c_dec(c);
+            if (carry_up || carry_dn) blank <= BLANK;
+            else if (blanking) blank <= blank - 7'd1;
 
             // equal decisions in a row, outside a carry's transient
-            last_dec <= dec;
-            if (blanking || carry_up || carry_dn) run <= 5'd0;
-            else if (dec == last_dec && run != 5'd0) run <= (run == 5'd31) ? run : run + 5'd1;
-            else run <= 5'd1;
+            if (blanking || carry_up || carry_dn) run <= 6'd0;
+            else if (!trev && run != 6'd0) run <= (run == 6'd63) ? run : run + 6'd1;
+            else run <= 6'd1;
 
-            // lock window: f within +-4 codes of its running centre (mean of f, 1/16 a cycle)
-            if (blanking || carry_up || carry_dn) begin
-              centre_q <= {f, 4'd0};
-              lock_cnt <= 7'd0;
-              seen0    <= 1'b0;
-              seen1    <= 1'b0;
+            // lock, gear 2 only: blocks of 16 cycles; acc within +-4 codes of the block's start
+            // and at least 4 reversals
+            if (!gear_n || blanking || carry_up || carry_dn) begin
+              blk_cnt <= 5'd0;
+            end else if (blk_cnt == 5'd0) begin
+              centre   <= acc_n[14:7];
+              blk_cnt  <= 5'd1;
+              blk_revs <= 5'd0;
+              blk_ok   <= 1'b1;
             end else begin
-              centre_q <= centre_q
-                          + 12'(($signed({1'b0, f, 4'd0}) - $signed({1'b0, centre_q})) >>> 4);
-              if (in_win) begin
-                lock_cnt <= (lock_cnt == LOCK_CYC) ? lock_cnt : lock_cnt + 7'd1;
-                if (dec) seen1 <= 1'b1; else seen0 <= 1'b1;
+              if (trev && blk_revs != 5'd31) blk_revs <= blk_revs + 5'd1;
+              if (f_dist(acc_n[14:7], centre) > LOCK_WIN) blk_ok <= 1'b0;
+              if (blk_cnt == LOCK_BLK) begin
+                // this cycle ends the block and starts the next (blocks of LOCK_BLK cycles)
+                centre   <= acc_n[14:7];
+                blk_cnt  <= 5'd1;
+                blk_revs <= 5'd0;
+                blk_ok   <= 1'b1;
+                if (blk_ok && f_dist(acc_n[14:7], centre) <= LOCK_WIN
+                    && blk_revs + {4'd0, trev} >= LOCK_REVS && !lock) begin
+                  lock  <= 1'b1;
+                  armed <= 1'b1;
+                end
               end else begin
-                lock_cnt <= 7'd0;
-                seen0    <= 1'b0;
-                seen1    <= 1'b0;
-              end
-              if (lock_cnt == LOCK_CYC && seen0 && seen1 && !lock) begin
-                lock  <= 1'b1;
-                armed <= 1'b1;
+                blk_cnt <= blk_cnt + 5'd1;
               end
             end
 
-            // loss of lock, once lock has been reached: 16 equal decisions outside a carry, or f
+            // loss of lock, once lock has been reached: 48 equal decisions outside a carry, or f
             // at a rail with no carry possible (before the first lock, pull-in may touch a rail)
+            // Loss of lock restarts acquisition (as CTRL[7] but never warm: the preset is stale);
+            // gear 1 cannot pull in a frequency step once gear 2 has let the phase run for
+            // LOL_RUN cycles (its halving gains ring at that phase error).
             if (armed && ((run >= LOL_RUN && !blanking) || stuck)) begin
-              lol  <= 1'b1;
-              lock <= 1'b0;
+              lol     <= 1'b1;
+              lock    <= 1'b0;
+              armed   <= 1'b0;
+              st      <= ST_START;
+              en      <= 1'b0;
+              kick_en <= 1'b0;
+              bov_q   <= bov_en;
+              warm_q  <= 1'b0;
+              bstep   <= STEP_DEF;
+              c       <= bov_en ? bov_c : start_band(ratio);
+              f       <= bov_en ? 8'd128 : 8'd255;
             end
           end
 
@@ -488,7 +598,7 @@ module beglo_ctrl
       3'd1: rdata = {bov_en, 1'b0, bov_c};
       3'd2: rdata = fpre;
       3'd3: rdata = {7'd0, fpre_en};
-      3'd4: rdata = {st, 1'b0, err, lol, lock};
+      3'd4: rdata = {st, gear, err, lol, lock};
       3'd5: rdata = {2'd0, c};
       3'd6: rdata = f;
       default: rdata = bstep;

@@ -1,7 +1,7 @@
 # rtl/rtl.mk: the logic's rules, included by the top Makefile and run from the project root.
 #   make cosim        build/cosim/beglo_cosim.so, beglo_ctrl for ngspice's d_cosim (model/ctrl.sp)
 #   make logic-bench  the Verilator bench: beglo_ctrl against a behavioural DCO and detector;
-#                     prints only "failures = N" on standard output
+#                     prints "failures = N" and "listed_misses = N" on standard output
 #   make start-band   regenerate rtl/beglo_start_band_pkg.sv (BANDS=FILE.csv: the tt DCO table)
 # Build products go under build/ (not committed). Verilator's own C++ flags (no -march=native).
 

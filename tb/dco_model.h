@@ -1,6 +1,7 @@
 // dco_model.h: the logic bench's behavioural DCO and phase detector.
 //
-// DCO period, in ps:  T(c, f, kick) = off + t0[c] - lsb[c] * (f + KICK_CELLS * kick)
+// DCO period, in ps:  T(c, f, kick) = off + t0[c] - lsb[c] * (f + KICK_LSB * kick), kick the
+//   fraction (0..1) of the reference cycle the kick is on;
 //   t0[c]   band c's period at f = 0: 570 ps at c = 0, falling by a coarse step of 440/63 ps
 //           (the seed line of model/dco_beh.sp) times 1 +- 6 % from band to band;
 //   lsb[c]  the fine step, 0.064 ps at 200 ps, growing as sqrt(t0/200 ps) in slower bands, so the
@@ -8,11 +9,17 @@
 //           default band step is wrong away from 5 GHz, as the design review's D7 case has it;
 //   off     a shift of every band, which places a case's target where the case wants it.
 // Detector, per reference cycle (ref rise k to k + 1), as doc/conventions.md states it:
-//   phase e = t(fb rise) - t(ref rise); it grows by N * (T - Tref / N) a cycle (+ ring noise);
-//   after a restart it starts from d0 (the restart latency), so after k comparisons it is
-//   d0 + k * N * (T - Tref / N); dec = (e > 0), captured at ref fall, held a period;
-//   kick = captured dec AND kick_en, from ref fall to ref rise: 12 unit cells for half of the
-//   N DCO periods, a phase step of beta = 6 * N * lsb = 6 alpha.
+//   phase e = t(fb rise) - t(ref rise); it grows by N * (T - Tref / N) a cycle (+ ring noise of
+//   sigma ps rms a cycle, gaussian); after a restart it starts from d0 (the restart latency), so
+//   after k comparisons it is d0 + k * N * (T - Tref / N); dec = (e > 0), captured at ref fall,
+//   held a period;
+//   kick = captured dec AND kick_en, two-sided, for the whole period after the capture (ref fall
+//   k + 0.5 to fall k + 1.5): the kick capacitor's full swing is KICK_LSB = 0.46 fine LSB of
+//   period, so a kick of a whole reference period moves the phase by -N * 0.46 * lsb against no
+//   kick. kick_en moves on a ref rise, so both halves of cycle k see the kick_en after rise k:
+//   the first half (rise k to fall k + 0.5) kicks on the capture of fall k - 0.5, the second half
+//   (fall k + 0.5 to rise k + 1) on the capture of fall k + 0.5; each half moves the phase by
+//   -0.5 * N * KICK_LSB * lsb.
 #pragma once
 #include <cmath>
 #include <cstdint>
@@ -34,7 +41,7 @@ struct Rng {  // xorshift64*, fixed seeds
 
 struct DcoModel {
     static constexpr double T_REF = 4000.0;    // ps, 250 MHz
-    static constexpr int KICK_CELLS = 12;        // kick capacitor in unit cells
+    static constexpr double KICK_LSB = 0.46;     // the kick's full swing, fine LSB of period
     double t0[64];
     double lsb[64];
     double off = 0.0;
@@ -46,8 +53,9 @@ struct DcoModel {
             t0[c] = t0[c - 1] - 440.0 / 63.0 * (1.0 + 0.06 * (2.0 * r.uniform() - 1.0));
         for (int c = 0; c < 64; ++c) lsb[c] = 0.064 * std::sqrt(t0[c] / 200.0);
     }
-    double period(int c, int f, bool kick) const {
-        return off + t0[c] - lsb[c] * (f + (kick ? KICK_CELLS : 0));
+    // kick: the fraction of the period the kick is on (0..1)
+    double period(int c, int f, double kick) const {
+        return off + t0[c] - lsb[c] * (f + KICK_LSB * kick);
     }
     // the fine code (real) of band c whose period is the target; outside 0..255 if c misses it
     double code_for(int c, int n) const { return (off + t0[c] - T_REF / n) / lsb[c]; }
@@ -77,11 +85,16 @@ struct Loop {
         if (was && !enr) return rng.next() & 1;  // the PFD's reset races this edge: garbage
         return false;                            // parked, or the restart edge (not compared)
     }
-    // The cycle after the ref rise, with the logic's codes after that edge and the kick.
-    void cycle(int n, int c, int f, bool kick, bool restarted) {
+    // The kick of the cycle after a ref rise, as a fraction of the cycle (0, 0.5 or 1): kick_en
+    // is the logic's after that rise, held is the capture of the last fall (dec_held, the first
+    // half), cmp the comparison of this rise, captured at the coming fall (the second half).
+    static double kick_frac(bool kick_en, bool held, bool cmp) {
+        return kick_en ? 0.5 * (int(held) + int(cmp)) : 0.0;
+    }
+    // The cycle after the ref rise, with the logic's codes after that edge and the kick fraction.
+    void cycle(int n, int c, int f, double kick, bool restarted) {
         if (!enr) return;
         if (restarted) phase = d0;
-        phase += n * (dco.period(c, f, false) - DcoModel::T_REF / n) + sigma * rng.gauss();
-        if (kick) phase -= 0.5 * n * DcoModel::KICK_CELLS * dco.lsb[c];  // beta = 6 alpha
+        phase += n * (dco.period(c, f, kick) - DcoModel::T_REF / n) + sigma * rng.gauss();
     }
 };

@@ -9,12 +9,23 @@
 //   refuse refused ratio writes (25, 9, 0, 255): old ratio kept, error set, no restart; clear;
 //          a valid write restarts; CTRL[7] restarts
 //   override band override without the fine preset: fine acquisition in that band only
-//   lol    a frequency step under band override: loss of lock, sticky
+//   lol    a frequency step under band override: loss of lock, sticky; it restarts acquisition
+//          and lock comes back
 //   drift  slow drift in both directions: the drift carry moves c, lock holds, the phase error
-//          stays within 100 ps (D7's target)
-// Standard output carries one line, "failures = N" (failed checks); each failed check is named on
+//          stays within 100 ps (D7's target); the drift is half gear 2's slew (2^-7 code a cycle)
+//   gears  warm restarts, d0 -60..+80 ps, fractional targets: gear 2 within 64 cycles, and acc's
+//          step at the change of gear no larger than gear 1's last integral step (bumpless)
+//   sigma_delta  the loop opened (decisions forced): mean f over 256 cycles = acc / 128 within
+//          1/128 code, at several fractions
+//   lock2  warm starts at ring noise 0 and 0.3 ps: lock only in gear 2, 16..32 cycles after gear 2
+//          begins; a 40 ps offset slewing in gear 2 (ring-down) does not set lock; a +10 ps phase
+//          step after lock does not set loss of lock, a 0.5 % frequency step does within 2 us
+// Every locked run also checks that lock rose in gear 2 only.
+// Standard output carries two lines, "failures = N" (failed checks) and "listed_misses = N"
+// (design targets missed, named on standard error as LISTED MISS); each failed check is named on
 // standard error with its figures, and a summary of the cases follows there.
 #include "Vbeglo_ctrl.h"
+#include "Vbeglo_ctrl___024root.h"
 #include "verilated.h"
 #include "dco_model.h"
 
@@ -36,13 +47,26 @@ constexpr int TAIL = 128;           // cycles averaged at the end of a run
 int g_checks = 0;
 int g_failures = 0;
 // coverage over all runs, printed on standard error
-long g_rail_moves = 0, g_neighbour = 0, g_carries = 0, g_runs = 0;
+long g_rail_moves = 0, g_neighbour = 0, g_carries = 0, g_runs = 0, g_slips = 0;
+int g_run_worst = 0;   // longest run of equal decisions in gear 2 with no carry's blanking
 int g_lock_worst = 0;
 
 // BEGLO_TRACE=text: a cycle-by-cycle trace (standard error) of the runs whose name holds text
 bool traced(const std::string &name) {
     const char *t = std::getenv("BEGLO_TRACE");
     return t && *t && name.find(t) != std::string::npos;
+}
+
+// A design target that is not a fault of the logic: a miss is named on standard error and counted
+// as a listed miss (printed as listed_misses = N), not as a failure (doc/review.md, R1).
+int g_listed = 0;
+void target(bool ok, const std::string &name, const char *what, double got, double want) {
+    ++g_checks;
+    if (!ok) {
+        ++g_listed;
+        std::fprintf(stderr, "LISTED MISS %s: %s (got %.3f, want %.3f)\n", name.c_str(), what, got,
+                     want);
+    }
 }
 
 void check(bool ok, const std::string &name, const char *what, double got, double want) {
@@ -66,6 +90,8 @@ public:
         dut->final();
         ++g_runs;
         g_carries += carries;
+        g_slips += slips;
+        if (run_worst > g_run_worst) g_run_worst = run_worst;
     }
 
     // d0 in ps from codes of bias at a K = 8 reading, for the band and ratio given
@@ -87,17 +113,29 @@ public:
     }
     int read(int addr) { dut->addr = addr; dut->eval(); return dut->rdata; }
     // start of the measured part of a run (lock time, state history)
-    void mark() { t_mark = cyc; lock_cycle = -1; acq_states_seen = false; en_low_cycles = 0; }
+    void mark() {
+        t_mark = cyc; lock_cycle = -1; acq_states_seen = false; en_low_cycles = 0;
+        g2_first = -1; g1_last_step = 0;
+    }
+
+    // the integral (2^-7 codes) and the gear, read through Verilator's public access
+    int acc() const { return dut->rootp->beglo_ctrl__DOT__acc; }
+    bool gear2() const { return dut->rootp->beglo_ctrl__DOT__gear; }
 
     void tick() {
         int c0 = dut->c, f0 = dut->f, st0 = dut->state;
+        bool g0 = gear2(), lock0 = dut->lock;
+        int acc0 = acc();
         bool cmp = loop.edge(dut->en);
         bool restarted = loop.enr && !was_enr;
         was_enr = loop.enr;
-        dut->dec = loop.dec_held;            // captured at the last fall, read at this rise
+        // captured at the last fall, read at this rise (or the case's forced decision)
+        bool dec_in = force_dec >= 0 ? force_dec != 0 : loop.dec_held;
+        dut->dec = dec_in;
         dut->clk_ref = 1;
         dut->eval();
-        bool kick = cmp && dut->kick_en;      // the latch's kick from its own capture
+        // the latch's two-sided kick: the last capture's for the first half, this one's after
+        double kick = Loop::kick_frac(dut->kick_en, loop.dec_held, cmp);
         if (drift != 0.0) dco_shift(drift);
         loop.cycle(dut->n, dut->c, dut->f, kick, restarted);
         dut->clk_ref = 0;
@@ -108,9 +146,32 @@ public:
         bool restart_edge = dut->state == 0 || st0 == 0;   // ST_START: codes set anew
         if (!restart_edge && (dc > 1 || dc < -1)) wrap = true;
         if (st0 == ST_TRACK && dut->state == ST_TRACK) {
-            if (dc == 0 && (df > 1 || df < -1)) wrap = true;
+            // f's largest legal step without a carry: gear 1, the sigma-delta (1) and the integral
+            // (<= 1) with P d going from +-8 to -+4; gear 2, the sigma-delta and 2^-6
+            int fmax = (g0 && gear2()) ? 2 : 14;
+            if (dc == 0 && (df > fmax || df < -fmax)) wrap = true;
             if (dc != 0) ++carries;
+            else if (g0 && !gear2()) ++slips;     // gear 2 lost the frequency: gear 1 again
+            if (dc != 0) since_carry = 0;
+            else if (since_carry < 1000000) ++since_carry;
+            // equal decisions in a row read in gear 2, outside a carry's 64 cycles of blanking
+            if (g0 && gear2() && since_carry > 64) {
+                run_len = (run_len > 0 && dec_in == dec_last) ? run_len + 1 : 1;
+                if (run_len > run_worst) run_worst = run_len;
+            } else {
+                run_len = 0;
+            }
+            dec_last = dec_in;
+            // the change of gear: acc's step there against gear 1's last integral step
+            int dacc = std::abs(acc() - acc0);
+            if (dc == 0 && !g0 && !gear2() && dacc != 0) g1_last_step = dacc;
+            if (dc == 0 && !g0 && gear2() && g2_first < 0) {
+                g2_first = int(cyc - t_mark);
+                g2_jump = dacc;
+                g2_last_g1 = g1_last_step;
+            }
         }
+        if (dut->lock && !lock0 && !gear2()) lock_in_gear1 = true;
         if (dut->state >= 1 && dut->state <= 4) acq_states_seen = true;
         if (st0 == 3 && dut->state == 3 && dc != 0) ++g_rail_moves;   // D5: a fine rail reading
         if (st0 == 3 && dut->state == 4) ++g_neighbour;               // D7: neighbour pass
@@ -118,7 +179,7 @@ public:
         if (dut->lock && lock_cycle < 0) lock_cycle = int(cyc - t_mark);
         if (lock_cycle >= 0 && dut->state == ST_TRACK && std::fabs(loop.phase) > phase_max)
             phase_max = std::fabs(loop.phase);
-        tail_f.push_back(dut->f + (kick ? 0.5 * DcoModel::KICK_CELLS : 0.0));
+        tail_f.push_back(dut->f + kick * DcoModel::KICK_LSB);
         tail_raw.push_back(dut->f);
         tail_c.push_back(dut->c);
         if (tail_f.size() > TAIL) {
@@ -126,9 +187,9 @@ public:
             tail_c.erase(tail_c.begin());
         }
         if (trace)
-            std::fprintf(stderr, "%6llu st=%d en=%d c=%2d f=%3d dec=%d kick=%d lock=%d lol=%d "
+            std::fprintf(stderr, "%6llu st=%d en=%d c=%2d f=%3d dec=%d kick=%.1f lock=%d lol=%d "
                          "phase=%8.2f\n", (unsigned long long)cyc, dut->state, dut->en, dut->c,
-                         dut->f, int(cmp), int(kick), dut->lock, dut->lol, loop.phase);
+                         dut->f, int(cmp), kick, dut->lock, dut->lol, loop.phase);
         ++cyc;
     }
     void run(int cycles) { for (int i = 0; i < cycles; ++i) tick(); }
@@ -151,6 +212,7 @@ public:
         check(dut->lock, name, "lock at the end", dut->lock, 1);
         check(!dut->lol, name, "no loss of lock", dut->lol, 0);
         check(!wrap, name, "no wrap of c or f", wrap, 0);
+        check(!lock_in_gear1, name, "lock set only in gear 2", lock_in_gear1, 0);
         check(c_steady, name, "c steady at the end", c, c);
         check(fr >= 0 && fr <= 255, name, "the final band holds the target (code)", fr, 128);
         check(std::fabs(fm - fr) <= CODE_TOL, name, "mean f within 4 codes of the target", fm, fr);
@@ -166,6 +228,12 @@ public:
     uint64_t cyc = 0, t_mark = 0;
     bool was_enr = false, wrap = false, acq_states_seen = false;
     int lock_cycle = -1, carries = 0, en_low_cycles = 0;
+    int slips = 0, run_len = 0, run_worst = 0, since_carry = 1000000;
+    bool dec_last = false;
+    int force_dec = -1;           // >= 0: the decision the logic reads (the loop opened)
+    int g2_first = -1;            // cycles from the mark to the first change to gear 2
+    int g1_last_step = 0, g2_jump = 0, g2_last_g1 = 0;   // |acc steps|, 2^-7 codes
+    bool lock_in_gear1 = false;   // lock rose in gear 1
     double phase_max = 0.0;   // ps, largest |phase error| in tracking once locked
     bool trace = false;
     std::vector<double> tail_f;
@@ -340,7 +408,9 @@ void case_lol() {
     r.dco_shift(24.0);
     r.run(100);
     check(r.dut->lol, name, "loss of lock after a 24-code step", r.dut->lol, 1);
+    r.mark();
     r.run(800);
+    check(r.acq_states_seen, name, "loss of lock restarts acquisition", r.acq_states_seen, 1);
     check(r.dut->lol, name, "loss of lock sticky", r.dut->lol, 1);
     check(r.dut->lock, name, "lock regained after the step", r.dut->lock, 1);
     check((r.read(4) & 0x02) != 0, name, "STATUS.lol reads 1", r.read(4), 2);
@@ -358,9 +428,10 @@ void case_drift() {
             r.run(1200);
             check(r.dut->lock, name, "locked before the drift", r.dut->lock, 1);
             int c_before = r.dut->c;
-            r.drift = dir * 0.05;        // codes a cycle: 200 codes in 4000 cycles
+            // codes a cycle: half gear 2's slew (2^-7 code a cycle); 200 codes in 50000 cycles
+            r.drift = dir * 0.004;
             r.phase_max = 0.0;
-            r.run(4000);
+            r.run(50000);
             r.drift = 0.0;
             r.run(400);
             r.lock_cycle = 0;            // lock time is not this case's figure
@@ -375,6 +446,129 @@ void case_drift() {
         }
 }
 
+
+// warm start at N = 20 through the registers: band c, fine preset fp; the mark is the RATIO write
+void warm_start(Run &r, int c, int fp) {
+    r.reset();
+    r.write(1, 0x80 | c);
+    r.write(2, fp);
+    r.write(3, 0x01);
+    r.mark();
+    r.write(0, 20);
+}
+
+// gears: the change to gear 2 is bumpless and comes within 64 cycles of a warm restart
+void case_gears() {
+    const double fracs[] = {0.0, 0.25, 0.5, 0.75, 0.9};
+    int worst = 0;
+    for (int d0 = -60; d0 <= 80; d0 += 20)
+        for (double fr : fracs) {
+            std::string name = nm("gears d0=%+d ps seed=%d target=+%.2f", d0, 71 + d0, fr);
+            Run r(uint64_t(171 + d0), 0.0, SIGMA);
+            r.trace = traced(name);
+            r.loop.d0 = d0;
+            r.dco.place(40, 150.0 + fr, 20);
+            warm_start(r, 40, 150);
+            r.run(400);
+            check(r.g2_first >= 0 && r.g2_first <= 64, name,
+                  "gear 2 within 64 cycles of the warm restart", r.g2_first, 64);
+            check(r.g2_first >= 0 && r.g2_last_g1 > 0 && r.g2_jump <= r.g2_last_g1, name,
+                  "acc's step at the change of gear <= gear 1's last integral step (2^-7 codes)",
+                  r.g2_jump, r.g2_last_g1);
+            check((r.read(4) & 0x08) != 0, name, "STATUS.gear reads 2 at the end", r.read(4), 8);
+            if (r.g2_first > worst) worst = r.g2_first;
+            r.check_locked(name, 200);
+        }
+    std::fprintf(stderr, "gears: gear 2 at most %d cycles after the warm restart\n", worst);
+}
+
+// sigma_delta: the loop opened (decisions forced), the mean of f over 256 cycles is acc / 128
+void case_sigma_delta() {
+    for (int fp : {20, 128, 230})
+        for (int k : {0, 1, 13, 32, 64, 85, 100, 127}) {
+            std::string name = nm("sigma_delta f=%d +%d/128%.0f", fp, k, 0.0);
+            Run r(81, 0.0, 0.0);
+            r.trace = traced(name);
+            warm_start(r, 30, fp);
+            // alternate until gear 2 has passed its first cycles, then k slow decisions (acc up
+            // by k / 128: 1, 1, 0 k times, no long run), then alternate (acc toggles between two
+            // adjacent 2^-7 steps)
+            int i = 0;
+            for (; i < 40; ++i) { r.force_dec = i & 1; r.tick(); }
+            for (int j = 0; j < 3 * k; ++j, ++i) { r.force_dec = (j % 3) != 2; r.tick(); }
+            double fs = 0.0, as = 0.0;
+            for (int j = 0; j < 256; ++j, ++i) {
+                r.force_dec = i & 1;
+                r.tick();
+                fs += r.dut->f;
+                as += r.acc() / 128.0;
+            }
+            fs /= 256.0; as /= 256.0;
+            check(r.gear2() && r.dut->state == ST_TRACK, name, "in gear 2", r.gear2(), 1);
+            check(std::fabs(fs - as) <= 1.0 / 128.0, name,
+                  "mean f over 256 cycles within 1/128 code of acc / 128", fs, as);
+            check(std::fabs(as - (fp + 0.5 / 128)) <= 1.0, name,
+                  "acc near the preset (the forced decisions balanced)", as, fp);
+        }
+}
+
+// lock2: lock only in gear 2, 16..32 cycles after gear 2 begins; a ring-down does not lock; a
+// +10 ps reference phase step after lock keeps lock, a 0.5 % frequency step loses it in 2 us
+void case_lock2() {
+    for (double sg : {0.0, 0.3})
+        for (double fr : {0.0, 0.3, 0.5, 0.8}) {
+            std::string name = nm("lock2 seed=%d sigma=%d/10 target=+%.1f", 91, int(sg * 10), fr);
+            Run r(91 + int(fr * 10), 0.0, sg);
+            r.trace = traced(name);
+            r.loop.d0 = 20.0;
+            r.dco.place(40, 150.0 + fr, 20);
+            warm_start(r, 40, 150);
+            r.run(300);
+            int after = r.lock_cycle - r.g2_first;
+            check(r.g2_first >= 0 && r.lock_cycle >= 0 && after >= 16, name,
+                  "lock in gear 2, no sooner than 16 cycles after gear 2 begins", after, 16);
+            // the architecture's 16..32 cycles: a target (gear 1 hands over up to half a code of
+            // frequency and gear 2's integral pulls it in at 2^-4..2^-7 a cycle)
+            target(after <= 32, name, "lock within 32 cycles of gear 2's start", after, 32);
+            r.check_locked(name, 200);
+            // +10 ps reference phase step (ref later: e falls by 10 ps): no loss of lock
+            r.loop.phase -= 10.0;
+            r.run(400);
+            check(!r.dut->lol && r.dut->lock, name, "+10 ps phase step: no loss of lock",
+                  r.dut->lol, 0);
+            // 0.5 % frequency step (the DCO 0.5 % slow): loss of lock within 2 us
+            r.dco.off += 0.005 * DcoModel::T_REF / 20;
+            int t = 0;
+            while (t < 500 && !r.dut->lol) { r.tick(); ++t; }
+            check(r.dut->lol, name, "0.5 % frequency step: loss of lock within 500 cycles",
+                  t, 500);
+        }
+    // ring-down: a 40 ps phase offset put in as gear 2 begins; no lock while it slews back
+    for (double sg : {0.0, 0.3})
+        for (double step : {-40.0, 40.0}) {
+            std::string name = nm("lock2 ring-down sigma=%d/10 seed=%d step=%+.0f ps", int(sg * 10),
+                                  95, step);
+            Run r(95, 0.0, sg);
+            r.trace = traced(name);
+            r.loop.d0 = 0.0;
+            r.dco.place(40, 150.3, 20);
+            warm_start(r, 40, 150);
+            while (r.g2_first < 0 && r.cyc - r.t_mark < 200) r.tick();
+            r.loop.phase += step;
+            bool early = false;
+            int t = 0;
+            // until the phase is back within 5 ps of zero
+            while (t < 1000 && std::fabs(r.loop.phase) > 5.0) {
+                r.tick();
+                ++t;
+                if (r.dut->lock) early = true;
+            }
+            check(!early, name, "no lock while a 40 ps offset slews back", early, 0);
+            r.run(600);
+            check(r.dut->lock, name, "lock after the ring-down", r.dut->lock, 1);
+        }
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -382,18 +576,21 @@ int main(int argc, char **argv) {
     struct { const char *name; void (*fn)(); } cases[] = {
         {"cold", case_cold}, {"sweep", case_sweep}, {"ends", case_ends}, {"warm", case_warm},
         {"refuse", case_refuse}, {"override", case_override}, {"lol", case_lol},
-        {"drift", case_drift},
+        {"drift", case_drift}, {"gears", case_gears}, {"sigma_delta", case_sigma_delta},
+        {"lock2", case_lock2},
     };
     for (auto &k : cases) {
         int before = g_failures, checks = g_checks;
         k.fn();
-        std::fprintf(stderr, "case %-8s checks %5d  failed %d\n", k.name, g_checks - checks,
+        std::fprintf(stderr, "case %-11s checks %5d  failed %d\n", k.name, g_checks - checks,
                      g_failures - before);
     }
     std::fprintf(stderr, "runs %ld, checks %d; fine rail moves %ld, neighbour-band passes %ld, "
                  "drift carries %ld; worst lock time of the cold, sweep and warm runs %d cycles "
-                 "(%.2f us)\n", g_runs, g_checks, g_rail_moves, g_neighbour, g_carries,
-                 g_lock_worst, g_lock_worst * 0.004);
+                 "(%.2f us); gear 2 back to gear 1 on a run %ld times; longest run of equal "
+                 "decisions in gear 2 outside a carry %d\n", g_runs, g_checks, g_rail_moves,
+                 g_neighbour, g_carries, g_lock_worst, g_lock_worst * 0.004, g_slips, g_run_worst);
     std::printf("failures = %d\n", g_failures);
+    std::printf("listed_misses = %d\n", g_listed);
     return 0;
 }

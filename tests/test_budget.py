@@ -1,58 +1,75 @@
-"""Tests of model/budget.py's discrete bang-bang loop (design review D1: stability against the kick
-and the integral path's latency)."""
+"""Tests of model/budget.py's discrete two-gear bang-bang loop (design review D1, D8, R1): every
+figure here is an estimate of a discrete-time model, run with fixed seeds."""
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import budget  # noqa: E402
 
-ALPHA = 20 * 0.064  # N = 20, LSB 0.064 ps
+N, LSB = 20, 0.051
+ALPHA = N * LSB                 # ps a code a reference period
+GAMMA = N * 0.46 * LSB          # the kick of 0.46 LSB, ps a period
+FSTAR = 128.37                  # the target code: a fractional residual of 0.37 above the restart's
 
 
 def test_one_period_latency_needs_three_alpha():
-    # one period of integral latency: beta = 2 alpha grows without bound, 4 alpha settles
-    assert not budget.stable(ALPHA, 2 * ALPHA, "one", noise=0.3)
-    assert budget.stable(ALPHA, 4 * ALPHA, "one", noise=0.3)
+    # D1: an integral of 1 code a cycle through f (one period of latency) against the two-sided
+    # kick: 2 alpha grows past 40 alpha p-p (and keeps growing), 3 alpha holds well inside it
+    pp2 = budget.one_period_latency_pp(ALPHA, 2 * ALPHA)
+    pp3 = budget.one_period_latency_pp(ALPHA, 3 * ALPHA)
+    assert pp2 > 40 * ALPHA
+    assert pp3 < 40 * ALPHA
 
 
-def test_half_period_latency_stable_at_two_alpha():
-    assert budget.stable(ALPHA, 2 * ALPHA, "half", noise=0.3)
-    assert not budget.stable(ALPHA, 1 * ALPHA, "half", noise=0.3)
+def test_bandwidth_falls_as_kick_over_noise_falls():
+    bw = {(k, w): budget.bandwidth(ALPHA, N * k * LSB, w, window=8192)[0]
+          for k, w in ((0.46, 0.3), (0.46, 0.6), (0.23, 0.3))}
+    assert bw[(0.46, 0.6)] < bw[(0.46, 0.3)]      # more noise
+    assert bw[(0.23, 0.3)] < bw[(0.46, 0.3)]      # less kick
 
 
-def test_chosen_kick_limit_cycle_within_phase_budget():
-    # 12 kick cells: beta = 6 alpha; the limit cycle must sit well inside the 15 ps of row phase_pp
-    pp, mean, run = budget.limit_cycle(ALPHA, 6 * ALPHA, "one", noise=0.3)
-    assert pp < 10.0
-    assert abs(mean) < 1.0
-    assert run <= 8
+def test_gear2_limit_cycle_without_noise():
+    pp, mean = budget.limit_cycle(ALPHA, GAMMA, FSTAR)
+    assert pp <= 5.0
+    assert abs(mean) <= 12.0
+    run = budget.track(ALPHA, GAMMA, FSTAR, 4096, flags=False)
+    assert np.mean(np.abs(run.e[2048:])) <= 12.0
 
 
-def test_without_noise_limit_cycle_is_a_few_alpha():
-    pp, _, _ = budget.limit_cycle(ALPHA, 6 * ALPHA, "one", noise=0.0)
-    assert 2 * ALPHA <= pp <= 8 * ALPHA
+def test_sigma_delta_mean_equals_accumulator():
+    for acc in (100 * 128, 100 * 128 + 1, 100 * 128 + 37, 100 * 128 + 64, 100 * 128 + 127,
+                17 * 128 + 91):
+        sd, codes = np.int64(64), []
+        for _ in range(256):
+            code, sd = budget.sigma_delta(np.int64(acc), sd)
+            codes.append(int(code))
+        assert abs(np.mean(codes) - acc / 128) <= 1 / 128
+        assert set(codes) <= {acc // 128, acc // 128 + 1}    # adjacent codes only
 
 
-def test_phase_transfer_passes_slow_tones():
-    # a slow reference tone is followed (gain near 1) by any stable loop
-    g = budget.phase_transfer(ALPHA, 4 * ALPHA, 0.5e6, amp_ps=5.0, noise=0.0)
-    assert 0.8 < g < 1.25
+def test_gear1_pulls_in_restart_offset_and_fraction():
+    # d0 = +50 ps after the restart, the target 0.37 code above the restart's code, no noise
+    run = budget.track(ALPHA, GAMMA, FSTAR, 512, d0=50.0, code0=128)
+    g2 = int(np.argmax(run.gear == 2))
+    assert run.gear[g2] == 2 and g2 <= 64
+    assert np.all(run.gear[g2:] == 2)                 # no way back to gear 1
+    assert np.max(np.abs(run.e[256:])) <= 5.0         # pulled in
+    assert abs(np.mean(run.acc[256:]) - FSTAR) <= 0.1  # the fraction is in the integral
+    assert run.lock[-1] and not run.lol.any()
 
 
-def test_bandwidth_depends_on_tone_size():
-    # review case 4: a bang-bang loop's bandwidth falls as the tone grows
-    small = budget.bandwidth(ALPHA, 4 * ALPHA, amp_ps=1.0)
-    large = budget.bandwidth(ALPHA, 4 * ALPHA, amp_ps=50.0)
-    assert large < small
-
-
-def test_kick_of_six_alpha_settles_a_phase_step_faster():
-    # the 50 ps reference phase step of the loop bench: 6 alpha settles sooner than 4 alpha
-    def settle(beta):
-        n, step_at = 1200, 600
-        r = [0.0] * (step_at + 1) + [50.0] * (n - step_at)
-        es, _ = budget.track(ALPHA, beta, n=n, ref=r, e0=0.0, noise=0.3)
-        pre = es[step_at - 200:step_at].mean()
-        run = [abs(sum(es[i:i + 8]) / 8 - pre) <= 5.0 for i in range(step_at, n - 8)]
-        return next(i for i in range(len(run)) if all(run[i:]))
-    assert settle(6 * ALPHA) < settle(4 * ALPHA)
+def test_reference_phase_step_settles_in_gear2():
+    # +10 ps reference phase step after 1024 cycles of gear 2, no noise: the 8-cycle running mean of
+    # e comes back within 2 ps of its pre-step mean, and stays, within 40 cycles
+    n, at = 1536, 1024
+    r = np.r_[np.zeros(at + 1), np.full(n - at, 10.0)]
+    run = budget.track(ALPHA, GAMMA, FSTAR, n, ref=r, flags=False)
+    assert np.all(run.gear[256:] == 2)
+    pre = run.e[at - 256:at + 1].mean()
+    mean8 = np.convolve(run.e[at + 1:], np.ones(8) / 8, mode="valid")
+    ok = np.abs(mean8 - pre) <= 2.0
+    bad = np.flatnonzero(~ok)
+    settle = 0 if bad.size == 0 else int(bad[-1]) + 1
+    assert settle <= 40, f"settles in {settle} cycles"

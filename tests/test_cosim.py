@@ -17,7 +17,7 @@ EXPECTED = {
     "c_reset": 51, "f_reset": 255, "en_reset": 0.0, "en_coarse": VDD,   # start band of N = 20
     "en_restart": 0.0, "c_warm": 45, "f_warm": 100, "en_run": VDD,       # warm start
     "kick_before": 0.0, "kick_track": VDD,
-    "f_45": 100, "f_49": 101, "f_61": 104, "f_69": 102,                 # +-1 a ref cycle
+    "f_45": 100, "f_49": 108, "f_61": 108, "f_69": 95, "gear_69": 0.0,  # gear 1: P = 8, then 4
     "n_reset": 20, "n_end": 20, "c_end": 45,                            # refused ratio 25
     "lock_end": 0.0, "lol_end": 0.0,
 }
@@ -47,4 +47,4 @@ def test_cosim_warm_start(tmp_path):
     wrong = {k: (meas[k], v) for k, v in EXPECTED.items() if abs(meas[k] - v) > 0.01}
     assert not wrong, "measure: (got, expected) %s" % wrong
     # the first tracking step leaves the ref rise at 46 ns after tcq (20 ps) and the bridges
-    assert 46.015e-9 < meas["t_f0"] < 46.060e-9, meas["t_f0"]
+    assert 46.015e-9 < meas["t_f3"] < 46.060e-9, meas["t_f3"]

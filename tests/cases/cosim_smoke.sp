@@ -28,7 +28,7 @@ vd1 d1 0 0
 vd0 d0 0 pwl(0 0 16n 0 16.01n {vdd} 20n {vdd} 20.01n 0 24n 0 24.01n {vdd} 28n {vdd} 28.01n 0
 + 48n 0 48.01n {vdd} 52n {vdd} 52.01n 0)
 xctrl vdd 0 ref dec rst_n we a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0
-+ en c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 kick_en n4 n3 n2 n1 n0 lock lol ctrl
++ en c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 kick_en n4 n3 n2 n1 n0 lock lol gear ctrl
 * the codes as numbers
 bc cv 0 v = u(v(c5)-{vdd/2})*32 + u(v(c4)-{vdd/2})*16 + u(v(c3)-{vdd/2})*8 + u(v(c2)-{vdd/2})*4
 + + u(v(c1)-{vdd/2})*2 + u(v(c0)-{vdd/2})
@@ -50,13 +50,16 @@ bn nv 0 v = u(v(n4)-{vdd/2})*16 + u(v(n3)-{vdd/2})*8 + u(v(n2)-{vdd/2})*4 + u(v(
 .meas tran en_run find v(en) at=37n
 .meas tran kick_before find v(kick_en) at=41n
 .meas tran kick_track find v(kick_en) at=45n
-* tracking: dec = 1 read at 46, 50, 54, 58 ns; dec = 0 at 62, 66 ns
+* tracking, gear 1 (rtl/beglo_ctrl.sv): dec = 1 read at 46, 50, 54, 58 ns: f = 100 + P with P = 8,
+* no integral before the first reversal; dec = 0 at 62 ns reverses: P = 4 and acc -= 1/2 code,
+* f = SD(99.5) - 4 = 96 (the sigma-delta, started half way, carries); at 66 ns acc = 99, f = 95
 .meas tran f_45 find v(fv) at=45n
 .meas tran f_49 find v(fv) at=49n
 .meas tran f_61 find v(fv) at=61n
 .meas tran f_69 find v(fv) at=69n
-* the edge time of the first tracking step (ref rise at 46 ns plus tcq and the bridges)
-.meas tran t_f0 when v(f0)={vdd/2} cross=1 td=44n
+* the edge time of the first tracking step, 100 -> 108 (ref rise at 46 ns plus tcq and the bridges)
+.meas tran t_f3 when v(f3)={vdd/2} cross=1 td=44n
+.meas tran gear_69 find v(gear) at=69n
 * ratio 20 throughout; the refused write of 25 at 50 ns changes nothing
 .meas tran n_reset find v(nv) at=12n
 .meas tran n_end find v(nv) at=69n

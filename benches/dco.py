@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """DCO bench (`dco`, a signoff command bench): tuning, fine steps, kick, power and restart delay.
 
-Three transients on dco (dco_core + dco_bank), 1 fF on out, codes set by PWL (benches/dcolib.py):
+Three transients on dco (dco_core + dco_bank), 1 fF on out, codes set by PWL (benches/dcolib.py), each
+run once at the loop deck's numerics (model/numerics.py's OPTIONS: trap, reltol 1e-3, chgtol 1e-16, klu;
+measured here with xmu 0.4, which stalled at no corner run); a run that stops fails the bench (no retry):
   cal    c=63 f=255 and c=0 f=0, 3 ps cap: scales the window estimate to this corner.
   bands  every band's two ends (f=0 and f=255, kick 0), 64 x 2 codes, 3 ps cap.
   fine   all 256 fine codes of the band holding 5.0 GHz, its mid code with kick 1, the power window,
@@ -24,7 +26,8 @@ Figures (stdout, `name = number`):
                       (from its two ends) times the 5 GHz band's largest/mean step ratio, and, in the
                       2.5 GHz band, the measured major carries 63/64, 127/128, 191/192 as a check.
   lsb_ps              mean fine step of the 5 GHz band, ps of period
-  coarse_step_max_ps  largest step P(c, f=128) - P(c+1, f=128) over all bands, ps of period
+  coarse_step_max_ps  largest step P(c, f=128) - P(c+1, f=128) over all bands, ps of period, P(c, 128) taken
+                      as the mean of the band's two ends
   coarse_step_min_ps  smallest such step (negative = not monotonic)
   band_5g             the band holding 5.0 GHz nearest its middle fine code
   fine_step_ratio     largest / mean step in the 5 GHz band (D6: <= 1.2)
@@ -33,7 +36,11 @@ Figures (stdout, `name = number`):
   d0_ps               ref rise at vdd/2 (en high) to the first rising out edge
   drift_ps            largest |first settled period - the period 20 periods later| after the code
                       changes 255 -> 0 and 0 -> 255 in the 5 GHz band (a bank with memory drifts here)
-  coarse_step_ratio   largest / mean coarse step (evenness of the bands)
+  coarse_step_ratio   largest / smallest coarse step P(c, f) - P(c+1, f) at a fixed fine code f (kick 0)
+                      over the band pairs (c, c+1) of overlap_codes, those that reach into 2.5..5.0 GHz
+                      (design review R3: the evenness of the bands); the larger of the ratios at f = 0 and
+                      at f = 255, the two codes measured in every band (the fine span moves with c[2:0],
+                      so the two differ); zero or negative = a pair not monotonic
 """
 import os
 import sys
@@ -42,12 +49,16 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import dcolib as L  # noqa: E402
+import numerics  # noqa: E402
 
 
 BAND_STEP = 3e-12   # band ends: a 3 ps cap (the solver's own control takes about 1 ps near edges)
-FINE_STEP = 1e-12   # fine codes: 1 ps with reltol 1e-3 keeps a near-uniform grid; steps scatter about
-#                     0.015 LSB (against a reltol 1e-4 run); 2 ps scattered them by 0.3 LSB
+FINE_STEP = 1e-12   # fine codes: 1 ps keeps a near-uniform grid (about one point a ps); at tt, codes
+#                     0..63, the bit-0 steps scatter 0.026 LSB (sd) at these numerics, 0.018 at the old
+#                     default options; 1.5 ps scattered them 0.15 LSB, 2 ps 0.42 LSB
+OPTIONS = numerics.OPTIONS   # the loop deck's numerics (chgtol 1e-16, klu), one setting for the project
 DRIFT_N = 22        # periods a drift window holds: the first settled period against the 21st
 
 
@@ -84,7 +95,7 @@ def main():
     # --- cal: scale the tt window estimate to this corner (fast and slow ends separately)
     pc, _ = L.measure(header, netlist, [(63, 255, 0), (0, 0, 0)], wd, vdd,
                       est=lambda c, f, k: 1.6 * L.est_period(c, f, k), name="cal", n_meas=1, maxstep=BAND_STEP,
-                      opts=L.RETRY_OPTS)
+                      options=OPTIONS)
     k_hi = pc[0] / L.est_period(63, 255, 0)
     k_lo = pc[1] / L.est_period(0, 0, 0)
 
@@ -98,7 +109,7 @@ def main():
         fs = (255, 0) if i % 2 == 0 else (0, 255)
         codes += [(c, fs[0], 0), (c, fs[1], 0)]
     pb, d0 = L.measure(header, netlist, codes, wd, vdd, est=est, name="bands", maxstep=BAND_STEP,
-                       opts=L.RETRY_OPTS)     # at ss_hot the default options stopped both band runs
+                       options=OPTIONS)
     P0 = np.zeros(64)
     P255 = np.zeros(64)
     for (c, f, _), p in zip(codes, pb):
@@ -132,7 +143,9 @@ def main():
     carries = [(c25, f, 0) for f in (63, 64, 127, 128, 191, 192)]
     codes2 = fine + carries
     w = L.plan(codes2, lambda c, f, k: P0[c] + (P255[c] - P0[c]) * f / 255 - (0.5e-12 if k else 0), n_meas=1)
-    vec = L.run_retry(lambda ms, o: L.deck(header, netlist, w, maxstep=ms, opts=o), wd, "fine", FINE_STEP)
+    t1 = time.time()
+    vec = L.run(L.deck(header, netlist, w, maxstep=FINE_STEP, options=OPTIONS), wd, "fine")
+    log(f"fine run {time.time() - t1:.0f} s, {len(vec['time'])} points, {w[-1][4] * 1e9:.1f} ns")
     wn = [x for i, x in enumerate(w) if i not in (i_drift, i_drift + 1)]
     pf_n = L.periods(vec, wn, vdd, 1)
     pf = np.concatenate([pf_n[:i_drift], [np.nan, np.nan], pf_n[i_drift:]])
@@ -167,6 +180,13 @@ def main():
     overlap = min(ov(c) for c in pairs)
     mid128 = (P0 + P255) / 2
     cstep = mid128[:-1] - mid128[1:]
+    cratios = []                                 # R3: coarse steps at a fixed fine code, f = 0 and 255
+    for P in (P0, P255):
+        cs = np.array([P[c] - P[c + 1] for c in pairs])
+        cratios.append(np.max(cs) / np.min(cs) if np.min(cs) > 0 else np.min(cs) / np.max(cs))
+    cratio = min(cratios) if min(cratios) <= 0 else max(cratios)
+    log(f"coarse step ratio over bands {pairs[0]}..{pairs[-1] + 1}: {cratios[0]:.3f} at f = 0, "
+        f"{cratios[1]:.3f} at f = 255")
 
     # write the tuning table for the plot script
     with open(os.path.join(wd, "dco_tuning.csv"), "w") as fh:
@@ -184,7 +204,7 @@ def main():
             ("coarse_step_max_ps", np.max(cstep) * 1e12), ("coarse_step_min_ps", np.min(cstep) * 1e12),
             ("band_5g", c5), ("band_2g5", c25), ("fine_step_ratio", ratio), ("kick_codes", kick_codes),
             ("power_mw", power * 1e3), ("d0_ps", d0 * 1e12), ("drift_ps", drift_ps),
-            ("coarse_step_ratio", np.max(cstep) / np.mean(cstep))]
+            ("coarse_step_ratio", cratio)]
     bad = [n for n, v in figs if not np.isfinite(v)]
     for n, v in figs:
         print(f"{n} = {v:.6g}")

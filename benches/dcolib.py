@@ -92,8 +92,10 @@ def plan(codes, est, n_meas=1, guard=0.45, margin=1.04, park=None):
     return out
 
 
-def deck(header, netlist, windows, maxstep=1e-12, reltol=1e-3, cload=1e-15, title="dco codes", opts=""):
-    """The ngspice deck: DCO, 1 fF on out, ref/en restart, code bits by PWL, one transient."""
+def deck(header, netlist, windows, maxstep=1e-12, reltol=1e-3, cload=1e-15, title="dco codes", opts="",
+         options=None, extra=()):
+    """The ngspice deck: DCO, 1 fF on out, ref/en restart, code bits by PWL, one transient. options
+    replaces the whole .options line (the loop deck's numerics); extra lines go before it."""
     # first window codes apply from t = 0 so the parked ring starts on them
     lines = [f"* {title}", f".include {header}", f".include {netlist}", f".include {ROOT}/cells/dco.sp",
              "vdd vdd 0 {vdd}", "vss vss 0 0",
@@ -108,7 +110,8 @@ def deck(header, netlist, windows, maxstep=1e-12, reltol=1e-3, cload=1e-15, titl
         lines.append(f"vf{k} f{k} 0 " + _pwl_from(windows, lambda w, k=k: (w[1] >> k) & 1))
     lines.append("vk kick 0 " + _pwl_from(windows, lambda w: w[2] & 1))
     tstop = windows[-1][4]
-    lines += [f".options method=trap reltol={reltol:g} {opts}".rstrip(),
+    lines += list(extra)
+    lines += [f".options {options}" if options else f".options method=trap reltol={reltol:g} {opts}".rstrip(),
               f".tran {maxstep / 4:.3e} {tstop:.4e} 0 {maxstep:.3e} uic",
               ".save v(out) v(enr) v(ref) v(xd.mid) i(vdd)", ".end"]
     return "\n".join(lines) + "\n"
@@ -213,14 +216,18 @@ def first_edge(vec, vdd):
 
 
 def measure(header, netlist, codes, workdir, vdd, est=None, name="codes", n_meas=1, maxstep=1e-12,
-            reltol=1e-3, opts=""):
+            reltol=1e-3, opts="", options=None):
     """Periods (s) of a list of (c, f, kick) codes in one transient, and d0 (s). The first code is held
     once more before the list (the bank's drivers settle from t = 0 during it) and not returned.
     est(c, f, kick) gives each window's expected period (est_period, a tt guess, when not given:
     pass a measured one at other corners). opts: extra .options for the first run (RETRY_OPTS: the
-    small-charge options from the start, as the band runs do)."""
+    small-charge options from the start, as the band runs do). options: the whole .options line
+    (model/numerics.py's OPTIONS): one run, no retry; a stall raises."""
     codes = [codes[0]] + list(codes)     # the first window settles the bank's drivers after t = 0: dropped
     w = plan(codes, est or est_period, n_meas=n_meas)
+    if options:
+        vec = run(deck(header, netlist, w, maxstep=maxstep, options=options), workdir, name)
+        return periods(vec, w, vdd, n_meas)[1:], first_edge(vec, vdd)
     vec = run_retry(lambda ms, o: deck(header, netlist, w, maxstep=ms, reltol=reltol, opts=o), workdir, name,
                     maxstep, first_opts=opts)
     return periods(vec, w, vdd, n_meas)[1:], first_edge(vec, vdd)

@@ -19,6 +19,18 @@ the PFD; up goes through gfilt into uo_latch; dec is read after each ref fall. T
            These decks run at reltol 1e-3 (the main decks at 1e-4) to keep the bench within 10
            minutes a corner; the same search on the netlist without mismatch (m_mc_nom_ps) shows
            what that and the short start move against m_ps.
+  reset    the whole loop deck's numerics proved on the detector (review R5): the same dut, one
+           transient for each of RESET_SEEDS, a restart and then RESET_CYCLES ref cycles, fb - ref
+           drawn uniformly from -30 .. +100 ps (numpy default_rng(seed); near lock and gear 1's
+           pull-in), run once, with no retry, at exactly model/numerics.py: its .options, its
+           largest step and its dummy breakpoint source around every ref rise (`set xtrtol=7`
+           comes from signoff's .spiceinit; these decks hold no XSPICE device, so trtol is 7
+           either way), and no uic, as the loop deck. A run that stops ("timestep too small", an
+           error, a singular matrix after the operating point, no data, or data that ends early)
+           is a stall. Each run is the least the check needs (a restart cycle, 120 cycles, 250 ps
+           after the last capture: 482 ns at the 4 ps step, about 6 minutes at tt); they start
+           at once on a second ngspice beside the other decks, and the main line takes the
+           last of them when its own decks are done: two ngspice at a time at most.
 
 Figures (standard output, `name = number`):
   m_ps            least e at which dec captures 1 (refined to 0.1 ps)
@@ -26,7 +38,10 @@ Figures (standard output, `name = number`):
                   ref fall + 1 ns, just after the next ref rise (where the logic reads it), just
                   before the next ref fall
   restart_errors  wrong decisions around the two restarts (the restart edge must be ignored)
-  kick_errors     follow cycles where kick is not dec AND (ref low) (kick_en is held at 1)
+  kick_errors     follow cycles where kick is not dec AND kick_en (kick_en is held at 1, so kick must
+                  equal the captured decision over the whole period, both halves: two-sided) at
+                  any of: ref fall + 200 ps, just before the next ref rise, just after it, just
+                  before the next ref fall
   sweep_zeros_above_m, latch_zeros_above_min
                   sweep cycles above the first 1 that read 0 (both should be 0: monotonic)
   t_rst_ps        up pulse width less e, for fb late by 10..30 ps: the reset path's share of up
@@ -40,14 +55,24 @@ Figures (standard output, `name = number`):
                   the threshold over the mismatch seeds: mean, least, largest, standard deviation
   m_lo_4sigma_ps  m - 4 m_sigma (must stay above 0: reset glitches never pass)
   static_hi_ps    m + 4 m_sigma + min_pulse (the filter's share of the static phase error, <= 12)
+  reset_runs      reset runs made (3)
+  reset_stalls    reset runs that stalled
+  reset_dec_errors
+                  reset cycles with |e - m| > 1 ps whose captured dec is not the sign of e - m, at
+                  ref fall + 200 ps or just before the next ref fall (m = m_ps); a cycle that a
+                  stalled run did not reach could not be checked and counts as an error
 Every intermediate file goes to $SIGNOFF_DIR; any failed run or missing measure exits non-zero.
 """
 import os
 import re
 import subprocess
 import sys
+import threading
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "model"))
+import numerics  # noqa: E402  (the whole loop deck's transient settings)
 
 RUN = os.environ["SIGNOFF_DIR"]
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -60,11 +85,16 @@ T = 4e-9          # reference period, 250 MHz
 T0 = 1e-9         # first ref rise (vdd/2 crossing)
 EDGE = 10e-12     # ref, fb and en edges, 0..100 %
 C_DEC = 1e-15     # the logic's input on dec
-C_KICK = 0.5e-15  # the kick switch's gate
+C_KICK = 0.5e-15  # the kick cell's first inverter in dco_bank and its route (uo_latch's stated load)
 # (largest step, trapezoidal damping xmu) tried in turn until a deck runs to its end
 LADDER = [("10p", 0.5), ("5p", 0.4), ("3p", 0.4), ("2p", 0.5)]
 N_SEEDS = 20      # mismatch seeds (numpy default_rng(1000 + k), the same draws at every corner)
 MC_SPAN = 3.2     # ps either side of m searched first (2^6 steps of 0.1 ps)
+RESET_SEEDS = (1, 2, 3)        # numpy default_rng(seed): the same offsets at every corner
+RESET_CYCLES = 120             # PFD resets a run (review R5: 120 a seed)
+RESET_E_PS = (-30.0, 100.0)    # fb - ref range: near lock and gear 1's pull-in
+RESET_T0 = 0.2e-9              # first ref rise of a reset run (the restart)
+RESET_PROCS = []               # the reset runs' ngspice processes (ended if the bench fails)
 
 
 class BenchError(Exception):
@@ -272,9 +302,114 @@ def mc_threshold(seed, m_nom):
             raise BenchError(f"mismatch seed {tag}: no threshold within 40 decks")
 
 
+def reset_sim(seed):
+    """One reset run at the loop deck's numerics (model/numerics.py), run once: a restart (en rises
+    5 ps after the first ref rise, that edge ignored), then RESET_CYCLES ref cycles with fb - ref
+    drawn from RESET_E_PS. Returns the offsets, the ref rises, the data and whether it stalled."""
+    rng = np.random.default_rng(seed)
+    es = rng.uniform(RESET_E_PS[0], RESET_E_PS[1], RESET_CYCLES) * 1e-12
+    rises = [RESET_T0 + k * T for k in range(RESET_CYCLES + 1)]
+    ref_e, fb_e = [], []
+    for k, tk in enumerate(rises):
+        ref_e += [(tk, VDD), (tk + T / 2, 0.0)]
+        if k > 0:
+            fb_e += [(tk + es[k - 1], VDD), (tk + es[k - 1] + T / 2, 0.0)]
+    en_e = [(RESET_T0 + 5e-12, VDD)]
+    # the run ends just after the last capture is read (ref fall + 200 ps)
+    tend = rises[-1] + T / 2 + 250e-12
+    name = f"reset{seed}"
+    deck = os.path.join(RUN, f"{name}.sp")
+    data = os.path.join(RUN, f"{name}.dat")
+    logf = os.path.join(RUN, f"{name}.log")
+    if os.path.exists(data):
+        os.remove(data)
+    lines = [f"* pfd bench, reset run, seed {seed}: {RESET_CYCLES} resets at the loop deck's numerics",
+             f".include {HEADER}", f".include {NETLIST}",
+             dut().rstrip("\n"),
+             f"Vref ref 0 PWL({clock_pwl(ref_e)})",
+             f"Vfb fb 0 PWL({clock_pwl(fb_e)})",
+             f"Ven en 0 PWL({clock_pwl(en_e)})",
+             "* the loop deck's numerics (model/numerics.py) and their breakpoints at the reference rises",
+             *numerics.breakpoints(rises, tend),
+             f".options {numerics.OPTIONS}",
+             f".tran {numerics.MAXSTEP / 4:.3e} {tend:.6e} 0 {numerics.MAXSTEP:.3e}",
+             ".save v(ref) v(dec)",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             f"wrdata {data} v(ref) v(dec)", ".endc", ".end"]
+    with open(deck, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    log(f"pfd bench: running {name} ({tend * 1e9:.0f} ns, one try at model/numerics.py)")
+    with open(logf, "w") as lf:
+        proc = subprocess.Popen(["ngspice", "-b", deck], cwd=RUN, stdout=lf, stderr=subprocess.STDOUT)
+        RESET_PROCS.append(proc)
+        rc = proc.wait()
+    text = open(logf).read()
+    # the operating point may pass through gmin stepping with "singular matrix" warnings and still
+    # converge; from the transient's start on, any singular matrix is a stall
+    tran = text[text.find("Initial Transient Solution"):] if "Initial Transient Solution" in text else ""
+    bad = [w for w in ("Error", "error:", "aborted", "too small", "interrupted") if w in text]
+    bad += ["singular matrix in the transient"] if "singular" in tran else []
+    bad += ["no transient"] if not tran else []
+    arr = None
+    if os.path.exists(data):
+        try:
+            arr = np.loadtxt(data, skiprows=1, ndmin=2)
+        except ValueError:
+            arr = None
+    ok = arr is not None and arr.shape[0] > 1 and arr.shape[1] == 3
+    t_end = float(arr[-1, 0]) if ok else 0.0
+    stalled = rc != 0 or bool(bad) or t_end < tend * 0.999
+    if stalled:
+        log(f"pfd bench: {name} STALLED at {t_end * 1e9:.3f} ns of {tend * 1e9:.3f} "
+            f"(rc {rc}, {bad}); see {logf}")
+    return dict(seed=seed, es=es, rises=rises, arr=arr if ok else None, t_end=t_end, stalled=stalled)
+
+
+def reset_check(res, m_ps):
+    """Cycles of one reset run with |e - m| > 1 ps whose captured dec is not the sign of e - m, read
+    at ref fall + 200 ps and just before the next ref fall. Returns (wrong, checked, not reached)."""
+    errors, checked, unreached = 0, 0, 0
+    es, rises, arr = res["es"], res["rises"], res["arr"]
+    for k in range(1, RESET_CYCLES + 1):
+        e_ps = es[k - 1] * 1e12
+        if abs(e_ps - m_ps) <= 1.0:
+            continue
+        want = int(e_ps > m_ps)
+        tf = rises[k] + T / 2
+        samples = [tf + 200e-12] + ([tf + T - 5e-12] if k < RESET_CYCLES else [])
+        if arr is None or res["t_end"] < samples[-1]:
+            unreached += 1
+            continue
+        checked += 1
+        if any(level(arr[:, 0], arr[:, 2], x) != want for x in samples):
+            errors += 1
+            log(f"pfd bench: reset{res['seed']} cycle {k}: e = {e_ps:.2f} ps, dec wrong")
+    return errors, checked, unreached
+
+
+def reset_worker(seeds, results):
+    """Take reset seeds off the shared list until none is left (two takers: the bench's second
+    ngspice runs them beside the other decks, and the main line joins when those are done)."""
+    while True:
+        try:
+            seed = seeds.pop(0)
+        except IndexError:
+            return
+        try:
+            results[seed] = reset_sim(seed)
+        except Exception as exc:                     # reported by main: a crash is never a pass
+            results[seed] = exc
+
+
 def main():
     os.makedirs(RUN, exist_ok=True)
     figures = {}
+
+    # the reset runs need m only for their check: they start at once, on a second ngspice beside
+    # the other decks (two at a time at most), so that the bench keeps near its time
+    reset_seeds, reset_res = list(RESET_SEEDS), {}
+    helper = threading.Thread(target=reset_worker, args=(reset_seeds, reset_res), daemon=True)
+    helper.start()
 
     # ---- sweep: restart in cycle 0 (no fb edge), then one e per cycle -----------------------
     es = np.round(np.arange(-20.0, 30.0 + 1e-9, 1.0), 3)
@@ -340,9 +475,10 @@ def main():
         samples = [tk + T / 2 + 100e-12, tk + T / 2 + 1e-9, tk + T + 20e-12, tk + 1.5 * T - 5e-12]
         if any(level(t, dec, x) != want for x in samples):
             follow_err += 1
-        kick_samples = [(tk + T / 2 + 200e-12, want), (tk + T - 50e-12, want),
-                        (tk + T + 100e-12, 0), (tk + T + 1.5e-9, 0)]
-        if any(level(t, kick, x) != v for x, v in kick_samples):
+        # two-sided: kick = dec AND kick_en holds the decision from the capture to the next one
+        kick_samples = [tk + T / 2 + 200e-12, tk + T - 20e-12, tk + T + 20e-12,
+                        tk + 1.5 * T - 5e-12]
+        if any(level(t, kick, x) != want for x in kick_samples):
             kick_err += 1
         if prev is not None and want != prev:
             tf = first_in(ref_fall, tk + T / 2 - 0.1e-9, tk + T / 2 + 0.1e-9)
@@ -398,6 +534,20 @@ def main():
     m_mc_nom = mc_threshold(None, m)
     m_sigma = float(np.std(m_mc, ddof=1))
 
+    # ---- reset: RESET_CYCLES resets a seed at the loop deck's numerics, one try each -----------
+    reset_worker(reset_seeds, reset_res)
+    helper.join()
+    stalls, reset_err = 0, 0
+    for seed in RESET_SEEDS:
+        res = reset_res.get(seed)
+        if not isinstance(res, dict):
+            raise BenchError(f"reset run of seed {seed} did not run: {res!r}")
+        err, checked, unreached = reset_check(res, m)
+        stalls += int(res["stalled"])
+        reset_err += err + unreached
+        log(f"pfd bench: reset seed {seed}: {'stalled' if res['stalled'] else 'ran through'}, "
+            f"{checked} cycles checked, {err} wrong, {unreached} not reached (counted as errors)")
+
     figures["m_ps"] = m
     figures["follow_errors"] = follow_err
     figures["restart_errors"] = restart_err
@@ -416,6 +566,9 @@ def main():
     figures["m_sigma_ps"] = m_sigma
     figures["m_lo_4sigma_ps"] = m - 4 * m_sigma
     figures["static_hi_ps"] = m + 4 * m_sigma + min_pulse
+    figures["reset_runs"] = len(RESET_SEEDS)
+    figures["reset_stalls"] = stalls
+    figures["reset_dec_errors"] = reset_err
     for k, v in figures.items():
         print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
 
@@ -425,4 +578,7 @@ if __name__ == "__main__":
         main()
     except (BenchError, OSError, ValueError, KeyError) as exc:
         log(f"pfd bench: FAILED: {exc}")
+        for p in RESET_PROCS:          # a reset run still going beside the failed deck
+            if p.poll() is None:
+                p.kill()
         sys.exit(1)

@@ -1,32 +1,53 @@
 """BEGLO's whole loop in ngspice: the seed loop on behavioural blocks, the model, and the transistor loop.
 
-    python3 model/loop.py --transistor     the `loop` bench: measures the DCO at the corner, finds the
-                                           codes for 5 GHz, runs the whole transistor deck from a warm
-                                           start (band override and fine preset) with beglo_ctrl
-                                           co-simulated, and prints its figures
-    python3 model/loop.py --blocks dco,div the same deck with only the named blocks as transistors and the
+    python3 model/loop.py --transistor     the `loop` bench: measures the DCO near 5 GHz at the corner
+                                           and finds the codes for 5 GHz (the loop deck's numerics),
+                                           runs the model (every block behavioural, the DCO fitted to
+                                           that measurement), then the whole transistor deck, both
+                                           from a warm start with beglo_ctrl co-simulated, and prints
+                                           their figures
+    python3 model/loop.py --blocks dco,div the same with only the named blocks as transistors and the
                                            others behavioural (model/*_beh.sp): the seed loop and the
                                            swap of one block at a time (--blocks none: all behavioural)
 
 Run by signoff (as a command bench) it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and the
 corner's parameters; run by hand it writes a tt header of its own into --dir.
 
-The deck: an ideal 250 MHz reference (10 ps edges) with a +50 ps phase step at t_step; rst_n released
-at 6 ns; the register bus writes BAND = 0x80 | c, FINE = f, CTRL = 0x01, RATIO = 20, one a reference
-cycle, which makes beglo_ctrl do one aligned restart on those codes and then track. The phase error
-e_k = t(fb rise) - t(ref rise) at the PFD inputs, at vdd/2 (positive: fb late).
+The deck: an ideal 250 MHz reference (10 ps edges) with a +10 ps phase step; rst_n released at 1 ns;
+the register bus writes BAND = 0x80 | c, FINE = f, CTRL = 0x01, RATIO = 20, one a reference cycle,
+which makes beglo_ctrl do one aligned restart on those codes and then track (gear 1, then gear 2).
+The phase error e_k = t(fb rise) - t(ref rise) at the PFD inputs, at vdd/2 (positive: fb late).
+Numerics: model/numerics.py, the same for the DCO search, the model and the transistor deck (the model's
+run with a 1 ps largest step, MODEL_MAXSTEP).
 
-Figures (stdout, "name = number"):
-    ferr_ppm     mean output frequency over the lock window against 20 x 250 MHz, in ppm
-    spe_ps       mean phase error over the lock window
-    pe_pp_ps     peak-to-peak phase error over the lock window
-    power_mw     supply power of every block of the top (clk_out into 100 fF), lock window
+Reading rules (review R2; class Rules): no figure in lock comes before the lock flag rises. The deck
+keeps its own clock of the lock (deck(): tl, ns since the flag rose): the +10 ps reference phase step
+comes exactly Rules.window reference rises after the flag, and the run stops Rules.after cycles after
+the step (at tt not before Rules.ferr_cycles cycles of gear 2 either, for ferr_ppm). The model and
+the transistor loop each run so. A run whose lock flag never rises, or whose window's two halves
+differ in mean by more than Rules.halves_ps, prints locked_ns (-1 without lock) and what it saw, no
+lock figures, and the reason on standard error; the rows read in lock then have no value and fail.
+A simulation that fails (stall, error, time-out) exits non-zero.
+
+Figures (stdout, "name = number"; model_* from the model's run):
+    locked_ns    the lock flag's first rise (-1: none); gear2_ns, gear 2's first cycle
+    lock_cycles  reference cycles from lock to the phase step (the window, Rules.window)
+    halves_ps    difference of the window's two halves in mean
+    spe_ps       mean phase error over the window
+    pe_pp_ps     peak-to-peak phase error over the window
+    power_mw     supply power of every block of the top (clk_out into 100 fF), over the window
     power_<block>_mw   the same by block (dco, div, pd: pfd + gfilt + uo_latch, buf)
-    settle_ns    settling after the phase step: from the step to the first cycle from which the
-                 8-cycle running mean of e stays within 5 ps of its pre-step mean (not printed where
-                 the loop has not settled by the end of the window)
+    ferr_ppm     mean output frequency over the run's last Rules.ferr_cycles reference cycles
+                 (all in gear 2, the lock window among them) against 20 times the reference's own,
+                 in ppm; ferr_cycles the cycles it spans (not printed where the span leaves gear 2)
+    settle_ns    after the +10 ps reference step, the first cycle from which the 8-cycle running mean
+                 of e stays within Rules.settle_ps of the window's mean to the end of the run (not
+                 printed where it does not); settle_cycles the same in reference cycles;
+                 after_cycles the cycles run after the step
+    settle_diff_pct   |settle_ns - model_settle_ns| / model_settle_ns
     d0_ps        restart latency: the phase error at the first comparison after the restart (D4)
-    lock_cycles  reference cycles in the lock window, locked_ns the lock flag's first rise
+    c_5g, f_5g   the warm-start codes; lsb_ps, dco_d0_ps the DCO measured for the model, kick_lsb
+                 the model's kick (KICK_LSB)
 """
 from __future__ import annotations
 
@@ -43,6 +64,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
+import numerics  # noqa: E402
 import waves  # noqa: E402
 
 FREF = 250e6
@@ -65,13 +87,10 @@ REG_RATIO, REG_BAND, REG_FINE, REG_CTRL = 0, 1, 2, 3
 
 
 class Timing:
-    """The deck's time line (s)."""
-    rst = 6e-9            # rst_n released
-    first_write = 4       # reference cycle of the first bus write
-    settle = 100e-9       # after tracking starts, before the lock window
-    lock_cycles = 104     # reference cycles in the lock window (>= 100)
-    after_step = 40       # reference cycles after the phase step
-    step_ps = 50.0
+    """The deck's time line, in reference cycles where not in s."""
+    rst = 1e-9            # rst_n released: the logic leaves reset on the second rise after it
+    first_write = 2       # reference cycle of the first bus write
+    max_cycles = 200      # the run's end where the lock flag never rises
 
 
 def corner_env():
@@ -110,7 +129,7 @@ def spiceinit(folder):
     """ngspice's start-up file, where signoff has not set one."""
     if "SPICE_USERINIT_DIR" not in os.environ:
         (folder / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\n"
+            f"set num_threads=1\nset ng_nomodcheck\n{numerics.SPICEINIT}\n"
             f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
         os.environ["SPICE_USERINIT_DIR"] = str(folder)   # for runs in sub-folders too
 
@@ -118,17 +137,23 @@ def spiceinit(folder):
 # ---------------------------------------------------------------------------------------------
 # deck pieces
 
-def ref_pwl(tstop, t_step, step_ps, tr=10e-12):
-    """Reference: rising edges at (k + 0.5) TREF, later by step_ps from t_step on; 50 % duty."""
-    pts = ["0 0"]
-    k = 0
+def ref_rises(tstop, t_step, step_ps):
+    """The reference's rising edges (mid-swing): (k + 0.5) TREF, later by step_ps from t_step on."""
+    out, k = [], 0
     while True:
         t0 = (k + 0.5) * TREF + (step_ps * 1e-12 if (k + 0.5) * TREF >= t_step else 0.0)
         if t0 > tstop:
-            break
+            return out
+        out.append(t0)
+        k += 1
+
+
+def ref_pwl(tstop, t_step, step_ps, tr=10e-12):
+    """Reference: rising edges at ref_rises(), 50 % duty, tr edges."""
+    pts = ["0 0"]
+    for t0 in ref_rises(tstop, t_step, step_ps):
         t1 = t0 + TREF / 2
         pts += [f"{t0 - tr / 2:.6e} 0", f"{t0 + tr / 2:.6e} {{vdd}}", f"{t1 - tr / 2:.6e} {{vdd}}", f"{t1 + tr / 2:.6e} 0"]
-        k += 1
     return "pwl(" + " ".join(pts) + ")"
 
 
@@ -166,8 +191,18 @@ def top_text(transistor_blocks):
     return text
 
 
-def deck(header, netlist, transistor_blocks, c_code, f_code, t, tstop, t_step, maxstep, reltol=1e-3, chgtol=None,
-         beh_files=None):
+def deck(header, netlist, transistor_blocks, c_code, f_code, t, tstop, done_cycles=None, gear2_cycles=0,
+         maxstep=numerics.MAXSTEP, beh_files=None):
+    """The whole-loop deck from a warm start: the reference, reset, the warm-start writes, the logic
+    and the top, at the loop deck's numerics. The supply ramps up in 100 ps from a zero start (uic):
+    every node starts at 0 V as in the block benches, since the operating point fails at -40 C (TSPC
+    nodes held only by leakage).
+
+    The bench's own clock of the lock: tl integrates 1 V a ns while the lock flag is high, tg while
+    gear 2 runs. The reference is refa until tl reaches Rules.window periods, refb (every edge
+    Rules.step_ps later) after: the phase step comes exactly Rules.window reference rises after the
+    lock flag, which rises a clock-to-output after a rise, while both are high. The run stops
+    (ngspice's `stop when`) once tl has reached done_cycles periods and tg gear2_cycles, or at tstop."""
     inc = [f".include {header}"]
     if transistor_blocks:
         inc.append(f".include {netlist}")
@@ -181,26 +216,37 @@ def deck(header, netlist, transistor_blocks, c_code, f_code, t, tstop, t_step, m
     inc.append(".include top.sp")
     writes = [(REG_BAND, 0x80 | c_code), (REG_FINE, f_code), (REG_CTRL, 0x01), (REG_RATIO, N_RATIO)]
     t_first = (t.first_write + 0.5) * TREF
-    nodes = "ref xtop.fb dec en kick_en lock xtop.out f0 f1 f2 f3 f4 f5 f6 f7 c0 c1 c2 c3 c4 c5"
+    nodes = "ref xtop.fb dec en kick_en lock gear xtop.out f0 f1 f2 f3 f4 f5 f6 f7 c0 c1 c2 c3 c4 c5"
     lines = [f"* BEGLO loop, transistor blocks: {', '.join(sorted(transistor_blocks)) or 'none'}", *inc,
-             "Vdd vdd 0 {vdd}",
-             f"Vref ref 0 {ref_pwl(tstop, t_step, t.step_ps)}",
+             "Vdd vdd 0 pwl(0 0 100p {vdd})",
+             "* the reference: refa, and refb with every edge Rules.step_ps later, chosen by the lock clock",
+             f"Vrefa refa 0 {ref_pwl(tstop, tstop, 0.0)}",
+             f"Vrefb refb 0 {ref_pwl(tstop, 0.0, Rules.step_ps)}",
+             f"Bref ref 0 V = v(tl) > {Rules.window * TREF * 1e9:g} ? v(refb) : v(refa)",
+             "* the lock clock (tl, ns since the lock flag rose) and the gear-2 clock (tg); done stops the run",
+             "Btl 0 tl I = v(lock) > {vdd/2} ? 1e9 : 0",
+             "Ctl tl 0 1",
+             "Btg 0 tg I = v(gear) > {vdd/2} ? 1e9 : 0",
+             "Ctg tg 0 1",
+             f"Bdone done 0 V = (v(tl) > {(done_cycles or 0) * TREF * 1e9:g}) && (v(tg) > {gear2_cycles * TREF * 1e9:g})"
+             " ? 1 : 0",
              f"Vrst rst_n 0 pwl(0 0 {t.rst:.4e} 0 {t.rst + 10e-12:.4e} {{vdd}})",
              *bus_pwl(writes, t_first),
              "Xctl vdd 0 ref dec rst_n we a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 en c5 c4 c3 c2 c1 c0",
-             "+ f7 f6 f5 f4 f3 f2 f1 f0 kick_en n4 n3 n2 n1 n0 lock lol ctrl",
+             "+ f7 f6 f5 f4 f3 f2 f1 f0 kick_en n4 n3 n2 n1 n0 lock lol gear ctrl",
              "Xtop vdd 0 ref en c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 kick_en n4 n3 n2 n1 n0 dec clk_out beglo",
              "* the clock spine that clk_out drives",
              "Cspine clk_out 0 {100f*cspread}",
-             # reltol 1e-3 (the default) and a 4 ps largest step keep ~400 BSIM-CMG devices near 2 s
-             # a simulated ns; phase errors are read to well under a ps at that step
-             f".options method=trap reltol={reltol:g} minbreak=1e-14" + (f" chgtol={chgtol:g}" if chgtol else ""),
-             f".tran {maxstep / 4:.3e} {tstop:.6e} 0 {maxstep:.3e}",
+             "* the loop deck's numerics (model/numerics.py) and their breakpoints at the reference rises",
+             *numerics.breakpoints(ref_rises(tstop, tstop, 0.0), tstop),
+             f".options {numerics.OPTIONS}",
+             f".tran {maxstep / 4:.3e} {tstop:.6e} 0 {maxstep:.3e} uic",
              # only the vectors the figures need are kept in memory
-             f".save {' '.join('v(' + n + ')' for n in nodes.split())} i(vdd)"
+             f".save {' '.join('v(' + n + ')' for n in nodes.split())} v(tl) v(tg) v(done) i(vdd)"
              " i(v.xtop.vmdco) i(v.xtop.vmdiv) i(v.xtop.vmpd) i(v.xtop.vmbuf)",
              ".control",
              "set filetype=binary",
+             *(["stop when v(done) > 0.5"] if done_cycles else []),
              "run",
              "write loop.raw all",
              ".endc",
@@ -215,170 +261,215 @@ def prepare(folder, transistor_blocks):
     shutil.copy(ROOT / "build" / "cosim" / "beglo_cosim.so", folder / "beglo_cosim.so")
 
 
-# Numerical settings, tried in turn when ngspice stops on "timestep too small": the default charge
-# tolerance (1e-14 C) is far above a node's charge here (0.2 fF x 0.7 V), and a sharp switching event
-# then stalls the step control (two whole-loop runs stopped so, at 26 and 268 ns); a tighter one and
-# a damped trapezoid rule (xmu): chgtol=1e-15 cost 25 % more time on a 30 ns stretch of the deck.
-# That too stopped at 358 ns at tt in the sign-off run of commit a1eba0f; a second try would
-# take the bench past CI's time, so there is one try until the deck is made robust (pending).
-RETRIES = [" chgtol=1e-15 xmu=0.4"]
-
-
 def run_ngspice(folder, name, text, minutes):
-    """Run a deck (retrying with the settings of RETRIES on a stalled step); returns its raw vectors."""
+    """Run a deck once at the loop deck's numerics; returns its raw vectors. A stall, an error line
+    in the log, a time-out or a missing raw file raises (ngspice can abort and still exit 0)."""
     log = folder / f"{name}.log"
     raw = folder / "loop.raw"
-    for k, extra in enumerate(RETRIES):
-        deck_path = folder / f"{name}.sp"
-        deck_path.write_text(re.sub(r"(?m)^(\.options .*)$", lambda m: m.group(1) + extra, text, count=1))
-        if raw.exists():
-            raw.unlink()
-        with open(log, "w") as fh:
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(text)
+    if raw.exists():
+        raw.unlink()
+    with open(log, "w") as fh:
+        try:
             rc = subprocess.call(["ngspice", "-b", deck_path.name], cwd=folder, stdout=fh, stderr=subprocess.STDOUT,
                                  timeout=minutes * 60)
-        out = log.read_text(errors="replace")
-        bad = re.search(r"(?im)^.*(timestep too small|singular matrix|simulation\(s\) aborted|error on line|"
-                        r"d_cosim failed|unknown subckt|could not find|fatal).*$", out)
-        if rc == 0 and not bad and raw.exists():
-            return waves.read_raw(raw)
-        why = f"ngspice failed on {deck_path} (rc {rc}{': ' + bad.group(0).strip() if bad else ''}); see {log}"
-        if not (bad and "too small" in bad.group(0).lower()) or k == len(RETRIES) - 1:
-            raise RuntimeError(why)
-        print(f"{why}; again with{RETRIES[k + 1]}", file=sys.stderr)
-        log.rename(folder / f"{name}.try{k}.log")
+        except subprocess.TimeoutExpired:
+            raise RuntimeError(f"ngspice on {deck_path} passed its {minutes:g} minutes; see {log}") from None
+    out = log.read_text(errors="replace")
+    bad = re.search(r"(?im)^.*(timestep too small|singular matrix|simulation\(s\) aborted|error on line|"
+                    r"d_cosim failed|unknown subckt|could not find|fatal).*$", out)
+    if rc != 0 or bad or not raw.exists():
+        raise RuntimeError(f"ngspice failed on {deck_path} (rc {rc}{': ' + bad.group(0).strip() if bad else ''}); "
+                           f"see {log}")
+    return waves.read_raw(raw)
 
 
 # ---------------------------------------------------------------------------------------------
 # figures
 
-def figures(v, vdd, t_track, t_step, t, t_first_cmp):
-    """The loop's figures from the raw vectors; raises where a window has too few edges."""
+def lock_figures(v, vdd, t_first_cmp, rules):
+    """The loop's figures, read only in lock (review R2). Returns (figures, edges, why): why is None
+    when the lock figures stand, else the reason there are none (then figures holds only locked_ns,
+    d0_ps and what was seen)."""
     time = v["time"]
     half = vdd / 2
     ref = waves.crossings(time, v["v(ref)"], half)
     fb = waves.crossings(time, v["v(xtop.fb)"], half)
-    out = waves.crossings(time, v["v(xtop.out)"], half)
     r, e = waves.pair_edges(ref, fb, TREF / 2)
-    lock_a = t_track + t.settle
-    lock_b = lock_a + t.lock_cycles * TREF
-    if lock_b > t_step:
-        raise RuntimeError("lock window runs into the phase step")
-    win = (r >= lock_a) & (r < lock_b)
-    if win.sum() < 100:
-        raise RuntimeError(f"only {win.sum()} reference cycles with a feedback edge in the lock window")
+    res = {}
+    # restart latency d0 (D4): the phase error at the first comparison after the warm restart
+    k0 = np.argmin(np.abs(r - t_first_cmp)) if r.size else 0
+    if r.size and abs(r[k0] - t_first_cmp) <= TREF / 4:
+        res["d0_ps"] = float(e[k0] * 1e12)
+    g2 = waves.crossings(time, v["v(gear)"], half)
+    if g2.size:
+        res["gear2_ns"] = float(g2[0] * 1e9)
+    lk = waves.crossings(time, v["v(lock)"], half)
+    t_lock = float(lk[0]) if lk.size else None
+    res["locked_ns"] = t_lock * 1e9 if t_lock is not None else -1.0
+    if t_lock is None:
+        return res, (r, e), "no lock in the run"
+    # the phase step: where the deck's lock clock reached the window (deck(), Bref)
+    st = waves.crossings(time, v["v(tl)"], rules.window * TREF * 1e9)
+    t_step = float(st[0]) if st.size else None
+    win = (r > t_lock) & (r < (t_step if t_step is not None else time[-1]))
+    n_win = int(win.sum())
+    res["lock_cycles"] = n_win
+    if t_step is None or n_win < rules.window:
+        return res, (r, e), f"only {n_win} reference cycles in lock before the run ended (need {rules.window})"
     ew = e[win] * 1e12
-    o = out[(out >= lock_a) & (out < lock_b)]
-    if o.size < 1000:
-        raise RuntimeError(f"only {o.size} output edges in the lock window")
-    fout = (o.size - 1) / (o[-1] - o[0])
-    res = {
-        "ferr_ppm": (fout / F_TARGET - 1) * 1e6,
-        "spe_ps": float(ew.mean()),
-        "pe_pp_ps": float(ew.max() - ew.min()),
-        "lock_cycles": int(win.sum()),
-    }
-    sel = (time >= lock_a) & (time < lock_b)
+    h = n_win // 2
+    halves = abs(ew[:h].mean() - ew[h:].mean())
+    res["halves_ps"] = float(halves)
+    if halves > rules.halves_ps:
+        return res, (r, e), f"the lock window's halves differ by {halves:.2f} ps in mean (more than {rules.halves_ps})"
+    res["spe_ps"] = float(ew.mean())
+    res["pe_pp_ps"] = float(ew.max() - ew.min())
+    # power over the window, whole reference periods
+    rw = r[win]
+    sel = (time >= rw[0]) & (time <= rw[-1])
     tt = time[sel]
     for key, vec in (("power", "i(vdd)"), ("power_dco", "i(v.xtop.vmdco)"), ("power_div", "i(v.xtop.vmdiv)"),
                      ("power_pd", "i(v.xtop.vmpd)"), ("power_buf", "i(v.xtop.vmbuf)")):
         i_mean = np.trapezoid(v[vec][sel], tt) / (tt[-1] - tt[0])
         sign = -1 if key == "power" else 1   # i(vdd) flows into the source's + node
         res[f"{key}_mw"] = sign * i_mean * vdd * 1e3
-    # settling after the phase step: running mean of 8 cycles within 5 ps of the pre-step mean
-    pre = ew.mean()
+    # output frequency over the last rules.ferr_cycles reference cycles of the run, all in gear 2
+    # with the lock window among them: output cycles between the span's first and last reference
+    # rise against N times its reference cycles (the phase step is the reference's own, and a
+    # loop in lock follows it)
+    out = waves.crossings(time, v["v(xtop.out)"], half)
+    span = ref[ref < time[-1] - TREF / 4][-(rules.ferr_cycles + 1):]
+    in_g2 = np.interp(span, time, v["v(gear)"]) > half
+    if span.size == rules.ferr_cycles + 1 and in_g2.all() and span[0] < t_lock:
+        n_out = np.interp(span[-1], out, np.arange(out.size)) - np.interp(span[0], out, np.arange(out.size))
+        res["ferr_cycles"] = int(span.size - 1)
+        res["ferr_ppm"] = float((n_out / (N_RATIO * (span.size - 1)) - 1) * 1e6)
+    # settling after the phase step: the 8-cycle running mean of e within rules.settle_ps of the lock
+    # window's mean, and staying there to the end of the run
     after = r >= t_step
     ra, ea = r[after], e[after] * 1e12
-    if ra.size < 16:
-        raise RuntimeError("too few cycles after the phase step")
-    run = np.convolve(ea, np.ones(8) / 8, mode="valid")
-    ok = np.abs(run - pre) <= 5.0
-    settled = None
-    for i in range(ok.size):
-        if ok[i:].all():
-            settled = i + 7          # the last cycle of the first good 8-cycle window
-            break
-    if settled is None:
-        # a figure, not a failed simulation: no settle_ns is printed (so no settle_diff_pct), and the
-        # other figures stand
-        print(f"the loop did not settle in the {ra.size} cycles after the phase step", file=sys.stderr)
-    else:
-        res["settle_ns"] = (ra[settled] - t_step) * 1e9
-    # restart latency d0 (D4): the phase error at the first comparison after the warm restart,
-    # one reference period after the ring starts (the codes are the preset ones, so the frequency
-    # error adds well under a ps in that one period)
-    k0 = np.argmin(np.abs(r - t_first_cmp))
-    if abs(r[k0] - t_first_cmp) > TREF / 4:
-        raise RuntimeError("no feedback edge at the first comparison after the restart")
-    res["d0_ps"] = float(e[k0] * 1e12)
-    lk = waves.crossings(time, v["v(lock)"], half)
-    res["locked_ns"] = float(lk[0] * 1e9) if lk.size else -1.0
-    res["_edges"] = (r, e)
-    return res
+    res["after_cycles"] = int(ra.size)
+    if ra.size >= 8:
+        run_mean = np.convolve(ea, np.ones(8) / 8, mode="valid")
+        ok = np.abs(run_mean - res["spe_ps"]) <= rules.settle_ps
+        bad = np.flatnonzero(~ok)
+        first = 0 if bad.size == 0 else bad[-1] + 1
+        if first < ok.size:
+            res["settle_ns"] = float((ra[first + 7] - t_step) * 1e9)
+            res["settle_cycles"] = int(first + 7 + 1)
+    return res, (r, e), None
 
 
-def dco_at_corner(header, netlist, folder, vdd, maxstep):
-    """The corner's DCO from the transistor cells, with the loop deck's own numerics (largest step,
-    reltol 1e-3): at a 4 ps step the simulated ring runs about 2 % slower than at 1 ps, so codes
-    found at another step would start the loop a long way from lock. Returns every band's two ends
-    (f = 0 and 255, kick 0), the restart delay at the ring, and the codes (c, f) for 5 GHz: the band
-    that holds it nearest its middle code, then a successive approximation on f."""
+class Rules:
+    """The loop bench's reading rules (architecture, "Benches, rows and run time"; review R2)."""
+    window = 32        # reference cycles between the lock flag and the phase step
+    halves_ps = 2.0    # the window's two halves agree in mean within this
+    settle_ps = 2.0    # settled: the 8-cycle running mean within this of the lock mean, and staying
+    step_ps = 10.0     # the reference phase step
+    after = 28         # reference cycles after the step (it settles in about 23 at gear 2's kick)
+    ferr_cycles = 100  # ferr_ppm's span (row lock_tt), the run's last cycles, all in gear 2
+
+
+def dco_search(header, netlist, folder, vdd):
+    """The corner's DCO near 5 GHz, from the transistor cells at the loop deck's exact numerics
+    (model/numerics.py, its breakpoints included): the numerics move the simulated ring by up to 2 %
+    (step) and 740 ppm (chgtol), so codes found otherwise would start the loop far from lock
+    (review R5). The ends of the bands around the tt estimate (widened until one holds 5 GHz), the
+    restart delay at the ring, and (c, f) for 5 GHz by successive approximation."""
     import dcolib
-    work = str(folder / "dco")
-    codes_list = [(c, f, 0) for c in range(64) for f in (0, 255)]
-    p, d0 = dcolib.measure(str(header), str(netlist), codes_list, work, vdd,
-                           est=lambda c, f, k: 1.6 * dcolib.est_period(c, f, k), name="bandends",
-                           maxstep=maxstep, reltol=1e-3)
-    ends = {c: (p[2 * c], p[2 * c + 1]) for c in range(64)}
+    work = folder / "dco"
     pt = 1 / F_TARGET
-    held = [(abs((p0 - pt) / (p0 - p255) * 255 - 127.5), c) for c, (p0, p255) in ends.items() if p255 <= pt <= p0]
+
+    def measure(codes_list, name, est, n_meas=1):
+        w = dcolib.plan([codes_list[0]] + list(codes_list), est, n_meas=n_meas)
+        text = dcolib.deck(str(header), str(netlist), w, maxstep=numerics.MAXSTEP, title=f"dco search {name}",
+                           options=numerics.OPTIONS,
+                           extra=numerics.breakpoints([k * TREF + TREF / 2 for k in range(int(w[-1][4] / TREF) + 2)],
+                                                      w[-1][4]))
+        vec = dcolib.run(text, str(work), name)
+        return dcolib.periods(vec, w, vdd, n_meas)[1:], dcolib.first_edge(vec, vdd)
+
+    # the tt estimate's band for 5 GHz, then the bands around it
+    c_est = min(range(64), key=lambda c: abs(dcolib.est_period(c, 128, 0) - pt))
+    lo, hi = max(c_est - 6, 0), min(c_est + 6, 63)
+    ends = {}
+    while True:
+        todo = [c for c in range(lo, hi + 1) if c not in ends]
+        p, d0 = measure([(c, f, 0) for c in todo for f in (0, 255)], f"bands{lo}_{hi}",
+                        lambda c, f, k: 1.6 * dcolib.est_period(c, f, k))
+        ends.update({c: (p[2 * j], p[2 * j + 1]) for j, c in enumerate(todo)})
+        held = [(abs((p0 - pt) / (p0 - p255) * 255 - 127.5), c) for c, (p0, p255) in ends.items() if p255 <= pt <= p0]
+        if held or (lo == 0 and hi == 63):
+            break
+        lo, hi = max(lo - 8, 0), min(hi + 8, 63)
     if not held:
         raise RuntimeError(f"no band of the DCO holds {F_TARGET / 1e9:.2f} GHz")
     c_code = min(held)[1]
     f_code = 0
     for bit in range(7, -1, -1):
         trial = f_code | (1 << bit)
-        per, _ = dcolib.measure(str(header), str(netlist), [(c_code, trial, 0)], work, vdd, est=lambda *_: pt,
-                                name=f"sa_{bit}", n_meas=8, maxstep=maxstep, reltol=1e-3)
+        per, _ = measure([(c_code, trial, 0)], f"sa_{bit}", lambda *_: pt, n_meas=8)
         if per[0] >= pt:          # still slow (or exact): keep the bit
             f_code = trial
     return ends, d0, c_code, f_code
 
 
-def fit_dco_beh(band_ends, d0, path, tq=15e-12):
-    """A copy of model/dco_beh.sp fitted to the corner: the band table (period at f = 0, ps), the
-    mean fine step of the band that holds 5 GHz, and the first-edge delay after enr."""
-    table = ", ".join(f"{c},{band_ends[c][0] * 1e12:.4f}" for c in range(64))
-    c5 = min(band_ends, key=lambda c: abs((band_ends[c][0] + band_ends[c][1]) / 2 - 1 / F_TARGET))
+# The kick in fine LSBs for the model: cells/dco_bank.sp's kick toggled every reference period, as the
+# loop drives it, moved the mean period at tt by 0.013 ps, half a kick of 0.027 ps, 0.65 of an LSB
+# (0.041 ps). The kick and the LSB are both capacitance switched at mid, so their ratio is taken as the
+# same at every corner. Not measured in the bench: a 24 ns toggled reading from a cold start read 3.8
+# LSB (the off cells' switch nodes still settling from 0 V), and an 8-period one scatters by 0.5 LSB.
+KICK_LSB = 0.65
+
+
+def fit_dco_beh(band_ends, d0, kick_lsb, c5, f5, path, tq=15e-12):
+    """A copy of model/dco_beh.sp fitted to the corner: the band table (period at f = 0, ps) over the
+    bands measured, the mean fine step of the band that holds 5 GHz, the kick, and the first-edge
+    delay after enr. The band that holds 5 GHz is anchored at the search's result: its period is
+    1 / 5 GHz half a code above f5 (the successive approximation's bracket), so that the model starts
+    about as far from lock as the transistor loop does (a straight line through the band's two ends
+    put 5 GHz 1.4 codes away at tt: the fine steps are not all equal)."""
     lsb = (band_ends[c5][0] - band_ends[c5][1]) / 255 * 1e12
+    t0 = {c: band_ends[c][0] * 1e12 for c in band_ends}
+    t0[c5] = 1e12 / F_TARGET + lsb * (f5 + 0.5)
+    table = ", ".join(f"{c},{t0[c]:.4f}" for c in sorted(t0))
     text = (ROOT / "model" / "dco_beh.sp").read_text()
     text, n = re.subn(r"pwl\(v\(cv\), [^)]*\)(?= - )", f"pwl(v(cv), {table})", text)
     if n != 1:
         raise RuntimeError("model/dco_beh.sp: the band table (TBAND) was not found")
     text = re.sub(r"lsb=[0-9.e+-]+", f"lsb={lsb:.5f}", text, count=1)
+    text = re.sub(r"kcells=[0-9.e+-]+", f"kcells={kick_lsb:.4f}", text, count=1)
     text = re.sub(r"tstart=[0-9.e+-]+", f"tstart={max(d0 - tq, 1e-12) * 1e12:.2f}", text, count=1)
     path.write_text(text)
-    return {"lsb_ps": lsb, "c_5g_fit": c5}
+    return {"lsb_ps": lsb, "kick_lsb": kick_lsb, "dco_d0_ps": d0 * 1e12}
 
 
-def run_loop(folder, header, netlist, blocks, c_code, f_code, maxstep, minutes, beh_files=None):
-    """One whole-loop run from a warm start; returns its figures and (edges, codes)."""
+def run_loop(folder, header, netlist, blocks, c_code, f_code, minutes, beh_files=None, corner="tt", rules=Rules,
+             maxstep=numerics.MAXSTEP):
+    """One whole-loop run from a warm start; returns (figures, why) as lock_figures does. The run
+    stops rules.window + rules.after cycles after the lock flag rises; at tt, where ferr_ppm is a
+    row, not before rules.ferr_cycles cycles of gear 2 either; or at t.max_cycles without lock."""
     t = Timing()
     # the RATIO write is held over the rise W = (first_write + 3.5) TREF; en is low from W and high
     # from W + 1 (t_restart); the ring, divider and PFD restart at W + 2; the first comparison is at
-    # W + 3; tracking reads dec from W + 4 (rtl/beglo_ctrl.sv, "Restart windows")
+    # W + 3 (rtl/beglo_ctrl.sv, "Restart windows")
     t_restart = (t.first_write + 4 + 0.5) * TREF
-    t_track = t_restart + 3 * TREF
-    t_step = t_track + t.settle + t.lock_cycles * TREF + TREF / 4
-    tstop = t_step + t.after_step * TREF
+    tstop = t.max_cycles * TREF
     prepare(folder, blocks)
-    text = deck(header, netlist, blocks, c_code, f_code, t, tstop, t_step, maxstep, beh_files=beh_files)
+    text = deck(header, netlist, blocks, c_code, f_code, t, tstop, done_cycles=rules.window + rules.after,
+                gear2_cycles=rules.ferr_cycles if corner == "tt" else 0, maxstep=maxstep, beh_files=beh_files)
     v = run_ngspice(folder, "loop", text, minutes)
-    res = figures(v, float(os.environ.get("SIGNOFF_VDD", 0.7)), t_track, t_step, t, t_restart + 2 * TREF)
-    r, e = res.pop("_edges")
-    cc, ff = codes(v, float(os.environ.get("SIGNOFF_VDD", 0.7)), r)
-    np.savetxt(folder / "loop_edges.txt", np.c_[r * 1e9, e * 1e12, cc, ff], fmt=["%.4f", "%.3f", "%d", "%d"],
-               header="ref edge (ns), phase error fb - ref (ps), c, f at that edge")
-    return res
+    vdd = float(os.environ.get("SIGNOFF_VDD", 0.7))
+    res, (r, e), why = lock_figures(v, vdd, t_restart + 2 * TREF, rules)
+    cc, ff = codes(v, vdd, r)
+    lk = (np.interp(r, v["time"], v["v(lock)"]) > vdd / 2).astype(int)
+    g2 = (np.interp(r, v["time"], v["v(gear)"]) > vdd / 2).astype(int)
+    np.savetxt(folder / "loop_edges.txt", np.c_[r * 1e9, e * 1e12, cc, ff, lk, g2],
+               fmt=["%.4f", "%.3f", "%d", "%d", "%d", "%d"],
+               header="ref edge (ns), phase error fb - ref (ps), c, f, lock, gear 2 at that edge")
+    return res, why
 
 
 def codes(v, vdd, times):
@@ -395,7 +486,6 @@ def main():
     g.add_argument("--blocks", help="comma list of transistor blocks (dco, div, pfd, gfilt, uo_latch, outbuf), or none")
     ap.add_argument("--dir", help="run folder when not run by signoff")
     ap.add_argument("--codes", help="c,f for 5 GHz, skipping the DCO search (runs by hand)")
-    ap.add_argument("--maxstep", type=float, default=4e-12)
     ap.add_argument("--minutes", type=float, default=70, help="time-out of each ngspice run (keeps the sign-off within CI's time)")
     a = ap.parse_args()
 
@@ -412,37 +502,53 @@ def main():
 
     # codes for 5 GHz at this corner, and the behavioural DCO fitted to it
     beh_files, fit = None, {}
-    if a.codes:
-        c_code, f_code = map(int, a.codes.split(","))
-    elif "dco" in blocks:
-        band_ends, d0, c_code, f_code = dco_at_corner(header, netlist, folder, c["vdd"], a.maxstep)
-        fit = fit_dco_beh(band_ends, d0, folder / "dco_fit.sp")
+    if "dco" in blocks and not a.codes:
+        band_ends, d0, c_code, f_code = dco_search(header, netlist, folder, c["vdd"])
+        fit = fit_dco_beh(band_ends, d0, KICK_LSB, c_code, f_code, folder / "dco_fit.sp")
         beh_files = {"dco": folder / "dco_fit.sp"}
+    elif a.codes:
+        c_code, f_code = map(int, a.codes.split(","))
     else:
         # the behavioural DCO's own table: T = tband(c) - lsb * f, tband from 570 ps (c = 0) to 130 ps (c = 63)
         best = None
         for cc in range(64):
             tb = 570 - cc * 440 / 63
-            ff = (tb - 1e12 / F_TARGET) / 0.064
+            ff = (tb - 1e12 / F_TARGET) / 0.051
             if 0 <= ff <= 255 and (best is None or abs(ff - 127.5) < abs(best[1] - 127.5)):
                 best = (cc, ff)
         c_code, f_code = best[0], int(best[1])
     print(f"codes for 5 GHz: c = {c_code}, f = {f_code}", file=sys.stderr)
-
-    res = {}
-    if a.transistor and beh_files:
-        # the model: every block behavioural, the DCO fitted to this corner, the same deck and step
-        mfold = folder / "model"
-        mfold.mkdir(exist_ok=True)
-        model = run_loop(mfold, header, netlist, set(), c_code, f_code, a.maxstep, a.minutes, beh_files)
-        if "settle_ns" in model:
-            res["model_settle_ns"] = model["settle_ns"]
-        res["model_pe_pp_ps"] = model["pe_pp_ps"]
-    res.update(run_loop(folder, header, netlist, blocks, c_code, f_code, a.maxstep, a.minutes, beh_files))
-    if "model_settle_ns" in res and "settle_ns" in res:
-        res["settle_diff_pct"] = abs(res["settle_ns"] - res["model_settle_ns"]) / res["model_settle_ns"] * 100
+    res = dict(fit)
     res["c_5g"], res["f_5g"] = c_code, f_code
-    res.update(fit)
+
+    # 1. the model: every block behavioural, the DCO fitted to this corner where it was measured
+    mfold = folder / "model"
+    mfold.mkdir(exist_ok=True)
+    model, mwhy = run_loop(mfold, header, netlist, set(), c_code, f_code, a.minutes, beh_files, c["corner"],
+                           maxstep=numerics.MODEL_MAXSTEP)
+    for key in ("locked_ns", "settle_ns", "pe_pp_ps", "spe_ps"):
+        if key in model:
+            res[f"model_{key}"] = model[key]
+    if mwhy:
+        print(f"model: {mwhy}", file=sys.stderr)
+
+    # 2. the loop as asked (every block as transistors for the loop bench)
+    if blocks:
+        loop_res, why = run_loop(folder, header, netlist, blocks, c_code, f_code, a.minutes, beh_files, c["corner"])
+    else:
+        loop_res, why = run_loop(folder, header, netlist, blocks, c_code, f_code, a.minutes, beh_files, c["corner"],
+                                 maxstep=numerics.MODEL_MAXSTEP)
+    res.update(loop_res)
+    if why is None and "settle_ns" in res and "model_settle_ns" in res:
+        res["settle_diff_pct"] = abs(res["settle_ns"] - res["model_settle_ns"]) / res["model_settle_ns"] * 100
+    emit(res)
+    if why:
+        # a figure of the design, not a failed simulation: the rows read in lock get no value and
+        # fail (their reason in signoff/pending); a simulation that failed has raised before here
+        print(f"no lock figures: {why}", file=sys.stderr)
+
+
+def emit(res):
     for k, val in res.items():
         print(f"{k} = {val:.6g}" if isinstance(val, float) else f"{k} = {val}")
 

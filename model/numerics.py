@@ -1,0 +1,49 @@
+"""The numerics of BEGLO's whole-loop deck, shared by every run that must agree with it.
+
+The loop deck, the DCO search that finds its warm-start codes and the detector's reset sweep use
+the same transient settings, since the simulated ring's frequency moves with them (about 740 ppm
+between chgtol 1e-16 and 1e-17 at tt) and the PFD's reset is where a setting stalls:
+
+  trap, reltol 1e-3      the default tolerance; 2e-3 stalled on the whole deck
+  chgtol 1e-16 C         below a node's charge here (0.1..1 fC); the default 1e-14 bounds a step's
+                         charge error by a node's whole swing, and a few-ps PFD reset is then
+                         crossed in 1..3 steps of 4 ps and Newton fails ("timestep too small")
+  xmu 0.5                the plain trapezoid rule: the design review's 0.4 (lightly damped) stalled
+                         at ff_cold in all three of the pfd bench's reset runs (at the ref input
+                         inverter, near a ref edge); 0.5 ran all three through (notes/failures.md)
+  klu                    the sparse solver that cut 10..17 % on the loop deck (never for .noise)
+  4 ps largest step      50 steps a 5 GHz period; an 8 ps step stalled
+  xtrtol 7               ngspice lowers trtol to 1 in a deck with XSPICE devices (the co-simulated
+                         logic) unless `set xtrtol=7` is in .spiceinit; every deck then runs at
+                         trtol 7, with or without them
+  breakpoints            a dummy PWL source (1 kohm to ground) with a point every 4 ps from 40 ps
+                         before to 120 ps after each reference rise, where the PFD resets near lock
+
+The model's run of the loop deck (behavioural blocks) takes MODEL_MAXSTEP as its largest step: its
+XSPICE bridges move an edge to the next time point, so at 4 ps its phase detector has a dead band of
+a few ps, in which the phase rests wherever a step leaves it (it settled 2.4 ps away from its lock
+mean after the +10 ps step); at 1 ps the run costs about a minute more.
+"""
+from __future__ import annotations
+
+TREF = 4e-9
+MAXSTEP = 4e-12
+MODEL_MAXSTEP = 1e-12
+OPTIONS = "method=trap reltol=1e-3 chgtol=1e-16 xmu=0.5 klu minbreak=1e-14"
+SPICEINIT = "set xtrtol=7"
+BP_BEFORE, BP_AFTER, BP_STEP = 40e-12, 120e-12, 4e-12
+
+
+def breakpoints(ref_rises, tstop):
+    """The dummy source's lines: a PWL node with points every BP_STEP around each reference rise."""
+    pts = ["0 0"]
+    last = 0.0
+    n = int(round((BP_BEFORE + BP_AFTER) / BP_STEP))
+    for t0 in ref_rises:
+        for j in range(n + 1):
+            t = t0 - BP_BEFORE + j * BP_STEP
+            if last < t < tstop:
+                pts.append(f"{t:.6e} {(j & 1) * 1e-3:g}")
+                last = t
+    body = " ".join(pts)
+    return [f"Vbp nbp 0 pwl({body})", "Rbp nbp 0 1k"]

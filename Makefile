@@ -2,17 +2,29 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 
-.PHONY: test pytest signoff plots clean
+.PHONY: test pytest signoff plots clean deps
 
 # The README's test command: the Python tests and the logic bench.
 test: pytest logic-bench
 
-pytest:
+# The Python packages of requirements.txt, installed where one is missing (a fresh machine).
+deps:
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # The project's sign-off; its last line is the verdict (only SIGNOFF PASS is signed off).
-signoff:
-	signoff run -j 12 signoff/beglo.toml
+signoff: deps
+	signoff run -j 8 signoff/beglo.toml
+
+# The lock transient plot from a loop bench run folder (transistors beside the model), e.g.
+#   make plots LOOP_RUN=build/signoff/beglo/spec/loop/tt RUN_NAME="signoff run of commit X, tt"
+LOOP_RUN ?= build/signoff/beglo/spec/loop/tt
+RUN_NAME ?= loop bench run in $(LOOP_RUN)
+plots: deps
+	$(PYTHON) model/plot_loop.py $(LOOP_RUN) plots/lock_tt.png "$(RUN_NAME)"
 
 clean:
 	rm -rf build

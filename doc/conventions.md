@@ -52,11 +52,14 @@ PFD never sees that edge (it compares the next one).
   removed; the latch holds uo's set; the flop in uo_latch captures it on the falling edge of ref into
   `dec` (1 = DCO slow, step up), held a whole reference period; the latch clears only after that
   capture.
-- `kick` = captured `dec` AND `kick_en`, a pulse from ref fall to the next ref rise; the kick
-  capacitor is 12 unit cells of the fine bank (so beta = 6 alpha at any ratio; see the loop analysis
-  in model/budget.py).
+- `kick` = captured `dec` AND `kick_en`: two-sided, it follows the captured decision for the whole
+  period after the capture (kick = 1, the faster DCO, after a slow decision); `kick_en` is high all
+  through tracking. The kick capacitor is one small gated capacitor of the fine bank, about two thirds
+  of an LSB toggled (+-0.27 ps of phase a reference period at N = 20, tt; cells/dco_bank.sp).
 - The logic (`rtl/beglo_ctrl.sv`) reads `dec` on the rising edge of ref, half a period after the
-  capture (no race with the capture edge), and steps `f` on that rising edge: the integral path has
-  one reference period of latency from the sample, which is why beta is 6 alpha: 4 alpha is
-  stable but rings for about 60 cycles after a 50 ps phase step in the seed loop, 6 alpha settles in
-  about 20 (notes/failures.md).
+  capture (no race with the capture edge), and sets `f` on that rising edge: the integral path has
+  one reference period of latency from the sample. Tracking runs in two gears (the RTL's header):
+  gear 1, f = SD(acc) + P d with P = 8, 4, 2, 1 halved at each reversal of the decision and an
+  integral of P/8 a code; gear 2, the kick as the proportional path and an integral of 2^-4 falling
+  to 2^-7 a code a cycle; acc has 7 bits below the LSB and reaches f through a first-order
+  sigma-delta at the reference rate (model/budget.py has the discrete loop).

@@ -23,7 +23,7 @@ under "Results"; a figure not in that table is named with the run that made it.
 | 1 | BAND | [7] band override, [5:0] c |
 | 2 | FINE | [7:0] fine preset f, reset 128 |
 | 3 | CTRL | [0] fine preset enable; [6] write 1 clears LOL and error; [7] write 1 restarts |
-| 4 | STATUS | [0] lock, [1] LOL, [2] error, [7:4] state |
+| 4 | STATUS | [0] lock, [1] LOL, [2] error, [3] gear 2, [7:4] state |
 | 5, 6, 7 | read only | c, f, band step in use by the drift carry |
 
 With BAND[7] and CTRL[0] set, a restart skips acquisition (warm start: one aligned restart on the
@@ -34,12 +34,19 @@ written codes, then tracking). The loop bench starts this way.
 - Acquisition: coarse search on c at ref/8 with aligned restarts (each reading the 6th comparison),
   the 63/64 half-period hand-off, fine acquisition by successive approximation from f = 128 (8 then 16
   comparisons), the band step learned in the neighbouring band, a last aligned restart.
-- Tracking: bang-bang; the decision is captured at ref fall by a transistor flop and read by the logic
-  at ref rise, where f steps by one (one reference period of integral latency); the proportional path
-  is a kick of 12 unit cells of the fine bank from ref fall to ref rise (beta = 6 alpha).
-- Discrete-loop estimate (`python3 model/budget.py`, N = 20, LSB 0.064 ps, 0.3 ps of DCO noise a
-  period): limit cycle about 9.5 ps p-p; bandwidth for a 1 ps reference tone about 100 MHz (row
-  loop_bandwidth is unmet by analysis; design review D8).
+- Tracking: bang-bang in two gears; the decision is captured at ref fall by a transistor flop and read
+  by the logic at ref rise, where f is set (one reference period of integral latency). Gear 1 (pull-in
+  from the last restart): f = SD(acc) + P d, P = 8, 4, 2, 1 halved at each reversal of the decision,
+  integral P/8 a code from the first reversal. Gear 2 (track): the proportional path is the two-sided
+  kick (one small gated capacitor, +-0.27 ps of phase a reference period at N = 20, tt), the integral
+  2^-4 falling to 2^-7 a code a cycle; acc has 7 bits below the LSB and reaches f through a
+  first-order sigma-delta at the reference rate. Lock in gear 2 only (16-cycle blocks: acc within +-4
+  codes and at least 4 reversals); loss of lock after lock: 48 equal decisions outside a carry, or a
+  rail with no carry, and it restarts acquisition.
+- Discrete-loop estimate (`python3 model/budget.py`, N = 20, LSB 0.051 ps, kick 0.46 LSB): gear 2's
+  limit cycle 1.35 ps p-p without noise; bandwidth 19.9 MHz at 0.3 ps of ring noise a period, 7.2 MHz
+  at 0.6 ps; about 0.24 LSB of kick for 8 MHz at 0.3 ps (row loop_bandwidth waits for the model
+  bench and the pn bench's ring noise; design review D8, R1). Estimates of a discrete-time model.
 
 ## DCO (dco_core + dco_bank)
 
@@ -47,7 +54,7 @@ Single-ended ring whose 6-bit coarse code sets the delay-path length: c[5:3] sel
 four l=40n inverters apart, through a buffered 8:1 transmission-gate tree; c[2:0] switch binary gate
 loads of 1, 2 and 4 eighths of a tap on an isolated node: 64 even bands. A 430-fin driver sets the
 node mid, where eight gated capacitors of 2^k unit cells sit (transmission gate and 0.40 fF to ground
-each, so every node stays inside the rails) and the 12-unit kick. en is retimed on the rising edge of
+each, so every node stays inside the rails) and the kick capacitor (0.08 fF). en is retimed on the rising edge of
 ref inside the core. From the dco bench in the signoff run of commit a1eba0f (2026-12-21):
 
 | figure | tt | ss_hot | ss_cold | ff_hot |

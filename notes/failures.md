@@ -143,3 +143,80 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
 - **The model run's warm start was 17 codes off its own lock point at tt** (f = 58 from the transistor
   DCO's search, lock near 41). Cause: the fitted model takes one mean LSB for every band and the band
   table at f = 0 only. Fix for the next step: fit f per band from the search's own runs.
+
+## Whole loop and tracking, second landing (the two-gear tracking; review R1, R2, R5)
+- **The stall at 358 ns ("timestep too small").** Cause (review R5): chgtol 1e-14 and 1e-15 are above a
+  node's charge here (0.1..1 fC), so a few-ps PFD reset was crossed in 1..3 steps of 4 ps and Newton
+  failed; and the loop met resets at every phase because it never locked. Fix: one set of numerics for
+  every run that must agree with the loop deck (model/numerics.py: trap, reltol 1e-3, chgtol 1e-16,
+  xmu 0.4, klu, 4 ps, `set xtrtol=7`, breakpoints around each reference rise), proved on the detector
+  by the pfd bench's reset sweep (row pfd_reset_stalls), and no retry ladder in the loop script.
+- **The warm start was 1.7 % fast in the co-simulated deck.** Cause: ngspice lowers trtol to 1 in a
+  deck with XSPICE devices, and the DCO search (no XSPICE) ran at trtol 7. Fix: `set xtrtol=7` in every
+  run's .spiceinit ([spice] init of signoff/beglo.toml) and the search at the loop's numerics.
+- **Gear 2 could not pull in what the first two-gear cut handed it.** Tried in the discrete loop first:
+  gear 1 as planned (P = 4, I += d, a fixed 24..48 cycles) then gear 2 (kick, 2^-7 a cycle). At the change
+  of gear the phase was still ringing (5..17 ps) and the frequency up to a code off, and gear 2's 2^-7
+  needs 128 cycles a code: excursions of 50..400 ps in the 32-cycle window. Averaging f over the last
+  8..16 cycles of gear 1 did not help (gear 1's limit cycle is 4 alpha). Fix: gear 1's gains halve at
+  each reversal of the decision (P = 8, 4, 2, 1, integral P/8 a code, from the first reversal), and
+  gear 2's integral steps down 2^-4, 2^-5, 2^-6, 2^-7: gear 2 begins about 20 cycles after the restart
+  and locks about 25 later (discrete loop and the logic bench).
+- **Gear 1's integral was half its size in the first RTL of it** (P/16 a code). Cause: a shift by
+  plev + 1. Fix: P/8 (logic bench, case gears).
+- **A drift carry gave 100..400 ps excursions and loss of lock.** Cause: the learned band step is a few
+  codes off at another band pair, and gear 2 slews such an error at 2^-7 a cycle. Fix: a carry returns
+  to gear 1 at P = 4 with the integral on (its first 3 reversals ignored): 10..60 ps (logic bench, drift).
+- **The model's warm start was 1.4 codes from its own lock at tt, the transistor's a fraction.** Cause:
+  the fitted model drew each band as a straight line through its two ends, and the fine steps are not
+  all equal. Fix: the band that holds 5 GHz is anchored at the search's own 24 ns reading at the
+  warm-start code.
+- **8-period readings of the DCO at the loop's numerics scatter by about 0.5 LSB** (0.02 ps), and a
+  kick held on reads larger than the kick the loop sees (0.035..0.04 ps against 0.027 at Ck = 0.08 fF,
+  the off cell's switch node settling slowly): a kick read from 32 periods held on came out at 1.9 LSB.
+  A toggled reading made in the loop bench's search, 24 ns after a cold start, read 3.8 LSB: the off
+  cells' switch nodes were still settling from 0 V. Fix: the model takes the kick measured by hand
+  at tt with the kick toggled as the loop drives it, 40 ns after a 4 ns start (0.65 LSB,
+  model/loop.py KICK_LSB), at every corner; the bench no longer reads it.
+- **The kick at Ck = 0.20 fF was above the plan's +-0.3 ps** (about +-0.55 ps a reference period at
+  N = 20, toggled). Fix: Ck = 0.08 fF, +-0.27 ps at tt.
+
+## DCO bench at the loop deck's numerics (model/numerics.py)
+- **The default options stop the fine run** ("timestep too small" at 11.3 ns, at the kick source's
+  edge, tt, with the one-capacitor kick). Fix: every run of the bench at model/numerics.py's options
+  (measured below with chgtol 1e-16, xmu 0.4, klu; numerics.py has since moved to xmu 0.5, not rerun);
+  one run each, no chgtol 1e-17 retry (a stall fails the bench). None stalled at tt or ff_cold (1 and 2
+  wlbank). At these options the ring reads 0.34 % faster than at the default ones (tt, 1 ps).
+- **Still over its 15 minutes: 22 minutes a run at tt, 27 at ff_cold** (tt: cal 15 s, bands 480 s for
+  115 ns at a 3 ps cap, fine 820 s for 120 ns at a 1 ps cap, 6.7 ms a time point; ff_cold: bands 535 s,
+  fine 1060 s; two runs side by side, machine loaded 4..11 on 8 cores).
+  Cause: the fine steps need the 1 ps grid (bit-0 steps scatter 0.026 LSB (sd) at 1 ps, 0.15 at 1.5 ps,
+  0.42 at 2 ps), and each fine code costs two periods (0.45 settling, up to 0.5 to the first edge, one
+  period). Open. Candidates: code changes timed by the ring's own edges (1.5 periods a code, about
+  -25 % of the fine run), fewer restarts in the band run.
+- **At these options the 1 ps grid does not read the fine steps to a few hundredths of an LSB** except
+  at low codes at tt. Bit-0 steps sd 0.015 LSB at f < 32 rising to 0.14 at f >= 224 at tt (0.009 to
+  0.085 at wlbank 2), 0.19..0.56 at ff_cold; fine_step_ratio reads 1.29 at tt and 2.21 at ff_cold while
+  every carry level's mean step is 0.97..1.02 LSB at tt. It is read noise tied to the codes, not to time
+  in the run nor to the bank's weights: f = 192..255 swept up and down in short runs at tt gave the same sd
+  (0.12) with steps uncorrelated between runs (r = 0.06). dco_fine_ratio misses on the bench's precision
+  (fine_step_pct, which scales by that ratio, is inflated by it too: 0.030 % at tt, 0.034 at ff_cold). Open: needs a finer or better-controlled step for the
+  fine run (not found in this round).
+- **Coarse steps at f = 0 are uneven** (R3): the fine span P(c, 0) - P(c, 255) falls from 12.6 ps at
+  c[2:0] = 0 to 9.8 ps at c[2:0] = 7 (tt), so the steps 31 -> 32, 39 -> 40, 47 -> 48 are about 4 ps
+  against 7 at f = 0 (coarse_step_ratio 2.08, 2.79 at wlbank 2) and even at f = 255 (1.11); ff_cold the
+  same (2.03, 2.69). Likely cause, not checked: the bank's load on mid and the c[2:0] loads on na do not
+  add (A's input slope). Open (cells).
+
+## Detector, reset runs at the loop deck's numerics (pfd bench, signoff sim at tt, ss_hot, ff_cold)
+- **At ff_cold all three runs of 120 PFD resets stalled** ("timestep too small", trouble with node
+  xpfd.ri) at model/numerics.py's setting (chgtol 1e-16, xmu 0.4, klu, reltol 1e-3, 4 ps, xtrtol 7,
+  breakpoints around the ref rises): seed 1 at 446.2 ns (18 ps after a ref fall, fb falling 15 ps
+  before), seed 2 at 302.2 ns (48 ps after a ref fall, during fb's fall), seed 3 at 28.26 ns (58 ps
+  after a ref rise, fb 32 ps late: just after the reset). tt and ss_hot ran all 360 resets through, dec
+  right in every cycle. Cause not found: seed 3's first 30 ns alone stall at the same instant with a
+  2 ps largest step too, and run through with chgtol 1e-17; two of the three stalls are at the ref
+  fall, outside the breakpoint windows. Fix: the plain trapezoid rule (xmu 0.5) in model/numerics.py:
+  seed 3's first 30 ns and all three whole ff_cold runs (360 resets) then ran through (runs by hand on
+  the bench's decks); chgtol 3e-17 also ran the first 30 ns through. A supply ramp from zero (uic) did
+  not help. The pfd bench at every corner (the sign-off run) is the proof at the other corners.

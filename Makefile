@@ -23,8 +23,9 @@ signoff: deps
 #   make plots LOOP_RUN=build/signoff/beglo/spec/loop/tt RUN_NAME="signoff run of commit X, tt"
 LOOP_RUN ?= build/signoff/beglo/spec/loop/tt
 RUN_NAME ?= loop bench run in $(LOOP_RUN)
+PLOT ?= plots/lock_tt.png
 plots: deps
-	$(PYTHON) model/plot_loop.py $(LOOP_RUN) plots/lock_tt.png "$(RUN_NAME)"
+	$(PYTHON) model/plot_loop.py $(LOOP_RUN) $(PLOT) "$(RUN_NAME)" 30
 
 clean:
 	rm -rf build

@@ -28,9 +28,8 @@ the PFD; up goes through gfilt into uo_latch; dec is read after each ref fall. T
            either way), and no uic, as the loop deck. A run that stops ("timestep too small", an
            error, a singular matrix after the operating point, no data, or data that ends early)
            is a stall. Each run is the least the check needs (a restart cycle, 120 cycles, 250 ps
-           after the last capture: 482 ns at the 4 ps step, about 6 minutes at tt); they start
-           at once on a second ngspice beside the other decks, and the main line takes the
-           last of them when its own decks are done: two ngspice at a time at most.
+           after the last capture: 482 ns at the 4 ps step, about 6 minutes at tt); they run
+           after the other decks, one ngspice at a time.
 
 Figures (standard output, `name = number`):
   m_ps            least e at which dec captures 1 (refined to 0.1 ps)
@@ -67,7 +66,6 @@ import os
 import re
 import subprocess
 import sys
-import threading
 
 import numpy as np
 
@@ -388,8 +386,7 @@ def reset_check(res, m_ps):
 
 
 def reset_worker(seeds, results):
-    """Take reset seeds off the shared list until none is left (two takers: the bench's second
-    ngspice runs them beside the other decks, and the main line joins when those are done)."""
+    """Run the reset seeds of the list in turn, each result (or its exception) into results."""
     while True:
         try:
             seed = seeds.pop(0)
@@ -405,11 +402,10 @@ def main():
     os.makedirs(RUN, exist_ok=True)
     figures = {}
 
-    # the reset runs need m only for their check: they start at once, on a second ngspice beside
-    # the other decks (two at a time at most), so that the bench keeps near its time
+    # the reset runs need m only for their check; they run after the other decks, one ngspice at a
+    # time: in the sign-off, eight runs share eight cores, and a second ngspice here slowed the
+    # whole-loop runs beside it
     reset_seeds, reset_res = list(RESET_SEEDS), {}
-    helper = threading.Thread(target=reset_worker, args=(reset_seeds, reset_res), daemon=True)
-    helper.start()
 
     # ---- sweep: restart in cycle 0 (no fb edge), then one e per cycle -----------------------
     es = np.round(np.arange(-20.0, 30.0 + 1e-9, 1.0), 3)
@@ -536,7 +532,6 @@ def main():
 
     # ---- reset: RESET_CYCLES resets a seed at the loop deck's numerics, one try each -----------
     reset_worker(reset_seeds, reset_res)
-    helper.join()
     stalls, reset_err = 0, 0
     for seed in RESET_SEEDS:
         res = reset_res.get(seed)

@@ -47,12 +47,13 @@ def limit_text(lo, hi):
     return f">= {lo:g}" if lo is not None else f"<= {hi:g}"
 
 
-def from_logs(spec_dir, figure, wl2):
+def from_logs(spec_dir, figure, wl2, corners=CORNERS):
     """{corner: value} of a figure printed by its bench's runs (spec/BENCH/CORNER/command.log), for
-    a row that values.csv leaves out because one of its runs gave no value."""
+    a row that values.csv leaves out because one of its runs gave no value; a row held at one corner
+    reads that corner's run only (a bench prints its figures at every corner it runs)."""
     bench, name = figure.split(".", 1)
     got = {}
-    for c in CORNERS:
+    for c in corners:
         log = Path(spec_dir) / bench / (f"{c}_wlbank_2" if wl2 else c) / "command.log"
         if log.is_file():
             vals = re.findall(rf"(?m)^{re.escape(name)} = (\S+)$", log.read_text(errors="replace"))
@@ -67,9 +68,10 @@ def table(values_csv):
         for rec in csv.DictReader(fh):
             found[rec["row"]][rec["where"]] = float(rec["value"])
     rows = rows_of_config()
-    for name, fig, *_ in rows:
+    for name, fig, *_, one_corner in rows:
         if name not in found:
-            found[name] = from_logs(Path(values_csv).parent, fig, name.endswith("_wl2"))
+            found[name] = from_logs(Path(values_csv).parent, fig, name.endswith("_wl2"),
+                                    ["tt"] if one_corner else CORNERS)
     pend = pending_keys()
     lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " | status |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
@@ -87,7 +89,9 @@ def table(values_csv):
             ok_all &= ok
             cells.append(" / ".join(f"{x:.4g}" for x in v) + ("" if ok else " (miss)"))
         ran = [c for c in CORNERS if any(k == c or k.startswith(c + " ") for k in vals)]
-        if not vals:
+        if not vals and (Path(values_csv).parent / _fig.split(".")[0]).is_dir():
+            status = "no value" + (" at tt" if one_corner else "")
+        elif not vals:
             status = "not measured"
         elif len(ran) < len(CORNERS) and not one_corner:
             status = "no value at " + ", ".join(c for c in CORNERS if c not in ran)

@@ -23,8 +23,7 @@ run with a 1 ps largest step, MODEL_MAXSTEP).
 Reading rules (review R2; class Rules): no figure in lock comes before the lock flag rises. The deck
 keeps its own clock of the lock (deck(): tl, ns since the flag rose): the +10 ps reference phase step
 comes exactly Rules.window reference rises after the flag, and the run stops Rules.after cycles after
-the step (at tt not before Rules.ferr_cycles cycles of gear 2 either, for ferr_ppm). The model and
-the transistor loop each run so. A run whose lock flag never rises, or whose window's two halves
+the step. The model and the transistor loop each run so. A run whose lock flag never rises, or whose window's two halves
 differ in mean by more than Rules.halves_ps, prints locked_ns (-1 without lock) and what it saw, no
 lock figures, and the reason on standard error; the rows read in lock then have no value and fail.
 A simulation that fails (stall, error, time-out) exits non-zero.
@@ -90,7 +89,15 @@ class Timing:
     """The deck's time line, in reference cycles where not in s."""
     rst = 1e-9            # rst_n released: the logic leaves reset on the second rise after it
     first_write = 2       # reference cycle of the first bus write
-    max_cycles = 200      # the run's end where the lock flag never rises
+    max_cycles = 200      # the model's run: its end where the lock flag never rises
+    # The transistor run's end: 70 reference cycles (280 ns) in this landing, for CI's two hours. The
+    # sign-off run of commit 4ce7cea ran it to its lock window and phase step: the transistor loop
+    # locked 198..334 ns from the start where it locked at all, and its longest corners passed the
+    # 110-minute limit of an ngspice run; the whole sign-off took 134 minutes. 280 ns is short of any
+    # lock window (the flag rises at least 16 cycles into gear 2, gear 2 came 27..37 cycles after the
+    # restart): the rows read in lock have no value from the landed bench (signoff/pending), until
+    # the loop locks sooner (the lock rule's reversal count, notes/failures.md).
+    transistor_cycles = 70
 
 
 def corner_env():
@@ -318,6 +325,8 @@ def lock_figures(v, vdd, t_first_cmp, rules):
     res["lock_cycles"] = n_win
     if t_step is None or n_win < rules.window:
         return res, (r, e), f"only {n_win} reference cycles in lock before the run ended (need {rules.window})"
+    if (np.interp(r[win], time, v["v(lock)"]) < half).any():
+        return res, (r, e), "the lock flag fell inside the window"
     ew = e[win] * 1e12
     h = n_win // 2
     halves = abs(ew[:h].mean() - ew[h:].mean())
@@ -368,7 +377,8 @@ class Rules:
     halves_ps = 2.0    # the window's two halves agree in mean within this
     settle_ps = 2.0    # settled: the 8-cycle running mean within this of the lock mean, and staying
     step_ps = 10.0     # the reference phase step
-    after = 28         # reference cycles after the step (it settles in about 23 at gear 2's kick)
+    after = 24         # reference cycles after the step (the sign-off run of commit 4ce7cea, which ran 28:
+                       # settled in 18..24 with the settling read the same at 24)
     ferr_cycles = 100  # ferr_ppm's span (row lock_tt), the run's last cycles, all in gear 2
 
 
@@ -446,20 +456,21 @@ def fit_dco_beh(band_ends, d0, kick_lsb, c5, f5, path, tq=15e-12):
     return {"lsb_ps": lsb, "kick_lsb": kick_lsb, "dco_d0_ps": d0 * 1e12}
 
 
-def run_loop(folder, header, netlist, blocks, c_code, f_code, minutes, beh_files=None, corner="tt", rules=Rules,
-             maxstep=numerics.MAXSTEP):
+def run_loop(folder, header, netlist, blocks, c_code, f_code, minutes, beh_files=None, rules=Rules,
+             maxstep=numerics.MAXSTEP, max_cycles=Timing.max_cycles):
     """One whole-loop run from a warm start; returns (figures, why) as lock_figures does. The run
-    stops rules.window + rules.after cycles after the lock flag rises; at tt, where ferr_ppm is a
-    row, not before rules.ferr_cycles cycles of gear 2 either; or at t.max_cycles without lock."""
+    stops rules.window + rules.after cycles after the lock flag rises, or at max_cycles. (It no longer runs on at tt until rules.ferr_cycles cycles of gear 2, for ferr_ppm: that
+    took the tt run, the sign-off's longest, past CI's two hours; ferr_ppm is printed where the run's
+    last rules.ferr_cycles cycles are all in gear 2.)"""
     t = Timing()
     # the RATIO write is held over the rise W = (first_write + 3.5) TREF; en is low from W and high
     # from W + 1 (t_restart); the ring, divider and PFD restart at W + 2; the first comparison is at
     # W + 3 (rtl/beglo_ctrl.sv, "Restart windows")
     t_restart = (t.first_write + 4 + 0.5) * TREF
-    tstop = t.max_cycles * TREF
+    tstop = max_cycles * TREF
     prepare(folder, blocks)
     text = deck(header, netlist, blocks, c_code, f_code, t, tstop, done_cycles=rules.window + rules.after,
-                gear2_cycles=rules.ferr_cycles if corner == "tt" else 0, maxstep=maxstep, beh_files=beh_files)
+                maxstep=maxstep, beh_files=beh_files)
     v = run_ngspice(folder, "loop", text, minutes)
     vdd = float(os.environ.get("SIGNOFF_VDD", 0.7))
     res, (r, e), why = lock_figures(v, vdd, t_restart + 2 * TREF, rules)
@@ -524,7 +535,7 @@ def main():
     # 1. the model: every block behavioural, the DCO fitted to this corner where it was measured
     mfold = folder / "model"
     mfold.mkdir(exist_ok=True)
-    model, mwhy = run_loop(mfold, header, netlist, set(), c_code, f_code, a.minutes, beh_files, c["corner"],
+    model, mwhy = run_loop(mfold, header, netlist, set(), c_code, f_code, a.minutes, beh_files,
                            maxstep=numerics.MODEL_MAXSTEP)
     for key in ("locked_ns", "settle_ns", "pe_pp_ps", "spe_ps"):
         if key in model:
@@ -534,9 +545,10 @@ def main():
 
     # 2. the loop as asked (every block as transistors for the loop bench)
     if blocks:
-        loop_res, why = run_loop(folder, header, netlist, blocks, c_code, f_code, a.minutes, beh_files, c["corner"])
+        loop_res, why = run_loop(folder, header, netlist, blocks, c_code, f_code, a.minutes, beh_files,
+                                 max_cycles=Timing.transistor_cycles)
     else:
-        loop_res, why = run_loop(folder, header, netlist, blocks, c_code, f_code, a.minutes, beh_files, c["corner"],
+        loop_res, why = run_loop(folder, header, netlist, blocks, c_code, f_code, a.minutes, beh_files,
                                  maxstep=numerics.MODEL_MAXSTEP)
     res.update(loop_res)
     if why is None and "settle_ns" in res and "model_settle_ns" in res:

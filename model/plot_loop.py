@@ -5,7 +5,7 @@ the +10 ps reference step marked. Writes a small PNG; the title names the run th
 
     python3 model/plot_loop.py RUN_FOLDER plots/lock_tt.png "title naming the run" [TMIN_NS]
 
-TMIN_NS (default 20) leaves out the edges before the warm restart (the cold start that the register
+TMIN_NS (default 20; make plots gives 30, after the first comparison) leaves out the edges before the warm restart (the cold start that the register
 writes interrupt).
 """
 import sys

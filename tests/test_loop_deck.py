@@ -171,3 +171,11 @@ def test_no_ferr_where_its_span_leaves_gear_2():
     v = synthetic_run(40.5 * loop.TREF + 25e-12, lambda k: 3.0 + (1.0 if k % 2 else -1.0), t_gear2=120e-9)
     res, _, why = loop.lock_figures(v, 0.7, T0, loop.Rules)
     assert why is None and "spe_ps" in res and "ferr_ppm" not in res
+
+
+def test_lock_flag_falling_in_the_window_gives_no_figures():
+    v = synthetic_run(40.5 * loop.TREF + 25e-12, lambda k: 3.0 + (1.0 if k % 2 else -1.0))
+    t = v["time"]
+    v["v(lock)"] = np.where((t > 60 * loop.TREF) & (t < 62 * loop.TREF), 0.0, v["v(lock)"])
+    res, _, why = loop.lock_figures(v, 0.7, T0, loop.Rules)
+    assert why and "fell" in why and "spe_ps" not in res

@@ -220,3 +220,25 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   seed 3's first 30 ns and all three whole ff_cold runs (360 resets) then ran through (runs by hand on
   the bench's decks); chgtol 3e-17 also ran the first 30 ns through. A supply ramp from zero (uic) did
   not help. The pfd bench at every corner (the sign-off run) is the proof at the other corners.
+- **With xmu 0.5 the reset run of seed 1 at tt stalled** at 90.2 ns of 482 (the sign-off run of commit
+  4ce7cea), where xmu 0.4 had run all three through; ss_hot, ss_cold and ff_cold ran all three through
+  at 0.5. Neither damping is robust at every corner with chgtol 1e-16. Open: chgtol 3e-17 ran the
+  stalling ff_cold stretch through and is the next setting to prove on all five corners (it costs
+  time on the whole loop, which CI's two hours may not have).
+
+## Sign-off run of commit 4ce7cea (2026-12-22), the whole loop uncut at every corner
+- **The transistor loop settles one or two 16-cycle blocks before its lock flag rises** (ss_hot: phase
+  within 2..6 ps from about 180 ns, flag at 334 ns). Cause: the lock rule asks 4 reversals of the
+  decision in a block, and without noise the locked phase wanders by a few ps over several cycles
+  around the threshold, so blocks of 2..3 reversals fail. Effect: runs of 68..110+ minutes a corner;
+  tt and ff_cold passed their 110-minute limit; the sign-off took 134 minutes. Fix for this landing:
+  the loop bench's transistor run stops at 280 ns (no lock figure from CI). Open: a lock rule that
+  passes a settled loop sooner (2 reversals a block, or blocks that slide by 8) and still fails a
+  ring-down (the logic bench's lock2 case); attempt 1 of 3 of the loop rows at every corner.
+- **settle_agree 25 % at ss_hot** (transistors 72 ns, model 96 ns): open, attempt 1 of 3.
+- **At ff_hot neither the model nor the transistor loop settled within 28 cycles of the +10 ps step.**
+  Cause: the LSB, and so the kick in ps, is smallest at ff. Open (the kick's final size is the next
+  issue's).
+- **The dco bench at the loop deck's numerics lost rows it had met** (dco_fine_step 0.0666 % at
+  ss_cold; ff_hot overlap 27.8 codes). Cause: read scatter of the fine run, and the uneven coarse
+  steps of R3. Open (the margins issue).

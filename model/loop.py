@@ -23,9 +23,10 @@ run with a 1 ps largest step, MODEL_MAXSTEP).
 Reading rules (review R2; class Rules): no figure in lock comes before the lock flag rises. The deck
 keeps its own clock of the lock (deck(): tl, ns since the flag rose): the +10 ps reference phase step
 comes exactly Rules.window reference rises after the flag, and the run stops Rules.after cycles after
-the step. The model and the transistor loop each run so. A run whose lock flag never rises, or whose window's two halves
-differ in mean by more than Rules.halves_ps, prints locked_ns (-1 without lock) and what it saw, no
-lock figures, and the reason on standard error; the rows read in lock then have no value and fail.
+the step. The model and the transistor loop each run so. A run whose lock flag never rises, or whose
+window's two halves differ in mean by more than Rules.halves_ps, prints locked_ns (-1 without lock)
+and what it saw, no lock figures, and the reason on standard error; the rows read in lock then have
+no value and fail.
 A simulation that fails (stall, error, time-out) exits non-zero.
 
 Figures (stdout, "name = number"; model_* from the model's run):
@@ -198,18 +199,18 @@ def top_text(transistor_blocks):
     return text
 
 
-def deck(header, netlist, transistor_blocks, c_code, f_code, t, tstop, done_cycles=None, gear2_cycles=0,
+def deck(header, netlist, transistor_blocks, c_code, f_code, t, tstop, done_cycles=None,
          maxstep=numerics.MAXSTEP, beh_files=None):
     """The whole-loop deck from a warm start: the reference, reset, the warm-start writes, the logic
     and the top, at the loop deck's numerics. The supply ramps up in 100 ps from a zero start (uic):
     every node starts at 0 V as in the block benches, since the operating point fails at -40 C (TSPC
     nodes held only by leakage).
 
-    The bench's own clock of the lock: tl integrates 1 V a ns while the lock flag is high, tg while
-    gear 2 runs. The reference is refa until tl reaches Rules.window periods, refb (every edge
-    Rules.step_ps later) after: the phase step comes exactly Rules.window reference rises after the
-    lock flag, which rises a clock-to-output after a rise, while both are high. The run stops
-    (ngspice's `stop when`) once tl has reached done_cycles periods and tg gear2_cycles, or at tstop."""
+    The bench's own clock of the lock: tl integrates 1 V a ns while the lock flag is high. The
+    reference is refa until tl reaches Rules.window periods, refb (every edge Rules.step_ps later)
+    after: the phase step comes exactly Rules.window reference rises after the lock flag, which rises
+    a clock-to-output after a rise, while both are high. The run stops (ngspice's `stop when`) once tl
+    has reached done_cycles periods, or at tstop."""
     inc = [f".include {header}"]
     if transistor_blocks:
         inc.append(f".include {netlist}")
@@ -230,13 +231,10 @@ def deck(header, netlist, transistor_blocks, c_code, f_code, t, tstop, done_cycl
              f"Vrefa refa 0 {ref_pwl(tstop, tstop, 0.0)}",
              f"Vrefb refb 0 {ref_pwl(tstop, 0.0, Rules.step_ps)}",
              f"Bref ref 0 V = v(tl) > {Rules.window * TREF * 1e9:g} ? v(refb) : v(refa)",
-             "* the lock clock (tl, ns since the lock flag rose) and the gear-2 clock (tg); done stops the run",
+             "* the lock clock (tl, ns since the lock flag rose); done stops the run",
              "Btl 0 tl I = v(lock) > {vdd/2} ? 1e9 : 0",
              "Ctl tl 0 1",
-             "Btg 0 tg I = v(gear) > {vdd/2} ? 1e9 : 0",
-             "Ctg tg 0 1",
-             f"Bdone done 0 V = (v(tl) > {(done_cycles or 0) * TREF * 1e9:g}) && (v(tg) > {gear2_cycles * TREF * 1e9:g})"
-             " ? 1 : 0",
+             f"Bdone done 0 V = v(tl) > {(done_cycles or 0) * TREF * 1e9:g} ? 1 : 0",
              f"Vrst rst_n 0 pwl(0 0 {t.rst:.4e} 0 {t.rst + 10e-12:.4e} {{vdd}})",
              *bus_pwl(writes, t_first),
              "Xctl vdd 0 ref dec rst_n we a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 en c5 c4 c3 c2 c1 c0",
@@ -249,7 +247,7 @@ def deck(header, netlist, transistor_blocks, c_code, f_code, t, tstop, done_cycl
              f".options {numerics.OPTIONS}",
              f".tran {maxstep / 4:.3e} {tstop:.6e} 0 {maxstep:.3e} uic",
              # only the vectors the figures need are kept in memory
-             f".save {' '.join('v(' + n + ')' for n in nodes.split())} v(tl) v(tg) v(done) i(vdd)"
+             f".save {' '.join('v(' + n + ')' for n in nodes.split())} v(tl) v(done) i(vdd)"
              " i(v.xtop.vmdco) i(v.xtop.vmdiv) i(v.xtop.vmpd) i(v.xtop.vmbuf)",
              ".control",
              "set filetype=binary",
@@ -459,9 +457,10 @@ def fit_dco_beh(band_ends, d0, kick_lsb, c5, f5, path, tq=15e-12):
 def run_loop(folder, header, netlist, blocks, c_code, f_code, minutes, beh_files=None, rules=Rules,
              maxstep=numerics.MAXSTEP, max_cycles=Timing.max_cycles):
     """One whole-loop run from a warm start; returns (figures, why) as lock_figures does. The run
-    stops rules.window + rules.after cycles after the lock flag rises, or at max_cycles. (It no longer runs on at tt until rules.ferr_cycles cycles of gear 2, for ferr_ppm: that
-    took the tt run, the sign-off's longest, past CI's two hours; ferr_ppm is printed where the run's
-    last rules.ferr_cycles cycles are all in gear 2.)"""
+    stops rules.window + rules.after cycles after the lock flag rises, or at max_cycles. (It no
+    longer runs on at tt until rules.ferr_cycles cycles of gear 2, for ferr_ppm: that took the tt
+    run, the sign-off's longest, past CI's two hours; ferr_ppm is printed where the run's last
+    rules.ferr_cycles cycles are all in gear 2.)"""
     t = Timing()
     # the RATIO write is held over the rise W = (first_write + 3.5) TREF; en is low from W and high
     # from W + 1 (t_restart); the ring, divider and PFD restart at W + 2; the first comparison is at
@@ -548,8 +547,7 @@ def main():
         loop_res, why = run_loop(folder, header, netlist, blocks, c_code, f_code, a.minutes, beh_files,
                                  max_cycles=Timing.transistor_cycles)
     else:
-        loop_res, why = run_loop(folder, header, netlist, blocks, c_code, f_code, a.minutes, beh_files,
-                                 maxstep=numerics.MODEL_MAXSTEP)
+        loop_res, why = model, mwhy     # every block behavioural: the model's run is the loop asked for
     res.update(loop_res)
     if why is None and "settle_ns" in res and "model_settle_ns" in res:
         res["settle_diff_pct"] = abs(res["settle_ns"] - res["model_settle_ns"]) / res["model_settle_ns"] * 100

@@ -15,7 +15,7 @@ ALL = set(loop.BLOCKS)
 
 def deck_text(blocks):
     return loop.deck(Path("header.spice"), Path("cells.spice"), blocks, 53, 128, loop.Timing(),
-                     800e-9, done_cycles=60, gear2_cycles=100)
+                     800e-9, done_cycles=60)
 
 
 def test_transistor_top_has_no_behavioural_block():

@@ -24,8 +24,8 @@ kick enters as +-gamma / 2 a period about its mean (+-gamma / 4 each half); d_{-
 state before the first capture (0 unless given). acc is held as the RTL holds it: 8.7 fixed point
 (1/128 code), saturating at 0 and 255 + 127/128; sd is the sigma-delta's residue in [0, 1), starting
 at 1/2. w_k is the ring's own phase noise a period (rms w, from a seeded numpy Generator); r_k an
-optional reference phase. Lock (gear 2): back-to-back blocks of 16 cycles, acc's integer part
-within +-4 codes of its value at the block's start and at least 4 reversals; loss of lock after 48
+optional reference phase. Lock (gear 2): the last 16 cycles, read every 8, with acc's integer part
+within +-4 codes of its value at their start and at least 2 reversals; loss of lock after 48
 equal decisions in a row once lock has been reached (the RTL then restarts acquisition, which this
 model does not: its cycles after a loss of lock are not the RTL's).
 
@@ -53,7 +53,7 @@ F_MAX = 255
 P_START = 8                  # gear 1's first proportional step, codes
 G2_STEPS = (8,) * 4 + (4,) * 4 + (2,) * 8 + (1,)   # gear 2's integral step (1/128 code) in its
                                                     # cycles 0, 1, ...; the last one holds
-LOCK_BLK, LOCK_WIN, LOCK_REVS, LOL_RUN = 16, 4, 4, 48
+LOCK_HALF, LOCK_WIN, LOCK_REVS, LOL_RUN = 8, 4, 2, 48   # lock: 16 cycles read every 8
 SEEDS = (1, 2, 3, 4)         # the fixed seeds every averaged figure uses
 
 
@@ -158,25 +158,31 @@ def track(alpha, gamma, fstar, n, *, d0=0.0, code0=128, w=0.0, seed=1, ref=None,
 
 def lock_flags(rev, acc, gear):
     """Lock and loss of lock after each rise, from the reversals rev, acc (codes) and gear of the
-    rises (rows x n), as beglo_ctrl's block rule and run counter make them (no carry blanking)."""
+    rises (rows x n), as beglo_ctrl's rule makes them (no carry blanking): at the end of each half
+    of 8 cycles, the last two halves together hold LOCK_REVS reversals and acc within LOCK_WIN codes
+    of its value at their start."""
     rows, n = rev.shape
     ai = np.floor(acc).astype(np.int64)
     lock = np.zeros((rows, n), bool)
     lol = np.zeros((rows, n), bool)
     for i in range(rows):
         blk = revs = centre = run = 0
-        ok = locked = lost = armed = False
+        revs_p = centre_p = 0
+        ok = ok_p = locked = lost = armed = False
         for k in range(1, n):
             t = bool(rev[i, k])
             set_lock = False
             if gear[i, k] != 2:
-                blk = 0
+                blk, ok_p = 0, False
             elif blk == 0:
                 centre, blk, revs, ok = ai[i, k], 1, 0, True
             else:
                 near = abs(ai[i, k] - centre) <= LOCK_WIN
-                if blk == LOCK_BLK:          # this cycle ends the block and starts the next
-                    set_lock = ok and near and revs + t >= LOCK_REVS and not locked and not lost
+                if blk == LOCK_HALF:         # this cycle ends the half and starts the next
+                    this_ok = ok and near
+                    set_lock = (ok_p and this_ok and abs(ai[i, k] - centre_p) <= LOCK_WIN
+                                and revs_p + revs + t >= LOCK_REVS and not locked and not lost)
+                    centre_p, revs_p, ok_p = centre, revs + t, this_ok
                     centre, blk, revs, ok = ai[i, k], 1, 0, True
                 else:
                     blk += 1

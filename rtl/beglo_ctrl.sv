@@ -90,10 +90,11 @@
 //     gear 2's 2^-7 a cycle would slew for hundreds of cycles and hundreds of ps); a run of LOL_RUN
 //     equal decisions in gear 2 before lock goes back to gear 1 at P = 8 with the integral running.
 // Drift carry: acc's integer part <= 8 or >= 247 moves c by one and acc by the band step, at most
-// once in BLANK cycles; lock and loss of lock ignore those cycles. Lock, in gear 2 only: in a block
-// of 16 cycles, acc's integer part stays within +-4 codes of its value at the block's start and the
-// decision reverses at least 4 times (a ring-down, whose decisions come in long runs, does not pass);
-// lock is set at the end of the first such block. Loss of lock (sticky), armed once lock has been
+// once in BLANK cycles; lock and loss of lock ignore those cycles. Lock, in gear 2 only: over the
+// last 16 cycles, read every 8 (two halves of 8), acc's integer part stays within +-4 codes of its
+// value 16 cycles before and the decision reverses at least twice (a slew or a ring-down, whose
+// decisions come in runs of more than 8, does not pass; gear 2's limit cycle, whose runs the
+// sigma-delta's idle tones stretch to 5..8 cycles with no ring noise, does). Loss of lock (sticky), armed once lock has been
 // reached since the restart: 48 equal decisions in a row outside a carry (a +10 ps phase step slews
 // in about 30 at gear 2's kick and integral), or f at a rail with no carry possible. Loss of lock
 // restarts acquisition (as CTRL[7], never warm; lol stays set): once gear 2 has let a frequency
@@ -139,9 +140,9 @@ module beglo_ctrl
   localparam logic [7:0] NB_MARGIN = 8'd24;  // the neighbour band must hold the target this far in
   localparam logic [6:0] BLANK     = 7'd64;  // cycles lock and LOL ignore after a carry
   localparam logic [5:0] LOL_RUN   = 6'd48;  // equal decisions in a row that mean loss of lock
-  localparam logic [4:0] LOCK_BLK  = 5'd16;  // cycles of a lock block
-  localparam logic [4:0] LOCK_REVS = 5'd4;   // reversals a lock block needs
-  localparam logic [7:0] LOCK_WIN  = 8'd4;   // codes acc may move in a lock block
+  localparam logic [4:0] LOCK_HALF = 5'd8;   // cycles of a half of the 16-cycle lock window
+  localparam logic [4:0] LOCK_REVS = 5'd2;   // reversals the lock window needs
+  localparam logic [7:0] LOCK_WIN  = 8'd4;   // codes acc may move in the lock window
   localparam logic [4:0] G2_FAST   = 5'd16;  // gear 2's first cycles, at a falling integral step
   localparam logic [1:0] CARRY_PLEV = 2'd1;  // a carry goes back to gear 1 at P = 8 >> 1 = 4
   localparam logic [6:0] CARRY_HOLD = 7'd3;  // cycles after a carry whose reversals P ignores
@@ -197,9 +198,9 @@ module beglo_ctrl
   logic        integ;            // gear 1's integral runs (after the first reversal)
   logic [4:0]  g2cnt;            // gear 2's cycles, up to G2_FAST
   logic        have_dec, last_dec;
-  logic [7:0]  centre;           // acc's integer part at the start of a lock block
-  logic [4:0]  blk_cnt, blk_revs;
-  logic        blk_ok;
+  logic [7:0]  centre, centre_p; // acc's integer part at the start of this half and the last
+  logic [4:0]  blk_cnt, blk_revs, revs_p; // cycle of this half, its reversals, the last half's
+  logic        blk_ok, ok_p;     // this half, the last half: acc stayed in the window
   logic [6:0]  blank;
   logic [5:0]  run;
   logic        armed;            // lock has been reached since the last restart: LOL armed
@@ -345,9 +346,12 @@ module beglo_ctrl
       have_dec <= 1'b0;
       last_dec <= 1'b0;
       centre   <= 8'd0;
+      centre_p <= 8'd0;
       blk_cnt  <= 5'd0;
       blk_revs <= 5'd0;
+      revs_p   <= 5'd0;
       blk_ok   <= 1'b0;
+      ok_p     <= 1'b0;
       blank    <= 7'd0;
       run      <= 6'd0;
       armed    <= 1'b0;
@@ -500,6 +504,7 @@ module beglo_ctrl
               g2cnt    <= 5'd0;
               have_dec <= 1'b0;
               blk_cnt  <= 5'd0;
+              ok_p     <= 1'b0;
               blank    <= 7'd0;
               run      <= 6'd0;
             end
@@ -531,10 +536,11 @@ module beglo_ctrl
             else if (!trev && run != 6'd0) run <= (run == 6'd63) ? run : run + 6'd1;
             else run <= 6'd1;
 
-            // lock, gear 2 only: blocks of 16 cycles; acc within +-4 codes of the block's start
-            // and at least 4 reversals
+            // lock, gear 2 only: the last 16 cycles, read at the end of each half of 8; acc
+            // within +-4 codes of its value at the window's start and at least 2 reversals
             if (!gear_n || blanking || carry_up || carry_dn) begin
               blk_cnt <= 5'd0;
+              ok_p    <= 1'b0;
             end else if (blk_cnt == 5'd0) begin
               centre   <= acc_n[14:7];
               blk_cnt  <= 5'd1;
@@ -543,14 +549,18 @@ module beglo_ctrl
             end else begin
               if (trev && blk_revs != 5'd31) blk_revs <= blk_revs + 5'd1;
               if (f_dist(acc_n[14:7], centre) > LOCK_WIN) blk_ok <= 1'b0;
-              if (blk_cnt == LOCK_BLK) begin
-                // this cycle ends the block and starts the next (blocks of LOCK_BLK cycles)
+              if (blk_cnt == LOCK_HALF) begin
+                // this cycle ends the half and starts the next; the window is the two halves
+                centre_p <= centre;
+                revs_p   <= blk_revs + {4'd0, trev};
+                ok_p     <= blk_ok && f_dist(acc_n[14:7], centre) <= LOCK_WIN;
                 centre   <= acc_n[14:7];
                 blk_cnt  <= 5'd1;
                 blk_revs <= 5'd0;
                 blk_ok   <= 1'b1;
-                if (blk_ok && f_dist(acc_n[14:7], centre) <= LOCK_WIN
-                    && blk_revs + {4'd0, trev} >= LOCK_REVS && !lock) begin
+                if (ok_p && blk_ok && f_dist(acc_n[14:7], centre) <= LOCK_WIN
+                    && f_dist(acc_n[14:7], centre_p) <= LOCK_WIN
+                    && revs_p + blk_revs + {4'd0, trev} >= LOCK_REVS && !lock) begin
                   lock  <= 1'b1;
                   armed <= 1'b1;
                 end

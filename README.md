@@ -52,9 +52,10 @@ uncut at every corner:
   step it settles in 72..92 ns (settle_agree 9.5 % at ss_cold, 25 % at ss_hot; neither model nor
   transistors settled within 28 cycles at ff_hot). At tt and ff_cold the runs passed their 110-minute
   limit without a figure, so rows lock_tt and power have no figure.
-- The loop settles well before its lock flag rises (the lock rule's 4 reversals in a 16-cycle block
-  takes one or two blocks more), and that made the runs 68..110+ minutes a corner and the whole
-  sign-off 134 minutes, past CI's two hours. The landed loop bench therefore stops its transistor
+- The loop settled well before its lock flag rose (the lock rule of 4 reversals in a 16-cycle block
+  took one or two blocks more), and that made the runs 68..110+ minutes a corner and the whole
+  sign-off 134 minutes, past CI's two hours. The rule is now 2 reversals over the last 16 cycles,
+  read every 8 (logic bench: 0 failures, 0 listed misses); no transistor loop has run with it yet. The landed loop bench therefore stops its transistor
   run at 280 ns (before any lock window): until the loop locks sooner, CI shows that the deck runs
   through at every corner and no lock figure (all five loop rows pending).
 - DCO, detector, divider and logic rows as the table shows; new misses against the first landing:

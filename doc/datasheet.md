@@ -40,8 +40,8 @@ written codes, then tracking). The loop bench starts this way.
   integral P/8 a code from the first reversal. Gear 2 (track): the proportional path is the two-sided
   kick (one small gated capacitor, +-0.27 ps of phase a reference period at N = 20, tt), the integral
   2^-4 falling to 2^-7 a code a cycle; acc has 7 bits below the LSB and reaches f through a
-  first-order sigma-delta at the reference rate. Lock in gear 2 only (16-cycle blocks: acc within +-4
-  codes and at least 4 reversals); loss of lock after lock: 48 equal decisions outside a carry, or a
+  first-order sigma-delta at the reference rate. Lock in gear 2 only (the last 16 cycles, read every 8:
+  acc within +-4 codes and at least 2 reversals); loss of lock after lock: 48 equal decisions outside a carry, or a
   rail with no carry, and it restarts acquisition.
 - Discrete-loop estimate (`python3 model/budget.py`, N = 20, LSB 0.051 ps, kick 0.46 LSB): gear 2's
   limit cycle 1.35 ps p-p without noise; bandwidth 19.9 MHz at 0.3 ps of ring noise a period, 7.2 MHz

@@ -92,10 +92,10 @@
 // Drift carry: acc's integer part <= 8 or >= 247 moves c by one and acc by the band step, at most
 // once in BLANK cycles; lock and loss of lock ignore those cycles. Lock, in gear 2 only: over the
 // last 16 cycles, read every 8 (two halves of 8), acc's integer part stays within +-4 codes of its
-// value 16 cycles before and the decision reverses at least twice (a slew or a ring-down, whose
-// decisions come in runs of more than 8, does not pass; gear 2's limit cycle, whose runs the
-// sigma-delta's idle tones stretch to 5..8 cycles with no ring noise, does). Loss of lock (sticky), armed once lock has been
-// reached since the restart: 48 equal decisions in a row outside a carry (a +10 ps phase step slews
+// value 16 cycles before and the decision reverses at least twice (a slew, with no reversal, does
+// not pass; with no ring noise the settled phase wanders a few ps over several cycles, so 4
+// reversals in a fixed block of 16 came one or two blocks late). Loss of lock (sticky), armed once
+// lock has been reached since the restart: 48 equal decisions in a row outside a carry (a +10 ps phase step slews
 // in about 30 at gear 2's kick and integral), or f at a rail with no carry possible. Loss of lock
 // restarts acquisition (as CTRL[7], never warm; lol stays set): once gear 2 has let a frequency
 // step run the phase for LOL_RUN cycles, gear 1's halving gains ring at that phase error. First
@@ -201,6 +201,7 @@ module beglo_ctrl
   logic [7:0]  centre, centre_p; // acc's integer part at the start of this half and the last
   logic [4:0]  blk_cnt, blk_revs, revs_p; // cycle of this half, its reversals, the last half's
   logic        blk_ok, ok_p;     // this half, the last half: acc stayed in the window
+  logic        half_ok;          // this half ends in the window too (read at its last cycle)
   logic [6:0]  blank;
   logic [5:0]  run;
   logic        armed;            // lock has been reached since the last restart: LOL armed
@@ -297,6 +298,7 @@ module beglo_ctrl
   assign slip     = gear && (run >= LOL_RUN) && !blanking;
   // the first decisions after a carry were taken before its step could show: no gear change
   assign hold     = blank > (BLANK - CARRY_HOLD);
+  assign half_ok  = blk_ok && (f_dist(acc_n[14:7], centre) <= LOCK_WIN);
   // the integral, saturating at codes 0 and 255 + 127/128; a carry moves it by the band step
   always_comb begin
     if (carry_up)      acc_i = {f_sub(acc_int, bstep), acc[6:0]};
@@ -553,13 +555,12 @@ module beglo_ctrl
                 // this cycle ends the half and starts the next; the window is the two halves
                 centre_p <= centre;
                 revs_p   <= blk_revs + {4'd0, trev};
-                ok_p     <= blk_ok && f_dist(acc_n[14:7], centre) <= LOCK_WIN;
+                ok_p     <= half_ok;
                 centre   <= acc_n[14:7];
                 blk_cnt  <= 5'd1;
                 blk_revs <= 5'd0;
                 blk_ok   <= 1'b1;
-                if (ok_p && blk_ok && f_dist(acc_n[14:7], centre) <= LOCK_WIN
-                    && f_dist(acc_n[14:7], centre_p) <= LOCK_WIN
+                if (ok_p && half_ok && f_dist(acc_n[14:7], centre_p) <= LOCK_WIN
                     && revs_p + blk_revs + {4'd0, trev} >= LOCK_REVS && !lock) begin
                   lock  <= 1'b1;
                   armed <= 1'b1;

@@ -246,9 +246,9 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
 ## Lock rule, after the sign-off run of commit 4ce7cea
 - **The lock flag came one or two 16-cycle blocks after the loop settled** (above). Fix: the lock
   rule reads the last 16 cycles at the end of every half of 8 and asks 2 reversals (acc within +-4
-  codes as before). With no ring noise, the sigma-delta's idle tones stretch gear 2's runs of equal
-  decisions to 5..8 cycles, which 4 reversals in a fixed block often missed; a slew (the logic
-  bench's 40 ps ring-down) has no reversal and still does not lock. Logic bench: 0 failures and 0
+  codes as before): with no ring noise the settled phase wanders a few ps over several cycles, which
+  4 reversals in a fixed block often missed; a slew (the logic bench's 40 ps ring-down) has no
+  reversal and still does not lock. Logic bench: 0 failures and 0
   listed misses (the warm start that locked 48 cycles after gear 2 now locks within 32); pytest 20
   passed. Not yet run: the transistor loop with this rule, so the landed loop bench still stops at
   280 ns and the loop rows stay pending (attempt 2 of 3 not yet made at any corner).

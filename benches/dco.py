@@ -6,10 +6,15 @@ run once at the loop deck's numerics (model/numerics.py's OPTIONS: trap, reltol 
 measured here with xmu 0.4, which stalled at no corner run); a run that stops fails the bench (no retry):
   cal    c=63 f=255 and c=0 f=0, 3 ps cap: scales the window estimate to this corner.
   bands  every band's two ends (f=0 and f=255, kick 0), 64 x 2 codes, 3 ps cap.
-  fine   all 256 fine codes of the band holding 5.0 GHz, its mid code with kick 1, the power window,
-         two drift windows (255 -> 0 and 0 -> 255, held 22 periods each), and the major carries of the
-         band holding 2.5 GHz; 1 ps cap.
-A fine code changes while the ring runs; its period is measured after 0.45 period of settling.
+  fine   a subset of the fine codes of the band holding 5.0 GHz, where a binary-weighted bank's largest
+         steps are: every code of its two ends, 0..8 and 247..255 (one carry of each depth 0..3 at each
+         end, where the bank's curvature shows), and every carry of depth >= 4 as an adjacent pair
+         16k-1, 16k (k = 1..15, 15 -> 16 .. 239 -> 240, 127 -> 128 among them), 48 codes and 31 steps;
+         f = 128 with kick 1 beside its pair; two drift windows (255 -> 0 and 0 -> 255, held 11
+         periods each); the power window; the major carries of the band holding 2.5 GHz; 1 ps cap.
+A fine code changes while the ring runs; its period is measured after 0.45 period of settling, at most
+90 ps (the 5 GHz band's 0.45 period; the same cap in the bands run). After a restart 0.3 period is held
+for the first edge past the settling time (dcolib.plan).
 Each coarse change parks and restarts the ring (so no coarse change is made while it runs: D7 is not
 addressed here). Periods come from cubic-interpolated out crossings at vdd/2 (dcolib.crossings).
 
@@ -22,20 +27,24 @@ Figures (stdout, `name = number`):
                       with lsb(c) = (P(c,0) - P(c,255)) / 255; the smaller of that and the same count in
                       band c's LSBs.
   fine_step_pct       largest adjacent-code step as % of the period over the bands holding 2.5..5.0 GHz:
-                      all 255 steps measured in the 5 GHz band; in every other band, that band's mean LSB
-                      (from its two ends) times the 5 GHz band's largest/mean step ratio, and, in the
-                      2.5 GHz band, the measured major carries 63/64, 127/128, 191/192 as a check.
-  lsb_ps              mean fine step of the 5 GHz band, ps of period
+                      in the 5 GHz band the largest over the 31 steps measured (see fine); in every other
+                      band, that band's mean LSB (from its two ends) times the 5 GHz band's largest/mean
+                      step ratio, and, in the 2.5 GHz band, the measured major carries 63/64, 127/128,
+                      191/192 as a check.
+  lsb_ps              mean fine step of the 5 GHz band from its two ends, (P(0) - P(255)) / 255, ps of period
   coarse_step_max_ps  largest step P(c, f=128) - P(c+1, f=128) over all bands, ps of period, P(c, 128) taken
                       as the mean of the band's two ends
   coarse_step_min_ps  smallest such step (negative = not monotonic)
   band_5g             the band holding 5.0 GHz nearest its middle fine code
-  fine_step_ratio     largest / mean step in the 5 GHz band (D6: <= 1.2)
+  fine_step_ratio     largest over the steps measured / mean step in the 5 GHz band (D6: <= 1.2); fewer
+                      steps than all 255 sample less of the bench's read scatter (notes/failures.md)
   kick_codes          kick effect at band_5g, f=128, in that band's LSBs
   power_mw            supply power of dco at the fine code nearest 5.0 GHz
   d0_ps               ref rise at vdd/2 (en high) to the first rising out edge
-  drift_ps            largest |first settled period - the period 20 periods later| after the code
-                      changes 255 -> 0 and 0 -> 255 in the 5 GHz band (a bank with memory drifts here)
+  drift_ps            largest |first settled period - the period 10 periods later| after the code
+                      changes 255 -> 0 and 0 -> 255 in the 5 GHz band (a bank with memory drifts here;
+                      20 periods later before the bench's cut for CI's time: at tt the 21 periods after
+                      each change showed no trend above the read scatter)
   coarse_step_ratio   largest / smallest coarse step P(c, f) - P(c+1, f) at a fixed fine code f (kick 0)
                       over the band pairs (c, c+1) of overlap_codes, those that reach into 2.5..5.0 GHz
                       (design review R3: the evenness of the bands); the larger of the ratios at f = 0 and
@@ -54,24 +63,39 @@ import dcolib as L  # noqa: E402
 import numerics  # noqa: E402
 
 
-BAND_STEP = 3e-12   # band ends: a 3 ps cap (the solver's own control takes about 1 ps near edges)
+BAND_STEP = 3e-12   # band ends: a 3 ps cap (the solver's own control takes about 1 ps near edges); 4 ps read
+#                     the slowest band 0.5 % slower and moved overlap_codes by 4 and 8 codes at tt
+#                     (wlbank 1 and 2)
 FINE_STEP = 1e-12   # fine codes: 1 ps keeps a near-uniform grid (about one point a ps); at tt, codes
 #                     0..63, the bit-0 steps scatter 0.026 LSB (sd) at these numerics, 0.018 at the old
 #                     default options; 1.5 ps scattered them 0.15 LSB, 2 ps 0.42 LSB
 OPTIONS = numerics.OPTIONS   # the loop deck's numerics (chgtol 1e-16, klu), one setting for the project
-DRIFT_N = 22        # periods a drift window holds: the first settled period against the 21st
+DRIFT_N = 11        # periods a drift window holds: the first settled period against the 11th
+DRIFT_LAG = 10      # periods between the two read (at tt the 21 periods after each change showed no trend
+#                     above the read scatter, a few fs at f = 0 and 10..30 fs at f = 255)
+N_FINE = 1          # periods a fine code is read over: 2 took the steps' scatter (sd, 45 steps, one run)
+#                     at tt from 0.078 to 0.065 LSB and at wlbank 2 from 0.12 to 0.08, for 50 % more time
+#                     a code, which the run's time has no room for
+FINE_LOW = list(range(0, 9))                                    # steps 0 -> 1 .. 7 -> 8: carry depths 0..3
+FINE_PAIRS = [f for k in range(1, 16) for f in (16 * k - 1, 16 * k)]   # carries 15 -> 16 .. 239 -> 240
+FINE_HIGH = list(range(247, 256))                               # steps 247 -> 248 .. 254 -> 255: depths 3..0
+GUARD_MAX = 90e-12  # the settling after a running code change, at most 0.45 of the 5 GHz band's period
+#                     (the fine codes' guard at every corner): the bank's drivers do not slow with the ring;
+#                     with it and WAIT the band figures at tt moved by 0.6 code of overlap (wlbank 1)
+WAIT = 0.3          # periods held for the first edge after a restart (dcolib.plan)
 
 
 def drift_of(vec, w, vdd):
-    """(first settled period, the period 20 periods later) of one long window, from out crossings of one
+    """(first settled period, the period DRIFT_LAG periods later) of one long window, from out crossings of one
     polarity after the settling time (the same measure as dcolib.periods)."""
     t = vec["time"]
     v = vec["v(out)"]
     e = np.sort(np.concatenate([L.crossings(t, v, vdd / 2, True), L.crossings(t, v, vdd / 2, False)]))
     x = e[(e >= w[5]) & (e < w[4])]
-    if len(x) < 43:
+    j = 2 * DRIFT_LAG
+    if len(x) < j + 3:
         raise RuntimeError(f"drift window c={w[0]} f={w[1]}: {len(x)} settled edges")
-    return x[2] - x[0], x[42] - x[40]
+    return x[2] - x[0], x[j + 2] - x[j]
 
 
 def log(msg):
@@ -109,7 +133,7 @@ def main():
         fs = (255, 0) if i % 2 == 0 else (0, 255)
         codes += [(c, fs[0], 0), (c, fs[1], 0)]
     pb, d0 = L.measure(header, netlist, codes, wd, vdd, est=est, name="bands", maxstep=BAND_STEP,
-                       options=OPTIONS)
+                       options=OPTIONS, guard_max=GUARD_MAX, wait=WAIT)
     P0 = np.zeros(64)
     P255 = np.zeros(64)
     for (c, f, _), p in zip(codes, pb):
@@ -134,41 +158,57 @@ def main():
     c25 = h25[0] if h25 else 0
     f5 = int(round(h5[1])) if h5 else 128
 
-    # --- fine: all 256 codes of the 5 GHz band; kick; power; drift after the two largest code changes
-    # (255 -> 0 and 0 -> 255, each held DRIFT_N periods); the 2.5 GHz band's major carries
-    fine = [(c5, 0, 0)] + [(c5, f, 0) for f in range(256)]          # first window: settling after t = 0
-    fine += [(c5, 128, 0), (c5, 128, 1), (c5, f5, 0)]
+    # --- fine: a subset of the 5 GHz band's codes, each read over N_FINE periods: every code of both ends
+    # (0..8 and 247..255: one carry of each depth 0..3 at each end, where the bank's curvature shows) and
+    # every carry of depth >= 4 as an adjacent pair (16k-1, 16k), k = 1..15, with the kick at f = 128
+    # beside its pair;
+    # drift after the two largest code changes (255 -> 0 and 0 -> 255, each held DRIFT_N periods); the
+    # power window; the 2.5 GHz band's major carries
+    n = N_FINE
+    fine = [(c5, 0, 0)] + [(c5, f, 0, n) for f in FINE_LOW]  # first window: settling after t = 0
+    for f in FINE_PAIRS:
+        fine.append((c5, f, 0, n))
+        if f == 128:
+            fine.append((c5, 128, 1, n))                           # kick 1 beside f = 128 with kick 0
+    fine += [(c5, f, 0, n) for f in FINE_HIGH]                     # ends at f = 255
     i_drift = len(fine)
-    fine += [(c5, 0, 0, DRIFT_N), (c5, 255, 0, DRIFT_N)]
+    fine += [(c5, 0, 0, DRIFT_N), (c5, 255, 0, DRIFT_N), (c5, f5, 0)]
     carries = [(c25, f, 0) for f in (63, 64, 127, 128, 191, 192)]
     codes2 = fine + carries
-    w = L.plan(codes2, lambda c, f, k: P0[c] + (P255[c] - P0[c]) * f / 255 - (0.5e-12 if k else 0), n_meas=1)
+    w = L.plan(codes2, lambda c, f, k: P0[c] + (P255[c] - P0[c]) * f / 255 - (0.5e-12 if k else 0), n_meas=1,
+               guard_max=GUARD_MAX, wait=WAIT)
     t1 = time.time()
     vec = L.run(L.deck(header, netlist, w, maxstep=FINE_STEP, options=OPTIONS), wd, "fine")
     log(f"fine run {time.time() - t1:.0f} s, {len(vec['time'])} points, {w[-1][4] * 1e9:.1f} ns")
-    wn = [x for i, x in enumerate(w) if i not in (i_drift, i_drift + 1)]
-    pf_n = L.periods(vec, wn, vdd, 1)
-    pf = np.concatenate([pf_n[:i_drift], [np.nan, np.nan], pf_n[i_drift:]])
-    power = L.supply_power(vec, w, vdd, i_drift - 1)
+    i_n = [i for i in range(1, i_drift)]                            # windows read over N_FINE periods
+    p_n = L.periods(vec, [w[i] for i in i_n], vdd, n)
+    pf = {(c5, codes2[i][1], codes2[i][2]): p for i, p in zip(i_n, p_n)}
+    i_1 = [i_drift + 2] + list(range(len(fine), len(codes2)))      # power window and carries, one period
+    p_1 = L.periods(vec, [w[i] for i in i_1], vdd, 1)
+    power = L.supply_power(vec, w, vdd, i_drift + 2)
     drift = [drift_of(vec, w[i], vdd) for i in (i_drift, i_drift + 1)]
-    log(f"fine done ({time.time() - t0:.0f} s); drift first/20th period (ps): "
+    log(f"fine done ({time.time() - t0:.0f} s); drift first/11th period (ps): "
         + "; ".join(f"{a * 1e12:.4f}/{b * 1e12:.4f}" for a, b in drift))
 
-    P5 = pf[1:257]
-    steps5 = P5[:-1] - P5[1:]                        # positive = faster with larger f
-    lsb5 = (P5[0] - P5[255]) / 255
+    fm = np.array(sorted(f for (_, f, k) in pf if k == 0))          # measured fine codes
+    P5 = np.array([pf[(c5, f, 0)] for f in fm])
+    adj = np.nonzero(np.diff(fm) == 1)[0]                           # measured adjacent pairs (f, f+1)
+    steps5 = P5[adj] - P5[adj + 1]                   # positive = faster with larger f
+    lsb5 = (pf[(c5, 0, 0)] - pf[(c5, 255, 0)]) / 255
     ratio = np.max(np.abs(steps5)) / lsb5
-    kick_codes = (pf[257] - pf[258]) / lsb5
-    pc25 = pf[i_drift + 2:]
+    kick_codes = (pf[(c5, 128, 0)] - pf[(c5, 128, 1)]) / lsb5
+    pc25 = p_1[1:]
     carry_steps = np.array([pc25[0] - pc25[1], pc25[2] - pc25[3], pc25[4] - pc25[5]])
     carry_pct = np.max(np.abs(carry_steps) / pc25[[1, 3, 5]]) * 100
     drift_ps = max(abs(a - b) for a, b in drift) * 1e12
+    log(f"fine steps measured: {len(steps5)}; largest at f = {fm[adj[np.argmax(np.abs(steps5))]]} -> "
+        f"{fm[adj[np.argmax(np.abs(steps5))]] + 1}")
 
     # bands reaching into 2.5..5.0 GHz
     inband = [c for c in range(64) if P255[c] <= 1 / 2.5e9 and P0[c] >= 1 / 5.0e9]
     lsb = (P0 - P255) / 255
     step_pct = [ratio * lsb[c] / P255[c] * 100 for c in inband if c != c5]
-    step_pct.append(np.max(np.abs(steps5) / P5[1:]) * 100)
+    step_pct.append(np.max(np.abs(steps5) / P5[adj + 1]) * 100)
     step_pct.append(carry_pct)
     fine_step_pct = max(step_pct)
 
@@ -194,9 +234,9 @@ def main():
         for c in range(64):
             fh.write(f"{c},{P0[c] * 1e12:.4f},{P255[c] * 1e12:.4f}\n")
     with open(os.path.join(wd, "dco_fine.csv"), "w") as fh:
-        fh.write(f"# band {c5}: f, period_ps\n")
-        for f in range(256):
-            fh.write(f"{f},{P5[f] * 1e12:.5f}\n")
+        fh.write(f"# band {c5}: f, period_ps (the measured codes, each over {N_FINE} periods)\n")
+        for f, p in zip(fm, P5):
+            fh.write(f"{f},{p * 1e12:.5f}\n")
     log(f"carry steps in band {c25} (ps): {np.round(carry_steps * 1e12, 4)}; total {time.time() - t0:.0f} s")
 
     figs = [("f_low_ghz", 1e-9 / P0[0]), ("f_high_ghz", 1e-9 / P255[63]), ("overlap_codes", overlap),

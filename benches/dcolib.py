@@ -57,7 +57,7 @@ def crossings(t, v, level, rising=True):
     return out
 
 
-def plan(codes, est, n_meas=1, guard=0.45, margin=1.04, park=None):
+def plan(codes, est, n_meas=1, guard=0.45, margin=1.04, park=None, guard_max=None, wait=0.6):
     """Windows for a list of (c, f, kick) codes: (c, f, kick, t_start, t_end, t_settled, restart, t_restart).
     A code may carry a fourth element, the periods to hold it (default n_meas).
     est(c, f, kick) is the expected period. A window whose coarse code differs from the previous one parks
@@ -68,7 +68,11 @@ def plan(codes, est, n_meas=1, guard=0.45, margin=1.04, park=None):
     Otherwise the code changes while the ring runs and guard periods are skipped (0.45: the largest bit's
     gate drivers and the PWL edge take about 60 ps; 0.2 left a 127 -> 128 step of 2.6 LSB). Periods are measured
     between out edges of one polarity over either polarity (see periods()), so a window holds the wait for
-    the first edge (half a period at most), n_meas periods, and margin."""
+    the first edge (half a period at most), n_meas periods, and margin.
+    guard_max (s), when given, caps the guard (the drivers' 60 ps do not grow with the ring's period).
+    wait: periods held for the first edge after a restart (0.6 by default); the edge that follows the
+    settling time there comes about d0 - 10 ps after it (d0 22..37 ps at the five corners in the signoff
+    run of commit 4ce7cea), so 0.3 holds it too (the dco bench, run with it at tt and ff_cold)."""
     park = park or (lambda p: 0.6 * p + 60e-12)
     t = T_RESTART - 20e-12
     out = []
@@ -79,13 +83,13 @@ def plan(codes, est, n_meas=1, guard=0.45, margin=1.04, park=None):
         p = est(c, f, k)
         if prev_c is None:
             ts = T_RESTART + 10e-12 + 0.5 * p
-            out.append((c, f, k, t, ts + margin * (n + 0.6) * p, ts, False, None))
+            out.append((c, f, k, t, ts + margin * (n + wait) * p, ts, False, None))
         elif c != prev_c:
             tr = t + park(p)
             ts = tr + 10e-12 + 0.5 * p
-            out.append((c, f, k, t, ts + margin * (n + 0.6) * p, ts, True, tr))
+            out.append((c, f, k, t, ts + margin * (n + wait) * p, ts, True, tr))
         else:
-            ts = t + guard * p
+            ts = t + (guard * p if guard_max is None else min(guard * p, guard_max))
             out.append((c, f, k, t, ts + margin * (n + 0.5) * p, ts, False, None))
         t = out[-1][4]
         prev_c = c
@@ -216,15 +220,15 @@ def first_edge(vec, vdd):
 
 
 def measure(header, netlist, codes, workdir, vdd, est=None, name="codes", n_meas=1, maxstep=1e-12,
-            reltol=1e-3, opts="", options=None):
+            reltol=1e-3, opts="", options=None, **plan_kw):
     """Periods (s) of a list of (c, f, kick) codes in one transient, and d0 (s). The first code is held
     once more before the list (the bank's drivers settle from t = 0 during it) and not returned.
     est(c, f, kick) gives each window's expected period (est_period, a tt guess, when not given:
     pass a measured one at other corners). opts: extra .options for the first run (RETRY_OPTS: the
     small-charge options from the start, as the band runs do). options: the whole .options line
-    (model/numerics.py's OPTIONS): one run, no retry; a stall raises."""
+    (model/numerics.py's OPTIONS): one run, no retry; a stall raises. plan_kw go to plan()."""
     codes = [codes[0]] + list(codes)     # the first window settles the bank's drivers after t = 0: dropped
-    w = plan(codes, est or est_period, n_meas=n_meas)
+    w = plan(codes, est or est_period, n_meas=n_meas, **plan_kw)
     if options:
         vec = run(deck(header, netlist, w, maxstep=maxstep, options=options), workdir, name)
         return periods(vec, w, vdd, n_meas)[1:], first_edge(vec, vdd)

@@ -1,24 +1,33 @@
 #!/usr/bin/env python3
 """Bench `pfd`: pfd -> gfilt -> uo_latch on transistors, at the corner signoff gives.
 
-An ideal 250 MHz ref (10 ps edges) and fb = ref delayed by e (fb - ref, positive = fb late) drive
-the PFD; up goes through gfilt into uo_latch; dec is read after each ref fall. Three decks:
+An ideal ref (10 ps edges, 50 % duty) and fb = ref delayed by e (fb - ref, positive = fb late)
+drive the PFD; up goes through gfilt into uo_latch; dec is read after each ref fall. The cycles
+that test holding over the loop's whole period (follow, restarts, power) run at the loop's 250 MHz
+(T = 4 ns); the cycles that only read the decision 100 ps after the ref fall (the sweep, the
+refinement, the latch's pulse list) run at T_SHORT = 1 ns: each of them is a ref rise, the PFD's
+reset and the latch's capture at the ref fall, all over within 200 ps of their edges (up is at most
+30 + t_rst ps wide, dec_tcq about 30..65 ps), so the 3 ns of idle time a 4 ns cycle adds changes
+no decision and only costs simulation time. Decks:
 
-  sweep    one e per cycle, -20 .. +30 ps in 1 ps steps, after a restart (en rises 5 ps after a
-           ref rise, as enr from dco_core does).
-  follow   the threshold refined in 0.1 ps steps; two restarts; 16 cycles at m - 5 / m + 5 ps
-           (alternating and in runs); 10 cycles with e = 0..20 ps for the power.
-  pulse    uo_latch alone, one ideal uo pulse per cycle (1 ps edges), width at vdd/2 0.8 .. 3 ps in
-           0.1 ps steps.
+  sweep    one e per cycle (T_SHORT), -20 .. +30 ps in 1 ps steps, after a restart (en rises 5 ps
+           after a ref rise, as enr from dco_core does).
+  follow   the threshold refined in 0.1 ps steps (T_SHORT cycles); two restarts; 16 cycles at
+           m - 5 / m + 5 ps (alternating and in runs); 10 cycles with e = 0..20 ps for the power
+           (all these at T = 4 ns).
+  pulse    uo_latch alone, one ideal uo pulse per cycle (T_SHORT, 1 ps edges), width at vdd/2
+           0.8 .. 3 ps in 0.1 ps steps.
   mc       mismatch: for each of N_SEEDS fixed seeds, a copy of the netlist with delvtrand appended
            to every FinFET line (a normal draw, sigma = sigvt1 / sqrt(nfin * l / 20n)), and the
-           threshold of that copy found by bisection on a 0.1 ps grid, from m - 3.2 .. m + 3.2 ps
-           (about 6 sigma; widened when the threshold is outside): one short deck a step (en
-           released while ref is low, one ref rise with fb at e, dec read 300 ps after the ref
-           fall), six steps a seed.
-           These decks run at reltol 1e-3 (the main decks at 1e-4) to keep the bench within 10
-           minutes a corner; the same search on the netlist without mismatch (m_mc_nom_ps) shows
-           what that and the short start move against m_ps.
+           threshold of that copy found by bisection on a 0.1 ps grid, from m - 1.6 .. m + 1.6 ps
+           (about 2 sigma at every corner measured, sigma(m) 0.5..0.9 ps; a bracket end is tested
+           when the search reaches it and the bracket widened by 1.6 ps when the threshold is
+           outside, so the result is the same least 1 as from a wider bracket): one short deck a
+           step (en released while ref is low, one ref rise with fb at e, ref high 400 ps, dec read
+           300 ps after the ref fall), five steps a seed.
+           These decks run at reltol 1e-3 (the main decks at 1e-4) to keep the bench short; the
+           same search on the netlist without mismatch (m_mc_nom_ps) shows what that and the short
+           deck move against m_ps.
   reset    the whole loop deck's numerics proved on the detector (review R5): the same dut, one
            transient for each of RESET_SEEDS, a restart and then RESET_CYCLES ref cycles, fb - ref
            drawn uniformly from -30 .. +100 ps (numpy default_rng(seed); near lock and gear 1's
@@ -28,8 +37,27 @@ the PFD; up goes through gfilt into uo_latch; dec is read after each ref fall. T
            either way), and no uic, as the loop deck. A run that stops ("timestep too small", an
            error, a singular matrix after the operating point, no data, or data that ends early)
            is a stall. Each run is the least the check needs (a restart cycle, 120 cycles, 250 ps
-           after the last capture: 482 ns at the 4 ps step, about 6 minutes at tt); they run
-           after the other decks, one ngspice at a time.
+           after the last capture); they run after the other decks, one ngspice at a time.
+           The reset runs' ref period is RESET_T = 1 ns (50 % duty), not the loop's 4 ns: a 4 ns
+           cycle at the 4 ps largest step is about 1300 steps at ff_cold, some 950 of them in the
+           idle time, and an idle step costs about what a step at an edge does (measured at
+           ff_cold: 4.6 s a cycle at 4 ns, 1.7 s at 1 ns). The events are kept as the loop deck
+           makes them: each ref rise with the dummy breakpoint window from 40 ps before to 120 ps
+           after it (model/numerics.breakpoints on these rises, unchanged), fb's offset e against
+           that rise and the PFD's reset, the ref fall half a period after the rise (where the
+           latch captures) and fb's fall e after it, with the same options, step and offsets a
+           seed. What is cut is the quiet time after the ref fall and before the next window,
+           where the step is at its largest. The period is not shorter than 1 ns: at 0.5 ns
+           (ref high 250 ps) all three ff_cold runs stalled at fb's fall 49..51 ps after a ref
+           fall ("timestep too small" at xpfd.ri; seed 1 cycle 35, seed 2 cycle 63, seed 3
+           cycle 70), where the 4 ns runs of the sign-off of commit 4ce7cea had run through; at
+           1 ns the same cycles ran through (runs by hand up to those cycles). Why 250 ps of high
+           time changed that was not found.
+           A 1 ns run is a new sample of the same events, not a replay of the 4 ns run: whether
+           a given reset stalls also hangs on the exact steps before it, and the 4 ns run of
+           seed 1 at tt that stalled at a ref fall (90.2 ns, cycle 22) ran through at 1 ns. The
+           dec check reads dec at the same points of the shorter cycle (ref fall + 200 ps, just
+           before the next ref fall), so it also shows the detector deciding right at this rate.
 
 Figures (standard output, `name = number`):
   m_ps            least e at which dec captures 1 (refined to 0.1 ps)
@@ -58,14 +86,16 @@ Figures (standard output, `name = number`):
   reset_stalls    reset runs that stalled
   reset_dec_errors
                   reset cycles with |e - m| > 1 ps whose captured dec is not the sign of e - m, at
-                  ref fall + 200 ps or just before the next ref fall (m = m_ps); a cycle that a
-                  stalled run did not reach could not be checked and counts as an error
+                  ref fall + 200 ps or just before the next ref fall (m = m_ps; RESET_T cycles); a
+                  cycle that a stalled run did not reach could not be checked and counts as an error
 Every intermediate file goes to $SIGNOFF_DIR; any failed run or missing measure exits non-zero.
+Standard error logs each deck with the seconds since the bench started.
 """
 import os
 import re
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -80,6 +110,7 @@ SIGVT1 = float(os.environ["SIGNOFF_SIGVT1"])
 HALF = VDD / 2
 
 T = 4e-9          # reference period, 250 MHz
+T_SHORT = 1e-9    # period of the cycles that read dec only 100 ps after the ref fall (docstring)
 T0 = 1e-9         # first ref rise (vdd/2 crossing)
 EDGE = 10e-12     # ref, fb and en edges, 0..100 %
 C_DEC = 1e-15     # the logic's input on dec
@@ -87,11 +118,13 @@ C_KICK = 0.5e-15  # the kick cell's first inverter in dco_bank and its route (uo
 # (largest step, trapezoidal damping xmu) tried in turn until a deck runs to its end
 LADDER = [("10p", 0.5), ("5p", 0.4), ("3p", 0.4), ("2p", 0.5)]
 N_SEEDS = 20      # mismatch seeds (numpy default_rng(1000 + k), the same draws at every corner)
-MC_SPAN = 3.2     # ps either side of m searched first (2^6 steps of 0.1 ps)
+MC_SPAN = 1.6     # ps either side of m searched first (2^5 steps of 0.1 ps, about 2 sigma)
+MC_HIGH = 0.4e-9  # ref high time of a mismatch deck: dec is captured at the fall
 RESET_SEEDS = (1, 2, 3)        # numpy default_rng(seed): the same offsets at every corner
 RESET_CYCLES = 120             # PFD resets a run (review R5: 120 a seed)
 RESET_E_PS = (-30.0, 100.0)    # fb - ref range: near lock and gear 1's pull-in
 RESET_T0 = 0.2e-9              # first ref rise of a reset run (the restart)
+RESET_T = 1e-9                 # the reset runs' ref period, 50 % duty (see reset above)
 RESET_PROCS = []               # the reset runs' ngspice processes (ended if the bench fails)
 
 
@@ -99,8 +132,11 @@ class BenchError(Exception):
     pass
 
 
+T_START = time.monotonic()
+
+
 def log(msg):
-    print(msg, file=sys.stderr, flush=True)
+    print(f"[{time.monotonic() - T_START:7.1f} s] {msg}", file=sys.stderr, flush=True)
 
 
 def clock_pwl(edges):
@@ -115,24 +151,35 @@ def clock_pwl(edges):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
 
 
+def cycles(plan):
+    """Each cycle's ref rise and period (a cycle's "T", else T), and the end of the last."""
+    starts, per = [T0], []
+    for c in plan:
+        per.append(c.get("T", T))
+        starts.append(starts[-1] + per[-1])
+    return starts, per
+
+
 def stimuli(plan):
-    """plan: list of cycles {e: fb offset or None (no fb edge), en: level during the cycle}.
-    en changes at 5 ps after the ref rise of the first cycle with a new level (as enr does),
-    except falls, which come 1 ns after the ref fall of the cycle before."""
+    """plan: list of cycles {e: fb offset or None (no fb edge), en: level during the cycle,
+    optional T: the cycle's period, 50 % duty}. en changes at 5 ps after the ref rise of the first
+    cycle with a new level (as enr does), except falls, which come 1 ns after the ref fall of the
+    cycle before."""
     ref, fb, en = [], [], []
     level = 0.0
+    starts, per = cycles(plan)
     for k, c in enumerate(plan):
-        tk = T0 + k * T
-        ref += [(tk, VDD), (tk + T / 2, 0.0)]
+        tk, tp = starts[k], per[k]
+        ref += [(tk, VDD), (tk + tp / 2, 0.0)]
         want = VDD if c["en"] else 0.0
         if want != level:
             if want > level:
                 en.append((tk + 5e-12, want))
             else:
-                en.append((tk - T / 2 + 1e-9, want))
+                en.append((starts[k - 1] + per[k - 1] / 2 + 1e-9, want))
             level = want
         if c["e"] is not None:
-            fb += [(tk + c["e"], VDD), (tk + c["e"] + T / 2, 0.0)]
+            fb += [(tk + c["e"], VDD), (tk + c["e"] + tp / 2, 0.0)]
     return clock_pwl(ref), clock_pwl(fb) if fb else "0 0", clock_pwl(en)
 
 
@@ -203,23 +250,26 @@ def dut(kick_en="vdd"):
 def chain_deck(name, plan):
     ref, fb, en = stimuli(plan)
     body = dut() + f"Vref ref 0 PWL({ref})\nVfb fb 0 PWL({fb})\nVen en 0 PWL({en})\n"
-    tend = T0 + len(plan) * T
-    a = run_deck(name, body, tend, ["v(ref)", "v(fb)", "v(en)", "v(up)", "v(dn)", "v(uo)",
-                                    "v(dec)", "v(kick)", "i(vdd)"])
+    starts, per = cycles(plan)
+    a = run_deck(name, body, starts[-1], ["v(ref)", "v(fb)", "v(en)", "v(up)", "v(dn)", "v(uo)",
+                                          "v(dec)", "v(kick)", "i(vdd)"])
     return dict(t=a[:, 0], ref=a[:, 1], fb=a[:, 2], en=a[:, 3], up=a[:, 4], dn=a[:, 5],
-                uo=a[:, 6], dec=a[:, 7], kick=a[:, 8], idd=a[:, 9])
+                uo=a[:, 6], dec=a[:, 7], kick=a[:, 8], idd=a[:, 9], starts=starts, per=per)
 
 
 def dec_after_fall(w, k):
-    return level(w["t"], w["dec"], T0 + k * T + T / 2 + 100e-12)
+    return level(w["t"], w["dec"], w["starts"][k] + w["per"][k] / 2 + 100e-12)
 
 
 def up_width(w, k):
-    tk = T0 + k * T
-    r = first_in(crossings(w["t"], w["up"], True), tk - 0.5e-9, tk + 1.5e-9)
+    """Width of cycle k's up pulse (rising within a quarter period before .. half a period after
+    the ref rise, 0.5 ns .. 1.5 ns at most), or None."""
+    tk, tp = w["starts"][k], w["per"][k]
+    r = first_in(crossings(w["t"], w["up"], True), tk - min(0.5e-9, tp / 4),
+                 tk + min(1.5e-9, tp / 2))
     if r is None:
         return None
-    f = first_in(crossings(w["t"], w["up"], False), r, tk + 2e-9)
+    f = first_in(crossings(w["t"], w["up"], False), r, tk + min(2e-9, tp))
     if f is None:
         raise BenchError(f"up pulse of cycle {k} has no end")
     return f - r
@@ -252,14 +302,14 @@ def mismatch_netlist(seed):
 
 
 def mc_decision(tag, step, netlist, e_ps):
-    """One short deck: en released while ref is low, one ref rise with fb at e, dec read 300 ps
-    after the ref fall. Returns dec (0/1)."""
+    """One short deck: en released while ref is low, one ref rise with fb at e (ref and fb high
+    for MC_HIGH), dec read 300 ps after the ref fall. Returns dec (0/1)."""
     t0 = 0.6e-9
-    ref = clock_pwl([(t0, VDD), (t0 + T / 2, 0.0)])
-    fb = clock_pwl([(t0 + e_ps * 1e-12, VDD), (t0 + e_ps * 1e-12 + T / 2, 0.0)])
+    ref = clock_pwl([(t0, VDD), (t0 + MC_HIGH, 0.0)])
+    fb = clock_pwl([(t0 + e_ps * 1e-12, VDD), (t0 + e_ps * 1e-12 + MC_HIGH, 0.0)])
     en = clock_pwl([(0.3e-9, VDD)])
     body = dut() + f"Vref ref 0 PWL({ref})\nVfb fb 0 PWL({fb})\nVen en 0 PWL({en})\n"
-    tend = t0 + T / 2 + 300e-12
+    tend = t0 + MC_HIGH + 300e-12
     a = run_deck(f"mc{tag:02d}_{step}", body, tend, ["v(dec)"], netlist=netlist, reltol="1e-3")
     return int(a[-1, 1] > HALF)
 
@@ -306,15 +356,15 @@ def reset_sim(seed):
     drawn from RESET_E_PS. Returns the offsets, the ref rises, the data and whether it stalled."""
     rng = np.random.default_rng(seed)
     es = rng.uniform(RESET_E_PS[0], RESET_E_PS[1], RESET_CYCLES) * 1e-12
-    rises = [RESET_T0 + k * T for k in range(RESET_CYCLES + 1)]
+    rises = [RESET_T0 + k * RESET_T for k in range(RESET_CYCLES + 1)]
     ref_e, fb_e = [], []
     for k, tk in enumerate(rises):
-        ref_e += [(tk, VDD), (tk + T / 2, 0.0)]
+        ref_e += [(tk, VDD), (tk + RESET_T / 2, 0.0)]
         if k > 0:
-            fb_e += [(tk + es[k - 1], VDD), (tk + es[k - 1] + T / 2, 0.0)]
+            fb_e += [(tk + es[k - 1], VDD), (tk + es[k - 1] + RESET_T / 2, 0.0)]
     en_e = [(RESET_T0 + 5e-12, VDD)]
     # the run ends just after the last capture is read (ref fall + 200 ps)
-    tend = rises[-1] + T / 2 + 250e-12
+    tend = rises[-1] + RESET_T / 2 + 250e-12
     name = f"reset{seed}"
     deck = os.path.join(RUN, f"{name}.sp")
     data = os.path.join(RUN, f"{name}.dat")
@@ -373,8 +423,8 @@ def reset_check(res, m_ps):
         if abs(e_ps - m_ps) <= 1.0:
             continue
         want = int(e_ps > m_ps)
-        tf = rises[k] + T / 2
-        samples = [tf + 200e-12] + ([tf + T - 5e-12] if k < RESET_CYCLES else [])
+        tf = rises[k] + RESET_T / 2
+        samples = [tf + 200e-12] + ([tf + RESET_T - 5e-12] if k < RESET_CYCLES else [])
         if arr is None or res["t_end"] < samples[-1]:
             unreached += 1
             continue
@@ -409,7 +459,8 @@ def main():
 
     # ---- sweep: restart in cycle 0 (no fb edge), then one e per cycle -----------------------
     es = np.round(np.arange(-20.0, 30.0 + 1e-9, 1.0), 3)
-    plan = [{"e": None, "en": 1}] + [{"e": e * 1e-12, "en": 1} for e in es]
+    plan = [{"e": None, "en": 1, "T": T_SHORT}] + [{"e": e * 1e-12, "en": 1, "T": T_SHORT}
+                                                  for e in es]
     w = chain_deck("sweep", plan)
     decs = np.array([dec_after_fall(w, k + 1) for k in range(len(es))])
     ones = np.nonzero(decs == 1)[0]
@@ -437,7 +488,7 @@ def main():
     plan.append({"e": lo * 1e-12, "en": 1}); expect[1] = 0
     plan.append({"e": hi * 1e-12, "en": 1}); expect[2] = 1
     k_fine = len(plan)
-    plan += [{"e": e * 1e-12, "en": 1} for e in fine]
+    plan += [{"e": e * 1e-12, "en": 1, "T": T_SHORT} for e in fine]
     k_follow = len(plan)
     plan += [{"e": (hi if s == "+" else lo) * 1e-12, "en": 1} for s in pattern]
     k_r2 = len(plan)
@@ -464,9 +515,12 @@ def main():
     dec_x = np.sort(np.concatenate([crossings(t, dec, True), crossings(t, dec, False)]))
     follow_err, kick_err, tcq = 0, 0, []
     prev = None
+    starts, per = w["starts"], w["per"]
+    if any(p != T for p in per[k_follow:k_r2 + 1]):
+        raise BenchError("the follow cycles and the one after them must be at the ref period")
     for i, s in enumerate(pattern):
         k = k_follow + i
-        tk = T0 + k * T
+        tk = starts[k]
         want = 1 if s == "+" else 0
         samples = [tk + T / 2 + 100e-12, tk + T / 2 + 1e-9, tk + T + 20e-12, tk + 1.5 * T - 5e-12]
         if any(level(t, dec, x) != want for x in samples):
@@ -485,7 +539,7 @@ def main():
         prev = want
     restart_err = sum(int(dec_after_fall(w, k) != v) for k, v in expect.items())
 
-    ta, tb = T0 + k_pow * T, T0 + (k_pow + len(pow_es)) * T
+    ta, tb = starts[k_pow], starts[k_pow + len(pow_es)]
     sel = (t >= ta) & (t <= tb)
     power = -VDD * np.trapezoid(w["idd"][sel], t[sel]) / (tb - ta)
 
@@ -499,8 +553,8 @@ def main():
     n = len(widths) + 1
     ref_e, uo_pts = [], [(0.0, 0.0)]
     for k in range(n):
-        tk = T0 + k * T
-        ref_e += [(tk, VDD), (tk + T / 2, 0.0)]
+        tk = T0 + k * T_SHORT
+        ref_e += [(tk, VDD), (tk + T_SHORT / 2, 0.0)]
         if k < len(widths):
             wdt = widths[k] * 1e-12      # 1 ps ramps: plateau wdt - 1 ps
             tc = tk + 200e-12
@@ -511,8 +565,9 @@ def main():
             f"Vref ref 0 PWL({clock_pwl(ref_e)})\nVuo uo 0 PWL({uo_pwl})\n"
             "Xlat vdd 0 uo ref vdd dec kick uo_latch\n"
             f"Cdec dec 0 {C_DEC:.3e}\nCkick kick 0 {C_KICK:.3e}\n")
-    a = run_deck("pulse", body, T0 + n * T, ["v(ref)", "v(uo)", "v(dec)"])
-    pw = dict(t=a[:, 0], dec=a[:, 3])
+    a = run_deck("pulse", body, T0 + n * T_SHORT, ["v(ref)", "v(uo)", "v(dec)"])
+    pw = dict(t=a[:, 0], dec=a[:, 3], starts=[T0 + k * T_SHORT for k in range(n)],
+              per=[T_SHORT] * n)
     caught = np.array([dec_after_fall(pw, k) for k in range(len(widths))])
     c1 = np.nonzero(caught == 1)[0]
     if len(c1) == 0:

@@ -38,26 +38,13 @@ no decision and only costs simulation time. Decks:
            error, a singular matrix after the operating point, no data, or data that ends early)
            is a stall. Each run is the least the check needs (a restart cycle, 120 cycles, 250 ps
            after the last capture); they run after the other decks, one ngspice at a time.
-           The reset runs' ref period is RESET_T = 1 ns (50 % duty), not the loop's 4 ns: a 4 ns
-           cycle at the 4 ps largest step is about 1300 steps at ff_cold, some 950 of them in the
-           idle time, and an idle step costs about what a step at an edge does (measured at
-           ff_cold: 4.6 s a cycle at 4 ns, 1.7 s at 1 ns). The events are kept as the loop deck
-           makes them: each ref rise with the dummy breakpoint window from 40 ps before to 120 ps
-           after it (model/numerics.breakpoints on these rises, unchanged), fb's offset e against
-           that rise and the PFD's reset, the ref fall half a period after the rise (where the
-           latch captures) and fb's fall e after it, with the same options, step and offsets a
-           seed. What is cut is the quiet time after the ref fall and before the next window,
-           where the step is at its largest. The period is not shorter than 1 ns: at 0.5 ns
-           (ref high 250 ps) all three ff_cold runs stalled at fb's fall 49..51 ps after a ref
-           fall ("timestep too small" at xpfd.ri; seed 1 cycle 35, seed 2 cycle 63, seed 3
-           cycle 70), where the 4 ns runs of the sign-off of commit 4ce7cea had run through; at
-           1 ns the same cycles ran through (runs by hand up to those cycles). Why 250 ps of high
-           time changed that was not found.
-           A 1 ns run is a new sample of the same events, not a replay of the 4 ns run: whether
-           a given reset stalls also hangs on the exact steps before it, and the 4 ns run of
-           seed 1 at tt that stalled at a ref fall (90.2 ns, cycle 22) ran through at 1 ns. The
-           dec check reads dec at the same points of the shorter cycle (ref fall + 200 ps, just
-           before the next ref fall), so it also shows the detector deciding right at this rate.
+           The reset runs keep the loop's own 250 MHz (RESET_T = T = 4 ns), although most of a
+           cycle is idle 4 ps steps (ff_cold: 4.6 s a cycle at 4 ns, 1.7 s at 1 ns): a shorter
+           period is another sample of the events, not the loop deck's. Tried at 1 ns, the run of
+           seed 1 at tt that stalls at 4 ns (90.2 ns, at a ref fall) ran through; at 0.5 ns all
+           three ff_cold runs stalled where the 4 ns runs had run through (notes/failures.md). So
+           whether a reset stalls hangs on the steps before it, and only the loop's period proves
+           the loop's numerics.
 
 Figures (standard output, `name = number`):
   m_ps            least e at which dec captures 1 (refined to 0.1 ps)
@@ -86,7 +73,7 @@ Figures (standard output, `name = number`):
   reset_stalls    reset runs that stalled
   reset_dec_errors
                   reset cycles with |e - m| > 1 ps whose captured dec is not the sign of e - m, at
-                  ref fall + 200 ps or just before the next ref fall (m = m_ps; RESET_T cycles); a
+                  ref fall + 200 ps or just before the next ref fall (m = m_ps); a
                   cycle that a stalled run did not reach could not be checked and counts as an error
 Every intermediate file goes to $SIGNOFF_DIR; any failed run or missing measure exits non-zero.
 Standard error logs each deck with the seconds since the bench started.
@@ -124,7 +111,7 @@ RESET_SEEDS = (1, 2, 3)        # numpy default_rng(seed): the same offsets at ev
 RESET_CYCLES = 120             # PFD resets a run (review R5: 120 a seed)
 RESET_E_PS = (-30.0, 100.0)    # fb - ref range: near lock and gear 1's pull-in
 RESET_T0 = 0.2e-9              # first ref rise of a reset run (the restart)
-RESET_T = 1e-9                 # the reset runs' ref period, 50 % duty (see reset above)
+RESET_T = T                    # the reset runs' ref period: the loop's own (see reset above)
 RESET_PROCS = []               # the reset runs' ngspice processes (ended if the bench fails)
 
 

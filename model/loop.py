@@ -91,14 +91,15 @@ class Timing:
     rst = 1e-9            # rst_n released: the logic leaves reset on the second rise after it
     first_write = 2       # reference cycle of the first bus write
     max_cycles = 200      # the model's run: its end where the lock flag never rises
-    # The transistor run's end: 70 reference cycles (280 ns) in this landing, for CI's two hours. The
-    # sign-off run of commit 4ce7cea ran it to its lock window and phase step: the transistor loop
-    # locked 198..334 ns from the start where it locked at all, and its longest corners passed the
-    # 110-minute limit of an ngspice run; the whole sign-off took 134 minutes. 280 ns is short of any
-    # lock window (the flag rises at least 16 cycles into gear 2, gear 2 came 27..37 cycles after the
-    # restart): the rows read in lock have no value from the landed bench (signoff/pending), until
-    # the loop locks sooner (the lock rule's reversal count, notes/failures.md).
-    transistor_cycles = 70
+    # The transistor run's end: 40 reference cycles (160 ns), for CI's two hours. Cut at 70 cycles
+    # (280 ns), the loop bench took 46.6 minutes at tt, 50.0 at ff_hot and 65.8 at ff_cold here
+    # (signoff sim, commit df90fe7: DCO search and model 4..8 minutes, then 9.1, 9.8 and 12.9 s a
+    # simulated ns) and 71, 76 and more than 86 minutes on CI (about 1.5 times these). 40 cycles make
+    # about 42 minutes at ff_cold here, 64 on CI, within the 70 of a corner. In those 280 ns runs gear 2
+    # began at 202, 174 and 218 ns and the lock flag rose at 266 and 238 ns (tt, ff_hot; none at
+    # ff_cold): the cut run shows the restart and gear 1's pull-in, and the rows read in lock have no
+    # value from the landed bench (signoff/pending) until the deck runs to its lock window in CI's time.
+    transistor_cycles = 40
 
 
 def corner_env():

@@ -134,13 +134,13 @@ Figures from the signoff run of commit 4ce7cea on a clean clone, 2026-12-22; a c
   the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the
   pending list `signoff/pending`, which `.ci/run` prints.
 - `.ci/run` installs what the project uses, runs `make test`, then the whole sign-off run, and prints
-  each bench run's wall time.
+  each bench run's start and wall time and the whole run's minutes.
 - Benches (command benches of `signoff/beglo.toml`, each run once per corner):
   `loop` (model/loop.py --transistor: the DCO searched near 5 GHz at the loop deck's numerics, the
   model (behavioural blocks, the DCO fitted to that search) and then the whole transistor deck, each
   from a warm start, each read only after its lock flag rises: a 32-cycle window, a +10 ps reference
   step timed by the lock flag, the settling after it; in this landing the transistor run stops at
-  280 ns for CI's time, before any lock window), `dco` (benches/dco.py), `pfd` (benches/pfd.py,
+  160 ns, 40 reference cycles, for CI's time, before gear 2), `dco` (benches/dco.py), `pfd` (benches/pfd.py,
   with the reset sweep that proves the loop deck's numerics), `div` (benches/div.py), `logic` (tb/,
   no corners).
 - `model/numerics.py` holds the transient settings that every run agreeing with the loop deck uses.

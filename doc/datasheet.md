@@ -68,10 +68,11 @@ ref inside the core. From the dco bench in the signoff run of commit a1eba0f (20
 | power at 5 GHz, mW | 0.48 | 0.56 | 0.40 | 0.82 |
 | ref rise to first out rise after a restart, ps | 28.0 | 36.6 | 32.5 | 25.1 |
 
-The ff_cold run of the dco bench passed its 30-minute limit in that run (its fine run was retried at
-a tighter charge tolerance); the limit is 90 minutes now. Doubling the bank's wire loads (wlbank 2)
-raises the fine step by about 1.1..1.5x and the overlap by 13..22 codes. Open: the fine steps of the
-retried runs scatter (dco_fine_ratio), a drift of up to 0.13 ps after a code change (off switch
+The dco bench now reads 48 fine codes of the 5 GHz band (both ends, 0..8 and 247..255, and every
+carry 16k-1 -> 16k) instead of all 256, for CI's time (commit e5c6303; fine_step_ratio and fine_step_pct
+are the largest over the 31 steps measured). Doubling the bank's wire loads (wlbank 2)
+raises the fine step by about 1.1..1.5x and the overlap by 13..22 codes. Open: the fine steps read
+with a scatter at the loop deck's numerics (dco_fine_ratio), a drift of up to 0.13 ps after a code change (off switch
 nodes settle by leakage), and the restart delay against its 20 ps share.
 
 ## Detector and divider
@@ -93,7 +94,8 @@ over the last 100 cycles (all in gear 2) at ss_hot. After the +10 ps reference s
 at ss_hot (model 96 ns, 25 %) and 92 ns at ss_cold (model 84 ns, 9.5 %); at ff_hot neither within 28
 cycles. At tt and ff_cold the runs passed their 110-minute limit without a figure. The restart's
 phase offset d0 was 35..66 ps and gear 1 pulled it in; gear 2 began 27..37 cycles after the restart.
-The landed bench cuts the transistor run at 280 ns for CI's time (signoff/pending). Plot:
+The landed bench cuts the transistor run at 160 ns (40 reference cycles) for CI's time
+(signoff/pending, R5_time). Plot:
 plots/lock_ss_cold.png.
 
 ## Power by block (5 GHz, tt)

@@ -13,7 +13,7 @@ items stand in `signoff/pending` under keys without a colon.
 | D3 | filter threshold m leaves its window at the corners | gfilt's delay is a replica of the PFD reset path plus a 0.1 fF increment | pfd bench `m_ps` (rows pfd_m_low, pfd_m_high: 2..10 ps) at every corner; mismatch seeds (review case 2) | see README table |
 | D4 | restart latency biases every acquisition decision | en retimed by a transistor flop on ref inside dco_core (enr restarts ring, divider and PFD); divider's first fb edge on clock edge N + 1, so d0 is only the first-edge delays | dco bench `d0_ps` (row dco_restart), div bench `latency_ps` (row div_latency), loop bench `d0_ps` on the whole transistor loop; logic bench runs with d0 = +-15 codes of bias | per block: see README; the restart bench at N = 10 and 20, tt and ff_cold: later |
 | D5 | acquisition runs off the band ends | saturating counters; fine acquisition by successive approximation from 128; a rail reading moves c by one; two rail readings count as the hand-off; headroom rows | logic bench (every f in a band, both coarse ends with +-15 codes of bias; row logic_bench); dco bench rows dco_headroom_high, dco_headroom_low | logic bench: see README; model at ss_cold N = 20 and ff_hot N = 10: later |
-| D6 | fixed wire loads break the bank's binary weights | bank bit k = 2^k unit cells (capacitor, switch and switch-node wire all scale), written as one cell scaled by 2^k | dco bench: all 255 steps of the band holding 5 GHz (`fine_step_pct`, `fine_step_ratio`) at every corner and at wlbank = 2 (rows dco_fine_step, dco_fine_step_wl2, dco_fine_ratio) | see README table |
+| D6 | fixed wire loads break the bank's binary weights | bank bit k = 2^k unit cells (capacitor, switch and switch-node wire all scale), written as one cell scaled by 2^k | dco bench: 31 steps of the band holding 5 GHz, both ends and every carry 16k-1 -> 16k, where a binary bank's largest steps are (`fine_step_pct`, `fine_step_ratio`; all 255 before commit e5c6303, cut for CI's time) at every corner and at wlbank = 2 (rows dco_fine_step, dco_fine_step_wl2, dco_fine_ratio) | see README table |
 | D7 | drift carry: wrong first step, and a coarse switch while the ring runs | logic: the band step learned in the neighbouring band (first cut), carry in the guard bands, lock and LOL blanked for 64 cycles | logic bench `drift` case (carries, phase excursion) | later: glitch-free band change (Gray-coded c, hazard-free path) and its bench at 16 ring phases; the model's temperature ramp; a transistor run of a carry |
 | D8 | effective bandwidth below 10 MHz against stability and fine step | R1's two gears: gear 2's proportional path is a kick of about half an LSB, its integral a fractional accumulator (7 bits below the LSB) through a first-order sigma-delta | `model/budget.py` and `tests/test_budget.py` (gear 2's bandwidth from a reference tone well below the rms phase error; it falls as kick over noise falls) | discrete loop at N = 20, LSB 0.051 ps, kick 0.46 LSB: 19.9 MHz at 0.3 ps of ring noise a period, 7.2 MHz at 0.6 ps; about 0.24 LSB of kick for 8 MHz at 0.3 ps (estimates); row loop_bandwidth waits for the model bench and the pn bench's noise (later) |
 | R1 | tracking as built cannot reach 10 MHz (integer f: the phase ramps alpha/2 a cycle) | `rtl/beglo_ctrl.sv`: gear 1 (f = SD(acc) + P d, P = 8, 4, 2, 1 halved at each reversal, integral P/8 a code from the first reversal), gear 2 (kick, integral 2^-4, 2^-5, 2^-6 then 2^-7 a code through a first-order sigma-delta, acc of 7 fractional bits), lock in gear 2 only; `cells/uo_latch.sp` two-sided kick (kick = dec AND kick_en for the whole period); `cells/dco_bank.sp` one small kick capacitor (+-0.21 ps a reference period at N = 20, tt) | `tests/test_budget.py`; logic bench cases gears (bumpless change), sigma_delta (mean of f over 256 cycles), lock2 (lock only in gear 2, no lock while a 40 ps offset slews, no loss of lock on a +10 ps step); loop bench at every corner | logic bench: 0 failures, 0 listed misses since the lock rule reads the last 16 cycles every 8 with 2 reversals (with 4 reversals a block, one warm start of eight locked 48 cycles after gear 2 began, against the 16..32 target); transistor loop in gear 2 at ss_hot, ss_cold, ff_hot (static +3.9..+4.0 ps, p-p 1.8..4.6 ps; signoff run of 4ce7cea); tt and ff_cold unfinished; row loop_bandwidth waits for the model bench: open |

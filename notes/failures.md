@@ -187,13 +187,19 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   (measured below with chgtol 1e-16, xmu 0.4, klu; numerics.py has since moved to xmu 0.5, not rerun);
   one run each, no chgtol 1e-17 retry (a stall fails the bench). None stalled at tt or ff_cold (1 and 2
   wlbank). At these options the ring reads 0.34 % faster than at the default ones (tt, 1 ps).
-- **Still over its 15 minutes: 22 minutes a run at tt, 27 at ff_cold** (tt: cal 15 s, bands 480 s for
-  115 ns at a 3 ps cap, fine 820 s for 120 ns at a 1 ps cap, 6.7 ms a time point; ff_cold: bands 535 s,
-  fine 1060 s; two runs side by side, machine loaded 4..11 on 8 cores).
-  Cause: the fine steps need the 1 ps grid (bit-0 steps scatter 0.026 LSB (sd) at 1 ps, 0.15 at 1.5 ps,
-  0.42 at 2 ps), and each fine code costs two periods (0.45 settling, up to 0.5 to the first edge, one
-  period). Open. Candidates: code changes timed by the ring's own edges (1.5 periods a code, about
-  -25 % of the fine run), fewer restarts in the band run.
+- **Over its 15 minutes: 22 minutes a run at tt, 27 at ff_cold** (old bench: cal 15 s, bands 480 s
+  for 115 ns at a 3 ps cap, fine 820 s for 120 ns at a 1 ps cap, 6.7 ms a time point; two runs side by
+  side, machine loaded 4..11 on 8 cores; 27..33 minutes a run on CI). Cause: 256 fine codes at a 1 ps
+  cap, two periods of window each, and 64 parks and restarts in the band run. Fix (commit e5c6303): the
+  fine run reads 48 codes of the 5 GHz band (0..8, 247..255 and every carry 16k-1 -> 16k: 31 steps,
+  where a binary-weighted bank's largest steps are) and holds the drift windows 11 periods (the period
+  10 later; at tt the 21 periods after each change showed no trend above the read scatter); the
+  settling after a running code change is capped at 90 ps and 0.3 period is held after a restart.
+  Measured with signoff sim on a loaded machine: 8.7 minutes at tt, 9.1 at tt wlbank 2, 10.7 at ff_cold
+  (bands 401 s, fine 218 s), against 17.8 for the old bench at tt in the same conditions. A 4 ps band
+  cap read the slowest band 0.5 % slower and moved overlap_codes by 4 and 8 codes: not kept. Open: the
+  band run (64 parks, two reads a band) is now the floor, over the 10 minutes aimed at here at ff_cold;
+  next candidates are a shorter park or windows timed from the ring's known phase after each restart.
 - **At these options the 1 ps grid does not read the fine steps to a few hundredths of an LSB** except
   at low codes at tt. Bit-0 steps sd 0.015 LSB at f < 32 rising to 0.14 at f >= 224 at tt (0.009 to
   0.085 at wlbank 2), 0.19..0.56 at ff_cold; fine_step_ratio reads 1.29 at tt and 2.21 at ff_cold while
@@ -252,3 +258,39 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   listed misses (the warm start that locked 48 cycles after gear 2 now locks within 32); pytest 20
   passed. Not yet run: the transistor loop with this rule, so the landed loop bench still stops at
   280 ns and the loop rows stay pending (attempt 2 of 3 not yet made at any corner).
+
+## CI run on record (the work up to commit adf1210): past CI's 7200 s
+- **The sign-off did not finish within CI's two hours** (its spec check alone 6992 s; pfd timed out at
+  ss_hot against its 37 minutes, so every pfd row had no value). Causes: (1) CI ran each bench about
+  1.3 times (dco: 27..33 minutes a run; pfd 29..36) to 1.5 times (loop: 71 at tt, 76 at ff_hot) the
+  wall time of a signoff sim run here on a loaded machine; (2) signoff starts runs in the order of the
+  rows that need them, the limits file's first, so the ten dco runs filled the first wave and the
+  loop's corners started after them (the configuration's comment had assumed the loop first); (3) the
+  loop at ff_cold is the slowest corner: its DCO search takes 6.5 minutes and its deck 12.9 s a
+  simulated ns here (tt 9.1, ff_hot 9.8), more than 86 minutes on CI at 280 ns. Fix: the dco bench
+  cut (above), the loop's transistor run cut to 40 cycles (160 ns, about 42 minutes at ff_cold here),
+  each bench's `minutes` from its CI time plus 30 %, and `.ci/run` prints each run's start and wall
+  time (command start to the last write in its run folder: the log alone stops at the last message,
+  9.3 minutes into the ff_cold loop run on record).
+- **Loop rows, attempt 2 of 3 at tt, ff_hot and ff_cold** (signoff sim here, commit df90fe7, the lock
+  rule of 2 reversals over the last 16 cycles read every 8, transistor run cut at 280 ns): gear 2
+  began at 202, 174 and 218 ns; the lock flag rose at 266 ns (tt) and 238 ns (ff_hot), none by 280 ns
+  at ff_cold; the model's run locked at every one of the three (206 and 202 ns at tt and ff_hot). No run reached its 32-cycle
+  window. Cause: gear 1 takes 43..54 cycles from the warm start, and the window and the +10 ps step
+  need 56 cycles after the flag: about 490 ns at tt, 80..115 minutes a corner here, 120..170 on CI.
+  Open (R5_time): the loop must lock sooner from the warm start, or the deck run faster.
+
+## Detector bench time (pfd bench, signoff sim at tt, ss_hot, ff_cold)
+- **The reset runs are most of the pfd bench** (at tt: sweep 134 s, follow 138, pulse 21, mismatch
+  search 216, the three reset runs about 330 s each). Cause: 120 cycles of 4 ns at the 4 ps largest
+  step, some 950 of a cycle's 1300 steps idle. Cut (commit a45a1c2): the sweep, refinement and pulse
+  cycles at a 1 ns period (they read dec 100 ps after the ref fall), mismatch decks with ref high
+  400 ps and a +-1.6 ps first bracket (widened when the threshold lies outside): every figure at tt
+  as before but dtf_ps (17.94 -> 17.93), about 1.5 minutes less. Still over its 10 minutes.
+- **Reset runs at a shorter period are another sample, not the loop's** (tried, not kept). At 1 ns
+  the three runs at tt, ss_hot and ff_cold ran through with no wrong decision, and seed 1 at tt, which
+  stalls at 4 ns (90.2 ns, at a ref fall; again in the old bench's run here), ran through; at 0.5 ns all three
+  ff_cold runs stalled ("timestep too small" at xpfd.ri, fb's fall 49..51 ps after a ref fall) where
+  the 4 ns runs ran through. Whether a reset stalls hangs on the steps before it, so only the loop's
+  own 4 ns period proves the loop deck's numerics: the reset runs stay at 4 ns (commit d775b75), and
+  the tt stall stays on the pending list.

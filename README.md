@@ -42,34 +42,34 @@ Parents `cells/dco.sp`, `cells/div.sp` and the analog top `cells/beglo.sp` are i
 ## Status
 
 Second landing: tracking in two gears (design review R1), one set of numerics for the loop deck
-(R5), and a loop bench that reads its figures only in lock (R2). The figures below are from the
-sign-off run of commit 4ce7cea on a clean clone (2026-12-22), which ran the whole transistor loop
-uncut at every corner:
+(R5), and a loop bench that reads its figures only in lock (R2), cut to CI's two hours. The table
+below is from @RUN@; the whole loop's lock figures are from earlier runs, named where given:
 
-- The whole transistor loop locks, in gear 2, at ss_hot, ss_cold and ff_hot: static phase error
-  +3.9, +4.0, +4.0 ps, peak-to-peak 2.0, 4.6, 1.8 ps over the 32-cycle window after the lock flag,
-  0.68..1.07 mW for every block, ferr -0.91 ppm over 100 cycles at ss_hot; after a +10 ps reference
-  step it settles in 72..92 ns (settle_agree 9.5 % at ss_cold, 25 % at ss_hot; neither model nor
-  transistors settled within 28 cycles at ff_hot). At tt and ff_cold the runs passed their 110-minute
-  limit without a figure, so rows lock_tt and power have no figure.
-- The loop settled well before its lock flag rose (the lock rule of 4 reversals in a 16-cycle block
-  took one or two blocks more), and that made the runs 68..110+ minutes a corner and the whole
-  sign-off 134 minutes, past CI's two hours. The rule is now 2 reversals over the last 16 cycles,
-  read every 8 (logic bench: 0 failures, 0 listed misses); no transistor loop has run with it yet. The landed loop bench therefore stops its transistor
-  run at 280 ns (before any lock window): until the loop locks sooner, CI shows that the deck runs
-  through at every corner and no lock figure (all five loop rows pending).
-- DCO, detector, divider and logic rows as the table shows; new misses against the first landing:
-  the DCO bench at the loop deck's numerics reads the fine steps with more scatter (dco_fine_step
-  0.0666 % at ss_cold) and the ff_hot overlap at 27.8 codes (uneven coarse steps, R3); the detector's
-  reset sweep stalled once at tt with the plain trapezoid rule that no longer stalls at ff_cold.
+- The whole transistor loop locks in gear 2: in the sign-off run of commit 4ce7cea, run uncut, at
+  ss_hot, ss_cold and ff_hot (static phase error +3.9, +4.0, +4.0 ps, peak-to-peak 2.0, 4.6, 1.8 ps
+  over the 32-cycle window after the lock flag, 0.68..1.07 mW for every block, ferr -0.91 ppm over 100
+  cycles at ss_hot; settle_agree 9.5 % at ss_cold, 25 % at ss_hot); with the present lock rule (2
+  reversals over the last 16 cycles, read every 8) the flag rose at 266 ns at tt and 238 ns at ff_hot
+  in runs cut at 280 ns (signoff sim here, commit df90fe7), none by 280 ns at ff_cold.
+- CI's two hours do not hold a run to the lock window: from the warm start, gear 1 takes 43..54
+  cycles and the window and the +10 ps step 56 more, about 490 ns at tt, 80..115 minutes a corner
+  here and 120..170 on CI, where the CI run on record ran about 1.5 times slower than runs here and
+  did not finish. The landed loop bench stops its transistor run at 160 ns (40 cycles): CI shows the
+  deck running through the restart and gear 1 at every corner, and no lock figure (the five loop
+  rows and R5_time pending).
+- The dco bench reads 48 fine codes (both ends of the 5 GHz band and every carry 16k-1 -> 16k)
+  instead of 256, for CI's time; the pfd bench's reset runs stay at the loop's 4 ns period, where
+  seed 1 at tt stalls (pending), over the bench's 10-minute budget.
+- DCO, detector, divider and logic rows as the table shows.
 
 `signoff/pending` lists every open item with its reason; `notes/failures.md` each failure met.
 
 Plots (each made by a committed script, from the run named in its title):
-`plots/dco_tuning_tt.png` (benches/dco_plot.py, from a dco bench run at tt on the cells of commit
-116a785) and `plots/lock_ss_cold.png` (model/plot_loop.py through `make plots`: the transistor loop's
+`plots/dco_tuning_tt.png` (benches/dco_plot.py, from a signoff sim run of the dco bench of commit
+e5c6303 at tt: the bands, and the 31 fine steps it measures) and `plots/lock_ss_cold.png` (model/plot_loop.py through `make plots`: the transistor loop's
 lock transient beside the model's at ss_cold, with gear 2, the lock flag and the +10 ps step marked,
-from the sign-off run of commit 4ce7cea). The tt transient is not plotted: that run did not finish.
+from the sign-off run of commit 4ce7cea). The tt transient is not plotted: no tt run has reached its
+lock window.
 
 ## Results
 

@@ -70,7 +70,10 @@ ref inside the core. From the dco bench in the signoff run of commit a1eba0f (20
 
 The dco bench now reads 48 fine codes of the 5 GHz band (both ends, 0..8 and 247..255, and every
 carry 16k-1 -> 16k) instead of all 256, for CI's time (commit e5c6303; fine_step_ratio and fine_step_pct
-are the largest over the 31 steps measured). Doubling the bank's wire loads (wlbank 2)
+are the largest over the 31 steps measured; at ss_cold the largest fine step reads 0.043 % against
+0.067 % from all 256 codes, the difference being read scatter of the full sweep, and the least overlap at
+ff_hot reads 33.3 codes against 27.8 from the earlier band run's longer settling windows: a margin of
+1.3 codes inside the bench's own read movement, R3's uneven coarse steps still open). Doubling the bank's wire loads (wlbank 2)
 raises the fine step by about 1.1..1.5x and the overlap by 13..22 codes. Open: the fine steps read
 with a scatter at the loop deck's numerics (dco_fine_ratio), a drift of up to 0.13 ps after a code change (off switch
 nodes settle by leakage), and the restart delay against its 20 ps share.

@@ -18,6 +18,6 @@ items stand in `signoff/pending` under keys without a colon.
 | D8 | effective bandwidth below 10 MHz against stability and fine step | R1's two gears: gear 2's proportional path is a kick of about half an LSB, its integral a fractional accumulator (7 bits below the LSB) through a first-order sigma-delta | `model/budget.py` and `tests/test_budget.py` (gear 2's bandwidth from a reference tone well below the rms phase error; it falls as kick over noise falls) | discrete loop at N = 20, LSB 0.051 ps, kick 0.46 LSB: 19.9 MHz at 0.3 ps of ring noise a period, 7.2 MHz at 0.6 ps; about 0.24 LSB of kick for 8 MHz at 0.3 ps (estimates); row loop_bandwidth waits for the model bench and the pn bench's noise (later) |
 | R1 | tracking as built cannot reach 10 MHz (integer f: the phase ramps alpha/2 a cycle) | `rtl/beglo_ctrl.sv`: gear 1 (f = SD(acc) + P d, P = 8, 4, 2, 1 halved at each reversal, integral P/8 a code from the first reversal), gear 2 (kick, integral 2^-4, 2^-5, 2^-6 then 2^-7 a code through a first-order sigma-delta, acc of 7 fractional bits), lock in gear 2 only; `cells/uo_latch.sp` two-sided kick (kick = dec AND kick_en for the whole period); `cells/dco_bank.sp` one small kick capacitor (+-0.21 ps a reference period at N = 20, tt) | `tests/test_budget.py`; logic bench cases gears (bumpless change), sigma_delta (mean of f over 256 cycles), lock2 (lock only in gear 2, no lock while a 40 ps offset slews, no loss of lock on a +10 ps step); loop bench at every corner | logic bench: 0 failures, 0 listed misses since the lock rule reads the last 16 cycles every 8 with 2 reversals (with 4 reversals a block, one warm start of eight locked 48 cycles after gear 2 began, against the 16..32 target); transistor loop in gear 2 at ss_hot, ss_cold, ff_hot (static +3.9..+4.0 ps, p-p 1.8..4.6 ps; signoff run of 4ce7cea); tt and ff_cold unfinished; row loop_bandwidth waits for the model bench: open |
 | R2 | the loop bench read pull-in, not lock | `model/loop.py`: figures only from the 32 cycles after the lock flag rises, whose halves agree within 2 ps and in which the flag stays up; no lock, no figures; the +10 ps step timed by the flag itself (the deck's lock clock), settled when the 8-cycle mean stays within 2 ps | `tests/test_loop_deck.py` (no lock, a short run, a ring-down and a falling flag give no figures; a locked run's figures and settling); loop bench prints locked_ns, lock_cycles, halves_ps | built and tested; in the run of 4ce7cea the figures came only in lock (ss_hot, ss_cold, ff_hot) |
-| R3 | dco_overlap 31.9 codes at ff_hot: uneven coarse steps | the dco bench prints the coarse step ratio | dco bench `coarse_step_ratio` (1.7..2.3 at f = 0 in the run of 4ce7cea) | open: the fix (even coarse steps) is the margins issue's; the pending reason names the cause (27.8 codes at ff_hot in that run) |
+| R3 | dco_overlap 31.9 codes at ff_hot: uneven coarse steps | the dco bench prints the coarse step ratio | dco bench `coarse_step_ratio` (1.65..2.51 at wlbank 1, up to 4.3 at wlbank 2, signoff sim runs of the bench of commit e5c6303) | open (pending R3): the fix (even coarse steps) is the margins issue's; dco_overlap reads 33.3 codes at ff_hot with the bench of commit e5c6303 (27.8 with the earlier band run): it passes by 1.3 codes, inside the bench's own read movement |
 | R4 | a +-1 band change while the ring runs can glitch | nothing yet | (the logic-complete issue's bench at 16 phases) | later: D7 in signoff/pending |
-| R5 | the whole transistor loop stalled and ran 80..90 min a corner | one set of numerics (`model/numerics.py`) for the DCO search, the model and the transistor deck; codes found at those numerics; `set xtrtol=7`; xmu 0.5 after 0.4 stalled at ff_cold | pfd bench reset sweep at those numerics (rows pfd_reset_stalls, pfd_reset_dec); loop bench at every corner within its minutes (CI log) | partly: no loop run stalled in the run of 4ce7cea, but one reset run stalled at tt (pending); the uncut loop ran 68..110+ min a corner and the sign-off 134 min, so the landed bench cuts the transistor run at 280 ns (pending R5_time) |
+| R5 | the whole transistor loop stalled and ran 80..90 min a corner | one set of numerics (`model/numerics.py`) for the DCO search, the model and the transistor deck; codes found at those numerics; `set xtrtol=7`; xmu 0.5 after 0.4 stalled at ff_cold; benches cut for CI's time (dco: 48 fine codes; loop: transistor run of 40 cycles) | pfd bench reset sweep at those numerics and the loop's 4 ns (rows pfd_reset_stalls, pfd_reset_dec); each run's start and wall time in the CI log | partly: one reset run stalls at tt (pending); the CI run on record did not finish in two hours; a loop run to its lock window costs 120..170 minutes a corner on CI, so the landed bench stops at 160 ns (pending R5_time); see the README for the sign-off run's times |

@@ -286,10 +286,11 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   step, some 950 of a cycle's 1300 steps idle. Cut (commit a45a1c2): the sweep, refinement and pulse
   cycles at a 1 ns period (they read dec 100 ps after the ref fall), mismatch decks with ref high
   400 ps and a +-1.6 ps first bracket (widened when the threshold lies outside): every figure at tt
-  as before but dtf_ps (17.94 -> 17.93), about 1.5 minutes less. Still over its 10 minutes.
+  as before but dtf_ps (17.94 -> 17.93); the whole bench 19.9 minutes at tt here (signoff sim, commit
+  d775b75, lightly loaded), about 30 on CI. Still over its 10 minutes.
 - **Reset runs at a shorter period are another sample, not the loop's** (tried, not kept). At 1 ns
   the three runs at tt, ss_hot and ff_cold ran through with no wrong decision, and seed 1 at tt, which
-  stalls at 4 ns (90.2 ns, at a ref fall; again in the old bench's run here), ran through; at 0.5 ns all three
+  stalls at 4 ns (90.218 ns, at a ref fall; again with the bench of commit d775b75 here, 95 cycles unchecked), ran through; at 0.5 ns all three
   ff_cold runs stalled ("timestep too small" at xpfd.ri, fb's fall 49..51 ps after a ref fall) where
   the 4 ns runs ran through. Whether a reset stalls hangs on the steps before it, so only the loop's
   own 4 ns period proves the loop deck's numerics: the reset runs stay at 4 ns (commit d775b75), and

@@ -262,13 +262,14 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
 ## CI run on record (the work up to commit adf1210): past CI's 7200 s
 - **The sign-off did not finish within CI's two hours** (its spec check alone 6992 s; pfd timed out at
   ss_hot against its 37 minutes, so every pfd row had no value). Causes: (1) CI ran each bench about
-  1.3 times (dco: 27..33 minutes a run; pfd 29..36) to 1.5 times (loop: 71 at tt, 76 at ff_hot) the
-  wall time of a signoff sim run here on a loaded machine; (2) signoff starts runs in the order of the
+  1.5..1.6 times the wall time of a signoff sim run here (dco 28.2 minutes at tt against 17.8, pfd
+  31.1 against 20.5, loop 71.1 against 46.6); (2) signoff starts runs in the order of the
   rows that need them, the limits file's first, so the ten dco runs filled the first wave and the
   loop's corners started after them (the configuration's comment had assumed the loop first); (3) the
   loop at ff_cold is the slowest corner: its DCO search takes 6.5 minutes and its deck 12.9 s a
   simulated ns here (tt 9.1, ff_hot 9.8), more than 86 minutes on CI at 280 ns. Fix: the dco bench
-  cut (above), the loop's transistor run cut to 40 cycles (160 ns, about 42 minutes at ff_cold here),
+  cut (above), the loop's transistor run cut to 40 cycles (160 ns, about 42 minutes at ff_cold here
+  and 29 at tt),
   each bench's `minutes` from its CI time plus 30 %, and `.ci/run` prints each run's start and wall
   time (command start to the last write in its run folder: the log alone stops at the last message,
   9.3 minutes into the ff_cold loop run on record).
@@ -286,7 +287,8 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   step, some 950 of a cycle's 1300 steps idle. Cut (commit a45a1c2): the sweep, refinement and pulse
   cycles at a 1 ns period (they read dec 100 ps after the ref fall), mismatch decks with ref high
   400 ps and a +-1.6 ps first bracket (widened when the threshold lies outside): every figure at tt
-  as before but dtf_ps (17.94 -> 17.93); the whole bench 19.9 minutes at tt here (signoff sim, commit
+  as before but dtf_ps (17.94 -> 17.93), and m reads 0.1 ps higher at ss_hot and ff_hot (5.3, 3.4 ps:
+  the refinement's 1 ns cycles, the sign-off run of commit 7b53e55); the whole bench 19.9 minutes at tt here (signoff sim, commit
   d775b75, lightly loaded), about 30 on CI. Still over its 10 minutes.
 - **Reset runs at a shorter period are another sample, not the loop's** (tried, not kept). At 1 ns
   the three runs at tt, ss_hot and ff_cold ran through with no wrong decision, and seed 1 at tt, which

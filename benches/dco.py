@@ -180,7 +180,7 @@ def main():
     t1 = time.time()
     vec = L.run(L.deck(header, netlist, w, maxstep=FINE_STEP, options=OPTIONS), wd, "fine")
     log(f"fine run {time.time() - t1:.0f} s, {len(vec['time'])} points, {w[-1][4] * 1e9:.1f} ns")
-    i_n = [i for i in range(1, i_drift)]                            # windows read over N_FINE periods
+    i_n = list(range(1, i_drift))                                   # windows read over N_FINE periods
     p_n = L.periods(vec, [w[i] for i in i_n], vdd, n)
     pf = {(c5, codes2[i][1], codes2[i][2]): p for i, p in zip(i_n, p_n)}
     i_1 = [i_drift + 2] + list(range(len(fine), len(codes2)))      # power window and carries, one period
@@ -201,8 +201,8 @@ def main():
     carry_steps = np.array([pc25[0] - pc25[1], pc25[2] - pc25[3], pc25[4] - pc25[5]])
     carry_pct = np.max(np.abs(carry_steps) / pc25[[1, 3, 5]]) * 100
     drift_ps = max(abs(a - b) for a, b in drift) * 1e12
-    log(f"fine steps measured: {len(steps5)}; largest at f = {fm[adj[np.argmax(np.abs(steps5))]]} -> "
-        f"{fm[adj[np.argmax(np.abs(steps5))]] + 1}")
+    f_big = fm[adj[np.argmax(np.abs(steps5))]]
+    log(f"fine steps measured: {len(steps5)}; largest at f = {f_big} -> {f_big + 1}")
 
     # bands reaching into 2.5..5.0 GHz
     inband = [c for c in range(64) if P255[c] <= 1 / 2.5e9 and P0[c] >= 1 / 5.0e9]

@@ -38,7 +38,7 @@ no decision and only costs simulation time. Decks:
            error, a singular matrix after the operating point, no data, or data that ends early)
            is a stall. Each run is the least the check needs (a restart cycle, 120 cycles, 250 ps
            after the last capture); they run after the other decks, one ngspice at a time.
-           The reset runs keep the loop's own 250 MHz (RESET_T = T = 4 ns), although most of a
+           The reset runs keep the loop's own 250 MHz (T = 4 ns), although most of a
            cycle is idle 4 ps steps (ff_cold: 4.6 s a cycle at 4 ns, 1.7 s at 1 ns): a shorter
            period is another sample of the events, not the loop deck's. Tried at 1 ns, the run of
            seed 1 at tt that stalls at 4 ns (90.2 ns, at a ref fall) ran through; at 0.5 ns all
@@ -111,7 +111,6 @@ RESET_SEEDS = (1, 2, 3)        # numpy default_rng(seed): the same offsets at ev
 RESET_CYCLES = 120             # PFD resets a run (review R5: 120 a seed)
 RESET_E_PS = (-30.0, 100.0)    # fb - ref range: near lock and gear 1's pull-in
 RESET_T0 = 0.2e-9              # first ref rise of a reset run (the restart)
-RESET_T = T                    # the reset runs' ref period: the loop's own (see reset above)
 RESET_PROCS = []               # the reset runs' ngspice processes (ended if the bench fails)
 
 
@@ -343,15 +342,15 @@ def reset_sim(seed):
     drawn from RESET_E_PS. Returns the offsets, the ref rises, the data and whether it stalled."""
     rng = np.random.default_rng(seed)
     es = rng.uniform(RESET_E_PS[0], RESET_E_PS[1], RESET_CYCLES) * 1e-12
-    rises = [RESET_T0 + k * RESET_T for k in range(RESET_CYCLES + 1)]
+    rises = [RESET_T0 + k * T for k in range(RESET_CYCLES + 1)]
     ref_e, fb_e = [], []
     for k, tk in enumerate(rises):
-        ref_e += [(tk, VDD), (tk + RESET_T / 2, 0.0)]
+        ref_e += [(tk, VDD), (tk + T / 2, 0.0)]
         if k > 0:
-            fb_e += [(tk + es[k - 1], VDD), (tk + es[k - 1] + RESET_T / 2, 0.0)]
+            fb_e += [(tk + es[k - 1], VDD), (tk + es[k - 1] + T / 2, 0.0)]
     en_e = [(RESET_T0 + 5e-12, VDD)]
     # the run ends just after the last capture is read (ref fall + 200 ps)
-    tend = rises[-1] + RESET_T / 2 + 250e-12
+    tend = rises[-1] + T / 2 + 250e-12
     name = f"reset{seed}"
     deck = os.path.join(RUN, f"{name}.sp")
     data = os.path.join(RUN, f"{name}.dat")
@@ -410,8 +409,8 @@ def reset_check(res, m_ps):
         if abs(e_ps - m_ps) <= 1.0:
             continue
         want = int(e_ps > m_ps)
-        tf = rises[k] + RESET_T / 2
-        samples = [tf + 200e-12] + ([tf + RESET_T - 5e-12] if k < RESET_CYCLES else [])
+        tf = rises[k] + T / 2
+        samples = [tf + 200e-12] + ([tf + T - 5e-12] if k < RESET_CYCLES else [])
         if arr is None or res["t_end"] < samples[-1]:
             unreached += 1
             continue
@@ -538,10 +537,11 @@ def main():
     # ---- pulse: the latch's least uo pulse ---------------------------------------------------
     widths = np.round(np.arange(0.8, 3.0 + 1e-9, 0.1), 3)
     n = len(widths) + 1
+    starts, per = cycles([{"T": T_SHORT}] * n)
     ref_e, uo_pts = [], [(0.0, 0.0)]
     for k in range(n):
-        tk = T0 + k * T_SHORT
-        ref_e += [(tk, VDD), (tk + T_SHORT / 2, 0.0)]
+        tk = starts[k]
+        ref_e += [(tk, VDD), (tk + per[k] / 2, 0.0)]
         if k < len(widths):
             wdt = widths[k] * 1e-12      # 1 ps ramps: plateau wdt - 1 ps
             tc = tk + 200e-12
@@ -552,9 +552,8 @@ def main():
             f"Vref ref 0 PWL({clock_pwl(ref_e)})\nVuo uo 0 PWL({uo_pwl})\n"
             "Xlat vdd 0 uo ref vdd dec kick uo_latch\n"
             f"Cdec dec 0 {C_DEC:.3e}\nCkick kick 0 {C_KICK:.3e}\n")
-    a = run_deck("pulse", body, T0 + n * T_SHORT, ["v(ref)", "v(uo)", "v(dec)"])
-    pw = dict(t=a[:, 0], dec=a[:, 3], starts=[T0 + k * T_SHORT for k in range(n)],
-              per=[T_SHORT] * n)
+    a = run_deck("pulse", body, starts[-1], ["v(ref)", "v(uo)", "v(dec)"])
+    pw = dict(t=a[:, 0], dec=a[:, 3], starts=starts, per=per)
     caught = np.array([dec_after_fall(pw, k) for k in range(len(widths))])
     c1 = np.nonzero(caught == 1)[0]
     if len(c1) == 0:

@@ -97,17 +97,21 @@ def plan(codes, est, n_meas=1, guard=0.45, margin=1.04, park=None, guard_max=Non
 
 
 def deck(header, netlist, windows, maxstep=1e-12, reltol=1e-3, cload=1e-15, title="dco codes", opts="",
-         options=None, extra=()):
+         options=None, extra=(), ref_period=None):
     """The ngspice deck: DCO, 1 fF on out, ref/en restart, code bits by PWL, one transient. options
-    replaces the whole .options line (the loop deck's numerics); extra lines go before it."""
+    replaces the whole .options line (the loop deck's numerics); extra lines go before it (loads on
+    out, as the loop's search adds). ref_period: ref keeps rising every ref_period after the start
+    (50 % duty), as the loop clocks the enable flop; only for windows without a park."""
+    if ref_period and any(w[6] for w in windows):
+        raise ValueError("a clocked ref and a park-and-restart window do not mix")
     # first window codes apply from t = 0 so the parked ring starts on them
     lines = [f"* {title}", f".include {header}", f".include {netlist}", f".include {ROOT}/cells/dco.sp",
              "vdd vdd 0 {vdd}", "vss vss 0 0",
              "* ref rises at 20 ps with en = 0 (clears enr), en rises at 250 ps, ref rises again at 400 ps;",
              "* each coarse change: en falls, ref rises (ring parks), code changes, en rises, ref rises (restart)",
-             "vref ref 0 " + _restart_pwl(windows, "ref"), "ven en 0 " + _restart_pwl(windows, "en"),
+             "vref ref 0 " + _restart_pwl(windows, "ref", ref_period), "ven en 0 " + _restart_pwl(windows, "en"),
              "Xd vdd vss en ref c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 kick out enr dco",
-             f"Cl out vss {cload:.3e}"]
+             f"Cl out vss {cload if isinstance(cload, str) else format(cload, '.3e')}"]
     for k in range(6):
         lines.append(f"vc{k} c{k} 0 " + _pwl_from(windows, lambda w, k=k: (w[0] >> k) & 1))
     for k in range(8):
@@ -121,12 +125,17 @@ def deck(header, netlist, windows, maxstep=1e-12, reltol=1e-3, cload=1e-15, titl
     return "\n".join(lines) + "\n"
 
 
-def _restart_pwl(windows, which):
+def _restart_pwl(windows, which, ref_period=None):
     """ref and en waveforms: the first start at T_RESTART, then a park-and-restart at each window
-    flagged restart (ref rises at the window start with en low, and again t_park later with en high)."""
+    flagged restart (ref rises at the window start with en low, and again t_park later with en high).
+    With ref_period, ref goes on as a clock after T_RESTART (falls half a period after each rise)."""
     e = 5e-12       # 10 ps ref and en edges
     if which == "ref":
         ev = [(20e-12, 1), (150e-12, 0), (T_RESTART, 1)]
+        k = 0
+        while ref_period and T_RESTART + (k + 1) * ref_period < windows[-1][4]:
+            ev += [(T_RESTART + (k + 0.5) * ref_period, 0), (T_RESTART + (k + 1) * ref_period, 1)]
+            k += 1
     else:
         ev = [(250e-12, 1)]
     for w in windows:

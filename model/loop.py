@@ -14,8 +14,9 @@ Run by signoff (as a command bench) it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, 
 corner's parameters; run by hand it writes a tt header of its own into --dir.
 
 The deck: an ideal 250 MHz reference (10 ps edges) with a +10 ps phase step; rst_n released at 1 ns;
-the register bus writes BAND = 0x80 | c, FINE = f, CTRL = 0x01, RATIO = 20, one a reference cycle,
-which makes beglo_ctrl do one aligned restart on those codes and then track (gear 1, then gear 2).
+the register bus writes BAND = 0x80 | c, FINE = f, CTRL = 0x81 (preset enable and restart, at the
+reset ratio 20), one a reference cycle, which makes beglo_ctrl do one aligned restart on those codes
+and then track (gear 1, then gear 2).
 The phase error e_k = t(fb rise) - t(ref rise) at the PFD inputs, at vdd/2 (positive: fb late).
 Numerics: model/numerics.py, the same for the DCO search, the model and the transistor deck (the model's
 run with a 1 ps largest step, MODEL_MAXSTEP).
@@ -34,7 +35,8 @@ Figures (stdout, "name = number"; model_* from the model's run):
     lock_cycles  reference cycles from lock to the phase step (the window, Rules.window)
     halves_ps    difference of the window's two halves in mean
     spe_ps       mean phase error over the window
-    pe_pp_ps     peak-to-peak phase error over the window
+    pe_pp_ps     peak-to-peak phase error over the window, where it holds Rules.pp_cycles cycles or more
+                 (row phase_pp: at least 64 in lock); pe_pp_short_ps the same over a shorter window
     power_mw     supply power of every block of the top (clk_out into 100 fF), over the window
     power_<block>_mw   the same by block (dco, div, pd: pfd + gfilt + uo_latch, buf)
     ferr_ppm     mean output frequency over the run's last Rules.ferr_cycles reference cycles
@@ -91,15 +93,17 @@ class Timing:
     rst = 1e-9            # rst_n released: the logic leaves reset on the second rise after it
     first_write = 2       # reference cycle of the first bus write
     max_cycles = 200      # the model's run: its end where the lock flag never rises
-    # The transistor run's end: 40 reference cycles (160 ns), for CI's two hours. Cut at 70 cycles
-    # (280 ns), the loop bench took 46.6 minutes at tt, 50.0 at ff_hot and 65.8 at ff_cold here
-    # (signoff sim, commit df90fe7: DCO search and model 4..8 minutes, then 9.1, 9.8 and 12.9 s a
-    # simulated ns) and 71, 76 and more than 86 minutes on CI (about 1.5 times these). 40 cycles make
-    # about 42 minutes at ff_cold here, 64 on CI, within the 70 of a corner. In those 280 ns runs gear 2
-    # began at 202, 174 and 218 ns and the lock flag rose at 266 and 238 ns (tt, ff_hot; none at
-    # ff_cold): the cut run shows the restart and gear 1's pull-in, and the rows read in lock have no
-    # value from the landed bench (signoff/pending) until the deck runs to its lock window in CI's time.
-    transistor_cycles = 40
+    # The transistor run's end, in reference cycles a corner, so that a corner's loop bench stays
+    # within CI's 70 minutes. Measured here (signoff sim, three loop corners side by side, the work
+    # after commit 0f979da, warm start from the loaded search): tt 8.0 s a simulated ns (448 ns in
+    # 3590 s; 65 minutes with the 5-minute search and model), ff_cold 11.0 (336 ns in 3709 s; the
+    # search 10 minutes); earlier sign-off runs put ss_hot at 0.73, ss_cold at 0.98 and ff_hot at 1.0
+    # times tt's. With 15 % more for the sign-off's eight runs side by side and CI's 1.1 times these,
+    # a corner gets about 55 minutes of deck here: 88 cycles (352 ns) at tt, ss_cold and ff_hot, 120
+    # at ss_hot, 61 at ff_cold. In the runs above the tt loop locked at 306 ns and its 32-cycle window
+    # ended at 434 ns, and ff_cold locked at 214 ns: the rows read in lock need more cycles than CI's
+    # time holds at every corner but ss_hot (signoff/pending, R5_time).
+    transistor_cycles = {"tt": 88, "ss_hot": 120, "ss_cold": 88, "ff_hot": 88, "ff_cold": 61}
 
 
 def corner_env():
@@ -223,7 +227,8 @@ def deck(header, netlist, transistor_blocks, c_code, f_code, t, tstop, done_cycl
             inc.append(f".include {(beh_files or {}).get(block, ROOT / beh_file)}")
     inc.append(f".include {ROOT / 'model' / 'ctrl.sp'}")
     inc.append(".include top.sp")
-    writes = [(REG_BAND, 0x80 | c_code), (REG_FINE, f_code), (REG_CTRL, 0x01), (REG_RATIO, N_RATIO)]
+    # CTRL[7] restarts at the ratio held, 20 from reset (N_RATIO): one write fewer than a RATIO write
+    writes = [(REG_BAND, 0x80 | c_code), (REG_FINE, f_code), (REG_CTRL, 0x81)]
     t_first = (t.first_write + 0.5) * TREF
     nodes = "ref xtop.fb dec en kick_en lock gear xtop.out f0 f1 f2 f3 f4 f5 f6 f7 c0 c1 c2 c3 c4 c5"
     lines = [f"* BEGLO loop, transistor blocks: {', '.join(sorted(transistor_blocks)) or 'none'}", *inc,
@@ -333,7 +338,10 @@ def lock_figures(v, vdd, t_first_cmp, rules):
     if halves > rules.halves_ps:
         return res, (r, e), f"the lock window's halves differ by {halves:.2f} ps in mean (more than {rules.halves_ps})"
     res["spe_ps"] = float(ew.mean())
-    res["pe_pp_ps"] = float(ew.max() - ew.min())
+    # row phase_pp reads the peak-to-peak over at least rules.pp_cycles cycles in lock: a shorter
+    # window's peak-to-peak is printed under another name, and the row has no value
+    pp = float(ew.max() - ew.min())
+    res["pe_pp_ps" if n_win >= rules.pp_cycles else "pe_pp_short_ps"] = pp
     # power over the window, whole reference periods
     rw = r[win]
     sel = (time >= rw[0]) & (time <= rw[-1])
@@ -373,6 +381,7 @@ def lock_figures(v, vdd, t_first_cmp, rules):
 class Rules:
     """The loop bench's reading rules (architecture, "Benches, rows and run time"; review R2)."""
     window = 32        # reference cycles between the lock flag and the phase step
+    pp_cycles = 64     # the least cycles in lock that row phase_pp reads its peak-to-peak over
     halves_ps = 2.0    # the window's two halves agree in mean within this
     settle_ps = 2.0    # settled: the 8-cycle running mean within this of the lock mean, and staying
     step_ps = 10.0     # the reference phase step
@@ -381,28 +390,47 @@ class Rules:
     ferr_cycles = 100  # ferr_ppm's span (row lock_tt), the run's last cycles, all in gear 2
 
 
+# The DCO's loads in the loop (cells/beglo.sp): the divider at N = 20, the output buffer into the
+# clock spine, and out's wire. They move the ring: at tt, c = 54, f = 192, the period read 200.02 ps
+# with 1 fF on out and 199.85 ps with these loads (0.17 ps, 4 fine codes); a ref clocking the enable
+# flop moved it by 0.04 ps more (scratch runs of 40 ns, commit 0f979da). The search found its codes
+# without them until then, and the loop started about 6 codes fast (notes/failures.md).
+LOADS = [f".include {ROOT / 'cells' / 'div.sp'}",
+         "* the DCO's loads in the loop (cells/beglo.sp): divider at N = 20, output buffer, spine, wires",
+         "Xdiv vdd vss out enr n4 n3 n2 n1 n0 fb div",
+         *[f"Vn{k} n{k} 0 {'{vdd}' if (N_RATIO >> k) & 1 else 0}" for k in range(5)],
+         "Cwfb fb vss {1f*cspread}",
+         "Xbuf vdd vss out clk_out outbuf",
+         "Cspine clk_out vss {100f*cspread}"]
+CLOAD = "{1f*cspread}"   # out's wire between blocks (cells/beglo.sp, Cwout)
+
+
 def dco_search(header, netlist, folder, vdd):
     """The corner's DCO near 5 GHz, from the transistor cells at the loop deck's exact numerics
-    (model/numerics.py, its breakpoints included): the numerics move the simulated ring by up to 2 %
-    (step) and 740 ppm (chgtol), so codes found otherwise would start the loop far from lock
-    (review R5). The ends of the bands around the tt estimate (widened until one holds 5 GHz), the
-    restart delay at the ring, and (c, f) for 5 GHz by successive approximation."""
+    (model/numerics.py, its breakpoints included) and with its loads in the loop (LOADS): the
+    numerics move the simulated ring by up to 2 % (step) and 740 ppm (chgtol), and the loads by
+    0.1 %, so codes found otherwise would start the loop far from lock (review R5). The ends of the
+    bands around the tt estimate (widened until one holds 5 GHz), the restart delay at the ring;
+    then, in the band that holds 5 GHz nearest its middle, one run through FIT_CODES fine codes
+    around the band's straight-line estimate with ref clocking the enable flop as in the loop, and
+    the code for 5 GHz from a straight line through their periods (a single period scatters by
+    about 1 LSB at these numerics; FIT_PERIODS periods a code and the line average it)."""
     import dcolib
     work = folder / "dco"
     pt = 1 / F_TARGET
 
-    def measure(codes_list, name, est, n_meas=1):
+    def measure(codes_list, name, est, n_meas=1, ref_period=None):
         w = dcolib.plan([codes_list[0]] + list(codes_list), est, n_meas=n_meas)
         text = dcolib.deck(str(header), str(netlist), w, maxstep=numerics.MAXSTEP, title=f"dco search {name}",
-                           options=numerics.OPTIONS,
-                           extra=numerics.breakpoints([k * TREF + TREF / 2 for k in range(int(w[-1][4] / TREF) + 2)],
-                                                      w[-1][4]))
+                           options=numerics.OPTIONS, cload=CLOAD, ref_period=ref_period,
+                           extra=LOADS + numerics.breakpoints(
+                               [k * TREF + TREF / 2 for k in range(int(w[-1][4] / TREF) + 2)], w[-1][4]))
         vec = dcolib.run(text, str(work), name)
         return dcolib.periods(vec, w, vdd, n_meas)[1:], dcolib.first_edge(vec, vdd)
 
     # the tt estimate's band for 5 GHz, then the bands around it
     c_est = min(range(64), key=lambda c: abs(dcolib.est_period(c, 128, 0) - pt))
-    lo, hi = max(c_est - 6, 0), min(c_est + 6, 63)
+    lo, hi = max(c_est - 4, 0), min(c_est + 4, 63)
     ends = {}
     while True:
         todo = [c for c in range(lo, hi + 1) if c not in ends]
@@ -412,17 +440,42 @@ def dco_search(header, netlist, folder, vdd):
         held = [(abs((p0 - pt) / (p0 - p255) * 255 - 127.5), c) for c, (p0, p255) in ends.items() if p255 <= pt <= p0]
         if held or (lo == 0 and hi == 63):
             break
-        lo, hi = max(lo - 8, 0), min(hi + 8, 63)
+        # widen towards the target only: every band read too fast (its f = 0 period short of the
+        # target) means slower bands, lower c; every one too slow, higher c
+        if all(p0 < pt for p0, _ in ends.values()):
+            lo = max(lo - 8, 0)
+        elif all(p255 > pt for _, p255 in ends.values()):
+            hi = min(hi + 8, 63)
+        else:
+            lo, hi = max(lo - 8, 0), min(hi + 8, 63)
     if not held:
         raise RuntimeError(f"no band of the DCO holds {F_TARGET / 1e9:.2f} GHz")
     c_code = min(held)[1]
-    f_code = 0
-    for bit in range(7, -1, -1):
-        trial = f_code | (1 << bit)
-        per, _ = measure([(c_code, trial, 0)], f"sa_{bit}", lambda *_: pt, n_meas=8)
-        if per[0] >= pt:          # still slow (or exact): keep the bit
-            f_code = trial
-    return ends, d0, c_code, f_code
+    p0, p255 = ends[c_code]
+    f_star = (p0 - pt) / (p0 - p255) * 255
+    # the band's ends put 5 GHz up to 12 codes off at ff_hot (the fine steps are not all equal): the
+    # fine run is centred again on its own line's code where that lies outside the codes it read
+    for attempt in range(FIT_RUNS):
+        base = int(round(min(max(f_star, FIT_SPAN), 255 - FIT_SPAN)))
+        fits = [base + j for j in range(-FIT_SPAN, FIT_SPAN + 1, FIT_STEP)]
+        per, _ = measure([(c_code, f, 0) for f in fits], f"fine{attempt}", lambda *_: pt, n_meas=FIT_PERIODS,
+                         ref_period=TREF)
+        slope, icpt = np.polyfit(fits, per, 1)
+        f_star = (pt - icpt) / slope
+        if slope < 0 and fits[0] - 1 <= f_star <= fits[-1] + 1:
+            break
+    else:
+        raise RuntimeError(f"the fine codes {fits[0]}..{fits[-1]} of band {c_code} do not bracket "
+                           f"{F_TARGET / 1e9:.2f} GHz (line: code {f_star:.2f}), {FIT_RUNS} runs")
+    np.savetxt(work / "fine_fit.txt", np.c_[fits, np.asarray(per) * 1e12], fmt=["%d", "%.4f"],
+               header=f"band {c_code}: fine code, mean period (ps) over {FIT_PERIODS} periods; 5 GHz at {f_star:.3f}")
+    return ends, d0, c_code, f_star
+
+
+FIT_SPAN = 12       # the fine run reads codes base - 12 .. base + 12, every FIT_STEP-th one
+FIT_STEP = 4
+FIT_RUNS = 3        # fine runs at most (each centred on the last one's line)
+FIT_PERIODS = 16    # periods a code in the fine run
 
 
 # The kick in fine LSBs for the model: cells/dco_bank.sp's kick toggled every reference period, as the
@@ -437,12 +490,12 @@ def fit_dco_beh(band_ends, d0, kick_lsb, c5, f5, path, tq=15e-12):
     """A copy of model/dco_beh.sp fitted to the corner: the band table (period at f = 0, ps) over the
     bands measured, the mean fine step of the band that holds 5 GHz, the kick, and the first-edge
     delay after enr. The band that holds 5 GHz is anchored at the search's result: its period is
-    1 / 5 GHz half a code above f5 (the successive approximation's bracket), so that the model starts
-    about as far from lock as the transistor loop does (a straight line through the band's two ends
-    put 5 GHz 1.4 codes away at tt: the fine steps are not all equal)."""
+    1 / 5 GHz at the real code f5 (the fine run's line), so that the model starts about as far from
+    lock as the transistor loop does (a straight line through the band's two ends put 5 GHz 1.4 codes
+    away at tt: the fine steps are not all equal)."""
     lsb = (band_ends[c5][0] - band_ends[c5][1]) / 255 * 1e12
     t0 = {c: band_ends[c][0] * 1e12 for c in band_ends}
-    t0[c5] = 1e12 / F_TARGET + lsb * (f5 + 0.5)
+    t0[c5] = 1e12 / F_TARGET + lsb * f5
     table = ", ".join(f"{c},{t0[c]:.4f}" for c in sorted(t0))
     text = (ROOT / "model" / "dco_beh.sp").read_text()
     text, n = re.subn(r"pwl\(v\(cv\), [^)]*\)(?= - )", f"pwl(v(cv), {table})", text)
@@ -463,10 +516,10 @@ def run_loop(folder, header, netlist, blocks, c_code, f_code, minutes, beh_files
     run, the sign-off's longest, past CI's two hours; ferr_ppm is printed where the run's last
     rules.ferr_cycles cycles are all in gear 2.)"""
     t = Timing()
-    # the RATIO write is held over the rise W = (first_write + 3.5) TREF; en is low from W and high
+    # the CTRL write is held over the rise W = (first_write + 2.5) TREF; en is low from W and high
     # from W + 1 (t_restart); the ring, divider and PFD restart at W + 2; the first comparison is at
     # W + 3 (rtl/beglo_ctrl.sv, "Restart windows")
-    t_restart = (t.first_write + 4 + 0.5) * TREF
+    t_restart = (t.first_write + 3 + 0.5) * TREF
     tstop = max_cycles * TREF
     prepare(folder, blocks)
     text = deck(header, netlist, blocks, c_code, f_code, t, tstop, done_cycles=rules.window + rules.after,
@@ -514,8 +567,10 @@ def main():
     # codes for 5 GHz at this corner, and the behavioural DCO fitted to it
     beh_files, fit = None, {}
     if "dco" in blocks and not a.codes:
-        band_ends, d0, c_code, f_code = dco_search(header, netlist, folder, c["vdd"])
-        fit = fit_dco_beh(band_ends, d0, KICK_LSB, c_code, f_code, folder / "dco_fit.sp")
+        band_ends, d0, c_code, f_star = dco_search(header, netlist, folder, c["vdd"])
+        f_code = int(round(f_star))
+        fit = fit_dco_beh(band_ends, d0, KICK_LSB, c_code, f_star, folder / "dco_fit.sp")
+        fit["f_star"] = f_star
         beh_files = {"dco": folder / "dco_fit.sp"}
     elif a.codes:
         c_code, f_code = map(int, a.codes.split(","))
@@ -537,7 +592,7 @@ def main():
     mfold.mkdir(exist_ok=True)
     model, mwhy = run_loop(mfold, header, netlist, set(), c_code, f_code, a.minutes, beh_files,
                            maxstep=numerics.MODEL_MAXSTEP)
-    for key in ("locked_ns", "settle_ns", "pe_pp_ps", "spe_ps"):
+    for key in ("locked_ns", "settle_ns", "pe_pp_ps", "pe_pp_short_ps", "spe_ps"):
         if key in model:
             res[f"model_{key}"] = model[key]
     if mwhy:
@@ -546,7 +601,7 @@ def main():
     # 2. the loop as asked (every block as transistors for the loop bench)
     if blocks:
         loop_res, why = run_loop(folder, header, netlist, blocks, c_code, f_code, a.minutes, beh_files,
-                                 max_cycles=Timing.transistor_cycles)
+                                 max_cycles=Timing.transistor_cycles[c["corner"]])
     else:
         loop_res, why = model, mwhy     # every block behavioural: the model's run is the loop asked for
     res.update(loop_res)

@@ -5,7 +5,8 @@
 //   sweep  targets at every f in 0..255 of one band, d0 of -15, 0, +15 codes (D5); the learned
 //          band step
 //   ends   targets in the slowest and the fastest band (c = 0, 63), d0 of -15, 0, +15 codes (D5)
-//   warm   warm start through the registers (band override + fine preset), at N = 20
+//   warm   warm start through the registers (band override + fine preset), at N = 20: by a RATIO
+//          write, and by one CTRL = 0x81 write (preset enable and restart, as the loop deck starts)
 //   refuse refused ratio writes (25, 9, 0, 255): old ratio kept, error set, no restart; clear;
 //          a valid write restarts; CTRL[7] restarts
 //   override band override without the fine preset: fine acquisition in that band only
@@ -308,10 +309,12 @@ void case_ends() {
             }
 }
 
-// warm start: band override and fine preset, then the ratio write; no acquisition
+// warm start: band override and fine preset, then the ratio write; no acquisition. The same with
+// CTRL = 0x81 instead (preset enable and restart in one write, at the ratio held: the loop deck's)
 void case_warm() {
+    for (int one_write = 0; one_write < 2; one_write++)
     for (double b : BIAS) {
-        std::string name = nm("warm c=%d f=%d d0=%+.0f", 40, 147, b);
+        std::string name = nm(one_write ? "warm81 c=%d f=%d d0=%+.0f" : "warm c=%d f=%d d0=%+.0f", 40, 147, b);
         Run r(21, b, SIGMA);
         r.trace = traced(name);
         r.dco.place(40, 150.4, 20);
@@ -319,9 +322,14 @@ void case_warm() {
         r.reset();
         r.write(1, 0x80 | 40);
         r.write(2, 147);
-        r.write(3, 0x01);
-        r.mark();
-        r.write(0, 20);
+        if (one_write) {
+            r.mark();
+            r.write(3, 0x81);
+        } else {
+            r.write(3, 0x01);
+            r.mark();
+            r.write(0, 20);
+        }
         r.run(600);
         r.check_locked(name, 200);
         check(!r.acq_states_seen, name, "no acquisition state after the warm-start write",

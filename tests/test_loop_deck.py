@@ -65,7 +65,7 @@ def test_reference_step():
 
 
 def test_bus_writes_warm_start():
-    lines = loop.bus_pwl([(1, 0x80 | 53), (2, 128), (3, 1), (0, 20)], 18e-9)
+    lines = loop.bus_pwl([(1, 0x80 | 53), (2, 128), (3, 0x81)], 18e-9)
     names = [ln.split()[0] for ln in lines]
     assert names == ["Vwe", "Va2", "Va1", "Va0"] + [f"Vd{k}" for k in range(7, -1, -1)]
 
@@ -78,14 +78,15 @@ def test_bus_writes_warm_start():
                 val = 1 if vv == "{vdd}" else 0
         return val
 
-    # each write is held over its reference rise: 18, 22, 26, 30 ns
-    for j, (addr, data) in enumerate([(1, 0x80 | 53), (2, 128), (3, 1), (0, 20)]):
+    # each write is held over its reference rise: 18, 22, 26 ns (the deck's warm start: BAND, FINE,
+    # then CTRL = 0x81, preset enable and restart)
+    for j, (addr, data) in enumerate([(1, 0x80 | 53), (2, 128), (3, 0x81)]):
         at = 18e-9 + j * 4e-9
         assert level("Vwe", at) == 1
         got_a = level("Va2", at) << 2 | level("Va1", at) << 1 | level("Va0", at)
         got_d = sum(level(f"Vd{k}", at) << k for k in range(8))
         assert (got_a, got_d) == (addr, data)
-    assert level("Vwe", 34e-9) == 0
+    assert level("Vwe", 30e-9) == 0
 
 
 def test_deck_runs_at_the_loop_numerics():
@@ -160,7 +161,8 @@ def test_lock_figures_and_settling():
     res, _, why = loop.lock_figures(v, 0.7, T0, loop.Rules)
     assert why is None
     assert res["lock_cycles"] == loop.Rules.window
-    assert abs(res["spe_ps"] - 3.0) < 0.1 and abs(res["pe_pp_ps"] - 2.0) < 0.1
+    # a 32-cycle window is shorter than the 64 cycles in lock that row phase_pp asks for
+    assert abs(res["spe_ps"] - 3.0) < 0.1 and abs(res["pe_pp_short_ps"] - 2.0) < 0.1 and "pe_pp_ps" not in res
     assert res["ferr_cycles"] == loop.Rules.ferr_cycles and abs(res["ferr_ppm"]) < 1.0
     assert abs(res["power_mw"] - 0.7) < 1e-6
     # the 8-cycle mean is within 2 ps of 3 ps once the recovery has gone 8 cycles past -1 ps
@@ -179,3 +181,12 @@ def test_lock_flag_falling_in_the_window_gives_no_figures():
     v["v(lock)"] = np.where((t > 60 * loop.TREF) & (t < 62 * loop.TREF), 0.0, v["v(lock)"])
     res, _, why = loop.lock_figures(v, 0.7, T0, loop.Rules)
     assert why and "fell" in why and "spe_ps" not in res
+
+
+def test_phase_pp_over_64_cycles_in_lock():
+    class Long(loop.Rules):
+        window = 64
+    v = synthetic_run(40.5 * loop.TREF + 25e-12, lambda k: 3.0 + (1.0 if k % 2 else -1.0), n=140)
+    res, _, why = loop.lock_figures(v, 0.7, T0, Long)
+    assert why is None and res["lock_cycles"] == 64
+    assert abs(res["pe_pp_ps"] - 2.0) < 0.1 and "pe_pp_short_ps" not in res

@@ -53,12 +53,17 @@ minutes in all, the sign-off 57 on 8 cores; dco 8..12 minutes a run, loop 23..36
   cycles at ss_hot; settle_agree 9.5 % at ss_cold, 25 % at ss_hot); with the present lock rule (2
   reversals over the last 16 cycles, read every 8) the flag rose at 266 ns at tt and 238 ns at ff_hot
   in runs cut at 280 ns (signoff sim here, commit df90fe7), none by 280 ns at ff_cold.
-- CI's two hours do not hold a run to the lock window: from the warm start, gear 1 takes 43..54
-  cycles and the window and the +10 ps step 56 more, about 490 ns at tt, 80..115 minutes a corner
-  here and 120..170 on CI, where the CI run on record ran about 1.5 times slower than runs here and
-  did not finish. The landed loop bench stops its transistor run at 160 ns (40 cycles): CI shows the
-  deck running through the restart and gear 1 at every corner, and no lock figure (the five loop
-  rows and R5_time pending).
+- The warm start now comes from a DCO search with the loop's own loads on the ring (divider, output
+  buffer, spine; ref clocking the enable flop), which moved 5 GHz by 5..9 fine codes: gear 1 now takes
+  about 30 cycles. In a run here cut at 448 ns (signoff sim, the work after commit 0f979da, attempt 3)
+  the tt loop reached gear 2 at 150 ns and its lock flag at 306 ns; over its 32-cycle window the static
+  phase error was +4.03 ps, the peak-to-peak 4.18 ps and the power 0.73 mW (`plots/lock_tt.png`); at
+  ff_cold the flag rose at 214 ns. Those runs took 65 and 72 minutes here, over CI's 70 a corner.
+- CI's two hours do not hold the rows read in lock: the loop bench's transistor runs stop at 88
+  reference cycles (120 at ss_hot, 61 at ff_cold), before the lock window at every corner but perhaps
+  ss_hot; static_phase, phase_pp (64 cycles in lock), power, settle_agree and lock_tt (100 cycles in
+  gear 2) stay pending with the figures above (R5_time: the deck runs at about 8 s a simulated ns at
+  tt).
 - The dco bench reads 48 fine codes (both ends of the 5 GHz band and every carry 16k-1 -> 16k)
   instead of 256, for CI's time; the pfd bench's reset runs stay at the loop's 4 ns period, where
   seed 1 at tt stalls (pending), over the bench's 10-minute budget.
@@ -74,8 +79,8 @@ Plots (each made by a committed script, from the run named here):
 `plots/dco_tuning_tt.png` (benches/dco_plot.py, from a signoff sim run of the dco bench of commit
 e5c6303 at tt: the bands, and the 31 fine steps it measures) and `plots/lock_ss_cold.png` (model/plot_loop.py through `make plots`: the transistor loop's
 lock transient beside the model's at ss_cold, with gear 2, the lock flag and the +10 ps step marked,
-from the sign-off run of commit 4ce7cea). The tt transient is not plotted: no tt run has reached its
-lock window.
+from the sign-off run of commit 4ce7cea), and `plots/lock_tt.png` (the same at tt, from the signoff sim
+run here of the work after commit 0f979da, cut at 448 ns, 3 cycles after the step).
 
 ## Results
 

@@ -297,3 +297,41 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   the 4 ns runs ran through. Whether a reset stalls hangs on the steps before it, so only the loop's
   own 4 ns period proves the loop deck's numerics: the reset runs stay at 4 ns (commit d775b75), and
   the tt stall stays on the pending list.
+
+## Loop from the warm start, third attempt (signoff sim here, the work after commit 0f979da)
+- **The warm start was 5..9 fine codes fast in the loop.** In the 280 ns runs of commit df90fe7 the
+  transistor loop's phase fell 12 ps a cycle at f = 200 where the model's fell 7: at tt the ring ran at
+  5 GHz near f = 186.5 in the loop, against the search's 192, and gear 1 spent 43..54 cycles pulling the
+  integral in at half a code a cycle. Cause: the search read the DCO with 1 fF on out; in the loop out
+  drives the divider and the output buffer into the 100 fF spine, and ref clocks the enable flop. In
+  40 ns runs at tt (c = 54, f = 192, the loop deck's numerics) the period read 200.02 ps alone, 199.85
+  ps with the divider, buffer and spine, and 199.98 ps with ref clocking the flop (with 1 fF), against
+  199.77 ps in the loop itself (a 4 ns average of the loop run's out edges before kick_en rose). Fix:
+  the search runs with the loop's loads (model/loop.py, LOADS), and instead of a successive
+  approximation of 8 one-code runs from a cold start (8 periods each, which scatter by about 1 LSB) it
+  reads 7 fine codes around the band's straight-line estimate, 16 periods each with ref clocking the
+  flop, in one run, and takes the code for 5 GHz from a line through them (centred again when the
+  estimate was off: at ff_hot the band's ends put it 12 codes away). Codes found: tt 187.4 (was 192),
+  ff_cold 147.5 (was 156). Warm start by one CTRL = 0x81 write (preset enable and restart at the
+  reset ratio 20) instead of CTRL = 0x01 then RATIO = 20: one reference cycle less; the logic bench
+  has the case (warm81).
+- **The deck cannot be run much faster by options outside the proven set.** Measured with `.options
+  acct` on the tt loop deck, 80 ns, four runs side by side: 600 s, 32174 accepted and 8812 rejected
+  time points, 3.7 Newton iterations a point, 92 % of the time in the device loads (547 BSIM-CMG
+  instances through OSDI, no bypass). A 5 ps largest step instead of 4 gave the same points (the local
+  truncation error sets the step, 2.5 ps on average); abstol 1e-10 and vntol 1e-5 the same; without
+  the breakpoint source 6 % less (564 s). The DCO alone (236 devices) runs at about 3 s a simulated ns.
+- **Row phase_pp read its peak-to-peak over 32 cycles**, where the row asks for at least 64 in lock.
+  Fix: the bench prints pe_pp_ps only over a window of 64 cycles or more (Rules.pp_cycles), and the
+  32-cycle window's peak-to-peak as pe_pp_short_ps; a loop bench run that reaches 64 cycles in lock
+  and a +10 ps step costs about 150 reference cycles from the warm start (see R5_time).
+- **Loop rows, attempt 3 of 3 at tt and ff_cold** (signoff sim here with the loaded search, runs cut at
+  112 and 84 cycles, three loop runs side by side). tt: d0 52.9 ps, gear 2 from 150 ns (30 cycles of
+  gear 1, against 43..54 before), lock flag at 306 ns (the phase sat 2 ps above its later mean for 25
+  cycles with no reversal: gear 2's integral moves 2^-7 code a cycle), a 32-cycle window with halves
+  0.2 ps apart: static phase +4.03 ps, peak-to-peak 4.18 ps over 32 cycles, 0.73 mW; the run ended 3
+  cycles after the +10 ps step, at 448 ns, 65 minutes in all. ff_cold: gear 2 from 118 ns, lock flag at
+  214 ns, 30 of the window's 32 cycles by the cut at 336 ns, 72 minutes. Both are over CI's 70 minutes
+  a corner; the bench's cuts now hold each corner to about 55 minutes of deck (model/loop.py, Timing),
+  which ends before the lock window at every corner but perhaps ss_hot. Out of reach with this deck
+  (R5_time), the rows stay pending with these figures.

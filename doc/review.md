@@ -20,4 +20,4 @@ items stand in `signoff/pending` under keys without a colon.
 | R2 | the loop bench read pull-in, not lock | `model/loop.py`: figures only from the 32 cycles after the lock flag rises, whose halves agree within 2 ps and in which the flag stays up; no lock, no figures; the +10 ps step timed by the flag itself (the deck's lock clock), settled when the 8-cycle mean stays within 2 ps | `tests/test_loop_deck.py` (no lock, a short run, a ring-down and a falling flag give no figures; a locked run's figures and settling); loop bench prints locked_ns, lock_cycles, halves_ps | built and tested; in the run of 4ce7cea the figures came only in lock (ss_hot, ss_cold, ff_hot) |
 | R3 | dco_overlap 31.9 codes at ff_hot: uneven coarse steps | the dco bench prints the coarse step ratio | dco bench `coarse_step_ratio` (1.65..2.51 at wlbank 1, up to 4.3 at wlbank 2, signoff sim runs of the bench of commit e5c6303) | open (pending R3): the fix (even coarse steps) is the margins issue's; dco_overlap reads 33.3 codes at ff_hot with the bench of commit e5c6303 (27.8 with the earlier band run): it passes by 1.3 codes, inside the bench's own read movement |
 | R4 | a +-1 band change while the ring runs can glitch | nothing yet | (the logic-complete issue's bench at 16 phases) | later: D7 in signoff/pending |
-| R5 | the whole transistor loop stalled and ran 80..90 min a corner | one set of numerics (`model/numerics.py`) for the DCO search, the model and the transistor deck; codes found at those numerics; `set xtrtol=7`; xmu 0.5 after 0.4 stalled at ff_cold; benches cut for CI's time (dco: 48 fine codes; loop: transistor run cut at 88 cycles, 120 at ss_hot, 61 at ff_cold); the warm start from a search with the loop's loads on the ring (gear 1 about 30 cycles instead of 43..54) | pfd bench reset sweep at those numerics and the loop's 4 ns (rows pfd_reset_stalls, pfd_reset_dec); each run's start and wall time in the CI log | partly: one reset run stalls at tt (pending); the CI run on record did not finish in two hours; a tt run to its lock window and step took 65 minutes here (lock at 306 ns, static phase +4.03 ps), over CI's 70 a corner with CI's 1.1x; the bench stops before the window (pending R5_time); see the README for the sign-off run's times |
+| R5 | the whole transistor loop stalled and ran 80..90 min a corner | one set of numerics (`model/numerics.py`) for the DCO search, the model and the transistor deck; codes found at those numerics; `set xtrtol=7`; xmu 0.5 after 0.4 stalled at ff_cold; benches cut for CI's time (dco: 48 fine codes; loop: transistor run cut at 88 cycles, 120 at ss_hot, 61 at ff_cold); the warm start from a search with the loop's loads on the ring (gear 1 about 30 cycles instead of 43..54) | pfd bench reset sweep at those numerics and the loop's 4 ns (rows pfd_reset_stalls, pfd_reset_dec); each run's start and wall time in the CI log | partly: one reset run stalls at tt (pending); the CI run on record did not finish in two hours; in the sign-off run of commit daa7fc0 the loop locked at every corner and held its whole lock window at ss_hot and ss_cold (static_phase met there); a tt run to its window and step took 65 minutes here (lock at 306 ns, +4.03 ps), over CI's 70 a corner, so the tt, ff_hot and ff_cold runs stop inside the window (pending R5_time); loop runs 54..65 minutes a corner here; see the README for the sign-off run's times |

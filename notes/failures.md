@@ -335,3 +335,16 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   a corner; the bench's cuts now hold each corner to about 55 minutes of deck (model/loop.py, Timing),
   which ends before the lock window at every corner but perhaps ss_hot. Out of reach with this deck
   (R5_time), the rows stay pending with these figures.
+- **The sign-off run of commit daa7fc0** (.ci/run on a clean clone here, 82 minutes, SIGNOFF OPEN):
+  with the cuts of 88 cycles (120 at ss_hot, 61 at ff_cold) the loop reached its lock window at ss_hot
+  (flag at 202 ns; static phase +3.73 ps, 3.19 ps peak-to-peak over 32 cycles, 0.83 mW) and ss_cold
+  (190 ns; +4.25 ps, 4.03 ps, 0.68 mW): row static_phase met there. tt, ff_hot and ff_cold raised the
+  flag at 306, 246 and 214 ns and were cut 11, 26 and 7 cycles into the window. Wall times 54..65
+  minutes a corner (ff_cold the longest), a few minutes over CI's 70 at CI's 1.1 times for ff_cold,
+  ff_hot and tt; left as run, not cut again without a whole run to show it.
+- **After the +10 ps step gear 2 does not settle within 24 cycles** (ss_hot in that run: -7.9 to -2.7 ps
+  against a lock mean of +3.7 in 24 cycles; the model at tt in the signoff sim run before it, -6.9 to
+  +1.1 against +3.9). Cause: in gear 2 the phase slews at the kick and the 2^-7 integral, about 0.25
+  ps a cycle here, so a 10 ps step takes about 40 cycles; row settle_agree then has no value. Open: the
+  bandwidth and the kick are the next issue's (pn bench, row loop_bandwidth); a reading after 24
+  cycles needs a larger kick, which the bandwidth row bounds.

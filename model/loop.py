@@ -101,8 +101,8 @@ class Timing:
     # times tt's. With 15 % more for the sign-off's eight runs side by side and CI's 1.1 times these,
     # a corner gets about 55 minutes of deck here: 88 cycles (352 ns) at tt, ss_cold and ff_hot, 120
     # at ss_hot, 61 at ff_cold. In the runs above the tt loop locked at 306 ns and its 32-cycle window
-    # ended at 434 ns, and ff_cold locked at 214 ns: the rows read in lock need more cycles than CI's
-    # time holds at every corner but ss_hot (signoff/pending, R5_time).
+    # ended at 434 ns, and ff_cold locked at 214 ns. In the sign-off run of commit daa7fc0 these cuts
+    # held the whole lock window at ss_hot and ss_cold only (signoff/pending, R5_time).
     transistor_cycles = {"tt": 88, "ss_hot": 120, "ss_cold": 88, "ff_hot": 88, "ff_cold": 61}
 
 
@@ -411,8 +411,8 @@ def dco_search(header, netlist, folder, vdd):
     numerics move the simulated ring by up to 2 % (step) and 740 ppm (chgtol), and the loads by
     0.1 %, so codes found otherwise would start the loop far from lock (review R5). The ends of the
     bands around the tt estimate (widened until one holds 5 GHz), the restart delay at the ring;
-    then, in the band that holds 5 GHz nearest its middle, one run through FIT_CODES fine codes
-    around the band's straight-line estimate with ref clocking the enable flop as in the loop, and
+    then, in the band that holds 5 GHz nearest its middle, one run through 7 fine codes (FIT_SPAN,
+    FIT_STEP) around the band's straight-line estimate with ref clocking the enable flop as in the loop, and
     the code for 5 GHz from a straight line through their periods (a single period scatters by
     about 1 LSB at these numerics; FIT_PERIODS periods a code and the line average it)."""
     import dcolib
@@ -428,6 +428,10 @@ def dco_search(header, netlist, folder, vdd):
         vec = dcolib.run(text, str(work), name)
         return dcolib.periods(vec, w, vdd, n_meas)[1:], dcolib.first_edge(vec, vdd)
 
+    def line_code(p0, p255):
+        """5 GHz's fine code on the straight line through a band's two ends."""
+        return (p0 - pt) / (p0 - p255) * 255
+
     # the tt estimate's band for 5 GHz, then the bands around it
     c_est = min(range(64), key=lambda c: abs(dcolib.est_period(c, 128, 0) - pt))
     lo, hi = max(c_est - 4, 0), min(c_est + 4, 63)
@@ -437,7 +441,7 @@ def dco_search(header, netlist, folder, vdd):
         p, d0 = measure([(c, f, 0) for c in todo for f in (0, 255)], f"bands{lo}_{hi}",
                         lambda c, f, k: 1.6 * dcolib.est_period(c, f, k))
         ends.update({c: (p[2 * j], p[2 * j + 1]) for j, c in enumerate(todo)})
-        held = [(abs((p0 - pt) / (p0 - p255) * 255 - 127.5), c) for c, (p0, p255) in ends.items() if p255 <= pt <= p0]
+        held = [(abs(line_code(p0, p255) - 127.5), c) for c, (p0, p255) in ends.items() if p255 <= pt <= p0]
         if held or (lo == 0 and hi == 63):
             break
         # widen towards the target only: every band read too fast (its f = 0 period short of the
@@ -451,8 +455,7 @@ def dco_search(header, netlist, folder, vdd):
     if not held:
         raise RuntimeError(f"no band of the DCO holds {F_TARGET / 1e9:.2f} GHz")
     c_code = min(held)[1]
-    p0, p255 = ends[c_code]
-    f_star = (p0 - pt) / (p0 - p255) * 255
+    f_star = line_code(*ends[c_code])
     # the band's ends put 5 GHz up to 12 codes off at ff_hot (the fine steps are not all equal): the
     # fine run is centred again on its own line's code where that lies outside the codes it read
     for attempt in range(FIT_RUNS):

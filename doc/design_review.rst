@@ -1,50 +1,261 @@
-Second review of the plan: cases and what became of them
-=========================================================
+Design review
+=============
 
-Five cases came from a second reading of the plan and the specification (no simulation was run by
-the reviewers). Each is entered here only where it held for the plan, in the project's words, with
-what the project did and how it is shown. The first review's findings D1..D8 are in ``doc/review.md``.
+Reviews were held on the plan and later on the built design, by readers who had no part in it. Their
+findings are folded into the design, and this table is the project's record of them: D1..D8 and
+C1..C5 from the plan (C1..C5 are the cases of a second reading, named "review case 1".."review case
+5" elsewhere in the project), R1..R5 from the first cut as built, T1..T5 from the two-gear tracking.
 
-1. Decision captured and used on the same edge
-----------------------------------------------
-*Held.* The plan had the transistor flop capture ``dec`` on the falling edge of ref and the logic
-step ``f`` on the same edge, so which decision the logic saw depended on its clock tree against the
-flop's clock-to-output; with the older decision the loop runs a cycle late and, at beta = 2 alpha,
-diverges.
+Severity is high where the loop fails a binding row or never locks, medium where a margin or a figure
+is at risk, low for a record or a run-time issue. Closed means the fix is built and its test or run
+passed; figures with no run named are from the sign-off run of commit daa7fc0 (.ci/run on a clean
+clone, 2026-12-23).
 
-*Fixed.* ``rtl/beglo_ctrl.sv`` reads ``dec`` on the rising edge of ref, half a period after the
-capture, and steps ``f`` on that edge: one period of integral latency, always. The kick was resized
-for that latency: 12 unit cells, beta = 6 alpha (``model/budget.py``; ``tests/test_budget.py`` shows
-beta = 2 alpha unstable and 4 and 6 alpha stable at one period, and 6 alpha settling a 50 ps phase
-step sooner). The flop in ``cells/uo_latch.sp`` opens late (ref AND delayed ref), so ``dec`` never
-moves at the rise where the logic reads it. Still open: constraining ``dec`` in the logic's flow
-(the flow is not built; listed in ``signoff/pending``).
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 28 23 8
 
-2. Mismatch can turn the filter's margin negative
--------------------------------------------------
-*Held* as arithmetic: m is a difference of two gate-chain delays and a few mV of threshold offset
-per device moves it by about a ps. The ``pfd`` bench measures m over a fixed list of mismatch seeds
-(``delvtrand`` on each device, sigma from ``sigvt1``) at every corner; see the bench's figures
-``m_min_ps`` and ``m_sigma_ps`` in the datasheet.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
 
-3. A band change in lock sends a multi-bit code into the running ring
----------------------------------------------------------------------
-*Held.* The first coarse path is six binary-weighted delay segments switched directly by ``c``: a
-change such as 31 to 32 moves six selects at once, with no timing relation to the ring. *Still
-open* and listed (``D7`` in ``signoff/pending``): Gray-coded ``c`` with a hazard-free path, and the
-bench that steps ``c`` at 16 ring phases.
+   * - D1
+     - The bang-bang loop as planned is unstable: with half a cycle to a cycle of integral latency the
+       swing grows without bound for beta below 2..3 alpha (tt, N = 20, alpha 1.54 ps a code), and
+       lock never holds.
+     - high
+     - Decision captured at ref fall and held a period; the logic reads it at ref rise and steps
+       f there (one period of latency, C1); tracking in two gears (R1).
+     - ``tests/test_budget.py`` (2 alpha diverges, 3 alpha holds); the transistor loop locked in
+       gear 2 at every corner, row phase_pp has no value yet (R5); the model at every corner for
+       N = 10 and 20 needs the model bench.
+     - open (next work: model bench)
 
-4. The bandwidth figure depends on the test tone's size
--------------------------------------------------------
-*Held.* ``model/budget.py`` measures the reference-to-output transfer of the discrete bang-bang loop
-with a stated tone, and ``tests/test_budget.py`` shows the -3 dB point falling as the tone grows.
-The model bench, which holds row ``loop_bandwidth``, is not built; its tone is to be about 1 ps.
-Fractional bits below ``f`` were tried and taken out again (``notes/failures.md``): with them the
-pull-in after acquisition was too slow. *Still open* and listed.
+   * - D2
+     - The decision latch cleared about 10 ps after ref fell, but the synthesised flop read it 20..60
+       ps after: dec read 0 every time and the coarse search ran to c = 0.
+     - high
+     - A transistor flop on the PFD's own ref net captures dec at ref fall; the latch clears only
+       while ref and a delayed ref are low. The SDC constraint on dec is the flow's (C1).
+     - pfd bench ``follow_errors`` (row pfd_follow, fb - ref at m +- 5 ps for 16 cycles): 0 at every
+       corner.
+     - closed
 
-5. A drift carry can move the phase far more than the 15 ps limit while lock stays set
-----------------------------------------------------------------------------------------
-*Held* for the plan's fallback to the typical band step. The logic learns the band step in the
-neighbouring band during acquisition (first cut, checked by the logic bench to within 4 codes) and
-its bench reports the phase excursion of each carry. *Still open* and listed: learning the step at
-another ratio when no neighbour holds the target, and a transistor run of a carry at every corner.
+   * - D3
+     - The filter threshold m = dt_f - t_rst, with dt_f set by an ideal capacitor, goes to about 0 at
+       ff (glitches pass, no lock) and about 15 ps at ss.
+     - high
+     - dt_f is a replica of the PFD's reset path plus a 0.1 fF increment, so m tracks the gates.
+     - pfd bench ``m_ps`` (rows pfd_m_low, pfd_m_high, 2..10 ps): 2.9..5.3 ps at the five corners.
+     - closed
+
+   * - D4
+     - Each restart's latency d0 (an estimated 100..250 ps) reads as slow: 9..46 fine codes of bias
+       over a 7-cycle reading, enough to end the coarse search a band fast.
+     - medium
+     - en retimed by a transistor flop on ref inside the DCO; the divider's first fb edge on clock
+       edge N + 1, so d0 is only the first-edge delays.
+     - Row div_latency met (16.7..28.7 ps); row dco_restart missed at every corner (22..37 ps against
+       20); logic bench with +-15 codes of bias; the restart bench at N = 10 and 20 is not built.
+     - open (dco_restart, restart bench)
+
+   * - D5
+     - Fine acquisition from 255 in steps of 64 wraps past 0 for targets at codes 32..62, and the
+       coarse ends wrap or never reverse twice: those targets never lock.
+     - high
+     - Saturating counters; fine search by successive approximation from 128; a rail reading moves c
+       by one, two rail readings are the hand-off; headroom rows.
+     - Logic bench (every f of a band, both coarse ends, +-15 codes of bias): 0 failures; rows
+       dco_headroom_high and dco_headroom_low met; the model at ss_cold N = 20 and ff_hot N = 10
+       needs the model bench.
+     - open (next work: model bench)
+
+   * - D6
+     - The same 0.15 fF of wire on every bit's switch node, against a 0.05..0.1 fF LSB capacitor,
+       takes weight from the small bits: the 127 -> 128 step is 3..5 LSB (0.2..0.3 %) against 0.06 %.
+     - high
+     - Bit k is 2^k unit cells: capacitor, switch and switch-node wire all scale.
+     - dco bench, 31 steps of the 5 GHz band: rows dco_fine_step and dco_fine_step_wl2 met at every
+       corner (largest 0.056 %); dco_fine_ratio misses at four corners (1.21..2.83 against 1.2), read
+       scatter of the bench, not the bank.
+     - open (dco_fine_ratio)
+
+   * - D7
+     - A drift carry moved f by the tt band step, 25..33 codes wrong at ss or ff (0.5..0.75 ns of
+       phase, loss of lock), and switching the coarse multiplexer of a running ring can make a runt
+       or a second circulating edge.
+     - high
+     - Built: the band step learned in the neighbouring band, a carry back to gear 1 at P = 4, lock
+       and loss of lock ignoring the 64 cycles after it. To build: a glitch-free band change (R4).
+     - Logic bench case ``drift``; to come: the DCO stepped at 16 ring phases, the model's
+       temperature ramp with two carries, a transistor run of a carry.
+     - open (next work)
+
+   * - D8
+     - The stable loop of D1 limit-cycles at about 4 alpha peak-to-peak with alpha >= 1.3 ps, and its
+       effective bandwidth is 30..50 MHz against the row's 10.
+     - high
+     - None in the plan; R1's two gears are the fix taken, the kick's size is T3's.
+     - Row loop_bandwidth in the model bench with the pn bench's ring noise (neither built).
+     - open (next work: model bench, pn bench)
+
+   * - C1
+     - The plan captured dec at ref fall and stepped f on the same edge, so the decision the logic
+       saw hung on its clock tree; with the older one the loop runs a cycle late and diverges at beta
+       = 2 alpha.
+     - high
+     - The logic reads dec at ref rise, half a period after the capture, and steps f there; the flop
+       opens late, so dec never moves at that rise. To build: the SDC constraint on dec's
+       clock-to-output in the logic's flow.
+     - ``tests/test_budget.py`` and row pfd_follow (as D1, D2); the flow is not built.
+     - open (next work: flow)
+
+   * - C2
+     - Mismatch can turn m negative: with 2..3-fin devices sigma(m) was 1.3 ps at tt against m = 4.8
+       ps, so m - 4 sigma < 0 and reset glitches pass.
+     - medium
+     - The PFD's decision path and the filter at four times the first cut's fins.
+     - pfd bench over 20 delvtrand seeds (rows pfd_m_mismatch_low >= 0, pfd_m_mismatch_high <= 12
+       ps): 0.79..2.01 and 6.1..10.2 ps at the five corners.
+     - closed
+
+   * - C3
+     - A band change in lock sends a multi-bit code into the running ring: 31 -> 32 moves every
+       select at once, with no timing relation to the ring.
+     - high
+     - As R4.
+     - As R4.
+     - open (next work)
+
+   * - C4
+     - The bandwidth figure depends on the test tone's size: the discrete loop's -3 dB point falls as
+       the tone grows.
+     - medium
+     - A stated tone: ``model/budget.py`` takes 0.2 of the rms phase error; the model bench is to use
+       about 1 ps.
+     - Row loop_bandwidth in the model bench (not built).
+     - open (next work: model bench)
+
+   * - C5
+     - Falling back to the typical band step, a drift carry can move the phase far past the 15 ps
+       limit while lock stays set.
+     - high
+     - The band step learned in the neighbouring band (within 4 codes in the logic bench) and a carry
+       back to gear 1; the logic bench still shows 10..60 ps a carry. To build with D7: the step at
+       another ratio when no neighbour holds the target.
+     - Logic bench case ``drift``; a transistor run of a carry at every corner (not built).
+     - open (next work)
+
+   * - R1
+     - Tracking as first built (f +- 1 a cycle, beta = 6 alpha) keeps a reference-to-output gain of
+       1..1.4 to 30 MHz; with an integer f the phase ramps alpha/2 a cycle, so no kick gives 10 MHz.
+     - high
+     - Two gears: gear 1 (f = SD(acc) + P d, P halved at each reversal from 8 to 1) pulls in; gear 2
+       is a two-sided kick (+-0.27 ps a reference period at tt) and a 7-bit fractional integral
+       through a first-order sigma-delta.
+     - ``tests/test_budget.py``; logic bench cases ``gears``, ``sigma_delta``, ``lock2``; the
+       transistor loop locked in gear 2 at every corner; bandwidth as D8.
+     - open (next work: model bench, pn bench)
+
+   * - R2
+     - The loop bench opened its window a fixed 100 ns after tracking began and never read the lock
+       flag: at ss_hot the transistor loop rang +-500 ps and still gave figures.
+     - medium
+     - Figures only from the 32 cycles after the lock flag rises, whose halves agree within 2 ps and
+       in which the flag stays up; no lock, no figures; the +10 ps step timed by the flag.
+     - ``tests/test_loop_deck.py`` (no lock, a short run, a ring-down or a falling flag give no
+       figures); the loop bench gave figures only in lock at every corner.
+     - closed
+
+   * - R3
+     - dco_overlap read 31.9 codes at ff_hot against 32: the coarse steps are uneven (7.7 ps largest,
+       5.0 smallest at tt), since the c[2:0] loads do not match the tap step at the tap wraps.
+     - medium
+     - Even coarse steps (the c[2:0] loads trimmed to the tap step, ratio <= 1.25 at every corner)
+       rather than a larger bank; not built.
+     - dco bench ``coarse_step_ratio``: 1.65..2.51 at wlbank 1, up to 4.3 at wlbank 2 (signoff sim
+       runs of the dco bench of commit e5c6303); dco_overlap 33.3 codes at ff_hot, 1.3 codes of
+       margin.
+     - open (next work)
+
+   * - R4
+     - A drift carry changes c by a plain binary +-1 with the ring running: at 31 -> 32 every select
+       flips and the tap tree switches at any phase, and a runt can drop an edge or start a second
+       circulating edge. A carry comes every 40..50 C of drift.
+     - high
+     - A glitch-free band change: the select retimed to a ring edge where adjacent taps agree, or a
+       Gray- or thermometer-ordered tree; not built.
+     - The DCO stepping c by +-1 at 16 ring phases, edges counted, at every corner; the model with a
+       temperature ramp forcing two carries (neither built).
+     - open (next work)
+
+   * - R5
+     - The whole transistor loop at tt stopped on "timestep too small" at 358 ns, and a corner took
+       80..90 minutes: chgtol above a node's charge let a PFD reset pass in 1..3 steps, and codes
+       searched at other numerics left the warm start 1.7 % fast, so the loop never locked.
+     - medium
+     - One set of numerics for the DCO search, the model and the deck, codes found at them with the
+       loop's own loads, runs cut for CI's 70 minutes a corner; the runs resumed in gear 2 (T2, T4).
+     - pfd bench reset runs (rows pfd_reset_stalls, pfd_reset_dec): one stall at tt; loop runs 54..65
+       minutes a corner here, over CI's 70 at tt, ff_hot and ff_cold.
+     - in progress
+
+   * - T1
+     - settle_agree compares the model with itself (the settling run shares its fitted DCO and
+       divider), and the fit's kick is one tt reading (0.65 LSB) used at every corner: both
+       comparisons on record at ss_hot missed 20 %.
+     - medium
+     - The loop bench's ten transistor cycles at every corner, held against the model on the same
+       start and step, give the fit's LSB and kick errors; the corner's kick is taken from that run.
+     - Project rows of bench loop at every corner: LSB within 15 %, kick within 25 %; a scratch run
+       with the kick capacitor halved is to fail the kick row.
+     - in progress
+
+   * - T2
+     - Every restart enters gear 1, so the ten cycles "started in lock" are a pull-in; the sign tests
+       as planned pass a kick switch with its gates swapped, a loop that never locks (26 ps
+       peak-to-peak over 400 cycles).
+     - high
+     - A resume straight into gear 2 (CTRL[1]) on the written BAND, FINE and FRAC (the accumulator's
+       fraction), with d0 taken out by the reference shift; lock_sign reads the ring's response to
+       each decision.
+     - Logic bench case ``resume``; rows lock_count and lock_sign; a scratch run with the kick
+       switch's gates swapped is to fail lock_sign at tt.
+     - in progress
+
+   * - T3
+     - The kick is a fixed capacitor, so its phase scales with the LSB (+-0.27 ps at tt, +-0.43 at
+       ss_hot, +-0.23 at ff_hot); a kick small enough for 10 MHz at ss leaves a +10 ps step 60..72
+       equal decisions at ff_hot, past the 48 that mean loss of lock.
+     - high
+     - Once locked, about 24 equal decisions drop to a catch-up state (gear 1 at P = 1, integral on)
+       until the next reversal; loss of lock only at 128 equal decisions or a rail; the kick sized at
+       every corner's LSB and the pn bench's ring noise, with less of its charge in wire.
+     - ``model/budget.py`` at each corner (bandwidth, the step's longest run and settling); a logic
+       bench case at ff_hot's LSB with the sized kick.
+     - open (next work)
+
+   * - T4
+     - tloop through gear 1 needs 125..135 cycles, 79..86 minutes on CI against its 75, and the
+       settling run's time rests on one run that stalled at 77.6 ns, outside what the reset runs
+       prove.
+     - low
+     - tloop (about 105 cycles) and the ten-cycle run start in gear 2 (T2); the settling run uses the
+       phase-domain OpenVAF DCO and divider, with no 5 GHz node, and its numerics are proved on their
+       own.
+     - Each bench run's wall time in the CI log; one timed run of tloop at tt and of the settling run
+       at ff_cold through their whole span.
+     - in progress
+
+   * - T5
+     - The lock rule's +-4-code window on acc cannot trip in gear 2 (acc moves at most 0.5 code in 16
+       cycles), so lock can rise on two reversals while a frequency error held only by the kick
+       remains.
+     - medium
+     - The lock rule also asks a decision balance, ``|sum d| <= 4``, over the last 16 cycles.
+     - Logic bench case ``held`` (0.2 ps a cycle held by the kick does not lock); the settling run's
+       halves within 2 ps at every corner.
+     - in progress

@@ -24,10 +24,16 @@ kick enters as +-gamma / 2 a period about its mean (+-gamma / 4 each half); d_{-
 state before the first capture (0 unless given). acc is held as the RTL holds it: 8.7 fixed point
 (1/128 code), saturating at 0 and 255 + 127/128; sd is the sigma-delta's residue in [0, 1), starting
 at 1/2. w_k is the ring's own phase noise a period (rms w, from a seeded numpy Generator); r_k an
-optional reference phase. Lock (gear 2): the last 16 cycles, read every 8, with acc's integer part
-within +-4 codes of its value at their start and at least 2 reversals; loss of lock after 48
-equal decisions in a row once lock has been reached (the RTL then restarts acquisition, which this
-model does not: its cycles after a loss of lock are not the RTL's).
+optional reference phase. Lock (gear 2): the last 16 cycles, read every 8, with at least 2
+reversals and a decision balance |sum of s| <= 4 over them (design review T5: the balance bounds a
+frequency error that only the kick holds); loss of lock after 48 equal decisions in a row once lock
+has been reached (the RTL then restarts acquisition, which this model does not: its cycles after a
+loss of lock are not the RTL's).
+
+Resume (design review T2, the RTL's CTRL[1]): gear 2 from the first read after the restart, at the
+settled integral step 2^-7 throughout, on a stored acc with its fraction (f_0 its integer part).
+A held error (a test of the lock rule): f* put back every period to acc + held / alpha, so the
+integral can never remove the error and only the kick holds the phase.
 
 Not modelled: the drift carry (acc is assumed to stay inside codes 9..246), the band override and a
 rail with no carry (the RTL's `stuck`), the restart windows of acquisition. The first comparison
@@ -53,7 +59,7 @@ F_MAX = 255
 P_START = 8                  # gear 1's first proportional step, codes
 G2_STEPS = (8,) * 4 + (4,) * 4 + (2,) * 8 + (1,)   # gear 2's integral step (1/128 code) in its
                                                     # cycles 0, 1, ...; the last one holds
-LOCK_HALF, LOCK_WIN, LOCK_REVS, LOL_RUN = 8, 4, 2, 48   # lock: 16 cycles read every 8
+LOCK_HALF, LOCK_BAL, LOCK_REVS, LOL_RUN = 8, 4, 2, 48   # lock: 16 cycles read every 8
 SEEDS = (1, 2, 3, 4)         # the fixed seeds every averaged figure uses
 
 
@@ -80,18 +86,22 @@ class Run:
 
 
 def track(alpha, gamma, fstar, n, *, d0=0.0, code0=128, w=0.0, seed=1, ref=None, d_prev=0,
-          gear0=1, g2_steps=G2_STEPS, slip=True, flags=True):
+          gear0=1, g2_steps=G2_STEPS, resume=False, held=None, slip=True, flags=True):
     """The two-gear loop from the last aligned restart, n reference periods.
 
     alpha, gamma: ps a code and ps a kick period (see the module); fstar: real code for N f_ref;
-    d0: e_0 (ps); code0: the restart's code (acc starts at it, fraction 0); w: ring noise rms a
-    period (ps); seed: an int, or one int a row for a batch of independent runs; ref: r_0..r_n (ps),
-    or one row a run; d_prev: the latch's state before the first capture (kick in the first half
-    period). gear0 = 2 starts in gear 2 (a model convenience: the RTL enters it only from gear 1);
-    g2_steps: gear 2's integral steps in 1/128 code (its cycles 0, 1, ..., the last one holds);
+    d0: e_0 (ps); code0: the restart's code, real (acc starts at it to 1/128 code, f_0 at its
+    integer part); w: ring noise rms a period (ps); seed: an int, or one int a row for a batch of
+    independent runs; ref: r_0..r_n (ps), or one row a run; d_prev: the latch's state before the
+    first capture (kick in the first half period). gear0 = 2 starts in gear 2; g2_steps: gear 2's
+    integral steps in 1/128 code (its cycles 0, 1, ..., the last one holds); resume=True is the
+    RTL's resume (gear 2 at the settled step 2^-7 from the first read: gear0 = 2, g2_steps = (1,));
+    held: ps a period of frequency error put back every period (fstar then follows acc);
     slip=False keeps gear 2 whatever the run of equal decisions; flags=False leaves lock and
     lol None (here they feed nothing back: the model does not restart acquisition at a loss of
     lock). Returns a Run (1-D arrays for one run, rows x n for a batch)."""
+    if resume:
+        gear0, g2_steps = 2, (1,)
     seeds = np.atleast_1d(seed)
     r = np.zeros((1, n + 1)) if ref is None else np.atleast_2d(np.asarray(ref, float))
     rows = max(len(seeds), r.shape[0])
@@ -104,8 +114,8 @@ def track(alpha, gamma, fstar, n, *, d0=0.0, code0=128, w=0.0, seed=1, ref=None,
         return np.full(rows, v, dtype)
 
     e = state(d0, float)
-    f = state(code0, np.int64)
-    acc = state(code0 * ONE, np.int64)
+    acc = state(int(round(code0 * ONE)), np.int64)
+    f = acc // ONE
     sd = state(ONE // 2, np.int64)          # the sigma-delta starts half way
     gear = state(gear0, np.int64)
     plev = state(0, np.int64)               # P = 8 >> plev
@@ -119,14 +129,16 @@ def track(alpha, gamma, fstar, n, *, d0=0.0, code0=128, w=0.0, seed=1, ref=None,
 
     out = {k: np.empty((n, rows), t) for k, t in            # one row a cycle while it runs
            (("e", float), ("f", np.int64), ("d", np.int64), ("acc", float), ("gear", np.int64),
-            ("rev", bool))}
+            ("rev", bool), ("read", np.int64))}
     out["rev"][0] = False
+    out["read"][0] = 0
     for k in range(n):
         out["e"][k], out["f"][k], out["acc"][k], out["gear"][k] = e, f, acc / ONE, gear
         d = (e > 0).astype(np.int64)
         s = 2 * d - 1
         out["d"][k] = d
-        e = e + alpha * (fstar - f) - gamma / 2 * (dk1 + d - 1) + noise[k] - dr[k]
+        target = fstar if held is None else acc / ONE + held / alpha
+        e = e + alpha * (target - f) - gamma / 2 * (dk1 + d - 1) + noise[k] - dr[k]
         dk1 = d
         # ---- the logic at rise k + 1 reads d_k
         rev = have & (d != last)
@@ -148,46 +160,45 @@ def track(alpha, gamma, fstar, n, *, d0=0.0, code0=128, w=0.0, seed=1, ref=None,
         last = d
         if k + 1 < n:
             out["rev"][k + 1] = rev
+            out["read"][k + 1] = d
     out = {k: v.T for k, v in out.items()}
-    lock, lol = lock_flags(out["rev"], out["acc"], out["gear"]) if flags else (None, None)
+    lock, lol = lock_flags(out["rev"], out["read"], out["gear"]) if flags else (None, None)
     res = Run(out["e"], out["f"], out["d"], out["acc"], out["gear"], lock, lol)
     if rows == 1:
         res = Run(*(None if v is None else v[0] for v in vars(res).values()))
     return res
 
 
-def lock_flags(rev, acc, gear):
-    """Lock and loss of lock after each rise, from the reversals rev, acc (codes) and gear of the
-    rises (rows x n), as beglo_ctrl's rule makes them (no carry blanking): at the end of each half
-    of 8 cycles, the last two halves together hold LOCK_REVS reversals and acc within LOCK_WIN codes
-    of its value at their start."""
+def lock_flags(rev, read, gear):
+    """Lock and loss of lock after each rise, from the reversals rev, the decisions read (0, 1) and
+    gear of the rises (rows x n), as beglo_ctrl's rule makes them (no carry blanking): at the end
+    of each half of 8 cycles, the last two halves together hold LOCK_REVS reversals and a decision
+    balance |sum of s| <= LOCK_BAL."""
     rows, n = rev.shape
-    ai = np.floor(acc).astype(np.int64)
     lock = np.zeros((rows, n), bool)
     lol = np.zeros((rows, n), bool)
     for i in range(rows):
-        blk = revs = centre = run = 0
-        revs_p = centre_p = 0
-        ok = ok_p = locked = lost = armed = False
+        blk = revs = slow = run = 0
+        revs_p = slow_p = 0
+        ok_p = locked = lost = armed = False
         for k in range(1, n):
             t = bool(rev[i, k])
+            d = int(read[i, k])
             set_lock = False
             if gear[i, k] != 2:
                 blk, ok_p = 0, False
             elif blk == 0:
-                centre, blk, revs, ok = ai[i, k], 1, 0, True
+                blk, revs, slow = 1, 0, 0
+            elif blk == LOCK_HALF:           # this cycle ends the half and starts the next
+                balance = 2 * (slow_p + slow + d) - 2 * LOCK_HALF
+                set_lock = (ok_p and abs(balance) <= LOCK_BAL and revs_p + revs + t >= LOCK_REVS
+                            and not locked and not lost)
+                revs_p, slow_p, ok_p = revs + t, slow + d, True
+                blk, revs, slow = 1, 0, 0
             else:
-                near = abs(ai[i, k] - centre) <= LOCK_WIN
-                if blk == LOCK_HALF:         # this cycle ends the half and starts the next
-                    this_ok = ok and near
-                    set_lock = (ok_p and this_ok and abs(ai[i, k] - centre_p) <= LOCK_WIN
-                                and revs_p + revs + t >= LOCK_REVS and not locked and not lost)
-                    centre_p, revs_p, ok_p = centre, revs + t, this_ok
-                    centre, blk, revs, ok = ai[i, k], 1, 0, True
-                else:
-                    blk += 1
-                    ok = ok and near
-                    revs += t
+                blk += 1
+                revs += t
+                slow += d
             lol_now = armed and run >= LOL_RUN
             run = run + 1 if (not t and run != 0) else 1
             if set_lock:
@@ -196,6 +207,16 @@ def lock_flags(rev, acc, gear):
                 lost, locked, armed = True, False, False
             lock[i, k], lol[i, k] = locked, lost
     return lock, lol
+
+
+def gear2_lock_time(res):
+    """Cycles from gear 2's first read to the rise that set lock (as the logic bench counts them),
+    or None without lock; one run."""
+    g2 = np.flatnonzero(res.gear == 2)
+    locked = np.flatnonzero(res.lock)
+    if g2.size == 0 or locked.size == 0:
+        return None
+    return int(locked[0] - max(int(g2[0]), 1))     # a resume's first read is rise 1
 
 
 def _gear2_tail(res, settle):

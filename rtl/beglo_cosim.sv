@@ -4,8 +4,8 @@
 // vector, in the node order of model/ctrl.sp. rdata, err and state are not brought out; the gear
 // of tracking (STATUS[3]) is, read through the hierarchy, for the decks' plots.
 module beglo_cosim (
-  // [14] ref, [13] dec, [12] rst_n, [11] we, [10:8] a2..a0, [7:0] d7..d0
-  input  logic [14:0] i,
+  // [15] ref, [14] dec, [13] rst_n, [12] we, [11:8] a3..a0, [7:0] d7..d0
+  input  logic [15:0] i,
   // [23] en, [22:17] c5..c0, [16:9] f7..f0, [8] kick_en, [7:3] n4..n0, [2] lock, [1] lol, [0] gear
   output logic [23:0] o
 );
@@ -16,7 +16,7 @@ module beglo_cosim (
   logic [3:0] state;
 
   beglo_ctrl u_ctrl (
-    .clk_ref(i[14]), .dec(i[13]), .rst_n(i[12]), .we(i[11]), .addr(i[10:8]), .wdata(i[7:0]),
+    .clk_ref(i[15]), .dec(i[14]), .rst_n(i[13]), .we(i[12]), .addr(i[11:8]), .wdata(i[7:0]),
     .rdata(rdata), .en(en), .c(c), .f(f), .kick_en(kick_en), .n(n), .lock(lock), .lol(lol),
     .err(err), .state(state)
   );

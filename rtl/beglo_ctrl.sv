@@ -4,8 +4,8 @@
 // One clock, the 250 MHz reference, rising edge only. rst_n asserts asynchronously and is released
 // on a ref rise (beglo_rst_sync). Every counter saturates (D5).
 //
-// ---- Register map (bus synchronous on the rising edge of ref: we, addr[2:0], wdata[7:0]; rdata is
-// ---- the register at addr, combinational)
+// ---- Register map (bus synchronous on the rising edge of ref: we, addr[3:0], wdata[7:0]; rdata is
+// ---- the register at addr, combinational; addresses 9..15 read 0 and ignore writes)
 //  addr  name    access  bits
 //  0     RATIO   rw      [4:0] divide ratio N, 10..20, reset 20. A write of 10..20 restarts
 //                        acquisition; any other value is refused: the old ratio is kept and
@@ -14,15 +14,22 @@
 //                        the rail moves of fine acquisition, the neighbour band and the drift carry
 //                        are all off: c stays as written. Reset 0x00.
 //  2     FINE    rw      [7:0] fine preset f. Reset 0x80.
-//  3     CTRL    rw/w1   [0] fine preset enable (rw). [6] write 1: clear the sticky LOL and error
-//                        bits. [7] write 1: restart (as a valid RATIO write). [6] and [7] read 0.
-//                        With BAND[7] and CTRL[0] both set, a restart skips acquisition: one
-//                        aligned restart with c and f as written, then tracking (the warm start).
+//  3     CTRL    rw/w1   [0] fine preset enable (rw). [1] resume (rw). [6] write 1: clear the
+//                        sticky LOL and error bits. [7] write 1: restart (as a valid RATIO write).
+//                        [6] and [7] read 0. Reset 0x00.
+//                        With BAND[7] and CTRL[0] both set (CTRL[1] clear), a restart skips
+//                        acquisition: one aligned restart with c and f as written, then tracking
+//                        from gear 1 (the warm start).
+//                        With BAND[7] and CTRL[1] set, a restart resumes: the same aligned restart,
+//                        then tracking in gear 2 from the first comparison read, on acc = {FINE,
+//                        FRAC} at the settled integral step (2^-7 code a cycle); no gear 1.
 //  4     STATUS  ro      [0] lock, [1] loss of lock (sticky), [2] error (sticky), [3] gear 2,
 //                        [7:4] state.
 //  5     CODE_C  ro      [5:0] c
 //  6     CODE_F  ro      [7:0] f
 //  7     STEP    ro      [7:0] band step in use by the drift carry (learned, else the table's)
+//  8     FRAC    rw      [6:0] fraction preset: acc's 7 bits below the fine code for a resume.
+//                        Reset 0x00.
 //  state: 0 start (en low one cycle), 1 coarse search, 2 hand-off window, 3 fine acquisition,
 //         4 fine acquisition in the neighbour band (band step learning), 5 last aligned restart,
 //         6 tracking.
@@ -32,6 +39,8 @@
 // rst_n rises:  BAND = 0x80 | C;  FINE = F;  CTRL = 0x01;  RATIO = 20 (this write starts it: en low
 // for the cycle after it, high from the next rise, the DCO restarts on the rise after that, kick_en
 // one cycle later, and tracking reads dec from the fourth rise after the RATIO write).
+// Resume at the ratio held, with band C and a stored acc of F + R / 128:  BAND = 0x80 | C;
+// FINE = F;  FRAC = R;  CTRL = 0x83 (this write starts it, with the warm start's timing).
 //
 // ---- Restart windows (D4)
 // The DCO's transistor flop retimes en on the ref rise after the logic drives it, and the ring,
@@ -83,6 +92,8 @@
 //     through tracking); acc += 2^-4 d for the first 4 cycles, 2^-5 for 4, 2^-6 for 8, then 2^-7 d.
 //     The change is bumpless:
 //     acc, fraction included, carries on.
+//   Resume (design review T2): gear 2 from the first comparison read after the aligned restart,
+//     on acc = {FINE, FRAC} and at 2^-7 d from the start (the stored state is a settled one).
 //   Gear 2 back to gear 1 (not in the lead's first cut; the logic bench needs them): a carry
 //     goes back to gear 1 at P = 4 with the integral running, its reversals ignored for the
 //     CARRY_HOLD = 3 cycles whose decisions were taken before the carry's step could show (the
@@ -91,16 +102,18 @@
 //     equal decisions in gear 2 before lock goes back to gear 1 at P = 8 with the integral running.
 // Drift carry: acc's integer part <= 8 or >= 247 moves c by one and acc by the band step, at most
 // once in BLANK cycles; lock and loss of lock ignore those cycles. Lock, in gear 2 only: over the
-// last 16 cycles, read every 8 (two halves of 8), acc's integer part stays within +-4 codes of its
-// value 16 cycles before and the decision reverses at least twice (a slew, with no reversal, does
-// not pass; with no ring noise the settled phase wanders a few ps over several cycles, so 4
-// reversals in a fixed block of 16 came one or two blocks late). Loss of lock (sticky), armed once
-// lock has been reached since the restart: 48 equal decisions in a row outside a carry (a +10 ps phase step slews
-// in about 30 at gear 2's kick and integral), or f at a rail with no carry possible. Loss of lock
-// restarts acquisition (as CTRL[7], never warm; lol stays set): once gear 2 has let a frequency
-// step run the phase for LOL_RUN cycles, gear 1's halving gains ring at that phase error. First
-// cut: one learned band step serves both directions and every band pair; it is not learned again
-// after a carry.
+// last 16 cycles, read every 8 (two halves of 8), the decision reverses at least twice and the
+// decisions balance, |sum of d| <= 4 (a slew, with no reversal, does not pass; with no ring noise
+// the settled phase wanders a few ps over several cycles, so 4 reversals in a fixed block of 16
+// came one or two blocks late). The balance bounds a frequency error that only the kick holds
+// (design review T5) to a fraction of the kick's phase a cycle, more loosely the more ring noise
+// there is; acc moves too little in gear 2 for a window on it to trip. Loss of lock (sticky), armed
+// once lock has been reached since the restart: 48 equal decisions in a row outside a carry (a
+// +10 ps phase step slews in about 30 at gear 2's kick and integral), or f at a rail with no carry
+// possible. Loss of lock restarts acquisition (as CTRL[7], never warm nor a resume; lol stays set):
+// once gear 2 has let a frequency step run the phase for LOL_RUN cycles, gear 1's halving gains
+// ring at that phase error. First cut: one learned band step serves both directions and every band
+// pair; it is not learned again after a carry.
 module beglo_ctrl
   import beglo_start_band_pkg::*;
 (
@@ -108,7 +121,7 @@ module beglo_ctrl
   input  logic       rst_n,    // asynchronous assert, synchronous release
   input  logic       dec,      // 1 = DCO slow (step up); captured at ref fall, held a period
   input  logic       we,       // register bus
-  input  logic [2:0] addr,
+  input  logic [3:0] addr,
   input  logic [7:0] wdata,
   output logic [7:0] rdata,
   output logic       en,       // DCO, divider and PFD run; retimed in dco_core
@@ -142,7 +155,7 @@ module beglo_ctrl
   localparam logic [5:0] LOL_RUN   = 6'd48;  // equal decisions in a row that mean loss of lock
   localparam logic [4:0] LOCK_HALF = 5'd8;   // cycles of a half of the 16-cycle lock window
   localparam logic [4:0] LOCK_REVS = 5'd2;   // reversals the lock window needs
-  localparam logic [7:0] LOCK_WIN  = 8'd4;   // codes acc may move in the lock window
+  localparam logic [7:0] LOCK_BAL  = 8'd4;   // |sum of d| the lock window allows
   localparam logic [4:0] G2_FAST   = 5'd16;  // gear 2's first cycles, at a falling integral step
   localparam logic [1:0] CARRY_PLEV = 2'd1;  // a carry goes back to gear 1 at P = 8 >> 1 = 4
   localparam logic [6:0] CARRY_HOLD = 7'd3;  // cycles after a carry whose reversals P ignores
@@ -171,14 +184,15 @@ module beglo_ctrl
 
   // ---- registers
   logic [4:0] ratio;
-  logic       bov_en, fpre_en;
+  logic       bov_en, fpre_en, resume;
   logic [5:0] bov_c;
   logic [7:0] fpre;
+  logic [6:0] fraction;          // FRAC: acc's fraction for a resume
 
   // ---- sequencer state
   logic [3:0]  st;
   logic [5:0]  wcnt, wk;         // window cycle count and its K
-  logic        bov_q, warm_q;    // mode taken at the restart
+  logic        bov_q, warm_q, resume_q;  // mode taken at the restart
   logic        have_dir, last_up;
   logic [1:0]  revs, rails;      // coarse reversals, coarse rail readings
   logic [7:0]  step;             // successive approximation step; 0 = final reading
@@ -198,24 +212,28 @@ module beglo_ctrl
   logic        integ;            // gear 1's integral runs (after the first reversal)
   logic [4:0]  g2cnt;            // gear 2's cycles, up to G2_FAST
   logic        have_dec, last_dec;
-  logic [7:0]  centre, centre_p; // acc's integer part at the start of this half and the last
   logic [4:0]  blk_cnt, blk_revs, revs_p; // cycle of this half, its reversals, the last half's
-  logic        blk_ok, ok_p;     // this half, the last half: acc stayed in the window
-  logic        half_ok;          // this half ends in the window too (read at its last cycle)
+  logic [3:0]  slow_half, slow_last;      // slow decisions (d = +1) of this half, the last half's
+  logic        ok_p;             // the last half was read in gear 2, outside a carry
+  logic [4:0]  slow_window;      // slow decisions of the 16 cycles ending with this one
+  logic        balanced;         // their |sum of d| <= LOCK_BAL
   logic [6:0]  blank;
   logic [5:0]  run;
   logic        armed;            // lock has been reached since the last restart: LOL armed
 
   // ---- bus decode
-  logic       ratio_ok, wr_ratio, wr_ctrl, restart, fpre_en_new, warm_new;
+  logic       ratio_ok, wr_ratio, wr_ctrl, restart, fpre_en_new, resume_new, warm_new;
+  logic       resume_mode;
   logic [4:0] ratio_new;
   assign ratio_ok    = (wdata >= 8'd10) && (wdata <= 8'd20);
-  assign wr_ratio    = we && (addr == 3'd0);
-  assign wr_ctrl     = we && (addr == 3'd3);
+  assign wr_ratio    = we && (addr == 4'd0);
+  assign wr_ctrl     = we && (addr == 4'd3);
   assign restart     = (wr_ratio && ratio_ok) || (wr_ctrl && wdata[7]);
   assign ratio_new   = (wr_ratio && ratio_ok) ? wdata[4:0] : ratio;
   assign fpre_en_new = wr_ctrl ? wdata[0] : fpre_en;
-  assign warm_new    = bov_en && fpre_en_new;
+  assign resume_new  = wr_ctrl ? wdata[1] : resume;
+  assign resume_mode = bov_en && resume_new;
+  assign warm_new    = bov_en && fpre_en_new && !resume_new;
 
   // ---- window timing
   logic win, w_read;
@@ -298,7 +316,9 @@ module beglo_ctrl
   assign slip     = gear && (run >= LOL_RUN) && !blanking;
   // the first decisions after a carry were taken before its step could show: no gear change
   assign hold     = blank > (BLANK - CARRY_HOLD);
-  assign half_ok  = blk_ok && (f_dist(acc_n[14:7], centre) <= LOCK_WIN);
+  // the lock window's balance: 2 x slow decisions - 16 within +-LOCK_BAL
+  assign slow_window = {1'b0, slow_last} + {1'b0, slow_half} + {4'd0, dec};
+  assign balanced    = f_dist({2'd0, slow_window, 1'b0}, 8'd16) <= LOCK_BAL;
   // the integral, saturating at codes 0 and 255 + 127/128; a carry moves it by the band step
   always_comb begin
     if (carry_up)      acc_i = {f_sub(acc_int, bstep), acc[6:0]};
@@ -319,6 +339,8 @@ module beglo_ctrl
       bov_c    <= 6'd0;
       fpre     <= 8'd128;
       fpre_en  <= 1'b0;
+      resume   <= 1'b0;
+      fraction <= 7'd0;
       st       <= ST_START;
       en       <= 1'b0;
       c        <= start_band(5'd20);
@@ -328,6 +350,7 @@ module beglo_ctrl
       wk       <= K_COARSE;
       bov_q    <= 1'b0;
       warm_q   <= 1'b0;
+      resume_q <= 1'b0;
       have_dir <= 1'b0;
       last_up  <= 1'b0;
       revs     <= 2'd0;
@@ -347,13 +370,12 @@ module beglo_ctrl
       g2cnt    <= 5'd0;
       have_dec <= 1'b0;
       last_dec <= 1'b0;
-      centre   <= 8'd0;
-      centre_p <= 8'd0;
       blk_cnt  <= 5'd0;
       blk_revs <= 5'd0;
       revs_p   <= 5'd0;
-      blk_ok   <= 1'b0;
-      ok_p     <= 1'b0;
+      slow_half <= 4'd0;
+      slow_last <= 4'd0;
+      ok_p      <= 1'b0;
       blank    <= 7'd0;
       run      <= 6'd0;
       armed    <= 1'b0;
@@ -364,13 +386,15 @@ module beglo_ctrl
       // ---- register writes
       if (we) begin
         unique case (addr)
-          3'd0: if (ratio_ok) ratio <= wdata[4:0]; else err <= 1'b1;
-          3'd1: begin bov_en <= wdata[7]; bov_c <= wdata[5:0]; end
-          3'd2: fpre <= wdata;
-          3'd3: begin
+          4'd0: if (ratio_ok) ratio <= wdata[4:0]; else err <= 1'b1;
+          4'd1: begin bov_en <= wdata[7]; bov_c <= wdata[5:0]; end
+          4'd2: fpre <= wdata;
+          4'd3: begin
             fpre_en <= wdata[0];
+            resume  <= wdata[1];
             if (wdata[6]) begin lol <= 1'b0; err <= 1'b0; end
           end
+          4'd8: fraction <= wdata[6:0];
           default: ;
         endcase
       end
@@ -385,8 +409,14 @@ module beglo_ctrl
         armed    <= 1'b0;
         bov_q    <= bov_en;
         warm_q   <= warm_new;
+        resume_q <= resume_mode;
         bstep    <= STEP_DEF;
-        if (warm_new) begin
+        if (resume_mode) begin
+          // the stored integral, fraction included, taken now; f starts on its integer part
+          c   <= bov_c;
+          f   <= fpre;
+          acc <= {fpre, fraction};
+        end else if (warm_new) begin
           c <= bov_c;
           f <= fpre;
         end else if (bov_en) begin
@@ -408,7 +438,7 @@ module beglo_ctrl
             rail_cnt <= 2'd0;
             step     <= 8'd64;
             dup      <= 1'b0;
-            if (warm_q) begin
+            if (warm_q || resume_q) begin
               st <= ST_TSTART;
             end else if (bov_q) begin
               st <= ST_FINE;
@@ -498,12 +528,13 @@ module beglo_ctrl
             if (wcnt == 6'd1) begin
               kick_en  <= 1'b1;               // the capture at L0 + 2.5 kicks, two-sided
               st       <= ST_TRACK;
-              acc      <= {f, 7'd0};
+              if (!resume_q) acc <= {f, 7'd0};
               sd_q     <= 7'd64;              // the sigma-delta starts half way
-              gear     <= 1'b0;
+              // a resume reads its first comparison in gear 2, at the settled integral step
+              gear     <= resume_q;
               plev     <= 2'd0;
               integ    <= 1'b0;
-              g2cnt    <= 5'd0;
+              g2cnt    <= resume_q ? G2_FAST : 5'd0;
               have_dec <= 1'b0;
               blk_cnt  <= 5'd0;
               ok_p     <= 1'b0;
@@ -538,29 +569,27 @@ module beglo_ctrl
             else if (!trev && run != 6'd0) run <= (run == 6'd63) ? run : run + 6'd1;
             else run <= 6'd1;
 
-            // lock, gear 2 only: the last 16 cycles, read at the end of each half of 8; acc
-            // within +-4 codes of its value at the window's start and at least 2 reversals
+            // lock, gear 2 only: the last 16 cycles, read at the end of each half of 8; at
+            // least 2 reversals and |sum of d| <= 4
             if (!gear_n || blanking || carry_up || carry_dn) begin
               blk_cnt <= 5'd0;
               ok_p    <= 1'b0;
             end else if (blk_cnt == 5'd0) begin
-              centre   <= acc_n[14:7];
-              blk_cnt  <= 5'd1;
-              blk_revs <= 5'd0;
-              blk_ok   <= 1'b1;
+              blk_cnt   <= 5'd1;
+              blk_revs  <= 5'd0;
+              slow_half <= 4'd0;
             end else begin
               if (trev && blk_revs != 5'd31) blk_revs <= blk_revs + 5'd1;
-              if (f_dist(acc_n[14:7], centre) > LOCK_WIN) blk_ok <= 1'b0;
+              if (dec) slow_half <= slow_half + 4'd1;
               if (blk_cnt == LOCK_HALF) begin
                 // this cycle ends the half and starts the next; the window is the two halves
-                centre_p <= centre;
-                revs_p   <= blk_revs + {4'd0, trev};
-                ok_p     <= half_ok;
-                centre   <= acc_n[14:7];
-                blk_cnt  <= 5'd1;
-                blk_revs <= 5'd0;
-                blk_ok   <= 1'b1;
-                if (ok_p && half_ok && f_dist(acc_n[14:7], centre_p) <= LOCK_WIN
+                revs_p    <= blk_revs + {4'd0, trev};
+                slow_last <= slow_half + {3'd0, dec};
+                ok_p      <= 1'b1;
+                blk_cnt   <= 5'd1;
+                blk_revs  <= 5'd0;
+                slow_half <= 4'd0;
+                if (ok_p && balanced
                     && revs_p + blk_revs + {4'd0, trev} >= LOCK_REVS && !lock) begin
                   lock  <= 1'b1;
                   armed <= 1'b1;
@@ -584,6 +613,7 @@ module beglo_ctrl
               kick_en <= 1'b0;
               bov_q   <= bov_en;
               warm_q  <= 1'b0;
+              resume_q <= 1'b0;             // the stored state is stale too
               bstep   <= STEP_DEF;
               c       <= bov_en ? bov_c : start_band(ratio);
               f       <= bov_en ? 8'd128 : 8'd255;
@@ -605,14 +635,16 @@ module beglo_ctrl
 
   always_comb begin
     unique case (addr)
-      3'd0: rdata = {3'd0, ratio};
-      3'd1: rdata = {bov_en, 1'b0, bov_c};
-      3'd2: rdata = fpre;
-      3'd3: rdata = {7'd0, fpre_en};
-      3'd4: rdata = {st, gear, err, lol, lock};
-      3'd5: rdata = {2'd0, c};
-      3'd6: rdata = f;
-      default: rdata = bstep;
+      4'd0: rdata = {3'd0, ratio};
+      4'd1: rdata = {bov_en, 1'b0, bov_c};
+      4'd2: rdata = fpre;
+      4'd3: rdata = {6'd0, resume, fpre_en};
+      4'd4: rdata = {st, gear, err, lol, lock};
+      4'd5: rdata = {2'd0, c};
+      4'd6: rdata = f;
+      4'd7: rdata = bstep;
+      4'd8: rdata = {1'b0, fraction};
+      default: rdata = 8'd0;
     endcase
   end
 endmodule

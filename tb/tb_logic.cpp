@@ -21,6 +21,9 @@
 //   lock2  warm starts at ring noise 0 and 0.3 ps: lock only in gear 2, 16..32 cycles after gear 2
 //          begins; a 40 ps offset slewing in gear 2 (ring-down) does not set lock; a +10 ps phase
 //          step after lock does not set loss of lock, a 0.5 % frequency step does within 2 us
+//   resume CTRL = 0x83 on a stored settled state: gear 2 from the first comparison, acc = {FINE,
+//          FRAC} exactly, lock, mean f; FRAC, CTRL[1] and the unused addresses through the bus
+//   held   0.2 ps a cycle of frequency error re-applied every cycle, held by the kick: no lock
 // Every locked run also checks that lock rose in gear 2 only.
 // Standard output carries two lines, "failures = N" (failed checks) and "listed_misses = N"
 // (design targets missed, named on standard error as LISTED MISS); each failed check is named on
@@ -30,6 +33,7 @@
 #include "verilated.h"
 #include "dco_model.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -51,6 +55,21 @@ int g_failures = 0;
 long g_rail_moves = 0, g_neighbour = 0, g_carries = 0, g_runs = 0, g_slips = 0;
 int g_run_worst = 0;   // longest run of equal decisions in gear 2 with no carry's blanking
 int g_lock_worst = 0;
+
+// lock time in gear 2 (cycles after gear 2's first read) of the warm and resume runs, by ring noise
+struct LockTimes {
+    int count = 0, least = 1 << 30, most = -1;
+    double sum = 0.0;
+    void add(int t) {
+        ++count; sum += t;
+        if (t < least) least = t;
+        if (t > most) most = t;
+    }
+};
+LockTimes g_g2_lock[2][2];   // [warm, resume][ring noise 0, 0.3 ps]
+void add_g2_lock(int kind, double sigma, int after) {
+    if (after >= 0) g_g2_lock[kind][sigma > 0.0].add(after);
+}
 
 // BEGLO_TRACE=text: a cycle-by-cycle trace (standard error) of the runs whose name holds text
 bool traced(const std::string &name) {
@@ -116,7 +135,8 @@ public:
     // start of the measured part of a run (lock time, state history)
     void mark() {
         t_mark = cyc; lock_cycle = -1; acq_states_seen = false; en_low_cycles = 0;
-        g2_first = -1; g1_last_step = 0;
+        g2_first = -1; g1_last_step = 0; gear1_in_track = false; acc_entry = -1;
+        kick_entry = false;
     }
 
     // the integral (2^-7 codes) and the gear, read through Verilator's public access
@@ -133,11 +153,16 @@ public:
         // captured at the last fall, read at this rise (or the case's forced decision)
         bool dec_in = force_dec >= 0 ? force_dec != 0 : loop.dec_held;
         dut->dec = dec_in;
+        dec_read = dec_in;
         dut->clk_ref = 1;
         dut->eval();
         // the latch's two-sided kick: the last capture's for the first half, this one's after
         double kick = Loop::kick_frac(dut->kick_en, loop.dec_held, cmp);
         if (drift != 0.0) dco_shift(drift);
+        // held error: the target put back each cycle held_ps a cycle away from acc (kick's mean in)
+        if (held && dut->state == ST_TRACK)
+            dco.place(dut->c, acc() / 128.0 + 0.5 * DcoModel::KICK_LSB
+                      + held_ps / (dut->n * dco.lsb[dut->c]), dut->n);
         loop.cycle(dut->n, dut->c, dut->f, kick, restarted);
         dut->clk_ref = 0;
         dut->eval();
@@ -172,6 +197,13 @@ public:
                 g2_last_g1 = g1_last_step;
             }
         }
+        // a resume enters tracking in gear 2: its first read is the next rise
+        if (st0 != ST_TRACK && dut->state == ST_TRACK) {
+            acc_entry = acc();
+            kick_entry = dut->kick_en;
+            if (gear2() && g2_first < 0) g2_first = int(cyc - t_mark) + 1;
+        }
+        if (dut->state == ST_TRACK && !gear2()) gear1_in_track = true;
         if (dut->lock && !lock0 && !gear2()) lock_in_gear1 = true;
         if (dut->state >= 1 && dut->state <= 4) acq_states_seen = true;
         if (st0 == 3 && dut->state == 3 && dc != 0) ++g_rail_moves;   // D5: a fine rail reading
@@ -232,9 +264,15 @@ public:
     int slips = 0, run_len = 0, run_worst = 0, since_carry = 1000000;
     bool dec_last = false;
     int force_dec = -1;           // >= 0: the decision the logic reads (the loop opened)
-    int g2_first = -1;            // cycles from the mark to the first change to gear 2
+    int g2_first = -1;            // cycles from the mark to gear 2's first read
     int g1_last_step = 0, g2_jump = 0, g2_last_g1 = 0;   // |acc steps|, 2^-7 codes
     bool lock_in_gear1 = false;   // lock rose in gear 1
+    bool gear1_in_track = false;  // tracking in gear 1 since the mark
+    int acc_entry = -1;           // acc as tracking starts (2^-7 codes)
+    bool kick_entry = false;      // kick_en as tracking starts: comparison 1's capture kicks
+    bool dec_read = false;        // the decision the logic read at the last rise
+    bool held = false;            // re-apply a frequency error every cycle in tracking
+    double held_ps = 0.0;         // that error, ps a reference cycle (+ = DCO slow)
     double phase_max = 0.0;   // ps, largest |phase error| in tracking once locked
     bool trace = false;
     std::vector<double> tail_f;
@@ -332,6 +370,8 @@ void case_warm() {
         }
         r.run(600);
         r.check_locked(name, 200);
+        add_g2_lock(0, SIGMA,
+                    r.g2_first >= 0 && r.lock_cycle >= 0 ? r.lock_cycle - r.g2_first : -1);
         check(!r.acq_states_seen, name, "no acquisition state after the warm-start write",
               r.acq_states_seen, 0);
         check(r.en_low_cycles == 1, name, "one aligned restart (en low one cycle)",
@@ -486,6 +526,8 @@ void case_gears() {
             check((r.read(4) & 0x08) != 0, name, "STATUS.gear reads 2 at the end", r.read(4), 8);
             if (r.g2_first > worst) worst = r.g2_first;
             r.check_locked(name, 200);
+            add_g2_lock(0, SIGMA, r.g2_first >= 0 && r.lock_cycle >= 0 ? r.lock_cycle - r.g2_first
+                                                                         : -1);
         }
     std::fprintf(stderr, "gears: gear 2 at most %d cycles after the warm restart\n", worst);
 }
@@ -535,6 +577,7 @@ void case_lock2() {
             int after = r.lock_cycle - r.g2_first;
             check(r.g2_first >= 0 && r.lock_cycle >= 0 && after >= 16, name,
                   "lock in gear 2, no sooner than 16 cycles after gear 2 begins", after, 16);
+            add_g2_lock(0, sg, r.g2_first >= 0 && r.lock_cycle >= 0 ? after : -1);
             // the architecture's 16..32 cycles: a target (gear 1 hands over up to half a code of
             // frequency and gear 2's integral pulls it in at 2^-4..2^-7 a cycle)
             target(after <= 32, name, "lock within 32 cycles of gear 2's start", after, 32);
@@ -577,6 +620,149 @@ void case_lock2() {
         }
 }
 
+// resume at N = 20 as the loop decks make it: BAND, FINE, FRAC, then CTRL = 0x83 (preset enable,
+// resume and restart), one write a rise from the third rise after rst_n rises; the mark is the
+// CTRL write
+void resume_start(Run &r, int c, int fine, int frac) {
+    r.reset();
+    r.write(1, 0x80 | c);
+    r.write(2, fine);
+    r.write(8, frac);
+    r.mark();
+    r.write(3, 0x83);
+}
+
+// the settled state of a target code: acc with the kick's mean taken out, 2^-7 codes
+int settled_acc(double code) {
+    return int(std::lround((code - 0.5 * DcoModel::KICK_LSB) * 128.0));
+}
+
+// resume: gear 2 from the first comparison read (the fourth rise after the write), never gear 1;
+// acc = {FINE, FRAC} as tracking starts; lock 16..32 cycles into gear 2; mean f on the target
+void case_resume() {
+    for (double sg : {0.0, SIGMA})
+        for (double fr : {0.0, 0.15, 0.3, 0.45, 0.55, 0.7, 0.8, 0.9}) {
+            std::string name = nm("resume seed=%d sigma=%d/10 target=+%.2f", 131, int(sg * 10), fr);
+            Run r(131 + int(fr * 100), 0.0, sg);
+            r.trace = traced(name);
+            r.dco.place(40, 150.0 + fr, 20);
+            int stored = settled_acc(150.0 + fr);
+            resume_start(r, 40, stored >> 7, stored & 127);
+            r.run(400);
+            check(r.acc_entry == stored, name, "acc = {FINE, FRAC} as tracking starts (2^-7 codes)",
+                  r.acc_entry, stored);
+            check(r.g2_first == 4, name,
+                  "gear 2 from the first comparison read (rise 4 after CTRL)", r.g2_first, 4);
+            check(!r.gear1_in_track, name, "never gear 1", r.gear1_in_track, 0);
+            check(r.kick_entry, name, "kick_en on the rise of comparison 1", r.kick_entry, 1);
+            check(!r.acq_states_seen, name, "no acquisition state", r.acq_states_seen, 0);
+            check(r.en_low_cycles == 1, name, "one aligned restart (en low one cycle)",
+                  r.en_low_cycles, 1);
+            check(r.dut->c == 40, name, "c as written", r.dut->c, 40);
+            check((r.read(4) & 0x08) != 0, name, "STATUS.gear reads 2", r.read(4), 8);
+            int after = r.lock_cycle - r.g2_first;
+            check(r.lock_cycle >= 0 && after >= 16, name,
+                  "lock no sooner than 16 cycles after gear 2 begins", after, 16);
+            target(r.lock_cycle >= 0 && after <= 32, name,
+                   "lock within 32 cycles of gear 2's start", after, 32);
+            add_g2_lock(1, sg, r.lock_cycle >= 0 ? after : -1);
+            r.check_locked(name, 200);
+        }
+
+    // the bus, on a resumed loop in lock: FRAC and CTRL[1] read back; writes to 9..15 change no
+    // register and restart nothing, and 9..15 read 0; CTRL = 0x83 without the band override
+    // acquires as a cold start
+    std::string name = "resume registers";
+    Run r(141, 0.0, SIGMA);
+    r.trace = traced(name);
+    r.dco.place(40, 150.3, 20);
+    int stored = settled_acc(150.3);
+    resume_start(r, 40, stored >> 7, stored & 127);
+    r.run(200);
+    check(r.read(8) == (stored & 127), name, "FRAC reads as written", r.read(8), stored & 127);
+    check(r.read(3) == 0x03, name, "CTRL = 0x83 reads 0x03", r.read(3), 0x03);
+    r.write(8, 0xD5);
+    check(r.read(8) == 0x55, name, "FRAC holds 7 bits", r.read(8), 0x55);
+    const int rw[] = {0, 1, 2, 3, 8};
+    int before[5];
+    for (int k = 0; k < 5; ++k) before[k] = r.read(rw[k]);
+    r.mark();
+    for (int a = 9; a <= 15; ++a) r.write(a, 0xFF);
+    r.run(8);
+    bool same = true, zero = true;
+    for (int k = 0; k < 5; ++k)
+        if (r.read(rw[k]) != before[k]) same = false;
+    for (int a = 9; a <= 15; ++a)
+        if (r.read(a) != 0) zero = false;
+    check(same, name, "writes to 9..15 change no register", same, 1);
+    check(r.en_low_cycles == 0 && r.dut->state == ST_TRACK && r.dut->lock, name,
+          "writes to 9..15 restart nothing", r.en_low_cycles, 0);
+    check(zero, name, "addresses 9..15 read 0", zero, 1);
+    r.write(1, 40);
+    r.mark();
+    r.write(3, 0x83);
+    r.run(1600);
+    check(r.acq_states_seen, name, "no band override: CTRL = 0x83 acquires", r.acq_states_seen, 1);
+    r.check_locked("resume registers, no override", LOCK_LIMIT);
+}
+
+// held: a frequency error of 0.2 ps a reference cycle re-applied every cycle (the target follows
+// acc, so the integral can't remove it), in a band whose kick is about +-0.27 ps a cycle at
+// N = 20: the kick alone holds the phase and the decisions reverse, yet lock must not rise. Run at
+// ring noise 0 and 0.05 ps: from about 0.1 ps on, 16 decisions do not always tell a held 0.2 ps
+// from the noise, and from about 0.15 ps the kick no longer holds 0.2 ps (runs slip to gear 1).
+// The same runs with no error lock: the re-applied target itself does not prevent lock.
+void held_run(uint64_t seed, double sigma, double err) {
+    const int band = 57;
+    std::string name = nm("held seed=%d sigma=%d/100 error=%+.1f ps", int(seed),
+                          int(std::lround(sigma * 100)), err);
+    Run r(seed, 0.0, sigma);
+    r.trace = traced(name);
+    r.dco.place(band, 130.4, 20);
+    int stored = settled_acc(130.4);
+    r.held = true;
+    r.held_ps = err;
+    resume_start(r, band, stored >> 7, stored & 127);
+    double kick = 0.5 * 20 * DcoModel::KICK_LSB * r.dco.lsb[band];
+
+    // the decisions read in gear 2: the most reversals and the least |sum of d| in any 16
+    std::vector<int> d;
+    int revs_most = 0, bal_least = 99;
+    double phase_max = 0.0;
+    for (int i = 0; i < 2000; ++i) {
+        r.tick();
+        if (r.dut->state != ST_TRACK || int(r.cyc - r.t_mark) <= r.g2_first) continue;
+        d.push_back(r.dec_read ? 1 : -1);
+        if (d.size() > 32) phase_max = std::max(phase_max, std::fabs(r.loop.phase));
+        if (d.size() < 16) continue;
+        int revs = 0, bal = 0;
+        for (size_t j = d.size() - 16; j < d.size(); ++j) {
+            bal += d[j];
+            if (j > d.size() - 16 && d[j] != d[j - 1]) ++revs;
+        }
+        if (revs > revs_most) revs_most = revs;
+        if (std::abs(bal) < bal_least) bal_least = std::abs(bal);
+    }
+    std::fprintf(stderr, "%s: kick +-%.3f ps, |e| <= %.1f ps, most reversals in 16 cycles %d, "
+                 "least |sum of d| in 16 %d, lock at cycle %d\n", name.c_str(), kick, phase_max,
+                 revs_most, bal_least, r.lock_cycle);
+    if (err == 0.0) {
+        r.check_locked(name, 200);
+        return;
+    }
+    check(!r.gear1_in_track, name, "gear 2 throughout", r.gear1_in_track, 0);
+    check(phase_max <= 10.0, name, "the kick holds the phase (|e| <= 10 ps), ps", phase_max, 10.0);
+    check(revs_most >= 2, name, "2 reversals in 16 cycles reached", revs_most, 2);
+    check(r.lock_cycle < 0, name, "no lock on an error held by the kick", r.lock_cycle, -1);
+}
+
+void case_held() {
+    for (double err : {-0.2, 0.0, 0.2}) held_run(101, 0.0, err);
+    for (uint64_t seed = 101; seed <= 104; ++seed)
+        for (double err : {-0.2, 0.2}) held_run(seed, 0.05, err);
+    held_run(101, 0.05, 0.0);
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -585,7 +771,7 @@ int main(int argc, char **argv) {
         {"cold", case_cold}, {"sweep", case_sweep}, {"ends", case_ends}, {"warm", case_warm},
         {"refuse", case_refuse}, {"override", case_override}, {"lol", case_lol},
         {"drift", case_drift}, {"gears", case_gears}, {"sigma_delta", case_sigma_delta},
-        {"lock2", case_lock2},
+        {"lock2", case_lock2}, {"resume", case_resume}, {"held", case_held},
     };
     for (auto &k : cases) {
         int before = g_failures, checks = g_checks;
@@ -598,6 +784,15 @@ int main(int argc, char **argv) {
                  "(%.2f us); gear 2 back to gear 1 on a run %ld times; longest run of equal "
                  "decisions in gear 2 outside a carry %d\n", g_runs, g_checks, g_rail_moves,
                  g_neighbour, g_carries, g_lock_worst, g_lock_worst * 0.004, g_slips, g_run_worst);
+    const char *kinds[2] = {"warm", "resume"};
+    for (int k = 0; k < 2; ++k)
+        for (int n = 0; n < 2; ++n) {
+            const LockTimes &t = g_g2_lock[k][n];
+            if (t.count)
+                std::fprintf(stderr, "lock time in gear 2, %s runs at ring noise %s ps: %d runs, "
+                             "%d..%d cycles after gear 2 begins (mean %.1f)\n", kinds[k],
+                             n ? "0.3" : "0", t.count, t.least, t.most, t.sum / t.count);
+        }
     std::printf("failures = %d\n", g_failures);
     std::printf("listed_misses = %d\n", g_listed);
     return 0;

@@ -1,5 +1,5 @@
-"""Tests of model/budget.py's discrete two-gear bang-bang loop (design review D1, D8, R1): every
-figure here is an estimate of a discrete-time model, run with fixed seeds."""
+"""Tests of model/budget.py's discrete two-gear bang-bang loop (design review D1, D8, R1, T2, T5):
+every figure here is an estimate of a discrete-time model, run with fixed seeds."""
 import sys
 from pathlib import Path
 
@@ -73,3 +73,46 @@ def test_reference_phase_step_settles_in_gear2():
     bad = np.flatnonzero(~ok)
     settle = 0 if bad.size == 0 else int(bad[-1]) + 1
     assert settle <= 40, f"settles in {settle} cycles"
+
+
+KICK_TT = 0.54                  # ps a kick period: +-0.27 ps about its mean, the kick at tt
+
+
+def test_settled_resume_locks_in_gear2_within_16_to_32_cycles():
+    # T2, T5: a resume on a settled acc (the target's code with its fraction) reads every decision
+    # in gear 2 and locks 16..32 cycles after gear 2's first read, without noise and at 0.3 ps a
+    # period
+    for w in (0.0, 0.3):
+        for seed in budget.SEEDS:
+            run = budget.track(ALPHA, GAMMA, FSTAR, 200, code0=FSTAR, resume=True, w=w, seed=seed)
+            assert np.all(run.gear == 2)
+            assert run.acc[0] == round(FSTAR * 128) / 128     # the fraction kept
+            t = budget.gear2_lock_time(run)
+            assert t is not None and 16 <= t <= 32, f"w = {w}, seed {seed}: lock after {t} cycles"
+
+
+def test_error_held_by_the_kick_does_not_lock():
+    # T5: 0.2 ps a period of frequency error put back every period (the integral can't remove it),
+    # held by a +-0.27 ps kick alone: the phase stays within a few ps and the decisions reverse,
+    # but their balance keeps lock down for 2000 cycles; with no error the same runs lock
+    for w in (0.0, 0.05):
+        for held in (-0.2, 0.2):
+            run = budget.track(ALPHA, KICK_TT, FSTAR, 2000, code0=FSTAR, resume=True, held=held,
+                               w=w, seed=budget.SEEDS)
+            assert np.all(run.gear == 2)
+            assert np.max(np.abs(run.e[:, 32:])) <= 5.0
+            revs = np.diff(run.d, axis=1) != 0
+            assert np.all(revs[:, 32:].sum(axis=1) >= 2 * 2000 // 16)   # reversals throughout
+            assert not run.lock.any(), f"w = {w}, held {held}: lock"
+        run = budget.track(ALPHA, KICK_TT, FSTAR, 200, code0=FSTAR, resume=True, held=0.0, w=w,
+                           seed=budget.SEEDS)
+        assert run.lock[:, -1].all()
+
+
+def test_ring_down_does_not_lock():
+    # a 40 ps phase offset at a resume slews back in gear 2 with no reversal: no lock until it is in
+    for d0 in (-40.0, 40.0):
+        run = budget.track(ALPHA, GAMMA, FSTAR, 400, d0=d0, code0=FSTAR, resume=True)
+        back = int(np.argmax(np.abs(run.e) <= 5.0))
+        assert back > 16 and not run.lock[:back].any()
+        assert run.lock[-1]

@@ -22,12 +22,18 @@ under "Results"; a figure not in that table is named with the run that made it.
 | 0 | RATIO | [4:0] N, 10..20, reset 20; a valid write restarts acquisition; any other value is refused (N kept, error set) |
 | 1 | BAND | [7] band override, [5:0] c |
 | 2 | FINE | [7:0] fine preset f, reset 128 |
-| 3 | CTRL | [0] fine preset enable; [6] write 1 clears LOL and error; [7] write 1 restarts |
+| 3 | CTRL | [0] fine preset enable; [1] resume; [6] write 1 clears LOL and error; [7] write 1 restarts |
 | 4 | STATUS | [0] lock, [1] LOL, [2] error, [3] gear 2, [7:4] state |
 | 5, 6, 7 | read only | c, f, band step in use by the drift carry |
+| 8 | FRAC | [6:0] fraction preset: the accumulator's 7 bits below the fine code, for a resume; reset 0 |
+| 9..15 | | read 0; writes are ignored |
 
-With BAND[7] and CTRL[0] set, a restart skips acquisition (warm start: one aligned restart on the
-written codes, then tracking). The loop bench starts this way.
+With BAND[7] and CTRL[0] set and CTRL[1] clear, a restart skips acquisition (warm start: one
+aligned restart on the written codes, then tracking from gear 1). The loop bench starts this way.
+With BAND[7] and CTRL[1] set, a restart resumes a stored state: the same aligned restart, then
+tracking in gear 2 from the first comparison on c = BAND[5:0] and an accumulator of FINE + FRAC/128,
+at the settled integral step of 2^-7 code a cycle. CTRL = 0x83 after BAND, FINE and FRAC starts
+it in one write.
 
 ## Loop
 

@@ -1,4 +1,4 @@
-# BEGLO: make test (the test command), make signoff (the sign-off run), make cosim, make plots.
+# BEGLO: make test (the test command), make signoff (the sign-off run), make cosim, make va, make plots.
 SHELL := /bin/bash
 PYTHON ?= python3
 
@@ -12,22 +12,24 @@ deps:
 	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-pytest: deps
+pytest: deps va
 	$(PYTHON) -m pytest -q tests
 
 # The project's sign-off; its last line is the verdict (only SIGNOFF PASS is signed off).
 signoff: deps
 	signoff run -j 8 signoff/beglo.toml
 
-# The lock transient plot from a loop bench run folder (transistors beside the model), e.g.
-#   make plots LOOP_RUN=build/signoff/beglo/spec/loop/tt RUN_NAME="signoff run of commit X, tt"
-LOOP_RUN ?= build/signoff/beglo/spec/loop/tt
-RUN_NAME ?= loop bench run in $(LOOP_RUN)
-PLOT ?= plots/lock_tt.png
+# The lock transient plot from a tloop or loop bench run folder, beside the model's run, e.g.
+#   make plots BENCH=tloop LOOP_RUN=build/signoff/beglo/spec/tloop/tt RUN_NAME="sign-off run of commit X, tt"
+BENCH ?= tloop
+LOOP_RUN ?= build/signoff/beglo/spec/$(BENCH)/tt
+RUN_NAME ?= $(BENCH) bench run in $(LOOP_RUN)
+PLOT ?= plots/lock_$(BENCH)_tt.png
 plots: deps
-	$(PYTHON) model/plot_loop.py $(LOOP_RUN) $(PLOT) "$(RUN_NAME)" 30
+	$(PYTHON) model/plot_loop.py $(LOOP_RUN) $(PLOT) "$(RUN_NAME)" --bench $(BENCH)
 
 clean:
 	rm -rf build
 
 include rtl/rtl.mk
+include model/model.mk

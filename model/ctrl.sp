@@ -1,6 +1,6 @@
 * ctrl: beglo_ctrl (rtl/beglo_ctrl.sv) for the ngspice decks, run by Verilator through d_cosim.
 * The shared library is built by `make cosim` into build/cosim/beglo_cosim.so; the deck's runner
-* copies it into the deck's folder (ngspice's working directory), as model/div_beh.sp's .vvp is.
+* copies it into the deck's folder (ngspice's working directory).
 * Inputs are read at vdd/2 by adc_bridge; outputs swing 0..vdd from dac_bridge. The pin order of
 * the d_cosim instance is the bit order of rtl/beglo_cosim.sv's vectors, most significant first.
 * rdata, err and state stay inside (read them through the Verilator bench); gear is STATUS[3].

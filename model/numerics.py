@@ -29,6 +29,7 @@ from __future__ import annotations
 TREF = 4e-9
 MAXSTEP = 4e-12
 MODEL_MAXSTEP = 1e-12
+FINE_STEP = 1e-12     # 200 steps a 5 GHz period, where a run reads period changes of 0.01 %
 OPTIONS = "method=trap reltol=1e-3 chgtol=1e-16 xmu=0.5 klu minbreak=1e-14"
 SPICEINIT = "set xtrtol=7"
 BP_BEFORE, BP_AFTER, BP_STEP = 40e-12, 120e-12, 4e-12
@@ -47,3 +48,10 @@ def breakpoints(ref_rises, tstop):
                 last = t
     body = " ".join(pts)
     return [f"Vbp nbp 0 pwl({body})", "Rbp nbp 0 1k"]
+
+
+def dense(t0, t1, step=FINE_STEP):
+    """A second dummy source with a point every step from t0 to t1: no step there is longer."""
+    n = int((t1 - t0) / step)
+    body = " ".join(f"{t0 + j * step:.7e} {(j & 1) * 1e-3:g}" for j in range(n + 1))
+    return [f"Vbq nbq 0 pwl(0 0 {body})", "Rbq nbq 0 1k"]

@@ -1,13 +1,5 @@
-"""Plot of the loop bench's lock transient: the transistor loop beside the model, from the
-loop_edges.txt files that model/loop.py leaves in its run folder and in its model/ subfolder.
-Phase error e = fb - ref, and the codes f and c, against time; gear 2 shaded, the lock flag's rise and
-the +10 ps reference step marked. Writes a small PNG; the title names the run that made it.
-
-    python3 model/plot_loop.py RUN_FOLDER plots/lock_tt.png "title naming the run" [TMIN_NS]
-
-TMIN_NS (default 20; make plots gives 30, after the first comparison) leaves out the edges before the warm restart (the cold start that the register
-writes interrupt).
-"""
+"""BEGLO lock transient plot."""
+import argparse
 import sys
 from pathlib import Path
 
@@ -18,10 +10,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
+import deck  # noqa: E402
+import figures  # noqa: E402
 
 
-def panel(ax_e, ax_f, src, label, tmin):
+def panel(ax_e, ax_f, src, label, tmin, window):
     t, e, c, f, lk, g2 = np.loadtxt(src, unpack=True)
     keep = t >= tmin
     t, e, c, f, lk, g2 = t[keep], e[keep], c[keep], f[keep], lk[keep], g2[keep]
@@ -31,7 +24,7 @@ def panel(ax_e, ax_f, src, label, tmin):
         if lk.any():
             t_lock = t[np.argmax(lk > 0)]
             ax.axvline(t_lock, color="C2", lw=0.8)
-            ax.axvline(t_lock + loop.Rules.window * loop.TREF * 1e9, color="C3", lw=0.8, ls="--")
+            ax.axvline(t_lock + window * deck.TREF * 1e9, color="C3", lw=0.8, ls="--")
         ax.grid(alpha=0.3)
     ax_e.plot(t, e, ".-", ms=2, lw=0.6)
     ax_e.set_title(label, fontsize=9)
@@ -44,16 +37,31 @@ def panel(ax_e, ax_f, src, label, tmin):
 
 
 def main():
-    folder, dst, title = Path(sys.argv[1]), sys.argv[2], sys.argv[3]
-    tmin = float(sys.argv[4]) if len(sys.argv) > 4 else 20.0
+    ap = argparse.ArgumentParser(description="the lock transient of a loop run beside the model's")
+    ap.add_argument("run", help="a tloop or loop bench run folder")
+    ap.add_argument("png")
+    ap.add_argument("title", help="names the run that made the plot")
+    ap.add_argument("--bench", choices=["tloop", "loop"], default="tloop")
+    ap.add_argument("--tmin", type=float, default=30.0, help="ns: edges before this are left out")
+    a = ap.parse_args()
+
+    # take the run and its model, each with its own window
+    folder = Path(a.run)
+    if a.bench == "tloop":
+        run, label, window = folder / "loop_edges.txt", "whole transistor loop", figures.WholeRules.window
+    else:
+        run, label, window = folder / "settle" / "loop_edges.txt", "settling run", figures.Rules.window
+    print(f"plot: {run} beside {folder / 'model' / 'loop_edges.txt'}", file=sys.stderr)
+
     fig, axes = plt.subplots(2, 2, figsize=(8.0, 4.6), sharex="col", dpi=100)
-    panel(axes[0, 0], axes[1, 0], folder / "model" / "loop_edges.txt", "model (behavioural blocks)", tmin)
-    panel(axes[0, 1], axes[1, 1], folder / "loop_edges.txt", "transistors", tmin)
+    panel(axes[0, 0], axes[1, 0], folder / "model" / "loop_edges.txt", "model (behavioural blocks)", a.tmin, window)
+    panel(axes[0, 1], axes[1, 1], run, label, a.tmin, window)
     axes[0, 0].set_ylabel("fb - ref (ps)")
     axes[1, 0].set_ylabel("fine code f")
-    fig.suptitle(title + "\ngrey: gear 2; green: lock flag; red dashed: +10 ps reference step", fontsize=8)
+    fig.suptitle(a.title + "\ngrey: gear 2; green: lock flag; red dashed: +10 ps reference step", fontsize=8)
     fig.tight_layout()
-    fig.savefig(dst)
+    fig.savefig(a.png)
+    print(f"plot: wrote {a.png}", file=sys.stderr)
 
 
 if __name__ == "__main__":

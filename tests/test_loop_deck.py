@@ -1,73 +1,111 @@
-"""The loop deck of model/loop.py: the transistor deck holds no behavioural block, the seed deck
-swaps each block, and the reference and bus sources say what the logic expects."""
+"""The loop decks: the transistor decks hold no behavioural block, the sources say what the logic
+expects, and the figures read only in lock."""
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
+import deck  # noqa: E402
+import figures  # noqa: E402
 import loop  # noqa: E402
+import numerics  # noqa: E402
 
-ALL = set(loop.BLOCKS)
+POINTS = {"c5": 53, "f5": 150.4, "tstart": 28e-12, "div_latency": 21e-12,
+          "fine": {"c": 53, "codes": [138, 142, 146, 150, 154, 158, 162],
+                   "periods": [200.5e-12 - 0.041e-12 * (k - 150) for k in [138, 142, 146, 150, 154, 158, 162]]}}
+H, N = Path("header.spice"), Path("cells.spice")
 
 
-def deck_text(blocks):
-    return loop.deck(Path("header.spice"), Path("cells.spice"), blocks, 53, 128, loop.Timing(),
-                     800e-9, done_cycles=60)
+BEHAVIOURAL = re.compile(r"\b(dco_pd|div_pd|dco_beh|div_beh|pfd_beh|gfilt_beh|uo_latch_beh|outbuf_beh)\b")
+
+
+def models_of(text):
+    return set(re.findall(r"(?m)^X\S+ .* (\w+)$", text))
 
 
 def test_transistor_top_has_no_behavioural_block():
-    top = loop.top_text(ALL)
-    assert "_beh" not in top
-    deck = deck_text(ALL)
-    assert "_beh" not in deck
-    # the leaf cells come from the netlist, the parents from cells/
-    assert ".include cells.spice" in deck
-    assert f".include {ROOT / 'cells' / 'dco.sp'}" in deck
-    assert f".include {ROOT / 'cells' / 'div.sp'}" in deck
-    # the only behavioural part left is the co-simulated logic
-    assert re.search(r"(?m)^Xctl .* ctrl$", deck, re.S) or "lock lol ctrl" in deck
+    top = deck.top_text({})
+    assert not BEHAVIOURAL.search(top)
+    assert models_of(top) == {"dco", "div", "pfd", "gfilt", "uo_latch", "outbuf"}
 
 
-def test_every_block_instance_is_a_transistor_cell():
-    top = loop.top_text(ALL)
-    models = set(re.findall(r"(?m)^X\S+ .* (\w+)$", top))
-    assert models == {"dco", "div", "pfd", "gfilt", "uo_latch", "outbuf"}
+@pytest.mark.parametrize("which", ["ten", "whole"])
+def test_ten_cycle_and_whole_decks_hold_no_behavioural_block(which):
+    if which == "ten":
+        text, _ = loop.ten_cycle_deck(H, N, POINTS)
+    else:
+        text, _ = loop.locked_deck(H, N, {}, None, deck.resume_writes(53, 150.4), 49e-12, loop.WHOLE_E0_PS,
+                                   figures.WholeRules, min_cycles=loop.WHOLE_CYCLES)
+    assert not BEHAVIOURAL.search(text) and "osdi" not in text
+    # nothing of model/ but the logic's co-simulation
+    assert [x for x in re.findall(r"(?m)^\.include (\S+)", text) if "/model/" in x] == [str(ROOT / "model" / "ctrl.sp")]
+    assert ".include cells.spice" in text
+    assert f".include {ROOT / 'cells' / 'dco.sp'}" in text and f".include {ROOT / 'cells' / 'div.sp'}" in text
+    # the only part that is not a transistor cell is the co-simulated logic
+    assert re.search(r"(?m)^\+ .* ctrl$", text)
+    assert f".options {numerics.OPTIONS}" in text and "Vbp nbp 0 pwl(" in text
+    assert re.search(r"(?m)^\.tran .* uic$", text)
 
 
-def test_seed_deck_swaps_every_block():
-    top = loop.top_text(set())
-    models = set(re.findall(r"(?m)^X\S+ .* (\w+)$", top))
-    assert models == {b[2] for b in loop.BLOCKS.values()}
-    deck = deck_text(set())
-    assert ".include cells.spice" not in deck
+def test_stop_reads_a_saved_vector():
+    text, _ = loop.locked_deck(H, N, {}, None, deck.resume_writes(53, 150.4), 49e-12, loop.WHOLE_E0_PS,
+                               figures.WholeRules, min_cycles=loop.WHOLE_CYCLES)
+    assert "stop when v(done) > 0.5" in text
+    save = next(x for x in text.splitlines() if x.startswith(".save"))
+    assert " v(done) " in save and " v(tl) " in save
+    assert re.search(r"(?m)^Bdone done 0 V = v\(tl\) > [0-9.]+ && time > [0-9.e-]+ \? 1 : 0$", text)
 
 
-def test_one_block_swapped():
-    top = loop.top_text({"pfd"})
-    models = set(re.findall(r"(?m)^X\S+ .* (\w+)$", top))
-    assert "pfd" in models and "pfd_beh" not in models and "dco_beh" in models
+def test_swapped_blocks():
+    top = deck.top_text(loop.PHASE_SWAPS)
+    assert models_of(top) == {"dco_pd", "div_pd", "pfd", "gfilt", "uo_latch", "outbuf_beh"}
+    top = deck.top_text(loop.MODEL_SWAPS)
+    assert models_of(top) == {"dco_pd", "div_pd", "pfd_beh", "gfilt_beh", "uo_latch_beh", "outbuf_beh"}
+    with pytest.raises(RuntimeError):
+        deck.top_text({"nosuch": "x"})
 
 
-def test_reference_step():
-    pwl = loop.ref_pwl(100e-9, 50e-9, 50.0)
-    pts = np.array([[float(a.replace("{vdd}", "0.7")) for a in p.split()]
-                    for p in re.findall(r"(\S+ \S+)(?= |\))", pwl[4:])])
-    t, v = pts[:, 0], pts[:, 1]
-    rises = t[1:][(v[1:] > 0.35) & (v[:-1] < 0.35)]
+def test_reference_shifts():
+    rises = np.array(deck.ref_rises(100e-9, [(8, 37.0), (13, 16.0)]))
     d = np.diff(rises)
-    assert np.allclose(d[rises[1:] < 50e-9], 4e-9)
-    # one period 50 ps longer at the step, then 4 ns again
-    assert np.isclose(d.max(), 4e-9 + 50e-12)
-    assert np.allclose(d[rises[1:] > 56e-9], 4e-9)
+    assert np.allclose(rises[:8], (np.arange(8) + 0.5) * 4e-9)
+    assert np.isclose(d[7], 4e-9 + 37e-12) and np.isclose(d[12], 4e-9 + 16e-12)
+    assert np.allclose(np.delete(d, [7, 12]), 4e-9)
+    # a negative shift brings the rises earlier
+    assert np.isclose(deck.ref_rises(20e-9, [(2, -5.0)])[2], 2.5 * 4e-9 - 5e-12)
 
 
-def test_bus_writes_warm_start():
-    lines = loop.bus_pwl([(1, 0x80 | 53), (2, 128), (3, 0x81)], 18e-9)
+def test_resume_writes():
+    w = deck.resume_writes(53, 150.40)
+    assert w == [(1, 0x80 | 53), (2, 150), (8, 51), (3, 0x83)]
+    assert deck.resume_writes(53, 150.999)[1:3] == [(2, 151), (8, 0)]
+    assert deck.resume_writes(53, 150.4, frac=64)[2] == (8, 64)
+    with pytest.raises(ValueError):
+        deck.resume_writes(64, 10.0)
+    t = deck.Timing(len(w))
+    # CTRL over rise 5, restart on rise 7, comparison 1 on rise 8
+    assert (t.ctrl, t.restart, t.first_cmp) == (5, 7, 8)
+
+
+def test_ten_cycle_deck_places_its_comparisons():
+    text, t_restart = loop.ten_cycle_deck(H, N, POINTS)
+    assert np.isclose(t_restart, 7.5 * 4e-9)
+    # the first comparison sees d0 - shift = m + 8 ps: the reference's rise 8 is later by d0 - m - 8
+    d0 = 49.0
+    rises = deck.ref_rises(80e-9, [(8, d0 - deck.M_PS - 8.0), (13, 16.0)])
+    ln = next(x for x in text.splitlines() if x.startswith("Vrefa"))
+    assert f"{rises[8] - 5e-12:.6e}" in ln and f"{rises[13] - 5e-12:.6e}" in ln
+
+
+def test_bus_writes_resume():
+    writes = deck.resume_writes(53, 150.4)
+    lines = deck.bus_pwl(writes, 10e-9)
     names = [ln.split()[0] for ln in lines]
-    assert names == ["Vwe", "Va2", "Va1", "Va0"] + [f"Vd{k}" for k in range(7, -1, -1)]
+    assert names == ["Vwe", "Va3", "Va2", "Va1", "Va0"] + [f"Vd{k}" for k in range(7, -1, -1)]
 
     def level(name, at):
         ln = next(x for x in lines if x.split()[0] == name)
@@ -78,31 +116,20 @@ def test_bus_writes_warm_start():
                 val = 1 if vv == "{vdd}" else 0
         return val
 
-    # each write is held over its reference rise: 18, 22, 26 ns (the deck's warm start: BAND, FINE,
-    # then CTRL = 0x81, preset enable and restart)
-    for j, (addr, data) in enumerate([(1, 0x80 | 53), (2, 128), (3, 0x81)]):
-        at = 18e-9 + j * 4e-9
+    for j, (addr, data) in enumerate(writes):
+        at = 10e-9 + j * 4e-9
         assert level("Vwe", at) == 1
-        got_a = level("Va2", at) << 2 | level("Va1", at) << 1 | level("Va0", at)
+        got_a = sum(level(f"Va{k}", at) << k for k in range(4))
         got_d = sum(level(f"Vd{k}", at) << k for k in range(8))
         assert (got_a, got_d) == (addr, data)
-    assert level("Vwe", 30e-9) == 0
-
-
-def test_deck_runs_at_the_loop_numerics():
-    import numerics
-    deck = deck_text(ALL)
-    assert f".options {numerics.OPTIONS}" in deck
-    assert "Vbp nbp 0 pwl(" in deck
-    # the supply ramps from a zero start, as the block benches start (uic)
-    assert re.search(r"(?m)^\.tran .* uic$", deck)
+    assert level("Vwe", 10e-9 + 4 * 4e-9) == 0
 
 
 def synthetic_run(t_lock, e_of_k, n=120, t_gear2=10e-9, vdd=0.7):
     """Vectors of a made-up run: ref rises at (k + 0.5) TREF, fb at e_of_k(k) ps from them, the lock
     flag rising at t_lock (None: never) with the deck's lock clock tl (ns since then), gear 2 from
     t_gear2, an out clock at exactly 20 x the reference."""
-    T = loop.TREF
+    T = deck.TREF
     t = np.arange(0.0, n * T, 2e-12)
 
     def clock(edges, period):
@@ -125,27 +152,33 @@ def synthetic_run(t_lock, e_of_k, n=120, t_gear2=10e-9, vdd=0.7):
     return v
 
 
-T0 = 2.5 * loop.TREF   # the first comparison after the restart, for d0
+T0 = 2.5 * deck.TREF   # the first comparison after the restart, for d0
+
+
+class Short(figures.Rules):
+    """A 32-cycle window, as the whole loop reads it, with the binding row's 64 for phase_pp."""
+    window = 32
+    after = 24
 
 
 def test_no_lock_no_figures():
     v = synthetic_run(None, lambda k: 3.0)
-    res, _, why = loop.lock_figures(v, 0.7, T0, loop.Rules)
+    res, _, why = figures.lock_figures(v, 0.7, T0, figures.Rules)
     assert why and res["locked_ns"] == -1
     assert "spe_ps" not in res and "pe_pp_ps" not in res and "power_mw" not in res and "ferr_ppm" not in res
 
 
 def test_run_ending_before_the_window_gives_no_figures():
     # lock rises 20 cycles before the run ends: fewer than Rules.window cycles in lock
-    v = synthetic_run(99.5 * loop.TREF + 25e-12, lambda k: 3.0)
-    res, _, why = loop.lock_figures(v, 0.7, T0, loop.Rules)
-    assert why and "spe_ps" not in res and res["lock_cycles"] < loop.Rules.window
+    v = synthetic_run(99.5 * deck.TREF + 25e-12, lambda k: 3.0)
+    res, _, why = figures.lock_figures(v, 0.7, T0, figures.Rules)
+    assert why and "spe_ps" not in res and res["lock_cycles"] < figures.Rules.window
 
 
 def test_ring_down_in_the_window_gives_no_figures():
     # a phase still moving 6 ps across the window: its halves disagree by more than 2 ps
-    v = synthetic_run(40.5 * loop.TREF + 25e-12, lambda k: 10.0 - 0.2 * k)
-    res, _, why = loop.lock_figures(v, 0.7, T0, loop.Rules)
+    v = synthetic_run(40.5 * deck.TREF + 25e-12, lambda k: 10.0 - 0.2 * k)
+    res, _, why = figures.lock_figures(v, 0.7, T0, figures.Rules)
     assert why and "halves" in why and "spe_ps" not in res
 
 
@@ -157,36 +190,129 @@ def test_lock_figures_and_settling():
         if k < 73:
             return 3.0 + (1.0 if k % 2 else -1.0)
         return 3.0 + min(0.0, -10.0 + (k - 73))
-    v = synthetic_run(40.5 * loop.TREF + 25e-12, e, n=120)
-    res, _, why = loop.lock_figures(v, 0.7, T0, loop.Rules)
+    v = synthetic_run(40.5 * deck.TREF + 25e-12, e, n=120)
+    res, _, why = figures.lock_figures(v, 0.7, T0, Short)
     assert why is None
-    assert res["lock_cycles"] == loop.Rules.window
+    assert res["lock_cycles"] == Short.window
     # a 32-cycle window is shorter than the 64 cycles in lock that row phase_pp asks for
     assert abs(res["spe_ps"] - 3.0) < 0.1 and abs(res["pe_pp_short_ps"] - 2.0) < 0.1 and "pe_pp_ps" not in res
-    assert res["ferr_cycles"] == loop.Rules.ferr_cycles and abs(res["ferr_ppm"]) < 1.0
+    assert res["ferr_cycles"] == Short.ferr_cycles and abs(res["ferr_ppm"]) < 1.0
     assert abs(res["power_mw"] - 0.7) < 1e-6
     # the 8-cycle mean is within 2 ps of 3 ps once the recovery has gone 8 cycles past -1 ps
     assert 10 <= res["settle_cycles"] <= 20
 
 
 def test_no_ferr_where_its_span_leaves_gear_2():
-    v = synthetic_run(40.5 * loop.TREF + 25e-12, lambda k: 3.0 + (1.0 if k % 2 else -1.0), t_gear2=120e-9)
-    res, _, why = loop.lock_figures(v, 0.7, T0, loop.Rules)
+    v = synthetic_run(40.5 * deck.TREF + 25e-12, lambda k: 3.0 + (1.0 if k % 2 else -1.0), t_gear2=120e-9)
+    res, _, why = figures.lock_figures(v, 0.7, T0, figures.Rules)
     assert why is None and "spe_ps" in res and "ferr_ppm" not in res
 
 
 def test_lock_flag_falling_in_the_window_gives_no_figures():
-    v = synthetic_run(40.5 * loop.TREF + 25e-12, lambda k: 3.0 + (1.0 if k % 2 else -1.0))
+    v = synthetic_run(40.5 * deck.TREF + 25e-12, lambda k: 3.0 + (1.0 if k % 2 else -1.0))
     t = v["time"]
-    v["v(lock)"] = np.where((t > 60 * loop.TREF) & (t < 62 * loop.TREF), 0.0, v["v(lock)"])
-    res, _, why = loop.lock_figures(v, 0.7, T0, loop.Rules)
+    v["v(lock)"] = np.where((t > 60 * deck.TREF) & (t < 62 * deck.TREF), 0.0, v["v(lock)"])
+    res, _, why = figures.lock_figures(v, 0.7, T0, figures.Rules)
     assert why and "fell" in why and "spe_ps" not in res
 
 
 def test_phase_pp_over_64_cycles_in_lock():
-    class Long(loop.Rules):
+    class Long(figures.Rules):
         window = 64
-    v = synthetic_run(40.5 * loop.TREF + 25e-12, lambda k: 3.0 + (1.0 if k % 2 else -1.0), n=140)
-    res, _, why = loop.lock_figures(v, 0.7, T0, Long)
+    v = synthetic_run(40.5 * deck.TREF + 25e-12, lambda k: 3.0 + (1.0 if k % 2 else -1.0), n=140)
+    res, _, why = figures.lock_figures(v, 0.7, T0, Long)
     assert why is None and res["lock_cycles"] == 64
     assert abs(res["pe_pp_ps"] - 2.0) < 0.1 and "pe_pp_short_ps" not in res
+
+
+def ten_cycle_run(kick_sign=1.0, drop_fb=None, extra_out=None, toggle=True, vdd=0.7):
+    """Vectors of a made-up ten-cycle run: a ring whose period is a - lsb f - kick_sign K kick, f
+    toggling 150/151 each cycle (20 ps after a rise), kick = the decision captured at each fall
+    (fb late against m: 1), fb on every 20th out edge, the reference 16 ps later from comparison 6."""
+    T, lsb, K, m = deck.TREF, 0.041e-12, 0.027e-12, deck.M_PS
+    a = 200e-12 + lsb * 150.5 + K / 2
+    t_restart = 7.5 * T
+    ref = [(k + 0.5) * T for k in range(8)] + [(k + 0.5) * T + 39e-12 + (16e-12 if k >= 13 else 0) for k in range(8, 20)]
+    falls = [r + T / 2 for r in ref]
+    out, fb, kick_at = [t_restart + 30e-12], [], []    # kick_at: (time, level)
+
+    def level(t, changes, default):
+        val = default
+        for tc, lv in changes:
+            if t >= tc:
+                val = lv
+        return val
+
+    f_changes = [(r + 20e-12, 150 + (k % 2 if toggle else 0)) for k, r in enumerate(ref)]
+    while out[-1] < ref[19]:
+        n = len(out)
+        if n % 20 == 1 and n > 1:
+            fb.append(out[-1] + 21e-12)
+            # capture at the next fall: slow (fb late against m) kicks fast
+            k = int(np.argmin([abs(fb[-1] - r) for r in ref]))
+            e = (fb[-1] - ref[k]) * 1e12
+            kick_at.append((falls[k] + 15e-12, 1 if e > m else 0))
+        t = out[-1]
+        per = a - lsb * level(t, f_changes, 150) - kick_sign * K * level(t, kick_at, 0)
+        out.append(t + per)
+    if drop_fb is not None:
+        del fb[drop_fb]
+    if extra_out is not None:
+        out = sorted(out + [fb[extra_out] + 1e-9])
+    t = np.arange(0.0, ref[19] + 1e-9, 1e-12)
+
+    def clock(edges, high):
+        pts_t, pts_v = [0.0], [0.0]
+        for r in edges:
+            pts_t += [r - 3e-12, r + 3e-12, r + high - 3e-12, r + high + 3e-12]
+            pts_v += [0.0, vdd, vdd, 0.0]
+        return np.interp(t, pts_t, pts_v)
+
+    v = {"time": t, "v(ref)": clock(ref, T / 2), "v(xtop.fb)": clock(fb, 200e-12), "v(xtop.out)": clock(out, 95e-12)}
+    kt = [0.0] + [x for tc, lv in kick_at for x in (tc, tc + 1e-12)]
+    kv = [0.0] + [x for i, (tc, lv) in enumerate(kick_at) for x in ((kick_at[i - 1][1] if i else 0) * vdd, lv * vdd)]
+    v["v(xtop.kick)"] = np.interp(t, kt, kv)
+    fcode = np.array([level(x, f_changes, 150) for x in t[::1000]])
+    fgrid = np.repeat(fcode, 1000)[: t.size]
+    for b in range(8):
+        v[f"v(f{b})"] = ((fgrid >> b) & 1) * vdd
+    for b in range(6):
+        v[f"v(c{b})"] = np.full_like(t, vdd * ((53 >> b) & 1))
+    for name in ("i(vdd)", "i(v.xtop.vmdco)", "i(v.xtop.vmdiv)", "i(v.xtop.vmpd)", "i(v.xtop.vmbuf)"):
+        v[name] = np.full_like(t, -1e-3 if name == "i(vdd)" else 2.5e-4)
+    return v, t_restart, lsb, K
+
+
+def test_ten_cycles_right_loop():
+    v, t0, lsb, K = ten_cycle_run()
+    res, rows, e = figures.ten_cycles(v, 0.7, t0, 10, deck.M_PS, 1.1 * lsb, 0.8 * K)
+    assert res["count_errors"] == 0 and res["sign_errors"] == 0 and res["sign_judged"] >= 8
+    assert abs(res["run_lsb_ps"] / (lsb * 1e12) - 1) < 0.03 and abs(res["run_kick_ps"] / (K * 1e12) - 1) < 0.05
+    # the estimates' errors come out with their sign: 10 % over, 20 % under
+    assert abs(res["fit_lsb_err_pct"] - 10) < 3.5 and abs(res["fit_kick_err_pct"] + 20) < 5
+    # both decisions occur: slow before the step, fast after it
+    assert e[0] > deck.M_PS + 2 and e[-1] < deck.M_PS - 2
+
+
+def test_ten_cycles_kick_of_the_wrong_sign():
+    v, t0, lsb, K = ten_cycle_run(kick_sign=-1.0)
+    res, _, _ = figures.ten_cycles(v, 0.7, t0, 10, deck.M_PS, lsb, K)
+    assert res["sign_errors"] >= res["sign_judged"] - 1 and res["sign_judged"] >= 8
+    assert res["run_kick_ps"] < 0 and abs(res["fit_kick_err_pct"]) > 100
+
+
+def test_ten_cycles_missing_fb_edge_and_extra_out_edge():
+    v, t0, lsb, K = ten_cycle_run(drop_fb=4)
+    assert figures.ten_cycles(v, 0.7, t0, 10, deck.M_PS, lsb, K)[0]["count_errors"] >= 1
+    v, t0, lsb, K = ten_cycle_run(extra_out=3)
+    assert figures.ten_cycles(v, 0.7, t0, 10, deck.M_PS, lsb, K)[0]["count_errors"] >= 1
+
+
+def test_ten_cycles_need_two_codes_and_a_whole_run():
+    v, t0, lsb, K = ten_cycle_run(toggle=False)
+    with pytest.raises(RuntimeError, match="two of each"):
+        figures.ten_cycles(v, 0.7, t0, 10, deck.M_PS, lsb, K)
+    v, t0, lsb, K = ten_cycle_run()
+    cut = v["time"] < 60e-9
+    with pytest.raises(RuntimeError, match="reference rises"):
+        figures.ten_cycles({k: x[cut] for k, x in v.items()}, 0.7, t0, 10, deck.M_PS, lsb, K)

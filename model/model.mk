@@ -1,0 +1,19 @@
+# model/model.mk: the phase-domain DCO and divider, included by the top Makefile and run from the
+# project root.
+#   make va   build/osdi/dco_pd.osdi and build/osdi/div_pd.osdi from model/*.va by OpenVAF
+# Each model is compiled under a temporary name and renamed into place (the checkout is shared).
+
+OPENVAF  ?= openvaf
+VA_OSDI  := build/osdi/dco_pd.osdi build/osdi/div_pd.osdi
+
+.PHONY: va
+
+build/osdi/%.osdi: model/%.va
+	@command -v $(OPENVAF) >/dev/null || { echo "va: openvaf not found" >&2; exit 1; }
+	@mkdir -p build/osdi
+	@tmp=$$(mktemp build/osdi/$*.XXXXXX) && \
+	if $(OPENVAF) $< -o $$tmp.osdi > $$tmp.log 2>&1 && test -s $$tmp.osdi; \
+	then mv -f $$tmp.osdi $@ && rm -f $$tmp $$tmp.log; \
+	else cat $$tmp.log >&2; rm -f $$tmp $$tmp.osdi; echo "va: $< failed ($$tmp.log)" >&2; exit 1; fi
+
+va: $(VA_OSDI)

@@ -348,3 +348,28 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   ps a cycle here, so a 10 ps step takes about 40 cycles; row settle_agree then has no value. Open: the
   bandwidth and the kick are the next issue's (pn bench, row loop_bandwidth); a reading after 24
   cycles needs a larger kick, which the bandwidth row bounds.
+
+## The two runs and the whole loop resumed in gear 2 (review T1, T2, T4, T5)
+- **The ten transistor cycles could not read the kick at the loop deck's 4 ps steps.** The first tt
+  run (signoff sim work, scratch, codes from the search) fitted the ring's period per half reference
+  period on (f, kick) with a residual of 0.045 ps over 8..10 periods, against a kick step of
+  0.027..0.04 ps and an LSB of 0.044 ps: the LSB came out -0.01 ps and 4 of 10 decisions read as of
+  the wrong sign. Cause: the 4 ps largest step blurs the ring's phase by a few tenths of a ps from
+  cycle to cycle; the same deck with no step over 1 ps held the halves within 0.002 ps, and ran the
+  ring 1.24 ps a period faster (0.6 %), so the 4 ps search's codes put it 25 ps a cycle off lock.
+  Fix: from a cycle before the restart the ten-cycle deck holds every step to 1 ps (a dense PWL of
+  breakpoints, numerics.FINE_STEP), and the loop bench's search runs its fine band (7 codes and the
+  band's two ends) at the same step. tloop, whose 105 cycles can't afford it, keeps 4 ps throughout,
+  search included.
+- **Successive periods of the ring alternate by about 0.9 ps at tt** (in lock, 5 GHz, N = 20): the
+  divider's TSPC stages load out differently in their two states. A half read from reference edges
+  took 8 or 9 periods as e moved and jumped by the alternation. Fix: each half is read on the
+  divider's own cycle, 8 periods from a fixed out edge after the one fb follows.
+- **The search's fine points scattered by +-0.8 LSB about their line** (tests/cases/dco_points_tt.json;
+  20 and 40 periods a code put 5 GHz 0.7 code apart). Cause: the same 4 ps blur, and a 0.45-period
+  guard after a code step that left code 193 2.5 LSB off. Fix: a 3-period guard and 20 periods a code
+  (whole divider cycles); the fine run of the loop bench at 1 ps. The pytest case that holds the
+  fit to LSB/10 on those 4 ps points stays in as a listed miss (xfail).
+- **The deck's stop condition read a vector it did not save** ("v(done): no such node", 60 000 times
+  in the log): the run went on to its 1.2 us cap. Cause: v(done) dropped from .save in the rewrite.
+  Fix: saved again; a test checks that the stop reads a saved vector.

@@ -28,6 +28,14 @@ PLOT ?= plots/lock_$(BENCH)_tt.png
 plots: deps
 	$(PYTHON) model/plot_loop.py $(LOOP_RUN) $(PLOT) "$(RUN_NAME)" --bench $(BENCH)
 
+# The detector's reset sweep with the model's fb at the loop deck's numerics, the five corners in turn
+# (CORNER=x for one), e.g.  make reset-sweep CORNER=ff_cold
+.PHONY: reset-sweep
+reset-sweep: deps va
+	@fail=0; for c in $(or $(CORNER),tt ss_hot ss_cold ff_cold ff_hot); do \
+	  $(PYTHON) model/reset_sweep.py --corner $$c --dir build/reset_sweep/$$c || fail=1; \
+	done; exit $$fail
+
 clean:
 	rm -rf build
 

@@ -27,8 +27,9 @@ TEN = 10          # transistor cycles resumed in gear 2
 TEN_E0_PS = 8.0   # their first comparison at m + 8 ps
 TEN_STEP_PS = 16  # the reference 16 ps later after the fifth: e steps to about m - 8 ps
 SETTLE_E0_PS = 20.0
-WHOLE_E0_PS = 4.0
+WHOLE_E0_PS = 3.0
 WHOLE_CYCLES = 100   # tloop: reference cycles in gear 2 at least (row lock_tt's span)
+WHOLE_CAP = 116      # tloop's end, in comparisons, where lock comes late: CI's time
 
 PHASE_SWAPS = {"dco": "dco_pd", "div": "div_pd", "outbuf": "outbuf_beh"}
 MODEL_SWAPS = {**PHASE_SWAPS, "pfd": "pfd_beh", "gfilt": "gfilt_beh", "uo_latch": "uo_latch_beh"}
@@ -64,15 +65,16 @@ def save_edges(folder, v, vdd, r, e):
                header="ref edge (ns), phase error fb - ref (ps), c, f, lock, gear 2 at that edge")
 
 
-def locked_deck(header, netlist, swaps, fit_file, writes, d0, e0_ps, rules, min_cycles=0,
+def locked_deck(header, netlist, swaps, fit_file, writes, d0, e0_ps, rules, min_cycles=0, cap_cycles=260,
                 maxstep=numerics.MAXSTEP):
     """A deck read in lock: d0 taken out by a one-time reference shift after the restart, so that the
-    first comparison sees m + e0_ps, and the lock-timed step. Returns the text and the first
-    comparison's time."""
+    first comparison sees m + e0_ps, and the lock-timed step. The run ends once the step has been
+    followed for rules.after cycles and min_cycles comparisons have been made, or after cap_cycles
+    comparisons. Returns the text and the first comparison's time."""
     t = Timing(len(writes))
     shift = d0 * 1e12 - (deck.M_PS + e0_ps)
     stop_after = Timing.at(t.first_cmp + min_cycles + 1) if min_cycles else None
-    text = deck_text(header, netlist, swaps, fit_file, writes, Timing.at(t.first_cmp + 300),
+    text = deck_text(header, netlist, swaps, fit_file, writes, Timing.at(t.first_cmp + cap_cycles),
                      shifts=[(t.first_cmp, shift)], lock_step=(rules.window, rules.step_ps),
                      done_cycles=rules.window + rules.after, stop_after=stop_after, maxstep=maxstep)
     return text, Timing.at(t.first_cmp) + shift * 1e-12
@@ -92,16 +94,15 @@ def ten_cycle_deck(header, netlist, points):
     """Ten reference cycles of the whole transistor deck, resumed in gear 2 on the search's band and
     fine code with the fraction at one half (f toggles between two adjacent codes, which gives the
     period fit its spread); the first comparison at m + 8 ps, the reference 16 ps later after the
-    fifth. From a cycle before the restart on, no step is longer than numerics.FINE_STEP: the run
-    reads the kick's 0.01 % of period, which the loop deck's 4 ps steps blur by 0.04 ps in 8 periods
-    (the search reads this band at the same step). Returns the text and the restart's time."""
+    fifth. No step is longer than numerics.FINE_STEP: the run reads the kick's 0.01 % of period,
+    which the loop deck's 4 ps steps blur by 0.04 ps in 8 periods (the search reads this band at the
+    same step). Returns the text and the restart's time."""
     writes = deck.resume_writes(points["c5"], int(points["f5"]), frac=64)
     t = Timing(len(writes))
     shift = search.d0_of(points) * 1e12 - (deck.M_PS + TEN_E0_PS)
     shifts = [(t.first_cmp, shift), (t.first_cmp + TEN // 2, TEN_STEP_PS)]
     tstop = Timing.at(t.first_cmp + TEN) + 0.3e-9
-    text = deck_text(header, netlist, {}, None, writes, tstop, shifts=shifts,
-                     extra=numerics.dense(Timing.at(t.restart - 1), tstop))
+    text = deck_text(header, netlist, {}, None, writes, tstop, shifts=shifts, maxstep=numerics.FINE_STEP)
     return text, Timing.at(t.restart)
 
 
@@ -187,12 +188,19 @@ def bench_tloop(folder, header, netlist, points, minutes):
     # the whole transistor loop
     print("tloop: the whole transistor loop", file=sys.stderr, flush=True)
     wres, why, v = locked_run(folder, header, netlist, {}, None, writes, d0, WHOLE_E0_PS, figures.WholeRules,
-                              minutes, min_cycles=WHOLE_CYCLES)
+                              minutes, min_cycles=WHOLE_CYCLES, cap_cycles=WHOLE_CAP, maxstep=numerics.FINE_STEP)
     emit(wres)
     if why:
         print(f"tloop: no lock figures: {why}", file=sys.stderr)
 
-    # the kick step from the run's own halves in gear 2, for the model
+    try:
+        tloop_model(folder, header, netlist, points, minutes, writes, d0, v, wres, why)
+    except (RuntimeError, ValueError) as err:
+        raise SystemExit(f"tloop: the model's run failed: {err}") from None
+
+
+def tloop_model(folder, header, netlist, points, minutes, writes, d0, v, wres, why):
+    """The model on tloop's protocol, its kick step fitted from the whole loop's own halves."""
     vdd = float(deck.corner_env()["vdd"])
     t = Timing(len(writes))
     ref = figures.waves.crossings(v["time"], v["v(ref)"], vdd / 2)
@@ -207,7 +215,7 @@ def bench_tloop(folder, header, netlist, points, minutes):
     print("tloop: model's run", file=sys.stderr, flush=True)
     mres, mwhy, _ = locked_run(folder / "model", header, netlist, MODEL_SWAPS, fit_file, writes, d0, WHOLE_E0_PS,
                                figures.WholeRules, minutes, maxstep=numerics.MODEL_MAXSTEP)
-    emit({k: mres[k] for k in ("locked_ns", "spe_ps", "pe_pp_short_ps", "settle_ns") if k in mres}, "model_")
+    emit({k: mres[k] for k in ("locked_ns", "spe_ps", "pe_pp_ps", "settle_ns") if k in mres}, "model_")
     diff = settle_diff(wres, mres) if not (why or mwhy) else None
     if diff is not None:
         emit({"settle_diff_pct": diff})
@@ -227,9 +235,8 @@ def main():
     if a.points:
         points = json.loads(Path(a.points).read_text())
     else:
-        # the ten cycles read at the fine step, so their band is searched at it too
-        step = numerics.FINE_STEP if a.bench == "loop" else numerics.MAXSTEP
-        points = search.dco_search(header, netlist, folder, c["vdd"], fine_step=step)
+        # the transistor loop decks run at the fine step, so their band is searched at it too
+        points = search.dco_search(header, netlist, folder, c["vdd"], fine_step=numerics.FINE_STEP)
     print(f"codes for 5 GHz: c = {points['c5']}, f = {points['f5']:.3f}", file=sys.stderr, flush=True)
     (bench_loop if a.bench == "loop" else bench_tloop)(folder, header, netlist, points, a.minutes)
 

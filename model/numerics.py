@@ -17,7 +17,12 @@ between chgtol 1e-16 and 1e-17 at tt) and the PFD's reset is where a setting sta
                          logic) unless `set xtrtol=7` is in .spiceinit; every deck then runs at
                          trtol 7, with or without them
   breakpoints            a dummy PWL source (1 kohm to ground) with a point every 4 ps from 40 ps
-                         before to 120 ps after each reference rise, where the PFD resets near lock
+                         before to 120 ps after each reference edge: the rise, where the PFD resets
+                         near lock, and the fall, where its inputs re-arm and the latch captures.
+                         With the rises alone a pfd reset run stalled 18 ps after a ref fall (tt,
+                         fb 6.5 ps late), and at a 0.5 ns period all three ff_cold runs stalled at
+                         the fb fall; the windows at the falls cost 4..8 % on the loop deck at tt
+                         and shorten the ring's period there by about 350 ppm (notes/failures.md)
 
 The model's run of the loop deck (behavioural blocks) takes MODEL_MAXSTEP as its largest step: its
 XSPICE bridges move an edge to the next time point, so at 4 ps its phase detector has a dead band of
@@ -36,11 +41,13 @@ BP_BEFORE, BP_AFTER, BP_STEP = 40e-12, 120e-12, 4e-12
 
 
 def breakpoints(ref_rises, tstop):
-    """The dummy source's lines: a PWL node with points every BP_STEP around each reference rise."""
+    """The dummy source's lines: a PWL node with points every BP_STEP around each reference rise and
+    each fall (TREF / 2 after it)."""
     pts = ["0 0"]
     last = 0.0
     n = int(round((BP_BEFORE + BP_AFTER) / BP_STEP))
-    for t0 in ref_rises:
+    edges = sorted(t for t0 in ref_rises for t in (t0, t0 + TREF / 2))
+    for t0 in edges:
         for j in range(n + 1):
             t = t0 - BP_BEFORE + j * BP_STEP
             if last < t < tstop:
@@ -49,9 +56,3 @@ def breakpoints(ref_rises, tstop):
     body = " ".join(pts)
     return [f"Vbp nbp 0 pwl({body})", "Rbp nbp 0 1k"]
 
-
-def dense(t0, t1, step=FINE_STEP):
-    """A second dummy source with a point every step from t0 to t1: no step there is longer."""
-    n = int((t1 - t0) / step)
-    body = " ".join(f"{t0 + j * step:.7e} {(j & 1) * 1e-3:g}" for j in range(n + 1))
-    return [f"Vbq nbq 0 pwl(0 0 {body})", "Rbq nbq 0 1k"]

@@ -56,8 +56,8 @@ def dco_search(header, netlist, folder, vdd, fine_step=numerics.MAXSTEP):
     7 fine codes of the band that holds it nearest its middle, with ref clocking the enable flop
     as in the loop, and the code for 5 GHz from a straight line through their periods. Returns
     the measured point set (model/phase_model.py's schema) with c5 and f5 added.
-    fine_step below the loop deck's largest step runs the fine run at that step and reads the
-    band's two ends in it too, so the fine band's points all come from one step."""
+    fine_step below the loop deck's largest step reads the band's two ends again and runs the fine
+    run at that step, so the fine band's points all come from one step."""
     work = folder / "dco"
     pt = 1 / F_TARGET
 
@@ -99,16 +99,19 @@ def dco_search(header, netlist, folder, vdd, fine_step=numerics.MAXSTEP):
     c_code = min(held)[1]
     f_star = line_code(*ends[c_code])
 
+    # read the band's ends again at the fine step, which moves the ring by up to 1 %
+    if fine_step < numerics.MAXSTEP:
+        p, _ = measure([(c_code, 0, 0), (c_code, 255, 0)], "ends", lambda *_: 1.1 * pt,
+                       n_meas=FIT_PERIODS, ref_period=TREF, guard=FIT_GUARD, maxstep=fine_step)
+        ends[c_code] = (p[0], p[1])
+        f_star = line_code(*ends[c_code])
+
     # fit a line through 7 fine codes, centred again where its code falls outside them
     for attempt in range(FIT_RUNS):
         base = int(round(min(max(f_star, FIT_SPAN), 255 - FIT_SPAN)))
         fits = [base + j for j in range(-FIT_SPAN, FIT_SPAN + 1, FIT_STEP)]
-        ends_too = [(c_code, 0, 0), (c_code, 255, 0)] if fine_step < numerics.MAXSTEP else []
-        per, vec = measure([(c_code, f, 0) for f in fits] + ends_too, f"fine{attempt}",
-                           lambda c, f, k: dcolib.est_period(c, f, k) * pt / dcolib.est_period(c_code, 128, 0),
-                           n_meas=FIT_PERIODS, ref_period=TREF, guard=FIT_GUARD, maxstep=fine_step)
-        if ends_too:
-            ends[c_code], per = (per[-2], per[-1]), per[:-2]
+        per, vec = measure([(c_code, f, 0) for f in fits], f"fine{attempt}", lambda *_: pt, n_meas=FIT_PERIODS,
+                           ref_period=TREF, guard=FIT_GUARD, maxstep=fine_step)
         slope, icpt = np.polyfit(fits, per, 1)
         f_star = (pt - icpt) / slope
         if slope < 0 and fits[0] - 1 <= f_star <= fits[-1] + 1:

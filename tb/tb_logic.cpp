@@ -78,7 +78,7 @@ bool traced(const std::string &name) {
 }
 
 // A design target that is not a fault of the logic: a miss is named on standard error and counted
-// as a listed miss (printed as listed_misses = N), not as a failure (doc/review.md, R1).
+// as a listed miss (printed as listed_misses = N), not as a failure (doc/design_review.rst, R1).
 int g_listed = 0;
 void target(bool ok, const std::string &name, const char *what, double got, double want) {
     ++g_checks;

@@ -33,7 +33,7 @@ def synthetic_points():
 def test_real_points_source():
     p = real_points()
     assert next(iter(p)) == "source"
-    assert p["source"].startswith("dco search of model/loop.py at tt, commit ")
+    assert p["source"].startswith("dco search of model/search.py at tt")
 
 
 def test_fit_reproduces_real_band_ends():
@@ -47,9 +47,6 @@ def test_fit_reproduces_real_band_ends():
             assert abs(err) < lsb / 10
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at the loop deck's numerics a code's period reads "
-                   "+-0.8 LSB apart from run to run (20 and 40 periods a code gave 5 GHz 0.7 code apart), so no "
-                   "line meets LSB/10 on the measured points; the numerical scatter, not the fit (notes/failures.md)")
 def test_fit_reproduces_real_fine_points():
     p = real_points()
     f = pm.fit(p)
@@ -145,7 +142,7 @@ def test_include_swaps_for_the_cells(tmp_path):
     assert ports(text, "div_pd") == ports((ROOT / "cells" / "div.sp").read_text(), "div")
     assert re.search(r"(?m)^\.model dco_pd_fit dco_phase$", text)
     assert re.search(r"(?m)^\.model div_pd_fit div_phase$", text)
-    assert "tq=1.521011e-11" in text
+    assert f"tq={real_points()['tq']:.6e}" in text
 
 
 def test_missing_compiled_model_fails(tmp_path, monkeypatch):

@@ -142,10 +142,12 @@ Figures from the sign-off run of commit daa7fc0 on a clean clone (.ci/run here, 
 
 ## How it is built and checked
 
-- `make test` is the test command: the Python tests (`pytest`: the loop budget, the loop deck and its
-  reading rules, the co-simulated logic) and the logic bench (Verilator, `failures = N`, and
-  `listed_misses = N` for design targets missed, each named on standard error). It installs the
-  Python packages of `requirements.txt` where one is missing.
+- `make test` is the test command: the Python tests (`pytest`: the loop budget, the loop decks and
+  their reading rules, the phase-domain model and its fit, the co-simulated logic) and the logic
+  bench (Verilator, `failures = N`, and `listed_misses = N` for design targets missed, each named on
+  standard error). It compiles the OpenVAF models (`make va`) and installs the Python packages of
+  `requirements.txt` where one is missing. A pytest case that fails on a known cause stays in as
+  an expected failure (xfail) with its reason: a listed miss.
 - `make signoff` runs `signoff run -j 8 signoff/beglo.toml`, the project's sign-off. signoff is a tool
   this project needs (it is on this kind of machine; the project does not ship it). Its last line is
   the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the
@@ -153,20 +155,37 @@ Figures from the sign-off run of commit daa7fc0 on a clean clone (.ci/run here, 
 - `.ci/run` installs what the project uses, runs `make test`, then the whole sign-off run, and prints
   each bench run's start and wall time and the whole run's minutes.
 - Benches (command benches of `signoff/beglo.toml`, each run once per corner):
-  `loop` (model/loop.py --transistor: the DCO searched near 5 GHz at the loop deck's numerics, the
-  model (behavioural blocks, the DCO fitted to that search) and then the whole transistor deck, each
-  from a warm start, each read only after its lock flag rises: a 32-cycle window, a +10 ps reference
-  step timed by the lock flag, the settling after it; in this landing the transistor run stops at
-  160 ns, 40 reference cycles, for CI's time, before gear 2), `dco` (benches/dco.py), `pfd` (benches/pfd.py,
-  with the reset sweep that proves the loop deck's numerics), `div` (benches/div.py), `logic` (tb/,
-  no corners).
+  - `tloop` (tt): `model/loop.py --bench tloop`. The DCO searched near 5 GHz at the loop deck's
+    numerics (`model/search.py`), then the whole transistor loop resumed straight into gear 2 on
+    those codes (CTRL = 0x83), the restart latency d0 taken out by a one-time reference shift so that
+    the first comparison sees m + 4 ps; at least 100 reference cycles in gear 2 with the 32-cycle
+    lock window and a +10 ps reference step 32 cycles after the lock flag. It prints `ferr_ppm`
+    (row lock_tt), `power_mw` and the power by block over the lock window (row power), its own
+    `spe_ps` and `pe_pp_ps`, and `settle_diff_pct` against the model's run on the same protocol, whose
+    kick step is fitted from the whole loop's own half periods.
+  - `loop` (every corner): `model/loop.py --bench loop`, the two runs that stand for the whole loop.
+    The search (its fine band at 1 ps steps); ten reference cycles of the whole transistor deck
+    resumed in gear 2 (first comparison at m + 8 ps, the reference 16 ps later after the fifth): the
+    cycles with a wrong fb or out count (`count_errors`, row lock_count), the decisions that the
+    ring's period over the next half period does not follow (`sign_errors`, row lock_sign), the
+    period fit on (f, kick) against the search's LSB and the kick cell's design step
+    (`fit_lsb_err_pct`, `fit_kick_err_pct`) and the power by block; the settling run (pfd, gfilt and
+    uo_latch as transistors, the DCO and divider as the phase-domain OpenVAF model fitted to the
+    search with the kick those ten cycles measured, a warm start in gear 1 with +20 ps of phase
+    error): `spe_ps` and `pe_pp_ps` over 64 cycles in lock (rows static_phase, phase_pp), the +10 ps
+    step's settling; and the model's run (every block behavioural, the same protocol):
+    `settle_diff_pct` (row settle_agree).
+  - `dco` (benches/dco.py), `pfd` (benches/pfd.py, with the reset runs that prove the loop deck's
+    numerics), `div` (benches/div.py), `logic` (tb/, no corners).
 - `model/numerics.py` holds the transient settings that every run agreeing with the loop deck uses.
-- `model/loop.py --blocks none` runs the seed loop on behavioural blocks; `--blocks dco,pfd` swaps in
-  only the named blocks as transistors.
+- `model/phase_model.py` fits the phase-domain DCO and divider (`model/dco_pd.va`, `model/div_pd.va`)
+  to a measured point set; `python3 model/phase_model.py --check POINTS.json` is its free-running check.
+- `make reset-sweep` drives the transistor detector with the phase-domain model's fb over 120 resets
+  at each corner (the settling run's numerics, proved on their own).
 - `model/budget.py` is the discrete loop of both gears (an estimate, and it says so).
-- `make plots LOOP_RUN=... RUN_NAME=...` draws the lock transient (transistors beside the model) from
-  a loop bench run folder.
+- `make plots BENCH=tloop LOOP_RUN=... RUN_NAME=...` draws the lock transient of a tloop (or loop: the
+  settling run) bench run beside the model's run on the same protocol.
 
-Design notes: `doc/conventions.md` (ports, wire loads, codes), `doc/review.md` (design review D1..D8),
-`doc/design_review.rst` (the second review's cases), `notes/failures.md` (each design failure),
-`doc/datasheet.md`.
+Design notes: `doc/conventions.md` (ports, wire loads, codes), `doc/design_review.rst` (the design
+review table: D1..D8, the review cases C1..C5, R1..R5, T1..T5), `notes/failures.md` (each design
+failure), `doc/datasheet.md`.

@@ -357,9 +357,12 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   the wrong sign. Cause: the 4 ps largest step blurs the ring's phase by a few tenths of a ps from
   cycle to cycle; the same deck with no step over 1 ps held the halves within 0.002 ps, and ran the
   ring 1.24 ps a period faster (0.6 %), so the 4 ps search's codes put it 25 ps a cycle off lock.
-  Fix: from a cycle before the restart the ten-cycle deck holds every step to 1 ps (a dense PWL of
-  breakpoints, numerics.FINE_STEP), and the loop bench's search runs its fine band (7 codes and the
-  band's two ends) at the same step. tloop, whose 105 cycles can't afford it, keeps 4 ps throughout,
+  Fix: the ten-cycle deck runs at a 1 ps largest step (numerics.FINE_STEP), and the loop bench's
+  search reads its fine band (the band's two ends, then 7 codes) at the same step. A PWL with a
+  breakpoint every 1 ps from a cycle before the restart, tried first so that the 26 ns before it kept
+  4 ps, ran more slowly than the 1 ps step throughout (24 ns of the dense span in 11 minutes, against
+  the whole 74 ns in 14 minutes at 1 ps, scratch runs at tt side by side): ngspice cuts the step and
+  its integration order at each breakpoint. tloop, whose 105 cycles can't afford it, keeps 4 ps throughout,
   search included.
 - **Successive periods of the ring alternate by about 0.9 ps at tt** (in lock, 5 GHz, N = 20): the
   divider's TSPC stages load out differently in their two states. A half read from reference edges
@@ -368,8 +371,10 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
 - **The search's fine points scattered by +-0.8 LSB about their line** (tests/cases/dco_points_tt.json;
   20 and 40 periods a code put 5 GHz 0.7 code apart). Cause: the same 4 ps blur, and a 0.45-period
   guard after a code step that left code 193 2.5 LSB off. Fix: a 3-period guard and 20 periods a code
-  (whole divider cycles); the fine run of the loop bench at 1 ps. The pytest case that holds the
-  fit to LSB/10 on those 4 ps points stays in as a listed miss (xfail).
+  (whole divider cycles); the fine run of the loop bench at 1 ps, whose 7 codes lie within 0.03 LSB
+  of their line at tt; tests/cases/dco_points_tt.json now holds that search's points, and the fit
+  meets LSB/10 on them. At 1 ps the 5 GHz code moved from 186.6 to 156.4 (the ring 0.6 % faster), at
+  2 ps to 165.9, with the line's points within 0.27 LSB.
 - **The deck's stop condition read a vector it did not save** ("v(done): no such node", 60 000 times
   in the log): the run went on to its 1.2 us cap. Cause: v(done) dropped from .save in the rewrite.
   Fix: saved again; a test checks that the stop reads a saved vector.

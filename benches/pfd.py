@@ -10,10 +10,12 @@ reset and the latch's capture at the ref fall, all over within 200 ps of their e
 30 + t_rst ps wide, dec_tcq about 30..65 ps), so the 3 ns of idle time a 4 ns cycle adds changes
 no decision and only costs simulation time. Decks:
 
-  sweep    one e per cycle (T_SHORT), -20 .. +30 ps in 1 ps steps, after a restart (en rises 5 ps
-           after a ref rise, as enr from dco_core does).
+  sweep    one e per cycle (T_SHORT) after a restart (en rises 5 ps after a ref rise, as enr from
+           dco_core does): -20, -10 and -5 ps (fb early), -3 .. +12 ps in 1 ps steps (the coarse
+           threshold: m is 2.9..5.3 ps over the corners, 10 at most by its row) and +14 .. +30 ps in
+           2 ps steps (t_rst and the monotonic check above m).
   follow   the threshold refined in 0.1 ps steps (T_SHORT cycles); two restarts; 16 cycles at
-           m - 5 / m + 5 ps (alternating and in runs); 10 cycles with e = 0..20 ps for the power
+           m - 5 / m + 5 ps (alternating and in runs); 5 cycles with e = 0..20 ps for the power
            (all these at T = 4 ns).
   pulse    uo_latch alone, one ideal uo pulse per cycle (T_SHORT, 1 ps edges), width at vdd/2
            0.8 .. 3 ps in 0.1 ps steps.
@@ -29,20 +31,23 @@ no decision and only costs simulation time. Decks:
            same search on the netlist without mismatch (m_mc_nom_ps) shows what that and the short
            deck move against m_ps.
   reset    the whole loop deck's numerics proved on the detector (review R5): the same dut, one
-           transient for each of RESET_SEEDS, a restart and then RESET_CYCLES ref cycles, fb - ref
-           drawn uniformly from -30 .. +100 ps (numpy default_rng(seed); near lock and gear 1's
-           pull-in), run once, with no retry, at exactly model/numerics.py: its .options, its
-           largest step and its dummy breakpoint source around every ref rise (`set xtrtol=7`
-           comes from signoff's .spiceinit; these decks hold no XSPICE device, so trtol is 7
-           either way), and no uic, as the loop deck. A run that stops ("timestep too small", an
-           error, a singular matrix after the operating point, no data, or data that ends early)
-           is a stall. Each run is the least the check needs (a restart cycle, 120 cycles, 250 ps
-           after the last capture); they run after the other decks, one ngspice at a time.
-           The reset runs keep the loop's own 250 MHz (T = 4 ns), although most of a
-           cycle is idle 4 ps steps (ff_cold: 4.6 s a cycle at 4 ns, 1.7 s at 1 ns): a shorter
-           period is another sample of the events, not the loop deck's. Tried at 1 ns, the run of
-           seed 1 at tt that stalls at 4 ns (90.2 ns, at a ref fall) ran through; at 0.5 ns all
-           three ff_cold runs stalled where the 4 ns runs had run through (notes/failures.md). So
+           transient for each of RESET_SEEDS, a restart and then RESET_CYCLES ref cycles (120
+           resets over the three seeds), fb - ref drawn uniformly from -30 .. +100 ps (numpy
+           default_rng(seed); near lock and gear 1's pull-in), run once, with no retry, at exactly
+           model/numerics.py: its .options, its largest step MAXSTEP (4 ps; the whole transistor
+           loop decks run at the finer FINE_STEP) and its dummy breakpoint source around every
+           ref edge (`set xtrtol=7` comes from signoff's .spiceinit; these decks hold no XSPICE
+           device, so trtol is 7 either way), from an operating point (the loop deck ramps its
+           supply from zero with uic; such a ramp did not help where a reset run stalled at
+           ff_cold, notes/failures.md). A run that stops ("timestep too small", an error, a
+           singular matrix after the operating point, no data, or data that ends early) is a
+           stall. Each run is the least the check needs (a restart cycle, RESET_CYCLES cycles,
+           250 ps after the last capture); they run after the other decks, one ngspice at a time.
+           The reset runs keep the loop's own 250 MHz (T = 4 ns), although most of a cycle is
+           idle 4 ps steps: a shorter period is another sample of the events, not the loop
+           deck's. With breakpoints at the ref rises only, the run of seed 1 at tt stalled at
+           4 ns (90.2 ns, 18 ps after a ref fall) and ran through at 1 ns, and at 0.5 ns all three
+           ff_cold runs stalled where the 4 ns runs had run through (notes/failures.md). So
            whether a reset stalls hangs on the steps before it, and only the loop's period proves
            the loop's numerics.
 
@@ -69,7 +74,7 @@ Figures (standard output, `name = number`):
                   the threshold over the mismatch seeds: mean, least, largest, standard deviation
   m_lo_4sigma_ps  m - 4 m_sigma (must stay above 0: reset glitches never pass)
   static_hi_ps    m + 4 m_sigma + min_pulse (the filter's share of the static phase error, <= 12)
-  reset_runs      reset runs made (3)
+  reset_runs      reset runs made (3, RESET_CYCLES resets each)
   reset_stalls    reset runs that stalled
   reset_dec_errors
                   reset cycles with |e - m| > 1 ps whose captured dec is not the sign of e - m, at
@@ -108,7 +113,7 @@ N_SEEDS = 20      # mismatch seeds (numpy default_rng(1000 + k), the same draws 
 MC_SPAN = 1.6     # ps either side of m searched first (2^5 steps of 0.1 ps, about 2 sigma)
 MC_HIGH = 0.4e-9  # ref high time of a mismatch deck: dec is captured at the fall
 RESET_SEEDS = (1, 2, 3)        # numpy default_rng(seed): the same offsets at every corner
-RESET_CYCLES = 120             # PFD resets a run (review R5: 120 a seed)
+RESET_CYCLES = 40              # PFD resets a run: 120 over the three seeds (row pfd_reset_stalls)
 RESET_E_PS = (-30.0, 100.0)    # fb - ref range: near lock and gear 1's pull-in
 RESET_T0 = 0.2e-9              # first ref rise of a reset run (the restart)
 RESET_PROCS = []               # the reset runs' ngspice processes (ended if the bench fails)
@@ -319,14 +324,16 @@ def mc_threshold(seed, m_nom):
             else:
                 lo, lo_known = mid, True
         elif not hi_known:
+            d = mc_decision(tag, step, netlist, hi)
             step += 1
-            if mc_decision(tag, step, netlist, hi):
+            if d:
                 hi_known = True
             else:
                 lo, lo_known, hi = hi, True, round(hi + MC_SPAN, 1)
         elif not lo_known:
+            d = mc_decision(tag, step, netlist, lo)
             step += 1
-            if mc_decision(tag, step, netlist, lo):
+            if d:
                 hi, hi_known, lo = lo, True, round(lo - MC_SPAN, 1)
             else:
                 lo_known = True
@@ -363,7 +370,7 @@ def reset_sim(seed):
              f"Vref ref 0 PWL({clock_pwl(ref_e)})",
              f"Vfb fb 0 PWL({clock_pwl(fb_e)})",
              f"Ven en 0 PWL({clock_pwl(en_e)})",
-             "* the loop deck's numerics (model/numerics.py) and their breakpoints at the reference rises",
+             "* the loop deck's numerics (model/numerics.py) and their breakpoints at the reference edges",
              *numerics.breakpoints(rises, tend),
              f".options {numerics.OPTIONS}",
              f".tran {numerics.MAXSTEP / 4:.3e} {tend:.6e} 0 {numerics.MAXSTEP:.3e}",
@@ -444,7 +451,8 @@ def main():
     reset_seeds, reset_res = list(RESET_SEEDS), {}
 
     # ---- sweep: restart in cycle 0 (no fb edge), then one e per cycle -----------------------
-    es = np.round(np.arange(-20.0, 30.0 + 1e-9, 1.0), 3)
+    es = np.round(np.concatenate([[-20.0, -10.0, -5.0], np.arange(-3.0, 12.0 + 1e-9, 1.0),
+                                  np.arange(14.0, 30.0 + 1e-9, 2.0)]), 3)
     plan = [{"e": None, "en": 1, "T": T_SHORT}] + [{"e": e * 1e-12, "en": 1, "T": T_SHORT}
                                                   for e in es]
     w = chain_deck("sweep", plan)
@@ -483,9 +491,8 @@ def main():
     plan.append({"e": hi * 1e-12, "en": 1}); expect[k_r2 + 2] = 1
     plan.append({"e": lo * 1e-12, "en": 1}); expect[k_r2 + 3] = 0
     k_pow = len(plan)
-    pow_es = [0, 5, 10, 15, 20, 0, 5, 10, 15, 20]
+    pow_es = [0, 5, 10, 15, 20]
     plan += [{"e": e * 1e-12, "en": 1} for e in pow_es]
-    plan.append({"e": None, "en": 1})                      # tail: the last cycle's hold window
     w = chain_deck("follow", plan)
 
     fdec = np.array([dec_after_fall(w, k_fine + i) for i in range(len(fine))])

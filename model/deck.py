@@ -222,7 +222,7 @@ def deck(header, netlist, swaps, includes, writes, tstop, *, shifts=(), lock_ste
              "Xtop vdd 0 ref en c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 kick_en n4 n3 n2 n1 n0 dec clk_out beglo",
              "* the clock spine that clk_out drives",
              "Cspine clk_out 0 {100f*cspread}",
-             "* the loop deck's numerics and their breakpoints at the reference rises",
+             "* the loop deck's numerics and their breakpoints at the reference edges",
              *numerics.breakpoints(rises, tstop),
              *extra,
              f".options {numerics.OPTIONS}",

@@ -21,8 +21,9 @@ between chgtol 1e-16 and 1e-17 at tt) and the PFD's reset is where a setting sta
                          near lock, and the fall, where its inputs re-arm and the latch captures.
                          With the rises alone a pfd reset run stalled 18 ps after a ref fall (tt,
                          fb 6.5 ps late), and at a 0.5 ns period all three ff_cold runs stalled at
-                         the fb fall; the windows at the falls cost 4..8 % on the loop deck at tt
-                         and shorten the ring's period there by about 350 ppm (notes/failures.md)
+                         the fb fall. On the whole transistor loop deck at tt the windows at the
+                         falls cost 4..8 % and shorten the ring's period by about 350 ppm at a 4 ps
+                         largest step, 2..4 % and about 20 ppm at 1 ps (notes/failures.md)
 
 The model's run of the loop deck (behavioural blocks) takes MODEL_MAXSTEP as its largest step: its
 XSPICE bridges move an edge to the next time point, so at 4 ps its phase detector has a dead band of

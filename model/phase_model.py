@@ -188,13 +188,19 @@ def fit(points) -> Fit:
             raise PointSetError(f"band {c} given twice")
         ends[c] = (t0, t1)
 
-    # fill every band: a line through the neighbours, the end slope beyond the table
+    # fill every band: a line through the neighbours, the end slope beyond the table for f = 0
+    # and the end band's own span below it (the two columns' end slopes differ, and over 50 bands
+    # of extrapolation their lines cross)
     given = sorted(ends)
     cs = np.array(given, float)
     full = {}
     for j in (0, 1):
         ys = np.array([ends[c][j] for c in given])
         full[j] = [_line_through(cs, ys, c) for c in range(BANDS)]
+    for c in range(BANDS):
+        if not given[0] <= c <= given[-1]:
+            end = given[0] if c < given[0] else given[-1]
+            full[1][c] = full[0][c] - (ends[end][0] - ends[end][1])
     tband = full[0]
     lsb = [(full[0][c] - full[1][c]) / FINE_MAX for c in range(BANDS)]
     if min(full[1]) <= 0 or min(lsb) < 0:

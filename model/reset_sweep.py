@@ -116,7 +116,7 @@ def deck_text(header, netlist, fit_file, fit_, f_code, plan, options, maxstep, t
              "* wires between blocks",
              f"Cwout out 0 {WIRE}", f"Cwref ref 0 {WIRE}", f"Cwfb fb 0 {WIRE}",
              f"Cwkick kick 0 {WIRE}", f"Cwenr enr 0 {WIRE}", f"Cwdec dec 0 {WIRE}",
-             "* the loop deck's numerics and their breakpoints at the reference rises",
+             "* the loop deck's numerics and their breakpoints at the reference edges",
              *numerics.breakpoints(plan.rises, plan.tstop),
              f".options {options}",
              f".tran {maxstep / 4:.3e} {plan.tstop:.6e} 0 {maxstep:.3e} uic",

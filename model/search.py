@@ -63,7 +63,7 @@ def dco_search(header, netlist, folder, vdd, fine_step=numerics.MAXSTEP):
 
     def measure(codes_list, name, est, n_meas=1, ref_period=None, maxstep=numerics.MAXSTEP, **plan_kw):
         w = dcolib.plan([codes_list[0]] + list(codes_list), est, n_meas=n_meas, **plan_kw)
-        # the breakpoints sit at the clocked reference's rises, as the loop deck's do
+        # place the breakpoints at the clocked reference's edges, as in the loop deck
         t0 = dcolib.T_RESTART if ref_period else TREF / 2
         text = dcolib.deck(str(header), str(netlist), w, maxstep=maxstep, title=f"dco search {name}",
                            options=numerics.OPTIONS, cload=CLOAD, ref_period=ref_period,

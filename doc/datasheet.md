@@ -12,7 +12,7 @@ under "Results"; a figure not in that table is named with the run that made it.
 | ref | in | 250 MHz reference |
 | clk_out | out | 2.5..5.0 GHz clock, drives the 100 fF clock spine |
 | rst_n | in | asynchronous reset of the logic, released on a reference edge |
-| we, addr[2:0], wdata[7:0], rdata[7:0] | bus | register bus, synchronous to ref |
+| we, addr[3:0], wdata[7:0], rdata[7:0] | bus | register bus, synchronous to ref |
 | lock, lol | out | lock, loss of lock (sticky) |
 
 ## Registers (rtl/beglo_ctrl.sv)
@@ -46,9 +46,11 @@ it in one write.
   integral P/8 a code from the first reversal. Gear 2 (track): the proportional path is the two-sided
   kick (one small gated capacitor, +-0.27 ps of phase a reference period at N = 20, tt), the integral
   2^-4 falling to 2^-7 a code a cycle; acc has 7 bits below the LSB and reaches f through a
-  first-order sigma-delta at the reference rate. Lock in gear 2 only (the last 16 cycles, read every 8:
-  acc within +-4 codes and at least 2 reversals); loss of lock after lock: 48 equal decisions outside a carry, or a
-  rail with no carry, and it restarts acquisition.
+  first-order sigma-delta at the reference rate. Lock in gear 2 only: over the last 16 cycles, read
+  every 8, at least 2 reversals of the decision and a decision balance |sum of d| <= 4, so an error
+  that only the kick holds does not lock; loss of lock after lock: 48 equal decisions outside a
+  carry, or a rail with no carry, and it restarts acquisition. A resume (CTRL[1]) enters gear 2 from
+  its first comparison.
 - Discrete-loop estimate (`python3 model/budget.py`, N = 20, LSB 0.051 ps, kick 0.46 LSB): gear 2's
   limit cycle 1.35 ps p-p without noise; bandwidth 19.9 MHz at 0.3 ps of ring noise a period, 7.2 MHz
   at 0.6 ps; about 0.24 LSB of kick for 8 MHz at 0.3 ps (row loop_bandwidth waits for the model

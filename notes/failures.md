@@ -378,3 +378,49 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
 - **The deck's stop condition read a vector it did not save** ("v(done): no such node", 60 000 times
   in the log): the run went on to its 1.2 us cap. Cause: v(done) dropped from .save in the rewrite.
   Fix: saved again; a test checks that the stop reads a saved vector.
+- **Review runs on scratch copies of the netlist** (`/tmp` copies of cells.spice with one change,
+  ten transistor cycles at tt on the codes of the 1 ps search, run here with model/loop.py's
+  ten_cycle_run; not in the product, not a [[fault]]):
+  - T2, the kick switch's gates swapped (Nnsk on gbk, Npsk on gk): sign_errors 10 of 10, so row
+    lock_sign fails; the period fit gives a kick step of -0.0259 ps (fit_kick_err_pct -205 %);
+    count_errors 0.
+  - T1, the kick capacitor halved (Ck 0.08 -> 0.04 fF): the kick step read 0.0230 ps against
+    0.0256 ps with the design's capacitor (the signoff sim run of bench loop at tt, the same
+    codes), 10 % less, and fit_kick_err_pct +18.2 %, inside the row's 25 %: the row does not catch
+    it. Cause: Ck is about a third of the kick's switched capacitance; its 0.15 fF wire and the
+    switch's diffusion are the rest (review T3 found the wire share). Not fixed here: cutting the
+    wire share is the kick sizing of the next work (T3).
+- **The settling deck's numerics, proved on the detector with the model's fb** (`make reset-sweep`,
+  model/reset_sweep.py: dco_pd and div_pd fitted to tests/cases/dco_points_tt.json driving the
+  transistor pfd, gfilt and uo_latch, fb walking 1.1 ps a cycle from -30 to +100 ps, 120 resets, the
+  loop deck's options, 4 ps largest step and breakpoints; run here at every corner, scratch folders,
+  load about 7 on 8 cores): with the breakpoints at the reference rises only, the brief walk ran
+  through at every corner, but a finer walk near lock (e from 1.0 to 8.9 ps in 0.1 ps steps) stalled
+  at tt (64.08 ns) and ff_cold (128.08 ns), "timestep too small, trouble with node fb", about 15 ps
+  after fb's fall, which near lock comes 2..4 ps after the reference fall. chgtol 1e-17, chgtol 3e-17,
+  a 2 ps largest step (1.8 times slower) and breakpoints at the reference falls too each ran both
+  through; xmu 0.4 stalled at ff_cold. Fix: model/numerics.py's breakpoints sit at the falls as well
+  (the detector's reset runs needed them too, see their entry). With it both walks ran through at
+  every corner with no wrong decision: 120 resets each, m from the model's fb 4.19 ps at tt (3.38 at
+  ff_cold, 5.50 at ss_hot and ss_cold, 3.76 at ff_hot), 0.43..0.60 s a simulated ns.
+
+## Detector reset runs at every corner (pfd bench, the loop deck's numerics)
+- **tt seed 1 stalled at 90.218 ns**, 18 ps after a reference fall with fb 6.45 ps late ("timestep too
+  small", the step down to 5e-24 s; the same instant with itl4 = 100 and without klu, so neither the
+  iteration limit nor the solver). A stress run at a 0.5 ns reference period stalled 3 of 3 at ff_cold
+  at the fb fall (e = 48..51 ps) and passed at the other corners. Cause: the breakpoint windows sat
+  at the reference rises only, and the fall (inputs re-arming, the latch capturing) was crossed in a
+  few 4 ps steps. Fix: model/numerics.py puts the same window (every 4 ps, 40 ps before to 120 ps
+  after) around each fall as well: the reset runs ran 15 of 15 through at 4 ns and the stress 15 of 15,
+  seeds 4..9 30 of 30 with no wrong decision. The windows cost 4..8 % on the whole transistor deck at
+  tt at 4 ps (3 % at 1 ps) and shorten the ring's period by about 350 ppm at 4 ps (13..23 ppm at 1 ps),
+  so the DCO search, which follows the setting, moves by about 2 codes at 4 ps.
+- **chgtol 3e-17** (the next setting noted before) ran the tt stretch through but stalled 3 of 3 in the
+  ff_cold stress: not used.
+- **1 kohm and 1 fF on ref and fb** (a source impedance instead of ideal sources) passed the ff_cold
+  stress but stalled tt seed 3 at 70.22 ns at 4 ns: it moves the stall, it does not cure it. Not used.
+- **Bench time**: 18..28 minutes a corner before; the reset runs now run 40 cycles a seed (120 resets
+  over three seeds; at 120 cycles a seed only tt seed 1 stalled as well), the threshold sweep 28 cycles
+  instead of 51, the follow deck 5 power cycles: 6.1..6.9 minutes a corner in signoff sim runs here,
+  every pfd row met at every corner, power 0.2..0.3 % lower (5 cycles averaged instead of the same
+  10 run twice).

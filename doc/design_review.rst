@@ -9,7 +9,8 @@ C1..C5 from the plan (C1..C5 are the cases of a second reading, named "review ca
 Severity is high where the loop fails a binding row or never locks, medium where a margin or a figure
 is at risk, low for a record or a run-time issue. Closed means the fix is built and its test or run
 passed; figures with no run named are from the sign-off run of commit daa7fc0 (.ci/run on a clean
-clone, 2026-12-23).
+clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the benches recorded in
+``notes/failures.md``.
 
 .. list-table::
    :header-rows: 1
@@ -197,11 +198,14 @@ clone, 2026-12-23).
        80..90 minutes: chgtol above a node's charge let a PFD reset pass in 1..3 steps, and codes
        searched at other numerics left the warm start 1.7 % fast, so the loop never locked.
      - medium
-     - One set of numerics for the DCO search, the model and the deck, codes found at them with the
-       loop's own loads, runs cut for CI's 70 minutes a corner; the runs resumed in gear 2 (T2, T4).
-     - pfd bench reset runs (rows pfd_reset_stalls, pfd_reset_dec): one stall at tt; loop runs 54..65
-       minutes a corner here, over CI's 70 at tt, ff_hot and ff_cold.
-     - in progress
+     - One set of options for the DCO search, the model and the decks, codes found at them with the
+       loop's own loads; breakpoint windows at the reference falls as well as the rises; the
+       transistor loop decks at a 1 ps largest step; the whole loop at every corner replaced by the
+       two runs, and run whole once at tt resumed in gear 2 (T2, T4).
+     - pfd bench reset runs (rows pfd_reset_stalls, pfd_reset_dec): 120 resets over three seeds ran
+       through at every corner in signoff sim runs here (commit f363bff); the reset sweep with the
+       model's fb (``make reset-sweep``) at every corner; each bench's wall time in the CI log.
+     - closed (stalls); run times in the README
 
    * - T1
      - settle_agree compares the model with itself (the settling run shares its fitted DCO and
@@ -210,9 +214,11 @@ clone, 2026-12-23).
      - medium
      - The loop bench's ten transistor cycles at every corner, held against the model on the same
        start and step, give the fit's LSB and kick errors; the corner's kick is taken from that run.
-     - Project rows of bench loop at every corner: LSB within 15 %, kick within 25 %; a scratch run
-       with the kick capacitor halved is to fail the kick row.
-     - in progress
+     - Project rows loop_fit_lsb (15 %) and loop_fit_kick (25 %) of bench loop at every corner: met at
+       every corner in runs here (the design's 0.65 LSB 6..18 % over the kick read). A scratch run with the
+       kick capacitor halved read +18 % at tt, inside 25 %: the capacitor is a third of the kick's
+       switched charge, the rest its wire and diffusion (T3).
+     - open in part: the halved capacitor is not caught
 
    * - T2
      - Every restart enters gear 1, so the ten cycles "started in lock" are a pull-in; the sign tests
@@ -222,9 +228,10 @@ clone, 2026-12-23).
      - A resume straight into gear 2 (CTRL[1]) on the written BAND, FINE and FRAC (the accumulator's
        fraction), with d0 taken out by the reference shift; lock_sign reads the ring's response to
        each decision.
-     - Logic bench case ``resume``; rows lock_count and lock_sign; a scratch run with the kick
-       switch's gates swapped is to fail lock_sign at tt.
-     - in progress
+     - Logic bench case ``resume``; rows lock_count and lock_sign (0 at every corner in runs here); a
+       scratch run with the kick switch's gates swapped gave sign_errors 10 of 10 at tt, failing
+       lock_sign.
+     - closed
 
    * - T3
      - The kick is a fixed capacitor, so its phase scales with the LSB (+-0.27 ps at tt, +-0.43 at
@@ -246,9 +253,11 @@ clone, 2026-12-23).
      - tloop (about 105 cycles) and the ten-cycle run start in gear 2 (T2); the settling run uses the
        phase-domain OpenVAF DCO and divider, with no 5 GHz node, and its numerics are proved on their
        own.
-     - Each bench run's wall time in the CI log; one timed run of tloop at tt and of the settling run
-       at ff_cold through their whole span.
-     - in progress
+     - Each bench run's wall time in the CI log; a signoff sim run of tloop at tt and a run of bench
+       loop at ff_cold through their whole span, here; ``make reset-sweep`` (the settling deck's
+       numerics at every corner: a finer walk near lock stalled at tt and ff_cold until the
+       breakpoint windows covered the reference falls).
+     - closed (the settling run); tloop's time in the README
 
    * - T5
      - The lock rule's +-4-code window on acc cannot trip in gear 2 (acc moves at most 0.5 code in 16
@@ -256,6 +265,8 @@ clone, 2026-12-23).
        remains.
      - medium
      - The lock rule also asks a decision balance, ``|sum d| <= 4``, over the last 16 cycles.
-     - Logic bench case ``held`` (0.2 ps a cycle held by the kick does not lock); the settling run's
-       halves within 2 ps at every corner.
-     - in progress
+     - Logic bench case ``held`` (0.2 ps a cycle held by the kick does not lock, at 0 and 0.05 ps of
+       ring noise); the settling run's halves within 2 ps at every corner. In model/budget.py's loop
+       the rule still locks on a held 0.2 ps in 1..3 of 64 runs at 0.1 ps of ring noise and about half
+       at 0.15 ps, so at the design's 0.3 ps it bounds a held error only loosely.
+     - closed at low ring noise; open above 0.1 ps

@@ -41,52 +41,39 @@ Parents `cells/dco.sp`, `cells/div.sp` and the analog top `cells/beglo.sp` are i
 
 ## Status
 
-Second landing: tracking in two gears (design review R1), one set of numerics for the loop deck
-(R5), and a loop bench that reads its figures only in lock (R2), cut to CI's two hours. The table
-below is from the sign-off run of commit daa7fc0 on a clean clone (`.ci/run` here, 2026-12-23: 82
-minutes in all, the sign-off 81 on 8 cores; dco 7..9 minutes a run, loop 54..65, pfd 18..28, div
-5..7, faults 9; SIGNOFF OPEN); other figures name their runs:
+Third landing: the specification's two runs stand for the whole transistor loop at every corner,
+and the whole loop runs once, at tt, resumed straight into gear 2 (design review T1, T2, T4, T5).
+The logic gained a resume into gear 2 (CTRL[1] with the FRAC register) and a lock rule that bounds
+an error held only by the kick; the DCO and divider of the model are phase-domain OpenVAF models
+fitted to each corner's own DCO search. The table under Results is from the sign-off run named
+there; other figures name their runs.
 
-- In that run the whole transistor loop locked in gear 2 at every corner (flag at 306, 202, 190, 214
-  and 246 ns at tt, ss_hot, ss_cold, ff_cold, ff_hot) and reached its 32-cycle lock window at ss_hot
-  and ss_cold: static phase error +3.73 and +4.25 ps (row static_phase met there), 3.19 and 4.03 ps
-  peak-to-peak over 32 cycles (row phase_pp asks for 64), 0.83 and 0.68 mW for every block. After the
-  +10 ps step gear 2 slews about 0.25 ps a cycle and had not settled in 24 cycles (settle_agree
-  pending).
-- Earlier, in the sign-off run of commit 4ce7cea, run uncut, the loop locked at
-  ss_hot, ss_cold and ff_hot (static phase error +3.9, +4.0, +4.0 ps, peak-to-peak 2.0, 4.6, 1.8 ps
-  over the 32-cycle window after the lock flag, 0.68..1.07 mW for every block, ferr -0.91 ppm over 100
-  cycles at ss_hot; settle_agree 9.5 % at ss_cold, 25 % at ss_hot); with the present lock rule (2
-  reversals over the last 16 cycles, read every 8) the flag rose at 266 ns at tt and 238 ns at ff_hot
-  in runs cut at 280 ns (signoff sim here, commit df90fe7), none by 280 ns at ff_cold.
-- The warm start now comes from a DCO search with the loop's own loads on the ring (divider, output
-  buffer, spine; ref clocking the enable flop), which moved 5 GHz by 5..9 fine codes: gear 1 now takes
-  about 30 cycles. In a run here cut at 448 ns (signoff sim, the work after commit 0f979da, attempt 3)
-  the tt loop reached gear 2 at 150 ns and its lock flag at 306 ns; over its 32-cycle window the static
-  phase error was +4.03 ps, the peak-to-peak 4.18 ps and the power 0.73 mW (`plots/lock_tt.png`); at
-  ff_cold the flag rose at 214 ns. Those runs took 65 and 72 minutes here, over CI's 70 a corner.
-- CI's two hours do not hold the rows read in lock: the loop bench's transistor runs stop at 88
-  reference cycles (120 at ss_hot, 61 at ff_cold), which hold the whole lock window at ss_hot and
-  ss_cold only; static_phase (tt, ff_cold, ff_hot), phase_pp (64 cycles in lock), power (tt),
-  settle_agree and lock_tt (100 cycles in gear 2) stay pending with the figures above (R5_time: the
-  deck runs at about 8 s a simulated ns at tt).
-- The dco bench reads 48 fine codes (both ends of the 5 GHz band and every carry 16k-1 -> 16k)
-  instead of 256, for CI's time; the pfd bench's reset runs stay at the loop's 4 ns period, where
-  seed 1 at tt stalls (pending), over the bench's 10-minute budget.
-- dco_overlap and dco_fine_step are met at every corner with it: the largest fine step at ss_cold
-  reads 0.043 % over the 31 steps measured (0.067 % over all 255, read scatter of the full sweep), and
-  the least overlap at ff_hot 33.3 codes (27.8 with the earlier band run's longer settling windows): a
-  margin of 1.3 codes inside the bench's own read movement, the uneven coarse steps (R3) still open.
-- DCO, detector, divider and logic rows as the table shows.
+- Bench `loop` at every corner, run here before the sign-off (the work of commits f94a1bc..f363bff;
+  tt by `signoff sim`, the other corners by the bench's command with the corner's parameters): the
+  ten transistor cycles counted no wrong cycle and no wrong decision anywhere (rows lock_count,
+  lock_sign), the fit's LSB within 0.6 % and the design's kick step 6..18 % over the kick read (project
+  rows within 15 % and 25 %). The settling run locked at every corner: static phase error +3.7..+4.8
+  ps, peak-to-peak 0.95..2.0 ps over 64 cycles in lock (rows static_phase, phase_pp). Its settling after
+  the +10 ps step agreed with the model's within 8.3 % at four corners and missed by 20.005 % at
+  ss_hot (24 cycles against 20; row settle_agree pending there): the sigma-delta's 1.6 ps toggles
+  decide a cycle or two of every settling.
+- The ten transistor cycles and tloop run at a 1 ps largest step: at the loop deck's 4 ps the ring's
+  phase blurs by 0.04 ps over 8 periods, more than the kick's 0.026 ps, and its 5 GHz code moves by 30
+  (notes/failures.md). The settling run keeps 4 ps; its numerics are proved on the transistor
+  detector with the model's fb at every corner (`make reset-sweep`), and the pfd bench's reset runs
+  now run through at every corner (breakpoint windows at the reference falls too).
+- Review runs on scratch copies (notes/failures.md): the kick switch's gates swapped gave 10 sign
+  errors of 10 at tt (lock_sign fails); the kick capacitor halved moved the kick by only 10 % and the
+  kick row (25 %) did not catch it, because the capacitor is a third of the kick's switched charge.
+- Still open, each with its reason in `signoff/pending`: the model bench (lock_time,
+  loop_bandwidth), the pn bench (jitter), the duty bench, the logic's flow, glitch-free band changes
+  (D7), even coarse steps (R3), the DCO's fine-step ratio and restart share.
 
-`signoff/pending` lists every open item with its reason; `notes/failures.md` each failure met.
-
-Plots (each made by a committed script, from the run named here):
-`plots/dco_tuning_tt.png` (benches/dco_plot.py, from a signoff sim run of the dco bench of commit
-e5c6303 at tt: the bands, and the 31 fine steps it measures) and `plots/lock_ss_cold.png` (model/plot_loop.py through `make plots`: the transistor loop's
-lock transient beside the model's at ss_cold, with gear 2, the lock flag and the +10 ps step marked,
-from the sign-off run of commit 4ce7cea), and `plots/lock_tt.png` (the same at tt, from the signoff sim
-run here of the work after commit 0f979da, cut at 448 ns, 3 cycles after the step).
+Plots (each made by a committed script, from the run named in its title):
+`plots/dco_tuning_tt.png` (benches/dco_plot.py, the dco bench of commit e5c6303 at tt),
+`plots/lock_tloop_tt.png` (the whole transistor loop at tt beside the model's run on the same
+protocol) and `plots/lock_settle_ss_hot.png` (the settling run at ss_hot, its worst corner for
+settle_agree, beside the model's), both by model/plot_loop.py through `make plots`.
 
 ## Results
 

@@ -95,29 +95,39 @@ dec clock-to-output 44 ps (32..63); no follow, restart or kick error at any corn
 Divider: highest clock 11.75 GHz (8.25 at ss_hot), every ratio 10..20 counted right at every corner,
 clock-to-fb 21.5 ps (16.7..28.7), 13 uW at 5 GHz.
 
-## Whole loop (first runs)
+## Loop on transistors
 
-From the sign-off run of commit 4ce7cea (2026-12-22), the whole transistor loop run uncut from a warm
-start (model/loop.py): it locked in gear 2 at ss_hot (lock flag at 334 ns), ss_cold (198 ns) and
-ff_hot (238 ns); over the 32 cycles after the flag: static phase +3.9, +4.0, +4.0 ps, peak-to-peak
-2.0, 4.6, 1.8 ps, supply 0.83, 0.68, 1.07 mW for every block (clk_out into 100 fF); ferr -0.91 ppm
-over the last 100 cycles (all in gear 2) at ss_hot. After the +10 ps reference step: settled in 72 ns
-at ss_hot (model 96 ns, 25 %) and 92 ns at ss_cold (model 84 ns, 9.5 %); at ff_hot neither within 28
-cycles. At tt and ff_cold the runs passed their 110-minute limit without a figure. The restart's
-phase offset d0 was 35..66 ps and gear 1 pulled it in; gear 2 began 27..37 cycles after the restart.
-With the present lock rule (2 reversals over the last 16 cycles, read every 8), runs cut at 280 ns
-(signoff sim here, commit df90fe7): gear 2 from 202 ns (tt), 174 ns (ff_hot) and 218 ns (ff_cold), the
-lock flag at 266 ns and 238 ns (none by 280 ns at ff_cold), no 32-cycle window.
+The whole transistor deck runs at about 8 s a simulated ns, so it runs whole once, at tt (bench
+`tloop`), and at every corner two runs stand for it (bench `loop`). Every figure names its run.
 
-With the warm start from a DCO search that carries the loop's own loads on the ring (gear 1 about 30
-cycles), the sign-off run of commit daa7fc0 (2026-12-23; transistor runs cut at 88 cycles, 120 at
-ss_hot, 61 at ff_cold, for CI's time): lock flag at 306, 202, 190, 214 and 246 ns (tt, ss_hot, ss_cold,
-ff_cold, ff_hot); the whole 32-cycle window at ss_hot and ss_cold: static phase +3.73 and +4.25 ps,
-peak-to-peak 3.19 and 4.03 ps over 32 cycles, 0.83 and 0.68 mW. At tt, in a signoff sim run here cut at
-448 ns (the work after commit 0f979da): gear 2 from 150 ns, lock flag at 306 ns, +4.03 ps, 4.18 ps
-peak-to-peak over 32 cycles, 0.73 mW. After the +10 ps step gear 2 slews about 0.25 ps a cycle (ss_hot:
--7.9 to -2.7 ps in 24 cycles). Plots: plots/lock_ss_cold.png (commit 4ce7cea), plots/lock_tt.png (the
-tt run cut at 448 ns).
+- **Ten transistor cycles** (bench loop, every corner): the whole transistor deck resumed in gear 2
+  (CTRL = 0x83) on the search's band and fine code with the fraction at one half, the restart
+  latency taken out by a one-time reference shift so that the first comparison sees m + 8 ps, then
+  the reference 16 ps later after the fifth comparison. It counts the cycles with a wrong fb or out
+  count (row lock_count) and the decisions that the ring's mean period over the next half reference
+  period does not follow by half the kick's step (row lock_sign), and fits that period on (f, kick):
+  the fit's LSB and kick step against the search's LSB and the kick cell's design step of 0.65 LSB.
+  It runs at a 1 ps largest step, since it reads the kick's 0.01 % of period.
+- **Settling run** (bench loop, every corner): pfd, gfilt and uo_latch as transistors, the DCO and
+  divider as the phase-domain OpenVAF model fitted to the corner's search with the kick step the
+  ten cycles measured, the logic co-simulated; a warm start in gear 1 with +20 ps of phase error.
+  Figures come only from the 64 cycles after the lock flag, whose halves agree within 2 ps (rows
+  static_phase and phase_pp), then the +10 ps reference step and its settling.
+- **Model's run** (bench loop): every block behavioural on the same protocol; row settle_agree holds
+  the settling run's settling time against the model's.
+- **Whole loop** (bench tloop, tt): the transistor deck resumed in gear 2 with the first comparison at
+  m + 3 ps, at least 100 reference cycles in gear 2 with the 32-cycle lock window and a +10 ps step
+  32 cycles after the lock flag among them (rows lock_tt and power), at a 1 ps largest step.
+
+In the runs here before the sign-off (the ten cycles, settling and model runs of bench loop, the work
+of commits f94a1bc..f363bff, notes/failures.md), the ten cycles counted no wrong cycle and no wrong
+decision at any corner; the fit's LSB agreed with the search's within 0.6 %, and the design's kick
+step was 6..18 % over the kick read (0.0256 ps at tt, 0.039 at ss_hot, 0.017 at ff_cold). At tt the
+settling run locked at 202 ns with +4.13 ps of static phase error and 1.41 ps peak-to-peak over 64
+cycles; both it and the model settled in 28 cycles after the step. At ss_hot the settling run took 24
+cycles and the model 20 (20.005 %, against 20): the sigma-delta's toggles lift the slewing phase by
+about 1.6 ps every 5..7 cycles, and where they fall against the step moves the settling by a cycle or
+two. The sign-off run's figures are in the table under Results.
 
 ## Power by block (5 GHz, tt)
 

@@ -184,9 +184,9 @@ def deck(header, netlist, swaps, includes, writes, tstop, *, shifts=(), lock_ste
     every other block is the transistor cell. The supply ramps up in 100 ps from a zero start (uic):
     the operating point fails at -40 C (TSPC nodes held only by leakage).
 
-    The reference has the fixed shifts (ref_rises) and, with lock_step = (window, ps), a step timed by
-    the lock flag: tl integrates 1 V a ns while lock is high, and from tl = window periods every edge
-    comes ps later. The run stops once tl reaches done_cycles periods and time has passed stop_after
+    The reference has the fixed shifts (ref_rises) and, with lock_step = (window, ps, count, spacing),
+    steps timed by the lock flag: tl integrates 1 V a ns while lock is high, and from tl = window +
+    j spacing periods (j = 0..count-1) every edge comes (j + 1) ps later. The run stops once tl reaches done_cycles periods and time has passed stop_after
     (ngspice's `stop when`), or at tstop. pre: lines right after the title (model loading); extra:
     lines before the options (more breakpoints)."""
     inc = [f".include {header}"]
@@ -198,7 +198,7 @@ def deck(header, netlist, swaps, includes, writes, tstop, *, shifts=(), lock_ste
     inc += [f".include {ROOT / 'model' / 'ctrl.sp'}", ".include top.sp"]
     t_first = Timing.at(Timing.first_write)
     rises = ref_rises(tstop, shifts)
-    window, step_ps = lock_step or (1e6, 0.0)
+    window, step_ps, count, spacing = (tuple(lock_step) + (1, 0))[:4] if lock_step else (1e6, 0.0, 1, 0)
     nodes = "ref xtop.fb dec en kick_en lock gear xtop.out xtop.kick f0 f1 f2 f3 f4 f5 f6 f7 c0 c1 c2 c3 c4 c5"
     done = []
     if done_cycles is not None:
@@ -207,10 +207,11 @@ def deck(header, netlist, swaps, includes, writes, tstop, *, shifts=(), lock_ste
         done.append(f"time > {stop_after:.6e}")
     lines = [f"* {title}", *pre, *inc,
              "Vdd vdd 0 pwl(0 0 100p {vdd})",
-             "* the reference: refa, and refb with every edge later by the lock-timed step",
-             f"Vrefa refa 0 {ref_pwl(rises)}",
-             f"Vrefb refb 0 {ref_pwl([t + step_ps * 1e-12 for t in rises])}",
-             f"Bref ref 0 V = v(tl) > {window * TREF * 1e9:g} ? v(refb) : v(refa)",
+             "* the reference: refs0, and refs1.. with every edge later by the lock-timed steps",
+             f"Vrefs0 refs0 0 {ref_pwl(rises)}",
+             *[f"Vrefs{j} refs{j} 0 {ref_pwl([t + j * step_ps * 1e-12 for t in rises])}" for j in range(1, count + 1)],
+             "Bref ref 0 V = " + "".join(f"(v(tl) > {(window + j * spacing) * TREF * 1e9:g} ? v(refs{j + 1}) : "
+                                         for j in reversed(range(count))) + "v(refs0)" + ")" * count,
              "* the lock clock: ns since the lock flag rose",
              "Btl 0 tl I = v(lock) > {vdd/2} ? 1e9 : 0",
              "Ctl tl 0 1",

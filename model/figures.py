@@ -13,7 +13,9 @@ class Rules:
     halves_ps = 2.0    # the window's two halves agree in mean within this
     settle_ps = 2.0    # settled: the 8-cycle running mean within this of the lock mean, and staying
     step_ps = 10.0     # the reference phase step
-    after = 56         # reference cycles after the step: gear 2 slews about 0.25 ps a cycle
+    steps = 3          # steps, each after the last has settled: the sigma-delta's toggles move one
+                       # settling by a cycle or two, the mean of three much less
+    after = 48         # reference cycles after each step: gear 2 slews about 0.25 ps a cycle
     ferr_cycles = 100  # ferr_ppm's span (row lock_tt), the run's last cycles, all in gear 2
 
 
@@ -21,6 +23,7 @@ class WholeRules(Rules):
     """The whole transistor loop (tloop): a 32-cycle window, then the step, 100 cycles in gear 2."""
     window = 32
     pp_cycles = 32     # its own peak-to-peak (a project row) over the 32-cycle window
+    steps = 1
     after = 48
 
 
@@ -80,19 +83,30 @@ def lock_figures(v, vdd, t_first_cmp, rules):
         n_out = np.interp(span[-1], out, np.arange(out.size)) - np.interp(span[0], out, np.arange(out.size))
         res["ferr_cycles"] = int(span.size - 1)
         res["ferr_ppm"] = float((n_out / (N_RATIO * (span.size - 1)) - 1) * 1e6)
-    # settling after the phase step: the 8-cycle running mean of e within rules.settle_ps of the lock
-    # window's mean, and staying there to the end of the run
-    after = r >= t_step
-    ra, ea = r[after], e[after] * 1e12
-    res["after_cycles"] = int(ra.size)
-    if ra.size >= 8:
+    # settling after each phase step: the 8-cycle running mean of e within rules.settle_ps of the lock
+    # window's mean, and staying there to the next step or the end of the run; settle_ns the mean
+    marks = [waves.crossings(time, v["v(tl)"], (rules.window + j * rules.after) * TREF * 1e9) for j in range(rules.steps)]
+    t_steps = [float(m[0]) for m in marks if m.size]
+    each = []
+    for j, t0 in enumerate(t_steps):
+        t1 = t_steps[j + 1] if j + 1 < len(t_steps) else time[-1]
+        seg = (r >= t0) & (r < t1)
+        ra, ea = r[seg], e[seg] * 1e12
+        res["after_cycles"] = int(ra.size)
+        if ra.size < 8:
+            break
         run_mean = np.convolve(ea, np.ones(8) / 8, mode="valid")
         ok = np.abs(run_mean - res["spe_ps"]) <= rules.settle_ps
         bad = np.flatnonzero(~ok)
         first = 0 if bad.size == 0 else bad[-1] + 1
-        if first < ok.size:
-            res["settle_ns"] = float((ra[first + 7] - t_step) * 1e9)
-            res["settle_cycles"] = int(first + 7 + 1)
+        if first >= ok.size:
+            break
+        each.append((float((ra[first + 7] - t0) * 1e9), int(first + 7 + 1)))
+        if rules.steps > 1:
+            res[f"settle{j + 1}_ns"] = each[-1][0]
+    if len(each) == rules.steps:
+        res["settle_ns"] = float(np.mean([x[0] for x in each]))
+        res["settle_cycles"] = float(np.mean([x[1] for x in each]))
     return res, (r, e), None
 
 

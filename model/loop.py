@@ -65,7 +65,7 @@ def save_edges(folder, v, vdd, r, e):
                header="ref edge (ns), phase error fb - ref (ps), c, f, lock, gear 2 at that edge")
 
 
-def locked_deck(header, netlist, swaps, fit_file, writes, d0, e0_ps, rules, min_cycles=0, cap_cycles=260,
+def locked_deck(header, netlist, swaps, fit_file, writes, d0, e0_ps, rules, min_cycles=0, cap_cycles=360,
                 maxstep=numerics.MAXSTEP):
     """A deck read in lock: d0 taken out by a one-time reference shift after the restart, so that the
     first comparison sees m + e0_ps, and the lock-timed step. The run ends once the step has been
@@ -75,8 +75,8 @@ def locked_deck(header, netlist, swaps, fit_file, writes, d0, e0_ps, rules, min_
     shift = d0 * 1e12 - (deck.M_PS + e0_ps)
     stop_after = Timing.at(t.first_cmp + min_cycles + 1) if min_cycles else None
     text = deck_text(header, netlist, swaps, fit_file, writes, Timing.at(t.first_cmp + cap_cycles),
-                     shifts=[(t.first_cmp, shift)], lock_step=(rules.window, rules.step_ps),
-                     done_cycles=rules.window + rules.after, stop_after=stop_after, maxstep=maxstep)
+                     shifts=[(t.first_cmp, shift)], lock_step=(rules.window, rules.step_ps, rules.steps, rules.after),
+                     done_cycles=rules.window + rules.steps * rules.after, stop_after=stop_after, maxstep=maxstep)
     return text, Timing.at(t.first_cmp) + shift * 1e-12
 
 

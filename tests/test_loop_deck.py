@@ -97,7 +97,7 @@ def test_ten_cycle_deck_places_its_comparisons():
     # the first comparison sees d0 - shift = m + 8 ps: the reference's rise 8 is later by d0 - m - 8
     d0 = 49.0
     rises = deck.ref_rises(80e-9, [(8, d0 - deck.M_PS - 8.0), (13, 16.0)])
-    ln = next(x for x in text.splitlines() if x.startswith("Vrefa"))
+    ln = next(x for x in text.splitlines() if x.startswith("Vrefs0"))
     assert f"{rises[8] - 5e-12:.6e}" in ln and f"{rises[13] - 5e-12:.6e}" in ln
 
 
@@ -158,6 +158,7 @@ T0 = 2.5 * deck.TREF   # the first comparison after the restart, for d0
 class Short(figures.Rules):
     """A 32-cycle window, as the whole loop reads it, with the binding row's 64 for phase_pp."""
     window = 32
+    steps = 1
     after = 24
 
 
@@ -316,3 +317,32 @@ def test_ten_cycles_need_two_codes_and_a_whole_run():
     cut = v["time"] < 60e-9
     with pytest.raises(RuntimeError, match="reference rises"):
         figures.ten_cycles({k: x[cut] for k, x in v.items()}, 0.7, t0, 10, deck.M_PS, lsb, K)
+
+
+def test_three_lock_timed_steps():
+    text, _ = loop.locked_deck(H, N, loop.MODEL_SWAPS, Path("fit.sp"), deck.resume_writes(53, 150.4), 49e-12,
+                               loop.SETTLE_E0_PS, figures.Rules)
+    w, a = figures.Rules.window * 4, figures.Rules.after * 4
+    bref = next(x for x in text.splitlines() if x.startswith("Bref"))
+    assert bref == (f"Bref ref 0 V = (v(tl) > {w + 2 * a:g} ? v(refs3) : (v(tl) > {w + a:g} ? v(refs2) : "
+                    f"(v(tl) > {w:g} ? v(refs1) : v(refs0))))")
+    assert f"v(tl) > {w + 3 * a:g}" in next(x for x in text.splitlines() if x.startswith("Bdone"))
+
+
+def test_settling_is_the_mean_over_the_steps():
+    class Two(figures.Rules):
+        window = 32
+        steps = 2
+        after = 30
+    # lock at rise 40; steps at rises 73 and 103, the first recovering 1 ps a cycle, the second 0.5
+    def e(k):
+        if 73 <= k < 103:
+            return 3.0 + min(0.0, -10.0 + (k - 73))
+        if k >= 103:
+            return 3.0 + min(0.0, -10.0 + 0.5 * (k - 103))
+        return 3.0 + (1.0 if k % 2 else -1.0)
+    v = synthetic_run(40.5 * deck.TREF + 25e-12, e, n=140)
+    res, _, why = figures.lock_figures(v, 0.7, T0, Two)
+    assert why is None
+    assert res["settle2_ns"] > res["settle1_ns"] + 15
+    assert abs(res["settle_ns"] - (res["settle1_ns"] + res["settle2_ns"]) / 2) < 1e-9

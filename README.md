@@ -53,10 +53,12 @@ there; other figures name their runs.
   ten transistor cycles counted no wrong cycle and no wrong decision anywhere (rows lock_count,
   lock_sign), the fit's LSB within 0.6 % and the design's kick step 6..18 % over the kick read (project
   rows within 15 % and 25 %). The settling run locked at every corner: static phase error +3.7..+4.8
-  ps, peak-to-peak 0.95..2.0 ps over 64 cycles in lock (rows static_phase, phase_pp). Its settling after
-  the +10 ps step agreed with the model's within 8.3 % at four corners and missed by 20.005 % at
-  ss_hot (24 cycles against 20; row settle_agree pending there): the sigma-delta's 1.6 ps toggles
-  decide a cycle or two of every settling.
+  ps, peak-to-peak 0.95..2.0 ps over 64 cycles in lock (rows static_phase, phase_pp). With one +10 ps
+  step its settling agreed with the model's within 8.3 % at four corners and missed by 20.005 % at
+  ss_hot (24 cycles against 20): the sigma-delta's 1.6 ps toggles decide a cycle or two of every
+  settling. The bench now reads three +10 ps steps, each after the last has settled, and compares the
+  mean settling times: 6.6 % at tt, 1.7 % at ss_hot, 11.9 % at ss_cold, 2.4 % at ff_hot (settling and
+  model's runs here on each corner's own search, commit f363bff with the three steps).
 - The ten transistor cycles and tloop run at a 1 ps largest step: at the loop deck's 4 ps the ring's
   phase blurs by 0.04 ps over 8 periods, more than the kick's 0.026 ps, and its 5 GHz code moves by 30
   (notes/failures.md). The settling run keeps 4 ps; its numerics are proved on the transistor
@@ -159,9 +161,9 @@ Figures from the sign-off run of commit daa7fc0 on a clean clone (.ci/run here, 
     (`fit_lsb_err_pct`, `fit_kick_err_pct`) and the power by block; the settling run (pfd, gfilt and
     uo_latch as transistors, the DCO and divider as the phase-domain OpenVAF model fitted to the
     search with the kick those ten cycles measured, a warm start in gear 1 with +20 ps of phase
-    error): `spe_ps` and `pe_pp_ps` over 64 cycles in lock (rows static_phase, phase_pp), the +10 ps
-    step's settling; and the model's run (every block behavioural, the same protocol):
-    `settle_diff_pct` (row settle_agree).
+    error): `spe_ps` and `pe_pp_ps` over 64 cycles in lock (rows static_phase, phase_pp), then three
+    +10 ps steps 48 cycles apart and the mean settling after them; and the model's run (every block
+    behavioural, the same protocol): `settle_diff_pct` (row settle_agree).
   - `dco` (benches/dco.py), `pfd` (benches/pfd.py, with the reset runs that prove the loop deck's
     numerics), `div` (benches/div.py), `logic` (tb/, no corners).
 - `model/numerics.py` holds the transient settings that every run agreeing with the loop deck uses.

@@ -424,3 +424,11 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   instead of 51, the follow deck 5 power cycles: 6.1..6.9 minutes a corner in signoff sim runs here,
   every pfd row met at every corner, power 0.2..0.3 % lower (5 cycles averaged instead of the same
   10 run twice).
+- **settle_agree missed at ss_hot by 20.005 %** with one +10 ps step (settling run 24 cycles, model 20,
+  bench loop here, commit 6b5a9c4). Cause: settling is read in whole cycles, and the sigma-delta's
+  toggles lift the slewing phase by about 1.6 ps every 5..7 cycles; where they fall against the step
+  differs between two runs and moves a settling by a cycle or two (a rerun of the same model deck
+  with the step source written differently settled 88 ns instead of 80). Interpolating within the
+  cycle gave 24 % (no cure). Fix: three +10 ps steps, 48 cycles apart, each lock-timed, and the mean
+  of their settling times: 6.6 % at tt, 1.7 % at ss_hot, 11.9 % at ss_cold, 2.4 % at ff_hot (runs
+  here on each corner's search and the kick its ten cycles measured).

@@ -257,7 +257,8 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        loop at ff_cold through their whole span, here; ``make reset-sweep`` (the settling deck's
        numerics at every corner: a finer walk near lock stalled at tt and ff_cold until the
        breakpoint windows covered the reference falls).
-     - closed (the settling run); tloop's time in the README
+     - closed (the settling run); tloop took 79 minutes here, over its 75, and locked 73 cycles into
+       gear 2 (tloop_settle_agree pending)
 
    * - T5
      - The lock rule's +-4-code window on acc cannot trip in gear 2 (acc moves at most 0.5 code in 16

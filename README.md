@@ -59,6 +59,13 @@ there; other figures name their runs.
   settling. The bench now reads three +10 ps steps, each after the last has settled, and compares the
   mean settling times: 6.6 % at tt, 1.7 % at ss_hot, 11.9 % at ss_cold, 2.4 % at ff_hot (settling and
   model's runs here on each corner's own search, commit f363bff with the three steps).
+- Bench `tloop` at tt (signoff sim here, commit 6b5a9c4, 79 minutes): the whole transistor loop
+  resumed in gear 2 met lock_tt (+17.0 ppm over 100 cycles in gear 2) and power (0.774 mW for every
+  block: DCO 0.480, output buffer into 100 fF 0.275, divider 0.013, detector 0.006), static phase
+  +3.55 ps and 1.40 ps peak-to-peak over its 32-cycle window. Its lock flag rose only 73 cycles into
+  gear 2, because the lock rule's balance waits for the integral to remove a 0.17-code error the
+  kick holds, so the +10 ps step came 10 cycles before the run's end and its settling against the
+  model has no figure (tloop_settle_agree pending).
 - The ten transistor cycles and tloop run at a 1 ps largest step: at the loop deck's 4 ps the ring's
   phase blurs by 0.04 ps over 8 periods, more than the kick's 0.026 ps, and its 5 GHz code moves by 30
   (notes/failures.md). The settling run keeps 4 ps; its numerics are proved on the transistor

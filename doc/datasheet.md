@@ -120,6 +120,11 @@ The whole transistor deck runs at about 8 s a simulated ns, so it runs whole onc
   m + 3 ps, at least 100 reference cycles in gear 2 with the 32-cycle lock window and a +10 ps step
   32 cycles after the lock flag among them (rows lock_tt and power), at a 1 ps largest step.
 
+The whole loop at tt (signoff sim of bench tloop here, commit 6b5a9c4) met lock_tt at +17.0 ppm over
+100 cycles in gear 2 with +3.55 ps of static phase error and 1.40 ps peak-to-peak over 32 cycles, but
+its lock flag rose 73 cycles into gear 2 (the balance rule waits while the kick holds a 0.17-code
+error), so its +10 ps step came 10 cycles before the run's end (plots/lock_tloop_tt.png).
+
 In the runs here before the sign-off (the ten cycles, settling and model runs of bench loop, the work
 of commits f94a1bc..f363bff, notes/failures.md), the ten cycles counted no wrong cycle and no wrong
 decision at any corner; the fit's LSB agreed with the search's within 0.6 %, and the design's kick
@@ -133,12 +138,11 @@ ss_cold and 2.4 % at ff_hot. The sign-off run's figures are in the table under R
 
 ## Power by block (5 GHz, tt)
 
-The sign-off's loop run at tt ends inside its lock window (signoff/pending, power), so row power has no
-value at tt yet. Over the tt lock window of the signoff sim run here cut at 448 ns (the work after
-commit 0f979da): 0.73 mW for every block, DCO 0.44, output buffer into 100 fF 0.28, divider 0.013,
-detector 0.006 mW. From the block benches at tt: DCO 0.48 mW, divider
-0.013 mW, detector 0.006 mW; output buffer into 100 fF 0.27 mW (from a scratch deck, not a bench of the sign-off,
-no mismatch). The logic's power needs its flow (not built).
+Over the lock window of the whole transistor loop (bench tloop, signoff sim here, commit 6b5a9c4):
+0.774 mW for every block, DCO 0.480, output buffer into the 100 fF spine 0.275, divider 0.013,
+detector 0.006 mW. The ten transistor cycles of bench loop at tt read the same to 0.01 mW. The
+logic's power needs its flow (not built). Rows power (12 mW) and power_stretch (6 mW) are met by a
+wide margin; the jitter budget it is to be paired with waits for the pn bench.
 
 ## Results
 

@@ -432,3 +432,16 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   cycle gave 24 % (no cure). Fix: three +10 ps steps, 48 cycles apart, each lock-timed, and the mean
   of their settling times: 6.6 % at tt, 1.7 % at ss_hot, 11.9 % at ss_cold, 2.4 % at ff_hot (runs
   here on each corner's search and the kick its ten cycles measured).
+- **tloop locked late: 73 cycles into gear 2** (signoff sim of bench tloop at tt here, commit 6b5a9c4:
+  resumed on c = 54, f = 156.366 from the 1 ps search, the lock flag at 326 ns; the model's run on
+  the same protocol 358 ns). The phase settled near +3 ps within 12 cycles, but the loop held it with
+  the kick against a residual frequency error of about 0.17 code (f was 157 in 21 % of the first 80
+  cycles against the 37 % written), so the decisions stayed one-sided and the lock rule's balance
+  (|sum of d| <= 4, review T5) kept the flag down, as it is meant to, while the 2^-7 integral stepped
+  by the net decision only: about 70 cycles. The run's cap at 116 comparisons (CI's time) then left
+  10 cycles after the +10 ps step and no settling figure (tloop_settle_agree pending, attempt 1). The
+  same run met lock_tt (+17.0 ppm over 100 cycles in gear 2), power (0.774 mW: DCO 0.480, output
+  buffer 0.275, divider 0.013, detector 0.006) and its own static phase (+3.55 ps) and peak-to-peak
+  (1.40 ps over 32 cycles); the bench took 79 minutes, over its 75 (notes for the next attempt: the
+  resume's first cycles at gear 2's faster integral steps, or the search's code read in the loop's
+  own dithering).

@@ -16,6 +16,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+import deck  # noqa: E402
 import numerics  # noqa: E402
 import waves  # noqa: E402
 
@@ -318,15 +319,9 @@ def bits_pwl(name, width, changes):
 
 
 def ref_pwl(tstop, tr=10e-12):
-    """The ideal reference: rises (mid-swing) at (k + 0.5) TREF, 50 % duty, tr edges."""
-    pts = ["0 0"]
-    k = 0
-    while (k + 0.5) * TREF < tstop:
-        t0 = (k + 0.5) * TREF
-        t1 = t0 + TREF / 2
-        pts += [f"{t0 - tr / 2:.6e} 0", f"{t0 + tr / 2:.6e} {{vdd}}", f"{t1 - tr / 2:.6e} {{vdd}}", f"{t1 + tr / 2:.6e} 0"]
-        k += 1
-    return "pwl(" + " ".join(pts) + ")", [(j + 0.5) * TREF for j in range(k)]
+    """The ideal reference: rises (mid-swing) at (k + 0.5) TREF before tstop, 50 % duty, tr edges."""
+    rises = [t for t in deck.ref_rises(tstop) if t < tstop]
+    return deck.ref_pwl(rises, tr), rises
 
 
 def pair_deck(title, include, fit_: Fit, c_changes, f_changes, kick_changes, en_pwl, tstop):

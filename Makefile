@@ -4,8 +4,8 @@ PYTHON ?= python3
 
 .PHONY: test pytest signoff plots clean deps
 
-# The README's test command: the Python tests and the logic bench.
-test: pytest logic-bench
+# The README's test command: the Python tests, the logic bench and the Icarus reset test.
+test: pytest logic-bench reset-test
 
 # The Python packages of requirements.txt, installed where one is missing (a fresh machine).
 deps:

@@ -5,7 +5,8 @@
 // on a ref rise (beglo_rst_sync). Every counter saturates (D5).
 //
 // ---- Register map (bus synchronous on the rising edge of ref: we, addr[3:0], wdata[7:0]; rdata is
-// ---- the register at addr, combinational; addresses 9..15 read 0 and ignore writes)
+// ---- the register at addr, combinational; addresses 10..15 read 0; a write to 4..7, 9..15 is
+// ---- refused and sets STATUS.error)
 //  addr  name    access  bits
 //  0     RATIO   rw      [4:0] divide ratio N, 10..20, reset 20. A write of 10..20 restarts
 //                        acquisition; any other value is refused: the old ratio is kept and
@@ -24,15 +25,17 @@
 //                        then tracking in gear 2 from the first comparison read, on acc = {FINE,
 //                        FRAC} at the settled integral step (2^-7 code a cycle); no gear 1.
 //  4     STATUS  ro      [0] lock, [1] loss of lock (sticky), [2] error (sticky), [3] gear 2,
-//                        [7:4] state.
+//                        [7:4] state; lock with gear 1 is the catch-up.
 //  5     CODE_C  ro      [5:0] c
 //  6     CODE_F  ro      [7:0] f
-//  7     STEP    ro      [7:0] band step in use by the drift carry (learned, else the table's)
+//  7     STEP    ro      [7:0] band step of a carry up (learned, else the table's)
 //  8     FRAC    rw      [6:0] fraction preset: acc's 7 bits below the fine code for a resume.
 //                        Reset 0x00.
+//  9     STEP_DN ro      [7:0] band step of a carry down (learned, else the table's)
 //  state: 0 start (en low one cycle), 1 coarse search, 2 hand-off window, 3 fine acquisition,
 //         4 fine acquisition in the neighbour band (band step learning), 5 last aligned restart,
-//         6 tracking.
+//         6 tracking, 7 calibration failed (the target is beyond the DCO's range or the written
+//         band: c and f held at the rail, error set, no lock until a restart).
 // The logic leaves reset on the second ref rise after rst_n rises (beglo_rst_sync): a write before
 // that is lost. It then starts a cold acquisition at once, at the reset ratio 20.
 // Warm start at N = 20 with band C and fine code F, one write a ref rise, from the third rise after
@@ -98,22 +101,22 @@
 //     goes back to gear 1 at P = 4 with the integral running, its reversals ignored for the
 //     CARRY_HOLD = 3 cycles whose decisions were taken before the carry's step could show (the
 //     learned band step serves every band pair, so a carry leaves an error of several codes that
-//     gear 2's 2^-7 a cycle would slew for hundreds of cycles and hundreds of ps); a run of LOL_RUN
+//     gear 2's 2^-7 a cycle would slew for hundreds of cycles and hundreds of ps); a run of SLIP_RUN
 //     equal decisions in gear 2 before lock goes back to gear 1 at P = 8 with the integral running.
-// Drift carry: acc's integer part <= 8 or >= 247 moves c by one and acc by the band step, at most
-// once in BLANK cycles; lock and loss of lock ignore those cycles. Lock, in gear 2 only: over the
-// last 16 cycles, read every 8 (two halves of 8), the decision reverses at least twice and the
-// decisions balance, |sum of d| <= 4 (a slew, with no reversal, does not pass; with no ring noise
-// the settled phase wanders a few ps over several cycles, so 4 reversals in a fixed block of 16
-// came one or two blocks late). The balance bounds a frequency error that only the kick holds
-// (design review T5) to a fraction of the kick's phase a cycle, more loosely the more ring noise
-// there is; acc moves too little in gear 2 for a window on it to trip. Loss of lock (sticky), armed
-// once lock has been reached since the restart: 48 equal decisions in a row outside a carry (a
-// +10 ps phase step slews in about 30 at gear 2's kick and integral), or f at a rail with no carry
-// possible. Loss of lock restarts acquisition (as CTRL[7], never warm nor a resume; lol stays set):
-// once gear 2 has let a frequency step run the phase for LOL_RUN cycles, gear 1's halving gains
-// ring at that phase error. First cut: one learned band step serves both directions and every band
-// pair; it is not learned again after a carry.
+// Drift carry: acc's integer part <= 8 or >= 247 moves c by one and acc by the band step of that
+// direction, at most once in BLANK cycles; lock and loss of lock ignore those cycles. The step of
+// the pair just crossed is learned again from acc before the carry against the settled acc after it.
+// Lock, in gear 2 only: over the last 16 cycles, read every 8 (two halves of 8), the decision
+// reverses at least twice and the decisions balance, |sum of d| <= 4 (a slew, with no reversal,
+// does not pass; with no ring noise the settled phase wanders a few ps over several cycles, so 4
+// reversals in a fixed block of 16 came one or two blocks late). The balance bounds a frequency
+// error that only the kick holds (design review T5) to a fraction of the kick's phase a cycle, more
+// loosely the more ring noise there is; acc moves too little in gear 2 for a window on it to trip.
+// Catch-up (design review T3), once locked: CATCH_RUN equal decisions drop to gear 1 at P = 1 with
+// the integral on; the next reversal returns to gear 2; lock stays set. Loss of lock (sticky), once
+// locked: LOL_RUN equal decisions in a row outside a carry, or PIN_RUN with acc at a rail, no carry.
+// Before the first lock, SLIP_RUN equal decisions in gear 2 go back to gear 1 at P = 8, and
+// FAIL_RUN decisions pushing acc against a rail with no carry possible end the calibration (state 7).
 module beglo_ctrl
   import beglo_start_band_pkg::*;
 (
@@ -141,6 +144,7 @@ module beglo_ctrl
   localparam logic [3:0] ST_NEIGH   = 4'd4;
   localparam logic [3:0] ST_TSTART  = 4'd5;
   localparam logic [3:0] ST_TRACK   = 4'd6;
+  localparam logic [3:0] ST_FAIL    = 4'd7;
 
   localparam logic [5:0] K_COARSE  = 6'd6;   // comparisons read by a coarse step (ref/8)
   localparam logic [5:0] K_HANDOFF = 6'd31;  // 63rd half period captured, 64th read
@@ -148,11 +152,16 @@ module beglo_ctrl
   localparam logic [5:0] K_NARROW  = 6'd16;  // fine steps 16..1 and the final reading
   localparam logic [7:0] STEP_WIDE = 8'd32;  // the smallest step read with K_WIDE
 
+  localparam logic [14:0] ACC_MAX = 15'h7F80; // acc's top: code 255
   localparam logic [7:0] GUARD_LO  = 8'd8;   // drift carry down at f <= 8
   localparam logic [7:0] GUARD_HI  = 8'd247; // drift carry up at f >= 247
   localparam logic [7:0] NB_MARGIN = 8'd24;  // the neighbour band must hold the target this far in
   localparam logic [6:0] BLANK     = 7'd64;  // cycles lock and LOL ignore after a carry
-  localparam logic [5:0] LOL_RUN   = 6'd48;  // equal decisions in a row that mean loss of lock
+  localparam logic [7:0] SLIP_RUN  = 8'd48;  // before lock: gear 2 back to gear 1 at P = 8
+  localparam logic [7:0] CATCH_RUN = 8'd24;  // once locked: catch-up, gear 1 at P = 1
+  localparam logic [7:0] LOL_RUN   = 8'd128; // once locked: loss of lock
+  localparam logic [7:0] PIN_RUN   = 8'd8;   // once locked: loss of lock with acc at a rail
+  localparam logic [7:0] FAIL_RUN  = 8'd192; // before lock, against a rail: calibration failed
   localparam logic [4:0] LOCK_HALF = 5'd8;   // cycles of a half of the 16-cycle lock window
   localparam logic [4:0] LOCK_REVS = 5'd2;   // reversals the lock window needs
   localparam logic [7:0] LOCK_BAL  = 8'd4;   // |sum of d| the lock window allows
@@ -202,13 +211,15 @@ module beglo_ctrl
   logic        nb_up;            // the neighbour band is c + 1
   logic [5:0]  c1;               // first band's result while the neighbour is measured
   logic [7:0]  f1;
-  logic [7:0]  bstep;            // band step in use by the drift carry
+  logic [7:0]  step_up, step_dn; // band steps of a carry up and down
+  logic [14:0] acc_pre;          // acc before the last carry, for learning its step again
+  logic        relearn, carried_up;  // a carry's step waits to be learned again; its direction
 
   // ---- tracking, lock and loss of lock
   logic [14:0] acc /*verilator public_flat_rd*/;   // integral path: a fine code, 8.7 fixed point
   logic [6:0]  sd_q;             // first-order sigma-delta's residue
   logic        gear /*verilator public_flat_rd*/;  // 0: gear 1 (pull-in), 1: gear 2 (track)
-  logic [1:0]  plev;             // gear 1: P = 8 >> plev
+  logic [1:0]  plev /*verilator public_flat_rd*/;  // gear 1: P = 8 >> plev
   logic        integ;            // gear 1's integral runs (after the first reversal)
   logic [4:0]  g2cnt;            // gear 2's cycles, up to G2_FAST
   logic        have_dec, last_dec;
@@ -218,8 +229,9 @@ module beglo_ctrl
   logic [4:0]  slow_window;      // slow decisions of the 16 cycles ending with this one
   logic        balanced;         // their |sum of d| <= LOCK_BAL
   logic [6:0]  blank;
-  logic [5:0]  run;
+  logic [7:0]  run;
   logic        armed;            // lock has been reached since the last restart: LOL armed
+  logic        catchup /*verilator public_flat_rd*/;  // gear 1 at P = 1 after a run, locked
 
   // ---- bus decode
   logic       ratio_ok, wr_ratio, wr_ctrl, restart, fpre_en_new, resume_new, warm_new;
@@ -277,31 +289,55 @@ module beglo_ctrl
   logic [14:0] istep, acc_i, acc_n;
   logic [7:0]  acc_int, pgain, f_sd, f_n;
   logic [7:0]  sd_sum;
-  logic        can_up, can_dn, carry_up, carry_dn, stuck, blanking, slip, hold;
+  logic        can_up, can_dn, carry_up, carry_dn, stuck, pinned, blanking, slip, hold;
+  logic        catch_go, catch_n, lol_go, fail_go;
+  logic [7:0]  run_n;
   assign trev      = have_dec && (dec != last_dec);
+  // equal decisions in a row with this one, outside a carry's transient
+  always_comb begin
+    if (blanking || carry_up || carry_dn) run_n = 8'd0;
+    else if (!trev && run != 8'd0) run_n = (run == 8'd255) ? run : run + 8'd1;
+    else run_n = 8'd1;
+  end
+  assign catch_go = armed && gear && (run_n >= CATCH_RUN);
+  assign lol_go   = armed && ((run_n >= LOL_RUN) || (pinned && run_n >= PIN_RUN));
+  assign fail_go  = !armed && (run_n >= FAIL_RUN) && stuck;
   always_comb begin
     gear_n  = gear;
     plev_n  = plev;
     integ_n = integ || trev;
+    catch_n = 1'b0;
     if (carry_up || carry_dn) begin
       // a carry's band step error (the learned step serves every band pair) is pulled in by
       // gear 1 from P = 4 with the integral running, not slewed at gear 2's 2^-7
       gear_n  = 1'b0;
       plev_n  = CARRY_PLEV;
       integ_n = 1'b1;
-    end else if (slip) begin
-      // gear 2 lost the frequency (a run of LOL_RUN equal decisions): gear 1 again from P = 8
+    end else if (slip || lol_go) begin
+      // gear 2 lost the frequency (a run of SLIP_RUN equal decisions, or loss of lock): gear 1
+      // again from P = 8
       gear_n  = 1'b0;
       plev_n  = 2'd0;
       integ_n = 1'b1;
+    end else if (catch_go) begin
+      // catch-up: gear 1 at P = 1, integral on; the next reversal returns to gear 2
+      gear_n  = 1'b0;
+      plev_n  = 2'd3;
+      integ_n = 1'b1;
+      catch_n = 1'b1;
     end else if (!gear && trev && !hold) begin
       if (plev == 2'd3) gear_n = 1'b1;
       else plev_n = plev + 2'd1;
+    end else if (catchup) begin
+      catch_n = 1'b1;
     end
     // integral step in 2^-7 codes: gear 1 P / 8 codes (64, 32, 16 at P = 4, 2, 1)
     // gear 2: 2^-4 code for 4 cycles, 2^-5 for 4, 2^-6 for 8, then 2^-7: the residual that gear 1
     // hands over (a fraction of a code) is pulled in sooner, and the last step sets the bandwidth
     if (gear_n) istep = (g2cnt < 5'd4) ? 15'd8 : (g2cnt < 5'd8) ? 15'd4 : (g2cnt < G2_FAST) ? 15'd2 : 15'd1;
+    // catch-up at gear 2's step: gear 1's 1/8 code winds a phase step up into a frequency error
+    // that the kick can't hold, and the loop rings (logic bench, case ffhot)
+    else if (catch_n) istep = 15'd1;
     else if (!integ_n) istep = 15'd0;
     else istep = 15'd128 >> plev_n;
     pgain = gear_n ? 8'd0 : (8'd8 >> plev_n);
@@ -312,19 +348,33 @@ module beglo_ctrl
   assign acc_int  = acc[14:7];
   assign carry_up = (acc_int >= GUARD_HI) && can_up && !blanking;
   assign carry_dn = (acc_int <= GUARD_LO) && can_dn && !blanking;
+  // f at a rail, and acc pinned there, against a decision with no carry possible
   assign stuck    = (dec && (f == 8'd255) && !can_up) || (!dec && (f == 8'd0) && !can_dn);
-  assign slip     = gear && (run >= LOL_RUN) && !blanking;
+  assign pinned   = (dec && (acc >= ACC_MAX) && !can_up) || (!dec && (acc == 15'd0) && !can_dn);
+  assign slip     = !armed && gear && (run >= SLIP_RUN) && !blanking;
   // the first decisions after a carry were taken before its step could show: no gear change
   assign hold     = blank > (BLANK - CARRY_HOLD);
+  // a carry's step learned again: acc before the carry against the settled acc, rounded
+  logic [15:0] relearned_raw;
+  logic [7:0]  relearned;
+  logic        relearned_ok;
+  assign relearned_raw = carried_up ? {1'b0, acc_pre} - {1'b0, acc} : {1'b0, acc} - {1'b0, acc_pre};
+  assign relearned     = relearned_raw[14:7] + {7'd0, relearned_raw[6]};
+  assign relearned_ok  = !relearned_raw[15]
+                         && (relearned >= {1'b0, STEP_DEF[7:1]})
+                         && ({1'b0, relearned} <= {1'b0, STEP_DEF} + {2'b0, STEP_DEF[7:1]});
+  logic unused_frac;
+  assign unused_frac = ^relearned_raw[5:0];
   // the lock window's balance: 2 x slow decisions - 16 within +-LOCK_BAL
   assign slow_window = {1'b0, slow_last} + {1'b0, slow_half} + {4'd0, dec};
   assign balanced    = f_dist({2'd0, slow_window, 1'b0}, 8'd16) <= LOCK_BAL;
-  // the integral, saturating at codes 0 and 255 + 127/128; a carry moves it by the band step
+  // the integral, saturating at codes 0 and 255 (above 255 it would wind up where f can't follow);
+  // a carry moves it by the band step
   always_comb begin
-    if (carry_up)      acc_i = {f_sub(acc_int, bstep), acc[6:0]};
-    else if (carry_dn) acc_i = {f_add(acc_int, bstep), acc[6:0]};
+    if (carry_up)      acc_i = {f_sub(acc_int, step_up), acc[6:0]};
+    else if (carry_dn) acc_i = {f_add(acc_int, step_dn), acc[6:0]};
     else               acc_i = acc;
-    if (dec) acc_n = (acc_i > 15'h7FFF - istep) ? 15'h7FFF : acc_i + istep;
+    if (dec) acc_n = (acc_i >= ACC_MAX - istep) ? ACC_MAX : acc_i + istep;
     else     acc_n = (acc_i < istep) ? 15'd0 : acc_i - istep;
   end
   // first-order sigma-delta on acc's fraction, then gear 1's proportional step, saturating
@@ -361,7 +411,12 @@ module beglo_ctrl
       nb_up    <= 1'b0;
       c1       <= 6'd0;
       f1       <= 8'd0;
-      bstep    <= STEP_DEF;
+      step_up  <= STEP_DEF;
+      step_dn  <= STEP_DEF;
+      acc_pre  <= 15'd0;
+      relearn  <= 1'b0;
+      carried_up <= 1'b0;
+      catchup  <= 1'b0;
       acc      <= 15'd0;
       sd_q     <= 7'd0;
       gear     <= 1'b0;
@@ -377,7 +432,7 @@ module beglo_ctrl
       slow_last <= 4'd0;
       ok_p      <= 1'b0;
       blank    <= 7'd0;
-      run      <= 6'd0;
+      run      <= 8'd0;
       armed    <= 1'b0;
       lock     <= 1'b0;
       lol      <= 1'b0;
@@ -395,7 +450,7 @@ module beglo_ctrl
             if (wdata[6]) begin lol <= 1'b0; err <= 1'b0; end
           end
           4'd8: fraction <= wdata[6:0];
-          default: ;
+          default: err <= 1'b1;              // read-only or unused address
         endcase
       end
 
@@ -410,7 +465,10 @@ module beglo_ctrl
         bov_q    <= bov_en;
         warm_q   <= warm_new;
         resume_q <= resume_mode;
-        bstep    <= STEP_DEF;
+        step_up  <= STEP_DEF;
+        step_dn  <= STEP_DEF;
+        relearn  <= 1'b0;
+        catchup  <= 1'b0;
         if (resume_mode) begin
           // the stored integral, fraction included, taken now; f starts on its integer part
           c   <= bov_c;
@@ -510,7 +568,10 @@ module beglo_ctrl
               end else begin
                 // final reading of the neighbour band: learn the step, keep the band whose f is
                 // nearer mid-range (farther from both carry guards)
-                if (nb_valid) bstep <= learned[7:0];
+                if (nb_valid) begin
+                  step_up <= learned[7:0];
+                  step_dn <= learned[7:0];
+                end
                 if (!(nb_valid && nb_better)) begin
                   c <= c1;
                   f <= f1;
@@ -539,7 +600,9 @@ module beglo_ctrl
               blk_cnt  <= 5'd0;
               ok_p     <= 1'b0;
               blank    <= 7'd0;
-              run      <= 6'd0;
+              run      <= 8'd0;
+              catchup  <= 1'b0;
+              relearn  <= 1'b0;
             end
           end
 
@@ -554,20 +617,40 @@ module beglo_ctrl
             gear     <= gear_n;
             plev     <= plev_n;
             integ    <= integ_n;
-            if (!gear_n) g2cnt <= 5'd0;
+            if (!gear_n && !catch_n) g2cnt <= 5'd0;
             else if (g2cnt != G2_FAST) g2cnt <= g2cnt + 5'd1;
             acc      <= acc_n;
             sd_q     <= sd_sum[6:0];
             f        <= f_n;
-            if (carry_up) c <= c_inc(c);
-            if (carry_dn) c <= c_dec(c);
-            if (carry_up || carry_dn) blank <= BLANK;
-            else if (blanking) blank <= blank - 7'd1;
+            run      <= run_n;
+            catchup  <= catch_n;
 
-            // equal decisions in a row, outside a carry's transient
-            if (blanking || carry_up || carry_dn) run <= 6'd0;
-            else if (!trev && run != 6'd0) run <= (run == 6'd63) ? run : run + 6'd1;
-            else run <= 6'd1;
+            // drift carry: the crossed pair's step serves the way back
+            if (carry_up) begin
+              c       <= c_inc(c);
+              step_dn <= step_up;
+            end
+            if (carry_dn) begin
+              c       <= c_dec(c);
+              step_up <= step_dn;
+            end
+            if (carry_up || carry_dn) begin
+              blank      <= BLANK;
+              acc_pre    <= acc;
+              relearn    <= 1'b1;
+              carried_up <= carry_up;
+            end else if (blanking) begin
+              blank <= blank - 7'd1;
+            end
+
+            // learn the crossed pair's step again, settled in gear 2 after the blanking
+            if (relearn && !blanking && !carry_up && !carry_dn && gear && g2cnt == G2_FAST) begin
+              relearn <= 1'b0;
+              if (relearned_ok) begin
+                step_up <= relearned;
+                step_dn <= relearned;
+              end
+            end
 
             // lock, gear 2 only: the last 16 cycles, read at the end of each half of 8; at
             // least 2 reversals and |sum of d| <= 4
@@ -599,26 +682,25 @@ module beglo_ctrl
               end
             end
 
-            // loss of lock, once lock has been reached: 48 equal decisions outside a carry, or f
-            // at a rail with no carry possible (before the first lock, pull-in may touch a rail)
-            // Loss of lock restarts acquisition (as CTRL[7] but never warm: the preset is stale);
-            // gear 1 cannot pull in a frequency step once gear 2 has let the phase run for
-            // LOL_RUN cycles (its halving gains ring at that phase error).
-            if (armed && ((run >= LOL_RUN && !blanking) || stuck)) begin
-              lol     <= 1'b1;
-              lock    <= 1'b0;
-              armed   <= 1'b0;
-              st      <= ST_START;
-              en      <= 1'b0;
+            // loss of lock: flag it and keep tracking from gear 1. No restart of its own: a
+            // restart stops the DCO and the coarse search sweeps clk_out over tens of percent,
+            // which only the system clocked by it can allow (CTRL[7] or a RATIO write)
+            if (lol_go) begin
+              lol   <= 1'b1;
+              lock  <= 1'b0;
+              armed <= 1'b0;
+            end
+
+            // calibration failed: the target is beyond the rail, hold the rail codes
+            if (fail_go) begin
+              err     <= 1'b1;
+              st      <= ST_FAIL;
               kick_en <= 1'b0;
-              bov_q   <= bov_en;
-              warm_q  <= 1'b0;
-              resume_q <= 1'b0;             // the stored state is stale too
-              bstep   <= STEP_DEF;
-              c       <= bov_en ? bov_c : start_band(ratio);
-              f       <= bov_en ? 8'd128 : 8'd255;
             end
           end
+
+          // ---- calibration failed: codes held until a restart
+          ST_FAIL: ;
 
           default: begin
             st <= ST_START;
@@ -642,8 +724,9 @@ module beglo_ctrl
       4'd4: rdata = {st, gear, err, lol, lock};
       4'd5: rdata = {2'd0, c};
       4'd6: rdata = f;
-      4'd7: rdata = bstep;
+      4'd7: rdata = step_up;
       4'd8: rdata = {1'b0, fraction};
+      4'd9: rdata = step_dn;
       default: rdata = 8'd0;
     endcase
   end

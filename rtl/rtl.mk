@@ -2,15 +2,18 @@
 #   make cosim        build/cosim/beglo_cosim.so, beglo_ctrl for ngspice's d_cosim (model/ctrl.sp)
 #   make logic-bench  the Verilator bench: beglo_ctrl against a behavioural DCO and detector;
 #                     prints "failures = N" and "listed_misses = N" on standard output
+#   make reset-test   Icarus: beglo_ctrl through reset, no x or z on an output after it (tb/tb_reset.sv)
 #   make start-band   regenerate rtl/beglo_start_band_pkg.sv (BANDS=FILE.csv: the tt DCO table)
 # Build products go under build/ (not committed). Verilator's own C++ flags (no -march=native).
 
 VERILATOR ?= verilator
 NGSPICE   ?= ngspice
+IVERILOG  ?= iverilog
+VVP       ?= vvp
 RTL_SRC   := rtl/beglo_start_band_pkg.sv rtl/beglo_rst_sync.sv rtl/beglo_ctrl.sv
 TB_SRC    := tb/tb_logic.cpp tb/dco_model.h
 
-.PHONY: logic-bench cosim start-band
+.PHONY: logic-bench cosim start-band reset-test
 
 start-band:
 	$(PYTHON) rtl/start_band.py $(if $(BANDS),--bands $(BANDS))
@@ -43,3 +46,16 @@ build/logic/Vtb_logic: $(RTL_SRC) $(TB_SRC)
 
 logic-bench: build/logic/Vtb_logic
 	@build/logic/Vtb_logic
+
+# The testbench comes first: its timescale then covers the RTL, which states none.
+build/reset/tb_reset.vvp: tb/tb_reset.sv $(RTL_SRC)
+	@command -v $(IVERILOG) >/dev/null || { echo "reset-test: iverilog not found" >&2; exit 1; }
+	@mkdir -p build/reset
+	@tmp=$$(mktemp build/reset/vvp.XXXXXX) && \
+	if $(IVERILOG) -g2012 -o $$tmp tb/tb_reset.sv $(RTL_SRC) > build/reset/build.log 2>&1; \
+	then mv -f $$tmp $@; else cat build/reset/build.log >&2; rm -f $$tmp; \
+	  echo "reset-test: build failed (build/reset/build.log)" >&2; exit 1; fi
+
+reset-test: build/reset/tb_reset.vvp
+	@set -o pipefail; $(VVP) -n build/reset/tb_reset.vvp | tee build/reset/run.log && \
+	  grep -q "^reset_test: PASS" build/reset/run.log

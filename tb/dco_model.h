@@ -1,6 +1,6 @@
 // dco_model.h: the logic bench's behavioural DCO and phase detector.
 //
-// DCO period, in ps:  T(c, f, kick) = off + t0[c] - lsb[c] * (f + KICK_LSB * kick), kick the
+// DCO period, in ps:  T(c, f, kick) = off + t0[c] - lsb[c] * (f + kick_lsb * kick), kick the
 //   fraction (0..1) of the reference cycle the kick is on;
 //   t0[c]   band c's period at f = 0: 570 ps at c = 0, falling by a coarse step of 440/63 ps
 //           (the seed line of model/dco_beh.sp) times 1 +- 6 % from band to band;
@@ -14,12 +14,12 @@
 //   after k comparisons it is d0 + k * N * (T - Tref / N); dec = (e > 0), captured at ref fall,
 //   held a period;
 //   kick = captured dec AND kick_en, two-sided, for the whole period after the capture (ref fall
-//   k + 0.5 to fall k + 1.5): the kick capacitor's full swing is KICK_LSB = 0.46 fine LSB of
-//   period, so a kick of a whole reference period moves the phase by -N * 0.46 * lsb against no
-//   kick. kick_en moves on a ref rise, so both halves of cycle k see the kick_en after rise k:
+//   k + 0.5 to fall k + 1.5): the kick capacitor's full swing is kick_lsb fine LSB of period
+//   (KICK_LSB = 0.46 unless a case sets it), so a whole period of kick moves the phase by
+//   -N * kick_lsb * lsb against no kick. kick_en moves on a ref rise, so both halves of cycle k see the kick_en after rise k:
 //   the first half (rise k to fall k + 0.5) kicks on the capture of fall k - 0.5, the second half
 //   (fall k + 0.5 to rise k + 1) on the capture of fall k + 0.5; each half moves the phase by
-//   -0.5 * N * KICK_LSB * lsb.
+//   -0.5 * N * kick_lsb * lsb.
 #pragma once
 #include <cmath>
 #include <cstdint>
@@ -42,6 +42,7 @@ struct Rng {  // xorshift64*, fixed seeds
 struct DcoModel {
     static constexpr double T_REF = 4000.0;    // ps, 250 MHz
     static constexpr double KICK_LSB = 0.46;     // the kick's full swing, fine LSB of period
+    double kick_lsb = KICK_LSB;
     double t0[64];
     double lsb[64];
     double off = 0.0;
@@ -55,7 +56,7 @@ struct DcoModel {
     }
     // kick: the fraction of the period the kick is on (0..1)
     double period(int c, int f, double kick) const {
-        return off + t0[c] - lsb[c] * (f + KICK_LSB * kick);
+        return off + t0[c] - lsb[c] * (f + kick_lsb * kick);
     }
     // the fine code (real) of band c whose period is the target; outside 0..255 if c misses it
     double code_for(int c, int n) const { return (off + t0[c] - T_REF / n) / lsb[c]; }

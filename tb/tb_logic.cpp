@@ -10,8 +10,8 @@
 //   refuse refused ratio writes (25, 9, 0, 255): old ratio kept, error set, no restart; clear;
 //          a valid write restarts; CTRL[7] restarts
 //   override band override without the fine preset: fine acquisition in that band only
-//   lol    a frequency step under band override: loss of lock, sticky; it restarts acquisition
-//          and lock comes back
+//   lol    a frequency step under band override: loss of lock within 500 cycles, sticky, no
+//          restart of its own; CTRL[6] clears it, CTRL[7] relocks
 //   drift  slow drift in both directions: the drift carry moves c, lock holds, the phase error
 //          stays within 100 ps (D7's target); the drift is half gear 2's slew (2^-7 code a cycle)
 //   gears  warm restarts, d0 -60..+80 ps, fractional targets: gear 2 within 64 cycles, and acc's
@@ -24,7 +24,14 @@
 //   resume CTRL = 0x83 on a stored settled state: gear 2 from the first comparison, acc = {FINE,
 //          FRAC} exactly, lock, mean f; FRAC, CTRL[1] and the unused addresses through the bus
 //   held   0.2 ps a cycle of frequency error re-applied every cycle, held by the kick: no lock
-// Every locked run also checks that lock rose in gear 2 only.
+//   carry2 a drift carry, its step learned again, a second carry back or on: the step used
+//   catchup a 30 ps phase step in lock: catch-up after 24 equal decisions, back at the reversal
+//   noise  ring noise 0.3 and 0.6 ps a cycle for 20000 cycles in lock: no loss of lock
+//   stuck  the target moved past f's rail under band override: loss of lock, then state 7
+//   calfail targets beyond either end of the range or a written band: error, state 7, no lock
+//   registers  each refused write flagged, nothing changed or restarted; read back
+//   ffhot  +-10 ps phase steps at ff_hot's LSB and the kick of BEGLO_FFHOT_KICK (0.65 LSB)
+// Every locked run also checks that lock rose in gear 2 only. BEGLO_CASES=name,name runs those.
 // Standard output carries two lines, "failures = N" (failed checks) and "listed_misses = N"
 // (design targets missed, named on standard error as LISTED MISS); each failed check is named on
 // standard error with its figures, and a summary of the cases follows there.
@@ -52,7 +59,7 @@ constexpr int TAIL = 128;           // cycles averaged at the end of a run
 int g_checks = 0;
 int g_failures = 0;
 // coverage over all runs, printed on standard error
-long g_rail_moves = 0, g_neighbour = 0, g_carries = 0, g_runs = 0, g_slips = 0;
+long g_rail_moves = 0, g_neighbour = 0, g_carries = 0, g_runs = 0, g_slips = 0, g_catchups = 0;
 int g_run_worst = 0;   // longest run of equal decisions in gear 2 with no carry's blanking
 int g_lock_worst = 0;
 
@@ -111,6 +118,7 @@ public:
         ++g_runs;
         g_carries += carries;
         g_slips += slips;
+        g_catchups += catchups;
         if (run_worst > g_run_worst) g_run_worst = run_worst;
     }
 
@@ -135,6 +143,7 @@ public:
     // start of the measured part of a run (lock time, state history)
     void mark() {
         t_mark = cyc; lock_cycle = -1; acq_states_seen = false; en_low_cycles = 0;
+        lol_cycle = -1; lock_drop = false;
         g2_first = -1; g1_last_step = 0; gear1_in_track = false; acc_entry = -1;
         kick_entry = false;
     }
@@ -142,6 +151,8 @@ public:
     // the integral (2^-7 codes) and the gear, read through Verilator's public access
     int acc() const { return dut->rootp->beglo_ctrl__DOT__acc; }
     bool gear2() const { return dut->rootp->beglo_ctrl__DOT__gear; }
+    bool catchup() const { return dut->rootp->beglo_ctrl__DOT__catchup; }
+    int plev() const { return dut->rootp->beglo_ctrl__DOT__plev; }
 
     void tick() {
         int c0 = dut->c, f0 = dut->f, st0 = dut->state;
@@ -154,6 +165,8 @@ public:
         bool dec_in = force_dec >= 0 ? force_dec != 0 : loop.dec_held;
         dut->dec = dec_in;
         dec_read = dec_in;
+        eq_run = (st0 == ST_TRACK && eq_run > 0 && dec_in == eq_last) ? eq_run + 1 : 1;
+        eq_last = dec_in;
         dut->clk_ref = 1;
         dut->eval();
         // the latch's two-sided kick: the last capture's for the first half, this one's after
@@ -161,7 +174,7 @@ public:
         if (drift != 0.0) dco_shift(drift);
         // held error: the target put back each cycle held_ps a cycle away from acc (kick's mean in)
         if (held && dut->state == ST_TRACK)
-            dco.place(dut->c, acc() / 128.0 + 0.5 * DcoModel::KICK_LSB
+            dco.place(dut->c, acc() / 128.0 + 0.5 * dco.kick_lsb
                       + held_ps / (dut->n * dco.lsb[dut->c]), dut->n);
         loop.cycle(dut->n, dut->c, dut->f, kick, restarted);
         dut->clk_ref = 0;
@@ -177,6 +190,7 @@ public:
             int fmax = (g0 && gear2()) ? 2 : 14;
             if (dc == 0 && (df > fmax || df < -fmax)) wrap = true;
             if (dc != 0) ++carries;
+            else if (g0 && !gear2() && catchup()) ++catchups;   // a run once locked
             else if (g0 && !gear2()) ++slips;     // gear 2 lost the frequency: gear 1 again
             if (dc != 0) since_carry = 0;
             else if (since_carry < 1000000) ++since_carry;
@@ -210,9 +224,11 @@ public:
         if (st0 == 3 && dut->state == 4) ++g_neighbour;               // D7: neighbour pass
         if (!dut->en) ++en_low_cycles;
         if (dut->lock && lock_cycle < 0) lock_cycle = int(cyc - t_mark);
+        if (lock0 && !dut->lock) lock_drop = true;
+        if (dut->lol && lol_cycle < 0) lol_cycle = int(cyc - t_mark);
         if (lock_cycle >= 0 && dut->state == ST_TRACK && std::fabs(loop.phase) > phase_max)
             phase_max = std::fabs(loop.phase);
-        tail_f.push_back(dut->f + kick * DcoModel::KICK_LSB);
+        tail_f.push_back(dut->f + kick * dco.kick_lsb);
         tail_raw.push_back(dut->f);
         tail_c.push_back(dut->c);
         if (tail_f.size() > TAIL) {
@@ -261,7 +277,9 @@ public:
     uint64_t cyc = 0, t_mark = 0;
     bool was_enr = false, wrap = false, acq_states_seen = false;
     int lock_cycle = -1, carries = 0, en_low_cycles = 0;
-    int slips = 0, run_len = 0, run_worst = 0, since_carry = 1000000;
+    int slips = 0, catchups = 0, run_len = 0, run_worst = 0, since_carry = 1000000;
+    int lol_cycle = -1;           // cycles from the mark to the rise of lol
+    bool lock_drop = false;       // lock fell since the mark
     bool dec_last = false;
     int force_dec = -1;           // >= 0: the decision the logic reads (the loop opened)
     int g2_first = -1;            // cycles from the mark to gear 2's first read
@@ -271,6 +289,8 @@ public:
     int acc_entry = -1;           // acc as tracking starts (2^-7 codes)
     bool kick_entry = false;      // kick_en as tracking starts: comparison 1's capture kicks
     bool dec_read = false;        // the decision the logic read at the last rise
+    int eq_run = 0;               // equal decisions in a row read in tracking, with the last
+    bool eq_last = false;
     bool held = false;            // re-apply a frequency error every cycle in tracking
     double held_ps = 0.0;         // that error, ps a reference cycle (+ = DCO slow)
     double phase_max = 0.0;   // ps, largest |phase error| in tracking once locked
@@ -454,14 +474,27 @@ void case_lol() {
     r.run(400);
     check(r.dut->lock && !r.dut->lol, name, "locked before the step", r.dut->lock, 1);
     r.dco_shift(24.0);
-    r.run(100);
-    check(r.dut->lol, name, "loss of lock after a 24-code step", r.dut->lol, 1);
+    r.mark();
+    while (r.cyc - r.t_mark < 500 && !r.dut->lol) r.tick();
+    check(r.dut->lol, name, "loss of lock within 500 cycles of a 24-code step", r.lol_cycle, 500);
+    std::fprintf(stderr, "%s: loss of lock %d cycles after a 24-code step\n", name.c_str(),
+                 r.lol_cycle);
     r.mark();
     r.run(800);
-    check(r.acq_states_seen, name, "loss of lock restarts acquisition", r.acq_states_seen, 1);
+    check(!r.acq_states_seen && r.en_low_cycles == 0, name,
+          "no restart of its own after loss of lock", r.en_low_cycles, 0);
     check(r.dut->lol, name, "loss of lock sticky", r.dut->lol, 1);
-    check(r.dut->lock, name, "lock regained after the step", r.dut->lock, 1);
     check((r.read(4) & 0x02) != 0, name, "STATUS.lol reads 1", r.read(4), 2);
+    std::fprintf(stderr, "%s: 800 cycles after loss of lock, state %d, lock %d\n", name.c_str(),
+                 r.dut->state, r.dut->lock);
+    // CTRL[6] clears the sticky bit, CTRL[7] relocks (the band override kept, no fine preset)
+    r.write(3, 0x40);
+    check(!r.dut->lol, name, "CTRL[6] clears loss of lock", r.dut->lol, 0);
+    r.mark();
+    r.write(3, 0x80);
+    r.run(1200);
+    check(r.acq_states_seen, name, "CTRL restart acquires again", r.acq_states_seen, 1);
+    r.check_locked("lol then CTRL restart", LOCK_LIMIT);
 }
 
 // drift: the target moves slowly through the guard bands; carries keep lock (D7)
@@ -593,6 +626,8 @@ void case_lock2() {
             while (t < 500 && !r.dut->lol) { r.tick(); ++t; }
             check(r.dut->lol, name, "0.5 % frequency step: loss of lock within 500 cycles",
                   t, 500);
+            std::fprintf(stderr, "%s: loss of lock %d cycles after a 0.5 %% frequency step\n",
+                         name.c_str(), t);
         }
     // ring-down: a 40 ps phase offset put in as gear 2 begins; no lock while it slews back
     for (double sg : {0.0, 0.3})
@@ -633,8 +668,8 @@ void resume_start(Run &r, int c, int fine, int frac) {
 }
 
 // the settled state of a target code: acc with the kick's mean taken out, 2^-7 codes
-int settled_acc(double code) {
-    return int(std::lround((code - 0.5 * DcoModel::KICK_LSB) * 128.0));
+int settled_acc(double code, double kick_lsb = DcoModel::KICK_LSB) {
+    return int(std::lround((code - 0.5 * kick_lsb) * 128.0));
 }
 
 // resume: gear 2 from the first comparison read (the fourth rise after the write), never gear 1;
@@ -692,12 +727,12 @@ void case_resume() {
     bool same = true, zero = true;
     for (int k = 0; k < 5; ++k)
         if (r.read(rw[k]) != before[k]) same = false;
-    for (int a = 9; a <= 15; ++a)
+    for (int a = 10; a <= 15; ++a)
         if (r.read(a) != 0) zero = false;
     check(same, name, "writes to 9..15 change no register", same, 1);
     check(r.en_low_cycles == 0 && r.dut->state == ST_TRACK && r.dut->lock, name,
           "writes to 9..15 restart nothing", r.en_low_cycles, 0);
-    check(zero, name, "addresses 9..15 read 0", zero, 1);
+    check(zero, name, "addresses 10..15 read 0", zero, 1);
     r.write(1, 40);
     r.mark();
     r.write(3, 0x83);
@@ -723,7 +758,7 @@ void held_run(uint64_t seed, double sigma, double err) {
     r.held = true;
     r.held_ps = err;
     resume_start(r, band, stored >> 7, stored & 127);
-    double kick = 0.5 * 20 * DcoModel::KICK_LSB * r.dco.lsb[band];
+    double kick = 0.5 * 20 * r.dco.kick_lsb * r.dco.lsb[band];
 
     // the decisions read in gear 2: the most reversals and the least |sum of d| in any 16
     std::vector<int> d;
@@ -763,6 +798,410 @@ void case_held() {
     held_run(101, 0.05, 0.0);
 }
 
+// the 8-cycle running mean of e after a step: the first cycle from which it stays within 2 ps of
+// the mean before the step (-1 if it never does)
+int settle_cycles(const std::vector<double> &e, double pre) {
+    int settled = -1;
+    for (size_t k = 7; k < e.size(); ++k) {
+        double m = 0.0;
+        for (size_t j = k - 7; j <= k; ++j) m += e[j];
+        m /= 8.0;
+        if (std::fabs(m - pre) > 2.0) settled = -1;
+        else if (settled < 0) settled = int(k) + 1;
+    }
+    return settled;
+}
+
+// a resumed loop in lock at N = 20, band 40 at fine code 150 + frac; lsb and kick as given (0 keeps
+// the model's own)
+void resume_locked(Run &r, double frac, double lsb, double kick_lsb) {
+    if (lsb > 0.0) r.dco.lsb[40] = lsb;
+    r.dco.kick_lsb = kick_lsb;
+    r.dco.place(40, 150.0 + frac, 20);
+    int stored = settled_acc(150.0 + frac, kick_lsb);
+    resume_start(r, 40, stored >> 7, stored & 127);
+    r.run(400);
+}
+
+// catchup: once locked, a run of 24 equal decisions drops to gear 1 at P = 1, integral on; the
+// next reversal returns to gear 2; lock stays set. A 30 ps phase step, both ways
+void case_catchup() {
+    for (double sg : {0.0, SIGMA})
+        for (double step : {-30.0, 30.0}) {
+            std::string name = nm("catchup seed=%d sigma=%d/10 step=%+.0f ps", 151,
+                                  int(sg * 10), step);
+            Run r(151, 0.0, sg);
+            r.trace = traced(name);
+            resume_locked(r, 0.3, 0.0, DcoModel::KICK_LSB);
+            check(r.dut->lock, name, "locked before the step", r.dut->lock, 1);
+            r.mark();
+            r.loop.phase += step;
+            int entered = -1, left = -1, run_at_entry = 0, p_in = -1;
+            bool reversal_seen = false, p1_only = true;
+            std::vector<double> e;
+            for (int i = 0; i < 300; ++i) {
+                bool g0 = r.gear2();
+                r.tick();
+                e.push_back(r.loop.phase);
+                if (g0 && !r.gear2() && entered < 0) {
+                    entered = i;
+                    run_at_entry = r.eq_run;
+                    p_in = r.plev();
+                }
+                if (entered >= 0 && left < 0 && !r.gear2() && r.plev() != 3) p1_only = false;
+                if (entered >= 0 && left < 0 && r.eq_run == 1 && i > entered) reversal_seen = true;
+                if (entered >= 0 && left < 0 && r.gear2()) left = i;
+            }
+            int settled = settle_cycles(e, 0.0);
+            std::fprintf(stderr, "%s: catch-up after %d equal decisions (cycle %d), back in gear 2 "
+                         "at cycle %d, settled %d cycles after the step\n", name.c_str(),
+                         run_at_entry, entered, left, settled);
+            check(entered >= 0 && run_at_entry == 24, name, "catch-up after 24 equal decisions",
+                  run_at_entry, 24);
+            check(p_in == 3 && p1_only, name, "catch-up at P = 1 (plev 3)", p_in, 3);
+            check(left > entered && reversal_seen, name,
+                  "back to gear 2 at the first reversal", left, entered + 1);
+            check(!r.lock_drop && r.dut->lock, name, "lock stays set through the catch-up",
+                  r.lock_drop, 0);
+            check(!r.dut->lol, name, "no loss of lock", r.dut->lol, 0);
+            check(r.catchups >= 1, name, "counted as a catch-up, not a slip", r.catchups, 1);
+        }
+}
+
+// noise: locked at ring noise 0.3 and 0.6 ps a period, 20000 cycles: no loss of lock
+void case_noise() {
+    // the bench's own band 40 (LSB 0.077 ps, kick 0.46 LSB), then ff_hot's LSB with 0.65 LSB
+    const double lsbs[2] = {0.0, 0.035}, kicks[2] = {DcoModel::KICK_LSB, 0.65};
+    for (int m = 0; m < 2; ++m)
+        for (double sg : {0.3, 0.6})
+            for (uint64_t seed = 161; seed <= 164; ++seed) {
+                std::string name = nm("noise seed=%d sigma=%d/10 ps kick=%.2f LSB", int(seed),
+                                      int(sg * 10), kicks[m]);
+                if (m) name += " at ff_hot's LSB";
+                Run r(seed, 0.0, sg);
+                r.trace = traced(name);
+                resume_locked(r, 0.45, lsbs[m], kicks[m]);
+                r.mark();
+                int catch_before = r.catchups;
+                r.run(20000);
+                std::fprintf(stderr, "%s: %d catch-ups in 20000 cycles, longest run of equal "
+                             "decisions in gear 2 %d\n", name.c_str(), r.catchups - catch_before,
+                             r.run_worst);
+                check(!r.dut->lol && r.lol_cycle < 0, name, "no loss of lock in 20000 cycles",
+                      r.lol_cycle, -1);
+                check(!r.lock_drop && r.dut->lock, name, "lock held", r.lock_drop, 0);
+            }
+}
+
+// stuck: band override, locked, then the target moved past f = 255 (no carry possible): loss of
+// lock within 500 cycles; then calibration failed (state 7, error), no lock
+void case_stuck() {
+    for (int dir : {+1, -1}) {
+        std::string name = nm("stuck dir=%+d c=%d sigma=%.1f ps", dir, 30, SIGMA);
+        Run r(171, 0.0, SIGMA);
+        r.trace = traced(name);
+        r.dco.place(30, dir > 0 ? 240.0 : 15.0, 20);
+        r.reset();
+        r.write(1, 0x80 | 30);
+        r.write(2, dir > 0 ? 240 : 15);
+        r.write(3, 0x01);
+        r.write(0, 20);
+        r.run(400);
+        check(r.dut->lock && !r.dut->lol, name, "locked before the move", r.dut->lock, 1);
+        r.mark();
+        // past the rail at 0.004 code a cycle (half gear 2's slew), up to 5 codes over it. The
+        // integral's range ends at code 255 (0): the kick alone holds the rest, not a lock (T5)
+        int t = 0, t_near = -1, t_pass = -1;
+        for (; t < 10000; ++t) {
+            double code = r.dco.code_for(30, 20);
+            double past = dir > 0 ? code - 255.0 : -code;
+            if (past > -0.5 && t_near < 0) t_near = t;
+            if (past > 0.0 && t_pass < 0) t_pass = t;
+            if (past >= 5.0) break;
+            r.dco_shift(dir * 0.004);
+            r.tick();
+        }
+        int delay = r.lol_cycle >= 0 && t_pass >= 0 ? r.lol_cycle - t_pass : -9999;
+        std::fprintf(stderr, "%s: loss of lock %d cycles after the target passed the rail code\n",
+                     name.c_str(), delay);
+        check(r.dut->lol && r.lol_cycle >= t_near && delay <= 500, name,
+              "loss of lock within 500 cycles of the target passing the rail, none before it "
+              "is within half a code of it", delay, 500);
+        r.run(600);
+        check(r.dut->state == 7 && r.dut->err, name, "then calibration failed (state 7, error)",
+              r.dut->state, 7);
+        check(!r.dut->lock, name, "no lock", r.dut->lock, 0);
+    }
+}
+
+// calfail: a target beyond the DCO's range at either end (above c = 63, f = 255 with the kick, or
+// below c = 0, f = 0), by 20 and 60 codes, d0 of -15, 0, +15 codes: error, state 7, never lock; a
+// target beyond a written band the same. Targets just inside the ends still lock, no error
+void case_calfail() {
+    for (int ct : {63, 0})
+        for (double past : {20.0, 60.0})
+            for (double b : BIAS) {
+                double fc = ct == 63 ? 255.0 + DcoModel::KICK_LSB + past : -past;
+                std::string name = nm("calfail c=%d target=%+d d0=%+.0f", ct, int(std::lround(fc)), b);
+                Run r(181, b, SIGMA);
+                r.trace = traced(name);
+                r.dco.place(ct, fc, 20);
+                r.set_bias(ct, 20);
+                r.reset();
+                int failed_at = -1;
+                for (int i = 0; i < 4000; ++i) {
+                    r.tick();
+                    if (failed_at < 0 && r.dut->state == 7) failed_at = i;
+                }
+                std::fprintf(stderr, "%s: calibration failed at cycle %d, c %d, f %d\n",
+                             name.c_str(), failed_at, r.dut->c, r.dut->f);
+                check(r.dut->state == 7 && r.dut->err, name, "state 7 and error at the end",
+                      r.dut->state, 7);
+                check(r.lock_cycle < 0, name, "never lock", r.lock_cycle, -1);
+                check(r.dut->c == ct && r.dut->f == (ct == 63 ? 255 : 0), name,
+                      "held at the rail codes", r.dut->f, ct == 63 ? 255 : 0);
+                check(failed_at >= 0 && failed_at <= 2 * LOCK_LIMIT, name,
+                      "failed within 8 us of the restart", failed_at, 2 * LOCK_LIMIT);
+            }
+    for (int ct : {63, 0})
+        for (double fc : {1.0, 3.0, 252.0, 254.5})
+            for (double b : BIAS) {
+                if ((ct == 63) != (fc > 128.0)) continue;
+                std::string name = nm("calfail inside c=%d target=%d/10 d0=%+.0f", ct,
+                                      int(std::lround(fc * 10)), b);
+                Run r(182, b, SIGMA);
+                r.trace = traced(name);
+                r.dco.place(ct, fc, 20);
+                r.set_bias(ct, 20);
+                r.reset();
+                r.run(2400);
+                check(!r.dut->err && r.dut->state == ST_TRACK, name, "no error, tracking",
+                      r.dut->err, 0);
+                r.check_locked(name, 2 * LOCK_LIMIT);
+            }
+    // a written band that can't hold the target: fine acquisition at its rail
+    for (double fc : {300.0, -40.0}) {
+        std::string name = nm("calfail override c=%d target=%+d d0=%.0f", 33, int(fc), 0.0);
+        Run r(183, 0.0, SIGMA);
+        r.trace = traced(name);
+        r.dco.place(33, fc, 20);
+        r.reset();
+        r.write(1, 0x80 | 33);
+        r.mark();
+        r.write(0, 20);
+        r.run(2000);
+        check(r.dut->state == 7 && r.dut->err, name, "state 7 and error", r.dut->state, 7);
+        check(r.lock_cycle < 0 && r.dut->c == 33, name, "never lock, c as written",
+              r.lock_cycle, -1);
+    }
+}
+
+// registers: each bad write refused and flagged (RATIO out of 10..20, the read-only STATUS,
+// CODE_C, CODE_F, STEP and STEP_DN, the unused 10..15): no register changes, nothing restarts;
+// CTRL[6] clears the flag. Then every field read back and STATUS's fields against the outputs
+void case_registers() {
+    std::string name = "registers";
+    Run r(191, 0.0, SIGMA);
+    r.trace = traced(name);
+    r.dco.place(40, 150.3, 20);
+    int stored = settled_acc(150.3);
+    resume_start(r, 40, stored >> 7, stored & 127);
+    r.run(300);
+    check(r.dut->lock, name, "locked first", r.dut->lock, 1);
+    const int rw[] = {0, 1, 2, 3, 8};
+    int before[5];
+    for (int k = 0; k < 5; ++k) before[k] = r.read(rw[k]);
+    std::vector<std::pair<int, int>> bad = {{0, 9}, {0, 21}, {0, 0}, {0, 31}, {0, 255}};
+    for (int a : {4, 5, 6, 7, 9, 10, 11, 12, 13, 14, 15}) bad.push_back({a, 0xFF});
+    bad.push_back({4, 0x00});
+    for (auto &w : bad) {
+        std::string what = "registers write " + std::to_string(w.second) + " to address "
+                           + std::to_string(w.first);
+        r.mark();
+        int c0 = r.dut->c;
+        r.write(w.first, w.second);
+        r.run(4);
+        bool same = true;
+        for (int k = 0; k < 5; ++k)
+            if (r.read(rw[k]) != before[k]) same = false;
+        check(r.dut->err && (r.read(4) & 0x04), what, "refused write sets STATUS.error",
+              r.dut->err, 1);
+        check(same && r.dut->n == 20 && r.dut->c == c0, what, "no register changed", same, 1);
+        check(r.en_low_cycles == 0 && r.dut->state == ST_TRACK && r.dut->lock, what,
+              "nothing restarts, lock kept", r.en_low_cycles, 0);
+        r.write(3, 0x03);
+        check(r.dut->err, what, "CTRL without bit 6 keeps the error", r.dut->err, 1);
+        r.write(3, 0x43);
+        check(!r.dut->err && !(r.read(4) & 0x04), what, "CTRL[6] clears the error", r.dut->err, 0);
+    }
+    // read back
+    int st = r.read(4);
+    check((st & 1) == r.dut->lock && ((st >> 1) & 1) == r.dut->lol && ((st >> 2) & 1) == r.dut->err
+          && ((st >> 3) & 1) == r.gear2() && (st >> 4) == r.dut->state, name,
+          "STATUS = {state, gear, error, lol, lock}", st, 0x69);
+    check(r.read(5) == r.dut->c && r.read(6) == r.dut->f, name, "CODE_C and CODE_F as driven",
+          r.read(5), r.dut->c);
+    check(r.read(1) == (0x80 | 40) && r.read(2) == (stored >> 7) && r.read(8) == (stored & 127)
+          && r.read(3) == 0x03 && r.read(0) == 20, name, "BAND, FINE, FRAC, CTRL, RATIO read back",
+          r.read(1), 0x80 | 40);
+    check(r.read(7) == 109 && r.read(9) == 109, name, "STEP and STEP_DN the table's after a resume",
+          r.read(7), 109);
+    // writable fields: BAND without override, FINE, FRAC, CTRL[0], then RATIO 10 and 20 restart
+    r.write(1, 0x15);
+    r.write(2, 0x5A);
+    r.write(8, 0x2B);
+    check(r.read(1) == 0x15 && r.read(2) == 0x5A && r.read(8) == 0x2B, name,
+          "BAND, FINE, FRAC take a write", r.read(1), 0x15);
+    check(r.dut->state == ST_TRACK && r.dut->lock, name, "BAND, FINE, FRAC restart nothing",
+          r.dut->lock, 1);
+    for (int n : {10, 20}) {
+        r.mark();
+        r.write(0, n);
+        check(r.dut->n == n && r.dut->state == 0 && !r.dut->err, name, "RATIO write restarts",
+              r.dut->n, n);
+    }
+}
+
+// ffhot: a resumed loop at ff_hot's LSB (0.035 ps) and the kick given (LSB), +10 ps and -10 ps
+// reference phase steps in lock: no loss of lock; without ring noise, settled within 40 cycles
+// (8-cycle running mean within 2 ps of the mean before the step). checked = false prints the
+// figures only
+void ffhot_run(double kick, bool checked, double lsb = 0.035, const char *corner = "ff_hot") {
+    int worst[2] = {-1, -1};
+    bool any_lol = false, any_never = false;
+    for (double sg : {0.0, SIGMA})
+        for (double fr : {0.0, 0.3, 0.5, 0.8})
+            for (double step : {10.0, -10.0}) {
+                std::string name = nm("ffhot kick=%d/100 sigma=%d/10 frac=%.1f",
+                                      int(std::lround(kick * 100)), int(sg * 10), fr);
+                if (lsb != 0.035) name += std::string(" at ") + corner + "'s LSB";
+                name += step > 0 ? " +10 ps" : " -10 ps";
+                Run r(201 + int(fr * 10), 0.0, sg);
+                r.trace = traced(name);
+                resume_locked(r, fr, lsb, kick);
+                bool locked = r.dut->lock;
+                std::vector<double> e;
+                for (int i = 0; i < 64; ++i) { r.tick(); e.push_back(r.loop.phase); }
+                double pre = 0.0;
+                for (double v : e) pre += v;
+                pre /= e.size();
+                e.clear();
+                r.mark();
+                // +10 ps: the reference 10 ps later, e falls by 10 ps
+                r.loop.phase -= step;
+                int longest = 0, run = 0;
+                bool last = false;
+                for (int i = 0; i < 300; ++i) {
+                    r.tick();
+                    e.push_back(r.loop.phase);
+                    run = (i > 0 && r.dec_read == last) ? run + 1 : 1;
+                    last = r.dec_read;
+                    longest = std::max(longest, run);
+                }
+                int settled = settle_cycles(e, pre);
+                std::fprintf(stderr, "%s: settled %d cycles after the step, longest run %d, "
+                             "catch-ups %d, loss of lock %d\n", name.c_str(), settled, longest,
+                             r.catchups, r.dut->lol);
+                if (r.dut->lol) any_lol = true;
+                if (settled < 0) any_never = true;
+                worst[sg > 0.0] = std::max(worst[sg > 0.0], settled);
+                if (!checked) continue;
+                check(locked, name, "locked before the step", locked, 1);
+                check(!r.dut->lol && !r.lock_drop, name, "no loss of lock, lock held", r.dut->lol, 0);
+                // ring noise moves the 8-cycle mean by a ps or two: settling is checked without it
+                if (sg == 0.0)
+                    check(settled >= 0 && settled <= 40, name, "settled within 40 cycles", settled,
+                          40);
+            }
+    std::fprintf(stderr, "ffhot %s's LSB %.3f ps, kick %.2f LSB (%s): worst settling %d cycles "
+                 "without ring noise, %d at 0.3 ps%s%s\n", corner, lsb, kick,
+                 checked ? "checked" : "figures only", worst[0], worst[1],
+                 any_never ? ", some never settled" : "", any_lol ? ", loss of lock in some" : "");
+}
+
+void case_ffhot() {
+    const char *k = std::getenv("BEGLO_FFHOT_KICK");
+    double kick = k && *k ? std::atof(k) : 0.65;
+    ffhot_run(kick, true);
+    for (double other : {0.3, 0.45})
+        if (std::fabs(other - kick) > 1e-9) ffhot_run(other, false);
+    // the same step at tt's and ss_hot's LSB in the 5 GHz band, figures only
+    ffhot_run(kick, false, 0.042, "tt");
+    ffhot_run(kick, false, 0.066, "ss_hot");
+}
+
+// carry2: a drift carry, the step learned again, then a second carry the other way (on the pair
+// just learned) or the same way (on its estimate). Each carry: the step it used, the error left
+// (settled acc against acc just after the carry), the phase excursion; lock held, no loss of lock,
+// no restart. Drift 0.004 code a cycle
+struct CarryFigures { int c_from = -1, c_to = -1, used = 0; double truth = 0, left = 0, excursion = 0; };
+
+CarryFigures drift_to_carry(Run &r, int dir, const std::string &name) {
+    CarryFigures k;
+    r.drift = dir * 0.004;
+    r.phase_max = 0.0;
+    for (int i = 0; i < 80000 && k.c_to < 0; ++i) {
+        int c0 = r.dut->c, up = r.read(7), down = r.read(9);
+        r.tick();
+        if (r.dut->c != c0) {
+            k.c_from = c0;
+            k.c_to = r.dut->c;
+            k.used = r.dut->c > c0 ? up : down;
+        }
+    }
+    int acc_after = r.acc();
+    r.drift = 0.0;
+    r.run(100);
+    double settled = 0.0;
+    for (int i = 0; i < 200; ++i) { r.tick(); settled += r.acc() / 128.0; }
+    settled /= 200.0;
+    int lo = std::min(k.c_from, k.c_to);
+    k.truth = r.dco.code_for(lo, 20) - r.dco.code_for(lo + 1, 20);
+    k.left = settled - acc_after / 128.0;
+    k.excursion = r.phase_max;
+    std::fprintf(stderr, "%s: carry c %d -> %d used a step of %d codes against %.1f, left %+.1f "
+                 "codes, phase excursion %.1f ps; STEP %d, STEP_DN %d after it\n", name.c_str(),
+                 k.c_from, k.c_to, k.used, k.truth, k.left, k.excursion, r.read(7), r.read(9));
+    return k;
+}
+
+void case_carry2() {
+    for (int first : {+1, -1})
+        for (int second : {-1, +1}) {
+            std::string name = nm("carry2 first=%+d second=%+d sigma=%.1f ps", first, second, SIGMA);
+            Run r(211 + (first > 0) + 2 * (second > 0), 0.0, SIGMA);
+            r.trace = traced(name);
+            r.dco.place(45, first > 0 ? 225.0 : 30.0, 20);
+            r.reset();
+            r.run(1200);
+            check(r.dut->lock, name, "locked before the drift", r.dut->lock, 1);
+            r.mark();
+            CarryFigures a = drift_to_carry(r, first, name + " carry 1");
+            check(a.c_to == a.c_from + first, name, "first carry made", a.c_to, a.c_from + first);
+            check(std::fabs(r.read(7) - a.truth) <= 2.0 && std::fabs(r.read(9) - a.truth) <= 2.0,
+                  name, "STEP and STEP_DN learned again within 2 codes", r.read(first > 0 ? 9 : 7),
+                  a.truth);
+            int expect = second > 0 ? r.read(7) : r.read(9);
+            CarryFigures b = drift_to_carry(r, second, name + " carry 2");
+            check(b.c_to == b.c_from + second, name, "second carry made", b.c_to,
+                  b.c_from + second);
+            check(b.used == expect, name, "second carry used the step learned again", b.used,
+                  expect);
+            // the pair's step in codes moves by a code or two across the band (the two bands'
+            // LSBs differ), and the carries back and forth are a band apart in frequency
+            if (second != first)
+                check(std::fabs(b.left) <= 4.0, name,
+                      "second carry on the pair learned: within 4 codes", b.left, 0.0);
+            check(std::max(a.excursion, b.excursion) <= 100.0, name,
+                  "phase excursion over the carries, ps (D7 target)",
+                  std::max(a.excursion, b.excursion), 100.0);
+            check(!r.lock_drop && r.dut->lock && !r.dut->lol && r.lol_cycle < 0, name,
+                  "lock held, no loss of lock through the carries", r.lock_drop, 0);
+            check(r.en_low_cycles == 0 && !r.acq_states_seen, name, "no restart", r.en_low_cycles,
+                  0);
+        }
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -772,8 +1211,16 @@ int main(int argc, char **argv) {
         {"refuse", case_refuse}, {"override", case_override}, {"lol", case_lol},
         {"drift", case_drift}, {"gears", case_gears}, {"sigma_delta", case_sigma_delta},
         {"lock2", case_lock2}, {"resume", case_resume}, {"held", case_held},
+        {"carry2", case_carry2}, {"catchup", case_catchup}, {"noise", case_noise},
+        {"stuck", case_stuck}, {"calfail", case_calfail}, {"registers", case_registers},
+        {"ffhot", case_ffhot},
     };
+    // BEGLO_CASES=name,name: those cases only
+    const char *only = std::getenv("BEGLO_CASES");
     for (auto &k : cases) {
+        if (only && *only && ("," + std::string(only) + ",").find("," + std::string(k.name) + ",")
+                                 == std::string::npos)
+            continue;
         int before = g_failures, checks = g_checks;
         k.fn();
         std::fprintf(stderr, "case %-11s checks %5d  failed %d\n", k.name, g_checks - checks,
@@ -782,8 +1229,9 @@ int main(int argc, char **argv) {
     std::fprintf(stderr, "runs %ld, checks %d; fine rail moves %ld, neighbour-band passes %ld, "
                  "drift carries %ld; worst lock time of the cold, sweep and warm runs %d cycles "
                  "(%.2f us); gear 2 back to gear 1 on a run %ld times; longest run of equal "
-                 "decisions in gear 2 outside a carry %d\n", g_runs, g_checks, g_rail_moves,
-                 g_neighbour, g_carries, g_lock_worst, g_lock_worst * 0.004, g_slips, g_run_worst);
+                 "decisions in gear 2 outside a carry %d; catch-ups %ld\n", g_runs, g_checks, g_rail_moves,
+                 g_neighbour, g_carries, g_lock_worst, g_lock_worst * 0.004, g_slips, g_run_worst,
+                 g_catchups);
     const char *kinds[2] = {"warm", "resume"};
     for (int k = 0; k < 2; ++k)
         for (int n = 0; n < 2; ++n) {

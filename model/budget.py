@@ -1,53 +1,9 @@
-"""BEGLO loop budget: the discrete bang-bang tracking loop in two gears (D1, D8, R1).
-
-One step a reference period k (times in ps; phase error e = t(fb) - t(ref), positive = fb late =
-DCO slow), as rtl/beglo_ctrl.sv ("Tracking in two gears") and cells/uo_latch.sp make it:
-
-    d_k     = 1 if e_k > 0 else 0,  s_k = 2 d_k - 1       compared at ref rise k, captured at fall
-                                                           k + 1/2, read by the logic at rise k + 1
-    e_{k+1} = e_k + alpha (f* - f_k) - (gamma / 2) (d_{k-1} + d_k - 1) + w_k - (r_{k+1} - r_k)
-
-    the logic at rise k + 1 (one reference period of integral latency):
-    rev     = d_k != d_{k-1}                               (not at the first read after the restart)
-    gear 1: P = 8, 4, 2, 1, halved at each rev; the rev at P = 1 changes to gear 2 (P = 0)
-    slip:   in gear 2, a run of 48 equal decisions goes back to gear 1 at P = 8, integral on
-    acc    += i_k s_k,  i_k = P / 8 code in gear 1 from the first rev (0 before it); in gear 2
-                        2^-4 code for its first 4 cycles, 2^-5 for 4, 2^-6 for 8, then 2^-7
-    f_{k+1} = SD(acc) + P s_k                              (saturating at codes 0 and 255)
-    SD:  sum = sd + frac(acc);  carry = sum >= 1;  sd = sum - carry;  SD(acc) = floor(acc) + carry
-
-alpha = N x LSB is the phase one fine code moves in a reference period; gamma = N x kick x LSB is
-the phase a kick of 1 (the faster DCO, after a slow decision) moves in a whole period. The kick follows
-each capture until the next, so period k carries d_{k-1} in its first half and d_k in its second.
-f* is the real code that gives N f_ref with the kick's mean (gamma / 2 a period) included, so the
-kick enters as +-gamma / 2 a period about its mean (+-gamma / 4 each half); d_{-1} is the latch's
-state before the first capture (0 unless given). acc is held as the RTL holds it: 8.7 fixed point
-(1/128 code), saturating at 0 and 255 + 127/128; sd is the sigma-delta's residue in [0, 1), starting
-at 1/2. w_k is the ring's own phase noise a period (rms w, from a seeded numpy Generator); r_k an
-optional reference phase. Lock (gear 2): the last 16 cycles, read every 8, with at least 2
-reversals and a decision balance |sum of s| <= 4 over them (design review T5: the balance bounds a
-frequency error that only the kick holds); loss of lock after 48 equal decisions in a row once lock
-has been reached (the RTL then restarts acquisition, which this model does not: its cycles after a
-loss of lock are not the RTL's).
-
-Resume (design review T2, the RTL's CTRL[1]): gear 2 from the first read after the restart, at the
-settled integral step 2^-7 throughout, on a stored acc with its fraction (f_0 its integer part).
-A held error (a test of the lock rule): f* put back every period to acc + held / alpha, so the
-integral can never remove the error and only the kick holds the phase.
-
-Not modelled: the drift carry (acc is assumed to stay inside codes 9..246), the band override and a
-rail with no carry (the RTL's `stuck`), the restart windows of acquisition. The first comparison
-after the last aligned restart is e_0 = d0 (the restart latency, D4), on the code f_0 = acc's start.
-
-The gear-2 figures below (limit cycle, rms error, bandwidth) hold the loop in gear 2 (slip off);
-long_runs() counts the runs of equal decisions that would have slipped it back to gear 1 (and, once
-locked, set loss of lock and restarted acquisition).
-
-Everything printed from here is an estimate of a discrete-time model, not a simulation of circuits.
-"""
+"""BEGLO loop and jitter budget."""
 from __future__ import annotations
 
 import argparse
+import json
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -59,10 +15,30 @@ F_MAX = 255
 P_START = 8                  # gear 1's first proportional step, codes
 G2_STEPS = (8,) * 4 + (4,) * 4 + (2,) * 8 + (1,)   # gear 2's integral step (1/128 code) in its
                                                     # cycles 0, 1, ...; the last one holds
-LOCK_HALF, LOCK_BAL, LOCK_REVS, LOL_RUN = 8, 4, 2, 48   # lock: 16 cycles read every 8
+LOCK_HALF, LOCK_BAL, LOCK_REVS = 8, 4, 2            # lock: 16 cycles read every 8
+SLIP_RUN = 48                # before lock: equal decisions in gear 2 back to gear 1 at P = 8
+CATCH_RUN = 24               # once locked: equal decisions in gear 2 that start the catch-up
+LOL_RUN = 128                # once locked: equal decisions that set loss of lock
 SEEDS = (1, 2, 3, 4)         # the fixed seeds every averaged figure uses
 
+# Jitter budget
+BAND = (10e3, 100e6)         # integration band, Hz
+REF_FLOOR_DBC = -150.0       # the reference's stated floor at 250 MHz, dBc/Hz (referred to the
+#                              output through the loop's low-pass, the same time jitter)
+GRID = 4000                  # points of the integration grid over the band (log spaced)
 
+# Sign-off run's dco bench (lsb_ps in the 5 GHz band, mean of 255 codes), by corner and wlbank
+LSB_PS = {
+    "tt": (0.0415779, 0.0472464),
+    "ss_cold": (0.0641753, 0.0751962),
+    "ss_hot": (0.0661574, 0.0753221),
+    "ff_cold": (0.0299162, 0.0340731),
+    "ff_hot": (0.0350765, 0.0408997),
+}
+BW_MAX = 8e6                 # the kick's sizing: gear 2's bandwidth at the quietest corner, Hz
+STEP_PS = 10.0               # the reference step of the settling check, ps
+SETTLE_MAX = 40              # cycles it may take to settle
+SETTLE_PS = 2.0              # settled: the 8-cycle running mean within this of the pre-step mean
 def sigma_delta(acc, sd):
     """One step of the first-order sigma-delta: (code, residue) from acc and the residue sd, both in
     1/128 code (the code before gear 1's proportional step, saturating at 255)."""
@@ -85,23 +61,55 @@ class Run:
     lol: np.ndarray
 
 
-def track(alpha, gamma, fstar, n, *, d0=0.0, code0=128, w=0.0, seed=1, ref=None, d_prev=0,
-          gear0=1, g2_steps=G2_STEPS, resume=False, held=None, slip=True, flags=True):
-    """The two-gear loop from the last aligned restart, n reference periods.
 
-    alpha, gamma: ps a code and ps a kick period (see the module); fstar: real code for N f_ref;
-    d0: e_0 (ps); code0: the restart's code, real (acc starts at it to 1/128 code, f_0 at its
-    integer part); w: ring noise rms a period (ps); seed: an int, or one int a row for a batch of
-    independent runs; ref: r_0..r_n (ps), or one row a run; d_prev: the latch's state before the
-    first capture (kick in the first half period). gear0 = 2 starts in gear 2; g2_steps: gear 2's
-    integral steps in 1/128 code (its cycles 0, 1, ..., the last one holds); resume=True is the
-    RTL's resume (gear 2 at the settled step 2^-7 from the first read: gear0 = 2, g2_steps = (1,));
-    held: ps a period of frequency error put back every period (fstar then follows acc);
-    slip=False keeps gear 2 whatever the run of equal decisions; flags=False leaves lock and
-    lol None (here they feed nothing back: the model does not restart acquisition at a loss of
-    lock). Returns a Run (1-D arrays for one run, rows x n for a batch)."""
-    if resume:
-        gear0, g2_steps = 2, (1,)
+
+def track(alpha, gamma, fstar, n, *, d0=0.0, code0=128, w=0.0, seed=1, ref=None, d_prev=0,
+          gear0=1, g2_steps=G2_STEPS, resume=False, held=None, slip=True, flags=True,
+          catch_step=1):
+    """The two-gear loop from the last aligned restart, n reference periods (design review D1, D8,
+    R1, T2, T3, T5); an estimate of a discrete-time model, not a simulation of circuits.
+
+    One step a reference period k (times in ps; e = t(fb) - t(ref), positive = fb late = DCO slow),
+    as rtl/beglo_ctrl.sv ("Tracking in two gears") and cells/uo_latch.sp make it:
+
+        d_k     = 1 if e_k > 0 else 0,  s_k = 2 d_k - 1     compared at ref rise k, captured at
+                                                             fall k + 1/2, read at rise k + 1
+        e_{k+1} = e_k + alpha (f* - f_k) - (gamma / 2) (d_{k-1} + d_k - 1) + w_k - (r_{k+1} - r_k)
+
+        the logic at rise k + 1 (one reference period of integral latency):
+        rev     = d_k != d_{k-1}                             (not at the first read)
+        run     = equal decisions in a row with d_k
+        gear 1: P = 8, 4, 2, 1, halved at each rev; the rev at P = 1 changes to gear 2 (P = 0)
+        slip:   before lock, SLIP_RUN equal decisions in gear 2 go back to gear 1 at P = 8
+        catch-up: once locked, CATCH_RUN equal decisions in gear 2 go to gear 1 at P = 1 with the
+                integral on; its next rev returns to gear 2 (review T3); lock stays set
+        loss of lock: once locked, LOL_RUN equal decisions; gear 1 at P = 8, lock and its arming
+                cleared (the RTL keeps tracking and may lock again; lol is sticky)
+        acc    += i_k s_k,  i_k = P / 8 code in gear 1 from the first rev (0 before it), on in
+                  a catch-up; in gear 2 2^-4 code for its first 4 cycles, 2^-5 for 4, 2^-6 for 8,
+                  then 2^-7 (each entry into gear 2 starts the count again)
+        f_{k+1} = SD(acc) + P s_k                            (saturating at codes 0 and 255)
+        SD:  sum = sd + frac(acc);  carry = sum >= 1;  sd = sum - carry;  SD(acc) = floor(acc) + carry
+        lock:   gear 2, the last 16 cycles read every 8: >= 2 reversals and |sum of s| <= 4 (T5)
+
+    alpha = N x LSB is the phase one fine code moves in a reference period; gamma = N x kick x LSB
+    the phase a kick of 1 (the faster DCO, after a slow decision) moves in a whole period. The kick
+    follows each capture until the next, so period k carries d_{k-1} in its first half and d_k in
+    its second. f* is the real code that gives N f_ref with the kick's mean included. acc is 8.7
+    fixed point, saturating at 0 and 255 + 127/128; sd starts at 1/2. w_k is the ring's own phase
+    noise a period (rms w, a seeded numpy Generator); r_k an optional reference phase. Not
+    modelled: the drift carry (acc stays inside codes 9..246), a rail with no carry, acquisition.
+
+    Arguments: d0 is e_0 (ps); code0 the restart's real code (acc starts at it to 1/128, f_0 at its
+    integer part); seed an int, or one a row for a batch; ref r_0..r_n (ps), one row or one a run;
+    d_prev the latch's state before the first capture. gear0 = 2 starts in gear 2; g2_steps gear
+    2's integral steps in 1/128 code. resume=True is the RTL's resume (T2): gear 2 from the first
+    read at the settled step, on acc with its fraction. held (ps a period): f* put back every
+    period to acc + held / alpha, so only the kick holds the phase. slip=False keeps gear 2 whatever
+    the runs (no slip, catch-up or return to gear 1). flags=False leaves lock and lol None.
+    catch_step: the catch-up's integral step in 1/128 code (1, gear 2's settled step, as the RTL
+    makes it; None: gear 1's P / 8 at P = 1; 0 holds the integral through a catch-up).
+    Returns a Run (1-D arrays for one run, rows x n for a batch)."""
     seeds = np.atleast_1d(seed)
     r = np.zeros((1, n + 1)) if ref is None else np.atleast_2d(np.asarray(ref, float))
     rows = max(len(seeds), r.shape[0])
@@ -109,6 +117,8 @@ def track(alpha, gamma, fstar, n, *, d0=0.0, code0=128, w=0.0, seed=1, ref=None,
         raise ValueError("seed: 1 or one a row; ref: r_0..r_n, 1 row or one a run")
     noise = np.stack([w * np.random.default_rng(int(s)).standard_normal(n) for s in seeds], axis=1)
     dr = np.diff(r, axis=1).T
+    g2_steps = np.asarray(g2_steps, np.int64)
+    settled = len(g2_steps) - 1
 
     def state(v, dtype):
         return np.full(rows, v, dtype)
@@ -117,96 +127,84 @@ def track(alpha, gamma, fstar, n, *, d0=0.0, code0=128, w=0.0, seed=1, ref=None,
     acc = state(int(round(code0 * ONE)), np.int64)
     f = acc // ONE
     sd = state(ONE // 2, np.int64)          # the sigma-delta starts half way
-    gear = state(gear0, np.int64)
+    gear = state(2 if resume else gear0, np.int64)
     plev = state(0, np.int64)               # P = 8 >> plev
-    integ = state(gear0 == 2, bool)         # gear 1's integral runs from the first reversal
-    g2cnt = state(0, np.int64)
+    integ = state(gear[0] == 2, bool)       # gear 1's integral runs from the first reversal
+    g2cnt = state(settled if resume else 0, np.int64)
     run = state(0, np.int64)                # equal decisions in a row
-    g2_steps = np.asarray(g2_steps, np.int64)
     have = state(False, bool)               # a decision has been read since the restart
     last = state(0, np.int64)               # d_{k-1}, as the logic holds it
     dk1 = state(d_prev, np.int64)           # d_{k-1}, as the latch holds it (the kick)
+    # lock window: cycle in the half, its reversals and slow decisions, the last half's
+    blk, revs, slow = state(0, np.int64), state(0, np.int64), state(0, np.int64)
+    revs_p, slow_p, ok_p = state(0, np.int64), state(0, np.int64), state(False, bool)
+    lock, armed, lol = state(False, bool), state(False, bool), state(False, bool)
+    catching = state(False, bool)           # in a catch-up
 
     out = {k: np.empty((n, rows), t) for k, t in            # one row a cycle while it runs
            (("e", float), ("f", np.int64), ("d", np.int64), ("acc", float), ("gear", np.int64),
-            ("rev", bool), ("read", np.int64))}
-    out["rev"][0] = False
-    out["read"][0] = 0
+            ("lock", bool), ("lol", bool))}
     for k in range(n):
         out["e"][k], out["f"][k], out["acc"][k], out["gear"][k] = e, f, acc / ONE, gear
+        out["lock"][k], out["lol"][k] = lock, lol
         d = (e > 0).astype(np.int64)
         s = 2 * d - 1
         out["d"][k] = d
         target = fstar if held is None else acc / ONE + held / alpha
         e = e + alpha * (target - f) - gamma / 2 * (dk1 + d - 1) + noise[k] - dr[k]
         dk1 = d
-        # ---- the logic at rise k + 1 reads d_k
+
+        # read d_k at rise k + 1: runs and the gear
         rev = have & (d != last)
-        back = (gear == 2) & (run >= LOL_RUN) & slip          # gear 2 lost the frequency
-        integ = integ | rev | back
-        g1 = gear == 1
-        gear = np.where(back, 1, np.where(g1 & rev & (plev == 3), 2, gear))
-        plev = np.where(back, 0, np.where(g1 & rev & (plev < 3), plev + 1, plev))
+        run_n = np.where(~rev & (run != 0), np.minimum(run + 1, 255), 1)
         g2 = gear == 2
-        p = np.where(g2, 0, P_START >> plev)
-        istep = np.where(g2, g2_steps[np.minimum(g2cnt, len(g2_steps) - 1)],
-                         integ * p * (ONE // 8))
-        g2cnt = np.where(g2, np.minimum(g2cnt + 1, len(g2_steps) - 1), 0)
-        run = np.where(~rev & (run != 0), np.minimum(run + 1, 63), 1)
+        catch = armed & g2 & (run_n >= CATCH_RUN) & slip
+        lol_go = armed & (run_n >= LOL_RUN) & slip
+        back = ((~armed & g2 & (run >= SLIP_RUN)) | lol_go) & slip
+        integ = integ | rev | back | catch
+        g1 = gear == 1
+        gear_n = np.where(back | catch, 1, np.where(g1 & rev & (plev == 3), 2, gear))
+        plev = np.where(back, 0, np.where(catch, 3,
+                                          np.where(g1 & rev & (plev < 3), plev + 1, plev)))
+        g2n = gear_n == 2
+        p = np.where(g2n, 0, P_START >> plev)
+        istep = np.where(g2n, g2_steps[np.minimum(g2cnt, settled)], integ * p * (ONE // 8))
+        catching = np.where(catch, True, np.where(g2n | back, False, catching))
+        if catch_step is not None:
+            istep = np.where(catching & ~g2n, catch_step, istep)
+
+        # keep gear 2's settled step through a catch-up, as the RTL does
+        g2cnt = np.where(g2n, np.minimum(g2cnt + 1, settled), np.where(catching, g2cnt, 0))
         acc = np.minimum(np.maximum(acc + istep * s, 0), ACC_MAX)
         f_sd, sd = sigma_delta(acc, sd)
         f = np.minimum(np.maximum(f_sd + p * s, 0), F_MAX)
+
+        # lock, gear 2 only: at the end of each half of 8, the two halves together
+        start = g2n & (blk == 0)
+        ends = g2n & (blk == LOCK_HALF)
+        revs_t, slow_t = revs + rev, slow + d
+        balance = 2 * (slow_p + slow_t) - 2 * LOCK_HALF
+        set_lock = ends & ok_p & (np.abs(balance) <= LOCK_BAL) & (revs_p + revs_t >= LOCK_REVS) \
+            & ~lock
+        revs_p = np.where(ends, revs_t, revs_p)
+        slow_p = np.where(ends, slow_t, slow_p)
+        ok_p = np.where(g2n, ok_p | ends, False)
+        revs = np.where(start | ends, 0, np.where(g2n, revs_t, revs))
+        slow = np.where(start | ends, 0, np.where(g2n, slow_t, slow))
+        blk = np.where(g2n, np.where(start | ends, 1, blk + 1), 0)
+        lock, armed = lock | set_lock, armed | set_lock
+        lock, armed, lol = lock & ~lol_go, armed & ~lol_go, lol | lol_go
+
+        gear, run = gear_n, run_n
         have[:] = True
         last = d
-        if k + 1 < n:
-            out["rev"][k + 1] = rev
-            out["read"][k + 1] = d
     out = {k: v.T for k, v in out.items()}
-    lock, lol = lock_flags(out["rev"], out["read"], out["gear"]) if flags else (None, None)
-    res = Run(out["e"], out["f"], out["d"], out["acc"], out["gear"], lock, lol)
+    if not flags:
+        out["lock"] = out["lol"] = None
+    res = Run(out["e"], out["f"], out["d"], out["acc"], out["gear"], out["lock"], out["lol"])
     if rows == 1:
         res = Run(*(None if v is None else v[0] for v in vars(res).values()))
     return res
-
-
-def lock_flags(rev, read, gear):
-    """Lock and loss of lock after each rise, from the reversals rev, the decisions read (0, 1) and
-    gear of the rises (rows x n), as beglo_ctrl's rule makes them (no carry blanking): at the end
-    of each half of 8 cycles, the last two halves together hold LOCK_REVS reversals and a decision
-    balance |sum of s| <= LOCK_BAL."""
-    rows, n = rev.shape
-    lock = np.zeros((rows, n), bool)
-    lol = np.zeros((rows, n), bool)
-    for i in range(rows):
-        blk = revs = slow = run = 0
-        revs_p = slow_p = 0
-        ok_p = locked = lost = armed = False
-        for k in range(1, n):
-            t = bool(rev[i, k])
-            d = int(read[i, k])
-            set_lock = False
-            if gear[i, k] != 2:
-                blk, ok_p = 0, False
-            elif blk == 0:
-                blk, revs, slow = 1, 0, 0
-            elif blk == LOCK_HALF:           # this cycle ends the half and starts the next
-                balance = 2 * (slow_p + slow + d) - 2 * LOCK_HALF
-                set_lock = (ok_p and abs(balance) <= LOCK_BAL and revs_p + revs + t >= LOCK_REVS
-                            and not locked and not lost)
-                revs_p, slow_p, ok_p = revs + t, slow + d, True
-                blk, revs, slow = 1, 0, 0
-            else:
-                blk += 1
-                revs += t
-                slow += d
-            lol_now = armed and run >= LOL_RUN
-            run = run + 1 if (not t and run != 0) else 1
-            if set_lock:
-                locked = armed = True
-            if lol_now:                      # the RTL restarts acquisition here
-                lost, locked, armed = True, False, False
-            lock[i, k], lol[i, k] = locked, lost
-    return lock, lol
 
 
 def gear2_lock_time(res):
@@ -240,15 +238,15 @@ def rms_error(alpha, gamma, w, fstar=128.37, n=8192, settle=1024, seeds=SEEDS):
 
 
 def long_runs(alpha, gamma, w, fstar=128.37, n=20480, settle=1024, seeds=SEEDS):
-    """Runs of >= 48 equal decisions in gear 2 with ring noise w (held in gear 2): (how many, in
-    how many cycles, the longest run), over the fixed seeds. Each would slip the RTL back to gear 1,
-    and once locked set loss of lock and restart acquisition."""
+    """Runs of >= SLIP_RUN equal decisions in gear 2 with ring noise w (held in gear 2): (how many,
+    in how many cycles, the longest run), over the fixed seeds. Each would slip the RTL back to gear
+    1 before lock; once locked a run of CATCH_RUN starts a catch-up."""
     res = track(alpha, gamma, fstar, n, w=w, seed=seeds, slip=False, flags=False)
     d = np.atleast_2d(res.d)[:, settle:]
     count, longest = 0, 0
     for row in d:
         lengths = np.diff(np.flatnonzero(np.diff(np.r_[-1, row, -1]) != 0))
-        count += int(np.sum(lengths >= LOL_RUN))
+        count += int(np.sum(lengths >= SLIP_RUN))
         longest = max(longest, int(lengths.max()))
     return count, d.size, longest
 
@@ -315,34 +313,269 @@ def one_period_latency_pp(alpha, beta, n=8000, settle=4000, w=0.3, fstar=128.37,
     return float(tail.max() - tail.min())
 
 
+def step_response(alpha, gamma, w, step=STEP_PS, fstar=128.37, lock_cycles=64, after=200,
+                  seeds=SEEDS, catch_step=1):
+    """The +step ps reference step of the loop bench (review T3): a resume on the settled code,
+    the step lock_cycles after the lock flag rises, then `after` cycles. Settling as the loop bench
+    reads it, without noise (the bench's runs have none): the 8-cycle running mean of e from the
+    step on stays within SETTLE_PS of the mean of the 64 cycles before it; the count runs from the
+    step to the last mean outside, plus 8 (None: not settled within `after`). Runs with ring noise
+    w, one a seed, give the longest run of equal decisions after the step and any loss of lock.
+    Returns (settle, catch-ups without noise, longest run with noise, loss of lock with noise)."""
+    def run(noise, seed):
+        probe = track(alpha, gamma, fstar, 400, code0=fstar, resume=True, w=noise, seed=seed,
+                      catch_step=catch_step)
+        lock = np.atleast_2d(probe.lock)
+        if not lock.any(axis=1).all():
+            raise RuntimeError(f"no lock within 400 cycles of the resume (w = {noise}, "
+                               f"seed {seed})")
+        at = int(max(np.argmax(row) for row in lock)) + lock_cycles
+        n = at + after
+        ref = np.r_[np.zeros(at + 1), np.full(n - at, step)]
+        return at, track(alpha, gamma, fstar, n, code0=fstar, resume=True, w=noise, seed=seed,
+                         ref=ref, catch_step=catch_step)
+
+    at, res = run(0.0, 1)
+    pre = res.e[at - 64:at].mean()
+    mean8 = np.convolve(res.e[at:], np.ones(8) / 8, mode="valid")
+    bad = np.flatnonzero(np.abs(mean8 - pre) > SETTLE_PS)
+    settle = 0 if bad.size == 0 else int(bad[-1]) + 1 + 8
+    settle = None if settle > after - 8 else settle
+    catch = int(np.sum((res.gear[at:-1] == 2) & (res.gear[at + 1:] == 1)))
+    at, res = run(w, seeds)
+    longest, lol = 0, False
+    for d, lost in zip(res.d, res.lol):
+        lengths = np.diff(np.flatnonzero(np.diff(np.r_[-1, d[at:], -1]) != 0))
+        longest = max(longest, int(lengths.max()))
+        lol = lol or bool(lost[at:].any())
+    return settle, catch, longest, lol
+
+
+# ---- jitter budget ----------------------------------------------------------------------------
+
+def loop_gain(alpha, gamma, sigma_e, freqs):
+    """The linearised gear-2 loop at the frequencies (Hz): (K G, the denominator (z - 1) + K G) with
+    z = exp(j 2 pi f / f_ref). K = sqrt(2 / pi) / sigma_e is the bang-bang detector's gain (s = +-1
+    a ps of e) for a Gaussian e of rms sigma_e; G = alpha 2^-7 / (z - 1) + (gamma / 4)(1 + 1/z) is
+    the phase a decision moves: the integral step through the fine code a period later, and the kick
+    over the two halves of the periods that hold it (the model of track())."""
+    z = np.exp(2j * np.pi * np.asarray(freqs, float) / FREF)
+    g = alpha / ONE / (z - 1) + gamma / 4 * (1 + 1 / z)
+    kg = np.sqrt(2 / np.pi) / sigma_e * g
+    return kg, (z - 1) + kg
+
+
+def noise_transfer(alpha, gamma, sigma_e, freqs):
+    """(reference-to-output H, ring-to-output NTF = 1 - H) of the linearised gear-2 loop."""
+    kg, den = loop_gain(alpha, gamma, sigma_e, freqs)
+    return kg / den, 1 - kg / den
+
+
+def integrate(freqs, density, band=BAND):
+    """Integral of a one-sided density over the band, piecewise power law between the points
+    (exact for a power law); the points must cover the band."""
+    f = np.asarray(freqs, float)
+    s = np.asarray(density, float)
+    if f[0] > band[0] * (1 + 1e-9) or f[-1] < band[1] * (1 - 1e-9):
+        raise ValueError(f"points {f[0]:.3g}..{f[-1]:.3g} Hz do not cover "
+                         f"{band[0]:.3g}..{band[1]:.3g} Hz")
+    keep = (f >= band[0] * (1 - 1e-9)) & (f <= band[1] * (1 + 1e-9))
+    f, s = f[keep], s[keep]
+    if np.any(s <= 0):
+        raise ValueError("a density is not positive")
+    r = f[1:] / f[:-1]
+    a = np.log(s[1:] / s[:-1]) / np.log(r)
+    near = np.abs(a + 1) < 1e-9
+    ap1 = np.where(near, 1.0, a + 1)
+    seg = np.where(near, s[:-1] * f[:-1] * np.log(r), s[:-1] * f[:-1] / ap1 * (r ** ap1 - 1))
+    return float(seg.sum())
+
+
+def _grid(band=BAND, points=GRID):
+    return np.geomspace(band[0], band[1], points)
+
+
+def _time_density(l_dbc_hz, f0):
+    """One-sided density of time error (ps^2/Hz) from L(f) (dBc/Hz, single sideband) at f0."""
+    return 2 * 10 ** (np.asarray(l_dbc_hz, float) / 10) / (2 * np.pi * f0) ** 2 * 1e24
+
+
+def _check_ring(offsets_hz, l_ring_dbc_hz, w_ps, lsb_ps, kick_lsb, n):
+    off = np.asarray(offsets_hz, float)
+    if off.ndim != 1 or off.size < 2 or not np.all(np.isfinite(off)) or np.any(off <= 0) \
+            or np.any(np.diff(off) <= 0):
+        raise ValueError("offsets_hz: positive, finite and increasing")
+    if not isinstance(l_ring_dbc_hz, dict) or not l_ring_dbc_hz:
+        raise ValueError("l_ring_dbc_hz: a dict, source -> L(f) in dBc/Hz")
+    for name, v in l_ring_dbc_hz.items():
+        v = np.asarray(v, float)
+        if v.shape != off.shape or not np.all(np.isfinite(v)):
+            raise ValueError(f"l_ring_dbc_hz[{name!r}]: {v.shape} finite values expected, one an "
+                             f"offset ({off.size})")
+    for name, v in (("w_ps", w_ps), ("lsb_ps", lsb_ps), ("kick_lsb", kick_lsb), ("n", n)):
+        if not np.isfinite(v) or v <= 0:
+            raise ValueError(f"{name} = {v}: a positive number expected")
+    if off[0] > BAND[0] or off[-1] < BAND[1]:
+        raise ValueError(f"offsets {off[0]:.3g}..{off[-1]:.3g} Hz do not cover the band "
+                         f"{BAND[0]:.3g}..{BAND[1]:.3g} Hz")
+
+
+def loop_noise(alpha, gamma, w, seeds=SEEDS):
+    """The gear-2 loop (held) with ring noise w: (rms e, the noise-free limit cycle's e after
+    settling), from the discrete loop."""
+    rms = rms_error(alpha, gamma, w, seeds=seeds)
+    lc = _gear2_tail(track(alpha, gamma, 128.37, 4096 + 2048, slip=False, flags=False), 2048)
+    return rms, lc
+
+
+def shaped_spectra(offsets_hz, l_ring_dbc_hz, w_ps, lsb_ps, kick_lsb, n=20, band=BAND):
+    """The spectra behind jitter_estimate on its grid over the band: {'freqs': Hz, 'ring': {source:
+    free-running L, dBc/Hz}, 'shaped': {source: L at the output, dBc/Hz} (ring sources, sigma_delta,
+    fine_step, reference), 'limit_cycle': (Hz, ps^2 a bin), 'sigma_e': ps, 'h': H, 'ntf': NTF}."""
+    _check_ring(offsets_hz, l_ring_dbc_hz, w_ps, lsb_ps, kick_lsb, n)
+    alpha, gamma = n * lsb_ps, n * kick_lsb * lsb_ps
+    f0 = n * FREF
+    sigma_e, lc = loop_noise(alpha, gamma, w_ps)
+    freqs = _grid(band)
+    h, ntf = noise_transfer(alpha, gamma, sigma_e, freqs)
+    kg, den = loop_gain(alpha, gamma, sigma_e, freqs)
+    g = kg / (np.sqrt(2 / np.pi) / sigma_e)
+    to_l = lambda s_ps2: 10 * np.log10(s_ps2 * 1e-24 * (2 * np.pi * f0) ** 2 / 2)
+    ring, shaped = {}, {}
+    lf = np.log(np.asarray(offsets_hz, float))
+    for name, l in l_ring_dbc_hz.items():
+        ring[name] = np.interp(np.log(freqs), lf, np.asarray(l, float))
+        shaped[name] = ring[name] + 20 * np.log10(np.abs(ntf))
+    # sigma-delta: its first-order shaped code error is a white alpha u (u uniform, 1/12) in phase
+    shaped["sigma_delta"] = to_l(2 / FREF * alpha ** 2 / 12 * np.abs(ntf) ** 2)
+    # fine step: the one-bit decision's own error (variance 1 - 2/pi) through G
+    shaped["fine_step"] = to_l(2 / FREF * (1 - 2 / np.pi) * np.abs(g / den) ** 2)
+    l_ref = REF_FLOOR_DBC + 20 * np.log10(n)
+    shaped["reference"] = l_ref + 20 * np.log10(np.abs(h))
+    # limit cycle: the noise-free gear-2 phase's periodogram
+    x = lc - lc.mean()
+    spec = np.abs(np.fft.rfft(x)) ** 2 / len(x) ** 2
+    spec[1:] *= 2
+    fl = np.fft.rfftfreq(len(x), 1 / FREF)
+    return {"freqs": freqs, "ring": ring, "shaped": shaped, "limit_cycle": (fl, spec),
+            "sigma_e": sigma_e, "h": h, "ntf": ntf, "f0": f0}
+
+
+def jitter_estimate(offsets_hz, l_ring_dbc_hz, w_ps, lsb_ps, kick_lsb, n=20):
+    """Integrated jitter (ps rms, 10 kHz..100 MHz at n x 250 MHz): an estimate, not a simulation.
+    offsets_hz, l_ring_dbc_hz {source: L(f) of the free ring at 5 GHz, dBc/Hz}: the pn bench's
+    ring noise; w_ps: its rms phase over a 4 ns reference period, which sets the bang-bang
+    detector's gain through the discrete loop's own rms phase error; lsb_ps, kick_lsb: the fine
+    step and the kick. Returns {'total_ps', one ring source each (the loop's high-pass applied),
+    'sigma_delta', 'fine_step' (the detector's one-bit error through the kick and the integral),
+    'limit_cycle' (gear 2 without noise, counted on top: with noise it is dithered into the rest),
+    'reference' (-150 dBc/Hz at the reference through the loop's low-pass)}, each ps rms."""
+    sp = shaped_spectra(offsets_hz, l_ring_dbc_hz, w_ps, lsb_ps, kick_lsb, n)
+    res = {}
+    for name, l in sp["shaped"].items():
+        res[name] = np.sqrt(integrate(sp["freqs"], _time_density(l, sp["f0"])))
+    fl, spec = sp["limit_cycle"]
+    inband = (fl >= BAND[0]) & (fl <= BAND[1])
+    res["limit_cycle"] = np.sqrt(spec[inband].sum())
+    res = {k: float(v) for k, v in res.items()}
+    res["total_ps"] = float(np.sqrt(sum(v ** 2 for v in res.values())))
+    return res
+
+
+def white_fm(w_ps, f0=20 * FREF, offsets=None):
+    """A ring spectrum of white frequency noise only, L = A / f^2, whose phase over a reference
+    period has rms w_ps (sigma_t^2 = A T / f0^2): the stand-in when no pn figure is given."""
+    off = np.logspace(3, 9, 61) if offsets is None else np.asarray(offsets, float)
+    a = (w_ps * 1e-12) ** 2 * f0 ** 2 * FREF
+    return off, 10 * np.log10(a / off ** 2)
+
+
+def log(msg):
+    print(f"[budget] {msg}", file=sys.stderr, flush=True)
+
+
+def read_pn(path):
+    """(offsets, {source: L}, w_ps, its run) from the pn bench's JSON."""
+    with open(path) as fh:
+        d = json.load(fh)
+    try:
+        return (np.asarray(d["offsets_hz"], float),
+                {k: np.asarray(v, float) for k, v in d["by_source"].items()},
+                float(d["w_ps"]), str(d.get("run", path)))
+    except (KeyError, TypeError, ValueError) as e:
+        raise ValueError(f"{path}: not the pn bench's JSON ({e})")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--n", type=int, default=20, help="divide ratio N")
-    ap.add_argument("--lsb", type=float, default=0.051, help="fine step, ps of DCO period")
-    ap.add_argument("--kick", type=float, default=0.46, help="kick, in LSB")
+    ap.add_argument("--kick", type=float, default=0.0,
+                    help="kick in LSB at wlbank 1 (0: size it for <= 8 MHz at the quietest corner)")
+    ap.add_argument("--kick-wl2", type=float, default=1.0,
+                    help="the kick in LSB at wlbank 2 over that at wlbank 1 (measured at tt)")
     ap.add_argument("--noise", type=float, default=0.3,
-                    help="ring noise a reference period, ps rms")
-    ap.add_argument("--target", type=float, default=0.0,
-                    help="also find the largest kick (LSB) giving <= this bandwidth (MHz)")
+                    help="ring noise a reference period, ps rms (every corner; --pn overrides)")
+    ap.add_argument("--pn", default="", help="the pn bench's JSON: ring spectrum and w at tt")
+    ap.add_argument("--catch-step", type=int, default=1,
+                    help="the catch-up's integral step in 1/128 code (default: the RTL's, 1)")
     a = ap.parse_args()
-    alpha, gamma = a.n * a.lsb, a.n * a.kick * a.lsb
-    print(f"estimate (discrete-time model): N = {a.n}, LSB = {a.lsb} ps, kick = {a.kick} LSB, "
-          f"ring noise {a.noise} ps rms a period, seeds {SEEDS}")
-    print(f"alpha = {alpha:.3f} ps a code, gamma = {gamma:.3f} ps a kick period "
-          f"({gamma / alpha:.2f} alpha; +-{gamma / 2:.3f} ps a period about its mean)")
-    pp, mean = limit_cycle(alpha, gamma)
-    print(f"gear 2 without noise: limit cycle {pp:.2f} ps p-p, mean {mean:+.2f} ps")
-    bw, amp, rms = bandwidth(alpha, gamma, a.noise)
-    print(f"gear 2 with noise: rms phase error {rms:.2f} ps; bandwidth {bw / 1e6:.1f} MHz "
-          f"(tone {amp:.3f} ps, 0.2 of the rms error)")
-    count, cycles, longest = long_runs(alpha, gamma, a.noise)
-    print(f"gear 2 with noise: {count} runs of >= {LOL_RUN} equal decisions in {cycles} cycles "
-          f"(each a slip to gear 1, or loss of lock once locked); longest run {longest}")
-    if a.target > 0:
-        k = kick_for_bandwidth(a.target * 1e6, a.n, a.lsb, a.noise)
-        print(f"largest kick for <= {a.target:g} MHz at {a.noise} ps: {k:.3f} LSB "
-              f"(gamma {a.n * k * a.lsb:.3f} ps)")
+    pn = read_pn(a.pn) if a.pn else None
+    w = pn[2] if pn else a.noise
+    print("estimate of a discrete-time model of the loop (not a simulation of circuits); "
+          f"N = {a.n}, seeds {SEEDS}")
+    print(f"ring noise w = {w:.3f} ps rms a reference period at every corner "
+          f"({'pn run ' + pn[3] if pn else 'stated, no pn figure'}); LSB from the sign-off "
+          "run's dco bench")
+
+    # size the kick: the largest LSB binds (with one w, the kick over the noise is largest there)
+    if a.kick > 0:
+        kick = a.kick
+    else:
+        name = max(LSB_PS, key=lambda c: LSB_PS[c][0])
+        log(f"sizing the kick at {name} (LSB {LSB_PS[name][0]} ps)")
+        kick = kick_for_bandwidth(BW_MAX, a.n, LSB_PS[name][0], w)
+        print(f"kick sized: {kick:.3f} LSB, the largest for <= {BW_MAX / 1e6:g} MHz at {name}")
+
+    # every corner: bandwidth, and the +10 ps step
+    print(f"{'corner':17s} {'LSB ps':>7s} {'kick ps':>8s} {'bw MHz':>7s} {'rms ps':>7s} "
+          f"{'lc p-p':>7s} {'settle':>7s} {'catch':>6s} {'run':>4s} {'lol':>4s}")
+    miss = []
+    for wl in (1, 2):
+        for name, lsbs in LSB_PS.items():
+            lsb = lsbs[wl - 1]
+            k = kick * (a.kick_wl2 if wl == 2 else 1.0)
+            alpha, gamma = a.n * lsb, a.n * k * lsb
+            log(f"{name} wlbank {wl}: bandwidth, limit cycle, step")
+            bw, _, rms = bandwidth(alpha, gamma, w)
+            pp, _ = limit_cycle(alpha, gamma)
+            settle, catch, longest, lol = step_response(alpha, gamma, w, catch_step=a.catch_step)
+            tag = name if wl == 1 else f"{name} wlbank 2"
+            if bw > BW_MAX or settle is None or settle > SETTLE_MAX or lol:
+                miss.append(tag)
+            print(f"{tag:17s} {lsb:7.4f} {k * lsb:8.4f} {bw / 1e6:7.2f} {rms:7.2f} {pp:7.2f} "
+                  f"{'none' if settle is None else settle:>7} {catch:6d} {longest:4d} "
+                  f"{'yes' if lol else 'no':>4s}")
+    print(f"(kick ps: of period; bw: gear 2 held, <= {BW_MAX / 1e6:g} MHz wanted; lc p-p: gear 2 "
+          f"without noise; settle: cycles after the +{STEP_PS:g} ps step without noise, "
+          f"<= {SETTLE_MAX} wanted; catch: catch-ups in it; run, lol: the longest run of equal "
+          f"decisions after the step and loss of lock ({LOL_RUN}) with the noise, seeds {SEEDS})")
+    print("every corner meets the sizing" if not miss else "missed at: " + ", ".join(miss))
+
+    # jitter at tt
+    lsb = LSB_PS["tt"][0]
+    off, by_source = (pn[0], pn[1]) if pn else (None, None)
+    if pn is None:
+        off, l_white = white_fm(w, a.n * FREF)
+        by_source = {"ring": l_white}
+    log("jitter at tt")
+    jit = jitter_estimate(off, by_source, w, lsb, kick, a.n)
+    print(f"jitter estimate at tt, {BAND[0] / 1e3:g} kHz..{BAND[1] / 1e6:g} MHz at "
+          f"{a.n * FREF / 1e9:g} GHz ({'the pn run' if pn else 'ring as white FM from w'}; "
+          "BSIM-CMG default noise parameters where measured):")
+    for k, v in jit.items():
+        print(f"  {k:12s} {v:7.3f} ps rms")
+    return 1 if miss else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

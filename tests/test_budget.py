@@ -60,19 +60,40 @@ def test_gear1_pulls_in_restart_offset_and_fraction():
     assert run.lock[-1] and not run.lol.any()
 
 
-def test_reference_phase_step_settles_in_gear2():
-    # +10 ps reference phase step after 1024 cycles of gear 2, no noise: the 8-cycle running mean of
-    # e comes back within 2 ps of its pre-step mean, and stays, within 40 cycles
+def test_reference_phase_step_settles_with_catch_up():
+    # +10 ps reference phase step after 1024 cycles in lock, no noise: the 8-cycle running mean of
+    # e comes back within 2 ps of its pre-step mean, and stays, within 40 cycles; a catch-up may
+    # take it (gear 1 at P = 1, review T3), lock stays set and loss of lock never comes
     n, at = 1536, 1024
     r = np.r_[np.zeros(at + 1), np.full(n - at, 10.0)]
-    run = budget.track(ALPHA, GAMMA, FSTAR, n, ref=r, flags=False)
-    assert np.all(run.gear[256:] == 2)
+    run = budget.track(ALPHA, GAMMA, FSTAR, n, ref=r)
+    assert np.all(run.gear[256:at] == 2) and run.lock[at]
+    assert run.lock[at:].all() and not run.lol.any()
     pre = run.e[at - 256:at + 1].mean()
     mean8 = np.convolve(run.e[at + 1:], np.ones(8) / 8, mode="valid")
     ok = np.abs(mean8 - pre) <= 2.0
     bad = np.flatnonzero(~ok)
     settle = 0 if bad.size == 0 else int(bad[-1]) + 1
     assert settle <= 40, f"settles in {settle} cycles"
+
+
+def test_catch_up_only_once_locked_and_back_at_the_reversal():
+    # a run of CATCH_RUN equal decisions in lock drops to gear 1 at P = 1 and the next reversal
+    # returns to gear 2; before lock a run slips back to gear 1 only at SLIP_RUN
+    n, at = 1400, 1024
+    r = np.r_[np.zeros(at + 1), np.full(n - at, 30.0)]
+    run = budget.track(ALPHA, GAMMA / 4, FSTAR, n, ref=r)
+    assert run.lock[at]
+    drop = at + int(np.argmax(run.gear[at:] == 1))
+    assert drop > at and run.lock[drop]
+    d = run.d[drop - budget.CATCH_RUN - 1:drop]                      # the run that dropped it
+    assert np.all(d[1:] == d[-1]) and d[0] != d[-1]
+    back = drop + int(np.argmax(run.gear[drop:] == 2))
+    assert run.d[back - 1] != run.d[back - 2]                        # the reversal read at back
+    assert np.all(run.gear[drop:back] == 1)
+    held = budget.track(ALPHA, GAMMA / 4, FSTAR, 300, d0=40.0, code0=FSTAR, resume=True)
+    first = int(np.argmax(held.gear == 1))
+    assert not held.lock[:first + 1].any() and first >= budget.SLIP_RUN
 
 
 KICK_TT = 0.54                  # ps a kick period: +-0.27 ps about its mean, the kick at tt
@@ -116,3 +137,91 @@ def test_ring_down_does_not_lock():
         back = int(np.argmax(np.abs(run.e) <= 5.0))
         assert back > 16 and not run.lock[:back].any()
         assert run.lock[-1]
+
+
+# ---- jitter budget
+
+def test_integration_of_a_power_law_is_exact():
+    # L = A / f^2 (white FM) integrates to sigma_t^2 = 2 A (1/f1 - 1/f2) / (2 pi f0)^2
+    f0, a = 5e9, 1e3
+    off = np.logspace(3, 9, 61)
+    dens = budget._time_density(10 * np.log10(a / off ** 2), f0)
+    got = budget.integrate(off, dens)
+    f1, f2 = budget.BAND
+    want = 2 * a * (1 / f1 - 1 / f2) / (2 * np.pi * f0) ** 2 * 1e24
+    assert abs(got / want - 1) < 1e-9
+    # a flat density (power law of exponent 0) and 1/f (exponent -1) too
+    assert abs(budget.integrate(off, np.full(off.size, 3.0)) / (3.0 * (f2 - f1)) - 1) < 1e-9
+    assert abs(budget.integrate(off, 2.0 / off) / (2.0 * np.log(f2 / f1)) - 1) < 1e-9
+
+
+def test_white_fm_stand_in_has_rms_w_over_a_reference_period():
+    # the phase gathered over T = 4 ns: integral of S_t(f) 4 sin^2(pi f T) from 1 Hz up
+    w = 0.7
+    off = np.logspace(0, 13, 13001)
+    _, l = budget.white_fm(w, offsets=off)
+    s = budget._time_density(l, 20 * budget.FREF)
+    got = np.sqrt(np.trapezoid(s * 4 * np.sin(np.pi * off / budget.FREF) ** 2, off))
+    assert abs(got / w - 1) < 0.01
+
+
+def test_noise_transfer_agrees_with_the_discrete_loop():
+    # reference tones through the simulated loop (H, and 1 - H for the ring) against the
+    # linearised transfer jitter_estimate uses, at the loop's own rms error; sigma_e off by a
+    # factor 2 or a kick of the wrong sign falls outside the same tolerance
+    lsb, kick, w = 0.0416, 0.9, 1.5
+    alpha, gamma = N * lsb, N * kick * lsb
+    rms = budget.rms_error(alpha, gamma, w)
+    bins = np.array([128, 256, 512, 1024, 2048])
+    freqs = bins * budget.FREF / 16384
+    h_sim = budget.transfer(alpha, gamma, w, bins, 0.2 * rms)
+    h, ntf = budget.noise_transfer(alpha, gamma, rms, freqs)
+    assert np.all(np.abs(h_sim - h) <= 0.18)
+    assert np.all(np.abs((1 - h_sim) - ntf) <= 0.18)
+    assert np.allclose(h + ntf, 1)
+    for wrong in (budget.noise_transfer(alpha, gamma, 2 * rms, freqs)[0],
+                  budget.noise_transfer(alpha, gamma, rms / 2, freqs)[0],
+                  budget.noise_transfer(alpha, -gamma, rms, freqs)[0]):
+        assert np.any(np.abs(h_sim - wrong) > 0.18)
+
+
+def test_jitter_estimate_parts_and_total():
+    w = 1.5
+    off, l = budget.white_fm(w)
+    res = budget.jitter_estimate(off, {"chain": l + 10 * np.log10(0.5), "tree": l + 10 * np.log10(0.5)}, w, 0.0416, 0.9)
+    parts = {k: v for k, v in res.items() if k != "total_ps"}
+    assert set(parts) == {"chain", "tree", "sigma_delta", "fine_step", "limit_cycle", "reference"}
+    assert all(v > 0 for v in parts.values())
+    assert abs(res["total_ps"] - np.sqrt(sum(v ** 2 for v in parts.values()))) < 1e-9
+    # the loop only takes ring noise away (in band) and two halves of one source add in power
+    f1, f2 = budget.BAND
+    free = np.sqrt(budget.integrate(off, budget._time_density(l, 20 * budget.FREF)))
+    both = np.hypot(res["chain"], res["tree"])
+    assert both < free
+    one = budget.jitter_estimate(off, {"ring": l}, w, 0.0416, 0.9)
+    assert abs(one["ring"] / both - 1) < 1e-9
+    # the reference floor referred to 5 GHz (x N) through |H| <= about 1: under the flat floor's
+    ref_flat = np.sqrt(2 * 10 ** ((budget.REF_FLOOR_DBC + 20 * np.log10(20)) / 10) * (f2 - f1)) \
+        / (2 * np.pi * 20 * budget.FREF) * 1e12
+    assert 0.05 * ref_flat < res["reference"] < 1.2 * ref_flat
+
+
+def test_garbled_input_fails():
+    off, l = budget.white_fm(0.3)
+    good = dict(offsets_hz=off, l_ring_dbc_hz={"ring": l}, w_ps=0.3, lsb_ps=0.0416, kick_lsb=0.9)
+    bad = [
+        dict(l_ring_dbc_hz={"ring": np.where(off > 1e6, np.nan, l)}),     # a NaN
+        dict(l_ring_dbc_hz={"ring": l[:-1]}),                              # one short
+        dict(offsets_hz=off[::-1]),                                        # not increasing
+        dict(offsets_hz=off * 100, ),                                      # band not covered
+        dict(l_ring_dbc_hz={}),                                            # no source
+        dict(l_ring_dbc_hz=l),                                             # not a dict
+        dict(w_ps=0.0), dict(w_ps=float("nan")), dict(lsb_ps=-0.04), dict(kick_lsb=0.0),
+    ]
+    for change in bad:
+        args = {**good, **change}
+        try:
+            budget.jitter_estimate(**args)
+        except ValueError:
+            continue
+        raise AssertionError(f"accepted {list(change)}")

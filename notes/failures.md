@@ -445,3 +445,56 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   (1.40 ps over 32 cycles); the bench took 79 minutes, over its 75 (notes for the next attempt: the
   resume's first cycles at gear 2's faster integral steps, or the search's code read in the loop's
   own dithering).
+
+## Logic complete, model bench, ring noise, kick and band change (the work after commit 95297e2)
+
+- **Catch-up at gear 1's 1/8 integral rang** (logic bench, ff_hot's LSB): the +10 ps step settled in
+  43..75 cycles at a 0.65 LSB kick and often never at 0.3 LSB (7..16 catch-ups). Cause: the integral
+  wound the phase step up into a frequency error the kick can't hold. Fix: the catch-up integrates at
+  2^-7 code a cycle and does not restart gear 2's fast steps.
+- **Integral windup at the top rail**: a target at code 254.5 in band 63 never locked, because acc went
+  to 255 + 127/128 where f can't follow. Fix: acc tops out at 255.0.
+- **Calibration-failed rule at 64 decisions fired on an in-range target** (f = 1, c = 0, a 259 ps
+  restart offset). Fix: 192 decisions at a rail pushing outward.
+- **Loss of lock on "f at a rail" alone was too eager**: the sigma-delta touches 255 while the loop
+  holds a target in range. Fix: acc pinned at the rail plus 8 equal decisions.
+- **The behavioural latch read the coarse search wrong** (model bench, ss_cold, N = 11 never locked):
+  uo_latch_beh sets on uo's rising edge, and at a 20 % frequency error up stays high across the clear,
+  so the period read "fast" where the transistor SR latch sets again when the clear releases; the
+  search stepped 28 -> 25 instead of up. Fix: model/uo_latch_lvl.sp, set by uo's level, in the model
+  bench (N = 11 then locked at 1.904 us). The loop bench's model run still uses uo_latch_beh, which
+  only meets short up pulses in lock.
+- **The temperature ramp produced no carry** (model bench, tt, ss_cold, ff_hot, ramps of 1/16 and
+  1/4 code a reference cycle): once the ramp outran gear 2 the catch-up held gear 1 at 2^-7 code a
+  cycle, f sat at 233/234 while the phase grew, lock fell and loss of lock rose, then acc pinned at
+  247..255 with no carry. A ramp that gear 2 can follow (below 2^-7 code a cycle) needs about 150 us of
+  model time for two carries, about 20 minutes a corner, so the ramp is out of the sign-off bench
+  (`model/model_bench.py --ramp` by hand) and D7 stays open. The RTL's carries are shown in the logic
+  bench only (case carry2: excursion 21.7 ps at most, no loss of lock).
+- **Model bench time**: about 29 minutes a corner here at a load of 6..7 with the ramp (bands 326 s,
+  fine run 116 s, detector 45 s, cold starts 207 s, ring noise 381 s, bandwidth 101 s, ramp 565 s),
+  against the 15-minute budget. Without the ramp it is about 20 minutes: over budget, recorded as such.
+- **Cold starts at a 1 ps step cost 119 s each**: a 20 ps largest step with 0.5 ps breakpoints around
+  the reference edges gave the same codes, every phase reading within 0.77 ps (rms 0.07 ps) and the
+  lock one lock reading (64 ns) later, in 16 s.
+- **The ring's noise is five times the plan's** (model/ring_noise.py, BSIM-CMG's default noise
+  parameters, the kit's cards carrying none): w = 1.49 ps rms a reference period at tt (cycle jitter
+  330 fs, L(1 MHz) = -78 dBc/Hz), 2.2 ps at ss_hot, against the 0.3 ps the plan assumed. White noise
+  on the ring's small nets dominates: the chain's 0.5 fF nodes and the tree's three series
+  transmission gates into m (the last gate is the largest single share). The jitter estimate with the
+  kick of 0.625 LSB came to 6.16 ps at tt (chain 4.31, tree 3.93, driver 1.78, fine step 0.81, limit
+  cycle 0.34, sigma-delta 0.22 ps). A larger kick raises the bandwidth, which suppresses more of the
+  ring's noise; the ring itself needs more fins and node capacitance (the DCO draws 0.45 mW of its
+  2.5 mW budget) to take its noise down.
+- **Band change while the ring runs, attempt 1 (R4, D7)**: the present binary 8:1 tree, stepped +-1 at
+  16 phases (benches/band.py, by hand), lost no edge and made no runt, but a period during the change
+  was off by up to about 65 ps (871, 1175 and 1211 LSB at tt, ss_hot, ff_cold) at the wraps. A core
+  with a Gray-coded tree and the selects retimed in two latch stages (the first open while na and t1
+  are high, the second while t1 is low or the ring is parked; 267 devices against about 200) brought
+  tt to 77.5 LSB (a steady 0.3..0.4 ps overshoot on every step, likely the duty-cycle step between the
+  two codes, and up to 3 ps where the first latch closes as the code arrives), but ss_hot still lost
+  up to 66 ps at 7/8 and 31/32, and f_high fell from 5.59 to 5.46 GHz at ss_hot with 36 % more power at
+  tt. Earlier tries in that attempt: select pulses from m and t1, from t2 and t3, and an OAI on t1 and
+  mid opened too late (m ramps over about 40 ps); a ratioed keeper lost to two series pass gates (the
+  node held at 0.16 V) until it was cut while the latch is open. Not kept: the core stays as it was,
+  and D7/R4 stay open.

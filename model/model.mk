@@ -21,5 +21,5 @@ build/osdi/%.osdi: model/%.va
 va: $(VA_OSDI)
 
 LOCK_NAME ?= make lock: model cold start at tt, N = 20, fit of tests/cases/dco_points_tt.json and detector_tt.json
-lock: va cosim
+lock: deps va cosim
 	$(PYTHON) model/cold.py --ratio 20 --dir build/lock --plot plots/lock_model_tt.png --name "$(LOCK_NAME)"

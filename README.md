@@ -39,6 +39,22 @@ the loop is simulated whole, transistors and co-simulated logic together, in ngs
 
 Parents `cells/dco.sp`, `cells/div.sp` and the analog top `cells/beglo.sp` are included by the decks.
 
+## Usage
+
+On a fresh machine these two commands do all the set-up (Python packages, the OpenVAF models, the
+Verilator co-simulation library) and run:
+
+```
+make test     # pytest, the logic bench and the Icarus reset test
+make lock     # BEGLO's main job on the model: a cold start at tt, N = 20
+```
+
+`make lock` fits the model to the tt measurements held in `tests/cases/`, runs the co-simulated logic
+from reset through the coarse search, the 63/64 hand-off, fine acquisition and both gears to the lock
+flag (about 20 s, progress on standard error), prints the lock time and the codes found (lock_us =
+1.672, c = 54, f = 156 here) and draws the lock transient into `plots/lock_model_tt.png`.
+`make signoff` then runs the whole sign-off (about 75 minutes on 8 cores).
+
 ## Status
 
 Third landing: the specification's two runs stand for the whole transistor loop at every corner,

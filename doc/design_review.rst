@@ -60,7 +60,10 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
      - en retimed by a transistor flop on ref inside the DCO; the divider's first fb edge on clock
        edge N + 1, so d0 is only the first-edge delays.
      - Row div_latency met (16.7..28.7 ps); row dco_restart missed at every corner (22..37 ps against
-       20); logic bench with +-15 codes of bias; the restart bench at N = 10 and 20 is not built.
+       20); logic bench with +-15 codes of bias; the model bench's cold starts with d0 measured at the
+       corner print the bias they end on (restart_bias_n10 +7.3 codes, restart_bias_n20 +4.1 at tt,
+       signoff sim of bench model here, commit 46bd5b4), all locked; the transistor restart bench at
+       N = 10 and 20 is not built.
      - open (dco_restart, restart bench)
 
    * - D5
@@ -69,10 +72,12 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
      - high
      - Saturating counters; fine search by successive approximation from 128; a rail reading moves c
        by one, two rail readings are the hand-off; headroom rows.
-     - Logic bench (every f of a band, both coarse ends, +-15 codes of bias): 0 failures; rows
-       dco_headroom_high and dco_headroom_low met; the model at ss_cold N = 20 and ff_hot N = 10
-       needs the model bench.
-     - open (next work: model bench)
+     - Logic bench (every f of a band, both coarse ends, +-15 codes of bias, and targets beyond
+       either end, which end in the error state with no lock): 0 failures; rows dco_headroom_high and
+       dco_headroom_low met; the model bench's cold starts at N = 10..20 at every corner (row
+       lock_time), ss_cold N = 20 and ff_hot N = 10 among them: 2.00 and 1.74 us in the model
+       helper's runs here.
+     - closed
 
    * - D6
      - The same 0.15 fF of wire on every bit's switch node, against a 0.05..0.1 fF LSB capacitor,
@@ -89,19 +94,23 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        phase, loss of lock), and switching the coarse multiplexer of a running ring can make a runt
        or a second circulating edge.
      - high
-     - Built: the band step learned in the neighbouring band, a carry back to gear 1 at P = 4, lock
-       and loss of lock ignoring the 64 cycles after it. To build: a glitch-free band change (R4).
-     - Logic bench case ``drift``; to come: the DCO stepped at 16 ring phases, the model's
-       temperature ramp with two carries, a transistor run of a carry.
-     - open (next work)
+     - Built: the band step learned in the neighbouring band, one step for each direction, learned
+       again from the settled integral after each carry; lock and loss of lock ignore the carry's
+       cycles. Not built: a glitch-free band change (R4).
+     - Logic bench cases ``drift`` and ``carry2`` (phase excursion 21.7 ps at most, no loss of lock);
+       ``benches/band.py`` by hand (R4); the model's temperature ramp (``model_bench.py --ramp``) made
+       no carry at the rates tried and is out of the sign-off bench; no transistor run of a carry.
+     - open
 
    * - D8
      - The stable loop of D1 limit-cycles at about 4 alpha peak-to-peak with alpha >= 1.3 ps, and its
        effective bandwidth is 30..50 MHz against the row's 10.
      - high
      - None in the plan; R1's two gears are the fix taken, the kick's size is T3's.
-     - Row loop_bandwidth in the model bench with the pn bench's ring noise (neither built).
-     - open (next work: model bench, pn bench)
+     - Row loop_bandwidth in the model bench with the ring's noise measured at the corner: 4.28 MHz
+       at tt (signoff sim here, commit 46bd5b4); the ring's noise is about five times the plan's
+       (1.5 ps a reference period), which lowers the bandwidth.
+     - closed
 
    * - C1
      - The plan captured dec at ref fall and stepped f on the same edge, so the decision the logic
@@ -135,10 +144,10 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
      - The bandwidth figure depends on the test tone's size: the discrete loop's -3 dB point falls as
        the tone grows.
      - medium
-     - A stated tone: ``model/budget.py`` takes 0.2 of the rms phase error; the model bench is to use
-       about 1 ps.
-     - Row loop_bandwidth in the model bench (not built).
-     - open (next work: model bench)
+     - A stated tone: ``model/budget.py`` takes 0.2 of the rms phase error; the model bench puts six
+       tones of 0.1 ps each against an rms phase error of about 4 ps.
+     - Row loop_bandwidth in the model bench.
+     - closed
 
    * - C5
      - Falling back to the typical band step, a drift carry can move the phase far past the 15 ps
@@ -188,10 +197,12 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        circulating edge. A carry comes every 40..50 C of drift.
      - high
      - A glitch-free band change: the select retimed to a ring edge where adjacent taps agree, or a
-       Gray- or thermometer-ordered tree; not built.
-     - The DCO stepping c by +-1 at 16 ring phases, edges counted, at every corner; the model with a
-       temperature ramp forcing two carries (neither built).
-     - open (next work)
+       Gray- or thermometer-ordered tree. Attempt 1 (a Gray tree, selects retimed in two latch
+       stages, 267 devices) was not kept: 77.5 LSB of period deviation at tt, 1131 at ss_hot.
+     - ``benches/band.py`` (c stepped +-1 at 16 phases, edges counted) by hand at tt, ss_hot and
+       ff_cold: no edge lost or extra, no runt, but a period moved up to about 65 ps at the wraps
+       (871..1211 LSB); not a sign-off bench until the fix is built.
+     - open
 
    * - R5
      - The whole transistor loop at tt stopped on "timestep too small" at 358 ns, and a corner took
@@ -238,12 +249,16 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        ss_hot, +-0.23 at ff_hot); a kick small enough for 10 MHz at ss leaves a +10 ps step 60..72
        equal decisions at ff_hot, past the 48 that mean loss of lock.
      - high
-     - Once locked, about 24 equal decisions drop to a catch-up state (gear 1 at P = 1, integral on)
-       until the next reversal; loss of lock only at 128 equal decisions or a rail; the kick sized at
-       every corner's LSB and the pn bench's ring noise, with less of its charge in wire.
-     - ``model/budget.py`` at each corner (bandwidth, the step's longest run and settling); a logic
-       bench case at ff_hot's LSB with the sized kick.
-     - open (next work)
+     - Once locked, 24 equal decisions drop to a catch-up state (gear 1 at P = 1, the integral at
+       2^-7 code a cycle) until the next reversal; loss of lock only at 128 equal decisions or a
+       pinned rail; the kick sized at every corner's LSB and the pn bench's ring noise, with less of
+       its charge in wire.
+     - ``model/budget.py`` at each corner with the pn bench's ring noise (1.49 ps) and the kick of
+       0.88 LSB: 2.1..7.1 MHz at wlbank 1 (9.3..9.5 at the ss corners at wlbank 2, over the 8 MHz
+       budget and under the row's 10), the +10 ps step settled in 18..30 cycles, no loss of lock; the
+       logic bench's case ``ffhot`` at 0.88 LSB: 27 cycles, 36 with 0.3 ps of ring noise. The kick
+       (Ck 0.27 fF) is 36 % wire instead of 65 %: 0.875 LSB at tt, 0.908 at wlbank 2.
+     - closed
 
    * - T4
      - tloop through gear 1 needs 125..135 cycles, 79..86 minutes on CI against its 75, and the

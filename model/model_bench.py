@@ -280,8 +280,10 @@ def main():
                                    det["m_ps"], res[20], a.ramp_rate).items() if a.ramp else ():
         emit(k, val)
     log(f"done ({time.time() - t0:.0f} s)")
-    if failed:
-        raise BenchError("; ".join(failed))
+    # report the misses: their rows get no figure, so they fail, while the other figures stand
+    emit("misses", len(failed))
+    for why in failed:
+        log(f"miss: {why} (no figure for its row)")
 
 
 if __name__ == "__main__":

@@ -23,10 +23,24 @@ under "Results"; a figure not in that table is named with the run that made it.
 | 1 | BAND | [7] band override, [5:0] c |
 | 2 | FINE | [7:0] fine preset f, reset 128 |
 | 3 | CTRL | [0] fine preset enable; [1] resume; [6] write 1 clears LOL and error; [7] write 1 restarts |
-| 4 | STATUS | [0] lock, [1] LOL, [2] error, [3] gear 2, [7:4] state |
-| 5, 6, 7 | read only | c, f, band step in use by the drift carry |
+| 4 | STATUS | [0] lock, [1] LOL (sticky), [2] error (sticky), [3] gear 2, [7:4] state; lock with gear 1 is a catch-up |
+| 5, 6 | read only | c, f |
+| 7 | STEP | read only: the band step of a carry up |
 | 8 | FRAC | [6:0] fraction preset: the accumulator's 7 bits below the fine code, for a resume; reset 0 |
-| 9..15 | | read 0; writes are ignored |
+| 9 | STEP_DN | read only: the band step of a carry down |
+| 10..15 | | read 0 |
+
+A write to a read-only or unused address (4..7, 9..15), or of a ratio outside 10..20, is refused:
+nothing changes and STATUS.error is set. State 7 means calibration failed (the target lies beyond the
+DCO's range): the codes are held at the rail, error is set and lock never rises until a restart.
+
+In tracking, a fine code in its guard band (8 or less, 247 or more) steps c by one and moves f by the
+band step of that direction, learned in acquisition from the neighbouring band and learned again
+from the settled accumulator after each carry. Once locked, 24 equal decisions in a row start a
+catch-up (gear 1 at P = 1, the integral at 2^-7 code a cycle) that ends at the next reversal, with
+lock held. Loss of lock is set by 128 equal decisions outside a carry, or by the accumulator pinned at
+a rail with no carry possible. It does not restart the loop, because a restart sweeps clk_out by tens
+of percent: the loop keeps tracking from gear 1, and a CTRL[7] write or a RATIO write relocks it.
 
 With BAND[7] and CTRL[0] set and CTRL[1] clear, a restart skips acquisition (warm start: one
 aligned restart on the written codes, then tracking from gear 1). The loop bench starts this way.

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import deck  # noqa: E402
 import figures  # noqa: E402
+import numerics  # noqa: E402
 import phase_model  # noqa: E402
 import waves  # noqa: E402
 from deck import FREF, TREF, Timing  # noqa: E402
@@ -44,18 +45,8 @@ def fit_for(fit, n):
 
 
 def breakpoints(rises, tstop, step=FINE_BP):
-    """A dummy PWL source with points every step from BP_BEFORE before to BP_AFTER after each
-    reference edge's mid-swing (rise and fall)."""
-    pts, last = ["0 0"], 0.0
-    n = int(round((BP_BEFORE + BP_AFTER) / step))
-    edges = sorted(t for t0 in rises for t in (t0, t0 + TREF / 2))
-    for t0 in edges:
-        for j in range(n + 1):
-            t = t0 - BP_BEFORE + j * step
-            if last < t < tstop:
-                pts.append(f"{t:.7e} {(j & 1) * 1e-3:g}")
-                last = t
-    return [f"Vbpc nbpc 0 pwl({' '.join(pts)})", "Rbpc nbpc 0 1k"]
+    """The dummy source's lines at step around each reference edge (numerics.breakpoints)."""
+    return numerics.breakpoints(rises, tstop, step, name="bpc", digits=7, before=BP_BEFORE, after=BP_AFTER)
 
 
 def cold_deck(header, fit_file, n, tstop, maxstep=COLD_MAXSTEP, bp_step=FINE_BP, writes=None, extra=(), shifts=(),

@@ -41,19 +41,19 @@ SPICEINIT = "set xtrtol=7"
 BP_BEFORE, BP_AFTER, BP_STEP = 40e-12, 120e-12, 4e-12
 
 
-def breakpoints(ref_rises, tstop):
-    """The dummy source's lines: a PWL node with points every BP_STEP around each reference rise and
+def breakpoints(ref_rises, tstop, step=BP_STEP, name="bp", digits=6, before=BP_BEFORE, after=BP_AFTER):
+    """The dummy source's lines: a PWL node with points every step around each reference rise and
     each fall (TREF / 2 after it)."""
     pts = ["0 0"]
     last = 0.0
-    n = int(round((BP_BEFORE + BP_AFTER) / BP_STEP))
+    n = int(round((before + after) / step))
     edges = sorted(t for t0 in ref_rises for t in (t0, t0 + TREF / 2))
     for t0 in edges:
         for j in range(n + 1):
-            t = t0 - BP_BEFORE + j * BP_STEP
+            t = t0 - before + j * step
             if last < t < tstop:
-                pts.append(f"{t:.6e} {(j & 1) * 1e-3:g}")
+                pts.append(f"{t:.{digits}e} {(j & 1) * 1e-3:g}")
                 last = t
     body = " ".join(pts)
-    return [f"Vbp nbp 0 pwl({body})", "Rbp nbp 0 1k"]
+    return [f"V{name} n{name} 0 pwl({body})", f"R{name} n{name} 0 1k"]
 

@@ -58,17 +58,64 @@ it in one write.
   by the logic at ref rise, where f is set (one reference period of integral latency). Gear 1 (pull-in
   from the last restart): f = SD(acc) + P d, P = 8, 4, 2, 1 halved at each reversal of the decision,
   integral P/8 a code from the first reversal. Gear 2 (track): the proportional path is the two-sided
-  kick (one small gated capacitor, +-0.27 ps of phase a reference period at N = 20, tt), the integral
+  kick (one small gated capacitor, 0.875 LSB, +-0.37 ps of phase a reference period at N = 20, tt), the integral
   2^-4 falling to 2^-7 a code a cycle; acc has 7 bits below the LSB and reaches f through a
   first-order sigma-delta at the reference rate. Lock in gear 2 only: over the last 16 cycles, read
   every 8, at least 2 reversals of the decision and a decision balance |sum of d| <= 4, so an error
-  that only the kick holds does not lock; loss of lock after lock: 48 equal decisions outside a
-  carry, or a rail with no carry, and it restarts acquisition. A resume (CTRL[1]) enters gear 2 from
-  its first comparison.
-- Discrete-loop estimate (`python3 model/budget.py`, N = 20, LSB 0.051 ps, kick 0.46 LSB): gear 2's
-  limit cycle 1.35 ps p-p without noise; bandwidth 19.9 MHz at 0.3 ps of ring noise a period, 7.2 MHz
-  at 0.6 ps; about 0.24 LSB of kick for 8 MHz at 0.3 ps (row loop_bandwidth waits for the model
-  bench and the pn bench's ring noise; design review D8, R1). Estimates of a discrete-time model.
+  that only the kick holds does not lock. Once locked, the catch-up and loss of lock of the register
+  section apply. A resume (CTRL[1]) enters gear 2 from its first comparison.
+- Kick sizing (design review T3), `python3 model/budget.py --pn PN.json --kick 0.88 --kick-wl2 1.04`
+  with the pn bench's ring noise at tt (1.49 ps rms a reference period) at every corner's LSB:
+  bandwidth 2.1..7.1 MHz at wlbank 1 (9.3..9.5 MHz at the ss corners at wlbank 2, over the 8 MHz
+  budget and under the 10 MHz row), the +10 ps step settled within 18..30 cycles, no loss of lock
+  over four noise seeds. These are estimates of a discrete-time model.
+
+## Model
+
+The model bench (`model/model_bench.py`) measures the blocks at its corner (the band table at both
+ends of every band, the 5 GHz fine line and kick with the divider and buffer loads, the detector's
+threshold m and delays, the restart latency d0), fits the phase-domain OpenVAF DCO and divider to the
+whole table, and runs the co-simulated logic with behavioural detector parts carrying the measured
+delays. Each cold start runs from reset to the lock flag at one ratio, at a 20 ps largest step with
+0.5 ps breakpoints around every reference edge (16 s a start; against a 1 ps run the codes were the
+same and every phase reading within 0.77 ps). The bandwidth run resumes gear 2 at N = 20 with the
+ring's noise (a seeded random walk of the measured rms a reference period, applied with the sign
+turned through the reference, which the detector cannot tell apart) and six reference tones of
+0.1 ps, and reads the -3 dB point of the transfer over two seeds. The temperature ramp of design
+review D7 runs by hand only (`--ramp`).
+
+| figure (signoff sim here, commits 46bd5b4..45729e3) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| worst cold start, N = 10..20 (us) | 1.87 | 2.16 | no lock at N = 12 (others 2.22) |
+| bandwidth at N = 20 (MHz) | 4.28 | 4.57 | 3.77 |
+| ring noise w (ps a reference period) | 1.54 | 2.23 | |
+| fit error at its points (LSB) | 0.007 | 0.014 | 0.008 |
+
+## Jitter
+
+The pn bench's estimate at 5 GHz, tt, integrated 10 kHz..100 MHz (`benches/pn.py`: .noise at 50 bias
+points through one cycle and the impulse sensitivity function from 180 charge kicks, combined in
+cyclostationary form; BSIM-CMG's default noise parameters, since the kit's model cards carry none;
+the loop's shaping from model/budget.py with the kick of 0.88 LSB). It is an estimate, not a
+simulation of noise. Signoff sim of bench pn at tt here (commit 46bd5b4's tree):
+
+| source | ps rms |
+|---|---|
+| ring: delay chain | 3.10 |
+| ring: tap tree | 2.88 |
+| ring: mid driver and taper | 1.28 |
+| ring: fine bank | 0.03 |
+| sigma-delta dither | 0.22 |
+| fine step | 0.72 |
+| limit cycle | 0.37 |
+| reference (-150 dBc/Hz) | 0.07 |
+| total (row jitter, 5 ps) | 4.50 |
+
+The free ring reads -78.0 dBc/Hz at 1 MHz, 331 fs of cycle jitter and 1.49 ps a reference period,
+five times the plan's 0.3 ps; its 1/f^3 corner is at 0.15 MHz. The ring's white noise dominates, on
+the chain's 0.5 fF nodes and the tree's series gates into m. The DCO draws 0.48 mW of its 2.5 mW
+budget, so wider chain and tree devices can buy this noise down (the stretch row asks 3.5 ps).
+`plots/pn_sources_tt.png` shows the sources.
 
 ## DCO (dco_core + dco_bank)
 
@@ -156,7 +203,7 @@ Over the lock window of the whole transistor loop (bench tloop, signoff sim here
 0.774 mW for every block, DCO 0.480, output buffer into the 100 fF spine 0.275, divider 0.013,
 detector 0.006 mW. The ten transistor cycles of bench loop at tt read the same to 0.01 mW. The
 logic's power needs its flow (not built). Rows power (12 mW) and power_stretch (6 mW) are met by a
-wide margin; the jitter budget it is to be paired with waits for the pn bench.
+wide margin. Against the jitter budget above, the ring, which sets 4.3 of the 4.5 ps, draws 0.48 mW.
 
 ## Results
 
@@ -219,6 +266,5 @@ Figures from the sign-off run of commit 04ffb2e on a clean clone (.ci/run here, 
 
 ## Not yet built
 
-The model bench (lock time over N and corners, bandwidth), the phase-noise bench and the jitter budget,
-the duty bench over mismatch, the logic's flow, glitch-free band changes (D7). `signoff/pending` lists
-each with its reason.
+The duty bench over mismatch, the logic's flow, glitch-free band changes (D7, R4), the model's
+temperature ramp in the sign-off, even coarse steps (R3). `signoff/pending` lists each with its reason.

@@ -498,3 +498,21 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   mid opened too late (m ramps over about 40 ps); a ratioed keeper lost to two series pass gates (the
   node held at 0.16 V) until it was cut while the latch is open. Not kept: the core stays as it was,
   and D7/R4 stay open.
+- **No lock at ff_cold, N = 12 (model bench, signoff sim here, commit 46bd5b4)**: the model's detector
+  read "slow" twice in band 19's fine search with fb 111 and 157 ps early (at f = 224 and 232, each the
+  last comparison of a window), so the search ended at f = 233 against the target near 198; the
+  learned band step (233 - 43 = 190) fell outside the logic's accepted 54..163, so tracking stayed in
+  band 19, 12.7 ps a cycle off, and gear 1 rang to +-700 ps. Cause: in model/pfd_beh.sp the reset
+  path is t_rst plus 2 ps (the OR gate and the flop's reset_delay = tcq), so the up pulse of an early
+  fb is 12.98 ps against the filter's m + t_rst = 13.98 ps, a dead zone of about 1 ps instead of the
+  measured m = 3 ps; and up's fall, about 25 ps after the reference rise, lies outside the model's
+  0.5 ps breakpoint window (8 ps either side of each edge), so where en falls 23.5 ps after the
+  rise the step there moved the pulse to 14.0 ps and a 2 ps uo sliver set the latch. The same hit
+  N = 17 and N = 19 at one step of 8 each (they locked). Tried on a scratch copy, one cold start at a
+  time: the reset path made equal to t_rst (reset_delay = tcq - 2 ps) locked N = 12 at 2.064 us
+  (N = 11 at 2.076, N = 17 at 1.832); a 40 ps breakpoint window after every edge locked it at
+  2.056 us at three times the run time. Not yet in the product: it moves the loop bench's model run
+  at every corner, which needs its own sign-off run. Found with it: the logic's default band step
+  (109 codes, from the first band model) is far from the measured 132..201 (tt) and 161..198
+  (ff_cold), so its accepted window rejected the learned step at 9 of 11 ratios at ff_cold, and a
+  carry on the default step would leave 55..90 codes of error (inferred, not run).

@@ -57,52 +57,44 @@ flag (about 20 s, progress on standard error), prints the lock time and the code
 
 ## Status
 
-Third landing: the specification's two runs stand for the whole transistor loop at every corner,
-and the whole loop runs once, at tt, resumed straight into gear 2 (design review T1, T2, T4, T5).
-The logic gained a resume into gear 2 (CTRL[1] with the FRAC register) and a lock rule that bounds
-an error held only by the kick; the DCO and divider of the model are phase-domain OpenVAF models
-fitted to each corner's own DCO search. The table under Results is from the sign-off run of commit
-04ffb2e on a clean clone (`.ci/run` here, 2026-12-23: SIGNOFF OPEN, the sign-off 72 minutes on 8
-cores; tloop 67 minutes, loop 22..28 a corner, pfd about 6, dco 4..5, faults 2 of 2 caught). In it
-lock_tt, power, lock_count, lock_sign, static_phase, phase_pp and settle_agree are met at every corner
-they are held at, and the fit rows and tloop's own rows are printed (tloop_settle_agree without a
-value). Other figures name their runs.
+Fourth landing. The logic is complete: drift carry both ways with band steps learned again after each
+carry, a catch-up state once locked, loss of lock at 128 equal decisions or a pinned rail, a
+calibration-failed state, and every bad register write refused and flagged, with an Icarus reset
+test. The model bench runs cold starts at every ratio and corner with the co-simulated logic and
+measures the bandwidth with the ring's own noise. The pn bench estimates the jitter from .noise and
+the impulse sensitivity function. The kick is sized from the measured ring noise (design review T3).
+The table under Results is from the sign-off run of commit 36b57f7 on a clean clone (`.ci/run` here,
+2026-12-23: VERDICT, the sign-off MINUTES minutes on 8 cores).
 
-- Bench `loop` at every corner, run here before the sign-off (the work of commits f94a1bc..f363bff;
-  tt by `signoff sim`, the other corners by the bench's command with the corner's parameters): the
-  ten transistor cycles counted no wrong cycle and no wrong decision anywhere (rows lock_count,
-  lock_sign), the fit's LSB within 0.6 % and the design's kick step 6..18 % over the kick read (project
-  rows within 15 % and 25 %). The settling run locked at every corner: static phase error +3.7..+4.8
-  ps, peak-to-peak 0.95..2.0 ps over 64 cycles in lock (rows static_phase, phase_pp). With one +10 ps
-  step its settling agreed with the model's within 8.3 % at four corners and missed by 20.005 % at
-  ss_hot (24 cycles against 20): the sigma-delta's 1.6 ps toggles decide a cycle or two of every
-  settling. The bench now reads three +10 ps steps, each after the last has settled, and compares the
-  mean settling times: 6.6 % at tt, 1.7 % at ss_hot, 11.9 % at ss_cold, 2.4 % at ff_hot (settling and
-  model's runs here on each corner's own search, commit f363bff with the three steps).
-- Bench `tloop` at tt (signoff sim here, commit 6b5a9c4, 79 minutes): the whole transistor loop
-  resumed in gear 2 met lock_tt (+17.0 ppm over 100 cycles in gear 2) and power (0.774 mW for every
-  block: DCO 0.480, output buffer into 100 fF 0.275, divider 0.013, detector 0.006), static phase
-  +3.55 ps and 1.40 ps peak-to-peak over its 32-cycle window. Its lock flag rose only 73 cycles into
-  gear 2, because the lock rule's balance waits for the integral to remove a 0.17-code error the
-  kick holds, so the +10 ps step came 10 cycles before the run's end and its settling against the
-  model has no figure (tloop_settle_agree pending).
-- The ten transistor cycles and tloop run at a 1 ps largest step: at the loop deck's 4 ps the ring's
-  phase blurs by 0.04 ps over 8 periods, more than the kick's 0.026 ps, and its 5 GHz code moves by 30
-  (notes/failures.md). The settling run keeps 4 ps; its numerics are proved on the transistor
-  detector with the model's fb at every corner (`make reset-sweep`), and the pfd bench's reset runs
-  now run through at every corner (breakpoint windows at the reference falls too).
-- Review runs on scratch copies (notes/failures.md): the kick switch's gates swapped gave 10 sign
-  errors of 10 at tt (lock_sign fails); the kick capacitor halved moved the kick by only 10 % and the
-  kick row (25 %) did not catch it, because the capacitor is a third of the kick's switched charge.
-- Still open, each with its reason in `signoff/pending`: the model bench (lock_time,
-  loop_bandwidth), the pn bench (jitter), the duty bench, the logic's flow, glitch-free band changes
-  (D7), even coarse steps (R3), the DCO's fine-step ratio and restart share.
+- Model bench (that run): every cold start locked at tt, ss_hot and ss_cold, the worst in 2.16 us
+  against the 4 us row. At ff_cold N = 12 and ff_hot N = 10 did not lock, so lock_time is pending
+  with both causes (a 1 ps dead zone in the behavioural PFD, and the logic's default band step of
+  109 codes against measured steps of 132..201). The bandwidth is 3.6..4.7 MHz at every corner
+  (row loop_bandwidth, 10 MHz). The bench takes 14..18 minutes a corner, over its 15-minute budget at
+  ff_cold.
+- pn bench at tt (that run): 4.50 ps rms estimated jitter, 10 kHz..100 MHz at 5 GHz (row jitter,
+  5 ps; the 3.5 ps stretch row is missed). The ring's noise is about five times the plan's (1.49 ps
+  rms a reference period, BSIM-CMG's default noise parameters, since the kit's cards carry none) and
+  sets 4.3 of the 4.5 ps. A larger kick (Ck 0.27 fF, 0.875 LSB at tt) raised the bandwidth and brought
+  the estimate down from 6.2 ps.
+- Loop bench with the larger kick and the completed logic (that run): no wrong cycle or decision at
+  any corner, static phase +3.8..+4.8 ps, peak-to-peak 1.2..2.4 ps, settling within 9.4 % of the
+  model's, the fit's LSB within 1.9 % and kick within 6.5 %. TLOOPLINE
+- A band change while the ring runs is not yet glitch-free (design review D7, R4). `benches/band.py`,
+  run by hand, found no lost edge or runt but periods off by up to 65 ps at the wraps; the retimed
+  core of the first attempt was not kept (notes/failures.md).
+- Still open, each with its reason in `signoff/pending`: lock_time at the two ff corners, the duty
+  bench, the logic's flow, glitch-free band changes and the model's temperature ramp (D7), even
+  coarse steps (R3), the DCO's fine-step ratio and restart share, and the logic's default band step.
 
 Plots (each made by a committed script, from the run named in its title):
 `plots/dco_tuning_tt.png` (benches/dco_plot.py, the dco bench of commit e5c6303 at tt),
 `plots/lock_tloop_tt.png` (the whole transistor loop at tt beside the model's run on the same
 protocol) and `plots/lock_settle_ss_hot.png` (the settling run at ss_hot, its worst corner for
-settle_agree, beside the model's), both by model/plot_loop.py through `make plots`.
+settle_agree, beside the model's), both by model/plot_loop.py through `make plots` (runs of the
+previous landing, with the first kick); `plots/lock_model_tt.png` (`make lock`, model/cold.py) and
+`plots/pn_sources_tt.png` (model/plot_pn.py, from the pn bench at tt, signoff sim of commit
+46bd5b4's tree).
 
 ## Results
 
@@ -198,14 +190,29 @@ Figures from the sign-off run of commit 04ffb2e on a clean clone (.ci/run here, 
     error): `spe_ps` and `pe_pp_ps` over 64 cycles in lock (rows static_phase, phase_pp), then three
     +10 ps steps 48 cycles apart and the mean settling after them; and the model's run (every block
     behavioural, the same protocol): `settle_diff_pct` (row settle_agree).
+  - `model` (every corner): `model/model_bench.py`. The blocks measured at the corner (band table,
+    5 GHz fine line and kick, detector threshold and delays, restart latency), the phase-domain
+    model fitted to the whole table and checked against it (`fit_err_lsb`, `freerun_err_lsb`),
+    cold starts from reset at N = 10..20 with the co-simulated logic (`lock_us`, row lock_time;
+    `restart_bias_n10`, `_n20`), the ring's noise by `model/ring_noise.py` in its short mode, and the
+    bandwidth at N = 20 from six reference tones with that noise on (`bw_mhz`, row loop_bandwidth).
+    `--ramp` adds the temperature ramp of design review D7 (by hand only).
+  - `pn` (tt): `benches/pn.py`. .noise at 50 bias points of one ring cycle and the impulse
+    sensitivity function from 180 charge kicks, by source, and `model/budget.py`'s estimate
+    `jitter_ps` (row jitter); it writes `pn.json` for `model/plot_pn.py`.
   - `dco` (benches/dco.py), `pfd` (benches/pfd.py, with the reset runs that prove the loop deck's
     numerics), `div` (benches/div.py), `logic` (tb/, no corners).
+- `benches/band.py` steps the coarse code by +-1 at 16 phases of the running ring and counts edges
+  (design review R4); it runs by hand until the band change it judges is built.
 - `model/numerics.py` holds the transient settings that every run agreeing with the loop deck uses.
 - `model/phase_model.py` fits the phase-domain DCO and divider (`model/dco_pd.va`, `model/div_pd.va`)
   to a measured point set; `python3 model/phase_model.py --check POINTS.json` is its free-running check.
 - `make reset-sweep` drives the transistor detector with the phase-domain model's fb over 120 resets
   at each corner (the settling run's numerics, proved on their own).
-- `model/budget.py` is the discrete loop of both gears (an estimate, and it says so).
+- `model/budget.py` is the discrete loop of both gears with the catch-up, and the jitter estimate
+  (`python3 model/budget.py --pn PN.json --kick 0.88 --kick-wl2 1.04` prints every corner's bandwidth,
+  the +10 ps step's settling and longest run, and the jitter by source); both are estimates, and it
+  says so.
 - `make plots BENCH=tloop LOOP_RUN=... RUN_NAME=...` draws the lock transient of a tloop (or loop: the
   settling run) bench run beside the model's run on the same protocol.
 

@@ -84,12 +84,22 @@ turned through the reference, which the detector cannot tell apart) and six refe
 0.1 ps, and reads the -3 dB point of the transfer over two seeds. The temperature ramp of design
 review D7 runs by hand only (`--ramp`).
 
-| figure (signoff sim here, commits 46bd5b4..45729e3) | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| worst cold start, N = 10..20 (us) | 1.87 | 2.16 | no lock at N = 12 (others 2.22) |
-| bandwidth at N = 20 (MHz) | 4.28 | 4.57 | 3.77 |
-| ring noise w (ps a reference period) | 1.54 | 2.23 | |
-| fit error at its points (LSB) | 0.007 | 0.014 | 0.008 |
+The sign-off run of commit 36b57f7 on a clean clone (`.ci/run` here, 2026-12-23), bench model:
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| worst cold start, N = 10..20 (us) | 1.87 | 2.16 | 1.93 | no lock at N = 12 (others 2.22) | no lock at N = 10 (others 1.80) |
+| bandwidth at N = 20 (MHz) | 4.28 | 4.57 | 4.67 | 3.77 | 3.64 |
+| rms phase error in the bandwidth run (ps) | 4.07 | 5.72 | 4.45 | 3.02 | 3.94 |
+| ring noise w (ps rms a reference period) | 1.54 | 2.23 | 1.82 | 1.15 | 1.42 |
+| restart bias at N = 10 / 20 (codes) | 7.3 / 4.1 | 5.7 / 3.5 | 5.9 / 3.4 | 6.9 / 4.3 | no lock / 3.8 |
+| threshold m, d0 (ps) | 4.0, 52.0 | 5.5, 70.9 | 5.5, 62.4 | 3.0, 39.9 | 3.5, 45.2 |
+| fit error at its points (LSB) | 0.007 | 0.014 | 0.019 | 0.008 | 0.025 |
+| bench time on CI (minutes) | 14.4 | 15.3 | 15.2 | 17.7 | 15.3 |
+
+The two misses are in `signoff/pending` with their causes: at ff_cold the behavioural PFD's reset
+path leaves a 1 ps dead zone where the transistor detector has 3 ps, and at ff_hot a drift carry
+right after acquisition used the logic's default band step (109 codes against a measured 195).
 
 ## Jitter
 

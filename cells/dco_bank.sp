@@ -134,15 +134,16 @@ Nns7 mid g7 x7 vss nmos_lvt nfin=128 l=20n
 Nps7 mid gb7 x7 vdd pmos_lvt nfin=128 l=20n
 C7 x7 vss {128*0.40f*cspread}
 Cw7 x7 vss {128*0.15f*cspread*wlbank}
-* ---- kick: one small gated capacitor, ON when kick = 0 (tracking gear 2's proportional path,
-* review R1), sized from the ring's noise (review T3). The pn bench's ring noise at tt (w = 1.49 ps
-* a reference period, BSIM-CMG default noise parameters) in model/budget.py's discrete loop at the
-* five corners' LSB: <= 8 MHz at ss_hot up to 0.94 LSB; at 0.9 LSB the +10 ps step settles in 29..37
-* cycles at the ff corners with the catch-up, no loss of lock. Measured at tt, c = 54, f = 182 with
-* the kick toggled every 4 ns: 0.0368 ps of period, 0.875 LSB at wlbank 1 (first cut 0.638), 0.0430 ps,
-* 0.908 LSB at wlbank 2: +17 % in ps, +4 % in LSBs.
-* Ck 0.27 fF (first cut 0.08 fF): the 0.15 fF wire on xk is 36 % of the capacitors switched (was
-* 65 %), so wlbank moves the kick about as it moves a unit (whose wire is 27 %).
+* ---- kick: one small gated capacitor, a fraction of a unit's switched charge (tracking gear 2's
+* proportional path, review R1). Ck = 0.08 fF with its 0.15 fF local wire and the 1-fin gate's
+* diffusion. Sized from runs of this ring at tt and the loop deck's numerics (c = 54, f = 145) with the
+* kick toggling every reference period, as the loop drives it: the mean period moved by 0.013 ps
+* against kick = 0 (0.028 ps at Ck = 0.20 fF), so the kick is about 0.027 ps of period, two thirds of
+* an LSB, and moves the phase by +-0.27 ps a reference period at N = 20 (+-10 x 0.027 ps): the plan's
+* +-0.1..0.3 ps. A kick held on reads larger (0.035..0.04 ps): the off cell's switch node settles
+* slowly. The model takes this kick in LSBs at every corner (model/loop.py, KICK_LSB). A first
+* size: the final one comes from the ring's noise (the pn bench, a later issue), at the quietest
+* corner, where the bandwidth row wants a smaller kick. Gate and drivers as bit 0's (1 fin, l=20n).
 Nnak fak kick vss vss nmos_lvt nfin=1 l=20n
 Npak fak kick vdd vdd pmos_lvt nfin=1 l=20n
 Cwfak fak vss {0.15f*cspread*wlbank}
@@ -154,7 +155,7 @@ Npck gk gbk vdd vdd pmos_lvt nfin=1 l=20n
 Cwgk gk vss {0.15f*cspread*wlbank}
 Nnsk mid gk xk vss nmos_lvt nfin=1 l=20n
 Npsk mid gbk xk vdd pmos_lvt nfin=1 l=20n
-Ck xk vss {0.27f*cspread}
+Ck xk vss {0.08f*cspread}
 Cwk xk vss {0.15f*cspread*wlbank}
 Cwm mid vss {1f*cspread*wlbank}
 .ends dco_bank

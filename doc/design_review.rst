@@ -253,12 +253,12 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        2^-7 code a cycle) until the next reversal; loss of lock only at 128 equal decisions or a
        pinned rail; the kick sized at every corner's LSB and the pn bench's ring noise, with less of
        its charge in wire.
-     - ``model/budget.py`` at each corner with the pn bench's ring noise (1.49 ps) and the kick of
-       0.88 LSB: 2.1..7.1 MHz at wlbank 1 (9.3..9.5 at the ss corners at wlbank 2, over the 8 MHz
-       budget and under the row's 10), the +10 ps step settled in 18..30 cycles, no loss of lock; the
-       logic bench's case ``ffhot`` at 0.88 LSB: 27 cycles, 36 with 0.3 ps of ring noise. The kick
-       (Ck 0.27 fF) is 36 % wire instead of 65 %: 0.875 LSB at tt, 0.908 at wlbank 2.
-     - closed
+     - ``model/budget.py`` at each corner with the pn bench's ring noise (1.49 ps) and a kick of
+       0.88 LSB: 2.1..7.1 MHz at wlbank 1, the +10 ps step settled in 18..30 cycles, no loss of lock.
+       That kick (Ck 0.27 fF, 36 % wire) ran in the sign-off run of commit 36b57f7 and met the loop
+       rows, but cut dco_overlap at ff_hot to 25.7 codes (32), so the 0.08 fF kick is back; the
+       logic bench's ``ffhot`` case at 0.65 LSB settles in 30 cycles (52 with 0.3 ps of noise).
+     - open (a kick with less fixed load on mid)
 
    * - T4
      - tloop through gear 1 needs 125..135 cycles, 79..86 minutes on CI against its 75, and the

@@ -18,10 +18,10 @@ import phase_model  # noqa: E402
 import search  # noqa: E402
 from deck import TREF, Timing  # noqa: E402
 
-# The kick's step in fine LSBs that the design gives (cells/dco_bank.sp): 0.88 of a unit cell's
+# The kick's step in fine LSBs that the design gives (cells/dco_bank.sp): 0.65 of a unit cell's
 # switched charge. It is the estimate the ten transistor cycles are held against; the model takes
 # the step those cycles measure.
-KICK_LSB = 0.88
+KICK_LSB = 0.65
 
 TEN = 10          # transistor cycles resumed in gear 2
 TEN_E0_PS = 8.0   # their first comparison at m + 8 ps

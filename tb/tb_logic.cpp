@@ -30,7 +30,7 @@
 //   stuck  the target moved past f's rail under band override: loss of lock, then state 7
 //   calfail targets beyond either end of the range or a written band: error, state 7, no lock
 //   registers  each refused write flagged, nothing changed or restarted; read back
-//   ffhot  +-10 ps phase steps at ff_hot's LSB and the kick of BEGLO_FFHOT_KICK (0.88 LSB, the sized kick)
+//   ffhot  +-10 ps phase steps at ff_hot's LSB and the kick of BEGLO_FFHOT_KICK (0.65 LSB, the kick as built)
 // Every locked run also checks that lock rose in gear 2 only. BEGLO_CASES=name,name runs those.
 // Standard output carries two lines, "failures = N" (failed checks) and "listed_misses = N"
 // (design targets missed, named on standard error as LISTED MISS); each failed check is named on
@@ -1121,7 +1121,7 @@ void ffhot_run(double kick, bool checked, double lsb = 0.035, const char *corner
 
 void case_ffhot() {
     const char *k = std::getenv("BEGLO_FFHOT_KICK");
-    double kick = k && *k ? std::atof(k) : 0.88;
+    double kick = k && *k ? std::atof(k) : 0.65;
     ffhot_run(kick, true);
     for (double other : {0.3, 0.45})
         if (std::fabs(other - kick) > 1e-9) ffhot_run(other, false);

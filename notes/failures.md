@@ -516,3 +516,11 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   (109 codes, from the first band model) is far from the measured 132..201 (tt) and 161..198
   (ff_cold), so its accepted window rejected the learned step at 9 of 11 ratios at ff_cold, and a
   carry on the default step would leave 55..90 codes of error (inferred, not run).
+- **The kick sized from the ring's noise cut the coarse overlap** (the sign-off run of commit 36b57f7
+  on a clean clone, `.ci/run` here: SIGNOFF FAIL). With Ck 0.27 fF the loop rows held at every corner,
+  the bandwidth read 3.6..4.7 MHz and the jitter estimate 4.50 ps, but dco_overlap at ff_hot fell to
+  25.7 codes against 32 (33.3 with the 0.08 fF kick): the larger capacitor is fixed load on mid while
+  kick = 0, which lengthens the coarse step in fine codes. Fix for now: the 0.08 fF kick is back
+  (jitter 6.16 ps, pending). Next: a kick whose switched charge is larger without more fixed load on
+  mid, and the overlap margin of R3. The same run took 92 minutes, tloop 87.7 against its 75 (the
+  whole loop ran 60 minutes at a load near 8).

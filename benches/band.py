@@ -4,6 +4,7 @@ import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -11,6 +12,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 import dcolib as L  # noqa: E402
+import deck  # noqa: E402
 import numerics  # noqa: E402
 
 WRAPS = (7, 15, 31)     # c -> c + 1 wraps stepped at every corner, besides the 5.0 and 2.5 GHz bands
@@ -189,16 +191,6 @@ def run_group(header, netlist, wd, name, pairs, p, vdd):
     return analyse(vec, windows, marks, pairs, vdd)
 
 
-def spiceinit(wd):
-    """ngspice's start-up file as signoff's, for a run by hand."""
-    if "SPICE_USERINIT_DIR" in os.environ:
-        return
-    with open(os.path.join(wd, ".spiceinit"), "w") as fh:
-        fh.write(f"set num_threads=1\nset ng_nomodcheck\n{numerics.SPICEINIT}\n"
-                 f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
-    os.environ["SPICE_USERINIT_DIR"] = wd
-
-
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -209,7 +201,7 @@ def main():
         log(f"missing environment variable {e}: run through signoff")
         return 2
     os.makedirs(wd, exist_ok=True)
-    spiceinit(wd)
+    deck.spiceinit(Path(wd))
     t0 = time.time()
     log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}")
 

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import dcolib  # noqa: E402
+import deck  # noqa: E402
 import numerics  # noqa: E402
 
 F_TARGET = 5e9
@@ -219,7 +220,7 @@ def fine_steps(header, netlist, folder, vdd, log, span=8, periods=16):
     the kick's step at f, each code read over periods periods at a 1 ps step."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
+    deck.spiceinit(folder)
     c, f = find_code(header, netlist, folder, vdd, log)
     lo, hi = max(f - span, 0), min(f + span, 255)
     p = dco_periods(str(header), str(netlist), [(c, lo, 0), (c, hi, 0), (c, f, 0), (c, f, 1)], str(folder),
@@ -232,15 +233,6 @@ def fine_steps(header, netlist, folder, vdd, log, span=8, periods=16):
     # move f onto the line through the two codes read (the band's end points bow)
     f_line = int(round(lo + (p[0] - 1 / F_TARGET) / lsb))
     return c, min(max(f_line, 0), 255), lsb * 1e12, (p[2] - p[3]) / lsb
-
-
-def spiceinit(folder):
-    """signoff's .spiceinit for runs by hand (signoff sets SPICE_USERINIT_DIR for its own)."""
-    if "SPICE_USERINIT_DIR" not in os.environ:
-        (Path(folder) / ".spiceinit").write_text(
-            f"set num_threads=1\nset ng_nomodcheck\n{numerics.SPICEINIT}\n"
-            f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
-        os.environ["SPICE_USERINIT_DIR"] = str(folder)
 
 
 # ---- the cycle: period, crossings and the bias points ----------------------------------------------
@@ -610,7 +602,7 @@ def measure(header, netlist, folder, vdd, points=FULL["points"], kicks=FULL["kic
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    spiceinit(folder)
+    deck.spiceinit(folder)
 
     # find the 5 GHz code
     if code is None:

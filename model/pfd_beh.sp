@@ -8,10 +8,11 @@ aone one pfd_beh_one
 .model pfd_beh_one d_pullup(load=0)
 aup one dref nul rst dup nup pfd_beh_ff
 adn one dfb nul rst ddn ndn pfd_beh_ff
-.model pfd_beh_ff d_dff(clk_delay={tcq*1e-12} reset_delay={tcq*1e-12} set_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model pfd_beh_ff d_dff(clk_delay={tcq*1e-12} reset_delay={max(tcq-2,1)*1e-12} set_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 anul nul pfd_beh_zero
 .model pfd_beh_zero d_pulldown(load=0)
 * reset: both high, through the reset path of delay trst; or en low
+* (AND trst - tcq, OR 1 ps, the flop's reset tcq - 2 ps and its output 1 ps)
 aboth [dup ddn] both pfd_beh_and
 .model pfd_beh_and d_and(rise_delay={max(trst-tcq,1)*1e-12} fall_delay=1e-12)
 aor [both nen] rst pfd_beh_or

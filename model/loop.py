@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
 import deck  # noqa: E402
 import figures  # noqa: E402
 import numerics  # noqa: E402
@@ -32,14 +33,15 @@ WHOLE_CYCLES = 100   # tloop: reference cycles in gear 2 at least (row lock_tt's
 WHOLE_CAP = 116      # tloop's end, in comparisons, where lock comes late: CI's time
 
 PHASE_SWAPS = {"dco": "dco_pd", "div": "div_pd", "outbuf": "outbuf_beh"}
-MODEL_SWAPS = {**PHASE_SWAPS, "pfd": "pfd_beh", "gfilt": "gfilt_beh", "uo_latch": "uo_latch_beh"}
 
 
 def swap_files(swaps, fit_file):
     """Include files for the swapped blocks."""
     files = [fit_file] if {"dco", "div"} & set(swaps) else []
     files += [ROOT / deck.BEHAVIOURAL[b][0] for b in swaps if b in deck.BEHAVIOURAL]
-    return files
+    # add the model's own parts (the level-set latch) by their subckt's name
+    own = [ROOT / "model" / f"{sub.split()[0]}.sp" for sub in swaps.values()]
+    return files + [f for f in own if f.exists() and f not in files]
 
 
 def deck_text(header, netlist, swaps, fit_file, writes, tstop, **kw):
@@ -129,6 +131,14 @@ def fitted(folder, points, kick_s):
     return path
 
 
+def model_swaps(folder, header, netlist):
+    """Every block behavioural, as the model bench has them: the detector's delays and threshold m
+    measured at the corner (model/blocks.py), the level-set latch."""
+    det = blocks.detector(folder / "detector", header, netlist, float(deck.corner_env()["vdd"]))
+    emit({k: det[k] for k in ("m_ps", "t_rst_ps", "dec_tcq_ps")}, "model_")
+    return {**PHASE_SWAPS, **{k: v for k, v in blocks.swaps(det).items() if k not in PHASE_SWAPS}}
+
+
 def emit(res, prefix=""):
     for k, val in res.items():
         print(f"{prefix}{k} = {val:.6g}" if isinstance(val, float) else f"{prefix}{k} = {val}", flush=True)
@@ -166,9 +176,10 @@ def bench_loop(folder, header, netlist, points, minutes):
     if swhy:
         print(f"settling run: no lock figures: {swhy}", file=sys.stderr)
 
-    # model's run: every block behavioural, the same protocol
+    # model's run: every block behavioural, the detector's with the corner's measured figures
     print("loop: model's run", file=sys.stderr, flush=True)
-    mres, mwhy, _ = locked_run(folder / "model", header, netlist, MODEL_SWAPS, fit_file, writes, d0, SETTLE_E0_PS,
+    swaps = model_swaps(folder, header, netlist)
+    mres, mwhy, _ = locked_run(folder / "model", header, netlist, swaps, fit_file, writes, d0, SETTLE_E0_PS,
                                figures.Rules, minutes, maxstep=numerics.MODEL_MAXSTEP)
     emit({k: mres[k] for k in ("locked_ns", "spe_ps", "pe_pp_ps", "settle_ns") if k in mres}, "model_")
     if mwhy:
@@ -182,7 +193,8 @@ def bench_tloop(folder, header, netlist, points, minutes):
     """Bench tloop: the whole transistor loop resumed in gear 2, then the model on the same protocol."""
     res = {"c_5g": points["c5"], "f_5g": points["f5"], "d0_ps": search.d0_of(points) * 1e12}
     emit(res)
-    writes = deck.resume_writes(points["c5"], points["f5"])
+    # resume on the code whose mean with the kick (on half the time) is the search's 5 GHz code
+    writes = deck.resume_writes(points["c5"], points["f5"] - 0.5 * KICK_LSB)
     d0 = search.d0_of(points)
 
     # the whole transistor loop
@@ -213,7 +225,8 @@ def tloop_model(folder, header, netlist, points, minutes, writes, d0, v, wres, w
 
     # the model on the same protocol
     print("tloop: model's run", file=sys.stderr, flush=True)
-    mres, mwhy, _ = locked_run(folder / "model", header, netlist, MODEL_SWAPS, fit_file, writes, d0, WHOLE_E0_PS,
+    swaps = model_swaps(folder, header, netlist)
+    mres, mwhy, _ = locked_run(folder / "model", header, netlist, swaps, fit_file, writes, d0, WHOLE_E0_PS,
                                figures.WholeRules, minutes, maxstep=numerics.MODEL_MAXSTEP)
     emit({k: mres[k] for k in ("locked_ns", "spe_ps", "pe_pp_ps", "settle_ns") if k in mres}, "model_")
     diff = settle_diff(wres, mres) if not (why or mwhy) else None

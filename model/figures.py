@@ -11,7 +11,9 @@ class Rules:
     window = 64        # reference cycles between the lock flag and the phase step
     pp_cycles = 64     # the least cycles in lock that row phase_pp reads its peak-to-peak over
     halves_ps = 2.0    # the window's two halves agree in mean within this
-    settle_ps = 2.0    # settled: the 8-cycle running mean within this of the lock mean, and staying
+    settle_ps = 2.0    # settled: the 8-cycle running mean within this of the step's final level, and staying
+    final_cycles = 16  # the step's final level: the mean of its last cycles (the phase rests 0.5..2 ps
+                       # from the lock window's mean after a step, by the side it comes from)
     step_ps = 10.0     # the reference phase step
     steps = 3          # steps, each after the last has settled: the sigma-delta's toggles move one
                        # settling by a cycle or two, the mean of three much less
@@ -83,8 +85,9 @@ def lock_figures(v, vdd, t_first_cmp, rules):
         n_out = np.interp(span[-1], out, np.arange(out.size)) - np.interp(span[0], out, np.arange(out.size))
         res["ferr_cycles"] = int(span.size - 1)
         res["ferr_ppm"] = float((n_out / (N_RATIO * (span.size - 1)) - 1) * 1e6)
-    # settling after each phase step: the 8-cycle running mean of e within rules.settle_ps of the lock
-    # window's mean, and staying there to the next step or the end of the run; settle_ns the mean
+    # settling after each phase step: the 8-cycle running mean of e within rules.settle_ps of the
+    # step's final level (the mean of its last rules.final_cycles cycles), and staying there to the
+    # next step or the end of the run; settle_ns the mean
     marks = [waves.crossings(time, v["v(tl)"], (rules.window + j * rules.after) * TREF * 1e9) for j in range(rules.steps)]
     t_steps = [float(m[0]) for m in marks if m.size]
     each = []
@@ -93,10 +96,10 @@ def lock_figures(v, vdd, t_first_cmp, rules):
         seg = (r >= t0) & (r < t1)
         ra, ea = r[seg], e[seg] * 1e12
         res["after_cycles"] = int(ra.size)
-        if ra.size < 8:
+        if ra.size < max(8, rules.final_cycles):
             break
         run_mean = np.convolve(ea, np.ones(8) / 8, mode="valid")
-        ok = np.abs(run_mean - res["spe_ps"]) <= rules.settle_ps
+        ok = np.abs(run_mean - ea[-rules.final_cycles:].mean()) <= rules.settle_ps
         bad = np.flatnonzero(~ok)
         first = 0 if bad.size == 0 else bad[-1] + 1
         if first >= ok.size:

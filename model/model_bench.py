@@ -3,8 +3,10 @@ from __future__ import annotations
 
 import argparse
 import json
+import multiprocessing
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -251,17 +253,23 @@ def main():
     if max(fit_err, run_err) >= 0.1:
         raise BenchError(f"the model is off its own table by {max(fit_err, run_err):.3f} LSB (limit 0.1)")
 
+    # start the ring's noise (transistors, its own folder) beside the cold starts: a second worker
+    pool = ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork"))
+    noise = pool.submit(ring_w_ps, a, header, netlist, folder, vdd, points)
+
     # cold starts at every ratio
     lo, _, hi = a.ratios.partition("-")
     ratios = range(int(lo), int(hi or lo) + 1)
     res, failed = cold_starts(folder, header, fit, swaps, vdd, ratios)
     if not failed:
         emit("lock_us", max(r["lock_us"] for r in res.values()))
+    log("cold starts done; waiting for the ring's noise")
+    w_ps, how = noise.result()
+    pool.shutdown()
     if 20 not in res:
         raise BenchError("; ".join(failed + ["no locked cold start at N = 20: no bandwidth and no ramp"]))
 
     # effective bandwidth at N = 20 with the ring's noise on
-    w_ps, how = ring_w_ps(a, header, netlist, folder, vdd, points)
     emit("w_ps", w_ps)
     log(f"ring noise w = {w_ps:g} ps a reference period ({how})")
     bw, freqs, mag, rms = bandwidth(folder, header, fit, swaps, vdd, d0_ps, det["m_ps"], res[20], w_ps)

@@ -11,7 +11,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
-import blocks  # noqa: E402
 import deck  # noqa: E402
 import figures  # noqa: E402
 import numerics  # noqa: E402
@@ -33,15 +32,14 @@ WHOLE_CYCLES = 100   # tloop: reference cycles in gear 2 at least (row lock_tt's
 WHOLE_CAP = 116      # tloop's end, in comparisons, where lock comes late: CI's time
 
 PHASE_SWAPS = {"dco": "dco_pd", "div": "div_pd", "outbuf": "outbuf_beh"}
+MODEL_SWAPS = {**PHASE_SWAPS, "pfd": "pfd_beh", "gfilt": "gfilt_beh", "uo_latch": "uo_latch_beh"}
 
 
 def swap_files(swaps, fit_file):
     """Include files for the swapped blocks."""
     files = [fit_file] if {"dco", "div"} & set(swaps) else []
     files += [ROOT / deck.BEHAVIOURAL[b][0] for b in swaps if b in deck.BEHAVIOURAL]
-    # add the model's own parts (the level-set latch) by their subckt's name
-    own = [ROOT / "model" / f"{sub.split()[0]}.sp" for sub in swaps.values()]
-    return files + [f for f in own if f.exists() and f not in files]
+    return files
 
 
 def deck_text(header, netlist, swaps, fit_file, writes, tstop, **kw):
@@ -131,14 +129,6 @@ def fitted(folder, points, kick_s):
     return path
 
 
-def model_swaps(folder, header, netlist):
-    """Every block behavioural, as the model bench has them: the detector's delays and threshold m
-    measured at the corner (model/blocks.py), the level-set latch."""
-    det = blocks.detector(folder / "detector", header, netlist, float(deck.corner_env()["vdd"]))
-    emit({k: det[k] for k in ("m_ps", "t_rst_ps", "dec_tcq_ps")}, "model_")
-    return {**PHASE_SWAPS, **{k: v for k, v in blocks.swaps(det).items() if k not in PHASE_SWAPS}}
-
-
 def emit(res, prefix=""):
     for k, val in res.items():
         print(f"{prefix}{k} = {val:.6g}" if isinstance(val, float) else f"{prefix}{k} = {val}", flush=True)
@@ -176,10 +166,9 @@ def bench_loop(folder, header, netlist, points, minutes):
     if swhy:
         print(f"settling run: no lock figures: {swhy}", file=sys.stderr)
 
-    # model's run: every block behavioural, the detector's with the corner's measured figures
+    # model's run: every block behavioural, the same protocol
     print("loop: model's run", file=sys.stderr, flush=True)
-    swaps = model_swaps(folder, header, netlist)
-    mres, mwhy, _ = locked_run(folder / "model", header, netlist, swaps, fit_file, writes, d0, SETTLE_E0_PS,
+    mres, mwhy, _ = locked_run(folder / "model", header, netlist, MODEL_SWAPS, fit_file, writes, d0, SETTLE_E0_PS,
                                figures.Rules, minutes, maxstep=numerics.MODEL_MAXSTEP)
     emit({k: mres[k] for k in ("locked_ns", "spe_ps", "pe_pp_ps", "settle_ns") if k in mres}, "model_")
     if mwhy:
@@ -225,8 +214,7 @@ def tloop_model(folder, header, netlist, points, minutes, writes, d0, v, wres, w
 
     # the model on the same protocol
     print("tloop: model's run", file=sys.stderr, flush=True)
-    swaps = model_swaps(folder, header, netlist)
-    mres, mwhy, _ = locked_run(folder / "model", header, netlist, swaps, fit_file, writes, d0, WHOLE_E0_PS,
+    mres, mwhy, _ = locked_run(folder / "model", header, netlist, MODEL_SWAPS, fit_file, writes, d0, WHOLE_E0_PS,
                                figures.WholeRules, minutes, maxstep=numerics.MODEL_MAXSTEP)
     emit({k: mres[k] for k in ("locked_ns", "spe_ps", "pe_pp_ps", "settle_ns") if k in mres}, "model_")
     diff = settle_diff(wres, mres) if not (why or mwhy) else None

@@ -1,6 +1,5 @@
 """The loop decks: the transistor decks hold no behavioural block, the sources say what the logic
 expects, and the figures read only in lock."""
-import json
 import re
 import sys
 from pathlib import Path
@@ -10,7 +9,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
-import blocks  # noqa: E402
 import deck  # noqa: E402
 import figures  # noqa: E402
 import loop  # noqa: E402
@@ -23,12 +21,6 @@ H, N = Path("header.spice"), Path("cells.spice")
 
 
 BEHAVIOURAL = re.compile(r"\b(dco_pd|div_pd|dco_beh|div_beh|pfd_beh|gfilt_beh|uo_latch_beh|outbuf_beh)\b")
-
-
-def model_swaps():
-    """The model's blocks with the tt detector of tests/cases (as loop.model_swaps makes them)."""
-    det = json.loads((ROOT / "tests" / "cases" / "detector_tt.json").read_text())
-    return {**loop.PHASE_SWAPS, **{k: v for k, v in blocks.swaps(det).items() if k not in loop.PHASE_SWAPS}}
 
 
 def models_of(text):
@@ -71,13 +63,8 @@ def test_stop_reads_a_saved_vector():
 def test_swapped_blocks():
     top = deck.top_text(loop.PHASE_SWAPS)
     assert models_of(top) == {"dco_pd", "div_pd", "pfd", "gfilt", "uo_latch", "outbuf_beh"}
-    top = deck.top_text(model_swaps())
-    assert models_of(top) == {"dco_pd", "div_pd", "outbuf_beh"}
-    assert re.search(r"(?m)^X\S+ .* pfd_beh trst=13\.770 tcq=8\.000$", top)
-    assert re.search(r"(?m)^X\S+ .* gfilt_beh dtf=17\.670$", top)
-    assert re.search(r"(?m)^X\S+ .* uo_latch_lvl tcq=41\.970$", top)
-    files = loop.swap_files(model_swaps(), Path("fit.sp"))
-    assert ROOT / "model" / "uo_latch_lvl.sp" in files and ROOT / "model" / "pfd_beh.sp" in files
+    top = deck.top_text(loop.MODEL_SWAPS)
+    assert models_of(top) == {"dco_pd", "div_pd", "pfd_beh", "gfilt_beh", "uo_latch_beh", "outbuf_beh"}
     with pytest.raises(RuntimeError):
         deck.top_text({"nosuch": "x"})
 
@@ -333,7 +320,7 @@ def test_ten_cycles_need_two_codes_and_a_whole_run():
 
 
 def test_three_lock_timed_steps():
-    text, _ = loop.locked_deck(H, N, model_swaps(), Path("fit.sp"), deck.resume_writes(53, 150.4), 49e-12,
+    text, _ = loop.locked_deck(H, N, loop.MODEL_SWAPS, Path("fit.sp"), deck.resume_writes(53, 150.4), 49e-12,
                                loop.SETTLE_E0_PS, figures.Rules)
     w, a = figures.Rules.window * 4, figures.Rules.after * 4
     bref = next(x for x in text.splitlines() if x.startswith("Bref"))

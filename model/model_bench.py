@@ -234,6 +234,11 @@ def main():
     else:
         points = blocks.dco_points(header, netlist, folder, vdd, c["corner"])
     (folder / "points.json").write_text(json.dumps(points, indent=1))
+
+    # start the ring's noise (transistors, its own folder) beside the detector and the cold starts:
+    # a second worker
+    pool = ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork"))
+    noise = pool.submit(ring_w_ps, a, header, netlist, folder, vdd, points)
     det = blocks.detector(folder / "detector", header, netlist, vdd)
     swaps = blocks.swaps(det)
     d0_ps = (points["tstart"] + points["div_latency"]) * 1e12
@@ -252,10 +257,6 @@ def main():
     emit("freerun_err_lsb", run_err)
     if max(fit_err, run_err) >= 0.1:
         raise BenchError(f"the model is off its own table by {max(fit_err, run_err):.3f} LSB (limit 0.1)")
-
-    # start the ring's noise (transistors, its own folder) beside the cold starts: a second worker
-    pool = ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork"))
-    noise = pool.submit(ring_w_ps, a, header, netlist, folder, vdd, points)
 
     # cold starts at every ratio
     lo, _, hi = a.ratios.partition("-")

@@ -524,3 +524,35 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   (jitter 6.16 ps, pending). Next: a kick whose switched charge is larger without more fixed load on
   mid, and the overlap margin of R3. The same run took 92 minutes, tloop 87.7 against its 75 (the
   whole loop ran 60 minutes at a load near 8).
+- **settle_agree missed at two corners in the CI run of commit d2b8bea** (27.2 % at ss_cold) **and at
+  ff_hot in signoff sim runs of bench loop here** (commit 8b1bfe8, 32.1 %: the settling run's three
+  steps 124, 116 and 188 ns against the model's mean of 108). Cause: each step was read as settled
+  when the 8-cycle running mean came within 2 ps of the lock window's mean, but after a step the
+  phase rests 0.5..2 ps away from that mean (the catch-up's overshoot and the integral's windup; the
+  loop comes back from the other side), so the 2 ps band was met or missed by a few tenths of a ps,
+  step by step. Fix: each step is read against its own final level (the mean of its last 16
+  cycles), the usual settling band; the band (2 ps) and the row's 20 % are as they were. The same
+  five runs read again that way: 3.5, 6.2, 4.5, 1.1 and 5.7 % at tt, ss_hot, ss_cold, ff_cold,
+  ff_hot, and the three steps of each run within 4..12 ns of each other (figures.py; a test of
+  tests/test_loop_deck.py). Tried on the same runs, not kept: the model's detector with the
+  corner's measured figures (m, t_rst, the level-set latch), which read 7.9, 17.6 and 2.2 % at tt,
+  ss_hot and ff_hot against the nominal behavioural detector's 3.5, 6.2 and 5.7 %.
+- **tloop locked 73..81 cycles into gear 2** (the runs in the pending reason). Cause: it resumed on
+  the search's 5 GHz code with the kick's mean on top, half a kick (0.33 code) fast, which gear 2's
+  integral (2^-7 code a cycle) took 40 cycles and more to take out. Fix: tloop resumes on the 5 GHz
+  code less half the kick (the logic bench's resume cases did so already). The model on tloop's
+  protocol (scratch runs here, tt points of a loop bench run) locked at 134 ns against 262 ns.
+- **A 2 ps largest step for tloop was tried and not kept**: the ten-cycle deck at tt ran 628 s
+  against 894 s at 1 ps (side by side here), but read a kick of 0.0068 ps against 0.0259 and 8 of 10
+  decisions of the wrong sign, with the 1 ps search's codes.
+- **The model bench took 1107..1271 s a corner** (signoff sim runs here at a load near 10; 15.4..19.3
+  minutes on CI) against its 15 minutes. Fix: the ring's noise (about 360 s, its own folder) runs in
+  a second worker beside the detector sweep and the cold starts: 839 s at tt at the same load.
+- **The logic's accepted window for a learned band step (54..163 codes) rejected measured steps**
+  (195 at ff_hot, N = 10, in the CI run of commit 36b57f7). Fix: a learned step is accepted from half
+  to twice the default step (54..218), which holds the 111..201 codes measured; the model bench then
+  locked every ratio at every corner here (lock_us 1.93 tt, 2.22 ss_hot, 1.89 ss_cold, 2.26 ff_cold,
+  1.92 ff_hot; signoff sim runs here with the logic of commit f050a44). Tried and not kept: the default step
+  and start bands from the measured tt table (147 codes), with the logic bench's DCO on that table:
+  411 checks failed, most of them the bench's own expectation of a learned step where no neighbour
+  band holds the target, some (drift, held, carry2) cases built around the first band model.

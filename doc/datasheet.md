@@ -188,11 +188,13 @@ The whole transistor deck runs at about 8 s a simulated ns, so it runs whole onc
   ten cycles measured, the logic co-simulated; a warm start in gear 1 with +20 ps of phase error.
   Figures come only from the 64 cycles after the lock flag, whose halves agree within 2 ps (rows
   static_phase and phase_pp), then three +10 ps reference steps 48 cycles apart, each settled when
-  the 8-cycle running mean stays within 2 ps of the lock mean; settle_ns is the mean of the three.
+  the 8-cycle running mean stays within 2 ps of that step's final level (the mean of its last 16
+  cycles: after a step the phase rests 0.5..2 ps from the lock window's mean, on the side it came
+  from); settle_ns is the mean of the three.
 - **Model's run** (bench loop): every block behavioural on the same protocol; row settle_agree holds
   the settling run's settling time against the model's.
-- **Whole loop** (bench tloop, tt): the transistor deck resumed in gear 2 with the first comparison at
-  m + 3 ps, at least 100 reference cycles in gear 2 with the 32-cycle lock window and a +10 ps step
+- **Whole loop** (bench tloop, tt): the transistor deck resumed in gear 2 on the search's 5 GHz code
+  less half the kick (the kick is on half the time in lock), with the first comparison at m + 3 ps, at least 100 reference cycles in gear 2 with the 32-cycle lock window and a +10 ps step
   32 cycles after the lock flag among them (rows lock_tt and power), at a 1 ps largest step.
 
 The whole loop at tt (signoff sim of bench tloop here, commit 6b5a9c4) met lock_tt at +17.0 ppm over

@@ -556,3 +556,18 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   and start bands from the measured tt table (147 codes), with the logic bench's DCO on that table:
   411 checks failed, most of them the bench's own expectation of a learned step where no neighbour
   band holds the target, some (drift, held, carry2) cases built around the first band model.
+- **Kick attempts 2 and 3 (design review T3) met jitter but not dco_overlap's reading at ff_hot**
+  (signoff sim runs of benches pn and dco here, 2026-12-23, run folders of a helper's worktree).
+  Attempt 2: the kick's switch-node wire cut to a 0.03 fF strap beside the mid driver and Ck 0.38 fF:
+  0.84 LSB, jitter 4.71 ps, bandwidth 2.0..6.7 MHz in model/budget.py, settling in 19..30 cycles;
+  dco_overlap read 29.9 codes at ff_hot (67.1, 70.4, 82.6 and 50.6 at tt, ss_hot, ss_cold,
+  ff_cold). Attempt 3: Ck 0.42 fF: 0.90 LSB, 4.40 ps, overlap 30.6 at ff_hot, and the bench's wlbank
+  2 / 1 kick ratio read 1.0 at tt (0.74..1.02 over eight readings), which puts gear 2 at 9.2 MHz at
+  ss with wlbank 2 against the 8 MHz budget. Cause of the overlap reading: not the kick. ff_hot's
+  least overlap is at the tap wraps (R3), and the dco bench reads each band end from one period at
+  a 3 ps step, which moves a pair by a few codes; the four wrap pairs read over 16 periods at 1 ps
+  (a scratch script) gave 32.9, 34.4, 32.9 and 34.2 codes with attempt 2's kick and 32.9, 34.5,
+  33.0 and 34.2 with the kick as built (every period moved alike by 0.008 ps). Fix for now: the kick
+  as built stays and jitter is pending after three attempts at 6.16 ps; the overlap's one code of
+  margin at ff_hot is R3's (even coarse steps), with a finer band-end reading, before attempt 2's
+  kick can go in.

@@ -256,9 +256,15 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
      - ``model/budget.py`` at each corner with the pn bench's ring noise (1.49 ps) and a kick of
        0.88 LSB: 2.1..7.1 MHz at wlbank 1, the +10 ps step settled in 18..30 cycles, no loss of lock.
        That kick (Ck 0.27 fF, 36 % wire) ran in the sign-off run of commit 36b57f7 and met the loop
-       rows, but cut dco_overlap at ff_hot to 25.7 codes (32), so the 0.08 fF kick is back; the
-       logic bench's ``ffhot`` case at 0.65 LSB settles in 30 cycles (52 with 0.3 ps of noise).
-     - open (a kick with less fixed load on mid)
+       rows, but the dco bench read dco_overlap at ff_hot at 25.7 codes (32), so the 0.08 fF kick is
+       back; the logic bench's ``ffhot`` case at 0.65 LSB settles in 30 cycles (52 with 0.3 ps of
+       noise). Attempts 2 and 3 (the wire cut to a 0.03 fF strap, Ck 0.38 and 0.42 fF: 0.84 and 0.90
+       LSB) gave 4.71 and 4.40 ps in the pn bench and read 29.9 and 30.6 codes of overlap at ff_hot;
+       the wrap pairs read over 16 periods at 1 ps gave 32.9..34.5 codes with and without the larger
+       kick, so the overlap's margin there is R3's. With the kick as built, bench loop's settling run
+       at ff_hot settled the +10 ps step in 30..32 cycles (signoff sim here, read to each step's final
+       level).
+     - open (jitter pending after three attempts; the kick waits for R3's overlap margin)
 
    * - T4
      - tloop through gear 1 needs 125..135 cycles, 79..86 minutes on CI against its 75, and the

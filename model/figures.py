@@ -22,10 +22,12 @@ class Rules:
 
 
 class WholeRules(Rules):
-    """The whole transistor loop (tloop): a 32-cycle window, then the step, 100 cycles in gear 2."""
+    """The whole transistor loop (tloop): a 32-cycle window among 100 cycles in gear 2, no step."""
     window = 32
     pp_cycles = 32     # its own peak-to-peak (a project row) over the 32-cycle window
-    steps = 1
+    steps = 0          # no phase step: its catch-up takes gear 1 for a few cycles, so row lock_tt's
+                       # 100 cycles in gear 2 would have to follow it, past CI's time; bench loop's
+                       # settling and model runs hold the step at every corner (row settle_agree)
     after = 48
 
 
@@ -107,7 +109,7 @@ def lock_figures(v, vdd, t_first_cmp, rules):
         each.append((float((ra[first + 7] - t0) * 1e9), int(first + 7 + 1)))
         if rules.steps > 1:
             res[f"settle{j + 1}_ns"] = each[-1][0]
-    if len(each) == rules.steps:
+    if rules.steps and len(each) == rules.steps:
         res["settle_ns"] = float(np.mean([x[0] for x in each]))
         res["settle_cycles"] = float(np.mean([x[1] for x in each]))
     return res, (r, e), None

@@ -179,7 +179,8 @@ def bench_loop(folder, header, netlist, points, minutes):
 
 
 def bench_tloop(folder, header, netlist, points, minutes):
-    """Bench tloop: the whole transistor loop resumed in gear 2, then the model on the same protocol."""
+    """Bench tloop: the whole transistor loop resumed in gear 2; the model on the same protocol where
+    the run has a phase step."""
     res = {"c_5g": points["c5"], "f_5g": points["f5"], "d0_ps": search.d0_of(points) * 1e12}
     emit(res)
     # resume on the code whose mean with the kick (on half the time) is the search's 5 GHz code
@@ -188,8 +189,9 @@ def bench_tloop(folder, header, netlist, points, minutes):
 
     # the whole transistor loop
     print("tloop: the whole transistor loop", file=sys.stderr, flush=True)
+    # two comparisons more than row lock_tt's span: its first rise then falls after gear 2 has begun
     wres, why, v = locked_run(folder, header, netlist, {}, None, writes, d0, WHOLE_E0_PS, figures.WholeRules,
-                              minutes, min_cycles=WHOLE_CYCLES, cap_cycles=WHOLE_CAP, maxstep=numerics.FINE_STEP)
+                              minutes, min_cycles=WHOLE_CYCLES + 2, cap_cycles=WHOLE_CAP, maxstep=numerics.FINE_STEP)
     emit(wres)
     if why:
         print(f"tloop: no lock figures: {why}", file=sys.stderr)
@@ -208,6 +210,9 @@ def tloop_model(folder, header, netlist, points, minutes, writes, d0, v, wres, w
     rows = figures.halves(v, vdd, ref[ref > Timing.at(t.restart) + TREF / 2])
     _, lsb, kstep, sd = figures.period_fit(rows)
     emit({"run_lsb_ps": lsb * 1e12, "run_kick_ps": kstep * 1e12, "fit_resid_ps": sd * 1e12})
+    if not figures.WholeRules.steps:
+        print("tloop: no phase step in the run, so no model's run (no settling to compare)", file=sys.stderr)
+        return
     if kstep <= 0:
         raise SystemExit(f"the whole loop's halves give a kick step of {kstep * 1e12:.4f} ps: no model can take it")
     fit_file = fitted(folder, points, kstep)

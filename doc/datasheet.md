@@ -194,8 +194,10 @@ The whole transistor deck runs at about 8 s a simulated ns, so it runs whole onc
 - **Model's run** (bench loop): every block behavioural on the same protocol; row settle_agree holds
   the settling run's settling time against the model's.
 - **Whole loop** (bench tloop, tt): the transistor deck resumed in gear 2 on the search's 5 GHz code
-  less half the kick (the kick is on half the time in lock), with the first comparison at m + 3 ps, at least 100 reference cycles in gear 2 with the 32-cycle lock window and a +10 ps step
-  32 cycles after the lock flag among them (rows lock_tt and power), at a 1 ps largest step.
+  less half the kick (the kick is on half the time in lock), with the first comparison at m + 3 ps,
+  102 comparisons in gear 2 with the 32-cycle lock window among them (rows lock_tt and power), at a
+  1 ps largest step, and no phase step: the step's catch-up (gear 1 for a few cycles) would leave
+  lock_tt no 100 cycles in gear 2 within CI's time, so the loop bench holds the step.
 
 The whole loop at tt (signoff sim of bench tloop here, commit 6b5a9c4) met lock_tt at +17.0 ppm over
 100 cycles in gear 2 with +3.55 ps of static phase error and 1.40 ps peak-to-peak over 32 cycles, but

@@ -571,3 +571,10 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   as built stays and jitter is pending after three attempts at 6.16 ps; the overlap's one code of
   margin at ff_hot is R3's (even coarse steps), with a finer band-end reading, before attempt 2's
   kick can go in.
+- **With the early lock, tloop printed no lock_tt** (signoff sim of bench tloop here on commit
+  ba6b9b8's tree: locked 25 cycles into gear 2, power 0.774 mW, static phase +3.51 ps, 1.33 ps
+  peak-to-peak, settling 100 ns against the model's 160 ns, 37.5 %). Cause: the +10 ps step, 32 cycles
+  after the lock flag, set off the catch-up (gear 1 at P = 1 for 5 cycles), so the run's last 100
+  cycles were not all in gear 2 as row lock_tt asks. Fix: tloop runs without the step, 102
+  comparisons, and no model's run; the step's settling stays with bench loop at every corner, and
+  tloop_settle_agree is pending. The model on that protocol (scratch run, tt) read 100 cycles in gear 2.

@@ -180,12 +180,11 @@ Figures from the sign-off run of commit 36b57f7 on a clean clone (.ci/run here, 
 - Benches (command benches of `signoff/beglo.toml`, each run once per corner):
   - `tloop` (tt): `model/loop.py --bench tloop`. The DCO searched near 5 GHz at the loop deck's
     numerics (`model/search.py`), then the whole transistor loop resumed straight into gear 2 on
-    those codes (CTRL = 0x83), the restart latency d0 taken out by a one-time reference shift so that
-    the first comparison sees m + 4 ps; at least 100 reference cycles in gear 2 with the 32-cycle
-    lock window and a +10 ps reference step 32 cycles after the lock flag. It prints `ferr_ppm`
-    (row lock_tt), `power_mw` and the power by block over the lock window (row power), its own
-    `spe_ps` and `pe_pp_ps`, and `settle_diff_pct` against the model's run on the same protocol, whose
-    kick step is fitted from the whole loop's own half periods.
+    those codes less half the kick (CTRL = 0x83), the restart latency d0 taken out by a one-time
+    reference shift so that the first comparison sees m + 3 ps; 102 comparisons in gear 2 with the
+    32-cycle lock window among them, and no phase step (bench loop holds the step). It prints
+    `ferr_ppm` (row lock_tt), `power_mw` and the power by block over the lock window (row power), its
+    own `spe_ps` and `pe_pp_ps`, and the LSB and kick step fitted from its own half periods.
   - `loop` (every corner): `model/loop.py --bench loop`, the two runs that stand for the whole loop.
     The search (its fine band at 1 ps steps); ten reference cycles of the whole transistor deck
     resumed in gear 2 (first comparison at m + 8 ps, the reference 16 ps later after the fifth): the
@@ -196,13 +195,15 @@ Figures from the sign-off run of commit 36b57f7 on a clean clone (.ci/run here, 
     uo_latch as transistors, the DCO and divider as the phase-domain OpenVAF model fitted to the
     search with the kick those ten cycles measured, a warm start in gear 1 with +20 ps of phase
     error): `spe_ps` and `pe_pp_ps` over 64 cycles in lock (rows static_phase, phase_pp), then three
-    +10 ps steps 48 cycles apart and the mean settling after them; and the model's run (every block
-    behavioural, the same protocol): `settle_diff_pct` (row settle_agree).
+    +10 ps steps 48 cycles apart and the mean settling after them (each step read against its own
+    final level, the mean of its last 16 cycles); and the model's run (every block behavioural, the
+    same protocol): `settle_diff_pct` (row settle_agree).
   - `model` (every corner): `model/model_bench.py`. The blocks measured at the corner (band table,
     5 GHz fine line and kick, detector threshold and delays, restart latency), the phase-domain
     model fitted to the whole table and checked against it (`fit_err_lsb`, `freerun_err_lsb`),
     cold starts from reset at N = 10..20 with the co-simulated logic (`lock_us`, row lock_time;
-    `restart_bias_n10`, `_n20`), the ring's noise by `model/ring_noise.py` in its short mode, and the
+    `restart_bias_n10`, `_n20`), the ring's noise by `model/ring_noise.py` in its short mode (in a
+    second worker beside the detector sweep and the cold starts), and the
     bandwidth at N = 20 from six reference tones with that noise on (`bw_mhz`, row loop_bandwidth).
     `--ramp` adds the temperature ramp of design review D7 (by hand only).
   - `pn` (tt): `benches/pn.py`. .noise at 50 bias points of one ring cycle and the impulse

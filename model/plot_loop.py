@@ -51,14 +51,19 @@ def main():
         run, label, window = folder / "loop_edges.txt", "whole transistor loop", figures.WholeRules.window
     else:
         run, label, window = folder / "settle" / "loop_edges.txt", "settling run", figures.Rules.window
-    print(f"plot: {run} beside {folder / 'model' / 'loop_edges.txt'}", file=sys.stderr)
+    print(f"plot: {run}", file=sys.stderr)
 
-    fig, axes = plt.subplots(2, 2, figsize=(8.0, 4.6), sharex="col", dpi=100)
-    panel(axes[0, 0], axes[1, 0], folder / "model" / "loop_edges.txt", "model (behavioural blocks)", a.tmin, window)
-    panel(axes[0, 1], axes[1, 1], run, label, a.tmin, window)
+    # draw the model's run beside the run where the bench made one (tloop without a step has none)
+    model = folder / "model" / "loop_edges.txt"
+    cols = 2 if model.exists() else 1
+    fig, axes = plt.subplots(2, cols, figsize=(max(6.0, 4.0 * cols), 4.6), sharex="col", dpi=100, squeeze=False)
+    if cols == 2:
+        panel(axes[0, 0], axes[1, 0], model, "model (behavioural blocks)", a.tmin, window)
+    panel(axes[0, -1], axes[1, -1], run, label, a.tmin, window)
     axes[0, 0].set_ylabel("fb - ref (ps)")
     axes[1, 0].set_ylabel("fine code f")
-    fig.suptitle(a.title + "\ngrey: gear 2; green: lock flag; red dashed: +10 ps reference step", fontsize=8)
+    dashed = "first +10 ps reference step" if a.bench == "loop" else f"end of the {window}-cycle lock window"
+    fig.suptitle(a.title + f"\ngrey: gear 2; green: lock flag; red dashed: {dashed}", fontsize=8)
     fig.tight_layout()
     fig.savefig(a.png)
     print(f"plot: wrote {a.png}", file=sys.stderr)

@@ -62,8 +62,9 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
      - Row div_latency met (16.7..28.7 ps); row dco_restart missed at every corner (22..37 ps against
        20); logic bench with +-15 codes of bias; the model bench's cold starts with d0 measured at the
        corner print the bias they end on (restart_bias_n10 +7.3 codes, restart_bias_n20 +4.1 at tt,
-       signoff sim of bench model here, commit 46bd5b4), all locked; the transistor restart bench at
-       N = 10 and 20 is not built.
+       signoff sim of bench model here, commit 46bd5b4), all locked; in the sign-off run of commit
+       735d072 5.9 / 4.4 codes at tt and up to 9.1 at ff_cold N = 10, every start locked; the
+       transistor restart bench at N = 10 and 20 is not built.
      - open (dco_restart, restart bench)
 
    * - D5
@@ -75,8 +76,9 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
      - Logic bench (every f of a band, both coarse ends, +-15 codes of bias, and targets beyond
        either end, which end in the error state with no lock): 0 failures; rows dco_headroom_high and
        dco_headroom_low met; the model bench's cold starts at N = 10..20 at every corner (row
-       lock_time), ss_cold N = 20 and ff_hot N = 10 among them: 2.00 and 1.74 us in the model
-       helper's runs here.
+       lock_time), ss_cold N = 20 and ff_hot N = 10 among them: every ratio locked at every corner
+       in the sign-off run of commit 735d072, the worst 2.26 us (ff_cold), ss_cold N = 20 and ff_hot
+       N = 10 among them.
      - closed
 
    * - D6
@@ -278,8 +280,10 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        loop at ff_cold through their whole span, here; ``make reset-sweep`` (the settling deck's
        numerics at every corner: a finer walk near lock stalled at tt and ff_cold until the
        breakpoint windows covered the reference falls).
-     - closed (the settling run); tloop took 79 minutes here, over its 75, and locked 73 cycles into
-       gear 2 (tloop_settle_agree pending)
+     - closed: tloop resumes on the 5 GHz code less half the kick, locks 25 cycles into gear 2 and
+       runs 102 comparisons without the phase step: 73.2 minutes on CI against its 75 (the sign-off
+       run of commit 735d072, 78 minutes in all); tloop_settle_agree pending (the step is bench
+       loop's)
 
    * - T5
      - The lock rule's +-4-code window on acc cannot trip in gear 2 (acc moves at most 0.5 code in 16

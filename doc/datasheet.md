@@ -68,9 +68,12 @@ it in one write.
   with the pn bench's ring noise at tt (1.49 ps rms a reference period) at every corner's LSB:
   bandwidth 2.1..7.1 MHz at wlbank 1 (9.3..9.5 MHz at the ss corners at wlbank 2, over the 8 MHz
   budget and under the 10 MHz row), the +10 ps step settled within 18..30 cycles, no loss of lock
-  over four noise seeds. These are estimates of a discrete-time model. That kick (Ck 0.27 fF) cut
-  dco_overlap at ff_hot to 25.7 codes in the sign-off run of commit 36b57f7, so the design keeps the
-  0.08 fF kick (0.65 LSB) until a kick with less fixed load on mid is built.
+  over four noise seeds. These are estimates of a discrete-time model. With that kick (Ck 0.27 fF)
+  the dco bench read dco_overlap at ff_hot at 25.7 codes in the sign-off run of commit 36b57f7, and
+  with two more (Ck 0.38 and 0.42 fF on a 0.03 fF strap, 0.84 and 0.90 LSB, jitter 4.71 and 4.40 ps)
+  at 29.9 and 30.6 (signoff sim runs here); read over 16 periods at 1 ps the tap-wrap pairs there
+  hold 32.9..34.5 codes with any of these kicks, so the margin is the coarse steps' (design review
+  R3). The design keeps the 0.08 fF kick (0.65 LSB) until R3 widens it.
 
 ## Model
 
@@ -86,18 +89,18 @@ turned through the reference, which the detector cannot tell apart) and six refe
 0.1 ps, and reads the -3 dB point of the transfer over two seeds. The temperature ramp of design
 review D7 runs by hand only (`--ramp`).
 
-The sign-off run of commit 36b57f7 on a clean clone (`.ci/run` here, 2026-12-23), bench model:
+The sign-off run of commit 735d072 on a clean clone (`.ci/run` here, 2026-12-23/24), bench model:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| worst cold start, N = 10..20 (us) | 1.87 | 2.16 | 1.93 | no lock at N = 12 (others 2.22) | no lock at N = 10 (others 1.80) |
-| bandwidth at N = 20 (MHz) | 4.28 | 4.57 | 4.67 | 3.77 | 3.64 |
-| rms phase error in the bandwidth run (ps) | 4.07 | 5.72 | 4.45 | 3.02 | 3.94 |
-| ring noise w (ps rms a reference period) | 1.54 | 2.23 | 1.82 | 1.15 | 1.42 |
-| restart bias at N = 10 / 20 (codes) | 7.3 / 4.1 | 5.7 / 3.5 | 5.9 / 3.4 | 6.9 / 4.3 | no lock / 3.8 |
+| worst cold start, N = 10..20 (us) | 1.93 | 2.22 | 1.89 | 2.26 | 1.92 |
+| bandwidth at N = 20 (MHz) | 4.64 | 4.16 | 4.70 | 4.40 | 3.19 |
+| rms phase error in the bandwidth run (ps) | 4.79 | 6.55 | 5.04 | 3.47 | 4.31 |
+| ring noise w (ps rms a reference period) | 1.54 | 2.23 | 1.83 | 1.06 | 1.42 |
+| restart bias at N = 10 / 20 (codes) | 5.9 / 4.4 | 6.2 / 3.8 | 4.9 / 3.7 | 9.1 / 3.4 | 7.1 / 3.1 |
 | threshold m, d0 (ps) | 4.0, 52.0 | 5.5, 70.9 | 5.5, 62.4 | 3.0, 39.9 | 3.5, 45.2 |
-| fit error at its points (LSB) | 0.007 | 0.014 | 0.019 | 0.008 | 0.025 |
-| bench time on CI (minutes) | 14.4 | 15.3 | 15.2 | 17.7 | 15.3 |
+| fit error at its points (LSB) | 0.020 | 0.014 | 0.004 | 0.043 | 0.021 |
+| bench time on CI (minutes) | 13.0 | 13.9 | 13.3 | 14.2 | 13.4 |
 
 The two misses are in `signoff/pending` with their causes: at ff_cold the behavioural PFD's reset
 path leaves a 1 ps dead zone where the transistor detector has 3 ps, and at ff_hot a drift carry
@@ -109,23 +112,23 @@ The pn bench's estimate at 5 GHz, tt, integrated 10 kHz..100 MHz (`benches/pn.py
 points through one cycle and the impulse sensitivity function from 180 charge kicks, combined in
 cyclostationary form; BSIM-CMG's default noise parameters, since the kit's model cards carry none;
 the loop's shaping from model/budget.py). It is an estimate, not a simulation of noise. The table is
-the sign-off run of commit 36b57f7 (`.ci/run` here) with the 0.27 fF kick (0.88 LSB), which was then
-taken back; with the kick as built (0.625 LSB) a pn run here gave 6.16 ps (chain 4.31, tree 3.93,
-driver 1.78, fine step 0.81), over the 5 ps row:
+the sign-off run of commit 735d072 (`.ci/run` here), with the kick as built (0.625 LSB), over the
+5 ps row (pending after three kick attempts: 4.50, 4.71 and 4.40 ps with 0.84..0.90 LSB, each
+against dco_overlap's reading at ff_hot; see the kick sizing above):
 
 | source | ps rms |
 |---|---|
-| ring: delay chain | 3.10 |
-| ring: tap tree | 2.88 |
-| ring: mid driver and taper | 1.28 |
-| ring: fine bank | 0.03 |
+| ring: delay chain | 4.31 |
+| ring: tap tree | 3.93 |
+| ring: mid driver and taper | 1.78 |
+| ring: fine bank | 0.04 |
 | sigma-delta dither | 0.22 |
-| fine step | 0.72 |
-| limit cycle | 0.37 |
-| reference (-150 dBc/Hz) | 0.07 |
-| total (row jitter, 5 ps) | 4.50 |
+| fine step | 0.81 |
+| limit cycle | 0.34 |
+| reference (-150 dBc/Hz) | 0.06 |
+| total (row jitter, 5 ps) | 6.16 |
 
-The free ring reads -78.0 dBc/Hz at 1 MHz, 331 fs of cycle jitter and 1.49 ps a reference period,
+The free ring reads -78.0 dBc/Hz at 1 MHz, 330 fs of cycle jitter and 1.49 ps a reference period,
 five times the plan's 0.3 ps; its 1/f^3 corner is at 0.15 MHz. The ring's white noise dominates, on
 the chain's 0.5 fF nodes and the tree's series gates into m. The DCO draws 0.48 mW of its 2.5 mW
 budget, so wider chain and tree devices can buy this noise down (the stretch row asks 3.5 ps).
@@ -199,10 +202,12 @@ The whole transistor deck runs at about 8 s a simulated ns, so it runs whole onc
   1 ps largest step, and no phase step: the step's catch-up (gear 1 for a few cycles) would leave
   lock_tt no 100 cycles in gear 2 within CI's time, so the loop bench holds the step.
 
-The whole loop at tt (signoff sim of bench tloop here, commit 6b5a9c4) met lock_tt at +17.0 ppm over
-100 cycles in gear 2 with +3.55 ps of static phase error and 1.40 ps peak-to-peak over 32 cycles, but
-its lock flag rose 73 cycles into gear 2 (the balance rule waits while the kick holds a 0.17-code
-error), so its +10 ps step came 10 cycles before the run's end (plots/lock_tloop_tt.png).
+The whole loop at tt (the sign-off run of commit 735d072) met lock_tt at +10.0 ppm over 100 cycles
+in gear 2 with +3.62 ps of static phase error and 1.25 ps peak-to-peak over its 32-cycle lock window;
+resumed on the 5 GHz code less half the kick, its lock flag rose 25 cycles into gear 2
+(plots/lock_tloop_tt.png). A run here with the +10 ps step still in the protocol (signoff sim of
+bench tloop, commit ba6b9b8's tree) settled it in 100 ns against the model's 160 ns, and its catch-up
+left no 100 cycles in gear 2 for lock_tt, so the step was taken out (notes/failures.md).
 
 In the runs here before the sign-off (the ten cycles, settling and model runs of bench loop, the work
 of commits f94a1bc..f363bff, notes/failures.md), the ten cycles counted no wrong cycle and no wrong
@@ -217,48 +222,48 @@ ss_cold and 2.4 % at ff_hot. The sign-off run's figures are in the table under R
 
 ## Power by block (5 GHz, tt)
 
-Over the lock window of the whole transistor loop (bench tloop, signoff sim here, commit 6b5a9c4):
+Over the lock window of the whole transistor loop (bench tloop, the sign-off run of commit 735d072):
 0.774 mW for every block, DCO 0.480, output buffer into the 100 fF spine 0.275, divider 0.013,
 detector 0.006 mW. The ten transistor cycles of bench loop at tt read the same to 0.01 mW. The
 logic's power needs its flow (not built). Rows power (12 mW) and power_stretch (6 mW) are met by a
-wide margin. Against the jitter budget above, the ring, which sets 4.3 of the 4.5 ps, draws 0.48 mW.
+wide margin. Against the jitter budget above, the ring, which sets 6.1 of the 6.2 ps, draws 0.48 mW.
 
 ## Results
 
 <!-- results: generated by doc/results.py -->
-Figures from the sign-off run of commit 36b57f7 on a clean clone (.ci/run here, 2026-12-23, SIGNOFF FAIL on dco_overlap at ff_hot); a corner with two values holds the row at two settings (wlbank = 1 / 2 where the row is the layout margin). Empty cells: the row is not held at that corner.
+Figures from the sign-off run of commit 735d072 on a clean clone (.ci/run here, 2026-12-23/24, SIGNOFF OPEN); a corner with two values holds the row at two settings (wlbank = 1 / 2 where the row is the layout margin). Empty cells: the row is not held at that corner.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|---|
-| lock_tt | -50 .. 50 | ppm | 21.27 |  |  |  |  | met |
-| power | <= 12 | mW | 0.7745 |  |  |  |  | met |
-| power_stretch | <= 6 | mW | 0.7745 |  |  |  |  | met (stretch) |
+| lock_tt | -50 .. 50 | ppm | 9.985 |  |  |  |  | met |
+| power | <= 12 | mW | 0.7743 |  |  |  |  | met |
+| power_stretch | <= 6 | mW | 0.7743 |  |  |  |  | met (stretch) |
 | lock_count | <= 0 | cycles | 0 | 0 | 0 | 0 | 0 | met |
 | lock_sign | <= 0 | cycles | 0 | 0 | 0 | 0 | 0 | met |
 | dco_f_low | <= 2.5 | GHz | 1.695 | 1.209 | 1.474 | 2.266 | 1.846 | met |
-| dco_f_high | >= 5 | GHz | 7.556 | 5.586 | 6.486 | 9.823 | 8.347 | met |
-| dco_overlap | >= 32 | codes | 67.16 | 70.42 | 81.55 | 32.86 | 25.71 (miss) | unmet |
-| dco_fine_step | <= 0.06 | % | 0.02908 | 0.03664 | 0.03918 | 0.03706 | 0.02211 | met |
-| dco_overlap_wl2 | >= 32 | codes | 81.63 | 91.02 | 94.64 | 61.17 | 49.59 | met |
-| dco_fine_step_wl2 | <= 0.06 | % | 0.03512 | 0.04295 | 0.05763 | 0.04317 | 0.02356 | met |
-| lock_time | <= 4 | us | 1.872 | 2.156 | 1.932 |  |  | no value at ff_cold, ff_hot, pending |
-| loop_bandwidth | <= 10 | MHz | 4.276 | 4.569 | 4.671 | 3.774 | 3.644 | met |
-| static_phase | -20 .. 20 | ps | 4.114 | 4.816 | 4.778 | 3.818 | 3.908 | met |
-| phase_pp | <= 15 | ps | 1.636 | 2.422 | 2.394 | 1.158 | 1.302 | met |
-| jitter | <= 5 | ps rms | 4.503 |  |  |  |  | met |
-| jitter_stretch | <= 3.5 | ps rms | 4.503 (miss) |  |  |  |  | unmet (stretch) |
+| dco_f_high | >= 5 | GHz | 7.547 | 5.587 | 6.48 | 9.828 | 8.35 | met |
+| dco_overlap | >= 32 | codes | 65.21 | 70.05 | 80.33 | 46.15 | 33.28 | met |
+| dco_fine_step | <= 0.06 | % | 0.02935 | 0.03668 | 0.04347 | 0.04398 | 0.02206 | met |
+| dco_overlap_wl2 | >= 32 | codes | 83.45 | 90.76 | 95.12 | 57.35 | 53.35 | met |
+| dco_fine_step_wl2 | <= 0.06 | % | 0.0338 | 0.04295 | 0.05564 | 0.03881 | 0.02204 | met |
+| lock_time | <= 4 | us | 1.928 | 2.22 | 1.892 | 2.256 | 1.92 | met |
+| loop_bandwidth | <= 10 | MHz | 4.64 | 4.164 | 4.705 | 4.401 | 3.195 | met |
+| static_phase | -20 .. 20 | ps | 4.169 | 4.762 | 4.842 | 3.677 | 3.869 | met |
+| phase_pp | <= 15 | ps | 1.285 | 2.065 | 1.928 | 0.8835 | 0.8619 | met |
+| jitter | <= 5 | ps rms | 6.162 (miss) |  |  |  |  | unmet, pending |
+| jitter_stretch | <= 3.5 | ps rms | 6.162 (miss) |  |  |  |  | unmet (stretch) |
 | duty_low | >= 45 | % |  |  |  |  |  | not measured, pending |
 | duty_high | <= 55 | % |  |  |  |  |  | not measured, pending |
-| settle_agree | <= 20 | % | 1.562 | 9.435 | 7.548 | 2.93e-05 | 6.411 | met |
+| settle_agree | <= 20 | % | 3.53 | 6.154 | 4.546 | 1.064 | 5.682 | met |
 | logic_bench | <= 0 | failures | 0 |  |  |  |  | met |
 | flow_setup | >= 0 | ps |  |  |  |  |  | not measured, pending |
 | flow_hold | >= 0 | ps |  |  |  |  |  | not measured, pending |
 | flow_drc | <= 0 | violations |  |  |  |  |  | not measured, pending |
 | flow_electrical | <= 0 | violations |  |  |  |  |  | not measured, pending |
-| dco_headroom_high | >= 5.15 | GHz | 7.556 | 5.586 | 6.486 | 9.823 | 8.347 | met |
+| dco_headroom_high | >= 5.15 | GHz | 7.547 | 5.587 | 6.48 | 9.828 | 8.35 | met |
 | dco_headroom_low | <= 2.43 | GHz | 1.695 | 1.209 | 1.474 | 2.266 | 1.846 | met |
-| dco_fine_ratio | <= 1.2 | x | 1.29 (miss) | 1.023 | 1.126 | 2.355 (miss) | 1.213 (miss) | unmet, pending |
-| dco_power | <= 2.5 | mW | 0.4553 |  |  |  |  | met |
+| dco_fine_ratio | <= 1.2 | x | 1.295 (miss) | 1.024 | 1.232 (miss) | 2.829 (miss) | 1.209 (miss) | unmet, pending |
+| dco_power | <= 2.5 | mW | 0.4535 |  |  |  |  | met |
 | dco_restart | <= 20 | ps | 28.14 (miss) | 36.68 (miss) | 32.64 (miss) | 22.43 (miss) | 25.29 (miss) | unmet, pending |
 | pfd_m_low | >= 2 | ps | 3.9 | 5.3 | 5.1 | 2.9 | 3.4 | met |
 | pfd_m_high | <= 10 | ps | 3.9 | 5.3 | 5.1 | 2.9 | 3.4 | met |
@@ -275,13 +280,13 @@ Figures from the sign-off run of commit 36b57f7 on a clean clone (.ci/run here, 
 | div_count | <= 0 | cases | 0 | 0 | 0 | 0 | 0 | met |
 | div_power | <= 500 | uW | 12.89 |  |  |  |  | met |
 | div_latency | 0 .. 30 | ps | 21.53 | 28.66 | 25.32 | 16.67 | 18.91 | met |
-| loop_fit_lsb | -15 .. 15 | % | -0.1364 | 0.2894 | -0.6093 | -1.906 | 0.3998 | met |
-| loop_fit_kick | -25 .. 25 | % | 0.7047 | 2.157 | 6.525 | 2.23 | 4.303 | met |
-| tloop_static_phase | -20 .. 20 | ps | 3.632 |  |  |  |  | met |
-| tloop_phase_pp | <= 15 | ps | 1.47 |  |  |  |  | met |
+| loop_fit_lsb | -15 .. 15 | % | -1.063 | 0.04539 | 0.4769 | 0.5836 | -0.4678 | met |
+| loop_fit_kick | -25 .. 25 | % | 5.058 | 10.66 | 18.12 | 14.55 | 15.67 | met |
+| tloop_static_phase | -20 .. 20 | ps | 3.616 |  |  |  |  | met |
+| tloop_phase_pp | <= 15 | ps | 1.254 |  |  |  |  | met |
 | tloop_settle_agree | <= 20 | % |  |  |  |  |  | no value at tt, pending |
-| model_fit | <= 0.1 | LSB | 0.007428 | 0.01413 | 0.01905 | 0.007605 | 0.02534 | met |
-| model_freerun | <= 0.1 | LSB | 5.624e-06 | 1.209e-05 | 2.255e-06 | 1.513e-05 | 2.476e-05 | met |
+| model_fit | <= 0.1 | LSB | 0.02001 | 0.01361 | 0.00352 | 0.04295 | 0.02141 | met |
+| model_freerun | <= 0.1 | LSB | 5.646e-06 | 1.214e-05 | 2.245e-06 | 1.513e-05 | 2.468e-05 | met |
 <!-- /results -->
 
 ## Not yet built

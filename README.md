@@ -53,7 +53,7 @@ make lock     # BEGLO's main job on the model: a cold start at tt, N = 20
 from reset through the coarse search, the 63/64 hand-off, fine acquisition and both gears to the lock
 flag (about 20 s, progress on standard error), prints the lock time and the codes found (lock_us =
 1.632, c = 54, f = 156 in a run of `make lock` here, 2026-12-23) and draws the lock transient into `plots/lock_model_tt.png`.
-`make signoff` then runs the whole sign-off (about 95 minutes on 8 cores).
+`make signoff` then runs the whole sign-off (78 minutes on 8 cores in the last CI run).
 
 ## Status
 

@@ -578,3 +578,10 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   cycles were not all in gear 2 as row lock_tt asks. Fix: tloop runs without the step, 102
   comparisons, and no model's run; the step's settling stays with bench loop at every corner, and
   tloop_settle_agree is pending. The model on that protocol (scratch run, tt) read 100 cycles in gear 2.
+- **The temperature ramp (design review D7, `model_bench.py --ramp`, by hand) gave no figures at tt**
+  (runs here on the tree of commit 735d072's successors, tt point set of tests/cases, N = 20): at
+  1/16 and 1/32 code a cycle (25.8 and 51.1 us of simulation) both runs passed the ramp run's
+  10-minute time-out. The bench also found that the whole 25..125 C move (+7.66 % of period, 395
+  codes) is short of the 420 codes two carries need on its own estimate (which counts 110 codes a
+  carry, against the 111..201 measured): from tt, two carries need the ramp to start near a band's
+  top end or the move to the farther corner. Open with D7.

@@ -181,6 +181,11 @@ module beglo_ctrl
   function automatic logic [7:0] f_dist(input logic [7:0] a, input logic [7:0] b);
     return (a > b) ? a - b : b - a;
   endfunction
+  // a learned band step is taken within STEP_DEF / 2 .. 2 STEP_DEF: the measured steps run 111..201
+  // codes over bands and corners (uneven at the tap wraps, design review R3) against the one default
+  function automatic logic step_ok(input logic [8:0] s);
+    return (s >= {2'b0, STEP_DEF[7:1]}) && (s <= {STEP_DEF, 1'b0});
+  endfunction
   function automatic logic [5:0] c_inc(input logic [5:0] a);
     return (a == 6'd63) ? a : a + 6'd1;
   endfunction
@@ -278,11 +283,7 @@ module beglo_ctrl
                     && ({1'b0, f} + {1'b0, STEP_DEF} + {1'b0, NB_MARGIN} <= 9'd255);
   // neighbour pass: the band step between the two bands, from the two fine codes
   assign learned   = nb_up ? {1'b0, f1} - {1'b0, f} : {1'b0, f} - {1'b0, f1};
-  // accept STEP_DEF / 2 .. 2 STEP_DEF: the measured steps run 111..201 codes over bands and
-  // corners (uneven at the tap wraps, design review R3) against the table's one default
-  assign nb_valid  = !rail_hi && !rail_lo && !learned[8]
-                     && (learned[7:0] >= {1'b0, STEP_DEF[7:1]})
-                     && (learned <= {STEP_DEF, 1'b0});
+  assign nb_valid  = !rail_hi && !rail_lo && !learned[8] && step_ok(learned);
   assign nb_better = f_dist(f, 8'd128) < f_dist(f1, 8'd128);
 
   // ---- tracking: the next gear, the integral step, the sigma-delta and f
@@ -362,9 +363,7 @@ module beglo_ctrl
   logic        relearned_ok;
   assign relearned_raw = carried_up ? {1'b0, acc_pre} - {1'b0, acc} : {1'b0, acc} - {1'b0, acc_pre};
   assign relearned     = relearned_raw[14:7] + {7'd0, relearned_raw[6]};
-  assign relearned_ok  = !relearned_raw[15]
-                         && (relearned >= {1'b0, STEP_DEF[7:1]})
-                         && ({1'b0, relearned} <= {STEP_DEF, 1'b0});
+  assign relearned_ok  = !relearned_raw[15] && step_ok({1'b0, relearned});
   logic unused_frac;
   assign unused_frac = ^relearned_raw[5:0];
   // the lock window's balance: 2 x slow decisions - 16 within +-LOCK_BAL

@@ -329,11 +329,18 @@ def test_three_lock_timed_steps():
     assert f"v(tl) > {w + 3 * a:g}" in next(x for x in text.splitlines() if x.startswith("Bdone"))
 
 
-def test_settling_is_the_mean_over_the_steps():
-    class Two(figures.Rules):
+def settling_of(e, steps, after):
+    """lock_figures of a synthetic run locked at rise 40, with a 32-cycle window and the given steps."""
+    class Steps(figures.Rules):
         window = 32
-        steps = 2
-        after = 30
+    Steps.steps, Steps.after = steps, after
+    v = synthetic_run(40.5 * deck.TREF + 25e-12, e, n=140)
+    res, _, why = figures.lock_figures(v, 0.7, T0, Steps)
+    assert why is None
+    return res
+
+
+def test_settling_is_the_mean_over_the_steps():
     # lock at rise 40; steps at rises 73 and 103, the first recovering 1 ps a cycle, the second 0.5
     def e(k):
         if 73 <= k < 103:
@@ -341,27 +348,19 @@ def test_settling_is_the_mean_over_the_steps():
         if k >= 103:
             return 3.0 + min(0.0, -10.0 + 0.5 * (k - 103))
         return 3.0 + (1.0 if k % 2 else -1.0)
-    v = synthetic_run(40.5 * deck.TREF + 25e-12, e, n=140)
-    res, _, why = figures.lock_figures(v, 0.7, T0, Two)
-    assert why is None
+    res = settling_of(e, steps=2, after=30)
     assert res["settle2_ns"] > res["settle1_ns"] + 15
     assert abs(res["settle_ns"] - (res["settle1_ns"] + res["settle2_ns"]) / 2) < 1e-9
 
 
 def test_settling_is_to_the_steps_own_final_level():
-    class One(figures.Rules):
-        window = 32
-        steps = 1
-        after = 40
     # lock at rise 40 resting at 3 ps; after the step at rise 73 the phase recovers 1 ps a cycle and
     # rests at 5.5 ps, 2.5 ps from the lock window's mean: settled once the running mean reaches 5.5
     def e(k):
         if k >= 73:
             return 5.5 + min(0.0, -12.5 + (k - 73))
         return 3.0 + (1.0 if k % 2 else -1.0)
-    v = synthetic_run(40.5 * deck.TREF + 25e-12, e, n=140)
-    res, _, why = figures.lock_figures(v, 0.7, T0, One)
-    assert why is None
+    res = settling_of(e, steps=1, after=40)
     assert abs(res["spe_ps"] - 3.0) < 0.2
     # the running mean of 8 enters 5.5 +- 2 about 15 cycles after the step
     assert 12 <= res["settle_cycles"] <= 20

@@ -585,3 +585,13 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   codes) is short of the 420 codes two carries need on its own estimate (which counts 110 codes a
   carry, against the 111..201 measured): from tt, two carries need the ramp to start near a band's
   top end or the move to the farther corner. Open with D7.
+
+## Band change bench in the sign-off, the glitch-free core and the ramp (the work after commit 5ec16ae)
+
+- **The present core's band changes, as a sign-off bench** (bench `band`, signoff sim here at tt and
+  ss_hot): no edge lost or extra and no runt, but a period moved by up to 740.5 LSB at tt and 1160
+  at ss_hot at the 31/32 wrap (7/8 and 15/16 alike) and by 11.8..115 LSB in the pairs off the wraps
+  (25/26 at tt, 41/42 at ss_hot), against 1. Cause: the tap tree switches while an edge is between
+  the two taps (a whole tap step, with the loads' change a traversal later), and a coarse step
+  changes the rising and the falling traversal by different amounts. The phases of the 16 steps
+  then drift off plan (gap 0.86 of a period at tt against 0.2), so the bench exits without figures.

@@ -20,7 +20,7 @@ F_CODE = 128
 PHASES = 16
 ADVANCE = 17 / 32       # phase advance a hold: up steps at phase i/16, down steps half a period off
 HOLD = 1.0              # whole periods a code is held besides ADVANCE: the select may wait a period
-JOBS = 2                # ngspice runs side by side (pairs split between two decks)
+JOBS = 1                # ngspice runs at a time: one, so that the sign-off's eight runs keep eight cores
 LOW, HIGH = 0.2, 0.8    # a swing is whole when it crosses both
 MAX_GAP = 0.2           # largest phase gap left by 16 steps a direction (1/16 when even)
 

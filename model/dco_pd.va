@@ -153,20 +153,13 @@ parameter real fine_hi = 255 from [0:255];
 parameter real fine_dlo = 0;                     // line minus the ends' line at fine_lo, s
 parameter real fine_dhi = 0;                     // the same at fine_hi
 
-// a temperature ramp: from ramp_t0 to ramp_t1 every period at f = 0 moves linearly by the fraction
-// ramp_a0 and at f = 255 by ramp_a1 (held after ramp_t1); none by default
-parameter real ramp_t0 = 0 from [0:inf);
-parameter real ramp_t1 = 0 from [0:inf);
-parameter real ramp_a0 = 0 from (-1:1);
-parameter real ramp_a1 = 0 from (-1:1);
-
 // numerics
 parameter real vsmooth = 0.01 from (0:inf);      // code bits and enr: tanh steps of this width, V
 parameter real gpull = 1e12 from (0:inf);        // the hold's pull while enr is low, 1/s
 parameter real gleak = 1 from [0:inf);           // the tiny DC path of x, 1/s
 parameter real cx = 1e-12 from (0:inf);          // the state's scale, F (its currents near 1 mA)
 
-real xref, vh, run, code_c, code_f, kicked, tband, lsb, corr, period, xhold, ramp;
+real xref, vh, run, code_c, code_f, kicked, tband, lsb, corr, period, xhold;
 
 analog function real bit;
     input v, vh, w;
@@ -241,13 +234,8 @@ analog begin
         corr = corr*hat(code_c - fine_band);
     end
 
-    // the ramp's share so far
-    ramp = 0;
-    if (ramp_t1 > ramp_t0)
-        ramp = min(max(($abstime - ramp_t0)/(ramp_t1 - ramp_t0), 0), 1);
-
     // the period
-    period = max((tband - lsb*code_f + corr)*(1 + ramp*(ramp_a0 + (ramp_a1 - ramp_a0)*code_f/255)) - tkick*kicked, 1e-12);
+    period = max(tband - lsb*code_f + corr - tkick*kicked, 1e-12);
 
     // hold x where the first edge comes tstart after the restarting ref rise
     xhold = xref - (tstart - tq)/period;

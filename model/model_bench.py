@@ -4,6 +4,8 @@ from __future__ import annotations
 import argparse
 import json
 import multiprocessing
+import re
+import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -23,18 +25,23 @@ from deck import FREF  # noqa: E402
 COLD_TSTOP = 4.4e-6       # a cold start's end without a lock flag: the row's 4 us from the write, and margin
 BIAS_RATIOS = (10, 20)
 BW_SEEDS = (1, 2)
-# The ramp is compressed: a real one moves the code far slower than gear 2's integral (2^-7 code a
-# cycle), but two carries at that slew would take about 60 us of simulation. RAMP_RATE is half the
-# catch-up's slew in the architecture (gear 1 at P = 1: 1/8 code a cycle), so the catch-up must
-# follow it; at 0.25 code a cycle (twice that slew) the tt run lost lock.
-RAMP_RATE = 1 / 16        # codes a reference cycle the ramp moves the locked code by
-RAMP_CARRY_CODES = 110    # codes between carries: about the band step (the RTL's default step, 109)
-RAMP_LEAD = 64            # cycles in gear 2 before the ramp starts
-RAMP_TAIL = 64            # cycles after two carries' worth of codes
+# The temperature ramp (design review D7) runs on tb/tb_ramp.cpp, beglo_ctrl in Verilator against
+# the fitted table moving towards its measured other end: a few seconds where ngspice needed about
+# 20 minutes a corner for a ramp that gear 2 follows.
+RAMP_SIDE = 3             # bands either side of the N = 20 lock measured at the other end
+RAMP_RATE_LOG2 = 9        # 2^-9 code a reference cycle: a quarter of gear 2's slew (2^-7)
+RAMP_SEED = 1             # the harness's ring noise
+RAMP_FIGURES = ("ramp_rate_codes", "ramp_rate_share", "ramp_span_codes", "ramp_full_codes", "ramp_end_share",
+                "ramp_carries", "ramp_excursion_ps", "ramp_longest_run", "ramp_lock", "ramp_lol")
+HARNESS = ROOT / "build" / "ramp" / "Vtb_ramp"
 
 
 class BenchError(Exception):
     pass
+
+
+class RampMiss(BenchError):
+    """The ramp harness ran and could not make its figures (no lock, or the loop left the table)."""
 
 
 def emit(name, value):
@@ -145,54 +152,103 @@ def bandwidth(folder, header, fit, swaps, vdd, d0_ps, m_ps, locked, w_ps, seeds=
     return cold.corner_3db(freqs, mag), freqs, mag, float(np.mean(rms))
 
 
-def temperature_ramp(folder, header, netlist, vdd, temp, fit, swaps, points, d0_ps, m_ps, locked, rate=None):
-    """Design review D7: resumed in gear 2 at N = 20 on the cold start's codes, the band table moves
-    linearly from this corner's temperature towards the farther end of -40..125 C (at the corner's
-    process and supply), fast enough to force two drift carries in a few microseconds. The move is
-    the mean over five bands around the locked one, for each end column (f = 0, 255). Returns the
-    ramp's figures."""
-    rows = locked["rows"]
-    c_l, f_real = int(rows[-1, 2]), float(rows[-16:, 3].mean())
+def build_harness():
+    """make ramp-harness: build/ramp/Vtb_ramp."""
+    try:
+        subprocess.run(["make", "-s", "ramp-harness"], cwd=ROOT, check=True, stdout=sys.stderr)
+    except subprocess.CalledProcessError as err:
+        raise BenchError(f"the ramp harness did not build (exit {err.returncode})") from None
+    return HARNESS
+
+
+def other_end(header, netlist, folder, vdd, temp, bands, points):
+    """Design review D7, in the second worker while the bandwidth runs: both ends of the given bands
+    at the farther end of -40..125 C (this corner's process and supply), bare as the band table
+    reads them; then the ramp harness built. Returns (that temperature, {c: (T at f = 0, at 255)})."""
     other = 125.0 if abs(125.0 - temp) >= abs(temp + 40.0) else -40.0
     sub = folder / "ramp"
     sub.mkdir(parents=True, exist_ok=True)
-
-    # measure the bands around the locked one at the other end
-    bands = list(range(max(c_l - 2, 0), min(c_l + 2, 63) + 1))
     raw = {int(k): v for k, v in points.get("bands_raw", points["bands"]).items()}
-    hot = blocks.bands_at(blocks.header_at(header, sub, other), netlist, sub, vdd, bands,
-                          lambda c, f, k: 1.3 * raw[c][0 if f == 0 else 1], "ramp_bands")
-    a0 = float(np.mean([hot[c][0] / raw[c][0] for c in bands]) - 1)
-    a1 = float(np.mean([hot[c][1] / raw[c][1] for c in bands]) - 1)
-    emit("ramp_temp_c", other)
-    emit("ramp_move_pct", 100 * (a0 + a1) / 2)
 
-    # time the ramp: rate codes a cycle, the run ends once two carries' worth of codes has moved
-    rate = rate or RAMP_RATE
-    writes = deck.resume_writes(c_l, f_real)
-    k0 = deck.Timing(len(writes)).first_cmp
-    span_codes = abs(a0 + a1) / 2 * fit.period(c_l, f_real) / fit.lsb[c_l]
-    need = (247 - f_real if a0 + a1 > 0 else f_real - 8) + 2 * RAMP_CARRY_CODES
-    t0 = deck.Timing.at(k0 + RAMP_LEAD)
-    t1 = t0 + span_codes / rate * deck.TREF
-    tstop = t0 + min(span_codes, need) / rate * deck.TREF + RAMP_TAIL * deck.TREF
-    emit("ramp_span_codes", span_codes)
-    emit("ramp_rate_codes", rate)
-    if span_codes < need:
-        log(f"ramp: the whole span moves {span_codes:.0f} codes, fewer than two carries need ({need:.0f})")
-    inc = cold.write_ramp(cold.fit_for(fit, 20), sub / "phase_fit.sp", 20, t0, t1, a0, a1)
-    text, _ = cold.cold_deck(header, inc, 20, tstop, swaps=swaps, writes=writes,
-                             shifts=[(k0, d0_ps - m_ps)], done_cycles=None)
-    log(f"ramp: {temp:g} to {other:g} C, {a0 * 100:+.2f} % at f = 0 and {a1 * 100:+.2f} % at f = 255 "
-        f"over {(t1 - t0) * 1e6:.2f} us; run to {tstop * 1e6:.2f} us")
-    v, seconds = cold.run(sub, text, swaps=swaps)
-    if v["time"][-1] < tstop * (1 - 1e-9):
-        raise BenchError(f"the ramp run stopped at {v['time'][-1]:.4e} s")
-    res = cold.ramp_figures(v, vdd, t0, t1, m_ps)
-    rows = cold.edges_table(v, vdd, *cold.read(v, vdd, 0.0)["edges"])
-    np.savetxt(sub / "lock_edges.txt", rows, fmt=["%.4f", "%.3f", "%d", "%d", "%d", "%d"],
-               header="ref rise (ns), fb - ref (ps), c, f, lock, gear 2")
-    log(f"ramp: {res['ramp_carries']} band changes ({seconds:.0f} s)")
+    # measure the bands at the other end, windows from the corner's periods
+    ends = blocks.bands_at(blocks.header_at(header, sub, other), netlist, sub, vdd, bands,
+                           lambda c, f, k: 1.3 * raw[c][0 if f == 0 else 1], "ramp_bands")
+
+    # build the harness
+    build_harness()
+    return other, ends
+
+
+def write_ramp_table(path, here, there, ratio, kick_ps, d0_ps, m_ps, w_ps, seed=RAMP_SEED, note=""):
+    """The harness's table file (tb/tb_ramp.cpp): here {c: 256 periods in ps} for every band, there
+    the same for the bands at the other end, the kick, the restart latency d0, the detector's
+    threshold m and the ring's noise w (ps), the noise's seed."""
+    lines = [f"# BEGLO temperature ramp table{': ' + note if note else ''}", f"ratio {ratio}",
+             f"kick_ps {kick_ps:.6f}", f"d0_ps {d0_ps:.4f}", f"m_ps {m_ps:.4f}", f"w_ps {w_ps:.6f}",
+             f"seed {seed}"]
+    for key, table in (("here", here), ("there", there)):
+        lines += [f"{key} {c} " + " ".join(f"{p:.6f}" for p in table[c]) for c in sorted(table)]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def ramp_table(path, fit, points, ends, d0_ps, m_ps, w_ps, note=""):
+    """The table of the fit at this corner (every band, f = 0..255) and at the other end for the
+    measured bands: the fit's periods times each band's own move measured bare at f = 0 and 255,
+    linear in f between (the kick is the corner's at both ends). Returns the file and the moves."""
+    raw = {int(k): v for k, v in points.get("bands_raw", points["bands"]).items()}
+    here = {c: [fit.period(c, f) * 1e12 for f in range(phase_model.FINE_MAX + 1)] for c in range(phase_model.BANDS)}
+    there, moves = {}, {}
+    for c, (p0, p255) in sorted(ends.items()):
+        a0, a1 = p0 / raw[c][0] - 1, p255 / raw[c][1] - 1
+        moves[c] = (a0, a1)
+        there[c] = [here[c][f] * (1 + a0 + (a1 - a0) * f / 255) for f in range(phase_model.FINE_MAX + 1)]
+    return write_ramp_table(path, here, there, 20, points["kick"] * 1e12, d0_ps, m_ps, w_ps, note=note), moves
+
+
+def run_harness(table, rate_log2=RAMP_RATE_LOG2, harness=HARNESS):
+    """The ramp on the harness, its progress passed on to standard error as it runs; returns its
+    figures. A run that can't make its figures (exit 1) raises RampMiss with its reason; a wrong
+    table (exit 2), a crash or a figure left out raises BenchError."""
+    proc = subprocess.Popen([str(harness), str(table), str(rate_log2)], stdout=subprocess.PIPE,
+                            stderr=subprocess.PIPE, text=True)
+    why = ""
+    for line in proc.stderr:
+        print(line, end="", file=sys.stderr, flush=True)
+        if "FAILED:" in line:
+            why = line.split("FAILED:", 1)[1].strip()
+    out = proc.stdout.read()
+    rc = proc.wait()
+    if rc == 1:
+        raise RampMiss(f"the ramp harness made no figures: {why}")
+    if rc != 0:
+        raise BenchError(f"the ramp harness failed (exit {rc}) on {table}{': ' + why if why else ''}")
+    got = dict(re.findall(r"(?m)^(\w+) = (\S+)$", out))
+    missing = [k for k in RAMP_FIGURES if k not in got]
+    if missing:
+        raise BenchError(f"the ramp harness printed no {', '.join(missing)}")
+    return {k: (int(v) if re.fullmatch(r"-?\d+", v) else float(v)) for k, v in got.items()}
+
+
+def temperature_ramp(folder, fit, points, temp, other, ends, d0_ps, m_ps, w_ps):
+    """Design review D7 on the harness: a cold start at N = 20 on this corner's table, lock, then
+    the table moves linearly towards the other end at 2^-RAMP_RATE_LOG2 code a cycle until two
+    carries' guards are passed (or the other end is reached), then holds. Returns its figures."""
+    # write the table
+    sub = folder / "ramp"
+    sub.mkdir(parents=True, exist_ok=True)
+    table, moves = ramp_table(sub / "ramp_table.txt", fit, points, ends, d0_ps, m_ps, w_ps,
+                              note=f"{temp:g} C here, {other:g} C there ({folder})")
+    log(f"ramp: {temp:g} to {other:g} C; moves of the period at f = 0 and 255: " +
+        ", ".join(f"band {c} {a0 * 100:+.2f} %, {a1 * 100:+.2f} %" for c, (a0, a1) in moves.items()))
+
+    # run the harness
+    t0 = time.time()
+    res = run_harness(table)
+    log(f"ramp: {res['ramp_carries']} band changes, largest |e - m| {res['ramp_excursion_ps']:.1f} ps "
+        f"({time.time() - t0:.1f} s)")
+    res["ramp_temp_c"] = other
+    res["ramp_end_temp_c"] = temp + res["ramp_end_share"] * (other - temp)
     return res
 
 
@@ -217,8 +273,6 @@ def main():
     ap.add_argument("--points", help="a measured point set (JSON) in place of the DCO runs (runs by hand)")
     ap.add_argument("--ratios", default="10-20", help="divide ratios of the cold starts, e.g. 20 or 10-20")
     ap.add_argument("--w-ps", type=float, help="the ring's rms phase a reference period (ps) in place of its measure")
-    ap.add_argument("--ramp", action="store_true", help="run the temperature ramp too (make ramp; not in the sign-off bench)")
-    ap.add_argument("--ramp-rate", type=float, default=RAMP_RATE, help="codes a reference cycle the temperature ramp moves")
     a = ap.parse_args()
     t0 = time.time()
 
@@ -264,10 +318,16 @@ def main():
     res, failed = cold_starts(folder, header, fit, swaps, vdd, ratios)
     if not failed:
         emit("lock_us", max(r["lock_us"] for r in res.values()))
+    # queue the other end's bands around the N = 20 lock behind the ring's noise: the worker
+    # measures them while the bandwidth runs
+    if 20 in res:
+        c_l = int(res[20]["rows"][-1, 2])
+        far = pool.submit(other_end, header, netlist, folder, vdd, c["temp"],
+                          list(range(max(c_l - RAMP_SIDE, 0), min(c_l + RAMP_SIDE, 63) + 1)), points)
     log("cold starts done; waiting for the ring's noise")
     w_ps, how = noise.result()
-    pool.shutdown()
     if 20 not in res:
+        pool.shutdown()
         raise BenchError("; ".join(failed + ["no locked cold start at N = 20: no bandwidth and no ramp"]))
 
     # effective bandwidth at N = 20 with the ring's noise on
@@ -282,12 +342,15 @@ def main():
     else:
         emit("bw_mhz", bw / 1e6)
 
-    # temperature ramp with two carries (D7), by hand only: about 10 minutes a corner
-    if not a.ramp:
-        log("temperature ramp not run (make ramp runs it)")
-    for k, val in temperature_ramp(folder, header, netlist, vdd, c["temp"], fit, swaps, points, d0_ps,
-                                   det["m_ps"], res[20], a.ramp_rate).items() if a.ramp else ():
-        emit(k, val)
+    # temperature ramp with two carries (D7) on the harness, with the other end the worker measured
+    log("waiting for the other end's bands")
+    other, ends = far.result()
+    pool.shutdown()
+    try:
+        for k, val in temperature_ramp(folder, fit, points, c["temp"], other, ends, d0_ps, det["m_ps"], w_ps).items():
+            emit(k, val)
+    except RampMiss as err:
+        failed.append(str(err))
     log(f"done ({time.time() - t0:.0f} s)")
     # report the misses: their rows get no figure, so they fail, while the other figures stand
     emit("misses", len(failed))

@@ -2,6 +2,8 @@
 #   make cosim        build/cosim/beglo_cosim.so, beglo_ctrl for ngspice's d_cosim (model/ctrl.sp)
 #   make logic-bench  the Verilator bench: beglo_ctrl against a behavioural DCO and detector;
 #                     prints "failures = N" and "listed_misses = N" on standard output
+#   make ramp-harness build/ramp/Vtb_ramp: beglo_ctrl against a measured DCO table, the temperature
+#                     ramp of design review D7 (tb/tb_ramp.cpp; run by model/model_bench.py)
 #   make reset-test   Icarus: beglo_ctrl through reset, no x or z on an output after it (tb/tb_reset.sv)
 #   make start-band   regenerate rtl/beglo_start_band_pkg.sv (BANDS=FILE.csv: the tt DCO table)
 # Build products go under build/ (not committed). Verilator's own C++ flags (no -march=native).
@@ -13,7 +15,7 @@ VVP       ?= vvp
 RTL_SRC   := rtl/beglo_start_band_pkg.sv rtl/beglo_rst_sync.sv rtl/beglo_ctrl.sv
 TB_SRC    := tb/tb_logic.cpp tb/dco_model.h
 
-.PHONY: logic-bench cosim start-band reset-test
+.PHONY: logic-bench cosim start-band reset-test ramp-harness
 
 start-band:
 	$(PYTHON) rtl/start_band.py $(if $(BANDS),--bands $(BANDS))
@@ -46,6 +48,18 @@ build/logic/Vtb_logic: $(RTL_SRC) $(TB_SRC)
 
 logic-bench: build/logic/Vtb_logic
 	@build/logic/Vtb_logic
+
+build/ramp/Vtb_ramp: $(RTL_SRC) tb/tb_ramp.cpp tb/dco_model.h
+	@command -v $(VERILATOR) >/dev/null || { echo "ramp-harness: verilator not found" >&2; exit 1; }
+	@mkdir -p build/ramp
+	@tmp=$$(mktemp -d build/ramp/obj.XXXXXX) && \
+	if $(VERILATOR) --cc --exe --build -j 2 -Wall --top-module beglo_ctrl --Mdir $$tmp \
+	  -o Vtb_ramp -CFLAGS -O2 $(RTL_SRC) $(abspath tb/tb_ramp.cpp) > $$tmp/build.log 2>&1; \
+	then mv -f $$tmp/Vtb_ramp $@ && mv -f $$tmp/build.log build/ramp/ && rm -rf $$tmp; \
+	else tail -30 $$tmp/build.log >&2; echo "ramp-harness: build failed ($$tmp/build.log)" >&2; \
+	  exit 1; fi
+
+ramp-harness: build/ramp/Vtb_ramp
 
 # The testbench comes first: its timescale then covers the RTL, which states none.
 build/reset/tb_reset.vvp: tb/tb_reset.sv $(RTL_SRC)

@@ -98,4 +98,10 @@ struct Loop {
         if (restarted) phase = d0;
         phase += n * (dco.period(c, f, kick) - DcoModel::T_REF / n) + sigma * rng.gauss();
     }
+    // The same cycle on a period (ps, kick included) from another DCO: tb_ramp's measured table.
+    void cycle_with(int n, double period, bool restarted) {
+        if (!enr) return;
+        if (restarted) phase = d0;
+        phase += n * (period - DcoModel::T_REF / n) + sigma * rng.gauss();
+    }
 };

@@ -595,3 +595,18 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   the two taps (a whole tap step, with the loads' change a traversal later), and a coarse step
   changes the rising and the falling traversal by different amounts. The phases of the 16 steps
   then drift off plan (gap 0.86 of a period at tt against 0.2), so the bench exits without figures.
+- **The temperature ramp lost lock at tt at its first carry** (model bench with the ramp on
+  tb/tb_ramp.cpp, signoff sim here at tt): the cold start at N = 20 locked in band 54 at f = 156,
+  where neither neighbour holds the target (band 55 at -39 codes, band 53 at 319), so no band step
+  was learned; the first carry (54 -> 55) moved f by the logic's default 109 codes against the
+  table's 184.4, gear 1 from P = 4 could not pull in 75 codes before 128 equal decisions, loss of
+  lock rose 192 cycles later (-3565 ps), and the loop then wandered across 11 band changes out of
+  the seven bands measured at the other end, so the run has no figures. Cause: the default band
+  step is still the first band model's 109 (band_step_default). At ss_cold and ss_hot the cold
+  start learned the step (128) and both carries held lock (excursion 36.3 and 179.4 ps). Not fixed
+  here: a default from the measured tt table moves the logic bench's synthetic DCO cases (411
+  failures when tried with the tb's table changed too); the fix goes with R3's even coarse steps.
+- **The ngspice temperature ramp replaced**: a ramp that gear 2 follows (2^-9 code a cycle) needs
+  about 140 000 reference cycles for two carries, some 20 minutes a corner in the co-simulated
+  deck; the ramp now runs beglo_ctrl in Verilator cycle by cycle against the fitted table moving
+  towards its measured other end (tb/tb_ramp.cpp, about a second).

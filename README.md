@@ -87,13 +87,17 @@ The table under Results is from the sign-off run of commit 735d072 on a clean cl
   output buffer 0.275), static phase +3.62 ps and 1.25 ps peak-to-peak over its lock window. It resumes on the 5 GHz code less half the kick and so locks
   about 25 cycles into gear 2 (73..81 before); it runs 102 comparisons without the phase step, which
   bench loop holds, so tloop_settle_agree is pending.
-- A band change while the ring runs is not yet glitch-free (design review D7, R4): `benches/band.py`,
-  run by hand, found no lost edge or runt but periods off by up to 65 ps at the wraps; the retimed
-  core of the first attempt was not kept (notes/failures.md).
+- A band change while the ring runs is not yet glitch-free (design review D7, R4): bench `band`, now in
+  the sign-off at every corner, finds no lost edge or runt on the present core but periods off by up
+  to 740 LSB at tt and 1211 at ff_cold at the tap wraps (signoff sim runs here), rows band_edges and
+  band_period_dev pending; the retimed core of the first attempt was not kept (notes/failures.md).
+- The model bench's temperature ramp (D7) runs at every corner on a Verilator harness: two carries
+  and no loss of lock at ss_hot, ss_cold and ff_hot; at tt and ff_cold the cold start learned no
+  band step and the first carry's default step (109 codes against 184..187) lost lock, rows
+  ramp_carries and ramp_lol pending with band_step_default (signoff sim runs here, datasheet).
 - Still open, each with its reason in `signoff/pending`: jitter, tloop_settle_agree, the duty bench,
-  the logic's flow, glitch-free band changes and the model's temperature ramp (D7), even coarse
-  steps (R3), the DCO's fine-step ratio and restart share, the transistor restart bench (D4), and the
-  logic's default band step.
+  the logic's flow, glitch-free band changes (D7, R4), even coarse steps (R3), the DCO's fine-step
+  ratio and restart share, the transistor restart bench (D4), and the logic's default band step.
 
 Plots (each made by a committed script, from the run named in its title):
 `plots/dco_tuning_tt.png` (benches/dco_plot.py, the dco bench of commit e5c6303 at tt),
@@ -206,14 +210,19 @@ Figures from the sign-off run of commit 735d072 on a clean clone (.ci/run here, 
     `restart_bias_n10`, `_n20`), the ring's noise by `model/ring_noise.py` in its short mode (in a
     second worker beside the detector sweep and the cold starts), and the
     bandwidth at N = 20 from six reference tones with that noise on (`bw_mhz`, row loop_bandwidth).
-    `--ramp` adds the temperature ramp of design review D7 (by hand only).
+    The temperature ramp of design review D7 follows (`ramp_carries`, `ramp_lol`): beglo_ctrl in
+    Verilator (`tb/tb_ramp.cpp`, built by `make ramp-harness`) cold-started at N = 20 against the
+    fitted table, which then moves towards seven bands measured at the far end of -40..125 C at
+    2^-9 code a cycle (a quarter of gear 2's slew) until two carries' guards are passed.
   - `pn` (tt): `benches/pn.py`. .noise at 50 bias points of one ring cycle and the impulse
     sensitivity function from 180 charge kicks, by source, and `model/budget.py`'s estimate
     `jitter_ps` (row jitter); it writes `pn.json` for `model/plot_pn.py`.
   - `dco` (benches/dco.py), `pfd` (benches/pfd.py, with the reset runs that prove the loop deck's
     numerics), `div` (benches/div.py), `logic` (tb/, no corners).
-- `benches/band.py` steps the coarse code by +-1 at 16 phases of the running ring and counts edges
-  (design review R4); it runs by hand until the band change it judges is built.
+  - `band` (every corner): `benches/band.py` steps the coarse code by +-1 at 16 phases of the
+    running ring at the 5.0 and 2.5 GHz bands and the tap wraps 7/8, 15/16, 31/32, and prints the
+    edges lost, extra or runt (`edge_errors`, row band_edges) and the worst period outside the two
+    bands' periods (`period_dev_lsb`, row band_period_dev), design review R4 and D7.
 - `model/numerics.py` holds the transient settings that every run agreeing with the loop deck uses.
 - `model/phase_model.py` fits the phase-domain DCO and divider (`model/dco_pd.va`, `model/div_pd.va`)
   to a measured point set; `python3 model/phase_model.py --check POINTS.json` is its free-running check.

@@ -87,7 +87,27 @@ same and every phase reading within 0.77 ps). The bandwidth run resumes gear 2 a
 ring's noise (a seeded random walk of the measured rms a reference period, applied with the sign
 turned through the reference, which the detector cannot tell apart) and six reference tones of
 0.1 ps, and reads the -3 dB point of the transfer over two seeds. The temperature ramp of design
-review D7 runs by hand only (`--ramp`).
+review D7 runs last, on a Verilator harness rather than the co-simulated deck (a ramp that gear 2
+follows needs about 140 000 reference cycles, some 20 minutes a corner in ngspice, a second on the
+harness): beglo_ctrl cycle by cycle against the fitted table, with the measured kick, restart latency,
+threshold and ring noise, cold-started at N = 20; after 256 cycles in lock the table moves linearly
+towards seven bands (the lock band and three either side) measured at the far end of -40..125 C, at
+2^-9 code a cycle, until the second carry's guard is passed by 24 codes, then holds 4096 cycles.
+
+Temperature ramp, signoff sim runs of bench model here (2026-12-24; tt, ss_cold and ss_hot on commit
+5ec16ae with the ramp's changes as commit dbca316 landed them, ff_cold and ff_hot on dbca316's tree):
+
+| corner | move | carries | loss of lock | largest phase excursion | longest run |
+|---|---|---|---|---|---|
+| tt | 25 -> 125 C | none read | yes, 192 cycles after the first carry | - | - |
+| ss_hot | 125 -> -40 C | 2 | no | 179.4 ps | 88 |
+| ss_cold | -40 -> 125 C | 2 | no | 36.3 ps | 63 |
+| ff_cold | -40 -> 125 C | none read | yes, after the first carry | - | - |
+| ff_hot | 125 -> -40 C | 2 | no | 33.2 ps | 88 |
+
+At tt and ff_cold the cold start learned no band step (neither neighbour band holds the target), so
+the first carry moved f by the logic's default 109 codes against 184.4 and 187.3: the default is
+still the first band model's (pending, band_step_default).
 
 The sign-off run of commit 735d072 on a clean clone (`.ci/run` here, 2026-12-23/24), bench model:
 
@@ -291,5 +311,6 @@ Figures from the sign-off run of commit 735d072 on a clean clone (.ci/run here, 
 
 ## Not yet built
 
-The duty bench over mismatch, the logic's flow, glitch-free band changes (D7, R4), the model's
-temperature ramp in the sign-off, even coarse steps (R3). `signoff/pending` lists each with its reason.
+The duty bench over mismatch, the logic's flow, glitch-free band changes (D7, R4: the band bench
+runs and misses), a default band step from the measured table (the ramp's loss of lock at tt and
+ff_cold), even coarse steps (R3). `signoff/pending` lists each with its reason.

@@ -100,8 +100,11 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        again from the settled integral after each carry; lock and loss of lock ignore the carry's
        cycles. Not built: a glitch-free band change (R4).
      - Logic bench cases ``drift`` and ``carry2`` (phase excursion 21.7 ps at most, no loss of lock);
-       ``benches/band.py`` by hand (R4); the model's temperature ramp (``model_bench.py --ramp``) made
-       no carry at the rates tried and is out of the sign-off bench; no transistor run of a carry.
+       bench ``band`` (R4); the model bench's temperature ramp at every corner (rows ramp_carries,
+       ramp_lol; beglo_ctrl in Verilator against the fitted table moving to its measured far end,
+       2^-9 code a cycle): two carries, no loss of lock at ss_hot, ss_cold and ff_hot (excursion
+       179.4, 36.3 and 33.2 ps); loss of lock at tt and ff_cold, where no step was learned and the
+       default 109 codes met 184.4 and 187.3 (signoff sim runs of bench model here, 2026-12-24).
      - open
 
    * - D8
@@ -201,9 +204,10 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
      - A glitch-free band change: the select retimed to a ring edge where adjacent taps agree, or a
        Gray- or thermometer-ordered tree. Attempt 1 (a Gray tree, selects retimed in two latch
        stages, 267 devices) was not kept: 77.5 LSB of period deviation at tt, 1131 at ss_hot.
-     - ``benches/band.py`` (c stepped +-1 at 16 phases, edges counted) by hand at tt, ss_hot and
-       ff_cold: no edge lost or extra, no runt, but a period moved up to about 65 ps at the wraps
-       (871..1211 LSB); not a sign-off bench until the fix is built.
+     - Bench ``band`` at every corner (c stepped +-1 at 16 phases, edges counted, rows band_edges and
+       band_period_dev): at tt, ss_hot and ff_cold no edge lost or extra and no runt, but a period
+       moved up to 740, 1160 and 1211 LSB at the wraps and 12..115 LSB off them (signoff sim runs
+       here, 2026-12-24).
      - open
 
    * - R5

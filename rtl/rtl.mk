@@ -36,28 +36,26 @@ build/cosim/beglo_cosim.so: $(RTL_SRC) rtl/beglo_cosim.sv
 
 cosim: build/cosim/beglo_cosim.so
 
-build/logic/Vtb_logic: $(RTL_SRC) $(TB_SRC)
-	@command -v $(VERILATOR) >/dev/null || { echo "logic-bench: verilator not found" >&2; exit 1; }
-	@mkdir -p build/logic
-	@tmp=$$(mktemp -d build/logic/obj.XXXXXX) && \
+# Verilate beglo_ctrl with a C++ bench: $(call verilate,DIR,BINARY,BENCH.cpp,TARGET NAME)
+define verilate
+	@command -v $(VERILATOR) >/dev/null || { echo "$(4): verilator not found" >&2; exit 1; }
+	@mkdir -p $(1)
+	@tmp=$$(mktemp -d $(1)/obj.XXXXXX) && \
 	if $(VERILATOR) --cc --exe --build -j 2 -Wall --top-module beglo_ctrl --Mdir $$tmp \
-	  -o Vtb_logic -CFLAGS -O2 $(RTL_SRC) $(abspath tb/tb_logic.cpp) > $$tmp/build.log 2>&1; \
-	then mv -f $$tmp/Vtb_logic $@ && mv -f $$tmp/build.log build/logic/ && rm -rf $$tmp; \
-	else tail -30 $$tmp/build.log >&2; echo "logic-bench: build failed ($$tmp/build.log)" >&2; \
+	  -o $(2) -CFLAGS -O2 $(RTL_SRC) $(abspath $(3)) > $$tmp/build.log 2>&1; \
+	then mv -f $$tmp/$(2) $(1)/$(2) && mv -f $$tmp/build.log $(1)/ && rm -rf $$tmp; \
+	else tail -30 $$tmp/build.log >&2; echo "$(4): build failed ($$tmp/build.log)" >&2; \
 	  exit 1; fi
+endef
+
+build/logic/Vtb_logic: $(RTL_SRC) $(TB_SRC)
+	$(call verilate,build/logic,Vtb_logic,tb/tb_logic.cpp,logic-bench)
 
 logic-bench: build/logic/Vtb_logic
 	@build/logic/Vtb_logic
 
 build/ramp/Vtb_ramp: $(RTL_SRC) tb/tb_ramp.cpp tb/dco_model.h
-	@command -v $(VERILATOR) >/dev/null || { echo "ramp-harness: verilator not found" >&2; exit 1; }
-	@mkdir -p build/ramp
-	@tmp=$$(mktemp -d build/ramp/obj.XXXXXX) && \
-	if $(VERILATOR) --cc --exe --build -j 2 -Wall --top-module beglo_ctrl --Mdir $$tmp \
-	  -o Vtb_ramp -CFLAGS -O2 $(RTL_SRC) $(abspath tb/tb_ramp.cpp) > $$tmp/build.log 2>&1; \
-	then mv -f $$tmp/Vtb_ramp $@ && mv -f $$tmp/build.log build/ramp/ && rm -rf $$tmp; \
-	else tail -30 $$tmp/build.log >&2; echo "ramp-harness: build failed ($$tmp/build.log)" >&2; \
-	  exit 1; fi
+	$(call verilate,build/ramp,Vtb_ramp,tb/tb_ramp.cpp,ramp-harness)
 
 ramp-harness: build/ramp/Vtb_ramp
 

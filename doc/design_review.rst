@@ -204,6 +204,9 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
      - A glitch-free band change: the select retimed to a ring edge where adjacent taps agree, or a
        Gray- or thermometer-ordered tree. Attempt 1 (a Gray tree, selects retimed in two latch
        stages, 267 devices) was not kept: 77.5 LSB of period deviation at tt, 1131 at ss_hot.
+       Attempt 2 (the loads moved after a Gray tree, latches opened by a pulse only while a change
+       is pending, 259 devices) read 1.9 LSB at tt and 2.6 at ff_cold but 27.7 at ss_hot, cut
+       dco_overlap to 4.7 (ss_hot) and 0 (ff_hot) and slowed the whole-loop deck by 41 %: not kept.
      - Bench ``band`` at every corner (c stepped +-1 at 16 phases, edges counted, rows band_edges and
        band_period_dev): at tt, ss_hot and ff_cold no edge lost or extra and no runt, but a period
        moved up to 740, 1160 and 1211 LSB at the wraps and 12..115 LSB off them (signoff sim runs

@@ -610,3 +610,24 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   about 140 000 reference cycles for two carries, some 20 minutes a corner in the co-simulated
   deck; the ramp now runs beglo_ctrl in Verilator cycle by cycle against the fitted table moving
   towards its measured other end (tb/tb_ramp.cpp, about a second).
+- **Band change while the ring runs, attempt 2 (R4, D7; not kept)**: a core with tap 0 at mid (the
+  head inverters A and B gone), a Gray-ordered 8:1 tree (one select moves a +-1 step), the c[2:0]
+  loads after the tree on na (between two new inverters LA, LB, so the tap and the loads apply to
+  the traversal that next reaches them), off loads clamped to na's parked level, and six static
+  latches for c2..c0, the two Gray bits and c5, opened by a pulse from nb and t3 only while a
+  change is pending (a latch on c0 clocked by m), held open while parked; 259 devices against 164.
+  Bench band (signoff sim here): no edge lost or extra and no runt at tt, ss_hot and ff_cold;
+  period_dev_lsb 1.917 at tt, 2.592 at ff_cold (from 740 and 1211), but 27.7 at ss_hot, where at tap
+  0 (61/62) the latch-to-load path is slower than the next edge's way round to na. The dco bench
+  then read dco_overlap 4.7 at ss_hot and 0 at ff_hot (against 32): LA is driven by the tree's
+  slow edge, so the load delay grows unevenly within a tap (9.0 -> 12.7 ps steps at ss_hot), and
+  tap 0 at mid widens the 55/56 step. The whole-loop deck at tt ran a 60 ns slice in 596 s against
+  423 s with the present core (side by side here): 41 % slower, which would put bench tloop near
+  103 minutes against its 75. Tries inside the attempt: loads split on na and nb (u 13 % large,
+  +1.2 ps at 31/32); a park that waited for the ring to drain (8 -> 63 never applied); the pulse
+  gate on nb itself (+0.12 ps a period while a change was pending); the pending latch clocked from
+  t3 (a change could wait 1.5 periods and the next one met an open pulse: a mixed capture, one
+  48 ps period); a variant with the loads on nb and out from t3 read 1.01..1.35 LSB at four pairs at
+  tt but 1283 at 23/24 (one period with the new loads and the old tap, likely the pulse ending as
+  the first latch flips, not traced). Next: end the pulse on t3 alone, loads on a node driven by a
+  clean edge, an even tap-0 step, and fewer nodes switching at the ring's rate for the deck's time.

@@ -631,3 +631,4 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   tt but 1283 at 23/24 (one period with the new loads and the old tap, likely the pulse ending as
   the first latch flips, not traced). Next: end the pulse on t3 alone, loads on a node driven by a
   clean edge, an even tap-0 step, and fewer nodes switching at the ring's rate for the deck's time.
+  The core of the runs above and variant F are kept on the branch band-attempt2.

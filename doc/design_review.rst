@@ -207,6 +207,8 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        Attempt 2 (the loads moved after a Gray tree, latches opened by a pulse only while a change
        is pending, 259 devices) read 1.9 LSB at tt and 2.6 at ff_cold but 27.7 at ss_hot, cut
        dco_overlap to 4.7 (ss_hot) and 0 (ff_hot) and slowed the whole-loop deck by 41 %: not kept.
+       Attempt 3 (loads on nb, a pulse that holds itself, 261 devices) read 0.87..2.15 LSB off the
+       top band but 6.5 at ss_hot 61/62 (partial raws) and overlap 0 at ff_hot: not kept.
      - Bench ``band`` at every corner (c stepped +-1 at 16 phases, edges counted, rows band_edges and
        band_period_dev): at tt, ss_hot and ff_cold no edge lost or extra and no runt, but a period
        moved up to 740, 1160 and 1211 LSB at the wraps and 12..115 LSB off them (signoff sim runs

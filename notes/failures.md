@@ -632,3 +632,21 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   the first latch flips, not traced). Next: end the pulse on t3 alone, loads on a node driven by a
   clean edge, an even tap-0 step, and fewer nodes switching at the ring's rate for the deck's time.
   The core of the runs above and variant F are kept on the branch band-attempt2.
+- **Band change while the ring runs, attempt 3 (R4, D7; not kept)**: attempt 2's core with the loads
+  on nb (driven by LB, off loads clamped to vdd), out from t3, the pulse G holding itself until a
+  delayed t3 falls (so the first latch to flip can't end it), a longer G and a trimmed tap-0 buffer;
+  261 devices. Its bench runs (signoff sim here, while the CI run of commit 2a41043 held the cores)
+  all passed their 12-minute time-out, so there is no bench figure; reads of the decks' partial raws
+  with band.py's own plan and analysis: no edge lost or extra and no runt in every pair read;
+  0.87..1.50 LSB at tt (7/8, 31/32, 15/16, 24/25), 1.05..2.15 at ff_cold, 1.34..1.68 at ss_hot off
+  the top band but 6.5 at 61/62 (the step there missed in half the phases: the pulse opens late or
+  too short when c0 moves as the pending latch closes). The first one or two periods after every
+  change sit 0.03..0.05 ps outside the band's steady read and then settle (cause not found). The dco
+  bench at ff_hot read overlap 0 at the tap wrap 47/48 (a 7.71 ps step against 6.2..6.8 within a
+  tap; the fine bank spans only 7.65 ps there, so the coarse steps must be even to about 2 %), and
+  out from t3 adds about 20 ps to the DCO's restart share. Tries inside it: select keepers fed from
+  the select lines (the loaded Gray line lagged and the keeper restored the old tap); 0.42 fF of load
+  wire (tap wraps 10.2..11.5 ps at ff_hot against 5.9 within a tap); the pending latch sampled on
+  t3d (a change could wait 1.5 periods, the phases bunched); G set only until t3 falls (at ss_hot
+  61 -> 62 never applied). Kept on the branch band-attempt3. Best figure with every other row held:
+  the present core's (three attempts: band_period_dev stays pending with it).

@@ -90,7 +90,10 @@ The table under Results is from the sign-off run of commit 735d072 on a clean cl
 - A band change while the ring runs is not yet glitch-free (design review D7, R4): bench `band`, now in
   the sign-off at every corner, finds no lost edge or runt on the present core but periods off by up
   to 740 LSB at tt and 1211 at ff_cold at the tap wraps (signoff sim runs here), rows band_edges and
-  band_period_dev pending; the retimed core of the first attempt was not kept (notes/failures.md).
+  band_period_dev pending. Three retimed cores were tried and not kept (notes/failures.md): the
+  second read 1.9 LSB at tt and 2.6 at ff_cold but lost dco_overlap and slowed the whole-loop deck
+  by 41 %; the third read 0.87..2.15 LSB off the top band but 6.5 at ss_hot's top band and lost
+  overlap at ff_hot.
 - The model bench's temperature ramp (D7) runs at every corner on a Verilator harness: two carries
   and no loss of lock at ss_hot, ss_cold and ff_hot; at tt and ff_cold the cold start learned no
   band step and the first carry's default step (109 codes against 184..187) lost lock, rows

@@ -650,3 +650,14 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   t3d (a change could wait 1.5 periods, the phases bunched); G set only until t3 falls (at ss_hot
   61 -> 62 never applied). Kept on the branch band-attempt3. Best figure with every other row held:
   the present core's (three attempts: band_period_dev stays pending with it).
+- **CI time: tloop over its budget, and a try that failed CI.** In the clean-clone CI run of commit
+  7332f89 (green, SIGNOFF OPEN, the sign-off 87 minutes) tloop ran 80.9 minutes against its 75 and
+  loop 35.1 at ff_cold against 35: in minutes 27..45 the five model benches (two processes each),
+  pn's two transients and the band runs asked for about 13 cores. Tried in commit 2a41043: every
+  bench but tloop and loop under `nice -n 10`, with each `minutes` cut to that run's wall time plus
+  30 %. Its clean-clone CI run failed: the niced dco bench at tt passed its new 9-minute limit (rows
+  dco_* without a value), the model bench took 15.8..17.2 minutes, and tloop still ran about 83
+  (its loop run alone 73 minutes; other work on the machine at the lowest priority ran beside it,
+  so the run is not a clean measure). Reverted: the sign-off is again that of commit 7332f89. Not
+  fixed: tloop's 75 and loop's 35 need less work at the peak (the model bench's noise worker, pn's
+  second transient) or a shorter tloop.

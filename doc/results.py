@@ -9,6 +9,7 @@ one of its runs gave no value takes the figures its other runs printed (spec/BEN
 and says where it has none; a row with no value anywhere is written as 'not measured'.
 """
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -68,6 +69,9 @@ def table(values_csv):
         for rec in csv.DictReader(fh):
             found[rec["row"]][rec["where"]] = float(rec["value"])
     rows = rows_of_config()
+    # read the rows for which the sign-off took no value from any run (their figures come from logs)
+    report = json.loads((Path(values_csv).parent.parent / "report.json").read_text())
+    logged = {it["name"] for it in report["checks"]["spec"]["items"] if it.get("status") == "error"}
     for name, fig, *_, one_corner in rows:
         if name not in found:
             found[name] = from_logs(Path(values_csv).parent, fig, name.endswith("_wl2"),
@@ -99,6 +103,9 @@ def table(values_csv):
             status = "met"
         else:
             status = "unmet"
+        if vals and name in logged:
+            # mark figures that only the bench's log holds: the sign-off took no value from the run
+            status = "no sign-off value; its log reads " + status
         if stretch:
             status += " (stretch)"
         elif name in pend and status != "met":

@@ -656,7 +656,7 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   pn's two transients and the band runs asked for about 13 cores. Tried in commit 2a41043: every
   bench but tloop and loop under `nice -n 10`, with each `minutes` cut to that run's wall time plus
   30 %. Its clean-clone CI run failed: the niced dco bench at tt passed its new 9-minute limit (rows
-  dco_* without a value), the model bench took 15.8..17.2 minutes, and tloop still ran about 83
+  dco_* without a value; SIGNOFF FAIL), the model bench took 15.4..17.2 minutes, and tloop still ran 82.3
   (its loop run alone 73 minutes; other work on the machine at the lowest priority ran beside it,
   so the run is not a clean measure). Reverted: the sign-off is again that of commit 7332f89. Not
   fixed: tloop's 75 and loop's 35 need less work at the peak (the model bench's noise worker, pn's

@@ -161,6 +161,11 @@ def build_harness():
     return HARNESS
 
 
+def bare_ends(points):
+    """Each band's periods at f = 0 and 255 as the band table read them bare: {c: (T0, T255)}."""
+    return {int(k): v for k, v in points.get("bands_raw", points["bands"]).items()}
+
+
 def other_end(header, netlist, folder, vdd, temp, bands, points):
     """Design review D7, in the second worker while the bandwidth runs: both ends of the given bands
     at the farther end of -40..125 C (this corner's process and supply), bare as the band table
@@ -168,7 +173,7 @@ def other_end(header, netlist, folder, vdd, temp, bands, points):
     other = 125.0 if abs(125.0 - temp) >= abs(temp + 40.0) else -40.0
     sub = folder / "ramp"
     sub.mkdir(parents=True, exist_ok=True)
-    raw = {int(k): v for k, v in points.get("bands_raw", points["bands"]).items()}
+    raw = bare_ends(points)
 
     # measure the bands at the other end, windows from the corner's periods
     ends = blocks.bands_at(blocks.header_at(header, sub, other), netlist, sub, vdd, bands,
@@ -196,7 +201,7 @@ def ramp_table(path, fit, points, ends, d0_ps, m_ps, w_ps, note=""):
     """The table of the fit at this corner (every band, f = 0..255) and at the other end for the
     measured bands: the fit's periods times each band's own move measured bare at f = 0 and 255,
     linear in f between (the kick is the corner's at both ends). Returns the file and the moves."""
-    raw = {int(k): v for k, v in points.get("bands_raw", points["bands"]).items()}
+    raw = bare_ends(points)
     here = {c: [fit.period(c, f) * 1e12 for f in range(phase_model.FINE_MAX + 1)] for c in range(phase_model.BANDS)}
     there, moves = {}, {}
     for c, (p0, p255) in sorted(ends.items()):

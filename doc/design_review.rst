@@ -4,7 +4,8 @@ Design review
 Reviews were held on the plan and later on the built design, by readers who had no part in it. Their
 findings are folded into the design, and this table is the project's record of them: D1..D8 and
 C1..C5 from the plan (C1..C5 are the cases of a second reading, named "review case 1".."review case
-5" elsewhere in the project), R1..R5 from the first cut as built, T1..T5 from the two-gear tracking.
+5" elsewhere in the project), R1..R5 from the first cut as built, T1..T5 from the two-gear tracking, U1..U6 from a reading of the
+built design with the discrete loop run at every corner's measured noise.
 
 Severity is high where the loop fails a binding row or never locks, medium where a margin or a figure
 is at risk, low for a record or a run-time issue. Closed means the fix is built and its test or run
@@ -305,3 +306,63 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        the rule still locks on a held 0.2 ps in 1..3 of 64 runs at 0.1 ps of ring noise and about half
        at 0.15 ps, so at the design's 0.3 ps it bounds a held error only loosely.
      - closed at low ring noise; open above 0.1 ps
+
+   * - U1
+     - Jitter 6.16 ps at tt against 5 after three kick attempts, while the DCO draws 0.45 mW of its
+       2.5 mW; the 2-fin chain and tree carry 4.31 and 3.93 ps of it. The estimate linearises gear 2
+       held, while the logic's catch-up fires every 72..94 cycles in lock at that noise.
+     - high
+     - The ring sized for its noise, with the stage delays kept for the range; the estimate taken from
+       the discrete loop with the logic's rules on.
+     - Row jitter (bench pn); the jitter fault. Next work: the ring resized for its noise.
+     - open
+
+   * - U2
+     - phase_pp (0.86..2.1 ps) is read on silent transistors; the discrete loop with the measured ring
+       noise reads 64-cycle peak-to-peak medians of 15.4, 21.9, 17.3, 10.5 and 14.4 ps at tt, ss_hot,
+       ss_cold, ff_cold and ff_hot.
+     - high
+     - The ring's noise cut (U1); the model bench prints the noisy loop's peak-to-peak and rms error at
+       every corner, held to 15 and 20 ps.
+     - Those rows of the model bench. Next work: the ring resized for its noise.
+     - open
+
+   * - U3
+     - An up carry at a tap wrap moves the tap a whole step at once and its c[2:0] loads a traversal
+       later, so one period is short by up to 740.5 LSB at tt and 1160 at ss_hot while lock stays high.
+     - high
+     - Bench band steps c and f together at every wrap a carry can cross and prints the signed
+       extremes; a row holds the shortest period; a fourth core design.
+     - Bench band (rows band_edges, band_period_dev). Next work: a carry that never shortens a period.
+     - open
+
+   * - U4
+     - One learned band step serves every pair of bands, while the measured steps run 111..201 codes;
+       the tt ramp lost lock from a 75-code error.
+     - medium
+     - Even coarse steps (R3), or a step learned for each kind of boundary; the default step from the
+       measured table.
+     - The model bench's temperature ramp (rows ramp_carries, ramp_lol) at every corner. Next work:
+       the ring resized for its noise.
+     - open
+
+   * - U5
+     - The clean-clone CI run of commit d587d1c took 95 minutes for the sign-off, tloop 89.4 on a
+       machine loaded near 10 by the second workers, bench band past its minutes at all five corners.
+     - medium
+     - tloop keeps a core of its own (fewer runs side by side, the second workers counted); each
+       bench's minutes from a CI-loaded run plus 30 %; the layout fault on the short flow bench.
+     - Each bench run's wall time and the whole run's minutes in the CI log.
+     - see the README's status for the last CI run
+
+   * - U6
+     - Every deck drove ref from an ideal source with 10 ps edges and no source impedance, though ref
+       clocks the DCO's enable flop and the decision capture directly; the dco bench loads out with
+       1 fF instead of the divider and the output buffer; the DCO's own duty at out was never measured.
+     - medium
+     - A reference input buffer of kit inverters (cells/refbuf.sp) inside the top, driven in every
+       deck by a source with real edges behind a source resistance; the duty bench loads out as the
+       top deck does and reads the DCO's duty beside the output's.
+     - Every re-measured row of the sign-off; bench duty (out_duty_*). The dco bench's load on out
+       comes with the ring's resize.
+     - open until the sign-off run with the buffer

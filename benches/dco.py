@@ -39,6 +39,8 @@ Figures (stdout, `name = number`):
   fine_step_ratio     largest over the steps measured / mean step in the 5 GHz band (D6: <= 1.2); fewer
                       steps than all 255 sample less of the bench's read scatter (notes/failures.md)
   kick_codes          kick effect at band_5g, f=128, in that band's LSBs
+  kick_lsb            the kick's period step at the 5 GHz code (band_5g, the fine code nearest 5.0 GHz)
+                      over the band's mean LSB, each level read over KICK_N periods
   power_mw            supply power of dco at the fine code nearest 5.0 GHz
   d0_ps               ref rise at vdd/2 (en high) to the first rising out edge
   drift_ps            largest |first settled period - the period 10 periods later| after the code
@@ -83,6 +85,7 @@ GUARD_MAX = 90e-12  # the settling after a running code change, at most 0.45 of 
 #                     (the fine codes' guard at every corner): the bank's drivers do not slow with the ring;
 #                     with it and WAIT the band figures at tt moved by 0.6 code of overlap (wlbank 1)
 WAIT = 0.3          # periods held for the first edge after a restart (dcolib.plan)
+KICK_N = 8          # periods each kick level is read over at the 5 GHz code (one period scatters 0.078 LSB)
 
 
 def drift_of(vec, w, vdd):
@@ -173,6 +176,8 @@ def main():
     fine += [(c5, f, 0, n) for f in FINE_HIGH]                     # ends at f = 255
     i_drift = len(fine)
     fine += [(c5, 0, 0, DRIFT_N), (c5, 255, 0, DRIFT_N), (c5, f5, 0)]
+    i_kick = len(fine)
+    fine += [(c5, f5, 0, KICK_N), (c5, f5, 1, KICK_N)]             # the kick at the 5 GHz code
     carries = [(c25, f, 0) for f in (63, 64, 127, 128, 191, 192)]
     codes2 = fine + carries
     w = L.plan(codes2, lambda c, f, k: P0[c] + (P255[c] - P0[c]) * f / 255 - (0.5e-12 if k else 0), n_meas=1,
@@ -187,6 +192,7 @@ def main():
     p_1 = L.periods(vec, [w[i] for i in i_1], vdd, 1)
     power = L.supply_power(vec, w, vdd, i_drift + 2)
     drift = [drift_of(vec, w[i], vdd) for i in (i_drift, i_drift + 1)]
+    p_kick = L.periods(vec, [w[i_kick], w[i_kick + 1]], vdd, KICK_N)
     log(f"fine done ({time.time() - t0:.0f} s); drift first/11th period (ps): "
         + "; ".join(f"{a * 1e12:.4f}/{b * 1e12:.4f}" for a, b in drift))
 
@@ -197,6 +203,8 @@ def main():
     lsb5 = (pf[(c5, 0, 0)] - pf[(c5, 255, 0)]) / 255
     ratio = np.max(np.abs(steps5)) / lsb5
     kick_codes = (pf[(c5, 128, 0)] - pf[(c5, 128, 1)]) / lsb5
+    kick_lsb = (p_kick[0] - p_kick[1]) / lsb5
+    log(f"kick at c = {c5}, f = {f5}: {(p_kick[0] - p_kick[1]) * 1e15:.1f} fs, {kick_lsb:.3f} LSB")
     pc25 = p_1[1:]
     carry_steps = np.array([pc25[0] - pc25[1], pc25[2] - pc25[3], pc25[4] - pc25[5]])
     carry_pct = np.max(np.abs(carry_steps) / pc25[[1, 3, 5]]) * 100
@@ -243,6 +251,7 @@ def main():
             ("fine_step_pct", fine_step_pct), ("lsb_ps", lsb5 * 1e12),
             ("coarse_step_max_ps", np.max(cstep) * 1e12), ("coarse_step_min_ps", np.min(cstep) * 1e12),
             ("band_5g", c5), ("band_2g5", c25), ("fine_step_ratio", ratio), ("kick_codes", kick_codes),
+            ("kick_lsb", kick_lsb),
             ("power_mw", power * 1e3), ("d0_ps", d0 * 1e12), ("drift_ps", drift_ps),
             ("coarse_step_ratio", cratio)]
     bad = [n for n, v in figs if not np.isfinite(v)]

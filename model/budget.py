@@ -494,6 +494,23 @@ def log(msg):
     print(f"[budget] {msg}", file=sys.stderr, flush=True)
 
 
+def point(lsb_ps, kick_lsb, pn, n=20, catch_step=1):
+    """One DCO's loop figures at N = n: gear 2's bandwidth (Hz) and rms error, the +10 ps step's
+    settling (cycles, None if not settled), its catch-ups, longest run and loss of lock, and the
+    jitter estimate (ps rms) with the ring noise of pn, read_pn's tuple. Estimates of the
+    discrete-time model, as main() prints them for every corner."""
+    for name, v in (("lsb_ps", lsb_ps), ("kick_lsb", kick_lsb)):
+        if not np.isfinite(v) or v <= 0:
+            raise ValueError(f"{name} = {v}: a positive number expected")
+    off, by_source, w, _ = pn
+    alpha, gamma = n * lsb_ps, n * kick_lsb * lsb_ps
+    bw, _, rms = bandwidth(alpha, gamma, w)
+    settle, catch, longest, lol = step_response(alpha, gamma, w, catch_step=catch_step)
+    jit = jitter_estimate(off, by_source, w, lsb_ps, kick_lsb, n)
+    return {"bw_hz": bw, "rms_ps": rms, "settle_cycles": settle, "catch": catch, "longest": longest,
+            "lol": lol, "jitter_ps": jit["total_ps"]}
+
+
 def read_pn(path):
     """(offsets, {source: L}, w_ps, its run) from the pn bench's JSON."""
     with open(path) as fh:
@@ -518,8 +535,20 @@ def main():
     ap.add_argument("--pn", default="", help="the pn bench's JSON: ring spectrum and w at tt")
     ap.add_argument("--catch-step", type=int, default=1,
                     help="the catch-up's integral step in 1/128 code (default: the RTL's, 1)")
+    ap.add_argument("--at", nargs=2, type=float, metavar=("LSB_PS", "KICK_LSB"),
+                    help="one DCO only (a bench's LSB and kick): its bandwidth, step and jitter (needs --pn)")
     a = ap.parse_args()
     pn = read_pn(a.pn) if a.pn else None
+    if a.at:
+        if pn is None:
+            ap.error("--at needs --pn")
+        log(f"LSB {a.at[0]} ps, kick {a.at[1]} LSB, N = {a.n}")
+        res = point(a.at[0], a.at[1], pn, a.n, a.catch_step)
+        print(f"estimate of a discrete-time model of the loop (not a simulation of circuits); ring noise "
+              f"from pn run {pn[3]}")
+        for k, v in res.items():
+            print(f"{k} = {v}")
+        return 0
     w = pn[2] if pn else a.noise
     print("estimate of a discrete-time model of the loop (not a simulation of circuits); "
           f"N = {a.n}, seeds {SEEDS}")

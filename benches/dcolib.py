@@ -12,8 +12,11 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import reference  # noqa: E402
 T_EDGE = 20e-12         # code-input edge time (5 ps met "timestep too small" when all eight switches turned on)
 T_RESTART = 400e-12     # ref rise that starts the ring (en set at 250 ps, after a ref rise that clears enr)
+T_BUFFER = reference.DELAY   # the reference buffer's delay: the ring starts that much after the source's rise
 T_PARK = 450e-12        # a coarse change parks the ring this long: longer than the longest path, so it drains
 
 
@@ -82,11 +85,11 @@ def plan(codes, est, n_meas=1, guard=0.45, margin=1.04, park=None, guard_max=Non
         n = code[3] if len(code) > 3 else n_meas
         p = est(c, f, k)
         if prev_c is None:
-            ts = T_RESTART + 10e-12 + 0.5 * p
+            ts = T_RESTART + T_BUFFER + 10e-12 + 0.5 * p
             out.append((c, f, k, t, ts + margin * (n + wait) * p, ts, False, None))
         elif c != prev_c:
             tr = t + park(p)
-            ts = tr + 10e-12 + 0.5 * p
+            ts = tr + T_BUFFER + 10e-12 + 0.5 * p
             out.append((c, f, k, t, ts + margin * (n + wait) * p, ts, True, tr))
         else:
             ts = t + (guard * p if guard_max is None else min(guard * p, guard_max))
@@ -98,7 +101,9 @@ def plan(codes, est, n_meas=1, guard=0.45, margin=1.04, park=None, guard_max=Non
 
 def deck(header, netlist, windows, maxstep=1e-12, reltol=1e-3, cload=1e-15, title="dco codes", opts="",
          options=None, extra=(), ref_period=None):
-    """The ngspice deck: DCO, 1 fF on out, ref/en restart, code bits by PWL, one transient. options
+    """The ngspice deck: DCO, 1 fF on out, ref/en restart, code bits by PWL, one transient; ref is the
+    clock tree's (model/reference.py) through the reference buffer, whose output ref_buffered clocks the
+    DCO's enable flop as in the top. options
     replaces the whole .options line (the loop deck's numerics); extra lines go before it (loads on
     out, as the loop's search adds). ref_period: ref keeps rising every ref_period after the start
     (50 % duty), as the loop clocks the enable flop; only for windows without a park."""
@@ -109,8 +114,13 @@ def deck(header, netlist, windows, maxstep=1e-12, reltol=1e-3, cload=1e-15, titl
              "vdd vdd 0 {vdd}", "vss vss 0 0",
              "* ref rises at 20 ps with en = 0 (clears enr), en rises at 250 ps, ref rises again at 400 ps;",
              "* each coarse change: en falls, ref rises (ring parks), code changes, en rises, ref rises (restart)",
-             "vref ref 0 " + _restart_pwl(windows, "ref", ref_period), "ven en 0 " + _restart_pwl(windows, "en"),
-             "Xd vdd vss en ref c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 kick out enr dco",
+             "vref ref_source 0 " + _restart_pwl(windows, "ref", ref_period),
+             *reference.source_lines("ref_source", "ref"),
+             "* the reference buffer on its own supply, outside the DCO's power (vdd)",
+             "vrefvdd vdd_ref 0 {vdd}", *reference.buffer_lines("ref", "ref_buffered", vdd="vdd_ref", vss="vss"),
+             "Cwref ref_buffered vss {1f*cspread}",
+             "ven en 0 " + _restart_pwl(windows, "en"),
+             "Xd vdd vss en ref_buffered c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 kick out enr dco",
              f"Cl out vss {cload if isinstance(cload, str) else format(cload, '.3e')}"]
     for k in range(6):
         lines.append(f"vc{k} c{k} 0 " + _pwl_from(windows, lambda w, k=k: (w[0] >> k) & 1))
@@ -121,7 +131,7 @@ def deck(header, netlist, windows, maxstep=1e-12, reltol=1e-3, cload=1e-15, titl
     lines += list(extra)
     lines += [f".options {options}" if options else f".options method=trap reltol={reltol:g} {opts}".rstrip(),
               f".tran {maxstep / 4:.3e} {tstop:.4e} 0 {maxstep:.3e} uic",
-              ".save v(out) v(enr) v(ref) v(xd.mid) i(vdd)", ".end"]
+              ".save v(out) v(enr) v(ref) v(ref_buffered) v(xd.mid) i(vdd)", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -129,7 +139,8 @@ def _restart_pwl(windows, which, ref_period=None):
     """ref and en waveforms: the first start at T_RESTART, then a park-and-restart at each window
     flagged restart (ref rises at the window start with en low, and again t_park later with en high).
     With ref_period, ref goes on as a clock after T_RESTART (falls half a period after each rise)."""
-    e = 5e-12       # 10 ps ref and en edges
+    # the clock tree's ref edges (model/reference.py), 10 ps en edges (the logic's)
+    e = reference.RAMP / 2 if which == "ref" else 5e-12
     if which == "ref":
         ev = [(20e-12, 1), (150e-12, 0), (T_RESTART, 1)]
         k = 0
@@ -157,7 +168,7 @@ def _pwl_from(windows, value_of):
     for w in windows[1:]:
         v = value_of(w)
         if v != last:
-            tc = w[3] + (30e-12 if w[6] else 0.0)     # after a park, change once enr is low
+            tc = w[3] + (30e-12 + T_BUFFER if w[6] else 0.0)     # after a park, change once enr is low
             pts.append(f"{tc:.5e} {vs(last)}")
             pts.append(f"{tc + T_EDGE:.5e} {vs(v)}")
             last = v
@@ -217,9 +228,9 @@ def supply_power(vec, windows, vdd, i):
 
 
 def first_edge(vec, vdd):
-    """d0: ref rise (vdd/2) at the restart to the first rising edge of out."""
+    """d0: the buffered ref's rise (vdd/2) at the restart to the first rising edge of out."""
     t = vec["time"]
-    tref = crossings(t, vec["v(ref)"], vdd / 2, True)
+    tref = crossings(t, vec["v(ref_buffered)"], vdd / 2, True)
     tref = tref[np.argmin(np.abs(tref - T_RESTART))]
     tout = crossings(t, vec["v(out)"], vdd / 2, True)
     tout = tout[tout > tref]

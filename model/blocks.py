@@ -33,7 +33,7 @@ def log(msg):
 def _deck(header, netlist, windows, name, maxstep, ref_period=None, loads=True):
     """A DCO deck at the loop deck's options, with its loads in the loop (search.LOADS) and the
     breakpoints at the reference edges, or bare as the dco bench's."""
-    t0 = dcolib.T_RESTART if ref_period else TREF / 2
+    t0 = (dcolib.T_RESTART if ref_period else TREF / 2) + dcolib.T_BUFFER
     bps = numerics.breakpoints([t0 + k * TREF for k in range(int(windows[-1][4] / TREF) + 2)], windows[-1][4])
     return dcolib.deck(str(header), str(netlist), windows, maxstep=maxstep, title=f"model bench {name}",
                        options=numerics.OPTIONS, cload=search.CLOAD, ref_period=ref_period,
@@ -89,7 +89,7 @@ def fine_run(header, netlist, folder, vdd, ends):
     FINE_PERIODS periods (half a divider cycle: the divider's states load successive periods
     unevenly, and an even count of them evens that out; the search's whole cycle of 20 made this
     run 5.5 minutes at tt). Returns (band, codes, periods, kick step, tstart, tq, divider latency,
-    fb edge)."""
+    fb edge, reference buffer's delay)."""
     c, f_star = band_for(ends, F_TARGET)
     base = int(round(min(max(f_star, FINE_SPAN), 255 - FINE_SPAN)))
     fits = [base - FINE_SPAN, base, base + FINE_SPAN]
@@ -104,8 +104,8 @@ def fine_run(header, netlist, folder, vdd, ends):
     per = [float(x) for x in p[:3]]
     kick = float(p[1] - p[3])
     tstart = dcolib.first_edge(vec, vdd)
-    latency, fb_edge, tq = search.restart_share(vec, vdd)
-    return c, fits, per, kick, tstart, tq, latency, fb_edge
+    latency, fb_edge, tq, ref_delay = search.restart_share(vec, vdd)
+    return c, fits, per, kick, tstart, tq, latency, fb_edge, ref_delay
 
 
 def dco_points(header, netlist, folder, vdd, corner):
@@ -114,7 +114,7 @@ def dco_points(header, netlist, folder, vdd, corner):
     (the loads and the step move the ring by up to 1 %), the fine line, kick and restart shares."""
     ends = band_table(header, netlist, folder, vdd)
     log("bands done")
-    c, fits, per, kick, tstart, tq, latency, fb_edge = fine_run(header, netlist, folder, vdd, ends)
+    c, fits, per, kick, tstart, tq, latency, fb_edge, ref_delay = fine_run(header, netlist, folder, vdd, ends)
     slope, icpt = np.polyfit(fits, per, 1)
     p0, p255 = ends[c]
     scale = (icpt + slope * fits[1]) / (p0 - (p0 - p255) * fits[1] / 255)
@@ -126,7 +126,7 @@ def dco_points(header, netlist, folder, vdd, corner):
                       f"{numerics.FINE_STEP * 1e12:g} ps",
             "f0": F_TARGET, "vdd": vdd, "bands": table, "fine": {"c": c, "codes": fits, "periods": per},
             "kick": kick, "tstart": float(tstart), "tq": float(tq), "div_latency": float(latency),
-            "fb_edge": float(fb_edge), "c5": c, "f5": float((1 / F_TARGET - icpt) / slope), "bare_scale": float(scale),
+            "fb_edge": float(fb_edge), "ref_delay": float(ref_delay), "c5": c, "f5": float((1 / F_TARGET - icpt) / slope), "bare_scale": float(scale),
             "bands_raw": {str(k): list(v) for k, v in sorted(ends.items())}}
 
 
@@ -191,11 +191,14 @@ def swaps(det):
     """The behavioural blocks with the measured figures, for deck.top_text. The latch is set by uo's
     level (model/uo_latch_lvl.sp), as the transistor latch is: in acquisition up can last over a
     whole period, which uo_latch_beh reads as fast (ss_cold, N = 11: the coarse search stepped the
-    wrong way and never locked)."""
+    wrong way and never locked). The reference buffer is a delay equal to the transistor buffer's in
+    the detector's deck (model/refbuf_beh.sp): the decks hold no transistor, and the phase errors
+    that the detector reads do not hang on it (fb and the detector both follow the buffered ref)."""
     return {"dco": "dco_pd", "div": "div_pd", "outbuf": "outbuf_beh",
             "pfd": f"pfd_beh trst={det['t_rst_ps']:.3f} tcq={min(det['pfd_tcq_ps'], det['t_rst_ps'] - 1):.3f}",
             "gfilt": f"gfilt_beh dtf={det['dtf_ps']:.3f}",
-            "uo_latch": f"uo_latch_lvl tcq={det['dec_tcq_ps']:.3f}"}
+            "uo_latch": f"uo_latch_lvl tcq={det['dec_tcq_ps']:.3f}",
+            "refbuf": f"refbuf_beh tdly={det['ref_delay_ps']:.3f}"}
 
 
 def bands_at(header, netlist, folder, vdd, bands, est, name):

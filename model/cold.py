@@ -19,7 +19,7 @@ import waves  # noqa: E402
 from deck import FREF, TREF, Timing  # noqa: E402
 
 MODEL_SWAPS = {"dco": "dco_pd", "div": "div_pd", "outbuf": "outbuf_beh", "pfd": "pfd_beh", "gfilt": "gfilt_beh",
-               "uo_latch": "uo_latch_beh"}
+               "uo_latch": "uo_latch_beh", "refbuf": "refbuf_beh"}
 
 # The cold start's numerics: the whole-loop deck's options, but a larger largest step and fine
 # breakpoints only where the behavioural detector reads an edge. Every input of the detector
@@ -32,7 +32,7 @@ MODEL_SWAPS = {"dco": "dco_pd", "div": "div_pd", "outbuf": "outbuf_beh", "pfd": 
 COLD_MAXSTEP = 20e-12
 FINE_BP = 0.5e-12
 BP_BEFORE, BP_AFTER = 8e-12, 8e-12
-REF_TR = 10e-12          # deck.ref_pwl's edges
+REF_TR = deck.reference.RAMP   # deck.ref_pwl's edges
 OWN_PARTS = ("uo_latch_lvl",)   # the model bench's own behavioural parts, model/<name>.sp
 AFTER_LOCK = 4           # reference cycles run on after the lock flag rises
 SAVES = ["ref", "xtop.fb", "en", "lock", "lol", "gear", "dec", "tl", "done",
@@ -56,12 +56,15 @@ def cold_deck(header, fit_file, n, tstop, maxstep=COLD_MAXSTEP, bp_step=FINE_BP,
     the text and the time of the write's reference rise (the cold start's zero)."""
     writes = writes or [(deck.REG_RATIO, n)]
     swaps = swaps or MODEL_SWAPS
+    # the fine windows where the detector reads the reference: after the buffer's delay
+    tdly = re.search(r"\btdly=([0-9.]+)", swaps["refbuf"])
+    delay = float(tdly.group(1)) * 1e-12 if tdly else deck.reference.DELAY
     pre = phase_model.load_lines()
     files = [fit_file] + [ROOT / deck.BEHAVIOURAL[b][0] for b in swaps if b in deck.BEHAVIOURAL]
     files += [ROOT / "model" / f"{sub.split()[0]}.sp" for sub in swaps.values() if sub.split()[0] in OWN_PARTS]
     text = deck.deck(header, None, swaps, files, writes, tstop, maxstep=maxstep, pre=pre,
                      done_cycles=done_cycles, title=f"BEGLO model cold start, N = {n}", shifts=shifts,
-                     extra=[*breakpoints(deck.ref_rises(tstop, shifts), tstop, bp_step), *extra])
+                     extra=[*breakpoints([t + delay for t in deck.ref_rises(tstop, shifts)], tstop, bp_step), *extra])
 
     # drop the loop deck's 4 ps breakpoint windows and keep only the vectors read here
     text = "\n".join(ln for ln in text.split("\n") if not re.match(r"^[VR]bp ", ln)) + "\n"

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import numerics
+import reference
 import waves
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,11 +25,12 @@ M_PS = 4.0
 
 # Blocks of cells/beglo.sp: name -> (parent file for the transistor cell, or None)
 PARENTS = {"dco": "cells/dco.sp", "div": "cells/div.sp", "pfd": None, "gfilt": None, "uo_latch": None,
-           "outbuf": None}
+           "outbuf": None, "refbuf": None}
 
 # Behavioural twins: name -> (file, subckt)
 BEHAVIOURAL = {"pfd": ("model/pfd_beh.sp", "pfd_beh"), "gfilt": ("model/gfilt_beh.sp", "gfilt_beh"),
-               "uo_latch": ("model/uo_latch_beh.sp", "uo_latch_beh"), "outbuf": ("model/outbuf_beh.sp", "outbuf_beh")}
+               "uo_latch": ("model/uo_latch_beh.sp", "uo_latch_beh"), "outbuf": ("model/outbuf_beh.sp", "outbuf_beh"),
+               "refbuf": ("model/refbuf_beh.sp", "refbuf_beh")}
 
 # Register map of beglo_ctrl (doc/datasheet.md, "Registers")
 REG_RATIO, REG_BAND, REG_FINE, REG_CTRL, REG_FRAC = 0, 1, 2, 3, 8
@@ -79,7 +81,7 @@ def own_header(folder, c):
 
 def own_netlist(folder):
     """Write the leaf cells as signoff's netlist gives them, for runs by hand."""
-    cells = ["dco_core", "dco_bank", "pfd", "gfilt", "uo_latch", "div_tspc", "div_cnt", "outbuf"]
+    cells = ["dco_core", "dco_bank", "pfd", "gfilt", "uo_latch", "div_tspc", "div_cnt", "outbuf", "refbuf"]
     path = folder / "cells.spice"
     path.write_text("\n".join((ROOT / "cells" / f"{c}.sp").read_text() for c in cells))
     return path
@@ -120,13 +122,9 @@ def ref_rises(tstop, shifts=()):
         k += 1
 
 
-def ref_pwl(rises, tr=10e-12):
-    """Reference from its rises: 50 % duty, tr edges."""
-    pts = ["0 0"]
-    for t0 in rises:
-        t1 = t0 + TREF / 2
-        pts += [f"{t0 - tr / 2:.6e} 0", f"{t0 + tr / 2:.6e} {{vdd}}", f"{t1 - tr / 2:.6e} {{vdd}}", f"{t1 + tr / 2:.6e} 0"]
-    return "pwl(" + " ".join(pts) + ")"
+def ref_pwl(rises, tr=reference.RAMP):
+    """Reference from its rises: 50 % duty, tr-long linear edges (the clock tree's, model/reference.py)."""
+    return "pwl(" + reference.clock_pwl(rises, TREF, tr) + ")"
 
 
 def bus_pwl(writes, t_first):
@@ -178,7 +176,7 @@ def top_text(swaps):
 
 
 def deck(header, netlist, swaps, includes, writes, tstop, *, shifts=(), lock_step=None, done_cycles=None,
-         stop_after=None, maxstep=numerics.MAXSTEP, title="BEGLO loop", pre=(), extra=()):
+         stop_after=None, maxstep=numerics.MAXSTEP, title="BEGLO loop", pre=(), extra=(), ref_delay=reference.DELAY):
     """The whole-loop deck: reference, reset, register writes, the co-simulated logic and the top,
     at the loop deck's numerics. swaps: blocks swapped (name -> subckt), whose files are in includes;
     every other block is the transistor cell. The supply ramps up in 100 ps from a zero start (uic):
@@ -188,7 +186,8 @@ def deck(header, netlist, swaps, includes, writes, tstop, *, shifts=(), lock_ste
     steps timed by the lock flag: tl integrates 1 V a ns while lock is high, and from tl = window +
     j spacing periods (j = 0..count-1) every edge comes (j + 1) ps later. The run stops once tl reaches done_cycles periods and time has passed stop_after
     (ngspice's `stop when`), or at tstop. pre: lines right after the title (model loading); extra:
-    lines before the options (more breakpoints)."""
+    lines before the options (more breakpoints). ref_delay: the reference buffer's delay, where the
+    breakpoint windows sit after the source's edges."""
     inc = [f".include {header}"]
     transistor = [b for b in PARENTS if b not in swaps]
     if transistor:
@@ -199,7 +198,7 @@ def deck(header, netlist, swaps, includes, writes, tstop, *, shifts=(), lock_ste
     t_first = Timing.at(Timing.first_write)
     rises = ref_rises(tstop, shifts)
     window, step_ps, count, spacing = (tuple(lock_step) + (1, 0))[:4] if lock_step else (1e6, 0.0, 1, 0)
-    nodes = "ref xtop.fb dec en kick_en lock gear xtop.out xtop.kick f0 f1 f2 f3 f4 f5 f6 f7 c0 c1 c2 c3 c4 c5"
+    nodes = "ref ref_buffered xtop.fb dec en kick_en lock gear xtop.out xtop.kick f0 f1 f2 f3 f4 f5 f6 f7 c0 c1 c2 c3 c4 c5"
     done = []
     if done_cycles is not None:
         done.append(f"v(tl) > {done_cycles * TREF * 1e9:g}")
@@ -207,29 +206,31 @@ def deck(header, netlist, swaps, includes, writes, tstop, *, shifts=(), lock_ste
         done.append(f"time > {stop_after:.6e}")
     lines = [f"* {title}", *pre, *inc,
              "Vdd vdd 0 pwl(0 0 100p {vdd})",
-             "* the reference: refs0, and refs1.. with every edge later by the lock-timed steps",
+             "* the reference as the clock tree gives it: refs0, and refs1.. with every edge later by the",
+             "* lock-timed steps, through the tree's driver resistance into the top's ref port (refbuf)",
              f"Vrefs0 refs0 0 {ref_pwl(rises)}",
              *[f"Vrefs{j} refs{j} 0 {ref_pwl([t + j * step_ps * 1e-12 for t in rises])}" for j in range(1, count + 1)],
-             "Bref ref 0 V = " + "".join(f"(v(tl) > {(window + j * spacing) * TREF * 1e9:g} ? v(refs{j + 1}) : "
+             "Bref ref_source 0 V = " + "".join(f"(v(tl) > {(window + j * spacing) * TREF * 1e9:g} ? v(refs{j + 1}) : "
                                          for j in reversed(range(count))) + "v(refs0)" + ")" * count,
+             *reference.source_lines("ref_source", "ref"),
              "* the lock clock: ns since the lock flag rose",
              "Btl 0 tl I = v(lock) > {vdd/2} ? 1e9 : 0",
              "Ctl tl 0 1",
              f"Bdone done 0 V = {' && '.join(done)} ? 1 : 0" if done else "Vdone done 0 0",
              f"Vrst rst_n 0 pwl(0 0 {Timing.rst:.4e} 0 {Timing.rst + 10e-12:.4e} {{vdd}})",
              *bus_pwl(writes, t_first),
-             "Xctl vdd 0 ref dec rst_n we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 en c5 c4 c3 c2 c1 c0",
+             "Xctl vdd 0 ref_buffered dec rst_n we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 en c5 c4 c3 c2 c1 c0",
              "+ f7 f6 f5 f4 f3 f2 f1 f0 kick_en n4 n3 n2 n1 n0 lock lol gear ctrl",
-             "Xtop vdd 0 ref en c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 kick_en n4 n3 n2 n1 n0 dec clk_out beglo",
+             "Xtop vdd 0 ref en c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 kick_en n4 n3 n2 n1 n0 dec clk_out ref_buffered beglo",
              "* the clock spine that clk_out drives",
              "Cspine clk_out 0 {100f*cspread}",
-             "* the loop deck's numerics and their breakpoints at the reference edges",
-             *numerics.breakpoints(rises, tstop),
+             "* the loop deck's numerics and their breakpoints at the buffered reference's edges",
+             *numerics.breakpoints([t + ref_delay for t in rises], tstop),
              *extra,
              f".options {numerics.OPTIONS}",
              f".tran {maxstep / 4:.3e} {tstop:.6e} 0 {maxstep:.3e} uic",
              f".save {' '.join('v(' + n + ')' for n in nodes.split())} v(tl) v(done) i(vdd)"
-             " i(v.xtop.vmdco) i(v.xtop.vmdiv) i(v.xtop.vmpd) i(v.xtop.vmbuf)",
+             " i(v.xtop.vmdco) i(v.xtop.vmdiv) i(v.xtop.vmpd) i(v.xtop.vmbuf) i(v.xtop.vmref)",
              ".control",
              "set filetype=binary",
              *(["stop when v(done) > 0.5"] if done else []),

@@ -6,6 +6,11 @@ import numpy as np
 import waves
 from deck import N_RATIO, TREF
 
+# The reference as the detector sees it: every phase error, d0 and reference count is read there
+REF = "v(ref_buffered)"
+BLOCKS = (("power_dco", "i(v.xtop.vmdco)"), ("power_div", "i(v.xtop.vmdiv)"), ("power_pd", "i(v.xtop.vmpd)"),
+          ("power_buf", "i(v.xtop.vmbuf)"), ("power_ref", "i(v.xtop.vmref)"))
+
 class Rules:
     """Reading rules of a run read in lock: the settling run and the model's."""
     window = 64        # reference cycles between the lock flag and the phase step
@@ -37,7 +42,7 @@ def lock_figures(v, vdd, t_first_cmp, rules):
     d0_ps and what was seen)."""
     time = v["time"]
     half = vdd / 2
-    ref = waves.crossings(time, v["v(ref)"], half)
+    ref = waves.crossings(time, v[REF], half)
     fb = waves.crossings(time, v["v(xtop.fb)"], half)
     r, e = waves.pair_edges(ref, fb, TREF / 2)
     res = {}
@@ -116,17 +121,29 @@ def lock_figures(v, vdd, t_first_cmp, rules):
 
 
 def block_power(v, vdd, t0, t1):
-    """Supply power of the whole top and of each block between t0 and t1, mW."""
+    """Supply power of the whole top and of each block between t0 and t1, mW; power_rest_mw is the
+    whole less the blocks' sum (0 while every block has its ammeter)."""
     time = v["time"]
     sel = (time >= t0) & (time <= t1)
     tt = time[sel]
     res = {}
-    for key, vec in (("power", "i(vdd)"), ("power_dco", "i(v.xtop.vmdco)"), ("power_div", "i(v.xtop.vmdiv)"),
-                     ("power_pd", "i(v.xtop.vmpd)"), ("power_buf", "i(v.xtop.vmbuf)")):
+    for key, vec in (("power", "i(vdd)"), *BLOCKS):
         i_mean = np.trapezoid(v[vec][sel], tt) / (tt[-1] - tt[0])
         sign = -1 if key == "power" else 1   # i(vdd) flows into the source's + node
         res[f"{key}_mw"] = float(sign * i_mean * vdd * 1e3)
+    res["power_rest_mw"] = res["power_mw"] - sum(res[f"{key}_mw"] for key, _ in BLOCKS)
     return res
+
+
+def ref_delay(v, vdd):
+    """The reference buffer's delay in a run: the mean from each rise of ref (the top's input) to the
+    buffered reference's next rise, both at vdd/2."""
+    a = waves.crossings(v["time"], v["v(ref)"], vdd / 2)
+    b = waves.crossings(v["time"], v[REF], vdd / 2)
+    d = [b[b >= t][0] - t for t in a if (b >= t).any() and b[b >= t][0] - t < TREF / 4]
+    if len(d) < max(1, a.size - 1):
+        raise RuntimeError(f"{len(d)} of {a.size} reference rises have a buffered rise after them")
+    return float(np.mean(d))
 
 
 def code_at(v, vdd, times):
@@ -192,7 +209,7 @@ def ten_cycles(v, vdd, t_restart, cycles, m_ps, lsb_est, kick_est):
     fast one), on the fit's lines."""
     time = v["time"]
     half = vdd / 2
-    ref = waves.crossings(time, v["v(ref)"], half)
+    ref = waves.crossings(time, v[REF], half)
     fb = waves.crossings(time, v["v(xtop.fb)"], half)
     out = waves.crossings(time, v["v(xtop.out)"], half)
     r = ref[ref > t_restart + TREF / 2][:cycles + 1]

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -42,9 +43,18 @@ def swap_files(swaps, fit_file):
     return files
 
 
+def model_swaps(delay):
+    """The model's blocks, the reference buffer as a delay equal to the transistor buffer's (s)."""
+    return {**MODEL_SWAPS, "refbuf": f"refbuf_beh tdly={delay * 1e12:.3f}"}
+
+
 def deck_text(header, netlist, swaps, fit_file, writes, tstop, **kw):
-    """One loop deck's text: the swapped blocks' files and the model's loading lines where needed."""
+    """One loop deck's text: the swapped blocks' files and the model's loading lines where needed; the
+    breakpoint windows after a behavioural buffer's own delay."""
     pre = phase_model.load_lines() if {"dco", "div"} & set(swaps) else []
+    tdly = re.search(r"\btdly=([0-9.]+)", swaps.get("refbuf", ""))
+    if tdly:
+        kw["ref_delay"] = float(tdly.group(1)) * 1e-12
     return deck.deck(header, netlist, swaps, swap_files(swaps, fit_file), writes, tstop, pre=pre, **kw)
 
 
@@ -160,16 +170,19 @@ def bench_loop(folder, header, netlist, points, minutes):
     writes = [(deck.REG_BAND, 0x80 | points["c5"]), (deck.REG_FINE, int(round(points["f5"]))),
               (deck.REG_CTRL, deck.CTRL_WARM)]
     d0 = search.d0_of(points)
-    sres, swhy, _ = locked_run(folder / "settle", header, netlist, PHASE_SWAPS, fit_file, writes, d0, SETTLE_E0_PS,
-                               figures.Rules, minutes)
+    sres, swhy, sv = locked_run(folder / "settle", header, netlist, PHASE_SWAPS, fit_file, writes, d0, SETTLE_E0_PS,
+                                figures.Rules, minutes)
     emit(sres)
+    # the reference buffer's delay in the settling run (the transistor top's buffer), for the model
+    delay = figures.ref_delay(sv, float(deck.corner_env()["vdd"]))
+    emit({"ref_delay_ps": delay * 1e12})
     if swhy:
         print(f"settling run: no lock figures: {swhy}", file=sys.stderr)
 
     # model's run: every block behavioural, the same protocol
     print("loop: model's run", file=sys.stderr, flush=True)
-    mres, mwhy, _ = locked_run(folder / "model", header, netlist, MODEL_SWAPS, fit_file, writes, d0, SETTLE_E0_PS,
-                               figures.Rules, minutes, maxstep=numerics.MODEL_MAXSTEP)
+    mres, mwhy, _ = locked_run(folder / "model", header, netlist, model_swaps(delay), fit_file, writes, d0,
+                               SETTLE_E0_PS, figures.Rules, minutes, maxstep=numerics.MODEL_MAXSTEP)
     emit({k: mres[k] for k in ("locked_ns", "spe_ps", "pe_pp_ps", "settle_ns") if k in mres}, "model_")
     if mwhy:
         print(f"model's run: no lock figures: {mwhy}", file=sys.stderr)
@@ -206,10 +219,11 @@ def tloop_model(folder, header, netlist, points, minutes, writes, d0, v, wres, w
     """The model on tloop's protocol, its kick step fitted from the whole loop's own halves."""
     vdd = float(deck.corner_env()["vdd"])
     t = Timing(len(writes))
-    ref = figures.waves.crossings(v["time"], v["v(ref)"], vdd / 2)
+    ref = figures.waves.crossings(v["time"], v[figures.REF], vdd / 2)
     rows = figures.halves(v, vdd, ref[ref > Timing.at(t.restart) + TREF / 2])
     _, lsb, kstep, sd = figures.period_fit(rows)
-    emit({"run_lsb_ps": lsb * 1e12, "run_kick_ps": kstep * 1e12, "fit_resid_ps": sd * 1e12})
+    delay = figures.ref_delay(v, vdd)
+    emit({"run_lsb_ps": lsb * 1e12, "run_kick_ps": kstep * 1e12, "fit_resid_ps": sd * 1e12, "ref_delay_ps": delay * 1e12})
     if not figures.WholeRules.steps:
         print("tloop: no phase step in the run, so no model's run (no settling to compare)", file=sys.stderr)
         return
@@ -219,8 +233,8 @@ def tloop_model(folder, header, netlist, points, minutes, writes, d0, v, wres, w
 
     # the model on the same protocol
     print("tloop: model's run", file=sys.stderr, flush=True)
-    mres, mwhy, _ = locked_run(folder / "model", header, netlist, MODEL_SWAPS, fit_file, writes, d0, WHOLE_E0_PS,
-                               figures.WholeRules, minutes, maxstep=numerics.MODEL_MAXSTEP)
+    mres, mwhy, _ = locked_run(folder / "model", header, netlist, model_swaps(delay), fit_file, writes, d0,
+                               WHOLE_E0_PS, figures.WholeRules, minutes, maxstep=numerics.MODEL_MAXSTEP)
     emit({k: mres[k] for k in ("locked_ns", "spe_ps", "pe_pp_ps", "settle_ns") if k in mres}, "model_")
     diff = settle_diff(wres, mres) if not (why or mwhy) else None
     if diff is not None:

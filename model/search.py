@@ -32,10 +32,13 @@ FIT_GUARD = 3.0     # periods skipped after each fine step: 0.45 left one code 2
 
 def restart_share(vec, vdd):
     """The divider's share of the restart (out's edge N + 1 to fb's first rise), fb's 20-80 % rise,
-    and the enable flop's delay (ref rise to enr's)."""
+    the enable flop's delay (the buffered ref's rise to enr's) and the reference buffer's delay (ref
+    to the buffered ref, rises at vdd/2)."""
     t = vec["time"]
-    tref = dcolib.crossings(t, vec["v(ref)"], vdd / 2, True)
-    t_r = tref[np.argmin(np.abs(tref - dcolib.T_RESTART))]
+    tref = dcolib.crossings(t, vec["v(ref_buffered)"], vdd / 2, True)
+    t_r = tref[np.argmin(np.abs(tref - dcolib.T_RESTART - dcolib.T_BUFFER))]
+    tin = dcolib.crossings(t, vec["v(ref)"], vdd / 2, True)
+    t_in = tin[np.argmin(np.abs(tin - dcolib.T_RESTART))]
     out = dcolib.crossings(t, vec["v(out)"], vdd / 2, True)
     out = out[out > t_r]
     fb = {lv: dcolib.crossings(t, vec["v(fb)"], lv * vdd, True) for lv in (0.2, 0.5, 0.8)}
@@ -47,7 +50,7 @@ def restart_share(vec, vdd):
     latency = fb[0.5][0] - out[N_RATIO]
     if not 0 < latency < 100e-12:
         raise RuntimeError(f"fb's first rise is {latency * 1e12:.1f} ps from out's edge {N_RATIO + 1}: not the divider's count")
-    return latency, fb[0.8][0] - fb[0.2][0], enr[0] - t_r
+    return latency, fb[0.8][0] - fb[0.2][0], enr[0] - t_r, t_r - t_in
 
 
 def dco_search(header, netlist, folder, vdd, fine_step=numerics.MAXSTEP):
@@ -63,8 +66,8 @@ def dco_search(header, netlist, folder, vdd, fine_step=numerics.MAXSTEP):
 
     def measure(codes_list, name, est, n_meas=1, ref_period=None, maxstep=numerics.MAXSTEP, **plan_kw):
         w = dcolib.plan([codes_list[0]] + list(codes_list), est, n_meas=n_meas, **plan_kw)
-        # place the breakpoints at the clocked reference's edges, as in the loop deck
-        t0 = dcolib.T_RESTART if ref_period else TREF / 2
+        # place the breakpoints at the buffered reference's edges, as in the loop deck
+        t0 = (dcolib.T_RESTART if ref_period else TREF / 2) + dcolib.T_BUFFER
         text = dcolib.deck(str(header), str(netlist), w, maxstep=maxstep, title=f"dco search {name}",
                            options=numerics.OPTIONS, cload=CLOAD, ref_period=ref_period,
                            extra=LOADS + numerics.breakpoints(
@@ -122,13 +125,13 @@ def dco_search(header, netlist, folder, vdd, fine_step=numerics.MAXSTEP):
 
     # take the restart's shares from the last fine run: ring, then divider
     tstart = dcolib.first_edge(vec, vdd)
-    latency, fb_edge, tq = restart_share(vec, vdd)
+    latency, fb_edge, tq, ref_delay = restart_share(vec, vdd)
     points = {"source": f"dco search of model/search.py in {folder}",
               "f0": F_TARGET, "vdd": vdd,
               "bands": {str(c): [float(a), float(b)] for c, (a, b) in sorted(ends.items())},
               "fine": {"c": c_code, "codes": fits, "periods": [float(x) for x in per]},
               "tstart": float(tstart), "tq": float(tq), "div_latency": float(latency), "fb_edge": float(fb_edge),
-              "c5": c_code, "f5": float(f_star)}
+              "ref_delay": float(ref_delay), "c5": c_code, "f5": float(f_star)}
     (work / "points.json").write_text(json.dumps(points, indent=1))
     return points
 

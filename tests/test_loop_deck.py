@@ -13,6 +13,7 @@ import deck  # noqa: E402
 import figures  # noqa: E402
 import loop  # noqa: E402
 import numerics  # noqa: E402
+import reference  # noqa: E402
 
 POINTS = {"c5": 53, "f5": 150.4, "tstart": 28e-12, "div_latency": 21e-12,
           "fine": {"c": 53, "codes": [138, 142, 146, 150, 154, 158, 162],
@@ -24,13 +25,25 @@ BEHAVIOURAL = re.compile(r"\b(dco_pd|div_pd|dco_beh|div_beh|pfd_beh|gfilt_beh|uo
 
 
 def models_of(text):
-    return set(re.findall(r"(?m)^X\S+ .* (\w+)$", text))
+    """The subcircuit of each instance, its parameters (name=value) left off."""
+    return {[w for w in ln.split() if "=" not in w][-1] for ln in text.splitlines() if re.match(r"X\S+ ", ln)}
 
 
 def test_transistor_top_has_no_behavioural_block():
     top = deck.top_text({})
     assert not BEHAVIOURAL.search(top)
-    assert models_of(top) == {"dco", "div", "pfd", "gfilt", "uo_latch", "outbuf"}
+    assert models_of(top) == {"dco", "div", "pfd", "gfilt", "uo_latch", "outbuf", "refbuf"}
+
+
+def test_the_buffered_reference_drives_every_ref_load():
+    top = deck.top_text({})
+    # the top's ref port feeds the buffer alone; the DCO, PFD and latch take the buffered net
+    assert [ln.split()[0] for ln in top.splitlines() if re.match(r"^X\S+ .*\bref\b", ln)] == ["Xref"]
+    assert re.search(r"(?m)^Xref vdd_ref vss ref ref_buffered refbuf$", top)
+    assert re.search(r"(?m)^Vmref vdd vdd_ref 0$", top)
+    for name in ("Xdco", "Xpfd", "Xul"):
+        assert " ref_buffered " in next(ln for ln in top.splitlines() if ln.startswith(name + " "))
+    assert re.search(r"(?m)^\+ dec clk_out ref_buffered$", top)
 
 
 @pytest.mark.parametrize("which", ["ten", "whole"])
@@ -49,6 +62,13 @@ def test_ten_cycle_and_whole_decks_hold_no_behavioural_block(which):
     assert re.search(r"(?m)^\+ .* ctrl$", text)
     assert f".options {numerics.OPTIONS}" in text and "Vbp nbp 0 pwl(" in text
     assert re.search(r"(?m)^\.tran .* uic$", text)
+    # the reference: the ideal source through the tree's resistance into the top; the logic on the
+    # buffered reference, as the DCO's enable flop
+    assert f"Rref ref_source ref {reference.OHMS}" in text and re.search(r"(?m)^Bref ref_source 0 V = ", text)
+    assert re.search(r"(?m)^Xctl vdd 0 ref_buffered dec ", text)
+    assert re.search(r"(?m)^Xtop vdd 0 ref en .* dec clk_out ref_buffered beglo$", text)
+    save = next(x for x in text.splitlines() if x.startswith(".save"))
+    assert " v(ref_buffered) " in save and "i(v.xtop.vmref)" in save
 
 
 def test_stop_reads_a_saved_vector():
@@ -62,9 +82,10 @@ def test_stop_reads_a_saved_vector():
 
 def test_swapped_blocks():
     top = deck.top_text(loop.PHASE_SWAPS)
-    assert models_of(top) == {"dco_pd", "div_pd", "pfd", "gfilt", "uo_latch", "outbuf_beh"}
-    top = deck.top_text(loop.MODEL_SWAPS)
-    assert models_of(top) == {"dco_pd", "div_pd", "pfd_beh", "gfilt_beh", "uo_latch_beh", "outbuf_beh"}
+    assert models_of(top) == {"dco_pd", "div_pd", "pfd", "gfilt", "uo_latch", "outbuf_beh", "refbuf"}
+    top = deck.top_text(loop.model_swaps(15.8e-12))
+    assert models_of(top) == {"dco_pd", "div_pd", "pfd_beh", "gfilt_beh", "uo_latch_beh", "outbuf_beh", "refbuf_beh"}
+    assert re.search(r"(?m)^Xref vdd_ref vss ref ref_buffered refbuf_beh tdly=15.800$", top)
     with pytest.raises(RuntimeError):
         deck.top_text({"nosuch": "x"})
 
@@ -98,7 +119,7 @@ def test_ten_cycle_deck_places_its_comparisons():
     d0 = 49.0
     rises = deck.ref_rises(80e-9, [(8, d0 - deck.M_PS - 8.0), (13, 16.0)])
     ln = next(x for x in text.splitlines() if x.startswith("Vrefs0"))
-    assert f"{rises[8] - 5e-12:.6e}" in ln and f"{rises[13] - 5e-12:.6e}" in ln
+    assert f"{rises[8] - reference.RAMP / 2:.6e}" in ln and f"{rises[13] - reference.RAMP / 2:.6e}" in ln
 
 
 def test_bus_writes_resume():
@@ -143,12 +164,12 @@ def synthetic_run(t_lock, e_of_k, n=120, t_gear2=10e-9, vdd=0.7):
     ref_r = [(k + 0.5) * T for k in range(n)]
     fb_r = [r + e_of_k(k) * 1e-12 for k, r in enumerate(ref_r)]
     out_r = [j * T / 20 + 0.25 * T / 20 for j in range(n * 20)]
-    v = {"time": t, "v(ref)": clock(ref_r, T), "v(xtop.fb)": clock(fb_r, T), "v(xtop.out)": clock(out_r, T / 20),
+    v = {"time": t, figures.REF: clock(ref_r, T), "v(xtop.fb)": clock(fb_r, T), "v(xtop.out)": clock(out_r, T / 20),
          "v(lock)": np.where(t >= (t_lock if t_lock is not None else 1e9), vdd, 0.0),
          "v(tl)": np.maximum(t - (t_lock if t_lock is not None else 1e9), 0.0) * 1e9,
          "v(gear)": np.where(t >= t_gear2, vdd, 0.0)}
-    for name in ("i(vdd)", "i(v.xtop.vmdco)", "i(v.xtop.vmdiv)", "i(v.xtop.vmpd)", "i(v.xtop.vmbuf)"):
-        v[name] = np.full_like(t, -1e-3 if name == "i(vdd)" else 2.5e-4)
+    for name in ("i(vdd)", "i(v.xtop.vmdco)", "i(v.xtop.vmdiv)", "i(v.xtop.vmpd)", "i(v.xtop.vmbuf)", "i(v.xtop.vmref)"):
+        v[name] = np.full_like(t, -1e-3 if name == "i(vdd)" else 2e-4)
     return v
 
 
@@ -199,6 +220,7 @@ def test_lock_figures_and_settling():
     assert abs(res["spe_ps"] - 3.0) < 0.1 and abs(res["pe_pp_short_ps"] - 2.0) < 0.1 and "pe_pp_ps" not in res
     assert res["ferr_cycles"] == Short.ferr_cycles and abs(res["ferr_ppm"]) < 1.0
     assert abs(res["power_mw"] - 0.7) < 1e-6
+    assert abs(res["power_ref_mw"] - 0.14) < 1e-6 and abs(res["power_rest_mw"]) < 1e-6
     # the 8-cycle mean is within 2 ps of 3 ps once the recovery has gone 8 cycles past -1 ps
     assert 10 <= res["settle_cycles"] <= 20
 
@@ -269,7 +291,7 @@ def ten_cycle_run(kick_sign=1.0, drop_fb=None, extra_out=None, toggle=True, vdd=
             pts_v += [0.0, vdd, vdd, 0.0]
         return np.interp(t, pts_t, pts_v)
 
-    v = {"time": t, "v(ref)": clock(ref, T / 2), "v(xtop.fb)": clock(fb, 200e-12), "v(xtop.out)": clock(out, 95e-12)}
+    v = {"time": t, figures.REF: clock(ref, T / 2), "v(xtop.fb)": clock(fb, 200e-12), "v(xtop.out)": clock(out, 95e-12)}
     kt = [0.0] + [x for tc, lv in kick_at for x in (tc, tc + 1e-12)]
     kv = [0.0] + [x for i, (tc, lv) in enumerate(kick_at) for x in ((kick_at[i - 1][1] if i else 0) * vdd, lv * vdd)]
     v["v(xtop.kick)"] = np.interp(t, kt, kv)
@@ -279,8 +301,8 @@ def ten_cycle_run(kick_sign=1.0, drop_fb=None, extra_out=None, toggle=True, vdd=
         v[f"v(f{b})"] = ((fgrid >> b) & 1) * vdd
     for b in range(6):
         v[f"v(c{b})"] = np.full_like(t, vdd * ((53 >> b) & 1))
-    for name in ("i(vdd)", "i(v.xtop.vmdco)", "i(v.xtop.vmdiv)", "i(v.xtop.vmpd)", "i(v.xtop.vmbuf)"):
-        v[name] = np.full_like(t, -1e-3 if name == "i(vdd)" else 2.5e-4)
+    for name in ("i(vdd)", "i(v.xtop.vmdco)", "i(v.xtop.vmdiv)", "i(v.xtop.vmpd)", "i(v.xtop.vmbuf)", "i(v.xtop.vmref)"):
+        v[name] = np.full_like(t, -1e-3 if name == "i(vdd)" else 2e-4)
     return v, t_restart, lsb, K
 
 
@@ -320,11 +342,14 @@ def test_ten_cycles_need_two_codes_and_a_whole_run():
 
 
 def test_three_lock_timed_steps():
-    text, _ = loop.locked_deck(H, N, loop.MODEL_SWAPS, Path("fit.sp"), deck.resume_writes(53, 150.4), 49e-12,
+    text, _ = loop.locked_deck(H, N, loop.model_swaps(15.8e-12), Path("fit.sp"), deck.resume_writes(53, 150.4), 49e-12,
                                loop.SETTLE_E0_PS, figures.Rules)
+    # the model's deck holds no transistor: no netlist, the buffer's own delay behind the breakpoints
+    assert ".include cells.spice" not in text
+    assert f"{4e-9 / 2 + 15.8e-12 - numerics.BP_BEFORE:.6e}" in next(x for x in text.splitlines() if x.startswith("Vbp "))
     w, a = figures.Rules.window * 4, figures.Rules.after * 4
     bref = next(x for x in text.splitlines() if x.startswith("Bref"))
-    assert bref == (f"Bref ref 0 V = (v(tl) > {w + 2 * a:g} ? v(refs3) : (v(tl) > {w + a:g} ? v(refs2) : "
+    assert bref == (f"Bref ref_source 0 V = (v(tl) > {w + 2 * a:g} ? v(refs3) : (v(tl) > {w + a:g} ? v(refs2) : "
                     f"(v(tl) > {w:g} ? v(refs1) : v(refs0))))")
     assert f"v(tl) > {w + 3 * a:g}" in next(x for x in text.splitlines() if x.startswith("Bdone"))
 
@@ -364,3 +389,18 @@ def test_settling_is_to_the_steps_own_final_level():
     assert abs(res["spe_ps"] - 3.0) < 0.2
     # the running mean of 8 enters 5.5 +- 2 about 15 cycles after the step
     assert 12 <= res["settle_cycles"] <= 20
+
+
+def test_block_power_sums_every_block():
+    # the whole top draws 1 mA; the blocks 0.9 mA between them: the rest is what no ammeter holds
+    t = np.linspace(0.0, 4e-9, 101)
+    v = {"time": t, "i(vdd)": np.full_like(t, -1e-3)}
+    for k, (_, name) in enumerate(figures.BLOCKS):
+        v[name] = np.full_like(t, (k + 1) * 0.06e-3)
+    res = figures.block_power(v, 0.7, 0.0, 4e-9)
+    assert abs(res["power_mw"] - 0.7) < 1e-9 and abs(res["power_ref_mw"] - 0.21) < 1e-9
+    assert abs(res["power_rest_mw"] - 0.07) < 1e-9
+    # a block without its current fails
+    del v["i(v.xtop.vmref)"]
+    with pytest.raises(KeyError):
+        figures.block_power(v, 0.7, 0.0, 4e-9)

@@ -84,7 +84,6 @@ Every intermediate file goes to $SIGNOFF_DIR; any failed run or missing measure 
 Standard error logs each deck with the seconds since the bench started.
 """
 import os
-import re
 import subprocess
 import sys
 import time
@@ -93,6 +92,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "model"))
 import numerics  # noqa: E402  (the whole loop deck's transient settings)
+import mismatch  # noqa: E402  (delvtrand on every FinFET line)
 
 RUN = os.environ["SIGNOFF_DIR"]
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -266,29 +266,13 @@ def up_width(w, k):
     return f - r
 
 
-DEVICE = re.compile(r"^\s*N\S*\s.*\b(?:nmos|pmos)_lvt\b", re.IGNORECASE)
-
-
 def mismatch_netlist(seed):
     """A copy of the netlist with delvtrand on every FinFET line: a normal draw of sigma
     sigvt1 / sqrt(nfin * l / 20n) (the device's own area), seeded by numpy. Returns the path."""
-    rng = np.random.default_rng(1000 + seed)
-    out, n = [], 0
-    for line in open(NETLIST).read().splitlines():
-        if DEVICE.match(line):
-            nfin = re.search(r"\bnfin\s*=\s*([0-9.]+)", line, re.IGNORECASE)
-            ln = re.search(r"\bl\s*=\s*([0-9.]+)n\b", line, re.IGNORECASE)
-            if not nfin or not ln:
-                raise BenchError(f"device line without nfin= or l= (in nm): {line}")
-            sigma = SIGVT1 / np.sqrt(float(nfin.group(1)) * float(ln.group(1)) / 20.0)
-            line += f" delvtrand={rng.normal(0.0, sigma):.6f}"
-            n += 1
-        out.append(line)
-    if n == 0:
-        raise BenchError("no FinFET line in the netlist")
+    text, _ = mismatch.with_delvtrand(open(NETLIST).read(), np.random.default_rng(1000 + seed), SIGVT1)
     path = os.path.join(RUN, f"mc{seed:02d}_cells.spice")
     with open(path, "w") as f:
-        f.write("\n".join(out) + "\n")
+        f.write(text)
     return path
 
 

@@ -12,18 +12,20 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import dcolib  # noqa: E402
+import reference  # noqa: E402
 import mismatch  # noqa: E402
 
 N_SEEDS = 20              # mismatch seeds: numpy default_rng(SEED_BASE + k), the same at every corner
 SEED_BASE = 3000
 MISMATCH_CELLS = ("dco_core", "dco_bank", "outbuf")
 PERIODS = 20              # settled periods read: one whole divider cycle at N = 20
-T_SETTLE = 1.5e-9         # the read starts here, about five periods after the ring starts
+T_SETTLE = 0.8e-9         # the read starts here, about 0.35 ns (two periods) after the ring's first edge:
+                          # at tt (no mismatch, 8 ns run) the first period at out and clk_out already read
+                          # within the steady ones' spread (out 49.8..50.3 %, clk_out 50.5..51.1 %)
 PERIOD_SPREAD = 0.25      # a period further than this from the median is a missing edge or a runt
 WORKERS = 2               # ngspice runs side by side, one thread each
-REF_EDGE = 25e-12         # the reference source's 0..100 % edges
-REF_RESISTANCE = 100      # ohm: the reference tree's driver in front of refbuf
-T_REF_CLEAR, T_EN, T_START = 50e-12, 300e-12, 500e-12   # ref pulse clears enr, en rises, ref starts the ring
+T_REF_CLEAR, T_EN, T_START = 20e-12, 250e-12, 400e-12   # ref rise that clears enr, en rises, ref starts the ring
+CLEAR_HIGH = 130e-12      # the clearing pulse's length (dcolib's restart: ref high 20..150 ps with en low)
 
 T_BENCH = time.monotonic()
 
@@ -52,45 +54,44 @@ def duty(t, v, level, t_from=0.0, periods=PERIODS):
 
 
 def ref_pwl(tstop, tref):
-    """The reference source: a pulse that clears the enable flop, then a 50 % clock from T_START."""
-    edges = [(T_REF_CLEAR, 1), (T_REF_CLEAR + 150e-12, 0)]
-    t = T_START
-    while t < tstop:
-        edges += [(t, 1), (t + tref / 2, 0)]
-        t += tref
-    pts = ["0 0"]
-    for te, lv in edges:
-        pts += [f"{te - REF_EDGE / 2:.6e} {{vdd*{1 - lv}}}", f"{te + REF_EDGE / 2:.6e} {{vdd*{lv}}}"]
-    return "pwl(" + " ".join(pts) + ")", [te for te, lv in edges[2:] if lv]
+    """The reference source (model/reference.py: its ramp-long edges, its 50 % clock): a pulse with en
+    low that clears the enable flop, then the clock from T_START. Returns the PWL and the clock's rises."""
+    rises = [T_START + k * tref for k in range(int((tstop - T_START) / tref) + 1)]
+    r = reference.RAMP / 2
+    clear = [f"{T_REF_CLEAR - r:.6e} 0", f"{T_REF_CLEAR + r:.6e} {{vdd}}",
+             f"{T_REF_CLEAR + CLEAR_HIGH - r:.6e} {{vdd}}", f"{T_REF_CLEAR + CLEAR_HIGH + r:.6e} 0"]
+    clock = reference.clock_pwl(rises, tref).split(" ", 2)[2]     # its points after "0 0"
+    return "pwl(0 0 " + " ".join(clear) + " " + clock + ")", rises
 
 
 def seed_deck(header, netlist, c_code, f_code, n_ratio, tstop, tref, numerics, maxstep, title):
-    """The DCO at (c_code, f_code), its loads as in cells/beglo.sp, ref through refbuf."""
+    """The DCO at (c_code, f_code) with its loads as in cells/beglo.sp (divider at n_ratio, outbuf into
+    the 100 fF spine, route wires); ref from model/reference.py's source through refbuf, as in the top."""
     ref, rises = ref_pwl(tstop, tref)
     bit = lambda code, k: "{vdd}" if (code >> k) & 1 else "0"
     lines = [f"* {title}", f".include {header}", f".include {netlist}",
              f".include {ROOT / 'cells' / 'dco.sp'}", f".include {ROOT / 'cells' / 'div.sp'}",
              "Vdd vdd 0 {vdd}", "Vss vss 0 0",
-             "* reference source with 25 ps edges behind 100 ohm and its route, then refbuf",
-             f"Vrefsrc refsrc 0 {ref}", f"Rref refsrc refin {REF_RESISTANCE}",
-             "Cwrefin refin vss {1f*cspread}",
-             "Xrb vdd vss refin ref refbuf",
+             "* the reference: the clock tree's source (model/reference.py), then refbuf as in cells/beglo.sp",
+             f"Vrefsrc ref_source 0 {ref}", *reference.source_lines("ref_source", "ref"),
+             *reference.buffer_lines("ref", "ref_buffered", vdd="vdd", vss="vss"),
              "Ven en 0 pwl(0 0 " + f"{T_EN - 5e-12:.4e} 0 {T_EN + 5e-12:.4e} {{vdd}})",
              *[f"Vc{k} c{k} 0 {bit(c_code, k)}" for k in range(6)],
              *[f"Vf{k} f{k} 0 {bit(f_code, k)}" for k in range(8)],
              "Vk kick 0 0",
              *[f"Vn{k} n{k} 0 {bit(n_ratio, k)}" for k in range(5)],
              "* the top's blocks on out: DCO, divider, output buffer into the spine",
-             "Xdco vdd vss en ref c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 kick out enr dco",
+             "Xdco vdd vss en ref_buffered c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 kick out enr dco",
              "Xdiv vdd vss out enr n4 n3 n2 n1 n0 fb div",
              "Xbuf vdd vss out clk_out outbuf",
              "Cspine clk_out vss {100f*cspread}",
              "* route wires between blocks (cells/beglo.sp)",
-             *[f"Cw{n} {n} vss {{1f*cspread}}" for n in ("out", "ref", "fb", "kick", "enr")],
-             *numerics.breakpoints(rises, tstop),
+             *[f"Cw{n} {n} vss {{1f*cspread}}" for n in ("out", "ref_buffered", "fb", "kick", "enr")],
+             "* the loop deck's breakpoints, at the buffered reference's edges",
+             *numerics.breakpoints([t + reference.DELAY for t in rises], tstop),
              f".options {numerics.OPTIONS}",
              f".tran {maxstep / 4:.3e} {tstop:.4e} 0 {maxstep:.3e} uic",
-             ".save v(out) v(clk_out) v(ref) v(enr) v(fb) v(xbuf.o1) v(xbuf.o2) v(xbuf.o3) v(xdco.xcore.t1)",
+             ".save v(out) v(clk_out) v(ref_buffered) v(enr) v(fb) v(xbuf.o1) v(xbuf.o2) v(xbuf.o3) v(xdco.xcore.t1)",
              ".end"]
     return "\n".join(lines) + "\n"
 
@@ -109,6 +110,51 @@ def read_seed(vec, vdd, tstop):
     return res
 
 
+def band_ends(header, netlist, folder, bands, vdd, pool, numerics, search, tref):
+    """Periods at f = 0 and 255 of each band, the bands split over two decks side by side, at the
+    loop deck's numerics with the search's loads (model/search.py)."""
+    def read(part):
+        codes = [(c, f, 0) for c in part for f in (0, 255)]
+        w = dcolib.plan([codes[0]] + codes, lambda c, f, k: 1.6 * dcolib.est_period(c, f, k))
+        rises = [tref / 2 + dcolib.T_BUFFER + k * tref for k in range(int(w[-1][4] / tref) + 2)]
+        text = dcolib.deck(str(header), str(netlist), w, maxstep=numerics.MAXSTEP, title=f"duty bands {part[0]}..{part[-1]}",
+                           options=numerics.OPTIONS, cload=search.CLOAD,
+                           extra=search.LOADS + numerics.breakpoints(rises, w[-1][4]))
+        p = dcolib.periods(dcolib.run(text, str(folder), f"bands{part[0]}_{part[-1]}"), w, vdd)[1:]
+        return {c: (p[2 * j], p[2 * j + 1]) for j, c in enumerate(part)}
+
+    half = (len(bands) + 1) // 2
+    parts = [bands[:half], bands[half:]] if len(bands) > 1 else [bands]
+    ends = {}
+    for part in pool.map(read, parts):
+        ends.update(part)
+    return ends
+
+
+def code_for(header, netlist, folder, vdd, pool, numerics, search, f_target, tref):
+    """The band that holds f_target nearest its middle code, around the tt estimate (widened towards
+    the target until one holds it), and the fine code from the line through its two ends."""
+    pt = 1 / f_target
+    c_est = min(range(64), key=lambda c: abs(dcolib.est_period(c, 128, 0) - pt))
+    lo, hi, ends = max(c_est - 3, 0), min(c_est + 3, 63), {}
+    while True:
+        todo = [c for c in range(lo, hi + 1) if c not in ends]
+        log(f"band ends of c = {todo[0]}..{todo[-1]}")
+        ends.update(band_ends(header, netlist, folder, todo, vdd, pool, numerics, search, tref))
+        held = [(abs((p0 - pt) / (p0 - p255) * 255 - 127.5), c) for c, (p0, p255) in ends.items()
+                if p255 <= pt <= p0]
+        if held:
+            c_code = min(held)[1]
+            p0, p255 = ends[c_code]
+            return c_code, int(round((p0 - pt) / (p0 - p255) * 255))
+        if all(p0 < pt for p0, _ in ends.values()) and lo > 0:
+            lo, hi = max(lo - 6, 0), lo - 1
+        elif all(p255 > pt for _, p255 in ends.values()) and hi < 63:
+            lo, hi = hi + 1, min(hi + 6, 63)
+        else:
+            raise RuntimeError(f"no band of {min(ends)}..{max(ends)} holds {f_target / 1e9:.2f} GHz")
+
+
 def main():
     import deck
     import numerics
@@ -118,16 +164,24 @@ def main():
     vdd, sigvt1 = c["vdd"], float(os.environ["SIGNOFF_SIGVT1"])
     log(f"corner {c['corner']}, run folder {folder}")
 
+    pool = ThreadPoolExecutor(WORKERS)
+    try:
+        run_all(c, folder, header, netlist, vdd, sigvt1, pool, deck, numerics, search)
+    finally:
+        pool.shutdown(cancel_futures=True)
+
+
+def run_all(c, folder, header, netlist, vdd, sigvt1, pool, deck, numerics, search):
+    """The code search and the seed runs; prints the figures."""
     # find the 5 GHz code at the loop deck's numerics
-    points = search.dco_search(header, netlist, folder, vdd)
-    c_code, f_code = points["c5"], int(np.clip(round(points["f5"]), 0, 255))
-    log(f"5 GHz code c = {c_code}, f = {f_code} (line {points['f5']:.2f})")
+    c_code, f_code = code_for(header, netlist, folder, vdd, pool, numerics, search, deck.F_TARGET, deck.TREF)
+    log(f"5 GHz code c = {c_code}, f = {f_code}")
 
     # write one netlist a seed: delvtrand on dco_core, dco_bank and outbuf
     text = Path(netlist).read_text()
     work = folder / "duty"
     work.mkdir(exist_ok=True)
-    lists = {"nom": netlist}
+    lists = {}
     for k in range(N_SEEDS):
         mc, n = mismatch.with_delvtrand(text, np.random.default_rng(SEED_BASE + k), sigvt1, MISMATCH_CELLS)
         lists[k] = work / f"seed{k:02d}_cells.spice"
@@ -138,7 +192,7 @@ def main():
     tstop = T_SETTLE + (PERIODS + 2.5) / deck.F_TARGET
 
     def one(key):
-        name = "nom" if key == "nom" else f"seed{key:02d}"
+        name = f"seed{key:02d}"
         text = seed_deck(header, lists[key], c_code, f_code, deck.N_RATIO, tstop, deck.TREF, numerics,
                          numerics.MAXSTEP, f"duty bench, {name}")
         vec = dcolib.run(text, str(work), name)
@@ -147,13 +201,8 @@ def main():
             f"o2 {r['o2']:.2f}, o3 {r['o3']:.2f}), {r['f_ghz']:.4f} GHz")
         return r
 
-    pool = ThreadPoolExecutor(WORKERS)
     runs = {key: pool.submit(one, key) for key in lists}
-    try:
-        res = {key: run.result() for key, run in runs.items()}
-    finally:
-        pool.shutdown(cancel_futures=True)
-    nom = res.pop("nom")
+    res = {key: run.result() for key, run in runs.items()}
     if len(res) != N_SEEDS:
         raise RuntimeError(f"{len(res)} seeds read of {N_SEEDS}")
     d = np.array([r["clk_out"] for r in res.values()])
@@ -161,8 +210,7 @@ def main():
     f = np.array([r["f_ghz"] for r in res.values()])
     figures = {"duty_min_pct": d.min(), "duty_max_pct": d.max(), "duty_mean_pct": d.mean(),
                "duty_sigma_pct": d.std(ddof=1), "out_duty_min_pct": o.min(), "out_duty_max_pct": o.max(),
-               "out_duty_mean_pct": o.mean(), "duty_nom_pct": nom["clk_out"], "out_duty_nom_pct": nom["out"],
-               "f_min_ghz": f.min(), "f_max_ghz": f.max(), "code_c": c_code, "code_f": f_code, "seeds": len(res)}
+               "out_duty_mean_pct": o.mean(), "f_min_ghz": f.min(), "f_max_ghz": f.max(), "code_c": c_code, "code_f": f_code, "seeds": len(res)}
     for k, v in figures.items():
         print(f"{k} = {v:.4f}" if isinstance(v, float) else f"{k} = {v}")
 

@@ -661,3 +661,12 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   so the run is not a clean measure). Reverted: the sign-off is again that of commit 7332f89. Not
   fixed: tloop's 75 and loop's 35 need less work at the peak (the model bench's noise worker, pn's
   second transient) or a shorter tloop.
+- **Duty at clk_out fell to 43.5 % at ss_hot over mismatch** (the duty bench's first runs, signoff sim
+  here, 20 seeds: tt 48.7..51.9 %, ss_hot 43.5..50.6, ss_cold 45.9..51.1, ff_cold 50.0..51.7, ff_hot
+  49.0..51.7, against 45..55 and the budget's 46..54). Cause: outbuf's last stage (P 54 / N 46 into the
+  100 fF spine) had edges too long for the 100 ps half period at ss, so it cut a short half further:
+  it took 0.7..2.9 % off the duty, more the longer o3 stayed high, on top of the DCO's own out at
+  46.8..50.2 % there (mean 48.4; 47.9 at ss_cold). Fix: outbuf's stages 2..4 at 5, 18 and P 84 / N 66
+  fins (were 4, 14, 54/46); stage 1, the DCO's load, unchanged. The bench then read 47.0..52.5 % at
+  ss_hot, 47.3..51.9 at ss_cold and 50.3..52.1 at ff_cold (signoff sim runs here); a chain of 6, 24,
+  112/88 read 47.3..52.6 at ss_hot, no better for its size.

@@ -6,7 +6,8 @@
 * short against the 100 ps half period, or a short half is cut further and the DCO's own duty
 * spread is amplified. With fins 4, 14, 54/46 (50 ps edges at ss_hot) the duty bench read 43.5 % at
 * ss_hot over mismatch (the stage into the spine took 0.7..2.9 % off, more the longer o3's high);
-* with 5, 18, 84/66 it reads 47.0..52.5 % at ss_hot, 47.3..51.9 at ss_cold and 50.3..52.1 at ff_cold
+* with 5, 18, 84/66 it reads 47.0..52.5 % at ss_hot, 47.3..51.9 at ss_cold, 50.3..52.1 at ff_cold,
+* 49.4..52.5 at tt and 49.5..52.2 at ff_hot
 * (signoff sim of bench duty, 20 seeds, 2026-12-24). P 84 / N 66 lifts the ss corners, where the
 * DCO's out itself sits at 47.9..48.4 % mean, by as much as ff_cold rises.
 *

@@ -204,7 +204,8 @@ ref from the reference source through refbuf. Twenty fixed seeds of threshold mi
 every device of dco_core, dco_bank and outbuf, sigvt1/sqrt(nfin x L/20n)); the duty at clk_out is read
 from the vdd/2 crossings over 20 settled periods, untrimmed, and the DCO's own duty at out beside it.
 The signoff sim runs of this bench here (2026-12-24) read, at clk_out over the seeds:
-47.0..52.5 % at ss_hot, 47.3..51.9 at ss_cold, 50.3..52.1 at ff_cold (the DCO's out 46.6..50.7 %),
+49.4..52.5 % at tt, 47.0..52.5 at ss_hot, 47.3..51.9 at ss_cold, 50.3..52.1 at ff_cold and
+49.5..52.2 at ff_hot (the DCO's out 46.6..50.7 %),
 against 45..55 (budget 46..54). The sign-off run's figures are in the results table below.
 
 ## Detector and divider

@@ -668,5 +668,6 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   it took 0.7..2.9 % off the duty, more the longer o3 stayed high, on top of the DCO's own out at
   46.8..50.2 % there (mean 48.4; 47.9 at ss_cold). Fix: outbuf's stages 2..4 at 5, 18 and P 84 / N 66
   fins (were 4, 14, 54/46); stage 1, the DCO's load, unchanged. The bench then read 47.0..52.5 % at
-  ss_hot, 47.3..51.9 at ss_cold and 50.3..52.1 at ff_cold (signoff sim runs here); a chain of 6, 24,
+  ss_hot, 47.3..51.9 at ss_cold, 50.3..52.1 at ff_cold, 49.4..52.5 at tt and 49.5..52.2 at ff_hot
+  (signoff sim runs here); a chain of 6, 24,
   112/88 read 47.3..52.6 at ss_hot, no better for its size.

@@ -1,4 +1,5 @@
-# BEGLO: make test (the test command), make signoff (the sign-off run), make cosim, make va, make plots.
+# BEGLO: make test (the test command), make signoff (the sign-off run), make cosim, make va, make plots,
+# make flow (the logic's OpenROAD flow).
 SHELL := /bin/bash
 PYTHON ?= python3
 
@@ -35,6 +36,16 @@ reset-sweep: deps va
 	@fail=0; for c in $(or $(CORNER),tt ss_hot ss_cold ff_cold ff_hot); do \
 	  $(PYTHON) model/reset_sweep.py --corner $$c --dir build/reset_sweep/$$c || fail=1; \
 	done; exit $$fail
+
+# The logic's OpenROAD flow (asap7) and its figures (bench flow); FLOW_CORES=3 make flow on a shared
+# machine. The routed picture: make flow-png after it.
+.PHONY: flow flow-png
+flow:
+	bash flow/run.sh
+
+flow-png:
+	$${PYTHON_EXE:?PYTHON_EXE (Python with klayout) is not set} flow/routed_png.py \
+	  build/flow/orfs/results/asap7/beglo_ctrl/base/6_final.gds doc/flow_routed.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,13 @@
+# Post-tree timing repair
+# Repair hold, then setup, on the built tree in the global route step's fresh session
+# (PRE_GLOBAL_ROUTE_TCL; SKIP_CTS_REPAIR_TIMING = 1 leaves the tree step's own call out). In the
+# tree step's session, hold repair stalled 0.4 ps short on one endpoint until it ran out of buffers
+# (RSZ-0060), whatever the call; on the same tree read back from its database it met its margin.
+set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+set margins [list -setup_margin $::env(SETUP_SLACK_MARGIN) -hold_margin $::env(HOLD_SLACK_MARGIN)]
+repair_timing -hold {*}$margins -verbose
+repair_timing -setup {*}$margins -verbose
+# Legalise what the repair moved
+detailed_placement
+check_placement -verbose

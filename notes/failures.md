@@ -661,3 +661,28 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   so the run is not a clean measure). Reverted: the sign-off is again that of commit 7332f89. Not
   fixed: tloop's 75 and loop's 35 need less work at the peak (the model bench's noise worker, pn's
   second transient) or a shorter tloop.
+
+## Logic flow (flow/, ORFS asap7, by hand with FLOW_CORES=3, 2026-12-24)
+- **The logic missed setup at the slow corner by 31.36 ps** (two runs, regular-threshold cells):
+  dec's path, ref fall + 60.7 ps to f[6] at the next rise, about 50 cells deep in half a period;
+  repair_timing after the tree and after global routing left 8 endpoints short of its margin.
+  Cause: the kit's default regular-threshold cells at SS, 0.63 V, 100 C. Fix: the kit's
+  low-threshold cells (ASAP7_USE_VT = LVT), as the IP's transistors are; setup then needed no repair.
+- **ABC mapped with no delay target.** Cause: ORFS takes ABC's target from a literal `-period` in
+  the SDC, and this SDC writes `-period $period`, so clock_period.txt was empty. Fix:
+  ABC_CLOCK_PERIOD_IN_PS = 1800 (dec's half-period path); the mapping and the slack did not move
+  (the speed script), so it was not the setup miss's cause.
+- **Synthesis stopped at STA-0453 with the low-threshold cells.** Cause: the SDC named the driving
+  cell BUFx2_ASAP7_75t_R, which the LVT Liberty does not hold. Fix: the SDC takes the BUFx2 of
+  whichever library is loaded.
+- **Hold repair after the tree ran out of buffers (RSZ-0060)** with the low-threshold cells: one
+  endpoint (bov_c[5], a bus input to a register) stayed 0.4 ps short while 576 buffers went in, with
+  a hold margin of 70 or 65 ps, in the flow's one call, in a setup call, and in a hold-only call
+  without -repair_tns, all in the tree step's session. The same hold call on the tree read back
+  from 4_cts.odb met its 65 ps margin with 497 buffers (1 and 3 threads). Cause: not found; some
+  state of the tree step's session. Fix: SKIP_CTS_REPAIR_TIMING = 1 and the repair, hold then
+  setup, at the start of the global route step (flow/tree_repair.tcl), which loads the tree afresh.
+- **The report reader failed on a good report ("corner fast's power has no Total line").** Cause:
+  report_checks' paths in 6_finish.rpt carry "Corner:" lines too, which it took for power tables.
+  Fix: it reads only the "finish report_power" section. Found on a probe with tight limits:
+  report_check_types prints a fanout slack of -1 blank, which the reader now takes (tests/test_flow.py).

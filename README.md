@@ -100,8 +100,12 @@ other benches niced failed its own CI run and was reverted, so the sign-off is t
   and no loss of lock at ss_hot, ss_cold and ff_hot; at tt and ff_cold the cold start learned no
   band step and the first carry's default step (109 codes against 184..187) lost lock, rows
   ramp_carries and ramp_lol pending with band_step_default (signoff sim runs here, datasheet).
+- The logic's flow (bench flow, ORFS asap7, low-threshold cells, 250 MHz, slow and fast corners with
+  a 5 % derate): setup slack 166.75 ps, hold slack 59.45 ps, no DRC, slew, capacitance or fanout
+  violation (signoff sim here, 2026-12-24; datasheet, Logic layout). Its power at the flow's default
+  activity, 0.80 mW, is no workload's; no LVS (the flow's `make lvs` fails as installed).
 - Still open, each with its reason in `signoff/pending`: jitter, tloop_settle_agree, the duty bench,
-  the logic's flow, glitch-free band changes (D7, R4), even coarse steps (R3), the DCO's fine-step
+  glitch-free band changes (D7, R4), even coarse steps (R3), the DCO's fine-step
   ratio and restart share, the transistor restart bench (D4), and the logic's default band step.
 
 Plots (each made by a committed script, from the run named in its title):

@@ -252,6 +252,41 @@ about 1.6 ps every 5..7 cycles, and where they fall against the step moves the s
 two. Over three steps the mean settling times agreed within 6.6 % at tt, 1.7 % at ss_hot, 11.9 % at
 ss_cold and 2.4 % at ff_hot. The sign-off run's figures are in the table under Results.
 
+## Logic layout
+
+beglo_ctrl laid out by the kit's stock OpenROAD-flow-scripts (platform asap7; `make flow`, bench
+`flow`: flow/run.sh, flow/config.mk, flow/constraint.sdc). Synthesis at the slow Liberty corner; the
+flow repairs and times both of its corners, slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 0 C), at
+250 MHz with a 5 % derate, early and late, and 20 ps of clock uncertainty. dec arrives 60.7 ps after
+the ref fall (uo_latch's clock-to-output at ss_hot, flow/dec_tcq.py) and is read at the next rise;
+the register bus arrives within half a period after the rise and may change at the rise; the outputs
+settle within three quarters of a period. The cells are the kit's low-threshold ones, as the IP's
+transistors are: with the regular ones, dec's half-period path missed setup by 31.4 ps at the slow
+corner (notes/failures.md).
+
+Run: `FLOW_CORES=3 signoff sim signoff/beglo.toml flow --out build/sim_flow` here, 2026-12-24,
+commit 1019079 with the bench entry of commit 3790304; 5.0 minutes wall time on 3 cores.
+
+| figure | value | budget |
+|---|---|---|
+| setup slack, worst of slow and fast | 166.75 ps (slow) | >= 50 ps (row flow_setup: >= 0) |
+| hold slack, worst of slow and fast | 59.45 ps (fast; 139.63 at slow) | >= 50 ps (row flow_hold: >= 0) |
+| DRC violations after detailed routing | 0 | 0 |
+| slew, capacitance and fanout violators, worse corner | 0 | 0 |
+| power at 250 MHz, the flow's default activity | 0.797 mW (fast; 0.538 at slow) | logic <= 0.2 mW: not met |
+| core, cells | core 723 um^2 (floorplan at 40 %); cells 363 um^2 (50 %), 203 registers | |
+| shortest clock period (slow corner) | 3570 ps (280 MHz) | 4000 ps |
+
+The power is report_power's at the flow's default switching activity on every input and register,
+not a simulated workload of the loop, so it says little of the logic's power in lock, where most
+registers hold; no workload has been run. The flow's `make lvs` fails as installed, so there is no
+LVS check of the layout. The flow's own DRC is that of its detailed router; no DRC deck has been
+run on the GDS.
+
+![routed beglo_ctrl, metals M1 to M7](flow_routed.png)
+
+doc/flow_routed.png: the metals of the same run's GDS, drawn by flow/routed_png.py.
+
 ## Power by block, jitter by source and figure of merit (5 GHz, tt)
 
 The power of each block comes from bench tloop at tt, over the whole transistor loop's lock window;
@@ -338,6 +373,7 @@ Figures from the sign-off run of commit 7332f89 on a clean clone (.ci/run here, 
 
 ## Not yet built
 
-The duty bench over mismatch, the logic's flow, glitch-free band changes (D7, R4: the band bench
-runs and misses), a default band step from the measured table (the ramp's loss of lock at tt and
-ff_cold), even coarse steps (R3). `signoff/pending` lists each with its reason.
+The duty bench over mismatch, glitch-free band changes (D7, R4: the band bench runs and misses), a
+default band step from the measured table (the ramp's loss of lock at tt and ff_cold), even coarse
+steps (R3). `signoff/pending` lists each with its reason. The logic's power on a simulated workload
+(the flow's figure is at its default activity; see Logic layout).

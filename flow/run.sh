@@ -20,9 +20,14 @@ cores="${FLOW_CORES:-$(nproc)}"
 log="$WORK/flow.log"
 t0=$(date +%s)
 echo "flow: ORFS asap7 beglo_ctrl, NUM_CORES=$cores, build in $WORK (log $log)" >&2
-# run every step to the final report; show the log's tail where one fails
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$WORK" \
-     NUM_CORES="$cores" finish > "$log" 2>&1; then
+# run every step to the final report, naming each step as it starts; show the log's tail where one fails
+set +e
+make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$WORK" NUM_CORES="$cores" \
+  finish 2>&1 | tee "$log" | { grep --line-buffered -E '^Running [^ ]+\.tcl, stage' || true; } \
+  | sed -u "s/^/flow: /" >&2
+rc=${PIPESTATUS[0]}
+set -e
+if [ "$rc" -ne 0 ]; then
   tail -40 "$log" >&2
   echo "flow: an ORFS step failed after $(( $(date +%s) - t0 )) s (see $log)" >&2
   exit 1

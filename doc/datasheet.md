@@ -287,6 +287,11 @@ run on the GDS.
 
 doc/flow_routed.png: the metals of the same run's GDS, drawn by flow/routed_png.py.
 
+Planted fault tests/faults/flow_regular_vt.patch (the flow left on the kit's regular-threshold
+cells): in `signoff run` of the fault alone here (2026-12-24, FLOW_CORES=3) the patched copy's flow
+completed in 341 s and printed setup_slack_ps = -28.78, failing row flow_setup by its value. That
+run was stopped during its clean baseline, which ran every spec bench, so it printed no verdict.
+
 ## Power by block, jitter by source and figure of merit (5 GHz, tt)
 
 The power of each block comes from bench tloop at tt, over the whole transistor loop's lock window;

@@ -696,3 +696,10 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   report_checks' paths in 6_finish.rpt carry "Corner:" lines too, which it took for power tables.
   Fix: it reads only the "finish report_power" section. Found on a probe with tight limits:
   report_check_types prints a fanout slack of -1 blank, which the reader now takes (tests/test_flow.py).
+- **tloop at a 4 ps largest step ran no faster** (a try for CI's time, not kept): the whole transistor
+  deck of bench tloop at tt with maxstep numerics.MAXSTEP (4 ps) and with numerics.FINE_STEP (1 ps),
+  signoff sim runs here side by side from 15:39 (2026-12-24, refbuf in, other benches beside them at a
+  load of 2..9): both searches took 5.6 minutes and both ngspice runs were still going after 75
+  minutes, when they were stopped for the CI run (no figures). Cause: the ring's edges, not the cap,
+  set ngspice's step through most of the deck, so the cap barely moves the run's time. tloop keeps
+  the 1 ps step; its time on CI goes with the priority it now runs at (nice -5, a core of its own).

@@ -299,6 +299,12 @@ def main():
     pool = ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork"))
     noise = pool.submit(ring_w_ps, a, header, netlist, folder, vdd, points)
     det = blocks.detector(folder / "detector", header, netlist, vdd)
+    # take the reference buffer's delay from the DCO's fine run at this corner (ref through refbuf);
+    # the detector's deck drives the PFD without the buffer
+    if "ref_delay" not in points:
+        raise BenchError("the point set holds no reference buffer delay (ref_delay): measure the DCO again")
+    det["ref_delay_ps"] = points["ref_delay"] * 1e12
+    emit("ref_delay_ps", det["ref_delay_ps"])
     swaps = blocks.swaps(det)
     d0_ps = (points["tstart"] + points["div_latency"]) * 1e12
     for k in ("m_ps", "t_rst_ps", "dec_tcq_ps"):

@@ -703,3 +703,13 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   minutes, when they were stopped for the CI run (no figures). Cause: the ring's edges, not the cap,
   set ngspice's step through most of the deck, so the cap barely moves the run's time. tloop keeps
   the 1 ps step; its time on CI goes with the priority it now runs at (nice -5, a core of its own).
+- **The model bench stopped at every corner in the clean-clone CI run of commit 3da01f9** (2026-12-24,
+  stopped by hand at 35 minutes, no verdict): blocks.swaps named the reference buffer's behavioural
+  delay from the detector's figures (ref_delay_ps), which the detector's deck never measures (it drives
+  the PFD without the buffer), so each run ended in a KeyError after its detector sweep (7..8 minutes
+  in). The branch that put refbuf in every deck had been checked with pytest's fixed detector figures
+  (tests/cases/detector_tt.json holds the key) and with no model bench run. Fix: the bench takes the
+  delay from the DCO's fine run at the corner (points' ref_delay, ref through refbuf) and prints it;
+  a point set without it fails the bench. signoff sim of bench model at tt then ran whole (473 s,
+  its one miss the ramp's at tt, pending as before). Until the stop the run read dco 3.9..4.9 minutes
+  a run (ten runs), loop 20.0..27.6 a corner, duty 1.8..2.3, pn 4.9, at a load near 8.

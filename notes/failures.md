@@ -711,5 +711,6 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   (tests/cases/detector_tt.json holds the key) and with no model bench run. Fix: the bench takes the
   delay from the DCO's fine run at the corner (points' ref_delay, ref through refbuf) and prints it;
   a point set without it fails the bench. signoff sim of bench model at tt then ran whole (473 s,
-  its one miss the ramp's at tt, pending as before). Until the stop the run read dco 3.9..4.9 minutes
-  a run (ten runs), loop 20.0..27.6 a corner, duty 1.8..2.3, pn 4.9, at a load near 8.
+  its one miss the ramp's at tt, pending as before). Until the stop the run's whole benches took: dco
+  3.9..4.9 minutes a run (all ten), loop 26.1 at ss_hot and 27.6 at ff_hot (the other three still
+  going), duty 1.8 at ss_hot and 2.3 at tt, pn 4.9, at a load near 8.

@@ -713,4 +713,4 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   a point set without it fails the bench. signoff sim of bench model at tt then ran whole (473 s,
   its one miss the ramp's at tt, pending as before). Until the stop the run's whole benches took: dco
   3.9..4.9 minutes a run (all ten), loop 26.1 at ss_hot and 27.6 at ff_hot (the other three still
-  going), duty 1.8 at ss_hot and 2.3 at tt, pn 4.9, at a load near 8.
+  going), pn 4.9, at a load near 8 (the duty runs had just begun).

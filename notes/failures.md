@@ -716,7 +716,7 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   going), pn 4.9, at a load near 8 (the duty runs had just begun).
 - **The logic's power is over its 0.2 mW budget at the flow's default activity**: 0.797 mW at the fast
   corner and 0.538 at the slow one (bench flow, signoff sim here, 2026-12-24; report_power with every
-  input and register at the flow's default switching activity, the clock tree included). Cause: not
-  found on a workload; the figure assumes activity on every register each cycle, while in lock most of
+  input and register at the flow's default switching activity, the clock tree included). Cause: the
+  figure is the default activity's, not a workload's; in lock most of
   the logic holds. Not fixed: the power from a simulated workload (the logic bench's activity in lock
   read into the flow's report_power) is not built; listed in signoff/pending.

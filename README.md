@@ -236,6 +236,17 @@ Figures from the sign-off run of commit 7332f89 on a clean clone (.ci/run here, 
     running ring at the 5.0 and 2.5 GHz bands and the tap wraps 7/8, 15/16, 31/32, and prints the
     edges lost, extra or runt (`edge_errors`, row band_edges) and the worst period outside the two
     bands' periods (`period_dev_lsb`, row band_period_dev), design review R4 and D7.
+  - `duty` (every corner): `benches/duty.py` finds the 5 GHz code at the corner, then runs the DCO,
+    the divider and outbuf into the 100 fF spine, ref through refbuf as in the top, over 20 fixed
+    seeds of threshold mismatch (delvtrand on dco_core, dco_bank and outbuf), two ngspice side by
+    side; it prints the worst `duty_min_pct` and `duty_max_pct` at clk_out (rows duty_low,
+    duty_high), their mean and sigma, and the DCO's own duty at out.
+  - `flow` (no corners): `flow/run.sh` runs the kit's OpenROAD-flow-scripts (asap7, low-threshold
+    cells) on beglo_ctrl at 250 MHz, slow and fast Liberty corners with a 5 % derate, dec's arrival
+    from the transistor flop (`flow/dec_tcq.py`); `flow/read_reports.py` prints the worst setup and
+    hold slack, the routed DRC count, the slew, capacitance and fanout violations (rows flow_setup,
+    flow_hold, flow_drc, flow_electrical) and the logic's power. No LVS: the flow's `make lvs` fails
+    as installed.
 - `model/numerics.py` holds the transient settings that every run agreeing with the loop deck uses.
 - `model/phase_model.py` fits the phase-domain DCO and divider (`model/dco_pd.va`, `model/div_pd.va`)
   to a measured point set; `python3 model/phase_model.py --check POINTS.json` is its free-running check.

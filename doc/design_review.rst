@@ -361,7 +361,8 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        1 fF instead of the divider and the output buffer; the DCO's own duty at out was never measured.
      - medium
      - A reference input buffer of kit inverters (cells/refbuf.sp) inside the top, driven in every
-       deck by a source with real edges behind a source resistance; the duty bench loads out as the
+       deck by a source with real edges through the clock tree's last buffer (two kit inverters of
+       one fin, benches/ref_driver.sp) and 1 fF of route; the duty bench loads out as the
        top deck does and reads the DCO's duty beside the output's.
      - Every re-measured row of the sign-off; bench duty (out_duty_*). The dco bench's load on out
        comes with the ring's resize.

@@ -58,7 +58,7 @@ def cold_deck(header, fit_file, n, tstop, maxstep=COLD_MAXSTEP, bp_step=FINE_BP,
     swaps = swaps or MODEL_SWAPS
     # the fine windows where the detector reads the reference: after the buffer's delay
     tdly = re.search(r"\btdly=([0-9.]+)", swaps["refbuf"])
-    delay = float(tdly.group(1)) * 1e-12 if tdly else deck.reference.DELAY
+    delay = deck.reference.DRIVER_DELAY + float(tdly.group(1)) * 1e-12 if tdly else deck.reference.DELAY
     pre = phase_model.load_lines()
     files = [fit_file] + [ROOT / deck.BEHAVIOURAL[b][0] for b in swaps if b in deck.BEHAVIOURAL]
     files += [ROOT / "model" / f"{sub.split()[0]}.sp" for sub in swaps.values() if sub.split()[0] in OWN_PARTS]

@@ -186,8 +186,10 @@ def deck(header, netlist, swaps, includes, writes, tstop, *, shifts=(), lock_ste
     steps timed by the lock flag: tl integrates 1 V a ns while lock is high, and from tl = window +
     j spacing periods (j = 0..count-1) every edge comes (j + 1) ps later. The run stops once tl reaches done_cycles periods and time has passed stop_after
     (ngspice's `stop when`), or at tstop. pre: lines right after the title (model loading); extra:
-    lines before the options (more breakpoints). ref_delay: the reference buffer's delay, where the
-    breakpoint windows sit after the source's edges."""
+    lines before the options (more breakpoints). ref_delay: the delay from the source's edges to the
+    buffered reference's, where the breakpoint windows sit. With refbuf swapped (behavioural) the ref
+    pin takes the PWL itself, its rises reference.DRIVER_DELAY later, in place of the tree's
+    transistor buffer."""
     inc = [f".include {header}"]
     transistor = [b for b in PARENTS if b not in swaps]
     if transistor:
@@ -197,6 +199,9 @@ def deck(header, netlist, swaps, includes, writes, tstop, *, shifts=(), lock_ste
     inc += [f".include {ROOT / 'model' / 'ctrl.sp'}", ".include top.sp"]
     t_first = Timing.at(Timing.first_write)
     rises = ref_rises(tstop, shifts)
+    # the ref pin: the tree's transistor buffer, or the PWL itself where refbuf is behavioural
+    ideal_pin = "refbuf" in swaps
+    lag = reference.DRIVER_DELAY if ideal_pin else 0.0
     window, step_ps, count, spacing = (tuple(lock_step) + (1, 0))[:4] if lock_step else (1e6, 0.0, 1, 0)
     nodes = "ref ref_buffered xtop.fb dec en kick_en lock gear xtop.out xtop.kick f0 f1 f2 f3 f4 f5 f6 f7 c0 c1 c2 c3 c4 c5"
     done = []
@@ -208,11 +213,11 @@ def deck(header, netlist, swaps, includes, writes, tstop, *, shifts=(), lock_ste
              "Vdd vdd 0 pwl(0 0 100p {vdd})",
              "* the reference as the clock tree gives it: refs0, and refs1.. with every edge later by the",
              "* lock-timed steps, through the tree's driver resistance into the top's ref port (refbuf)",
-             f"Vrefs0 refs0 0 {ref_pwl(rises)}",
-             *[f"Vrefs{j} refs{j} 0 {ref_pwl([t + j * step_ps * 1e-12 for t in rises])}" for j in range(1, count + 1)],
+             f"Vrefs0 refs0 0 {ref_pwl([t + lag for t in rises])}",
+             *[f"Vrefs{j} refs{j} 0 {ref_pwl([t + lag + j * step_ps * 1e-12 for t in rises])}" for j in range(1, count + 1)],
              "Bref ref_source 0 V = " + "".join(f"(v(tl) > {(window + j * spacing) * TREF * 1e9:g} ? v(refs{j + 1}) : "
                                          for j in reversed(range(count))) + "v(refs0)" + ")" * count,
-             *reference.source_lines("ref_source", "ref"),
+             *(reference.ideal_lines if ideal_pin else reference.source_lines)("ref_source", "ref"),
              "* the lock clock: ns since the lock flag rose",
              "Btl 0 tl I = v(lock) > {vdd/2} ? 1e9 : 0",
              "Ctl tl 0 1",

@@ -16,6 +16,7 @@ import deck  # noqa: E402
 import figures  # noqa: E402
 import numerics  # noqa: E402
 import phase_model  # noqa: E402
+import reference  # noqa: E402
 import search  # noqa: E402
 from deck import TREF, Timing  # noqa: E402
 
@@ -54,7 +55,7 @@ def deck_text(header, netlist, swaps, fit_file, writes, tstop, **kw):
     pre = phase_model.load_lines() if {"dco", "div"} & set(swaps) else []
     tdly = re.search(r"\btdly=([0-9.]+)", swaps.get("refbuf", ""))
     if tdly:
-        kw["ref_delay"] = float(tdly.group(1)) * 1e-12
+        kw["ref_delay"] = reference.DRIVER_DELAY + float(tdly.group(1)) * 1e-12
     return deck.deck(header, netlist, swaps, swap_files(swaps, fit_file), writes, tstop, pre=pre, **kw)
 
 

@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import deck  # noqa: E402
 import numerics  # noqa: E402
+import reference  # noqa: E402
 import waves  # noqa: E402
 
 FREF = 250e6
@@ -57,6 +58,7 @@ class Fit:
     tq: float
     latency: float
     fb_edge: float
+    ref_offset: float = 0.0   # the ideal reference's rise to the buffered ref's, at the DCO's flop
 
     @property
     def ratio(self):
@@ -102,7 +104,7 @@ class Fit:
         divider's latency is the measured one less its source resistance into fb_load, so that fb
         at the load comes the measured latency after the DCO edge."""
         dlo, dhi = self._fine_offsets()
-        dco = [f"f0={self.f0:.10g}", f"tref={TREF:.10g}", "tref_offset=0", f"tq={self.tq:.6e}",
+        dco = [f"f0={self.f0:.10g}", f"tref={TREF:.10g}", f"tref_offset={self.ref_offset:.6e}", f"tq={self.tq:.6e}",
                f"tstart={self.tstart:.6e}", f"tkick={self.tkick:.6e}"]
         dco += [f"tband{c}={self.tband[c]:.12e}" for c in range(BANDS)]
         dco += [f"lsb{c}={self.lsb[c]:.12e}" for c in range(BANDS)]
@@ -227,10 +229,19 @@ def fit(points) -> Fit:
     if slope >= 0:
         raise PointSetError("the fine run's period does not fall with f")
 
+    # the buffered reference's lag behind the deck's ideal reference: the tree's buffer and refbuf
+    # (a point set without ref_delay comes from a deck without the buffer: no lag)
+    offset = 0.0
+    if "ref_delay" in points:
+        rd = _number(points, "ref_delay")
+        if not 0 < rd < 100e-12:
+            raise PointSetError(f"ref_delay = {rd:.3g} s is not a buffer's delay")
+        offset = reference.DRIVER_DELAY + rd
+
     return Fit(source=points["source"], f0=scalar["f0"], vdd=scalar["vdd"], tband=tband, lsb=lsb,
                bands_given=given, fine_band=fc, fine_lo=min(codes), fine_hi=max(codes),
                fine_slope=float(slope), fine_icpt=float(icpt), tkick=scalar["kick"], tstart=scalar["tstart"],
-               tq=scalar["tq"], latency=scalar["div_latency"], fb_edge=scalar["fb_edge"])
+               tq=scalar["tq"], latency=scalar["div_latency"], fb_edge=scalar["fb_edge"], ref_offset=offset)
 
 
 def _number(points, key):

@@ -1,20 +1,29 @@
 """BEGLO reference source."""
 from __future__ import annotations
 
-# The reference as the chip's clock tree delivers it (design review U6): a PWL with real edges
-# behind the output resistance of the tree's last driver, into the reference buffer (cells/refbuf.sp).
-# EDGE is 10-90 %: 25 ps, the middle of the 20..30 ps a clock tree's maximum transition keeps on
-# 7 nm nets; the PWL's linear ramp from 0 to vdd lasts EDGE / 0.8. OHMS: a few hundred ohm, the
-# order of a small clock buffer's output resistance in this kit.
+from pathlib import Path
+
+# The reference as the chip's clock tree delivers it (design review U6): an ideal PWL with real edges
+# into the tree's last buffer (benches/ref_driver.sp, two kit inverters of one fin, on a supply of its
+# own), then 1 fF of route to the ref pin and the reference buffer (cells/refbuf.sp). EDGE is the
+# PWL's 10-90 %: 25 ps, the middle of the 20..30 ps a clock tree's maximum transition keeps on 7 nm
+# nets; the PWL's linear ramp from 0 to vdd lasts EDGE / 0.8. At the pin the driver gives 23 ps
+# falls and 29 ps rises at tt through its own output resistance. (A 300 ohm resistor from the ideal
+# source, before, left the PWL's edges unchanged at the pin, a 0.05 ps time constant on refbuf's
+# gate, and slowed the loop decks 2..6 times: notes/failures.md.)
 EDGE = 25e-12
 RAMP = EDGE / 0.8
-OHMS = 300
+ROUTE = "1f"
 
-# The buffer's delay (source's mid-swing to the buffered ref's) where a deck must place something
-# before it runs: the breakpoint windows of model/numerics.py. Measured on the whole transistor
-# loop deck at tt (15.8 ps; refbuf as in cells/refbuf.sp, its load in cells/beglo.sp); the windows reach
-# 40 ps before and 120 ps after, so the corners' spread of this delay stays inside them.
-DELAY = 16e-12
+# The delays from the source's mid-swing, measured on the settling run's deck at tt (the tree's
+# buffer into the pin's load, then refbuf as in cells/refbuf.sp with its load in cells/beglo.sp):
+# DRIVER_DELAY to the ref pin, 18.6 ps; DELAY to the buffered ref, 34.3 ps. DELAY places what a deck
+# must place before it runs, the breakpoint windows of model/numerics.py (40 ps before, 120 after),
+# so the corners' spread of these delays stays inside them. A deck with the behavioural reference
+# buffer drives the pin from the PWL itself, DRIVER_DELAY later.
+DRIVER_DELAY = 18.6e-12
+DELAY = 34.3e-12
+DRIVER = Path(__file__).resolve().parents[1] / "benches" / "ref_driver.sp"
 
 
 def clock_pwl(rises, period, ramp=RAMP):
@@ -28,9 +37,16 @@ def clock_pwl(rises, period, ramp=RAMP):
 
 
 def source_lines(source, node):
-    """The source's resistance: from the ideal PWL at node source to node (the top's ref port or
-    the buffer's input)."""
-    return [f"Rref {source} {node} {OHMS}"]
+    """The tree's last buffer: from the ideal PWL at node source to node (the top's ref port or the
+    buffer's input), on its own supply vdd_tree, with the route's capacitance at node."""
+    return [f".include {DRIVER}", "Vtree vdd_tree 0 {vdd}",
+            f"Xtree vdd_tree 0 {source} {node} ref_driver", f"Croute {node} 0 {{{ROUTE}*cspread}}"]
+
+
+def ideal_lines(source, node):
+    """For a deck whose reference buffer is behavioural: node is the PWL at source itself (its rises
+    DRIVER_DELAY later, the deck's), with no driver."""
+    return [f"Vpin {source} {node} 0"]
 
 
 def buffer_lines(node, buffered, vdd="vdd", vss="0"):

@@ -62,9 +62,11 @@ def test_ten_cycle_and_whole_decks_hold_no_behavioural_block(which):
     assert re.search(r"(?m)^\+ .* ctrl$", text)
     assert f".options {numerics.OPTIONS}" in text and "Vbp nbp 0 pwl(" in text
     assert re.search(r"(?m)^\.tran .* uic$", text)
-    # the reference: the ideal source through the tree's resistance into the top; the logic on the
-    # buffered reference, as the DCO's enable flop
-    assert f"Rref ref_source ref {reference.OHMS}" in text and re.search(r"(?m)^Bref ref_source 0 V = ", text)
+    # the reference: the ideal source through the tree's last buffer (transistors, on a supply of its
+    # own) into the top; the logic on the buffered reference, as the DCO's enable flop
+    assert re.search(r"(?m)^Xtree vdd_tree 0 ref_source ref ref_driver$", text) and "Vtree vdd_tree 0 {vdd}" in text
+    assert f".include {reference.DRIVER}" in text and re.search(r"(?m)^Bref ref_source 0 V = ", text)
+    assert "Vpin" not in text
     assert re.search(r"(?m)^Xctl vdd 0 ref_buffered dec ", text)
     assert re.search(r"(?m)^Xtop vdd 0 ref en .* dec clk_out ref_buffered beglo$", text)
     save = next(x for x in text.splitlines() if x.startswith(".save"))
@@ -344,9 +346,11 @@ def test_ten_cycles_need_two_codes_and_a_whole_run():
 def test_three_lock_timed_steps():
     text, _ = loop.locked_deck(H, N, loop.model_swaps(15.8e-12), Path("fit.sp"), deck.resume_writes(53, 150.4), 49e-12,
                                loop.SETTLE_E0_PS, figures.Rules)
-    # the model's deck holds no transistor: no netlist, the buffer's own delay behind the breakpoints
-    assert ".include cells.spice" not in text
-    assert f"{4e-9 / 2 + 15.8e-12 - numerics.BP_BEFORE:.6e}" in next(x for x in text.splitlines() if x.startswith("Vbp "))
+    # the model's deck holds no transistor: no netlist, no tree buffer (the pin takes the PWL, its
+    # rises the tree's delay later), and the tree's and the buffer's delays behind the breakpoints
+    assert ".include cells.spice" not in text and "Xtree" not in text
+    assert re.search(r"(?m)^Vpin ref_source ref 0$", text)
+    assert f"{4e-9 / 2 + reference.DRIVER_DELAY + 15.8e-12 - numerics.BP_BEFORE:.6e}" in next(x for x in text.splitlines() if x.startswith("Vbp "))
     w, a = figures.Rules.window * 4, figures.Rules.after * 4
     bref = next(x for x in text.splitlines() if x.startswith("Bref"))
     assert bref == (f"Bref ref_source 0 V = (v(tl) > {w + 2 * a:g} ? v(refs3) : (v(tl) > {w + a:g} ? v(refs2) : "

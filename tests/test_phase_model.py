@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import phase_model as pm  # noqa: E402
+import reference  # noqa: E402
 
 REAL = ROOT / "tests" / "cases" / "dco_points_tt.json"
 
@@ -186,3 +187,16 @@ def test_restart_lands_fb(tmp_path):
     assert abs(got - want) < 0.2e-12
     assert s_per_ns < 0.1
     assert "timestep too small" not in (tmp_path / "restart.log").read_text()
+
+
+def test_reference_buffer_lag():
+    # a point set without ref_delay (a deck without the buffer) holds the DCO on the ideal reference;
+    # with it, the phase model's reference lags by the tree's buffer and refbuf
+    pts = real_points()
+    assert "tref_offset=0.000000e+00" in " ".join(pm.fit(pts).model_cards())
+    pts["ref_delay"] = 15.4e-12
+    cards = " ".join(pm.fit(pts).model_cards())
+    assert f"tref_offset={reference.DRIVER_DELAY + 15.4e-12:.6e}" in cards
+    pts["ref_delay"] = -1e-12
+    with pytest.raises(pm.PointSetError):
+        pm.fit(pts)

@@ -720,3 +720,30 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   figure is the default activity's, not a workload's; in lock most of
   the logic holds. Not fixed: the power from a simulated workload (the logic bench's activity in lock
   read into the flow's report_power) is not built; listed in signoff/pending.
+
+## Sign-off time with the reference buffer (issue 21's CI, 2026-12-24)
+- **Bench loop passed its 45 minutes at tt, ff_cold and ss_cold** in the clean-clone CI run of commit
+  02467d3 (lost in a machine restart before its verdict; times read from its logs while it ran:
+  search about 6.5 minutes, ten cycles about 14, the settling run past 24). The same bench at tt,
+  signoff sim here on that tree (load 3 of 8): ten cycles 19 minutes, the settling run still going
+  after 35; commit d587d1c, before the reference buffer, at tt beside it: ten cycles 9 minutes, the
+  settling run 7, the whole bench 23. Cause: the reference's source, an ideal PWL through 300 ohm
+  into refbuf's 4 fins, put a 0.05 ps time constant on the ref pin, a stiff node that cost ngspice
+  rejected steps all through the runs: 60 ns of the settling deck at tt ran 148 s with it, 21 s with
+  the resistor at 1 milliohm and 419 s with 5 fF on the pin; at the pin the resistor had changed
+  nothing (edges 25.0 ps 10-90 % with it and without it, refbuf's delay 15.1 ps in both). Fix: the
+  source is the clock tree's last buffer, two kit inverters of one fin on a supply of their own
+  (benches/ref_driver.sp), into 1 fF of route: 24 s for the same 60 ns, edges of 23 ps (fall) and
+  29 ps (rise) at the pin through the driver's own output resistance, the driver's delay 18.6 ps
+  and refbuf's 15.6 (model/reference.py's delays from these). A deck whose refbuf is behavioural
+  (the model's runs) drives the pin from the PWL itself, 18.6 ps later.
+- **The phase-domain DCO restarted on the ideal reference, not the buffered one** (found in the
+  settling run's first comparison at tt: -9.86 ps where the protocol places m + 20 = 24 ps). Cause:
+  model/phase_model.py wrote tref_offset = 0, so dco_pd placed its first edge tstart after the
+  source's ideal rise while the transistor top restarts on the buffered ref, 34.3 ps later at tt
+  (15..16 ps since refbuf went in, with the resistor source). The loop pulled the offset in, so the
+  figures stood (settle_agree 0.0002 % at tt, 3.3 % at ff_cold in those runs), but every settling
+  and model run began off the protocol's start. Fix: the fit's tref_offset is the tree's buffer delay
+  (model/reference.py, tt) plus the point set's ref_delay (refbuf at the corner); at the other
+  corners the tree buffer's own delay differs from tt's by a few ps, which stays in the first
+  comparison.

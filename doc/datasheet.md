@@ -15,6 +15,17 @@ under "Results"; a figure not in that table is named with the run that made it.
 | we, addr[3:0], wdata[7:0], rdata[7:0] | bus | register bus, synchronous to ref |
 | lock, lol | out | lock, loss of lock (sticky) |
 
+### Reference input
+
+ref enters through the reference buffer (cells/refbuf.sp: two kit inverters, 2 and 6 fins), which
+drives ref's 27 fins inside the top (the DCO's enable flop, the detector's input inverter, the
+decision latch's clock) and its route. Every bench deck drives the ref pin as the chip's clock tree
+would: an ideal 250 MHz PWL with 25 ps edges into the tree's last buffer (benches/ref_driver.sp, two
+kit inverters of one fin on the deck's own supply, not part of the IP's power), then 1 fF of route.
+At tt the pin sees 23 ps falls and 29 ps rises (10-90 %) through the driver's own output resistance;
+the driver's delay is 18.6 ps and refbuf's 15.6 ps (settling deck at tt, model/reference.py). The
+reference buffer's power is in the power table below.
+
 ## Registers (rtl/beglo_ctrl.sv)
 
 | addr | name | contents |

@@ -15,7 +15,7 @@ WORK="$OUT/orfs"
 rm -rf "$WORK"
 mkdir -p "$WORK"
 export BEGLO_ROOT="$ROOT"
-# take NUM_CORES from nproc, or from FLOW_CORES where other work shares the machine
+# take NUM_CORES from nproc (1 under signoff, which gives a command bench one thread), or from FLOW_CORES
 cores="${FLOW_CORES:-$(nproc)}"
 log="$WORK/flow.log"
 t0=$(date +%s)

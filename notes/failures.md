@@ -747,3 +747,18 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   (model/reference.py, tt) plus the point set's ref_delay (refbuf at the corner); at the other
   corners the tree buffer's own delay differs from tt's by a few ps, which stays in the first
   comparison.
+- **Bench flow ran out of its 13 minutes** in the clean-clone CI run of commit 777ca2f (2026-12-24,
+  started 23:46, stopped by signoff at 23:59 in detail routing, iteration 3 of the router at 80 %;
+  the run itself was then lost in a machine restart before its verdict). Cause: signoff gives a
+  command bench one thread and sets OMP_NUM_THREADS = 1, which GNU nproc honours, so flow/run.sh ran
+  ORFS at NUM_CORES = 1, not the 3 its 5.0 minutes were measured at; at one core detail routing took
+  7..9 minutes of the run at 40 % utilisation and density 0.60. Fix: a looser floorplan,
+  CORE_UTILIZATION 30 and PLACE_DENSITY 0.45 (by hand at one core, 2026-12-25, load 3..4: 11.8
+  minutes in all, detail routing 7:44, one violation left after its first pass; setup 176.94 ps,
+  hold 59.56 ps, DRC 0, electrical 0, logic power 809 uW), and the bench's minutes at 20, the
+  flow's budget. A try at 25 % and 0.40 did not finish before the restart (84 violations after the
+  router's first pass) and was not read.
+- **What the same CI run read before it was lost** (not a sign-off: no verdict): loop
+  settle_diff_pct 1.25 at tt, 2.25 ff_hot, 7.81 ss_cold, 18.75 ss_hot (limit 20), 2.13 ff_cold, all
+  five loop corners done in about 40 minutes; duty at clk_out 49.43..52.51 % at tt, 47.00..52.52 at
+  ss_hot, 47.28..51.93 at ss_cold; tloop still running at 70 minutes.

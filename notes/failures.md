@@ -762,3 +762,8 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   settle_diff_pct 1.25 at tt, 2.25 ff_hot, 7.81 ss_cold, 18.75 ss_hot (limit 20), 2.13 ff_cold, all
   five loop corners done in about 40 minutes; duty at clk_out 49.43..52.51 % at tt, 47.00..52.52 at
   ss_hot, 47.28..51.93 at ss_cold; tloop still running at 70 minutes.
+- **The layout fault at the looser floorplan** (tests/faults/flow_regular_vt.patch applied to a copy
+  of commit 61299a6, flow/run.sh by hand at one core, 2026-12-25): ORFS ran 802 s, setup -36.01 ps at
+  the slow corner (hold 57.13 ps, DRC 0, electrical 0), so the regular-threshold slip still fails
+  spec:flow_setup at 30 % and 0.45; the fault's run is about 14 minutes in all at one core, inside the
+  bench's 20.

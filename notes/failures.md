@@ -767,3 +767,14 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   the slow corner (hold 57.13 ps, DRC 0, electrical 0), so the regular-threshold slip still fails
   spec:flow_setup at 30 % and 0.45; the fault's run is about 14 minutes in all at one core, inside the
   bench's 20.
+- **Bench loop ran out of its 45 minutes at ff_cold** in the clean-clone CI run of commit 61299a6
+  (2026-12-25, started 01:11; load 8 on 8 cores). Times from the run folder's files: the DCO search
+  12..17 minutes (ff_cold 17: its 5 GHz band, 45, lies below the first window of bands 50..58, so it
+  reads a second window), the ten transistor cycles 14.5..17.6, the settling and model runs about
+  15; tt, ss_cold and ff_hot finished at 44.0..44.4 minutes and ss_hot at 40.7, and ff_cold was
+  stopped at 45 in its settling run, about 5 minutes short. The figures of its ten cycles were read
+  (no wrong count or decision, 0.937 mW); its settling rows had no value. Cause: the reference
+  buffer's transistors in every deck and the load of eight runs at once, against the 35 minutes
+  measured with the ideal source (CI run of commit 7332f89). Fix: minutes 65 (about 50 at ff_cold,
+  plus 30 %), over the bench's 35-minute budget, which the loop bench no longer meets (design
+  review U5); it runs beside tloop, so the sign-off's length is tloop's and the faults'.

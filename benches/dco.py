@@ -84,7 +84,9 @@ FINE_HIGH = list(range(247, 256))                               # steps 247 -> 2
 GUARD_MAX = 90e-12  # the settling after a running code change, at most 0.45 of the 5 GHz band's period
 #                     (the fine codes' guard at every corner): the bank's drivers do not slow with the ring;
 #                     with it and WAIT the band figures at tt moved by 0.6 code of overlap (wlbank 1)
-WAIT = 0.3          # periods held for the first edge after a restart (dcolib.plan)
+WAIT = 0.6          # periods held for the first edge after a restart (dcolib.plan): the edge after the
+#                     settling time comes up to half a period after it since the corner's reference
+#                     buffer delay moves the restart (0.3 left 2 settled edges at ff_cold, c = 58)
 KICK_N = 8          # periods each kick level is read over at the 5 GHz code (one period scatters 0.078 LSB)
 
 

@@ -17,6 +17,9 @@ import reference  # noqa: E402
 T_EDGE = 20e-12         # code-input edge time (5 ps met "timestep too small" when all eight switches turned on)
 T_RESTART = 400e-12     # ref rise that starts the ring (en set at 250 ps, after a ref rise that clears enr)
 T_BUFFER = reference.DELAY   # the reference buffer's delay: the ring starts that much after the source's rise
+# The shortest park: ref's park pulse is high 100 ps and then low for 50 ps between its ramps (the
+# tree's buffer passes edges of 23..29 ps), so the restart's rise is a whole edge from a settled low
+PARK_MIN = 100e-12 + reference.RAMP + 50e-12
 T_PARK = 450e-12        # a coarse change parks the ring this long: longer than the longest path, so it drains
 
 
@@ -64,7 +67,8 @@ def plan(codes, est, n_meas=1, guard=0.45, margin=1.04, park=None, guard_max=Non
     """Windows for a list of (c, f, kick) codes: (c, f, kick, t_start, t_end, t_settled, restart, t_restart).
     A code may carry a fourth element, the periods to hold it (default n_meas).
     est(c, f, kick) is the expected period. A window whose coarse code differs from the previous one parks
-    the ring (en low, ref rise), changes the code and restarts it (ref rise) after park(period) s, so a
+    the ring (en low, ref rise), changes the code and restarts it (ref rise) after park(period) s (at
+    least PARK_MIN, so that ref is low between the two rises), so a
     coarse change never leaves extra edges in the ring; after a restart the measure starts half a period
     later, past the first out edge: that edge is launched by eni through the NAND's top device, every later
     one by m through its bottom device, and a period from it read 0.1..0.2 ps off (4 LSB at a carry).
@@ -75,8 +79,10 @@ def plan(codes, est, n_meas=1, guard=0.45, margin=1.04, park=None, guard_max=Non
     guard_max (s), when given, caps the guard (the drivers' 60 ps do not grow with the ring's period).
     wait: periods held for the first edge after a restart (0.6 by default); the edge that follows the
     settling time there comes about d0 - 10 ps after it (d0 22..37 ps at the five corners in the signoff
-    run of commit 4ce7cea), so 0.3 holds it too (the dco bench, run with it at tt and ff_cold)."""
-    park = park or (lambda p: 0.6 * p + 60e-12)
+    run of commit 4ce7cea). With ref through the reference buffer the restart moves with the corner's
+    buffer delay against T_BUFFER (tt's), so that edge may come just before the settling time and the
+    next one up to half a period after it: 0.3 left two settled edges at ff_cold, 0.6 holds them."""
+    park = park or (lambda p: max(0.6 * p + 60e-12, PARK_MIN))
     t = T_RESTART - 20e-12
     out = []
     prev_c = None

@@ -19,7 +19,8 @@ from deck import F_TARGET, TREF  # noqa: E402
 
 BAND_STEP = 3e-12    # the dco bench's band step; the 5 GHz band is read again at FINE_STEP
 GUARD_MAX = 90e-12   # the dco bench's settling cap after a running fine change
-WAIT = 0.3           # periods held for the first edge after a restart (dcolib.plan)
+WAIT = 0.6           # periods held for the first edge after a restart (dcolib.plan), as the dco bench's:
+#                      0.3 left 2 settled edges at ff_cold (c = 62) with the reference buffer in the deck
 FINE_SPAN = 12       # fine codes read either side of the 5 GHz code
 FINE_PERIODS = 10    # periods a fine code is read over
 

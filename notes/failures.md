@@ -767,14 +767,35 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   the slow corner (hold 57.13 ps, DRC 0, electrical 0), so the regular-threshold slip still fails
   spec:flow_setup at 30 % and 0.45; the fault's run is about 14 minutes in all at one core, inside the
   bench's 20.
-- **Bench loop ran out of its 45 minutes at ff_cold** in the clean-clone CI run of commit 61299a6
-  (2026-12-25, started 01:11; load 8 on 8 cores). Times from the run folder's files: the DCO search
-  12..17 minutes (ff_cold 17: its 5 GHz band, 45, lies below the first window of bands 50..58, so it
-  reads a second window), the ten transistor cycles 14.5..17.6, the settling and model runs about
-  15; tt, ss_cold and ff_hot finished at 44.0..44.4 minutes and ss_hot at 40.7, and ff_cold was
-  stopped at 45 in its settling run, about 5 minutes short. The figures of its ten cycles were read
-  (no wrong count or decision, 0.937 mW); its settling rows had no value. Cause: the reference
-  buffer's transistors in every deck and the load of eight runs at once, against the 35 minutes
-  measured with the ideal source (CI run of commit 7332f89). Fix: minutes 65 (about 50 at ff_cold,
-  plus 30 %), over the bench's 35-minute budget, which the loop bench no longer meets (design
-  review U5); it runs beside tloop, so the sign-off's length is tloop's and the faults'.
+- **Bench loop ran out of its 45 minutes at ff_cold and ss_cold** in the clean-clone CI run of
+  commit 61299a6 (2026-12-25, sign-off from 01:11; load 8 on 8 cores). Times from the run folders'
+  files: the DCO search 12..17 minutes (ff_cold 17: its 5 GHz band, 45, lies below the first window
+  of bands 50..58, so it reads a second window), the ten transistor cycles 14.5..17.6, the settling
+  and model runs about 15; tt and ff_hot wrote their last figures at 44.1..44.4 minutes and ss_hot
+  at 40.7, while signoff found ss_cold's command unfinished at 45 (its figures written at 44.0) and
+  stopped ff_cold in its settling run, about 5 minutes short. The ten cycles' figures were read at
+  both (no wrong count or decision); their settling rows had no value. Cause: the reference buffer
+  and its driver in every deck and the load of eight runs at once, against the 35 minutes measured
+  with the ideal source (CI run of commit 7332f89). Fix: minutes 65 (about 50 at ff_cold, plus
+  30 %), over the bench's 35-minute budget, which the loop bench no longer meets (design review U5).
+- **The dco and model benches failed at ff_cold: "code c=62 f=0 kick=0: 2 settled edges in its
+  window"** (same CI run; a signoff sim of bench dco at ff_cold here then failed at c = 58 with the
+  first fix below alone). Two causes, both from the reference buffer's driver in the DCO decks
+  (commit 3391d82). (1) A park's ref pulse: high 100 ps, then the restart's rise park(p) = 0.6 p +
+  60 ps after its start; with the tree's 31 ps ramps in place of 10 ps, bands faster than about
+  115 ps (ff_cold's top two) wrote a PWL whose times ran backwards, and every band under about 200
+  ps left ref low for less than one edge. Fix: the park is at least 100 ps + one ramp + 50 ps
+  (dcolib.PARK_MIN; tests/test_dcolib.py). (2) After a restart the window's settling time assumes
+  the first out edge comes 10 ps or more after tt's buffer delay; at ff_cold the tree and refbuf are
+  faster than at tt and that edge came just before the settling time, so the next one followed half
+  a period after it, and the 0.3 period the dco bench and the model's band table held for it left two
+  edges. Fix: 0.6 period held (dcolib's default; benches/dco.py and model/blocks.py), about 5 % more
+  time in the band runs.
+- **Benches near their time-outs** in the same run: model 21.4..24.9 minutes against 25 (13..15 in
+  the run of commit 7332f89, before the reference buffer), duty 8.2..11.7 against 12, pn 13.5 against
+  15, tloop 105.0 against 115 (its ngspice run 93 against its own 100). Fix: each at its time plus 30 %
+  (model 33, duty 16, pn 18, tloop 137 with ngspice's 125). The sign-off took 117 minutes (tloop 105,
+  then the three faults 12.4 minutes, the flow fault's the longest), over the 100 that CI's 120 allow
+  it: tloop, the critical path, runs its whole deck at about 12.6 s a simulated ns under CI's load
+  (about 8 alone), and the other benches' runs (583 minutes of wall time summed, the model, pn and
+  duty runs with a second process beside them) fill the other seven cores for 85 minutes or more. Not met; it needs less work per bench, not minutes (design review U5).

@@ -352,8 +352,15 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
      - medium
      - tloop keeps a core of its own (fewer runs side by side, the second workers counted); each
        bench's minutes from a CI-loaded run plus 30 %; the layout fault on the short flow bench.
-     - Each bench run's wall time and the whole run's minutes in the CI log.
-     - see the README's status for the last CI run
+     - Each bench run's wall time and the whole run's minutes in the CI log. The clean-clone CI run
+       of commit efca474 (2026-12-25): the sign-off 102 minutes, tloop 89.4 (its whole deck
+       about 11 s a simulated ns under CI's load), loop up to 44.4 a corner, then the three
+       planted faults 13.1 minutes after tloop; bench band inside its minutes at every corner.
+       The reference buffer and its driver (U6) slowed every transistor deck; the benches that ran
+       out of their minutes or came near them in the CI run of commit 61299a6 now have their times
+       there plus 30 % (notes/failures.md).
+     - open: over 100 minutes; the benches need less work each (tloop is the critical path, the
+       other runs fill the other seven cores as long)
 
    * - U6
      - Every deck drove ref from an ideal source with 10 ps edges and no source impedance, though ref
@@ -366,4 +373,6 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        top deck does and reads the DCO's duty beside the output's.
      - Every re-measured row of the sign-off; bench duty (out_duty_*). The dco bench's load on out
        comes with the ring's resize.
-     - open until the sign-off run with the buffer
+     - closed for the reference by the sign-off run of commit efca474 (every row re-measured with the
+       buffer, notes/failures.md); open for the dco and pn benches' load on out (next work: the
+       ring resized for its noise)

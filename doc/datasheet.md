@@ -105,37 +105,42 @@ threshold and ring noise, cold-started at N = 20; after 256 cycles in lock the t
 towards seven bands (the lock band and three either side) measured at the far end of -40..125 C, at
 2^-9 code a cycle, until the second carry's guard is passed by 24 codes, then holds 4096 cycles.
 
-Temperature ramp, signoff sim runs of bench model here (2026-12-24; tt, ss_cold and ss_hot on commit
-5ec16ae with the ramp's changes as commit dbca316 landed them, ff_cold and ff_hot on dbca316's tree):
+Temperature ramp, bench model in the sign-off run of commit efca474 (clean-clone `.ci/run` here,
+2026-12-25):
 
 | corner | move | carries | loss of lock | largest phase excursion | longest run |
 |---|---|---|---|---|---|
 | tt | 25 -> 125 C | none read | yes, 192 cycles after the first carry | - | - |
-| ss_hot | 125 -> -40 C | 2 | no | 179.4 ps | 88 |
-| ss_cold | -40 -> 125 C | 2 | no | 36.3 ps | 63 |
-| ff_cold | -40 -> 125 C | none read | yes, after the first carry | - | - |
-| ff_hot | 125 -> -40 C | 2 | no | 33.2 ps | 88 |
+| ss_hot | 125 -> -40 C | 2 | yes, 293 cycles after the second carry | 196.4 ps | 135 |
+| ss_cold | -40 -> 125 C | 2 | no | 35.8 ps | 62 |
+| ff_cold | -40 -> 125 C | none read | yes, 192 cycles after the first carry | - | - |
+| ff_hot | 125 -> -40 C | 2 | no | 54.9 ps | 91 |
 
 At tt and ff_cold the cold start learned no band step (neither neighbour band holds the target), so
-the first carry moved f by the logic's default 109 codes against 184.4 and 187.3: the default is
-still the first band model's (pending, band_step_default).
+the first carry moved f by the logic's default 109 codes against 180.2 and 189.1: the default is
+still the first band model's (pending, band_step_default). At ss_hot the second carry used the
+step learned at the first (156 codes) against the 140.7 of its own boundary (design review U4). In
+signoff sim runs here before (2026-12-24), whose band tables were read with a shorter wait after
+each restart, ss_hot carried twice without loss of lock (179.4 ps, longest run 88).
 
-The sign-off run of commit 735d072 on a clean clone (`.ci/run` here, 2026-12-23/24), bench model:
+The sign-off run of commit efca474 on a clean clone (`.ci/run` here, 2026-12-25), bench model:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| worst cold start, N = 10..20 (us) | 1.93 | 2.22 | 1.89 | 2.26 | 1.92 |
-| bandwidth at N = 20 (MHz) | 4.64 | 4.16 | 4.70 | 4.40 | 3.19 |
-| rms phase error in the bandwidth run (ps) | 4.79 | 6.55 | 5.04 | 3.47 | 4.31 |
+| worst cold start, N = 10..20 (us) | 1.73 | 2.20 | 1.99 | 2.24 | 1.93 |
+| bandwidth at N = 20 (MHz) | 3.93 | 4.15 | 5.00 | 3.81 | 3.38 |
+| rms phase error in the bandwidth run (ps) | 4.64 | 6.59 | 5.31 | 3.06 | 4.37 |
 | ring noise w (ps rms a reference period) | 1.54 | 2.23 | 1.83 | 1.06 | 1.42 |
-| restart bias at N = 10 / 20 (codes) | 5.9 / 4.4 | 6.2 / 3.8 | 4.9 / 3.7 | 9.1 / 3.4 | 7.1 / 3.1 |
-| threshold m, d0 (ps) | 4.0, 52.0 | 5.5, 70.9 | 5.5, 62.4 | 3.0, 39.9 | 3.5, 45.2 |
-| fit error at its points (LSB) | 0.020 | 0.014 | 0.004 | 0.043 | 0.021 |
-| bench time on CI (minutes) | 13.0 | 13.9 | 13.3 | 14.2 | 13.4 |
+| restart bias at N = 10 / 20 (codes) | 6.7 / 4.3 | 5.7 / 3.8 | 4.9 / 3.7 | 8.6 / 3.3 | 6.9 / 2.9 |
+| threshold m, d0 (ps) | 4.0, 52.4 | 5.5, 72.4 | 5.5, 63.3 | 3.0, 39.6 | 3.5, 45.2 |
+| fit error at its points (LSB) | 0.002 | 0.006 | 0.032 | 0.044 | 0.015 |
+| bench time on CI (minutes) | 17.7 | 20.7 | 19.3 | 22.3 | 19.3 |
 
-The two misses are in `signoff/pending` with their causes: at ff_cold the behavioural PFD's reset
-path leaves a 1 ps dead zone where the transistor detector has 3 ps, and at ff_hot a drift carry
-right after acquisition used the logic's default band step (109 codes against a measured 195).
+Every cold start locked (row lock_time). The temperature ramp in the same run: two carries at
+ss_hot, ss_cold and ff_hot, loss of lock at ss_hot 293 cycles after its second carry (the step
+learned at the first, 156 codes, against the 140.7 of that boundary), and at tt and ff_cold after
+the first (the default step, 109 codes, against 180.2 and 189.1), so rows ramp_carries and
+ramp_lol are pending with band_step_default.
 
 ## Jitter
 
@@ -143,21 +148,22 @@ The pn bench's estimate at 5 GHz, tt, integrated 10 kHz..100 MHz (`benches/pn.py
 points through one cycle and the impulse sensitivity function from 180 charge kicks, combined in
 cyclostationary form; BSIM-CMG's default noise parameters, since the kit's model cards carry none;
 the loop's shaping from model/budget.py). It is an estimate, not a simulation of noise. The table is
-the sign-off run of commit 735d072 (`.ci/run` here), with the kick as built (0.625 LSB), over the
+the sign-off run of commit efca474 (clean-clone `.ci/run` here, 2026-12-25), with the kick as built
+(0.62 LSB read there), over the
 5 ps row (pending after three kick attempts: 4.50, 4.71 and 4.40 ps with 0.84..0.90 LSB, each
 against dco_overlap's reading at ff_hot; see the kick sizing above):
 
 | source | ps rms |
 |---|---|
-| ring: delay chain | 4.31 |
-| ring: tap tree | 3.93 |
-| ring: mid driver and taper | 1.78 |
+| ring: delay chain | 4.30 |
+| ring: tap tree | 3.92 |
+| ring: mid driver and taper | 1.77 |
 | ring: fine bank | 0.04 |
 | sigma-delta dither | 0.22 |
 | fine step | 0.81 |
 | limit cycle | 0.34 |
 | reference (-150 dBc/Hz) | 0.06 |
-| total (row jitter, 5 ps) | 6.16 |
+| total (row jitter, 5 ps) | 6.15 |
 
 The free ring reads -78.0 dBc/Hz at 1 MHz, 330 fs of cycle jitter and 1.49 ps a reference period,
 five times the plan's 0.3 ps; its 1/f^3 corner is at 0.15 MHz. The ring's white noise dominates, on
@@ -172,26 +178,28 @@ four l=40n inverters apart, through a buffered 8:1 transmission-gate tree; c[2:0
 loads of 1, 2 and 4 eighths of a tap on an isolated node: 64 even bands. A 430-fin driver sets the
 node mid, where eight gated capacitors of 2^k unit cells sit (transmission gate and 0.40 fF to ground
 each, so every node stays inside the rails) and the kick capacitor (0.08 fF). en is retimed on the rising edge of
-ref inside the core. From the dco bench in the signoff run of commit a1eba0f (2026-12-21):
+ref inside the core. From the dco bench in the sign-off run of commit efca474 (clean-clone `.ci/run`
+here, 2026-12-25), ref through the reference buffer:
 
-| figure | tt | ss_hot | ss_cold | ff_hot |
-|---|---|---|---|---|
-| range, GHz | 1.70..7.56 | 1.21..5.58 | 1.48..6.48 | 1.86..8.36 |
-| fine step in the 5 GHz band, ps | 0.042 | 0.066 | 0.064 | 0.035 |
-| least band overlap, codes (wlbank 1 / 2) | 63 / 81 | 73 / 90 | 80 / 93 | 31.9 / 53 |
-| largest fine step, % of period (wlbank 1 / 2) | 0.029 / 0.032 | 0.037 / 0.045 | 0.040 / 0.0603 | 0.026 / 0.029 |
-| coarse step largest / smallest, ps of period | 7.7 / 5.0 | 11.2 / 7.9 | 8.9 / 5.4 | 7.1 / 4.7 |
-| kick, fine codes | 12.1 | 11.9 | 12.0 | 12.0 |
-| power at 5 GHz, mW | 0.48 | 0.56 | 0.40 | 0.82 |
-| ref rise to first out rise after a restart, ps | 28.0 | 36.6 | 32.5 | 25.1 |
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| range, GHz | 1.69..7.56 | 1.21..5.59 | 1.47..6.49 | 2.26..9.82 | 1.85..8.35 |
+| fine step in the 5 GHz band, ps | 0.042 | 0.066 | 0.064 | 0.030 | 0.035 |
+| least band overlap, codes (wlbank 1 / 2) | 67.9 / 82.3 | 70.7 / 90.9 | 83.9 / 98.0 | 42.3 / 62.5 | 33.7 / 55.5 |
+| largest fine step, % of period (wlbank 1 / 2) | 0.0313 / 0.0289 | 0.0392 / 0.0535 | 0.0529 / 0.0520 | 0.0468 / 0.0395 | 0.0220 / 0.0243 |
+| coarse step largest / smallest, ps of period | 7.8 / 5.6 | 11.8 / 8.3 | 8.8 / 6.1 | 5.8 / 4.0 | 7.8 / 5.4 |
+| kick, fine codes (in LSB of the band's mean step) | 0.60 (0.68) | 0.60 (0.59) | 0.56 (0.64) | 0.43 (0.55) | 0.58 (0.56) |
+| power at 5 GHz, mW | 0.45 | 0.57 | 0.39 | 0.59 | 0.81 |
+| ref rise to first out rise after a restart, ps | 28.6 | 38.4 | 33.7 | 22.1 | 25.5 |
 
 The dco bench now reads 48 fine codes of the 5 GHz band (both ends, 0..8 and 247..255, and every
 carry 16k-1 -> 16k) instead of all 256, for CI's time (commit e5c6303; fine_step_ratio and fine_step_pct
 are the largest over the 31 steps measured; at ss_cold the largest fine step reads 0.043 % against
 0.067 % from all 256 codes, the difference being read scatter of the full sweep, and the least overlap at
-ff_hot reads 33.3 codes against 27.8 from the earlier band run's longer settling windows: a margin of
-1.3 codes inside the bench's own read movement, R3's uneven coarse steps still open). Doubling the bank's wire loads (wlbank 2)
-raises the fine step by about 1.1..1.5x and the overlap by 13..22 codes. Open: the fine steps read
+ff_hot reads 33.7 codes in the run above against 27.8 from the earlier band run's longer settling
+windows: a margin of 1.7 codes inside the bench's own read movement, R3's uneven coarse steps still
+open). Doubling the bank's wire loads (wlbank 2) raises the overlap by 14..22 codes; the largest fine
+step read moves by -16..+37 % (one period a code, whose read scatter is of that order). Open: the fine steps read
 with a scatter at the loop deck's numerics (dco_fine_ratio), a drift of up to 0.13 ps after a code change (off switch
 nodes settle by leakage), and the restart delay against its 20 ps share.
 
@@ -205,6 +213,56 @@ each setting. doc/results.py writes both from the runs named under them; a cell 
 reads "not measured".
 
 <!-- margins: generated by doc/results.py -->
+| figure | unit | corner | wlbank 1 | wlbank 2 | margin at 1 | margin at 2 | margin moves by | row | runs |
+|---|---|---|---|---|---|---|---|---|---|
+| lowest frequency | GHz | tt | 1.695 | 1.688 | +0.7354 | +0.742 | +0.00659 | dco_headroom_low (<= 2.43) | [1] |
+| lowest frequency | GHz | ss_hot | 1.209 | 1.203 | +1.221 | +1.227 | +0.00575 | dco_headroom_low (<= 2.43) | [1] |
+| lowest frequency | GHz | ss_cold | 1.475 | 1.468 | +0.9554 | +0.9624 | +0.00696 | dco_headroom_low (<= 2.43) | [1] |
+| lowest frequency | GHz | ff_cold | 2.265 | 2.258 | +0.1651 | +0.1718 | +0.00674 | dco_headroom_low (<= 2.43) | [1] |
+| lowest frequency | GHz | ff_hot | 1.848 | 1.841 | +0.5819 | +0.5893 | +0.00736 | dco_headroom_low (<= 2.43) | [1] |
+| highest frequency | GHz | tt | 7.564 | 7.558 | +2.414 | +2.408 | -0.00596 | dco_headroom_high (>= 5.15) | [1] |
+| highest frequency | GHz | ss_hot | 5.588 | 5.585 | +0.4382 | +0.4346 | -0.00357 | dco_headroom_high (>= 5.15) | [1] |
+| highest frequency | GHz | ss_cold | 6.487 | 6.486 | +1.337 | +1.336 | -0.00146 | dco_headroom_high (>= 5.15) | [1] |
+| highest frequency | GHz | ff_cold | 9.824 | 9.819 | +4.674 | +4.669 | -0.00541 | dco_headroom_high (>= 5.15) | [1] |
+| highest frequency | GHz | ff_hot | 8.354 | 8.345 | +3.204 | +3.195 | -0.00816 | dco_headroom_high (>= 5.15) | [1] |
+| least band overlap | codes | tt | 67.93 | 82.28 | +35.93 | +50.28 | +14.35 | dco_overlap (>= 32) | [1] |
+| least band overlap | codes | ss_hot | 70.7 | 90.86 | +38.7 | +58.86 | +20.16 | dco_overlap (>= 32) | [1] |
+| least band overlap | codes | ss_cold | 83.88 | 98.02 | +51.88 | +66.02 | +14.14 | dco_overlap (>= 32) | [1] |
+| least band overlap | codes | ff_cold | 42.33 | 62.54 | +10.33 | +30.54 | +20.21 | dco_overlap (>= 32) | [1] |
+| least band overlap | codes | ff_hot | 33.67 | 55.54 | +1.668 | +23.54 | +21.88 | dco_overlap (>= 32) | [1] |
+| largest fine step | % | tt | 0.03134 | 0.02888 | +0.02866 | +0.03112 | +0.002462 | dco_fine_step (<= 0.06) | [1] |
+| largest fine step | % | ss_hot | 0.03917 | 0.05354 | +0.02083 | +0.006462 | -0.01436 | dco_fine_step (<= 0.06) | [1] |
+| largest fine step | % | ss_cold | 0.05293 | 0.052 | +0.007069 | +0.008003 | +0.000934 | dco_fine_step (<= 0.06) | [1] |
+| largest fine step | % | ff_cold | 0.04683 | 0.03946 | +0.01317 | +0.02054 | +0.007366 | dco_fine_step (<= 0.06) | [1] |
+| largest fine step | % | ff_hot | 0.02204 | 0.0243 | +0.03796 | +0.0357 | -0.002253 | dco_fine_step (<= 0.06) | [1] |
+| largest over mean fine step | x | tt | 1.388 | 1.104 | -0.1882 | +0.09628 | +0.2845 | dco_fine_ratio (<= 1.2) | [1] |
+| largest over mean fine step | x | ss_hot | 1.092 | 1.298 | +0.1077 | -0.09838 | -0.2061 | dco_fine_ratio (<= 1.2) | [1] |
+| largest over mean fine step | x | ss_cold | 1.518 | 1.276 | -0.318 | -0.0762 | +0.2418 | dco_fine_ratio (<= 1.2) | [1] |
+| largest over mean fine step | x | ff_cold | 3.067 | 2.234 | -1.867 | -1.034 | +0.8324 | dco_fine_ratio (<= 1.2) | [1] |
+| largest over mean fine step | x | ff_hot | 1.21 | 1.131 | -0.00978 | +0.06897 | +0.07875 | dco_fine_ratio (<= 1.2) | [1] |
+| kick at the 5 GHz code | LSB | tt | 0.6763 | 0.721 | no row | no row | value +0.04468 | - | [1] |
+| kick at the 5 GHz code | LSB | ss_hot | 0.5861 | 0.7245 | no row | no row | value +0.1383 | - | [1] |
+| kick at the 5 GHz code | LSB | ss_cold | 0.6416 | 0.6152 | no row | no row | value -0.02644 | - | [1] |
+| kick at the 5 GHz code | LSB | ff_cold | 0.5536 | 0.7305 | no row | no row | value +0.1769 | - | [1] |
+| kick at the 5 GHz code | LSB | ff_hot | 0.5616 | 0.6994 | no row | no row | value +0.1377 | - | [1] |
+| power at 5 GHz | mW | tt | 0.4549 | 0.4597 | +2.045 | +2.04 | -0.004814 | dco_power (<= 2.5) | [1] |
+| power at 5 GHz | mW | ss_hot | 0.5697 | 0.5951 | row held at tt only | row held at tt only | - | - | [1] |
+| power at 5 GHz | mW | ss_cold | 0.3948 | 0.4021 | row held at tt only | row held at tt only | - | - | [1] |
+| power at 5 GHz | mW | ff_cold | 0.5903 | 0.6038 | row held at tt only | row held at tt only | - | - | [1] |
+| power at 5 GHz | mW | ff_hot | 0.8144 | 0.8359 | row held at tt only | row held at tt only | - | - | [1] |
+
+| figure (model/budget.py, N = 20) | wlbank 1 | wlbank 2 | budget |
+|---|---|---|---|
+| DCO LSB at the 5 GHz code, ps (dco bench, tt) | 0.0415 | 0.04721 |  |
+| kick, LSB (dco bench, tt) | 0.6763 | 0.721 |  |
+| bandwidth of gear 2, MHz | 2.25 | 2.55 | <= 8 (the kick's sizing), row loop_bandwidth <= 10 |
+| +10 ps step settled, cycles | 28 | 25 | <= 40 |
+| longest run of equal decisions after the step, loss of lock | 39, no | 34, no | loss of lock at 128 |
+| jitter estimate, ps rms (10 kHz..100 MHz) | 5.78 | 4.84 | row jitter <= 5 |
+
+Each column is `python3 model/budget.py --pn PN.json --at 0.0415022 0.676306` (dco [1]) and `python3 model/budget.py --pn PN.json --at 0.0472118 0.720987` (dco [1]), PN.json from the pn bench's run at tt [1]: the ring noise at tt with wlbank 1 in both columns. These are estimates of the discrete-time model, not simulations of circuits; the transistor loop (benches loop and tloop) is not rerun at wlbank 2.
+
+Runs: [1] the sign-off run of commit efca474 (clean-clone .ci/run here, 2026-12-25).
 <!-- /margins -->
 
 ## Output duty (bench duty)
@@ -214,19 +272,29 @@ numerics) drives the divider at N = 20 and outbuf into the 100 fF spine, as in t
 ref from the reference source through refbuf. Twenty fixed seeds of threshold mismatch (delvtrand on
 every device of dco_core, dco_bank and outbuf, sigvt1/sqrt(nfin x L/20n)); the duty at clk_out is read
 from the vdd/2 crossings over 20 settled periods, untrimmed, and the DCO's own duty at out beside it.
-The signoff sim runs of this bench here (2026-12-24) read, at clk_out over the seeds:
-49.4..52.5 % at tt, 47.0..52.5 at ss_hot, 47.3..51.9 at ss_cold, 50.3..52.1 at ff_cold and
-49.5..52.2 at ff_hot (the DCO's out 46.6..50.7 %),
-against 45..55 (budget 46..54). The sign-off run's figures are in the results table below.
+The sign-off run of commit efca474 (clean-clone `.ci/run` here, 2026-12-25) read, at clk_out over
+the seeds, untrimmed:
+
+| corner | clk_out duty, % (min..max) | mean | sigma | the DCO's out, % (min..max) |
+|---|---|---|---|---|
+| tt | 49.43..52.51 | 51.42 | 0.81 | 48.75..50.63 |
+| ss_hot | 47.00..52.52 | 50.18 | 1.50 | 46.77..50.23 |
+| ss_cold | 47.28..51.93 | 49.80 | 1.25 | 46.58..49.61 |
+| ff_cold | 50.29..52.06 | 51.34 | 0.49 | 49.72..50.68 |
+| ff_hot | 49.54..52.18 | 51.13 | 0.68 | 48.84..50.51 |
+
+against 45..55 (rows duty_low, duty_high; the budget 46..54 holds too). The ss corners set the
+spread: there the DCO's own out reads 46.6..50.2 % over the seeds and clk_out 47.0..52.5 %.
 
 ## Detector and divider
 
-From the pfd and div benches in the same run, at tt (range over the five corners in brackets):
-filter threshold m 3.9 ps (2.9..5.2), m over 20 mismatch seeds 3.2..5.6 ps at tt, m - 4 sigma > 0.79 ps
-and m + 4 sigma + least pulse < 10.2 ps at every corner; least uo pulse caught 1.3 ps (1.1..1.5);
-dec clock-to-output 44 ps (32..63); no follow, restart or kick error at any corner; 6.1 uW at 250 MHz.
-Divider: highest clock 11.75 GHz (8.25 at ss_hot), every ratio 10..20 counted right at every corner,
-clock-to-fb 21.5 ps (16.7..28.7), 13 uW at 5 GHz.
+From the pfd and div benches in the sign-off run of commit efca474 (clean-clone `.ci/run` here,
+2026-12-25), at tt (range over the five corners in brackets): filter threshold m 3.9 ps (2.9..5.3),
+m over 20 mismatch seeds 3.2..5.6 ps at tt (2.4..7.6 over the corners), m - 4 sigma >= 0.79 ps and
+m + 4 sigma + least pulse <= 10.22 ps at every corner; least uo pulse caught 1.3 ps (1.1..1.5); dec
+clock-to-output 42.0 ps (30.7..60.3); no follow, restart or kick error at any corner; 5.9 uW at
+250 MHz (4.7..8.9). Divider: highest clock 11.75 GHz (8.25 at ss_hot), every ratio 10..20 counted
+right at every corner, clock-to-fb 21.5 ps (16.7..28.7), 12.9 uW at 5 GHz (10.7..16.7).
 
 ## Loop on transistors
 
@@ -257,10 +325,12 @@ The whole transistor deck runs at about 8 s a simulated ns, so it runs whole onc
   1 ps largest step, and no phase step: the step's catch-up (gear 1 for a few cycles) would leave
   lock_tt no 100 cycles in gear 2 within CI's time, so the loop bench holds the step.
 
-The whole loop at tt (the sign-off run of commit 735d072) met lock_tt at +10.0 ppm over 100 cycles
-in gear 2 with +3.62 ps of static phase error and 1.25 ps peak-to-peak over its 32-cycle lock window;
-resumed on the 5 GHz code less half the kick, its lock flag rose 25 cycles into gear 2
-(plots/lock_tloop_tt.png). A run here with the +10 ps step still in the protocol (signoff sim of
+The whole loop at tt (the sign-off run of commit efca474, clean-clone `.ci/run` here, 2026-12-25,
+ref through the tree's buffer and refbuf) met lock_tt at +10.7 ppm over 100 cycles in gear 2 with
++4.41 ps of static phase error and 1.15 ps peak-to-peak over its 32-cycle lock window; resumed on
+the 5 GHz code less half the kick, its lock flag rose at 166.1 ns, 33 cycles into gear 2. The plot
+plots/lock_tloop_tt.png is of the sign-off run of commit 735d072, before the reference buffer
+(+10.0 ppm, +3.62 ps, 1.25 ps, lock 25 cycles into gear 2). A run here with the +10 ps step still in the protocol (signoff sim of
 bench tloop, commit ba6b9b8's tree) settled it in 100 ns against the model's 160 ns, and its catch-up
 left no 100 cycles in gear 2 for lock_tt, so the step was taken out (notes/failures.md).
 
@@ -287,18 +357,20 @@ settle within three quarters of a period. The cells are the kit's low-threshold 
 transistors are: with the regular ones, dec's half-period path missed setup by 31.4 ps at the slow
 corner (notes/failures.md).
 
-Run: `FLOW_CORES=3 signoff sim signoff/beglo.toml flow --out build/sim_flow` here, 2026-12-24,
-commit 1019079 with the bench entry of commit 3790304; 5.0 minutes wall time on 3 cores.
+Run: bench flow in the sign-off run of commit efca474 (clean-clone `.ci/run` here, 2026-12-25), at
+the one core that signoff gives a command bench (NUM_CORES = 1 from nproc): ORFS 808 s. The
+floorplan is at 30 % utilisation and a placement density of 0.45 (40 % and 0.60 before, when at
+one core detailed routing ran past the bench's minutes: notes/failures.md).
 
 | figure | value | budget |
 |---|---|---|
-| setup slack, worst of slow and fast | 166.75 ps (slow) | >= 50 ps (row flow_setup: >= 0) |
-| hold slack, worst of slow and fast | 59.45 ps (fast; 139.63 at slow) | >= 50 ps (row flow_hold: >= 0) |
+| setup slack, worst of slow and fast | 176.94 ps (slow) | >= 50 ps (row flow_setup: >= 0) |
+| hold slack, worst of slow and fast | 59.56 ps (fast; 138.29 at slow) | >= 50 ps (row flow_hold: >= 0) |
 | DRC violations after detailed routing | 0 | 0 |
 | slew, capacitance and fanout violators, worse corner | 0 | 0 |
-| power at 250 MHz, the flow's default activity | 0.797 mW (fast; 0.538 at slow) | logic <= 0.2 mW: not met |
-| core, cells | core 723 um^2 (floorplan at 40 %); cells 363 um^2 (50 %), 203 registers | |
-| shortest clock period (slow corner) | 3570 ps (280 MHz) | 4000 ps |
+| power at 250 MHz, the flow's default activity | 0.809 mW (fast; 0.545 at slow) | logic <= 0.2 mW: not met |
+| core, cells | core 971 um^2 (floorplan at 30 %); cells 365 um^2 (38 %), 203 registers | |
+| shortest clock period (slow corner) | 3584 ps (279 MHz) | 4000 ps |
 
 The power is report_power's at the flow's default switching activity on every input and register,
 not a simulated workload of the loop, so it says little of the logic's power in lock, where most
@@ -311,9 +383,10 @@ run on the GDS.
 doc/flow_routed.png: the metals of the same run's GDS, drawn by flow/routed_png.py.
 
 Planted fault tests/faults/flow_regular_vt.patch (the flow left on the kit's regular-threshold
-cells): in `signoff run` of the fault alone here (2026-12-24, FLOW_CORES=3) the patched copy's flow
-completed in 341 s and printed setup_slack_ps = -28.78, failing row flow_setup by its value. That
-run was stopped during its clean baseline, which ran every spec bench, so it printed no verdict.
+cells): in the sign-off run of commit efca474 (clean-clone `.ci/run` here, 2026-12-25) the patched
+copy's flow printed setup_slack_ps = -36.01 (hold 57.13 ps, DRC 0, electrical 0), failing row
+flow_setup by its value; the three planted faults (this one, the tracking sign and the divider's
+mode) were all caught, 783 s for the three after the last bench.
 
 ## Power by block, jitter by source and figure of merit (5 GHz, tt)
 
@@ -325,54 +398,85 @@ the whole loop's transistor power. A stretch row pairs two figures (jitter 3.5 p
 named under them; a block that no run measured reads "not measured".
 
 <!-- power: generated by doc/results.py -->
+| block | power, mW | run |
+|---|---|---|
+| DCO (dco_core, dco_bank) | 0.4802 | tloop, tt [1] |
+| divider (div_tspc, div_cnt) | 0.0129 | tloop, tt [1] |
+| detector (pfd, gfilt, uo_latch) | 0.005721 | tloop, tt [1] |
+| output buffer into the 100 fF spine | 0.2891 | tloop, tt [1] |
+| reference buffer (refbuf) | 0.000457 | tloop, tt [1] |
+| logic (beglo_ctrl, flow) | 0.809 | flow [1] |
+| every transistor block of the loop (row power) | 0.7884 | tloop, tt [1] |
+
+| source | ps rms |
+|---|---|
+| chain | 4.3 |
+| tree | 3.92 |
+| driver | 1.77 |
+| bank | 0.0375 |
+| sigma delta | 0.222 |
+| fine step | 0.81 |
+| reference | 0.0557 |
+| limit cycle | 0.339 |
+| total (row jitter) | 6.15 |
+
+FOM = 10 log10((sigma / 1 s)^2 x P / 1 mW) = -225.3 dB, with sigma = 6.146 ps rms (figure jitter_ps of the pn bench at tt [1]) and P = 0.7884 mW (figure power_mw of bench tloop at tt [1]: every transistor block of the loop, not the logic).
+
+| stretch row | asks | at | figures | status |
+|---|---|---|---|---|
+| jitter_stretch | jitter <= 3.5 ps rms | power <= 12 mW (row power) | jitter 6.146 (pn, tt [1]), power 0.7884 (tloop, tt [1]) | unmet (stretch): jitter_stretch 6.146 ps rms against <= 3.5 |
+| power_stretch | power <= 6 mW | jitter <= 5 ps rms (row jitter) | power 0.7884 (tloop, tt [1]), jitter 6.146 (pn, tt [1]) | unmet (stretch): jitter 6.146 ps rms against <= 5 |
+
+Runs: [1] the sign-off run of commit efca474 (clean-clone .ci/run here, 2026-12-25).
 <!-- /power -->
 
-In the sign-off run of commit 735d072, the whole transistor loop drew 0.774 mW over its lock window:
-DCO 0.480, output buffer into the 100 fF spine 0.275, divider 0.013, detector 0.006 mW. The ten
-transistor cycles of bench loop at tt read the same to 0.01 mW. Row power (12 mW) is met by a wide
-margin. Row power_stretch asks 6 mW at 5 ps of jitter: the power holds, but the jitter (6.16 ps)
-does not, so the row is unmet. Against the jitter budget above, the ring, which sets 6.1 of the
-6.2 ps, draws 0.48 mW.
+In the sign-off run of commit efca474, the whole transistor loop drew 0.788 mW over its lock window:
+DCO 0.480, output buffer into the 100 fF spine 0.289, divider 0.013, detector 0.006 and the reference
+buffer 0.0005 mW (0.774 mW in the run of commit 735d072, before the reference buffer). The ten
+transistor cycles of bench loop at tt read the same to 0.001 mW (0.789). Row power (12 mW) is met
+by a wide margin. Row power_stretch asks 6 mW at 5 ps of jitter: the power holds, but the jitter
+(6.15 ps) does not, so the row is unmet. Against the jitter budget above, the ring, which sets 6.1
+of the 6.15 ps, draws 0.48 mW.
 
 ## Results
 
 <!-- results: generated by doc/results.py -->
-Figures from the sign-off run of commit 7332f89 on a clean clone (.ci/run here, 2026-12-24); a corner with two values holds the row at two settings (wlbank = 1 / 2 where the row is the layout margin). Empty cells: the row is not held at that corner.
+Figures from the sign-off run of commit efca474 (clean-clone .ci/run here, 2026-12-25); a corner with two values holds the row at two settings (wlbank = 1 / 2 where the row is the layout margin). Empty cells: the row is not held at that corner.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|---|
-| lock_tt | -50 .. 50 | ppm | 9.985 |  |  |  |  | met |
-| power | <= 12 | mW | 0.7743 |  |  |  |  | met |
-| power_stretch | <= 6 | mW | 0.7743 |  |  |  |  | met (stretch) |
+| lock_tt | -50 .. 50 | ppm | 10.68 |  |  |  |  | met |
+| power | <= 12 | mW | 0.7884 |  |  |  |  | met |
+| power_stretch | <= 6 | mW | 0.7884 |  |  |  |  | unmet (stretch): jitter 6.146 ps rms against <= 5 |
 | lock_count | <= 0 | cycles | 0 | 0 | 0 | 0 | 0 | met |
 | lock_sign | <= 0 | cycles | 0 | 0 | 0 | 0 | 0 | met |
-| dco_f_low | <= 2.5 | GHz | 1.695 | 1.209 | 1.474 | 2.266 | 1.846 | met |
-| dco_f_high | >= 5 | GHz | 7.547 | 5.587 | 6.48 | 9.828 | 8.35 | met |
-| dco_overlap | >= 32 | codes | 65.21 | 70.05 | 80.33 | 46.15 | 33.28 | met |
-| dco_fine_step | <= 0.06 | % | 0.02935 | 0.03668 | 0.04347 | 0.04398 | 0.02206 | met |
-| dco_overlap_wl2 | >= 32 | codes | 83.45 | 90.76 | 95.12 | 57.35 | 53.35 | met |
-| dco_fine_step_wl2 | <= 0.06 | % | 0.0338 | 0.04295 | 0.05564 | 0.03881 | 0.02204 | met |
-| lock_time | <= 4 | us | 1.928 | 2.22 | 1.892 | 2.256 | 1.92 | met |
-| loop_bandwidth | <= 10 | MHz | 4.64 | 4.164 | 4.705 | 4.401 | 3.195 | met |
-| static_phase | -20 .. 20 | ps | 4.169 | 4.762 | 4.842 | 3.677 | 3.869 | met |
-| phase_pp | <= 15 | ps | 1.285 | 2.065 | 1.928 | 0.8835 | 0.8619 | met |
-| jitter | <= 5 | ps rms | 6.162 (miss) |  |  |  |  | unmet, pending |
-| jitter_stretch | <= 3.5 | ps rms | 6.162 (miss) |  |  |  |  | unmet (stretch) |
-| duty_low | >= 45 | % |  |  |  |  |  | not measured, pending |
-| duty_high | <= 55 | % |  |  |  |  |  | not measured, pending |
-| settle_agree | <= 20 | % | 3.53 | 6.154 | 4.546 | 1.064 | 5.682 | met |
+| dco_f_low | <= 2.5 | GHz | 1.695 | 1.209 | 1.475 | 2.265 | 1.848 | met |
+| dco_f_high | >= 5 | GHz | 7.564 | 5.588 | 6.487 | 9.824 | 8.354 | met |
+| dco_overlap | >= 32 | codes | 67.93 | 70.7 | 83.88 | 42.33 | 33.67 | met |
+| dco_fine_step | <= 0.06 | % | 0.03134 | 0.03917 | 0.05293 | 0.04683 | 0.02204 | met |
+| dco_overlap_wl2 | >= 32 | codes | 82.28 | 90.86 | 98.02 | 62.54 | 55.54 | met |
+| dco_fine_step_wl2 | <= 0.06 | % | 0.02888 | 0.05354 | 0.052 | 0.03946 | 0.0243 | met |
+| lock_time | <= 4 | us | 1.728 | 2.196 | 1.988 | 2.236 | 1.932 | met |
+| loop_bandwidth | <= 10 | MHz | 3.932 | 4.155 | 4.996 | 3.811 | 3.381 | met |
+| static_phase | -20 .. 20 | ps | 4.621 | 6.294 | 6.08 | 3.319 | 3.915 | met |
+| phase_pp | <= 15 | ps | 1.172 | 1.791 | 2.738 | 0.8424 | 0.9574 | met |
+| jitter | <= 5 | ps rms | 6.146 (miss) |  |  |  |  | unmet, pending |
+| jitter_stretch | <= 3.5 | ps rms | 6.146 (miss) |  |  |  |  | unmet (stretch): jitter_stretch 6.146 ps rms against <= 3.5 |
+| duty_low | >= 45 | % | 49.43 | 47 | 47.27 | 50.29 | 49.54 | met |
+| duty_high | <= 55 | % | 52.51 | 52.52 | 51.93 | 52.06 | 52.18 | met |
+| settle_agree | <= 20 | % | 1.25 | 18.75 | 7.813 | 2.128 | 2.247 | met |
 | logic_bench | <= 0 | failures | 0 |  |  |  |  | met |
-| flow_setup | >= 0 | ps |  |  |  |  |  | not measured, pending |
-| flow_hold | >= 0 | ps |  |  |  |  |  | not measured, pending |
-| flow_drc | <= 0 | violations |  |  |  |  |  | not measured, pending |
-| flow_electrical | <= 0 | violations |  |  |  |  |  | not measured, pending |
-| dco_headroom_high | >= 5.15 | GHz | 7.547 | 5.587 | 6.48 | 9.828 | 8.35 | met |
-| dco_headroom_low | <= 2.43 | GHz | 1.695 | 1.209 | 1.474 | 2.266 | 1.846 | met |
-| dco_fine_ratio | <= 1.2 | x | 1.295 (miss) | 1.024 | 1.232 (miss) | 2.829 (miss) | 1.209 (miss) | unmet, pending |
-| dco_power | <= 2.5 | mW | 0.4535 |  |  |  |  | met |
-| dco_restart | <= 20 | ps | 28.14 (miss) | 36.68 (miss) | 32.64 (miss) | 22.43 (miss) | 25.29 (miss) | unmet, pending |
+| flow_setup | >= 0 | ps | 176.9 |  |  |  |  | met |
+| flow_hold | >= 0 | ps | 59.56 |  |  |  |  | met |
+| flow_drc | <= 0 | violations | 0 |  |  |  |  | met |
+| flow_electrical | <= 0 | violations | 0 |  |  |  |  | met |
+| dco_headroom_high | >= 5.15 | GHz | 7.564 | 5.588 | 6.487 | 9.824 | 8.354 | met |
+| dco_headroom_low | <= 2.43 | GHz | 1.695 | 1.209 | 1.475 | 2.265 | 1.848 | met |
+| dco_fine_ratio | <= 1.2 | x | 1.388 (miss) | 1.092 | 1.518 (miss) | 3.067 (miss) | 1.21 (miss) | unmet, pending |
+| dco_power | <= 2.5 | mW | 0.4549 |  |  |  |  | met |
+| dco_restart | <= 20 | ps | 28.55 (miss) | 38.35 (miss) | 33.67 (miss) | 22.09 (miss) | 25.5 (miss) | unmet, pending |
 | band_edges | <= 0 | edges | 0 | 0 | 0 | 0 | 0 | no sign-off value; its log reads met, pending |
-| band_period_dev | <= 1 | LSB | 740.5 (miss) | 1160 (miss) | 705 (miss) | 1211 (miss) | 869.6 (miss) | no sign-off value; its log reads unmet, pending |
+| band_period_dev | <= 1 | LSB | 986.5 (miss) | 1196 (miss) | 700.7 (miss) | 1163 (miss) | 869.1 (miss) | no sign-off value; its log reads unmet, pending |
 | pfd_m_low | >= 2 | ps | 3.9 | 5.3 | 5.1 | 2.9 | 3.4 | met |
 | pfd_m_high | <= 10 | ps | 3.9 | 5.3 | 5.1 | 2.9 | 3.4 | met |
 | pfd_follow | <= 0 | cycles | 0 | 0 | 0 | 0 | 0 | met |
@@ -388,15 +492,15 @@ Figures from the sign-off run of commit 7332f89 on a clean clone (.ci/run here, 
 | div_count | <= 0 | cases | 0 | 0 | 0 | 0 | 0 | met |
 | div_power | <= 500 | uW | 12.89 |  |  |  |  | met |
 | div_latency | 0 .. 30 | ps | 21.53 | 28.66 | 25.32 | 16.67 | 18.91 | met |
-| loop_fit_lsb | -15 .. 15 | % | -1.063 | 0.04539 | 0.4769 | 0.5836 | -0.4678 | met |
-| loop_fit_kick | -25 .. 25 | % | 5.058 | 10.66 | 18.12 | 14.55 | 15.67 | met |
-| tloop_static_phase | -20 .. 20 | ps | 3.616 |  |  |  |  | met |
-| tloop_phase_pp | <= 15 | ps | 1.254 |  |  |  |  | met |
+| loop_fit_lsb | -15 .. 15 | % | 0.002685 | 0.3386 | 0.5239 | -0.7563 | 0.7316 | met |
+| loop_fit_kick | -25 .. 25 | % | 5.128 | 11.15 | 19.45 | 17.1 | 14.68 | met |
+| tloop_static_phase | -20 .. 20 | ps | 4.412 |  |  |  |  | met |
+| tloop_phase_pp | <= 15 | ps | 1.154 |  |  |  |  | met |
 | tloop_settle_agree | <= 20 | % |  |  |  |  |  | no value at tt, pending |
-| model_fit | <= 0.1 | LSB | 0.02001 | 0.01361 | 0.00352 | 0.04295 | 0.02141 | met |
-| model_freerun | <= 0.1 | LSB | 5.646e-06 | 1.214e-05 | 2.245e-06 | 1.513e-05 | 2.468e-05 | met |
+| model_fit | <= 0.1 | LSB | 0.001665 | 0.006021 | 0.03196 | 0.04433 | 0.01463 | met |
+| model_freerun | <= 0.1 | LSB | 5.447e-06 | 1.207e-05 | 2.071e-06 | 1.518e-05 | 2.466e-05 | met |
 | ramp_carries | >= 2 | carries |  | 2 | 2 |  | 2 | no value at tt, ff_cold, pending |
-| ramp_lol | <= 0 | flags |  | 0 | 0 |  | 0 | no value at tt, ff_cold, pending |
+| ramp_lol | <= 0 | flags |  | 1 (miss) | 0 |  | 0 | no value at tt, ff_cold, pending |
 <!-- /results -->
 
 ## Not yet built

@@ -799,3 +799,14 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   it: tloop, the critical path, runs its whole deck at about 12.6 s a simulated ns under CI's load
   (about 8 alone), and the other benches' runs (583 minutes of wall time summed, the model, pn and
   duty runs with a second process beside them) fill the other seven cores for 85 minutes or more. Not met; it needs less work per bench, not minutes (design review U5).
+- **The clean-clone CI run of commit efca474** (2026-12-25, sign-off from 03:27): SIGNOFF OPEN, exit 0, every failing row on the pending list, the
+  sign-off 102 minutes against 100 (not met, design review U5): tloop 89.4 minutes (its
+  ngspice run 79.6), loop 35.3..44.4 a corner (35 before the reference buffer), model
+  17.7..22.3, then the three planted faults 13.1 minutes after tloop. What moved against the
+  CI run of commit 7332f89 (ideal reference source): static_phase 3.7..4.8 ps to 3.3..6.3 (ss_hot
+  6.29), settle_agree at ss_hot 6.2 % to 18.75 (the model settles in 85.3 ns, the settling run in
+  101.3; limit 20), dco_restart 22..37 ps to 22.1..38.4, dec clock-to-output at tt 44 to 42.0 ps,
+  the worst cold start 2.26 to 2.24 us, the bandwidth 3.2..4.7 to 3.4..5.0 MHz, tloop's power 0.774
+  to 0.788 mW (the output buffer 0.275 to 0.289), lock_tt 9.99 to +10.7 ppm; the band table read
+  with the longer wait after each restart moved the ramp at ss_hot from no loss of lock to one
+  (see ramp_lol in signoff/pending).

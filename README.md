@@ -108,7 +108,8 @@ settling run at ss_hot, its worst corner for settle_agree, beside the model's), 
 model/plot_loop.py through `make plots` from the sign-off run of commit 735d072;
 `plots/lock_model_tt.png` (`make lock`, model/cold.py) and `plots/pn_sources_tt.png`
 (model/plot_pn.py, from the pn bench at tt, signoff sim of commit 46bd5b4's tree);
-`doc/flow_routed.png` (flow/routed_png.py, the routed logic of a signoff sim run of bench flow).
+`doc/flow_routed.png` (flow/routed_png.py, the routed logic of bench flow in the sign-off run of
+commit efca474).
 
 ## Results
 

@@ -799,7 +799,7 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   it: tloop, the critical path, runs its whole deck at about 12.6 s a simulated ns under CI's load
   (about 8 alone), and the other benches' runs (583 minutes of wall time summed, the model, pn and
   duty runs with a second process beside them) fill the other seven cores for 85 minutes or more. Not met; it needs less work per bench, not minutes (design review U5).
-- **The clean-clone CI run of commit efca474** (2026-12-25, sign-off from 03:27): SIGNOFF OPEN, exit 0, every failing row on the pending list, the
+- **The clean-clone CI run of commit efca474** (2026-12-25, sign-off from 03:26): SIGNOFF OPEN, exit 0, every failing row on the pending list, the
   sign-off 102 minutes against 100 (not met, design review U5): tloop 89.4 minutes (its
   ngspice run 79.6), loop 35.3..44.4 a corner (35 before the reference buffer), model
   17.7..22.3, then the three planted faults 13.1 minutes after tloop. What moved against the

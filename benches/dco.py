@@ -83,10 +83,9 @@ FINE_PAIRS = [f for k in range(1, 16) for f in (16 * k - 1, 16 * k)]   # carries
 FINE_HIGH = list(range(247, 256))                               # steps 247 -> 248 .. 254 -> 255: depths 3..0
 GUARD_MAX = 90e-12  # the settling after a running code change, at most 0.45 of the 5 GHz band's period
 #                     (the fine codes' guard at every corner): the bank's drivers do not slow with the ring;
-#                     with it and WAIT the band figures at tt moved by 0.6 code of overlap (wlbank 1)
-WAIT = 0.6          # periods held for the first edge after a restart (dcolib.plan): the edge after the
-#                     settling time comes up to half a period after it since the corner's reference
-#                     buffer delay moves the restart (0.3 left 2 settled edges at ff_cold, c = 58)
+#                     with it and a 0.3-period wait after each restart the band figures at tt moved by
+#                     0.6 code of overlap (wlbank 1); the wait is now dcolib.plan's 0.6, since 0.3 left
+#                     2 settled edges at ff_cold (c = 58) once the reference buffer moved the restart
 KICK_N = 8          # periods each kick level is read over at the 5 GHz code (one period scatters 0.078 LSB)
 
 
@@ -138,7 +137,7 @@ def main():
         fs = (255, 0) if i % 2 == 0 else (0, 255)
         codes += [(c, fs[0], 0), (c, fs[1], 0)]
     pb, d0 = L.measure(header, netlist, codes, wd, vdd, est=est, name="bands", maxstep=BAND_STEP,
-                       options=OPTIONS, guard_max=GUARD_MAX, wait=WAIT)
+                       options=OPTIONS, guard_max=GUARD_MAX)
     P0 = np.zeros(64)
     P255 = np.zeros(64)
     for (c, f, _), p in zip(codes, pb):
@@ -183,7 +182,7 @@ def main():
     carries = [(c25, f, 0) for f in (63, 64, 127, 128, 191, 192)]
     codes2 = fine + carries
     w = L.plan(codes2, lambda c, f, k: P0[c] + (P255[c] - P0[c]) * f / 255 - (0.5e-12 if k else 0), n_meas=1,
-               guard_max=GUARD_MAX, wait=WAIT)
+               guard_max=GUARD_MAX)
     t1 = time.time()
     vec = L.run(L.deck(header, netlist, w, maxstep=FINE_STEP, options=OPTIONS), wd, "fine")
     log(f"fine run {time.time() - t1:.0f} s, {len(vec['time'])} points, {w[-1][4] * 1e9:.1f} ns")

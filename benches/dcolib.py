@@ -17,10 +17,10 @@ import reference  # noqa: E402
 T_EDGE = 20e-12         # code-input edge time (5 ps met "timestep too small" when all eight switches turned on)
 T_RESTART = 400e-12     # ref rise that starts the ring (en set at 250 ps, after a ref rise that clears enr)
 T_BUFFER = reference.DELAY   # the reference buffer's delay: the ring starts that much after the source's rise
-# The shortest park: ref's park pulse is high 100 ps and then low for 50 ps between its ramps (the
-# tree's buffer passes edges of 23..29 ps), so the restart's rise is a whole edge from a settled low
-PARK_MIN = 100e-12 + reference.RAMP + 50e-12
-T_PARK = 450e-12        # a coarse change parks the ring this long: longer than the longest path, so it drains
+PARK_PULSE = 100e-12    # ref's park pulse: high this long with en low, which parks the ring
+# The shortest park: the park pulse, then ref low for 50 ps between its ramps (the tree's buffer
+# passes edges of 23..29 ps), so the restart's rise is a whole edge from a settled low
+PARK_MIN = PARK_PULSE + reference.RAMP + 50e-12
 
 
 def est_period(c, f=128, kick=0):
@@ -159,7 +159,7 @@ def _restart_pwl(windows, which, ref_period=None):
         if w[6]:
             t = w[3]
             if which == "ref":
-                ev += [(t - 100e-12, 0), (t, 1), (t + 100e-12, 0), (w[7], 1)]
+                ev += [(t - 100e-12, 0), (t, 1), (t + PARK_PULSE, 0), (w[7], 1)]
             else:
                 ev += [(t - 40e-12, 0), (t + 60e-12, 1)]
     return "pwl(0 0 " + " ".join(f"{tt - e:.5e} {{vdd*{1 - v}}} {tt + e:.5e} {{vdd*{v}}}" for tt, v in ev) + ")"

@@ -19,8 +19,6 @@ from deck import F_TARGET, TREF  # noqa: E402
 
 BAND_STEP = 3e-12    # the dco bench's band step; the 5 GHz band is read again at FINE_STEP
 GUARD_MAX = 90e-12   # the dco bench's settling cap after a running fine change
-WAIT = 0.6           # periods held for the first edge after a restart (dcolib.plan), as the dco bench's:
-#                      0.3 left 2 settled edges at ff_cold (c = 62) with the reference buffer in the deck
 FINE_SPAN = 12       # fine codes read either side of the 5 GHz code
 FINE_PERIODS = 10    # periods a fine code is read over
 
@@ -63,7 +61,7 @@ def band_table(header, netlist, folder, vdd):
         fs = (255, 0) if i % 2 == 0 else (0, 255)
         codes += [(c, fs[0], 0), (c, fs[1], 0)]
     codes = [codes[0]] + codes
-    w = dcolib.plan(codes, est, guard_max=GUARD_MAX, wait=WAIT)
+    w = dcolib.plan(codes, est, guard_max=GUARD_MAX)
     log("bands: 64 bands, both ends")
     vec = dcolib.run(_deck(header, netlist, w, "bands", BAND_STEP, loads=False), work, "bands")
     p = dcolib.periods(vec, w, vdd)[1:]
@@ -209,7 +207,7 @@ def bands_at(header, netlist, folder, vdd, bands, est, name):
         fs = (255, 0) if i % 2 == 0 else (0, 255)
         codes += [(c, fs[0], 0), (c, fs[1], 0)]
     codes = [codes[0]] + codes
-    w = dcolib.plan(codes, est, guard_max=GUARD_MAX, wait=WAIT)
+    w = dcolib.plan(codes, est, guard_max=GUARD_MAX)
     log(f"{name}: bands {bands[0]}..{bands[-1]}, both ends")
     vec = dcolib.run(_deck(header, netlist, w, name, BAND_STEP, loads=False), str(Path(folder) / "dco"), name)
     p = dcolib.periods(vec, w, vdd)[1:]

@@ -30,7 +30,7 @@ def test_park_of_a_fast_band_keeps_ref_in_order():
     # check that time never runs backwards in the PWL
     assert all(b >= a for a, b in zip(times, times[1:]))
     # check that ref rests low for 50 ps at least between the park pulse's fall and the restart's rise
-    t_fall_end = w[1][3] + 100e-12 + reference.RAMP / 2
+    t_fall_end = w[1][3] + dcolib.PARK_PULSE + reference.RAMP / 2
     t_rise_start = w[1][7] - reference.RAMP / 2
     assert t_rise_start - t_fall_end >= 50e-12 - 1e-15
 

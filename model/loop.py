@@ -33,6 +33,8 @@ WHOLE_E0_PS = 3.0
 WHOLE_CYCLES = 100   # tloop: reference cycles in gear 2 at least (row lock_tt's span)
 WHOLE_CAP = 116      # tloop's end, in comparisons, where lock comes late: CI's time
 
+SEARCH_SIDE = {"tloop": 4, "loop": 2}   # the DCO search's decks side by side, by bench
+
 PHASE_SWAPS = {"dco": "dco_pd", "div": "div_pd", "outbuf": "outbuf_beh"}
 MODEL_SWAPS = {**PHASE_SWAPS, "pfd": "pfd_beh", "gfilt": "gfilt_beh", "uo_latch": "uo_latch_beh"}
 
@@ -256,8 +258,11 @@ def main():
     if a.points:
         points = json.loads(Path(a.points).read_text())
     else:
-        # the transistor loop decks run at the fine step, so their band is searched at it too
-        points = search.dco_search(header, netlist, folder, c["vdd"], fine_step=numerics.FINE_STEP)
+        # the transistor loop decks run at the fine step, so their band is searched at it too; the
+        # search's decks side by side, four for tloop (the sign-off's longest run, niced up) and
+        # two for each corner of loop
+        points = search.dco_search(header, netlist, folder, c["vdd"], fine_step=numerics.FINE_STEP,
+                                   side=SEARCH_SIDE[a.bench])
     print(f"codes for 5 GHz: c = {points['c5']}, f = {points['f5']:.3f}", file=sys.stderr, flush=True)
     (bench_loop if a.bench == "loop" else bench_tloop)(folder, header, netlist, points, a.minutes)
 

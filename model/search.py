@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -53,18 +54,20 @@ def restart_share(vec, vdd):
     return latency, fb[0.8][0] - fb[0.2][0], enr[0] - t_r, t_r - t_in
 
 
-def dco_search(header, netlist, folder, vdd, fine_step=numerics.MAXSTEP):
+def dco_search(header, netlist, folder, vdd, fine_step=numerics.MAXSTEP, side=1):
     """The corner's DCO near 5 GHz at the loop deck's exact numerics, with its loads in the loop:
     band ends around the tt estimate (widened until a band holds 5 GHz), then one run through
     7 fine codes of the band that holds it nearest its middle, with ref clocking the enable flop
     as in the loop, and the code for 5 GHz from a straight line through their periods. Returns
     the measured point set (model/phase_model.py's schema) with c5 and f5 added.
     fine_step below the loop deck's largest step reads the band's two ends again and runs the fine
-    run at that step, so the fine band's points all come from one step."""
+    run at that step, so the fine band's points all come from one step.
+    side: decks run side by side in each step of the search, one ngspice thread each (the codes
+    split into runs of consecutive codes, each deck with its own restart)."""
     work = folder / "dco"
     pt = 1 / F_TARGET
 
-    def measure(codes_list, name, est, n_meas=1, ref_period=None, maxstep=numerics.MAXSTEP, **plan_kw):
+    def measure_one(codes_list, name, est, n_meas, ref_period, maxstep, plan_kw):
         w = dcolib.plan([codes_list[0]] + list(codes_list), est, n_meas=n_meas, **plan_kw)
         # place the breakpoints at the buffered reference's edges, as in the loop deck
         t0 = (dcolib.T_RESTART if ref_period else TREF / 2) + dcolib.T_BUFFER
@@ -72,9 +75,24 @@ def dco_search(header, netlist, folder, vdd, fine_step=numerics.MAXSTEP):
                            options=numerics.OPTIONS, cload=CLOAD, ref_period=ref_period,
                            extra=LOADS + numerics.breakpoints(
                                [t0 + k * TREF for k in range(int(w[-1][4] / TREF) + 2)], w[-1][4]))
-        print(f"dco search: {name}, {len(codes_list)} codes", file=sys.stderr, flush=True)
         vec = dcolib.run(text, str(work), name)
         return dcolib.periods(vec, w, vdd, n_meas)[1:], vec
+
+    def measure(codes_list, name, est, n_meas=1, ref_period=None, maxstep=numerics.MAXSTEP, group=1, **plan_kw):
+        # split the codes into `side` decks of consecutive codes (whole groups: a band's two ends
+        # stay together), run them side by side, join their periods
+        n_groups = len(codes_list) // group
+        k = min(side, n_groups)
+        cut = [n_groups * j // k * group for j in range(k + 1)]
+        parts = [codes_list[cut[j]:cut[j + 1]] for j in range(k)]
+        names = [name] if k == 1 else [f"{name}_{j}" for j in range(k)]
+        print(f"dco search: {name}, {len(codes_list)} codes" + (f" in {k} decks side by side" if k > 1 else ""),
+              file=sys.stderr, flush=True)
+        with ThreadPoolExecutor(k) as pool:
+            got = list(pool.map(lambda a: measure_one(a[0], a[1], est, n_meas, ref_period, maxstep, plan_kw),
+                                zip(parts, names)))
+        # the last deck's vectors: the restart's shares are read from it
+        return np.concatenate([g[0] for g in got]), got[-1][1]
 
     def line_code(p0, p255):
         return (p0 - pt) / (p0 - p255) * 255
@@ -86,7 +104,7 @@ def dco_search(header, netlist, folder, vdd, fine_step=numerics.MAXSTEP):
     while True:
         todo = [c for c in range(lo, hi + 1) if c not in ends]
         p, _ = measure([(c, f, 0) for c in todo for f in (0, 255)], f"bands{lo}_{hi}",
-                       lambda c, f, k: 1.6 * dcolib.est_period(c, f, k))
+                       lambda c, f, k: 1.6 * dcolib.est_period(c, f, k), group=2)
         ends.update({c: (p[2 * j], p[2 * j + 1]) for j, c in enumerate(todo)})
         held = [(abs(line_code(p0, p255) - 127.5), c) for c, (p0, p255) in ends.items() if p255 <= pt <= p0]
         if held or (lo == 0 and hi == 63):

@@ -810,3 +810,19 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   to 0.788 mW (the output buffer 0.275 to 0.289), lock_tt 9.99 to +10.7 ppm; the band table read
   with the longer wait after each restart moved the ramp at ss_hot from no loss of lock to one
   (see ramp_lol in signoff/pending).
+- **tloop over its 75 minutes: what the whole deck costs** (attempt 3 at CI's time, after the
+  nice -n 10 try of commit 2a41043 and the 4 ps step above; scratch runs here, 2026-12-25). The
+  deck of the efca474 CI run holds 476 997 time points over 446 ns, 0.93 ps apart from start to end:
+  the 1 ps largest step, not the ring's edges, sets the step everywhere (the 4 ps try above stopped
+  before it could show it). Its ten-cycle deck ran 883 s alone on a pinned core against 909 s in
+  that CI run, so CI's load costs tloop little and pinning would not help. The deck costs 2.4..2.8
+  Newton iterations a point before tracking and 3.4 in it (slices to 34 and 74 ns: 9.3 and 10.2 s
+  a simulated ns), 92 % in the BSIM-CMG loads; vntol 1e-4 with abstol 1e-9 cut the iterations by
+  6 % and vntol 1e-5 with abstol 1e-10 by 3.5 % on the 74 ns slice (not kept: a change of the
+  numerics that every agreeing run shares, for a few minutes). The step stays at 1 ps (200 steps a
+  5 GHz cycle for the phase figures; 2 ps lost the kick, above), and lock_tt needs 100 cycles in
+  gear 2, so the ngspice run stays near 80 minutes on CI. Done: the DCO search runs its decks side by
+  side (four for tloop: 3.6 minutes by hand against about 10 serial), and the flow stops a design
+  that misses setup by more than 100 ps after global routing, so the layout fault (the faults' last,
+  13 minutes after the benches) ends after 2.6 minutes (by hand at one core). tloop's 75 stays
+  unmet (about 84 expected); the sign-off's 100 is held by the shorter fault.

@@ -241,8 +241,8 @@ Figures from the sign-off run of commit efca474 (clean-clone .ci/run here, 2026-
     from the transistor flop (`flow/dec_tcq.py`); `flow/read_reports.py` prints the worst setup and
     hold slack, the routed DRC count, the slew, capacitance and fanout violations (rows flow_setup,
     flow_hold, flow_drc, flow_electrical) and the logic's power. A design whose worst setup slack
-    after global routing is below -100 ps is not detail-routed and the bench fails with no figures
-    (the planted layout fault stops there). No LVS: the flow's `make lvs` fails as installed.
+    after global routing is below -100 ps is not detail-routed: the bench prints that slack as its
+    only figure (the planted layout fault stops there). No LVS: the flow's `make lvs` fails as installed.
 - `model/numerics.py` holds the transient settings that every run agreeing with the loop deck uses.
 - `model/phase_model.py` fits the phase-domain DCO and divider (`model/dco_pd.va`, `model/div_pd.va`)
   to a measured point set; `python3 model/phase_model.py --check POINTS.json` is its free-running check.

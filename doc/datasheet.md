@@ -362,7 +362,7 @@ the one core that signoff gives a command bench (NUM_CORES = 1 from nproc): ORFS
 floorplan is at 30 % utilisation and a placement density of 0.45 (40 % and 0.60 before, when at
 one core detailed routing ran past the bench's minutes: notes/failures.md). flow/run.sh routes
 globally first and stops a design whose worst setup slack there is below -100 ps, before detailed
-routing (about 8 of the 13 minutes): from global routing to the routed design the slack rose by
+routing (about 8 of the 13 minutes), printing that slack as setup_slack_ps and no other figure: from global routing to the routed design the slack rose by
 79 ps on this design and 92 ps on the regular-threshold fault in that run, so such a design could
 not reach the 50 ps budget. This design read 97.90 ps after global routing (by hand at one core
 here, 2026-12-25, the same figure as in that run).

@@ -826,3 +826,9 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   that misses setup by more than 100 ps after global routing, so the layout fault (the faults' last,
   13 minutes after the benches) ends after 2.6 minutes (by hand at one core). tloop's 75 stays
   unmet (about 84 expected); the sign-off's 100 is held by the shorter fault.
+- **The clean-clone CI run of commit ec470ca failed its layout fault** (2026-12-25, sign-off from
+  08:15, SIGNOFF FAIL, the sign-off 90 minutes: tloop 80.7 with its search 2.8, the faults 9.3
+  minutes after it, bounded by the divider fault's five corners). The flow stopped the patched copy
+  after global routing (-127.89 ps) as designed, but printed no figure, and signoff takes a fault as
+  caught only when its row goes from pass to fail, not when the row has no value. Fix: a design
+  stopped there prints global routing's worst setup slack as setup_slack_ps, its only figure.

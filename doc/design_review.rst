@@ -359,8 +359,13 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        The reference buffer and its driver (U6) slowed every transistor deck; the benches that ran
        out of their minutes or came near them in the CI run of commit 61299a6 now have their times
        there plus 30 % (notes/failures.md).
-     - open: over 100 minutes; the benches need less work each (tloop is the critical path, the
-       other runs fill the other seven cores as long)
+       The clean-clone CI run of commit ec470ca (2026-12-25): the sign-off 90 minutes, tloop 80.7
+       (the DCO search's decks side by side: 2.8 minutes against 10), loop 27.8..33.7 a corner, the
+       faults 9.3 minutes (the flow stops the layout fault after global routing); SIGNOFF FAIL on
+       that fault alone (no figure printed; fixed in commit 00c3974).
+     - open: the 100 minutes held in the run of commit ec470ca, not yet in a green run; tloop's own
+       75 not met (about 80 minutes of its whole deck at the 1 ps step; ci_tloop_minutes in
+       signoff/pending)
 
    * - U6
      - Every deck drove ref from an ideal source with 10 ps edges and no source impedance, though ref

@@ -262,7 +262,7 @@ reads "not measured".
 
 Each column is `python3 model/budget.py --pn PN.json --at 0.0415022 0.676306` (dco [1]) and `python3 model/budget.py --pn PN.json --at 0.0472118 0.720987` (dco [1]), PN.json from the pn bench's run at tt [1]: the ring noise at tt with wlbank 1 in both columns. These are estimates of the discrete-time model, not simulations of circuits; the transistor loop (benches loop and tloop) is not rerun at wlbank 2.
 
-Runs: [1] the sign-off run of commit efca474 (clean-clone .ci/run here, 2026-12-25).
+Runs: [1] the sign-off run of commit ec470ca (clean-clone .ci/run here, 2026-12-25).
 <!-- /margins -->
 
 ## Output duty (bench duty)
@@ -325,10 +325,12 @@ The whole transistor deck runs at about 8 s a simulated ns, so it runs whole onc
   1 ps largest step, and no phase step: the step's catch-up (gear 1 for a few cycles) would leave
   lock_tt no 100 cycles in gear 2 within CI's time, so the loop bench holds the step.
 
-The whole loop at tt (the sign-off run of commit efca474, clean-clone `.ci/run` here, 2026-12-25,
-ref through the tree's buffer and refbuf) met lock_tt at +10.7 ppm over 100 cycles in gear 2 with
-+4.41 ps of static phase error and 1.15 ps peak-to-peak over its 32-cycle lock window; resumed on
-the 5 GHz code less half the kick, its lock flag rose at 166.1 ns, 33 cycles into gear 2. The plot
+The whole loop at tt (the sign-off run of commit ec470ca, clean-clone `.ci/run` here, 2026-12-25,
+ref through the tree's buffer and refbuf) met lock_tt at +10.0 ppm over 100 cycles in gear 2 with
++4.37 ps of static phase error and 1.24 ps peak-to-peak over its 32-cycle lock window; resumed on
+the 5 GHz code less half the kick (c = 54, f = 156.379 from the search with its decks side by
+side; 156.362 serially in the run of commit efca474, which read +10.7 ppm, +4.41 ps and 1.15 ps),
+its lock flag rose at 166.1 ns, 33 cycles into gear 2. The plot
 plots/lock_tloop_tt.png is of the sign-off run of commit 735d072, before the reference buffer
 (+10.0 ppm, +3.62 ps, 1.25 ps, lock 25 cycles into gear 2). A run here with the +10 ps step still in the protocol (signoff sim of
 bench tloop, commit ba6b9b8's tree) settled it in 100 ns against the model's 160 ns, and its catch-up
@@ -358,7 +360,8 @@ transistors are: with the regular ones, dec's half-period path missed setup by 3
 corner (notes/failures.md).
 
 Run: bench flow in the sign-off run of commit efca474 (clean-clone `.ci/run` here, 2026-12-25), at
-the one core that signoff gives a command bench (NUM_CORES = 1 from nproc): ORFS 808 s. The
+the one core that signoff gives a command bench (NUM_CORES = 1 from nproc): ORFS 808 s; the run of
+commit ec470ca, with global routing first, read the same four figures and power. The
 floorplan is at 30 % utilisation and a placement density of 0.45 (40 % and 0.60 before, when at
 one core detailed routing ran past the bench's minutes: notes/failures.md). flow/run.sh routes
 globally first and stops a design whose worst setup slack there is below -100 ps, before detailed
@@ -389,9 +392,12 @@ doc/flow_routed.png: the metals of the same run's GDS, drawn by flow/routed_png.
 
 Planted fault tests/faults/flow_regular_vt.patch (the flow left on the kit's regular-threshold
 cells): in the sign-off run of commit efca474 (clean-clone `.ci/run` here, 2026-12-25) the patched
-copy's flow printed setup_slack_ps = -36.01 (hold 57.13 ps, DRC 0, electrical 0), failing row
-flow_setup by its value; the three planted faults (this one, the tracking sign and the divider's
-mode) were all caught, 783 s for the three after the last bench.
+copy's flow, routed in full, printed setup_slack_ps = -36.01 (hold 57.13 ps, DRC 0, electrical 0),
+failing row flow_setup by its value; the three planted faults (this one, the tracking sign and the
+divider's mode) were all caught, 783 s for the three after the last bench. In the run of commit
+ec470ca the flow stopped the patched copy after global routing at -127.89 ps with no figure, which
+signoff did not count as caught (SIGNOFF FAIL, the faults 560 s); since commit 00c3974 the stopped
+flow prints that slack as setup_slack_ps (-127.89 and exit 0 by hand at one core here, 2.6 minutes).
 
 ## Power by block, jitter by source and figure of merit (5 GHz, tt)
 
@@ -407,9 +413,9 @@ named under them; a block that no run measured reads "not measured".
 |---|---|---|
 | DCO (dco_core, dco_bank) | 0.4802 | tloop, tt [1] |
 | divider (div_tspc, div_cnt) | 0.0129 | tloop, tt [1] |
-| detector (pfd, gfilt, uo_latch) | 0.005721 | tloop, tt [1] |
+| detector (pfd, gfilt, uo_latch) | 0.005727 | tloop, tt [1] |
 | output buffer into the 100 fF spine | 0.2891 | tloop, tt [1] |
-| reference buffer (refbuf) | 0.000457 | tloop, tt [1] |
+| reference buffer (refbuf) | 0.0004574 | tloop, tt [1] |
 | logic (beglo_ctrl, flow) | 0.809 | flow [1] |
 | every transistor block of the loop (row power) | 0.7884 | tloop, tt [1] |
 
@@ -432,10 +438,10 @@ FOM = 10 log10((sigma / 1 s)^2 x P / 1 mW) = -225.3 dB, with sigma = 6.146 ps rm
 | jitter_stretch | jitter <= 3.5 ps rms | power <= 12 mW (row power) | jitter 6.146 (pn, tt [1]), power 0.7884 (tloop, tt [1]) | unmet (stretch): jitter_stretch 6.146 ps rms against <= 3.5 |
 | power_stretch | power <= 6 mW | jitter <= 5 ps rms (row jitter) | power 0.7884 (tloop, tt [1]), jitter 6.146 (pn, tt [1]) | unmet (stretch): jitter 6.146 ps rms against <= 5 |
 
-Runs: [1] the sign-off run of commit efca474 (clean-clone .ci/run here, 2026-12-25).
+Runs: [1] the sign-off run of commit ec470ca (clean-clone .ci/run here, 2026-12-25).
 <!-- /power -->
 
-In the sign-off run of commit efca474, the whole transistor loop drew 0.788 mW over its lock window:
+In the sign-off run of commit ec470ca, the whole transistor loop drew 0.788 mW over its lock window:
 DCO 0.480, output buffer into the 100 fF spine 0.289, divider 0.013, detector 0.006 and the reference
 buffer 0.0005 mW (0.774 mW in the run of commit 735d072, before the reference buffer). The ten
 transistor cycles of bench loop at tt read the same to 0.001 mW (0.789). Row power (12 mW) is met
@@ -446,11 +452,11 @@ of the 6.15 ps, draws 0.48 mW.
 ## Results
 
 <!-- results: generated by doc/results.py -->
-Figures from the sign-off run of commit efca474 (clean-clone .ci/run here, 2026-12-25); a corner with two values holds the row at two settings (wlbank = 1 / 2 where the row is the layout margin). Empty cells: the row is not held at that corner.
+Figures from the sign-off run of commit ec470ca (clean-clone .ci/run here, 2026-12-25); a corner with two values holds the row at two settings (wlbank = 1 / 2 where the row is the layout margin). Empty cells: the row is not held at that corner.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|---|
-| lock_tt | -50 .. 50 | ppm | 10.68 |  |  |  |  | met |
+| lock_tt | -50 .. 50 | ppm | 10.04 |  |  |  |  | met |
 | power | <= 12 | mW | 0.7884 |  |  |  |  | met |
 | power_stretch | <= 6 | mW | 0.7884 |  |  |  |  | unmet (stretch): jitter 6.146 ps rms against <= 5 |
 | lock_count | <= 0 | cycles | 0 | 0 | 0 | 0 | 0 | met |
@@ -463,13 +469,13 @@ Figures from the sign-off run of commit efca474 (clean-clone .ci/run here, 2026-
 | dco_fine_step_wl2 | <= 0.06 | % | 0.02888 | 0.05354 | 0.052 | 0.03946 | 0.0243 | met |
 | lock_time | <= 4 | us | 1.728 | 2.196 | 1.988 | 2.236 | 1.932 | met |
 | loop_bandwidth | <= 10 | MHz | 3.932 | 4.155 | 4.996 | 3.811 | 3.381 | met |
-| static_phase | -20 .. 20 | ps | 4.621 | 6.294 | 6.08 | 3.319 | 3.915 | met |
-| phase_pp | <= 15 | ps | 1.172 | 1.791 | 2.738 | 0.8424 | 0.9574 | met |
+| static_phase | -20 .. 20 | ps | 4.636 | 6.248 | 5.96 | 3.333 | 3.919 | met |
+| phase_pp | <= 15 | ps | 1.254 | 1.777 | 0.6944 | 0.9177 | 1.052 | met |
 | jitter | <= 5 | ps rms | 6.146 (miss) |  |  |  |  | unmet, pending |
 | jitter_stretch | <= 3.5 | ps rms | 6.146 (miss) |  |  |  |  | unmet (stretch): jitter_stretch 6.146 ps rms against <= 3.5 |
 | duty_low | >= 45 | % | 49.43 | 47 | 47.27 | 50.29 | 49.54 | met |
 | duty_high | <= 55 | % | 52.51 | 52.52 | 51.93 | 52.06 | 52.18 | met |
-| settle_agree | <= 20 | % | 1.25 | 18.75 | 7.813 | 2.128 | 2.247 | met |
+| settle_agree | <= 20 | % | 1.22 | 3.226 | 6.945 | 1.075 | 2.247 | met |
 | logic_bench | <= 0 | failures | 0 |  |  |  |  | met |
 | flow_setup | >= 0 | ps | 176.9 |  |  |  |  | met |
 | flow_hold | >= 0 | ps | 59.56 |  |  |  |  | met |
@@ -497,10 +503,10 @@ Figures from the sign-off run of commit efca474 (clean-clone .ci/run here, 2026-
 | div_count | <= 0 | cases | 0 | 0 | 0 | 0 | 0 | met |
 | div_power | <= 500 | uW | 12.89 |  |  |  |  | met |
 | div_latency | 0 .. 30 | ps | 21.53 | 28.66 | 25.32 | 16.67 | 18.91 | met |
-| loop_fit_lsb | -15 .. 15 | % | 0.002685 | 0.3386 | 0.5239 | -0.7563 | 0.7316 | met |
-| loop_fit_kick | -25 .. 25 | % | 5.128 | 11.15 | 19.45 | 17.1 | 14.68 | met |
-| tloop_static_phase | -20 .. 20 | ps | 4.412 |  |  |  |  | met |
-| tloop_phase_pp | <= 15 | ps | 1.154 |  |  |  |  | met |
+| loop_fit_lsb | -15 .. 15 | % | -0.09722 | 0.3732 | 0.5863 | 3.005 | 0.4286 | met |
+| loop_fit_kick | -25 .. 25 | % | 5.023 | 11.19 | 19.52 | 6.963 | 15.33 | met |
+| tloop_static_phase | -20 .. 20 | ps | 4.369 |  |  |  |  | met |
+| tloop_phase_pp | <= 15 | ps | 1.241 |  |  |  |  | met |
 | tloop_settle_agree | <= 20 | % |  |  |  |  |  | no value at tt, pending |
 | model_fit | <= 0.1 | LSB | 0.001665 | 0.006021 | 0.03196 | 0.04433 | 0.01463 | met |
 | model_freerun | <= 0.1 | LSB | 5.447e-06 | 1.207e-05 | 2.071e-06 | 1.518e-05 | 2.466e-05 | met |

@@ -832,3 +832,17 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   after global routing (-127.89 ps) as designed, but printed no figure, and signoff takes a fault as
   caught only when its row goes from pass to fail, not when the row has no value. Fix: a design
   stopped there prints global routing's worst setup slack as setup_slack_ps, its only figure.
+- **The clean-clone CI run of commit 00c3974 ran on a slower machine and was stopped** (2026-12-25,
+  sign-off from 09:50, stopped by hand at 10:59 with tloop still in its whole deck): every deck ran
+  about 1.5 times as long as in the run of commit ec470ca an hour before (tloop's search 4.4 minutes
+  against 2.8, loop 41..47 minutes a corner against 27.8..33.7, the state at 69 minutes that of 52),
+  so tloop's ngspice run would have reached its 125-minute time-out (about 78 x 1.55) and the
+  sign-off could not have ended within 100 minutes. No figure of that run is used. The layout
+  fault's fix was then checked by `signoff run --only faults` on the same clean clone (below).
+  `signoff run --only faults` (from 10:59 on that clone) runs a clean copy of the whole spec as its
+  baseline besides the patched copies, too long for the time left, so it was stopped at 11:07; by
+  then the layout fault's own run had ended: its copy's flow printed setup_slack_ps = -127.89
+  (global routing's, exit 0), and that run's report (build/signoff/beglo/faults/flow_regular_vt/
+  run/report.json) holds flow_setup as failed by its value, "-127.89 ps (at least 0) at tt", where
+  the run of commit ec470ca had an error with no value. The pass on the clean copy (176.94 ps) is
+  that of the runs of commits efca474 and ec470ca; the whole fault check is not yet run by signoff.

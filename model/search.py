@@ -89,8 +89,8 @@ def dco_search(header, netlist, folder, vdd, fine_step=numerics.MAXSTEP, side=1)
         print(f"dco search: {name}, {len(codes_list)} codes" + (f" in {k} decks side by side" if k > 1 else ""),
               file=sys.stderr, flush=True)
         with ThreadPoolExecutor(k) as pool:
-            got = list(pool.map(lambda a: measure_one(a[0], a[1], est, n_meas, ref_period, maxstep, plan_kw),
-                                zip(parts, names)))
+            got = list(pool.map(lambda part, nm: measure_one(part, nm, est, n_meas, ref_period, maxstep, plan_kw),
+                                parts, names))
         # the last deck's vectors: the restart's shares are read from it
         return np.concatenate([g[0] for g in got]), got[-1][1]
 

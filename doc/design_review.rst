@@ -365,7 +365,7 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        that fault alone (no figure printed; fixed in commit 00c3974).
      - open: the 100 minutes held in the run of commit ec470ca, not yet in a green run; tloop's own
        75 not met (about 80 minutes of its whole deck at the 1 ps step; ci_tloop_minutes in
-       signoff/pending)
+       signoff/pending), nor model's 15 and duty's 10 a corner (ci_bench_minutes)
 
    * - U6
      - Every deck drove ref from an ideal source with 10 ps edges and no source impedance, though ref

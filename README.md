@@ -76,7 +76,9 @@ slack there), the sign-off 90 minutes on 8 cores.
   the layout fault ends in about 4 minutes. tloop took 80.7 minutes against its own 75 (pending
   ci_tloop_minutes: its whole deck at the 1 ps step that its phase figures need). The clean-clone
   run of commit 00c3974 ran on a machine about 1.5 times slower (its ten-cycle decks 16 minutes
-  against 10): see notes/failures.md for how it ended.
+  against 10): see notes/failures.md for how it ended. Over their own budgets in the ec470ca run:
+  bench model 18.2..24.7 minutes a corner against 15, duty 7.8..12.8 against 10 (pending
+  ci_bench_minutes); loop 27.8..33.7 against 35.
 - Duty at clk_out (bench duty, that run): 47.0..52.5 % over 20 seeds at every corner against 45..55 %
   (rows duty_low, duty_high met); the DCO's own duty at out 46.6..50.7 %.
 - The logic's flow (bench flow, that run): setup slack 176.94 ps, hold slack 59.56 ps, no DRC,

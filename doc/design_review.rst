@@ -363,9 +363,13 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        (the DCO search's decks side by side: 2.8 minutes against 10), loop 27.8..33.7 a corner, the
        faults 9.3 minutes (the flow stops the layout fault after global routing); SIGNOFF FAIL on
        that fault alone (no figure printed; fixed in commit 00c3974).
-     - open: the 100 minutes held in the run of commit ec470ca, not yet in a green run; tloop's own
-       75 not met (about 80 minutes of its whole deck at the 1 ps step; ci_tloop_minutes in
-       signoff/pending), nor model's 15 and duty's 10 a corner (ci_bench_minutes)
+       The clean-clone CI run of commit 18193c5 (2026-12-25, green, SIGNOFF OPEN): the sign-off 82
+       minutes, tloop 74.1, loop 32.7..37.9 a corner, model 15.8..20.2, duty 5.9..9.0, the three
+       planted faults caught in 475 s.
+     - met for the whole run: 82 minutes in the green run of commit 18193c5 against 100. Open:
+       tloop's own 75, held in that run by 0.9 minutes and missed in the two before it (80.7, 89.4;
+       about 78 minutes of its whole deck at the 1 ps step; ci_tloop_minutes in signoff/pending),
+       model's 15 and loop's 35 a corner (ci_bench_minutes)
 
    * - U6
      - Every deck drove ref from an ideal source with 10 ps edges and no source impedance, though ref

@@ -846,3 +846,10 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   run/report.json) holds flow_setup as failed by its value, "-127.89 ps (at least 0) at tt", where
   the run of commit ec470ca had an error with no value. The pass on the clean copy (176.94 ps) is
   that of the runs of commits efca474 and ec470ca; the whole fault check is not yet run by signoff.
+- **The clean-clone CI run of commit 18193c5 closed CI's time for the whole run** (2026-12-25,
+  from 13:01, green, SIGNOFF OPEN): the sign-off 82 minutes, tloop 74.1 (its search 3.6, its
+  ngspice run 70.5 minutes), the three planted faults caught in 475 s, the layout fault by
+  flow_setup at -127.89 ps (global routing's slack). Every figure equals that of the run of commit
+  ec470ca to the printed digit. Still over their own budgets: loop at ff_cold 37.9 minutes against
+  35 and model 15.8..20.2 against 15 (ci_bench_minutes); tloop's 75 held here by 0.9 minutes, after
+  80.7 and 89.4 in the two runs before (ci_tloop_minutes stays open: no margin).

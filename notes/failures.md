@@ -853,3 +853,18 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   ec470ca to the printed digit. Still over their own budgets: loop at ff_cold 37.9 minutes against
   35 and model 15.8..20.2 against 15 (ci_bench_minutes); tloop's 75 held here by 0.9 minutes, after
   80.7 and 89.4 in the two runs before (ci_tloop_minutes stays open: no margin).
+- **Uneven coarse steps: the cause** (design review R3; exploration on branch even, 2026-12-25, not
+  on main): the c[2:0] loads hang on na, the output of the head inverter A, whose input is mid.
+  The fine bank slows mid's edge, and a slower input edge makes A's delay more sensitive to its
+  load, so u grows with the bank's code: at f = 0 the steps grow inside each tap (7.0 -> 8.1 ps at
+  tt in the CI run of commit 18193c5) and the tap wraps shrink to 4.2..5.2 ps, while at f = 255 they
+  are even. With the loads moved behind B onto tp0 the steps at f = 0 and f = 255 agree to
+  0.1..0.3 ps (dco bench at tt, run e1). What remains is u against the tap step over corners: a
+  load unit with more wire than a chain node in proportion follows cspread (ss against ff), and the
+  loads' l = 20n switch follows temperature and process (hot and ss make u short). On the
+  noise-sized ring (branch ring-even, run r5) coarse_step_ratio read 1.09..1.43 at wlbank 1.
+- **A floating load node** (found on the same branch, 2026-12-25; open on main as
+  dco_floating_load): an off load's node is held by nothing, with a dummy inverter's gate on it. The
+  benches start from uic at 0 V and run a few ns, so none can show the crowbar current that flows
+  once leakage brings the node near vdd/2. Fix on branches even and ring-even: an nmos on each
+  node, gate c_k, holds it at vss while its load is off.

@@ -105,8 +105,9 @@ the layout fault's missing figure, mended in commit 00c3974).
   wraps and its phases unevenly covered, so rows band_edges and band_period_dev take no value.
 - Still open, each with its reason in `signoff/pending`: jitter, tloop_settle_agree, glitch-free
   band changes (D7, R4), even coarse steps (R3), the DCO's fine-step ratio and restart share, the
-  transistor restart bench (D4), the logic's default band step and the ramp rows, and the logic's
-  power on a workload.
+  transistor restart bench (D4), the logic's default band step and the ramp rows, the logic's
+  power on a workload, and a floating load node in the DCO (dco_floating_load: its fix and the cause
+  of the uneven steps were found on a branch of the next issue, not yet on main).
 
 Plots (each made by a committed script, from the run named in its title):
 `plots/dco_tuning_tt.png` (benches/dco_plot.py, the dco bench of commit e5c6303 at tt),

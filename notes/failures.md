@@ -860,11 +860,13 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   tt in the CI run of commit 18193c5) and the tap wraps shrink to 4.2..5.2 ps, while at f = 255 they
   are even. With the loads moved behind B onto tp0 the steps at f = 0 and f = 255 agree to
   0.1..0.3 ps (dco bench at tt, run e1). What remains is u against the tap step over corners: a
-  load unit with more wire than a chain node in proportion follows cspread (ss against ff), and the
-  loads' l = 20n switch follows temperature and process (hot and ss make u short). On the
-  noise-sized ring (branch ring-even, run r5) coarse_step_ratio read 1.09..1.43 at wlbank 1.
+  load unit's wire share moves u at every corner, and a residue of 3..4 % between ss_hot (u short)
+  and ff_cold (u long) stays whatever the wire; its cause is not yet found (switches at l = 40n, runs
+  r6 and r7, did not close it). On the noise-sized ring (branch ring-even, run r5) coarse_step_ratio
+  read 1.09..1.43 at wlbank 1.
 - **A floating load node** (found on the same branch, 2026-12-25; open on main as
   dco_floating_load): an off load's node is held by nothing, with a dummy inverter's gate on it. The
-  benches start from uic at 0 V and run a few ns, so none can show the crowbar current that flows
-  once leakage brings the node near vdd/2. Fix on branches even and ring-even: an nmos on each
+  decks that hold the DCO start from uic at 0 V and run at most a few hundred ns, and none reads
+  those nodes, so no run shows where leakage takes them or the dummy's crowbar current near vdd/2.
+  Fix on branches even and ring-even: an nmos on each
   node, gate c_k, holds it at vss while its load is off.

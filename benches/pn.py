@@ -10,6 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+import budget  # noqa: E402
 import ring_noise  # noqa: E402
 
 
@@ -48,7 +49,8 @@ def main():
         "note": "estimate: .noise at the cycle's bias points and the ISF from charge kicks; "
                 "BSIM-CMG's default noise parameters",
         "run": f"pn bench at {os.environ.get('SIGNOFF_CORNER', '?')} in {folder}",
-        "c": c, "f": f, "f0_hz": res.f0_hz, "w_ps": res.w_ps, "offsets_hz": res.offsets_hz.tolist(),
+        "c": c, "f": f, "lsb_ps": lsb_ps, "kick_lsb": kick_lsb, "f0_hz": res.f0_hz, "w_ps": res.w_ps,
+        "offsets_hz": res.offsets_hz.tolist(),
         "total": res.l_dbc_hz.tolist(), "by_source": {g: v.tolist() for g, v in res.by_source.items()},
         "isf_s_per_c": res.isf,
         "white_by_device_per_hz": dict(sorted(res.by_device.items(), key=lambda x: -x[1])[:20])}, indent=1))
@@ -58,16 +60,20 @@ def main():
             ("corner_mhz", res.corner_hz / 1e6), ("ring_l1m_dbc", at(res.offsets_hz, res.l_dbc_hz, 1e6))]
     figs += [(f"ring_l1m_{g}_dbc", at(res.offsets_hz, v, 1e6)) for g, v in res.by_source.items()]
 
-    # add the budget's jitter estimate
-    try:
-        from budget import jitter_estimate
-    except ImportError:
-        jitter_estimate = None
-        log("budget.jitter_estimate not found: jitter_ps not printed")
-    if jitter_estimate is not None:
-        est = jitter_estimate(res.offsets_hz, res.by_source, res.w_ps, lsb_ps, kick_lsb, n=20)
-        figs += [("jitter_ps", est["total_ps"])]
-        figs += [(f"jitter_{k}_ps", v) for k, v in est.items() if k != "total_ps"]
+    # add the jitter estimates: the discrete loop with the logic's rules (row jitter), gear 2 held
+    log("jitter: the discrete loop with the logic's rules on the ring's noise by source "
+        f"({len(budget.LOOP_SEEDS)} runs of {budget.LOOP_CYCLES} cycles after lock, N = 20)")
+    spectra = budget.loop_spectra(res.offsets_hz, res.by_source, lsb_ps, kick_lsb, n=20)
+    est = budget.loop_figures(spectra)
+    log(f"jitter: {est['total_ps']:.3f} ps rms; catch-ups {spectra['catch_per_kcycle']:.1f} a "
+        f"thousand cycles, lock falls {spectra['lock_falls']} ({time.time() - t0:.0f} s)")
+    figs += [("jitter_ps", est["total_ps"])]
+    figs += [(f"jitter_{k}_ps", v) for k, v in est.items() if k != "total_ps"]
+    held = budget.jitter_estimate(res.offsets_hz, res.by_source, res.w_ps, lsb_ps, kick_lsb, n=20)
+    figs += [("held_jitter_ps", held["total_ps"])]
+    figs += [(f"held_jitter_{k}_ps", v) for k, v in held.items() if k != "total_ps"]
+    figs += [("loop_catch_per_kcycle", spectra["catch_per_kcycle"]),
+             ("loop_lock_falls", spectra["lock_falls"])]
 
     bad = [n for n, v in figs if not np.isfinite(v)]
     if bad:

@@ -65,7 +65,7 @@ class Run:
 
 def track(alpha, gamma, fstar, n, *, d0=0.0, code0=128, w=0.0, seed=1, ref=None, d_prev=0,
           gear0=1, g2_steps=G2_STEPS, resume=False, held=None, slip=True, flags=True,
-          catch_step=1):
+          catch_step=1, noise=None):
     """The two-gear loop from the last aligned restart, n reference periods (design review D1, D8,
     R1, T2, T3, T5); an estimate of a discrete-time model, not a simulation of circuits.
 
@@ -109,13 +109,24 @@ def track(alpha, gamma, fstar, n, *, d0=0.0, code0=128, w=0.0, seed=1, ref=None,
     the runs (no slip, catch-up or return to gear 1). flags=False leaves lock and lol None.
     catch_step: the catch-up's integral step in 1/128 code (1, gear 2's settled step, as the RTL
     makes it; None: gear 1's P / 8 at P = 1; 0 holds the integral through a catch-up).
+    noise: the ring's phase a period w_0..w_{n-1} (ps), one row or one a run, in place of w and
+    seed (a coloured ring, ring_increments()).
     Returns a Run (1-D arrays for one run, rows x n for a batch)."""
     seeds = np.atleast_1d(seed)
     r = np.zeros((1, n + 1)) if ref is None else np.atleast_2d(np.asarray(ref, float))
+    if noise is not None:
+        given = np.atleast_2d(np.asarray(noise, float))
+        seeds = np.arange(given.shape[0])
     rows = max(len(seeds), r.shape[0])
     if len(seeds) not in (1, rows) or r.shape[0] not in (1, rows) or r.shape[1] != n + 1:
-        raise ValueError("seed: 1 or one a row; ref: r_0..r_n, 1 row or one a run")
-    noise = np.stack([w * np.random.default_rng(int(s)).standard_normal(n) for s in seeds], axis=1)
+        raise ValueError("seed or noise: 1 or one a row; ref: r_0..r_n, 1 row or one a run")
+    if noise is None:
+        noise = np.stack([w * np.random.default_rng(int(s)).standard_normal(n) for s in seeds],
+                         axis=1)
+    else:
+        if given.shape[1] != n or not np.all(np.isfinite(given)):
+            raise ValueError(f"noise: {n} finite values a row expected")
+        noise = np.broadcast_to(given, (rows, n)).T
     dr = np.diff(r, axis=1).T
     g2_steps = np.asarray(g2_steps, np.int64)
     settled = len(g2_steps) - 1
@@ -462,7 +473,9 @@ def shaped_spectra(offsets_hz, l_ring_dbc_hz, w_ps, lsb_ps, kick_lsb, n=20, band
 
 
 def jitter_estimate(offsets_hz, l_ring_dbc_hz, w_ps, lsb_ps, kick_lsb, n=20):
-    """Integrated jitter (ps rms, 10 kHz..100 MHz at n x 250 MHz): an estimate, not a simulation.
+    """Integrated jitter (ps rms, 10 kHz..100 MHz at n x 250 MHz) of gear 2 held and linearised
+    (the pn bench's held_jitter_ps; loop_jitter runs the logic's rules): an estimate, not a
+    simulation.
     offsets_hz, l_ring_dbc_hz {source: L(f) of the free ring at 5 GHz, dBc/Hz}: the pn bench's
     ring noise; w_ps: its rms phase over a 4 ns reference period, which sets the bang-bang
     detector's gain through the discrete loop's own rms phase error; lsb_ps, kick_lsb: the fine
@@ -490,6 +503,245 @@ def white_fm(w_ps, f0=20 * FREF, offsets=None):
     return off, 10 * np.log10(a / off ** 2)
 
 
+# ---- jitter of the discrete loop with the logic's rules (design review U1) --------------------
+
+LOOP_SEEDS = tuple(range(1, 17))  # one run a seed
+LOOP_SETTLE = 512                 # cycles from the resume to the first read; lock within them
+LOOP_CYCLES = 2 ** 15             # cycles read a run: one Hann segment, bins of 7.63 kHz
+IMAGES = 64                       # aliases summed either side when the ring's phase is sampled
+FSTAR = 128.37                    # the target code: a fraction of 0.37 above the restart's
+GROUP_RATIO = 1.05                # bins pooled in 5 % of frequency for the transfers
+
+
+def _power_law(freqs, offsets, density):
+    """density (on offsets) at freqs: straight in log-log between the points, the end slopes
+    beyond them."""
+    lf, ls = np.log(offsets), np.log(density)
+    x = np.log(np.asarray(freqs, float))
+    y = np.interp(x, lf, ls)
+    lo, hi = x < lf[0], x > lf[-1]
+    y[lo] = ls[0] + (x[lo] - lf[0]) * (ls[1] - ls[0]) / (lf[1] - lf[0])
+    y[hi] = ls[-1] + (x[hi] - lf[-1]) * (ls[-1] - ls[-2]) / (lf[-1] - lf[-2])
+    return np.exp(y)
+
+
+def increment_density(offsets_hz, l_dbc_hz, f0, freqs):
+    """One-sided density (ps^2/Hz, sampled at f_ref) of the ring's phase gathered over each
+    reference period, at freqs (0 < f <= f_ref / 2): S_x(f) 4 sin^2(pi f T) summed over the
+    aliases f + m f_ref, |m| <= IMAGES, with S_x the time error's density from L(f)."""
+    off = np.asarray(offsets_hz, float)
+    sx = _time_density(l_dbc_hz, f0)
+    top = np.log(sx[-1] / sx[-2]) / np.log(off[-1] / off[-2])
+    if top > -1.5:
+        raise ValueError(f"L(f) falls as f^{top:.2f} at its top offset: its aliases do not sum "
+                         "(f^-2 expected there)")
+    f = np.asarray(freqs, float)
+    total = np.zeros_like(f)
+    for m in range(-IMAGES, IMAGES + 1):
+        total += _power_law(np.abs(f + m * FREF), off, sx)
+    return total * 4 * np.sin(np.pi * f / FREF) ** 2
+
+
+def ring_increments(offsets_hz, l_ring_dbc_hz, f0, cycles, seeds=LOOP_SEEDS):
+    """The ring's phase gathered over each reference period (ps), one row a seed, synthesised by
+    source from L(f): each source's increments are Gaussian with increment_density()'s spectrum
+    (random phases and amplitudes over the bins j f_ref / cycles, circular over the run), so flicker
+    keeps its colour. Returns {source: rows x cycles}; their sum is the ring's w_k."""
+    names = sorted(l_ring_dbc_hz)
+    freqs = np.arange(1, cycles // 2 + 1) * FREF / cycles
+    dens = np.array([increment_density(offsets_hz, l_ring_dbc_hz[g], f0, freqs) for g in names])
+    scale = np.sqrt(cycles * FREF * dens / 2)                     # rms of |X_j|
+    out = {g: np.empty((len(seeds), cycles)) for g in names}
+    for row, seed in enumerate(seeds):
+        z = np.random.default_rng(int(seed)).standard_normal((len(names), freqs.size, 2))
+        x = scale * (z[..., 0] + 1j * z[..., 1]) / np.sqrt(2)
+        if cycles % 2 == 0:
+            x[:, -1] = scale[:, -1] * z[:, -1, 0]                 # the Nyquist bin is real
+        x = np.concatenate([np.zeros((len(names), 1)), x], axis=1)
+        for g, v in zip(names, np.fft.irfft(x, n=cycles, axis=1)):
+            out[g][row] = v
+    return out
+
+
+def reference_phase(cycles, seeds=LOOP_SEEDS):
+    """The reference's own phase (ps), white at REF_FLOOR_DBC up to f_ref / 2, r_0..r_cycles one row
+    a seed (its own stream, apart from the ring's)."""
+    sigma = np.sqrt(_time_density(REF_FLOOR_DBC, FREF) * FREF / 2)
+    return np.stack([sigma * np.random.default_rng([int(s), 1]).standard_normal(cycles + 1)
+                     for s in seeds])
+
+
+def _segments(x):
+    """Hann-windowed DFTs of the rows (mean taken out) and the one-sided density's scale."""
+    win = np.hanning(x.shape[1] + 1)[:-1]
+    spec = np.fft.rfft((x - x.mean(axis=1, keepdims=True)) * win, axis=1)
+    return spec, 2 / (FREF * np.sum(win ** 2))
+
+
+def band_weights(freqs, df, band=BAND):
+    """Each bin's share of the band: the part of [f - df/2, f + df/2] inside it."""
+    lo = np.maximum(freqs - df / 2, band[0])
+    hi = np.minimum(freqs + df / 2, band[1])
+    return np.clip(hi - lo, 0, None)
+
+
+def band_rms(freqs, density, band=BAND):
+    """rms (ps) of a density (ps^2/Hz) on evenly spaced bins over the band."""
+    df = freqs[1] - freqs[0]
+    if freqs[0] - df / 2 > band[0] or freqs[-1] + df / 2 < band[1]:
+        raise ValueError("the bins do not cover the band")
+    return float(np.sqrt(np.sum(density * band_weights(freqs, df, band))))
+
+
+def _pooled_transfer(y, x, freqs):
+    """H from x to y at each bin (complex): cross and auto spectra summed over the rows and over
+    the bins within GROUP_RATIO of frequency."""
+    groups = np.floor(np.log(freqs / freqs[0]) / np.log(GROUP_RATIO)).astype(int)
+    _, groups = np.unique(groups, return_inverse=True)
+    xy = (y * x.conj()).sum(axis=0)
+    cross = np.bincount(groups, xy.real) + 1j * np.bincount(groups, xy.imag)
+    auto = np.bincount(groups, (np.abs(x) ** 2).sum(axis=0))
+    return (cross / auto)[groups]
+
+
+def loop_spectra(offsets_hz, l_ring_dbc_hz, lsb_ps, kick_lsb, n=20, seeds=LOOP_SEEDS,
+                 cycles=LOOP_CYCLES, settle=LOOP_SETTLE, slip=True, reference=True):
+    """The output phase's spectrum from the discrete loop with the logic's rules (track(): gear 2's
+    settled step, the sigma-delta, the kick, the catch-up, lock and loss of lock), resumed on the
+    target code at N = n and driven by the ring's noise synthesised from L(f) by source
+    (ring_increments) and the reference's floor (reference_phase): an estimate of a discrete-time
+    model, not a simulation of circuits. The output is fb's edge time r_k + e_k, sampled at f_ref
+    (the ring's phase between the edges is not read; above f_ref / 2 it folds into the band); each
+    run is read for `cycles` cycles from `settle` on, by then in lock, one Hann segment a run, the
+    densities averaged over the runs. The synthesised ring has nothing below f_ref / (settle +
+    cycles), 7.5 kHz. slip=False holds gear 2 (no catch-up: the loop that
+    jitter_estimate linearises).
+
+    By source: all ring sources enter at the same point, so each takes the share of the ring's part
+    that its own density has at that frequency; the ring's part is the output linear in the ring's
+    w_k (|H|^2 S_w, H from their cross spectrum); the reference's is its floor through
+    1 - (z - 1) H, as it enters e as -(r_k+1 - r_k) and fb as r_k; the loop's own (the sigma-delta,
+    the one-bit decisions, the limit cycle and the catch-ups, with what is not linear in the
+    inputs) is the rest, so the parts add in power to the total at every bin.
+
+    Returns {'freqs', 'total' (ps^2/Hz), 'parts' {name: ps^2/Hz}, 'f0', 'catch_per_kcycle',
+    'lock_falls', 'rms_e_ps'}."""
+    _check_ring(offsets_hz, l_ring_dbc_hz, 1.0, lsb_ps, kick_lsb, n)
+    alpha, gamma, f0 = n * lsb_ps, n * kick_lsb * lsb_ps, n * FREF
+    total_n = settle + cycles
+    ring = ring_increments(offsets_hz, l_ring_dbc_hz, f0, total_n, seeds)
+    w = sum(ring.values())
+    r = reference_phase(total_n, seeds) if reference else np.zeros((len(seeds), total_n + 1))
+    res = track(alpha, gamma, FSTAR, total_n, code0=FSTAR, resume=True, noise=w, ref=r, slip=slip,
+                flags=slip)
+    if slip and not res.lock[:, settle].all():
+        raise RuntimeError(f"a run is not in lock {settle} cycles after its resume")
+
+    # read fb's edges after the settling
+    y = r[:, settle:-1] + res.e[:, settle:]
+    spec_y, scale = _segments(y)
+    freqs = np.arange(spec_y.shape[1]) * FREF / cycles
+    keep = slice(1, cycles // 2)
+    freqs = freqs[keep]
+    spec_y = spec_y[:, keep]
+    total = scale * np.mean(np.abs(spec_y) ** 2, axis=0)
+
+    # split it: the ring's part by source, the reference's, the rest
+    spec_w = _segments(w[:, settle:])[0][:, keep]
+    h_w = _pooled_transfer(spec_y, spec_w, freqs)
+    ring_part = np.abs(h_w) ** 2 * scale * np.mean(np.abs(spec_w) ** 2, axis=0)
+    dens = {g: increment_density(offsets_hz, l_ring_dbc_hz[g], f0, freqs) for g in sorted(ring)}
+    whole = sum(dens.values())
+    parts = {g: ring_part * d / whole for g, d in dens.items()}
+    if reference:
+        # the reference moves e by -(r_k+1 - r_k) where the ring moves it by w_k, and fb by r_k
+        z = np.exp(2j * np.pi * freqs / FREF)
+        parts["reference"] = np.abs(1 - (z - 1) * h_w) ** 2 * _time_density(REF_FLOOR_DBC, FREF)
+    parts["loop"] = total - sum(parts.values())
+
+    # count the catch-ups and the falls of lock
+    catch = np.sum((res.gear[:, settle:-1] == 2) & (res.gear[:, settle + 1:] == 1))
+    falls = 0 if not slip else int(np.sum(res.lock[:, settle:-1] & ~res.lock[:, settle + 1:]))
+    return {"freqs": freqs, "total": total, "parts": parts, "f0": f0,
+            "catch_per_kcycle": float(catch / (len(seeds) * cycles) * 1000), "lock_falls": falls,
+            "rms_e_ps": float(np.sqrt(np.mean((y - y.mean(axis=1, keepdims=True)) ** 2)))}
+
+
+def loop_figures(spectra, band=BAND):
+    """Integrated jitter (ps rms over the band) from loop_spectra(): {'total_ps', one a part}; the
+    parts' squares add to the total's."""
+    f = spectra["freqs"]
+    res = {"total_ps": band_rms(f, spectra["total"], band)}
+    tot2 = res["total_ps"] ** 2
+    parts = {k: float(np.sum(v * band_weights(f, f[1] - f[0], band)))
+             for k, v in spectra["parts"].items()}
+    if parts["loop"] < -0.02 * tot2:
+        raise RuntimeError(f"the parts linear in the inputs exceed the total by "
+                           f"{-parts['loop'] / tot2 * 100:.1f} % of its power")
+    parts["loop"] = max(parts["loop"], 0.0)
+    for k, v in parts.items():
+        res[k] = float(np.sqrt(v))
+    return res
+
+
+def loop_jitter(offsets_hz, l_ring_dbc_hz, lsb_ps, kick_lsb, n=20, **kw):
+    """Integrated jitter (ps rms, 10 kHz..100 MHz at n x 250 MHz) of the discrete loop with the
+    logic's rules on the ring's noise by source (loop_spectra): an estimate of a discrete-time
+    model. Returns loop_figures()'s {'total_ps', each ring source, 'reference', 'loop'}."""
+    return loop_figures(loop_spectra(offsets_hz, l_ring_dbc_hz, lsb_ps, kick_lsb, n, **kw))
+
+
+# ---- the noisy loop's phase error in lock (design review U2) -----------------------------------
+
+PP_WINDOW = 64                    # cycles a peak-to-peak window
+NOISY_CYCLES = 20000              # cycles a run from the resume
+
+
+def window_pp(e, start, width=PP_WINDOW):
+    """Peak-to-peak of e (one run) over consecutive windows of `width` cycles from cycle `start`
+    (a last, shorter window dropped)."""
+    e = np.asarray(e, float)
+    m = (e.size - start) // width
+    if start < 0 or m < 1:
+        raise ValueError(f"no whole window of {width} cycles from cycle {start} of {e.size}")
+    x = e[start:start + m * width].reshape(m, width)
+    return x.max(axis=1) - x.min(axis=1)
+
+
+def noisy_loop(lsb_ps, kick_ps, w_ps, n=20, cycles=NOISY_CYCLES, seeds=SEEDS, width=PP_WINDOW):
+    """The discrete loop with the logic's rules (track()) resumed on the target code at N = n, with
+    white ring noise of w_ps rms a reference period, one run a seed: its phase error e (fb - ref,
+    ps, against the detector's threshold) read only from the rise that sets each run's lock flag
+    on. An estimate of a discrete-time model, not a simulation of circuits. kick_ps: the kick's
+    change of the DCO's period. Returns {'pp95_ps', 'pp50_ps': the 95th percentile and the median
+    of the peak-to-peak over consecutive windows of `width` cycles, pooled over the runs;
+    'pe_mean_ps', 'pe_rms_ps' (about the mean) of e over the same cycles; 'lol': loss of lock
+    raised (falls of the lock flag), summed over the runs; 'windows'}."""
+    for name, v in (("lsb_ps", lsb_ps), ("kick_ps", kick_ps), ("w_ps", w_ps)):
+        if not np.isfinite(v) or v <= 0:
+            raise ValueError(f"{name} = {v}: a positive number expected")
+    res = track(n * lsb_ps, n * kick_ps, FSTAR, cycles, code0=FSTAR, resume=True, w=w_ps,
+                seed=seeds)
+    return locked_figures(res.e, res.lock, width)
+
+
+def locked_figures(e, lock, width=PP_WINDOW):
+    """noisy_loop()'s figures from e and the lock flag (rows x cycles, one row a run): each row
+    read from the first cycle its flag is set on; a row that never locks fails."""
+    pp, tail, falls = [], [], 0
+    for row, (x, flag) in enumerate(zip(np.atleast_2d(e), np.atleast_2d(lock))):
+        if not flag.any():
+            raise RuntimeError(f"run {row}: no lock in its {flag.size} cycles")
+        start = int(np.argmax(flag))
+        pp.append(window_pp(x, start, width))
+        tail.append(x[start:])
+        falls += int(np.sum(flag[start:-1] & ~flag[start + 1:]))
+    pp, tail = np.concatenate(pp), np.concatenate(tail)
+    return {"pp95_ps": float(np.percentile(pp, 95)), "pp50_ps": float(np.median(pp)),
+            "pe_mean_ps": float(tail.mean()), "pe_rms_ps": float(tail.std()), "lol": falls,
+            "windows": int(pp.size)}
+
+
 def log(msg):
     print(f"[budget] {msg}", file=sys.stderr, flush=True)
 
@@ -497,8 +749,10 @@ def log(msg):
 def point(lsb_ps, kick_lsb, pn, n=20, catch_step=1):
     """One DCO's loop figures at N = n: gear 2's bandwidth (Hz) and rms error, the +10 ps step's
     settling (cycles, None if not settled), its catch-ups, longest run and loss of lock, and the
-    jitter estimate (ps rms) with the ring noise of pn, read_pn's tuple. Estimates of the
-    discrete-time model, as main() prints them for every corner."""
+    jitter estimates (ps rms) with the ring noise of pn, read_pn's tuple: jitter_ps from the
+    discrete loop with the logic's rules (loop_jitter), held_jitter_ps from gear 2 held and
+    linearised (jitter_estimate). Estimates of the discrete-time model, as main() prints them for
+    every corner."""
     for name, v in (("lsb_ps", lsb_ps), ("kick_lsb", kick_lsb)):
         if not np.isfinite(v) or v <= 0:
             raise ValueError(f"{name} = {v}: a positive number expected")
@@ -506,9 +760,10 @@ def point(lsb_ps, kick_lsb, pn, n=20, catch_step=1):
     alpha, gamma = n * lsb_ps, n * kick_lsb * lsb_ps
     bw, _, rms = bandwidth(alpha, gamma, w)
     settle, catch, longest, lol = step_response(alpha, gamma, w, catch_step=catch_step)
-    jit = jitter_estimate(off, by_source, w, lsb_ps, kick_lsb, n)
+    held_jit = jitter_estimate(off, by_source, w, lsb_ps, kick_lsb, n)
+    jit = loop_jitter(off, by_source, lsb_ps, kick_lsb, n)
     return {"bw_hz": bw, "rms_ps": rms, "settle_cycles": settle, "catch": catch, "longest": longest,
-            "lol": lol, "jitter_ps": jit["total_ps"]}
+            "lol": lol, "jitter_ps": jit["total_ps"], "held_jitter_ps": held_jit["total_ps"]}
 
 
 def read_pn(path):
@@ -596,13 +851,17 @@ def main():
     if pn is None:
         off, l_white = white_fm(w, a.n * FREF)
         by_source = {"ring": l_white}
-    log("jitter at tt")
-    jit = jitter_estimate(off, by_source, w, lsb, kick, a.n)
+    log("jitter at tt: the discrete loop with the logic's rules, then gear 2 held")
+    jit = loop_jitter(off, by_source, lsb, kick, a.n)
+    held_jit = jitter_estimate(off, by_source, w, lsb, kick, a.n)
     print(f"jitter estimate at tt, {BAND[0] / 1e3:g} kHz..{BAND[1] / 1e6:g} MHz at "
           f"{a.n * FREF / 1e9:g} GHz ({'the pn run' if pn else 'ring as white FM from w'}; "
           "BSIM-CMG default noise parameters where measured):")
-    for k, v in jit.items():
-        print(f"  {k:12s} {v:7.3f} ps rms")
+    for title, res in (("the discrete loop with the logic's rules (row jitter)", jit),
+                       ("gear 2 held, linearised", held_jit)):
+        print(f" {title}:")
+        for k, v in res.items():
+            print(f"  {k:12s} {v:7.3f} ps rms")
     return 1 if miss else 0
 
 

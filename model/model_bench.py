@@ -16,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import blocks  # noqa: E402
+import budget  # noqa: E402
 import cold  # noqa: E402
 import deck  # noqa: E402
 import phase_model  # noqa: E402
@@ -272,6 +273,21 @@ def ring_w_ps(a, header, netlist, folder, vdd, points):
     return float(res.w_ps), "measured by model/ring_noise.py, short mode"
 
 
+def noisy_loop(lsb_ps, kick_ps, w_ps):
+    """Design review U2: the discrete loop with the logic's rules (model/budget.py) at this corner's
+    LSB, kick and ring noise, resumed in lock at N = 20, its fixed seeds: the peak-to-peak phase
+    error over 64-cycle windows (95th percentile, median), its mean and rms, and loss of lock,
+    read only once each run's lock flag is set. An estimate of a discrete-time model, white ring
+    noise of rms w a period. Returns {figure name: value}."""
+    t0 = time.time()
+    res = budget.noisy_loop(lsb_ps, kick_ps, w_ps)
+    log(f"noisy loop: LSB {lsb_ps:.4f} ps, kick {kick_ps:.4f} ps, w = {w_ps:.3f} ps, seeds {budget.SEEDS} x "
+        f"{budget.NOISY_CYCLES} cycles, {res['windows']} windows of {budget.PP_WINDOW} in lock "
+        f"({time.time() - t0:.1f} s)")
+    return {"loop_pp95_ps": res["pp95_ps"], "loop_pp50_ps": res["pp50_ps"], "loop_pe_mean_ps": res["pe_mean_ps"],
+            "loop_pe_rms_ps": res["pe_rms_ps"], "loop_lol": res["lol"]}
+
+
 def main():
     ap = argparse.ArgumentParser(description="BEGLO's model bench")
     ap.add_argument("--dir", default="build/model", help="run folder when not run by signoff")
@@ -341,9 +357,18 @@ def main():
         pool.shutdown()
         raise BenchError("; ".join(failed + ["no locked cold start at N = 20: no bandwidth and no ramp"]))
 
-    # effective bandwidth at N = 20 with the ring's noise on
+    # report the ring's noise
     emit("w_ps", w_ps)
     log(f"ring noise w = {w_ps:g} ps a reference period ({how})")
+
+    # run the noisy discrete loop in lock (U2)
+    try:
+        for k, val in noisy_loop(fit.lsb_fine * 1e12, points["kick"] * 1e12, w_ps).items():
+            emit(k, val)
+    except RuntimeError as err:
+        failed.append(f"the noisy loop: {err}")
+
+    # effective bandwidth at N = 20 with the ring's noise on
     bw, freqs, mag, rms = bandwidth(folder, header, fit, swaps, vdd, d0_ps, det["m_ps"], res[20], w_ps)
     for f_t, h in zip(freqs, mag):
         emit(f"bw_h_{f_t / 1e6:.0f}mhz", float(h))

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import budget  # noqa: E402
@@ -225,3 +226,140 @@ def test_garbled_input_fails():
         except ValueError:
             continue
         raise AssertionError(f"accepted {list(change)}")
+
+
+# ---- the discrete loop's jitter (design review U1) and its noisy phase error (U2)
+
+def test_white_fm_synthesis_has_rms_w_and_no_colour():
+    # white FM of w a reference period: increments white, rms w (a factor 2 in power is 41 %)
+    w = 0.9
+    off, l = budget.white_fm(w)
+    inc = budget.ring_increments(off, {"ring": l}, 20 * budget.FREF, 8192, seeds=(1, 2, 3, 4))["ring"]
+    assert abs(np.sqrt(np.mean(inc ** 2)) / w - 1) < 0.03
+    lag1 = np.mean(inc[:, 1:] * inc[:, :-1]) / np.mean(inc ** 2)
+    assert abs(lag1) < 0.03
+
+
+def test_flicker_keeps_its_colour():
+    # S_y = W + F / f with the corner at 1 MHz: the increments' power at 20..60 kHz over that at
+    # 20..60 MHz follows increment_density (about 1 + F / W f), not a flat line
+    f0, t = 20 * budget.FREF, 1 / budget.FREF
+    off = np.logspace(3, 9, 61)
+    wl, fl = 2 * (1.0e-12) ** 2 / t, 2 * (1.0e-12) ** 2 / t * 1e6
+    l = 10 * np.log10(f0 ** 2 * (wl + fl / off) / (2 * off ** 2))
+    cycles = 2 ** 15
+    inc = budget.ring_increments(off, {"ring": l}, f0, cycles, seeds=(1, 2, 3, 4))["ring"]
+    p = np.mean(np.abs(np.fft.rfft(inc, axis=1)) ** 2, axis=0)[1:]
+    f = np.arange(1, cycles // 2 + 1) * budget.FREF / cycles
+    want = budget.increment_density(off, l, f0, f)
+    lo, hi = (f > 20e3) & (f < 60e3), (f > 20e6) & (f < 60e6)
+    got_ratio = p[lo].mean() / p[hi].mean()
+    want_ratio = want[lo].mean() / want[hi].mean()
+    assert want_ratio > 10
+    assert abs(got_ratio / want_ratio - 1) < 0.2
+
+
+def test_band_rms_of_a_white_sequence():
+    # white of variance s^2 sampled at f_ref: flat density s^2 / (f_ref / 2) over the band
+    s = 2.0
+    x = s * np.random.default_rng(7).standard_normal((8, 2 ** 14))
+    spec, scale = budget._segments(x)
+    f = np.arange(spec.shape[1]) * budget.FREF / x.shape[1]
+    dens = scale * np.mean(np.abs(spec) ** 2, axis=0)
+    got = budget.band_rms(f[1:-1], dens[1:-1])
+    f1, f2 = budget.BAND
+    want = s * np.sqrt((f2 - f1) / (budget.FREF / 2))
+    assert abs(got / want - 1) < 0.03
+    with pytest.raises(ValueError):
+        budget.band_rms(f[100:-1], dens[100:-1])          # starts above 10 kHz
+
+
+def test_held_discrete_loop_on_white_noise_meets_the_closed_form():
+    # white ring noise of w through gear 2 held (no catch-up): the discrete loop's integrated
+    # jitter against the linearised loop at the same rms error (jitter_estimate), within 10 %
+    # (a factor 2 in power is 41 %)
+    w, lsb, kick = 1.5, 0.0416, 0.9
+    off, l = budget.white_fm(w)
+    sp = budget.loop_spectra(off, {"ring": l}, lsb, kick, seeds=(1, 2, 3, 4), cycles=2 ** 14,
+                             slip=False)
+    got = budget.loop_figures(sp)
+    closed = budget.jitter_estimate(off, {"ring": l}, w, lsb, kick)
+    assert abs(got["total_ps"] / closed["total_ps"] - 1) < 0.1, (got, closed)
+    assert abs(got["ring"] / closed["ring"] - 1) < 0.1, (got, closed)
+
+
+def test_loop_parts_add_to_the_total_and_split_by_density():
+    w, lsb, kick = 1.5, 0.0416, 0.9
+    off, l = budget.white_fm(w)
+    src = {"chain": l + 10 * np.log10(0.75), "tree": l + 10 * np.log10(0.25)}
+    sp = budget.loop_spectra(off, src, lsb, kick, seeds=(1, 2, 3, 4), cycles=2 ** 14)
+    res = budget.loop_figures(sp)
+    assert set(res) == {"total_ps", "chain", "tree", "reference", "loop"}
+    parts = sum(v ** 2 for k, v in res.items() if k != "total_ps")
+    assert abs(parts / res["total_ps"] ** 2 - 1) < 1e-9
+    assert abs(res["chain"] / res["tree"] - np.sqrt(3)) < 1e-6      # 3 : 1 in power
+    assert 0 < res["reference"] < 0.3 and res["loop"] > 0
+    assert sp["lock_falls"] == 0
+
+
+def test_loop_spectra_refuse_a_garbled_ring():
+    off, l = budget.white_fm(0.3)
+    for bad in ({"ring": np.where(off > 1e6, np.nan, l)}, {"ring": l[:-1]}, {},
+                {"ring": np.full(off.size, -100.0)}):          # flat L: its aliases don't sum
+        with pytest.raises(ValueError):
+            budget.loop_spectra(off, bad, 0.0416, 0.9, seeds=(1,), cycles=2 ** 14)
+    with pytest.raises(ValueError):
+        budget.loop_spectra(off, {"ring": l}, 0.0416, float("nan"), seeds=(1,), cycles=2 ** 14)
+
+
+def test_read_pn_fails_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(OSError):
+        budget.read_pn(tmp_path / "none.json")
+    bad = tmp_path / "bad.json"
+    bad.write_text('{"offsets_hz": [1, 2], "by_source": ')
+    with pytest.raises(ValueError):
+        budget.read_pn(bad)
+    bad.write_text('{"offsets_hz": [1, 2], "w_ps": 1.0}')
+    with pytest.raises(ValueError):
+        budget.read_pn(bad)
+
+
+def test_window_pp_picks_the_worst_in_both_orders():
+    # twenty windows of 64 whose peak-to-peak are 1..20 ps, read forwards and backwards
+    e = np.concatenate([np.r_[0.0, k, np.zeros(62)] for k in range(1, 21)])
+    for x in (e, e[::-1].copy()):
+        pp = budget.window_pp(x, 0)
+        assert sorted(pp) == list(range(1, 21))
+        lock = np.ones(x.size, bool)
+        res = budget.locked_figures(x, lock)
+        assert res["pp95_ps"] == pytest.approx(np.percentile(np.arange(1, 21), 95))
+        assert res["pp50_ps"] == pytest.approx(10.5)
+    with pytest.raises(ValueError):
+        budget.window_pp(e[:63], 0)
+
+
+def test_locked_figures_read_only_after_the_lock_flag():
+    # a 100 ps excursion before lock is not read; the flag's fall is a loss of lock
+    e = np.zeros((2, 640))
+    e[:, 10] = 100.0
+    e[1, 300] = 3.0
+    lock = np.zeros((2, 640), bool)
+    lock[:, 64:] = True
+    lock[1, 400:500] = False
+    res = budget.locked_figures(e, lock)
+    assert res["windows"] == 2 * 9
+    assert res["pp95_ps"] < 3.0 + 1e-9 and res["lol"] == 1
+    assert abs(res["pe_mean_ps"] - 3.0 / (2 * 576)) < 1e-12
+    with pytest.raises(RuntimeError):
+        budget.locked_figures(e, np.zeros((2, 640), bool))
+
+
+def test_noisy_loop_more_noise_more_error_and_garbled_input():
+    lsb, kick = 0.0416, 0.9 * 0.0416
+    quiet = budget.noisy_loop(lsb, kick, 0.3, cycles=4000)
+    loud = budget.noisy_loop(lsb, kick, 1.5, cycles=4000)
+    assert quiet["pp50_ps"] < loud["pp50_ps"] <= loud["pp95_ps"]
+    assert loud["pe_rms_ps"] > quiet["pe_rms_ps"] and loud["lol"] == 0
+    for bad in ((0.0, kick, 1.0), (lsb, float("nan"), 1.0), (lsb, kick, -1.0)):
+        with pytest.raises(ValueError):
+            budget.noisy_loop(*bad, cycles=4000)

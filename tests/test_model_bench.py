@@ -124,3 +124,15 @@ def test_band_for_picks_the_band_nearest_its_middle():
     assert c == 0 and f == pytest.approx((210 - 200) / 15 * 255)
     with pytest.raises(RuntimeError):
         blocks.band_for(ends, 10e9)
+
+
+def test_noisy_loop_prints_its_five_figures():
+    # U2: the discrete loop at a corner's LSB, kick and w, read in lock; a garbled input fails
+    lsb = 0.0416
+    res = model_bench.noisy_loop(lsb, 0.9 * lsb, 1.2)
+    assert list(res) == ["loop_pp95_ps", "loop_pp50_ps", "loop_pe_mean_ps", "loop_pe_rms_ps", "loop_lol"]
+    assert 0 < res["loop_pp50_ps"] < res["loop_pp95_ps"] < 60
+    assert abs(res["loop_pe_mean_ps"]) < 1 and 0 < res["loop_pe_rms_ps"] < res["loop_pp95_ps"]
+    assert res["loop_lol"] == 0
+    with pytest.raises(ValueError):
+        model_bench.noisy_loop(lsb, 0.9 * lsb, float("nan"))

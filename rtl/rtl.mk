@@ -5,7 +5,8 @@
 #   make ramp-harness build/ramp/Vtb_ramp: beglo_ctrl against a measured DCO table, the temperature
 #                     ramp of design review D7 (tb/tb_ramp.cpp; run by model/model_bench.py)
 #   make reset-test   Icarus: beglo_ctrl through reset, no x or z on an output after it (tb/tb_reset.sv)
-#   make start-band   regenerate rtl/beglo_start_band_pkg.sv (BANDS=FILE.csv: the tt DCO table)
+#   make start-band   regenerate rtl/beglo_start_band_pkg.sv and tb/bands_tt.h from the model bench's
+#                     tt points, tests/cases/model_points_tt.json (BANDS=FILE: another JSON or a CSV)
 # Build products go under build/ (not committed). Verilator's own C++ flags (no -march=native).
 
 VERILATOR ?= verilator
@@ -13,7 +14,7 @@ NGSPICE   ?= ngspice
 IVERILOG  ?= iverilog
 VVP       ?= vvp
 RTL_SRC   := rtl/beglo_start_band_pkg.sv rtl/beglo_rst_sync.sv rtl/beglo_ctrl.sv
-TB_SRC    := tb/tb_logic.cpp tb/dco_model.h
+TB_SRC    := tb/tb_logic.cpp tb/dco_model.h tb/bands_tt.h
 
 .PHONY: logic-bench cosim start-band reset-test ramp-harness
 
@@ -54,7 +55,7 @@ build/logic/Vtb_logic: $(RTL_SRC) $(TB_SRC)
 logic-bench: build/logic/Vtb_logic
 	@build/logic/Vtb_logic
 
-build/ramp/Vtb_ramp: $(RTL_SRC) tb/tb_ramp.cpp tb/dco_model.h
+build/ramp/Vtb_ramp: $(RTL_SRC) tb/tb_ramp.cpp tb/dco_model.h tb/bands_tt.h
 	$(call verilate,build/ramp,Vtb_ramp,tb/tb_ramp.cpp,ramp-harness)
 
 ramp-harness: build/ramp/Vtb_ramp

@@ -1,47 +1,93 @@
-#!/usr/bin/env python3
-"""Generate rtl/beglo_start_band_pkg.sv: the start band c0(N) for each ratio N = 10..20, and the
-default band step (in fine codes) that the drift carry uses until one is learned.
-
-The coarse search starts at f = 255 (the fastest fine code of a band). The start band is the
-slowest band whose f = 255 period is at or below the target Tref/N less a margin: the search then
-reads "fast" at c0 and "slow" one band below, so it needs one or two steps to reverse, whatever
-side the table errs on.
-
-Band data: a CSV with columns c, t_f0_ps, t_f255_ps (the DCO bench's period of band c at f = 0 and
-at f = 255, at tt). Without one, a PLACEHOLDER straight line is used, the same seed line as
-model/dco_beh.sp: T(c, f) = 570 ps - c * 440/63 ps - f * 0.064 ps. Replace it by the tt DCO bench's
-table when that exists (`python3 rtl/start_band.py --bands FILE.csv`).
-
-    python3 rtl/start_band.py [--bands FILE.csv] [--out rtl/beglo_start_band_pkg.sv]
-"""
+"""Start bands and default band step."""
 import argparse
 import csv
+import json
+import math
 import sys
+from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
+POINTS = "tests/cases/model_points_tt.json"
+PACKAGE = "rtl/beglo_start_band_pkg.sv"
+HEADER = "tb/bands_tt.h"
 T_REF_PS = 4000.0          # 250 MHz reference
 RATIOS = range(10, 21)     # N = 10..20
+BANDS = 64
+CODES = 256
+STEP_RATIO = 20            # the default band step is the one at 5 GHz
 MARGIN_CODES = 16          # start a little fast of the target: the search reverses after a step
 
 
-def placeholder_bands():
-    """The seed line of model/dco_beh.sp: 64 bands, 570 ps at (0, 0), 130 ps at (63, 0)."""
-    lsb = 0.064
-    rows = []
-    for c in range(64):
-        t0 = 570.0 - c * 440.0 / 63.0
-        rows.append((c, t0, t0 - 255 * lsb))
+class TableError(ValueError):
+    pass
+
+
+def log(msg):
+    print(f"start_band: {msg}", file=sys.stderr, flush=True)
+
+
+def check_rows(rows, source):
+    """rows {c: (T at f = 0, T at f = 255) in ps}: every band once, periods falling with f and c."""
+    if sorted(rows) != list(range(BANDS)):
+        missing = sorted(set(range(BANDS)) - set(rows))
+        extra = sorted(set(rows) - set(range(BANDS)))
+        raise TableError(f"{source}: bands must be c = 0..63 once each (missing {missing}, extra {extra})")
+    for c in range(BANDS):
+        t0, t255 = rows[c]
+        if not (math.isfinite(t0) and math.isfinite(t255) and 0 < t255 < t0):
+            raise TableError(f"{source}: band {c}: periods {t0}, {t255} ps not positive and falling with f")
+        if c and not t0 < rows[c - 1][0]:
+            raise TableError(f"{source}: band {c} is not faster than band {c - 1} at f = 0")
     return rows
+
+
+def read_points(path):
+    """The model bench's point set: key "bands" {c: [T at f = 0, T at f = 255] in s}."""
+    try:
+        data = json.loads(Path(path).read_text())
+        bands = data["bands"]
+        rows = {}
+        for key, pair in bands.items():
+            c = int(key)
+            if c in rows or len(pair) != 2:
+                raise TableError(f"{path}: band {key} given twice or without two periods")
+            rows[c] = (float(pair[0]) * 1e12, float(pair[1]) * 1e12)
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as err:
+        if isinstance(err, TableError):
+            raise
+        raise TableError(f"{path}: no band table read ({type(err).__name__}: {err})") from None
+    return check_rows(rows, path)
+
+
+def read_csv(path):
+    """A CSV with columns c, t_f0_ps, t_f255_ps."""
+    rows = {}
+    try:
+        with open(path, newline="") as fh:
+            for r in csv.DictReader(fh):
+                c = int(r["c"])
+                if c in rows:
+                    raise TableError(f"{path}: band {c} given twice")
+                rows[c] = (float(r["t_f0_ps"]), float(r["t_f255_ps"]))
+    except (OSError, ValueError, KeyError, TypeError) as err:
+        if isinstance(err, TableError):
+            raise
+        raise TableError(f"{path}: no band table read ({type(err).__name__}: {err})") from None
+    return check_rows(rows, path)
 
 
 def read_bands(path):
-    rows = []
-    with open(path, newline="") as fh:
-        for r in csv.DictReader(fh):
-            rows.append((int(r["c"]), float(r["t_f0_ps"]), float(r["t_f255_ps"])))
-    rows.sort()
-    if [r[0] for r in rows] != list(range(64)):
-        sys.exit("start_band.py: the band table must give c = 0..63 once each")
-    return rows
+    return read_csv(path) if str(path).endswith(".csv") else read_points(path)
+
+
+def lsb(rows, c):
+    t0, t255 = rows[c]
+    return (t0 - t255) / (CODES - 1)
+
+
+def code(rows, c, period):
+    """The fine code (real, on the band's straight line) of band c whose period is given."""
+    return (rows[c][0] - period) / lsb(rows, c)
 
 
 def start_table(rows):
@@ -49,31 +95,47 @@ def start_table(rows):
     table = {}
     for n in RATIOS:
         target = T_REF_PS / n
-        c0 = 63
-        for c, t0, t255 in rows:
-            lsb = (t0 - t255) / 255.0
-            if t255 <= target - MARGIN_CODES * lsb:
-                c0 = c
-                break
-        table[n] = c0
+        table[n] = next((c for c in range(BANDS)
+                         if rows[c][1] <= target - MARGIN_CODES * lsb(rows, c)), BANDS - 1)
     return table
 
 
-def band_step_codes(rows):
-    """Median over bands of the coarse step in fine codes: T(c, 0) - T(c + 1, 0) over the LSB."""
-    steps = []
-    for (c, t0, t255), (_, u0, _) in zip(rows, rows[1:]):
-        lsb = (t0 - t255) / 255.0
-        steps.append((t0 - u0) / lsb)
-    steps.sort()
-    return int(round(steps[len(steps) // 2]))
+def band_step(rows, n=STEP_RATIO):
+    """The default band step: of the two adjacent bands c, c + 1 that both hold Tref / n on their
+    lines (codes in 0..255), the difference of the two codes, rounded, as the logic learns it.
+    Where several pairs hold it, the pair whose codes sit nearest mid-range. Returns (step, c)."""
+    target = T_REF_PS / n
+    pairs = []
+    for c in range(BANDS - 1):
+        a, b = code(rows, c, target), code(rows, c + 1, target)
+        if 0 <= a <= CODES - 1 and 0 <= b <= CODES - 1:
+            pairs.append((abs((a + b) / 2 - (CODES - 1) / 2), c, a - b))
+    if not pairs:
+        raise TableError(f"no two adjacent bands both hold {target:g} ps (N = {n}): a gap in the table")
+    _, c, step = min(pairs)
+    step = int(round(step))
+    if not 1 <= step <= 255:
+        raise TableError(f"band step {step} codes at bands {c}/{c + 1} does not fit 8 bits")
+    return step, c
 
 
-def emit(table, step, source):
+def pair_steps(rows):
+    """Each adjacent pair's step at the period where both hold a code (their overlap's middle)."""
+    steps = {}
+    for c in range(BANDS - 1):
+        mid = (max(rows[c][1], rows[c + 1][1]) + min(rows[c][0], rows[c + 1][0])) / 2
+        steps[c] = code(rows, c, mid) - code(rows, c + 1, mid)
+    return steps
+
+
+def emit_package(table, step, pair, source):
     lines = [
-        "// beglo_start_band_pkg: the coarse search's start band c0(N) and the default band step.",
-        "// GENERATED by rtl/start_band.py from " + source + ";",
-        "// do not edit by hand.",
+        "// Start bands and default band step",
+        "// GENERATED by `python3 rtl/start_band.py` (make start-band) from",
+        f"// {source}; do not edit by hand.",
+        f"// STEP_DEF: the codes of 5 GHz in bands {pair} and {pair + 1} (the pair that holds it), their",
+        "// difference rounded. start_band(n): the slowest band whose f = 255 period is 16 of its LSBs",
+        "// below 4 ns / n.",
         "package beglo_start_band_pkg;",
         "  // default band step in fine codes: the drift carry's move of f until a step is learned",
         "  localparam logic [7:0] STEP_DEF = 8'd%d;" % step,
@@ -82,8 +144,7 @@ def emit(table, step, source):
         "  function automatic logic [5:0] start_band(input logic [4:0] n);",
         "    unique case (n)",
     ]
-    for n in RATIOS:
-        lines.append("      5'd%d: return 6'd%d;" % (n, table[n]))
+    lines += ["      5'd%d: return 6'd%d;" % (n, table[n]) for n in RATIOS]
     lines += [
         "      default: return 6'd%d;" % table[20],
         "    endcase",
@@ -94,19 +155,87 @@ def emit(table, step, source):
     return "\n".join(lines)
 
 
+def emit_header(rows, table, step, pair, source):
+    def numbers(vals, fmt):
+        out = []
+        for i in range(0, len(vals), 8):
+            out.append("    " + ", ".join(fmt % v for v in vals[i:i + 8]) + ",")
+        return out
+
+    lines = [
+        "// Logic bench band table",
+        "// GENERATED by `python3 rtl/start_band.py` (make start-band) from",
+        f"// {source}; do not edit by hand.",
+        "#pragma once",
+        "",
+        "namespace bands_tt {",
+        "// period of band c at f = 0, ps",
+        "constexpr double T0_PS[64] = {",
+        *numbers([rows[c][0] for c in range(BANDS)], "%.6f"),
+        "};",
+        "// fine LSB of band c: (T(c, 0) - T(c, 255)) / 255, ps",
+        "constexpr double LSB_PS[64] = {",
+        *numbers([lsb(rows, c) for c in range(BANDS)], "%.8f"),
+        "};",
+        "// the logic's STEP_DEF and the pair of bands it was read on (rtl/beglo_start_band_pkg.sv)",
+        f"constexpr int STEP_DEF = {step};",
+        f"constexpr int STEP_BAND = {pair};",
+        "// the logic's start band c0(n), n = 10..20 (0 below)",
+        "constexpr int START_BAND[21] = {",
+        "    " + ", ".join(str(table.get(n, 0)) for n in range(21)) + ",",
+        "};",
+        "}  // namespace bands_tt",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def generate(path):
+    """Both files' text from the table at path: (package, header, figures)."""
+    rows = read_bands(path)
+    table = start_table(rows)
+    step, pair = band_step(rows)
+    try:
+        source = str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        source = str(path)
+    figures = {"step_def": step, "step_band": pair}
+    figures.update({f"start_band_{n}": table[n] for n in RATIOS})
+    return emit_package(table, step, pair, source), emit_header(rows, table, step, pair, source), figures
+
+
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--bands", help="CSV c,t_f0_ps,t_f255_ps from the tt DCO bench")
-    ap.add_argument("--out", default="rtl/beglo_start_band_pkg.sv")
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--bands", default=str(ROOT / POINTS),
+                    help="the model bench's point set (JSON, key bands) or a CSV c,t_f0_ps,t_f255_ps")
+    ap.add_argument("--package", default=PACKAGE)
+    ap.add_argument("--header", default=HEADER)
     a = ap.parse_args()
-    if a.bands:
-        rows, source = read_bands(a.bands), "the tt DCO bench table"
-    else:
-        rows, source = placeholder_bands(), "the PLACEHOLDER straight-line band model"
-    text = emit(start_table(rows), band_step_codes(rows), source)
-    with open(a.out, "w") as fh:
-        fh.write(text)
+
+    # read the table and derive
+    log(f"reading {a.bands}")
+    try:
+        package, header, figures = generate(a.bands)
+        rows = read_bands(a.bands)
+    except TableError as err:
+        log(f"FAILED: {err}")
+        return 1
+
+    # report the steps against the logic's window for a learned one (STEP_DEF / 2 .. 2 STEP_DEF)
+    steps = pair_steps(rows)
+    step = figures["step_def"]
+    outside = {c: s for c, s in steps.items() if not step // 2 <= s <= 2 * step}
+    log(f"pair steps {min(steps.values()):.1f}..{max(steps.values()):.1f} codes; "
+        f"outside the learned window {step // 2}..{2 * step}: {sorted(outside) or 'none'}")
+
+    # write both files
+    for out, text in ((a.package, package), (a.header, header)):
+        Path(ROOT / out if not Path(out).is_absolute() else out).write_text(text)
+        log(f"wrote {out}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

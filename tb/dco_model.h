@@ -2,11 +2,9 @@
 //
 // DCO period, in ps:  T(c, f, kick) = off + t0[c] - lsb[c] * (f + kick_lsb * kick), kick the
 //   fraction (0..1) of the reference cycle the kick is on;
-//   t0[c]   band c's period at f = 0: 570 ps at c = 0, falling by a coarse step of 440/63 ps
-//           (the seed line of model/dco_beh.sp) times 1 +- 6 % from band to band;
-//   lsb[c]  the fine step, 0.064 ps at 200 ps, growing as sqrt(t0/200 ps) in slower bands, so the
-//           coarse step is about 109 codes at 5 GHz and about 65 codes at 1.75 GHz: the logic's
-//           default band step is wrong away from 5 GHz, as the design review's D7 case has it;
+//   t0[c], lsb[c]  band c's period at f = 0 and its fine LSB, each band a straight line through the
+//           model bench's tt measurement at f = 0 and 255 (tb/bands_tt.h, generated with the
+//           logic's start bands and default band step by rtl/start_band.py from the same table);
 //   off     a shift of every band, which places a case's target where the case wants it.
 // Detector, per reference cycle (ref rise k to k + 1), as doc/conventions.md states it:
 //   phase e = t(fb rise) - t(ref rise); it grows by N * (T - Tref / N) a cycle (+ ring noise of
@@ -23,6 +21,8 @@
 #pragma once
 #include <cmath>
 #include <cstdint>
+
+#include "bands_tt.h"
 
 struct Rng {  // xorshift64*, fixed seeds
     uint64_t s;
@@ -47,12 +47,11 @@ struct DcoModel {
     double lsb[64];
     double off = 0.0;
 
-    explicit DcoModel(uint64_t seed) {
-        Rng r(seed);
-        t0[0] = 570.0;
-        for (int c = 1; c < 64; ++c)
-            t0[c] = t0[c - 1] - 440.0 / 63.0 * (1.0 + 0.06 * (2.0 * r.uniform() - 1.0));
-        for (int c = 0; c < 64; ++c) lsb[c] = 0.064 * std::sqrt(t0[c] / 200.0);
+    DcoModel() {
+        for (int c = 0; c < 64; ++c) {
+            t0[c] = bands_tt::T0_PS[c];
+            lsb[c] = bands_tt::LSB_PS[c];
+        }
     }
     // kick: the fraction of the period the kick is on (0..1)
     double period(int c, int f, double kick) const {

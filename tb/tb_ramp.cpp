@@ -147,7 +147,7 @@ Table read_table(const std::string &path) {
 class Bench {
 public:
     explicit Bench(const Table &tab)
-        : t(tab), ctx(new VerilatedContext), dut(new Vbeglo_ctrl(ctx.get())), unused(1),
+        : t(tab), ctx(new VerilatedContext), dut(new Vbeglo_ctrl(ctx.get())), unused(),
           loop(unused, uint64_t(tab.seed), tab.d0_ps - tab.m_ps, tab.w_ps) {
         dut->clk_ref = 0; dut->rst_n = 0; dut->dec = 0; dut->we = 0; dut->addr = 0; dut->wdata = 0;
         dut->eval();

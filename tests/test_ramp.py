@@ -1,4 +1,5 @@
 """Temperature ramp harness tests."""
+import json
 import math
 import sys
 from pathlib import Path
@@ -19,8 +20,8 @@ def harness():
 
 
 def synthetic(path, move, bands=range(64), w_ps=0.3):
-    """The logic bench's band line (tb/dco_model.h without its spread: band steps of about 105 codes
-    here), 5 GHz at f = 128 of TARGET_BAND, every period at the other end times 1 + move."""
+    """A smooth band line (the first band model's seed line, band steps of about 105 codes here),
+    5 GHz at f = 128 of TARGET_BAND, every period at the other end times 1 + move."""
     t0 = [570 - c * 440 / 63 for c in range(64)]
     lsb = [0.064 * math.sqrt(t / 200) for t in t0]
     off = 200.0 + 0.5 * KICK_PS - (t0[TARGET_BAND] - lsb[TARGET_BAND] * 128)
@@ -98,3 +99,52 @@ def test_ramp_table_moves_the_fit_by_each_measured_band(tmp_path):
     assert here[0] == pytest.approx(fit.period(53, 0) * 1e12, abs=1e-6)
     assert there[0] / here[0] == pytest.approx(1.08) and there[255] / here[255] == pytest.approx(1.06)
     assert there[128] / here[128] == pytest.approx(1.08 - 0.02 * 128 / 255)
+
+
+# ---- the measured tt table (tests/cases/model_points_tt.json, each band a straight line through its
+# ---- periods at f = 0 and 255, as the logic bench's tb/bands_tt.h), across the tap wrap above 5 GHz
+sys.path.insert(0, str(ROOT / "rtl"))
+import start_band  # noqa: E402
+
+POINTS = ROOT / "tests" / "cases" / "model_points_tt.json"
+WRAP_PAST = 40.0     # codes the ramp runs the wrap's lower band past its carry guard (247)
+
+
+def wrap_band(rows):
+    """The lower band of the first tap wrap (bands 8k + 7, 8k + 8) at or above the 5 GHz pair."""
+    w = start_band.band_step(rows)[1]
+    while w % 8 != 7:
+        w += 1
+    return w
+
+
+def measured(path, rows, place=None):
+    """The table shifted so that band place[0] holds 5 GHz (less half the kick) at code place[1]
+    (None: as measured), and at the other end every period times 1 + move, the move that takes band
+    w's code WRAP_PAST past the carry guard; the next band's code must stay short of its guard (one
+    carry across the wrap, and none after it). Returns the file and w."""
+    kick = json.loads(POINTS.read_text())["kick"] * 1e12
+    lines = {c: [t0 - start_band.lsb(rows, c) * f for f in range(256)] for c, (t0, _) in rows.items()}
+    target = 200.0 + 0.5 * kick
+    off = 0.0 if place is None else target - lines[place[0]][0] + start_band.lsb(rows, place[0]) * place[1]
+    here = {c: [p + off for p in v] for c, v in lines.items()}
+    w = wrap_band(rows)
+    scale = target / (here[w][0] - (247 + WRAP_PAST) * start_band.lsb(rows, w))
+    assert (here[w + 1][0] * scale - target) / (start_band.lsb(rows, w + 1) * scale) < 247 - 24
+    there = {c: [p * scale for p in v] for c, v in here.items()}
+    return model_bench.write_ramp_table(path, here, there, 20, kick, 20.0, 4.0, 0.3), w
+
+
+# The 5 GHz lock as measured (the step learned in the cold start, or the default), and band w at
+# f = 128, where no neighbour pass runs (the default step STEP_DEF): the carry w -> w + 1 across the
+# tap wrap keeps lock, no loss of lock, the phase within D7's 100 ps
+@pytest.mark.parametrize("place", [None, "wrap"])
+def test_carry_across_the_tap_wrap_keeps_lock(harness, tmp_path, capsys, place):
+    rows = start_band.read_points(POINTS)
+    w = wrap_band(rows)
+    path, w = measured(tmp_path / "table.txt", rows, None if place is None else (w, 128.0))
+    res = model_bench.run_harness(path, harness=harness)
+    log = capsys.readouterr().err
+    assert f"c {w} -> {w + 1}, step" in log, f"no carry across the wrap {w}/{w + 1}"
+    assert res["ramp_lol"] == 0 and res["ramp_lock"] == 1
+    assert res["ramp_excursion_ps"] < 100

@@ -282,7 +282,7 @@ def path_classes(reach):
     """Nets on the ring's path in kick classes {rep: (group, members)}: each class's ISF is
     measured at rep and laid on every member at the member's own edges. The tap is the buffer
     that the multiplexer's on switches join to m; the loads and bank units are those their on
-    switches join to na and mid. Off-path nets (the chain past the tap, the other tap buffers and
+    switches join to tp0 and mid. Off-path nets (the chain past the tap, the other tap buffers and
     branches, out, the flop) and static nets are left out: their noise does not move the ring."""
     p = lambda n: "xd.xcore." + n
     tree = reach(p("m"))
@@ -296,11 +296,11 @@ def path_classes(reach):
         raise NoiseError(f"the multiplexer's path from {taps[0]} to m: {p1 + p2}")
     chain = [p("tp0")] + [p(f"h{k}{s}") for k in range(1, tap + 1) for s in "abc"] + \
             [p(f"tp{k}") for k in range(1, tap + 1)]
-    loads = sorted(n for n in reach(p("na")) if re.fullmatch(r"xd\.xcore\.y\d", n))
+    loads = sorted(n for n in reach(p("tp0")) if re.fullmatch(r"xd\.xcore\.y\d", n))
     xs = sorted(n for n in reach("xd.mid") if re.fullmatch(r"xd\.xbank\.x(\d|k)", n))
     classes = {
-        p("na"): ("chain", [p("na")] + loads),
-        p("h1b") if tap else p("tp0"): ("chain", chain),
+        p("na"): ("chain", [p("na")]),
+        p("h1b") if tap else p("tp0"): ("chain", chain + loads),
         taps[0]: ("tree", taps),
         p1[0]: ("tree", p1 + p2),
         p("m"): ("tree", [p("m")]),
@@ -459,7 +459,7 @@ def device_group(name):
         return "bank"
     m = re.fullmatch(r"nxd_xcore_[np](.*)", n)
     key = m.group(1) if m else ""
-    if re.fullmatch(r"a|b|l\d|d\d|e\d[a-d]|edum", key):
+    if re.fullmatch(r"a|b|l\d|kl\d|d\d|e\d[a-d]|edum", key):
         return "chain"
     if re.fullmatch(r"iso\d|t[123].*", key):
         return "tree"

@@ -870,3 +870,51 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   those nodes, so no run shows where leakage takes them or the dummy's crowbar current near vdd/2.
   Fix on branches even and ring-even: an nmos on each
   node, gate c_k, holds it at vss while its load is off.
+
+## The ring sized for its noise and its even coarse steps (2026-12-25, scratch runs v1..v12)
+Each run below is a scratch copy of dco_core read over every band's two ends at the loop deck's
+numerics (benches/dco.py's cal and bands runs alone, 1 fF on out, wlbank 1 unless said). u is the
+step inside a tap, the wrap the step c = 8k + 7 -> 8k + 8, and the spread the change of u against
+an eighth of the tap step from ss_hot to ff_cold.
+- **v1: wraps of 14 ps against steps of 6 ps** (head, chain, tap buffers and tree at three times
+  the first cut's fins with three times the wire, loads on tp0 behind a 9-fin B with 8-fin switches
+  per unit, 4-fin dummies, 0.42 fF a unit). Cause: a unit was too light for a tap step of 56 ps at
+  tt, so u = 6.0 ps. Fix: heavier units (v2, v3).
+- **v2, v3: bit 2 light, tap 0 fast, u long at ff_cold.** u/tap against its mean moved by 3.8 %
+  from ss_hot (+1.4 %) to ff_cold (+5.2 %); bit 2 read 3..5 % under four units at every corner, and
+  the step into tap 0 (55 -> 56) was 1..2 ps long, because tap 0's buffer reads the loaded tp0
+  itself, where every other tap's buffer reads a chain node. Fix: bit 2 at 4.14 units and 0.2 fF on
+  tap 0's buffer output (0.7 fF, v6, overcorrected it by 3..5 ps).
+- **v4, v5: 16-fin switches a unit.** Their diffusion on tp0 made the loads non-linear (wraps below
+  zero at tt and ff_cold); v5, the loads on a node two stages ahead of tp0 so that tap 0 reads an
+  unloaded node, topped out at 4.85 GHz at ss_hot against 5.15. Not kept.
+- **v7: spread 5.8 %** (a unit's wire cut to 0.35 fF to centre u at tt): u 2.8 % short at ss_hot and
+  2.9 % long at ff_cold, coarse_step_ratio 1.10 at tt and up to 1.65 at ss_hot. Cause: a unit with
+  less wire than a chain node moves against the chain when cspread moves (1.15 at ss, 0.85 at ff).
+- **v8, v9: B at 6 fins** (a lighter unit for the same u, to cut the switch's share): the spread
+  grew to 7.4 and 7.9 %. Not kept.
+- **v10, v11: more wire than a chain node** (4 and 3 fins with 0.62 and 0.70 fF a unit): the spread
+  turned over, -2.9 and -6.1 %. The unit with a chain node's wire share lies between v7 and v10.
+- **v12, the ring as built** (5-fin dummies, 0.53 fF a unit, 370-fin mid driver so that the bank
+  still spans a coarse step with margin at ff): the spread about 2 %, the steps inside every tap even
+  to 0.2..0.4 ps. Left: the step into tap 0 (55 -> 56), which moves with the fine code (at ss_hot
+  10.7 ps at f = 0 and 12.4 at f = 255 against u = 9.9), and the tap 0 steps themselves, 8.6..9.3 ps
+  at ss_hot. Tap 0's buffer reading tp0 directly is the cause; v5's structure removes it but costs
+  the range at ss_hot, so the fix needs a faster fixed path first.
+- **The jitter fault's first candidates do not reach the row** (design review's fourth planted
+  fault, not built): with the jitter estimated from the discrete loop with the logic's rules, the
+  whole first-cut ring reads 4.86 ps (pn bench at tt on the ring before this resize), under the
+  5 ps of row jitter, so "the chain left at its first-cut fins" cannot fail it. Two candidates on
+  the resized ring (the chain at 2 fins, the chain at l = 20 nm) were started as pn runs at tt and
+  stopped unfinished to give the verification sign-off run its cores; no figure of them exists.
+  A wrong kick cannot serve either: budget.py at tt's LSB reads 1.38 ps at a kick of 3 LSB and
+  3.57 ps at 0.2 LSB (the catch-up bounds the small kick's wander).
+
+## The kick at the smallest LSB (logic bench case step10, design review T3)
+- **A +10 ps step at ff_cold's LSB (0.028 ps) with 0.6 ps of ring noise does not settle within 40
+  cycles by the bench's rule** (8-cycle mean within 2 ps of the level before the step): 95..290
+  cycles over four seeds each way, lock held and no loss of lock. Silent, it settles in 30 and 31
+  cycles. Cause: the kick moves the phase by about 0.18 ps a period at that LSB, less than the
+  ring's noise, so the 8-cycle mean wanders 2.6..3.7 ps from its level with no step at all (a
+  scratch copy of the case run with no step). The figure stays in the bench as a listed miss; the
+  step itself is back within 2 ps after 16..38 cycles.

@@ -242,8 +242,8 @@ Cw_t2 t2 vss {0.15f*cspread}
 Nntp2 t3 t2 vss vss nmos_lvt nfin=96 l=20n
 Nptp2 t3 t2 vdd vdd pmos_lvt nfin=96 l=20n
 Cw_t3 t3 vss {0.15f*cspread}
-Nndrv mid t3 vss vss nmos_lvt nfin=370 l=20n   $ a bank unit moves the period by about 0.041 ps at tt
-Npdrv mid t3 vdd vdd pmos_lvt nfin=370 l=20n
+Nndrv mid t3 vss vss nmos_lvt nfin=320 l=20n   $ a bank unit moves the period by about 0.047 ps at tt: the bank spans a coarse step with 40 codes to spare at ff_hot
+Npdrv mid t3 vdd vdd pmos_lvt nfin=320 l=20n
 Cw_mid mid vss {0.15f*cspread}
 
 * out: the first edge after a restart rises

@@ -35,6 +35,9 @@
 //   calfail targets beyond either end of the range or a written band: error, state 7, no lock
 //   registers  each refused write flagged, nothing changed or restarted; read back
 //   ffhot  +-10 ps phase steps at ff_hot's LSB and the kick of BEGLO_FFHOT_KICK (0.65 LSB, the kick as built)
+//   step10 +-10 ps phase steps at ff_cold's LSB (0.028 ps, the smallest) and the kick as built
+//          (0.645 LSB), ring noise 0 and 0.6 ps: lock held 300 cycles, settled within 40 (T3;
+//          at 0.6 ps the settling is listed: the noise alone moves the 8-cycle mean past 2 ps)
 // Every locked run also checks that lock rose in gear 2 only. BEGLO_CASES=name,name runs those.
 // Standard output carries two lines, "failures = N" (failed checks) and "listed_misses = N"
 // (design targets missed, named on standard error as LISTED MISS); each failed check is named on
@@ -1242,6 +1245,63 @@ void case_ffhot() {
     ffhot_run(kick, false, 0.066, "ss_hot");
 }
 
+// step10: a resumed loop at ff_cold's LSB (0.028 ps, the smallest corner's) and the kick as built
+// (0.645 LSB), +10 ps and -10 ps reference phase steps in lock, the ring silent and at 0.6 ps a
+// period: lock held and no loss of lock for 300 cycles after the step; settled within 40 cycles
+// (settle_cycles against the mean of the 64 cycles before the step); at 0.6 ps the settling is a
+// design target (LISTED MISS)
+void case_step10() {
+    const double lsb = 0.028, kick = 0.645;
+    for (double sg : {0.0, 0.6})
+        for (uint64_t seed : {241, 242, 243, 244}) {
+            // the silent ring draws no noise: one seed is enough
+            if (sg == 0.0 && seed != 241) continue;
+            for (double step : {10.0, -10.0}) {
+                std::string name = nm("step10 seed=%d sigma=%d/10", int(seed), int(sg * 10), 0.0);
+                name += step > 0 ? " +10 ps" : " -10 ps";
+                Run r(seed, 0.0, sg);
+                r.trace = traced(name);
+                resume_locked(r, 0.3, lsb, kick);
+                bool locked = r.dut->lock;
+                // take the mean phase before the step
+                std::vector<double> e;
+                for (int i = 0; i < 64; ++i) { r.tick(); e.push_back(r.loop.phase); }
+                double pre = 0.0;
+                for (double v : e) pre += v;
+                pre /= e.size();
+                e.clear();
+                r.mark();
+                // +10 ps: the reference 10 ps later, e falls by 10 ps
+                r.loop.phase -= step;
+                for (int i = 0; i < 300; ++i) { r.tick(); e.push_back(r.loop.phase); }
+                int settled = settle_cycles(e, pre);
+                // find the first 8-cycle mean within 2 ps of the mean before the step
+                int entered = -1;
+                for (size_t k = 7; k < e.size() && entered < 0; ++k) {
+                    double m = 0.0;
+                    for (size_t j = k - 7; j <= k; ++j) m += e[j];
+                    if (std::fabs(m / 8.0 - pre) <= 2.0) entered = int(k) + 1;
+                }
+                std::fprintf(stderr, "%s: settled %d cycles after the step (first within 2 ps at "
+                             "%d), catch-ups %d, loss of lock %d, lock %d\n", name.c_str(),
+                             settled, entered, r.catchups, r.dut->lol, r.dut->lock);
+                check(locked, name, "locked before the step", locked, 1);
+                check(!r.lock_drop && r.dut->lock, name, "lock held 300 cycles after the step",
+                      r.lock_drop, 0);
+                check(!r.dut->lol && r.lol_cycle < 0, name, "no loss of lock in 300 cycles",
+                      r.lol_cycle, -1);
+                if (sg == 0.0)
+                    check(settled >= 0 && settled <= 40, name, "settled within 40 cycles",
+                          settled, 40);
+                else
+                    target(settled >= 0 && settled <= 40, name,
+                           "settled within 40 cycles (at this LSB the kick moves the phase "
+                           "+-0.18 ps a period, and 0.6 ps of ring noise moves the 8-cycle mean "
+                           "past 2 ps without any step: design review T3)", settled, 40);
+            }
+        }
+}
+
 // carry2: a drift carry, the step learned again, then a second carry the other way (on the pair
 // just learned) or the same way (on its estimate). Each carry: the step it used, the error left
 // (settled acc against acc just after the carry), the phase excursion; lock held, no loss of lock,
@@ -1343,7 +1403,7 @@ int main(int argc, char **argv) {
         {"lock2", case_lock2}, {"resume", case_resume}, {"held", case_held},
         {"carry2", case_carry2}, {"catchup", case_catchup}, {"noise", case_noise},
         {"stuck", case_stuck}, {"calfail", case_calfail}, {"registers", case_registers},
-        {"ffhot", case_ffhot},
+        {"ffhot", case_ffhot}, {"step10", case_step10},
     };
     // BEGLO_CASES=name,name: those cases only
     const char *only = std::getenv("BEGLO_CASES");

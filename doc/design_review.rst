@@ -192,10 +192,10 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
      - medium
      - Even coarse steps (the c[2:0] loads trimmed to the tap step, ratio <= 1.25 at every corner)
        rather than a larger bank; not built.
-     - dco bench ``coarse_step_ratio``: 1.65..2.51 at wlbank 1, up to 4.3 at wlbank 2 (signoff sim
-       runs of the dco bench of commit e5c6303); dco_overlap 33.3 codes at ff_hot, 1.3 codes of
-       margin.
-     - open (next work)
+     - Row dco_coarse_ratio (dco bench): on the resized ring the steps inside each tap are even, and
+       it reads 1.13 at ff_cold and tt wlbank 2, 1.34 at ff_hot and 1.39 at ss_cold (the sign-off run
+       of commit cd6c662 on a clone, stopped after its dco runs); the step into tap 0 is left.
+     - open in part (pending R3, dco_coarse_ratio)
 
    * - R4
      - A drift carry changes c by a plain binary +-1 with the ring running: at 31 -> 32 every select
@@ -314,8 +314,9 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
      - high
      - The ring sized for its noise, with the stage delays kept for the range; the estimate taken from
        the discrete loop with the logic's rules on.
-     - Row jitter (bench pn); the jitter fault. Next work: the ring resized for its noise.
-     - open
+     - Row jitter (bench pn): 2.33 ps on the discrete loop, 2.42 held (pn at tt, scratch ring v7 of
+       the same sizes); the jitter fault is not built (pending jitter_fault).
+     - met (row jitter); fault open
 
    * - U2
      - phase_pp (0.86..2.1 ps) is read on silent transistors; the discrete loop with the measured ring
@@ -324,8 +325,9 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
      - high
      - The ring's noise cut (U1); the model bench prints the noisy loop's peak-to-peak and rms error at
        every corner, held to 15 and 20 ps.
-     - Those rows of the model bench. Next work: the ring resized for its noise.
-     - open
+     - Rows loop_noise_pp and loop_noise_mean (model bench); budget.noisy_loop on the resized ring
+       reads 12.3 ps at tt and 17.8 at ss_hot.
+     - open (pending loop_noise_pp)
 
    * - U3
      - An up carry at a tap wrap moves the tap a whole step at once and its c[2:0] loads a traversal

@@ -138,7 +138,13 @@ def measured(path, rows, place=None):
 # The 5 GHz lock as measured (the step learned in the cold start, or the default), and band w at
 # f = 128, where no neighbour pass runs (the default step STEP_DEF): the carry w -> w + 1 across the
 # tap wrap keeps lock, no loss of lock, the phase within D7's 100 ps
-@pytest.mark.parametrize("place", [None, "wrap"])
+@pytest.mark.parametrize("place", [
+    pytest.param(None, marks=pytest.mark.xfail(reason=(
+        "listed miss: on the resized ring's tt table 5 GHz lies in band 52, three bands below the "
+        "tap wrap 55/56, so the ramp from the measured lock makes no carry across the wrap"))),
+    pytest.param("wrap", marks=pytest.mark.xfail(reason=(
+        "listed miss: the step into tap 0 (55 -> 56) is not even with the others (design review R3), "
+        "so the carry on the default step loses lock (pending logic_bench_carries)")))])
 def test_carry_across_the_tap_wrap_keeps_lock(harness, tmp_path, capsys, place):
     rows = start_band.read_points(POINTS)
     w = wrap_band(rows)

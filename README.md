@@ -58,6 +58,39 @@ against the 100 that CI's time allows; 90 in the run of commit ec470ca, 102 in t
 
 ## Status
 
+Seventh landing (issue "A DCO ring sized for its noise"). Built in it: the ring resized for its noise
+(head, tap chain, c[2:0] loads, tap buffers and tree at three times the first cut's fins with their
+wire grown alike, so the stage delays and the range stay), the c[2:0] loads moved onto tp0 with a
+keeper on each load node and a chain node's share of wire, select lines buffered both ways, a
+320-fin mid driver; the project row dco_coarse_ratio (design review R3); the jitter estimate from the
+discrete loop with the logic's rules (model/budget.py, pn bench's jitter_ps; the held gear 2 kept as
+held_jitter_ps); the noisy loop's peak-to-peak and mean in the model bench (rows loop_noise_pp,
+loop_noise_mean); start bands and the default band step from the measured tt table (rtl/start_band.py,
+`make start-band`), the logic bench's synthetic DCO on the same table, its tap-wrap case and the
+kick's step10 case. The figures below name their runs; the table under Results is still that of the
+sign-off run of commit 18193c5, before the resize.
+
+- The resized ring (scratch band runs v12 and v13 and the dco runs of the sign-off run of commit
+  cd6c662 on a clone here, 2026-12-25, stopped after its dco and ten-cycle runs, with the 370-fin
+  driver of that commit): f_low 2.39 GHz at ff_cold (headroom 2.43), f_high 6.22 GHz at ss_hot
+  (headroom 5.15); overlap 65..99 codes where read, 24.4 at ff_hot with the 370-fin driver and 47.2
+  with 320 (scratch run v13, the reason for the change); fine step 0.018..0.035 %; DCO 0.59..0.95
+  mW (0.73 at tt wlbank 2); coarse_step_ratio 1.13 at ff_cold and tt wlbank 2, 1.34 at ff_hot and
+  1.39 at ss_cold against 1.25: the step into tap 0 is left (R3, pending).
+- Jitter (pn bench at tt, signoff sim on the ring of scratch run v7, the same sizes but 0.35 fF load
+  wire and a 370-fin driver): w = 0.895 ps rms a reference period against 1.49 before; 2.42 ps held
+  gear 2; budget.py's discrete loop with the logic's rules on that run's spectrum 2.33 ps (chain
+  1.57, tree 1.13, driver 0.92, the loop itself 0.92). Both are estimates on BSIM-CMG's default noise
+  parameters. The ring before the resize read 4.86 ps on the discrete loop, 6.15 held.
+- Ten transistor cycles (bench loop, that cd6c662 run): no count or sign error at any of the five
+  corners, the fitted LSB within 2.3 % and the kick within 4.9 % of their designs, the whole loop
+  0.90..1.29 mW. The settling runs, the model, tloop, duty, band and pn runs of that run were
+  stopped before they ended and give no figure.
+- The noisy loop (estimate, budget.noisy_loop): 12.3 ps 95th-percentile peak-to-peak at tt and 17.8
+  at ss_hot with the ring noise scaled from the old ring's corners (loop_noise_pp pending).
+
+The paragraphs below are from the sign-off run of commit 18193c5, before the resize.
+
 Sixth landing (issue "Duty over mismatch, the logic's flow with its layout fault, wire-load margins
 and power by block, within CI's time"). Built in it: bench duty (rows duty_low, duty_high) at every
 corner over 20 mismatch seeds; the logic's OpenROAD flow (bench flow, rows flow_setup, flow_hold,
@@ -103,7 +136,7 @@ the layout fault's missing figure, mended in commit 00c3974).
 - A band change while the ring runs is not yet glitch-free (design review D7, R4): bench band runs
   inside its minutes at every corner and reads no lost edge but periods off by 700..1196 LSB at the tap
   wraps and its phases unevenly covered, so rows band_edges and band_period_dev take no value.
-- Still open, each with its reason in `signoff/pending`: jitter, tloop_settle_agree, glitch-free
+- Still open, each with its reason in `signoff/pending`: tloop_settle_agree, glitch-free
   band changes (D7, R4), even coarse steps (R3), the DCO's fine-step ratio and restart share, the
   transistor restart bench (D4), the logic's default band step and the ramp rows, the logic's
   power on a workload, and a floating load node in the DCO (dco_floating_load: its fix and the cause

@@ -918,3 +918,16 @@ an eighth of the tap step from ss_hot to ff_cold.
   ring's noise, so the 8-cycle mean wanders 2.6..3.7 ps from its level with no step at all (a
   scratch copy of the case run with no step). The figure stays in the bench as a listed miss; the
   step itself is back within 2 ps after 16..38 cycles.
+
+## The logic bench on the measured band table (2026-12-26)
+- **A drift carry 5 codes off its pair's step lost lock** (case carry2 at band 45, first carry
+  down, second up, on the resized ring's tt table): the first carry used the learned step of 152
+  codes against the 146.9 that pair measures, the phase swung 46.8 ps and loss of lock rose. Cause:
+  one learned step serves every pair of bands (design review U4), and the pairs' steps on the
+  measured table spread by several codes. Not fixed: the lock figure of that case is a listed miss
+  (pending logic_bench_carries). On the placeholder line every pair had the same step, so the
+  bench could not show it.
+- **The ramp tests across the tap wrap** (tests/test_ramp.py) are expected failures on the resized
+  ring's table: 5 GHz lies in band 52, three bands below the wrap 55/56, so the measured lock makes
+  no carry across it, and a lock placed in band 55 loses lock on the default step, because the step
+  into tap 0 is uneven (R3).

@@ -18,8 +18,13 @@ import numerics  # noqa: E402
 WRAPS = (7, 15, 31)     # c -> c + 1 wraps stepped at every corner, besides the 5.0 and 2.5 GHz bands
 F_CODE = 128
 PHASES = 16
-ADVANCE = 17 / 32       # phase advance a hold: up steps at phase i/16, down steps half a period off
+ADVANCE = 1 / 32        # phase advance a hold: up steps at phase i/16, down steps 1/32 of a period later
 HOLD = 1.0              # whole periods a code is held besides ADVANCE: the select may wait a period
+LEAD = 0.6              # periods run after a restart before the first fine change (not read)
+READ = 1.6              # periods a steady read window holds past its settling: the first crossing
+                        # comes within half a period, the third one period later
+CAL_MARGIN = 1.08       # second calibration's windows over the period scaled from c = 63 and 0
+                        # (that scale read the wraps 0.7..3 % short at tt, ss_hot and ff_cold)
 JOBS = 1                # ngspice runs at a time: one, so that the sign-off's eight runs keep eight cores
 LOW, HIGH = 0.2, 0.8    # a swing is whole when it crosses both
 MAX_GAP = 0.2           # largest phase gap left by 16 steps a direction (1/16 when even)
@@ -102,27 +107,38 @@ def largest_gap(phases):
 # plan and decks
 
 def pair_windows(a, p, t0, restart):
-    """Windows of one pair (a, a + 1) from t0: the ends of both bands' fine range and f = 128 (steady
-    reads), then 2 x PHASES changes a+1 -> a -> a+1 ..., each held (HOLD + ADVANCE) periods.
+    """Windows of one pair (a, a + 1) from t0: a short lead-in after the (re)start at (a, 0), steady
+    reads of a at f = 0, 128, 255 and of b = a + 1 at f = 255, 0, 128 (c steps at f = 255, so that
+    the steps read later are c alone), then 2 x PHASES changes a+1 -> a -> a+1 ..., each held
+    (HOLD + ADVANCE) periods.
     p(c, f) is the expected period. Returns windows (dcolib.plan's tuples) and the change indices."""
     b = a + 1
     w = []
     t = t0
+    pp = p(a, 0)
+    # Start or park and restart at (a, 0)
     if restart:
-        tr = t + 0.6 * p(a, F_CODE) + 60e-12
-        ts = tr + 10e-12 + 0.5 * p(a, F_CODE)
-        w.append((a, F_CODE, 0, t, ts + 1.6 * p(a, F_CODE), ts, True, tr))
+        tr = t + 0.6 * pp + 60e-12
+        ts = tr + 10e-12 + 0.5 * pp
+        w.append((a, 0, 0, t, ts + LEAD * pp, ts, True, tr))
     else:
-        ts = L.T_RESTART + 10e-12 + 0.5 * p(a, F_CODE)
-        w.append((a, F_CODE, 0, t, ts + 1.6 * p(a, F_CODE), ts, False, None))
+        ts = L.T_RESTART + 10e-12 + 0.5 * pp
+        w.append((a, 0, 0, t, ts + LEAD * pp, ts, False, None))
     t = w[-1][4]
-    # steady reads: a at f = 0, 255, 128, then b at f = 128, 0, 255, 128
-    for c, f in ((a, 0), (a, 255), (a, F_CODE), (b, F_CODE), (b, 0), (b, 255), (b, F_CODE)):
+    # Read the steady periods
+    for c, f in ((a, 0), (a, F_CODE), (a, 255), (b, 255), (b, 0), (b, F_CODE)):
         pp = p(c, f)
-        settle = 1.5 * pp if c == b and f == F_CODE and w[-1][0] == a else min(0.45 * pp, 90e-12)
-        w.append((c, f, 0, t, t + settle + 1.8 * pp, t + settle, False, None))
+        prev = w[-1][:2]
+        if prev == (c, f):
+            settle = 0.0
+        elif prev[0] != c:
+            settle = 1.5 * pp        # the band step: its disturbance lasts about two periods
+        else:
+            settle = min(0.45 * pp, 90e-12)
+        w.append((c, f, 0, t, t + settle + READ * pp, t + settle, False, None))
         t = w[-1][4]
     first = len(w)
+    # Step c both ways at f = 128
     c = b
     for k in range(2 * PHASES):
         c = a if c == b else b
@@ -150,11 +166,11 @@ def analyse(vec, windows, marks, pairs, vdd):
     res = []
     for a, (i0, i1, i2) in zip(pairs, marks):
         steady = L.periods(vec, windows[i0 + 1:i1], vdd, 1)
-        pa0, pa255, pa, pb, pb0, pb255, pb2 = steady
+        pa0, pa, pa255, pb255, pb0, pb = steady
         lsb = min(pa0 - pa255, pb0 - pb255) / 255
         if not lsb > 0:
             raise RuntimeError(f"pair {a}/{a + 1}: fine range not monotonic")
-        p_slow, p_fast = pa, 0.5 * (pb + pb2)
+        p_slow, p_fast = pa, pb
         if not p_fast < p_slow:
             raise RuntimeError(f"pair {a}/{a + 1}: band {a + 1} ({p_fast * 1e12:.2f} ps) not faster than "
                                f"{a} ({p_slow * 1e12:.2f} ps)")
@@ -205,13 +221,12 @@ def main():
     t0 = time.time()
     log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}")
 
-    # Measure f = 128 at both coarse ends and the wraps, each after a park (the holds need periods within 1 %)
+    # Measure f = 128 at both coarse ends, each after a park, for a scale of the rough table
     def measured(codes, est, name):
         per, _ = L.measure(header, netlist, [(c, F_CODE, 0) for c in codes], wd, vdd, est=est, name=name,
                            maxstep=numerics.FINE_STEP, options=numerics.OPTIONS)
         return dict(zip(codes, per))
-    pm = measured([63, 0] + [c for a in WRAPS for c in (a, a + 1)],
-                  lambda c, f, k: 1.6 * L.est_period(c, f, k), "cal")
+    pm = measured([63, 0], lambda c, f, k: 1.6 * L.est_period(c, f, k), "cal")
     k_hi = pm[63] / L.est_period(63, F_CODE, 0)
     k_lo = pm[0] / L.est_period(0, F_CODE, 0)
 
@@ -219,13 +234,15 @@ def main():
         return L.est_period(c, f, 0) * (k_lo + (k_hi - k_lo) * c / 63)
     log(f"cal {pm[63] * 1e12:.2f} / {pm[0] * 1e12:.2f} ps at c = 63 / 0 ({time.time() - t0:.0f} s)")
 
-    # Pick the bands nearest 5.0 and 2.5 GHz at f = 128 and measure them
+    # Pick the bands nearest 5.0 and 2.5 GHz at f = 128
     c5 = min(range(63), key=lambda c: abs(scaled(c, F_CODE) - 200e-12))
     c25 = min(range(63), key=lambda c: abs(scaled(c, F_CODE) - 400e-12))
     pairs = sorted(set(WRAPS) | {c5, c25})
-    more = sorted({c for a in (c5, c25) for c in (a, a + 1)} - set(pm))
-    if more:
-        pm.update(measured(more, lambda c, f, k: 1.3 * scaled(c, f), "cal2"))
+
+    # Measure both bands of each pair at f = 128, each after a park: a round trip of steps holds
+    # about two periods, so a period 0.3 % off moves each step's phase by 0.006 period
+    more = sorted({c for a in pairs for c in (a, a + 1)} - set(pm))
+    pm.update(measured(more, lambda c, f, k: CAL_MARGIN * scaled(c, f), "cal2"))
     log(f"pairs c -> c + 1 at c = {pairs} (5.0 GHz near {c5}, 2.5 GHz near {c25}; {time.time() - t0:.0f} s)")
 
     def p(c, f):

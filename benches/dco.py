@@ -4,8 +4,12 @@
 Three transients on dco (dco_core + dco_bank), 1 fF on out, codes set by PWL (benches/dcolib.py), each
 run once at the loop deck's numerics (model/numerics.py's OPTIONS: trap, reltol 1e-3, chgtol 1e-16, klu;
 measured here with xmu 0.4, which stalled at no corner run); a run that stops fails the bench (no retry):
-  cal    c=63 f=255 and c=0 f=0, 3 ps cap: scales the window estimate to this corner.
-  bands  every band's two ends (f=0 and f=255, kick 0), 64 x 2 codes, 3 ps cap.
+  cal    c=63 f=255 and c=0 f=0, 3 ps cap: the range's two ends and d0; scales the window estimate to
+         this corner and reads the delay from a restart's ref rise to the ring's first out edge.
+  bands  the two ends (f=0 and f=255, kick 0) of every band that reaches into 2.5..5.0 GHz and of one band
+         either side, 3 ps cap: the span of bands that cal's estimate puts within 3 % of the range, one
+         more each side; where the span's edge band reaches into the range, BAND_MORE more in a deck of
+         their own (the rows read no other band: at tt 35 bands of 64, at ss_hot 27).
   fine   a subset of the fine codes of the band holding 5.0 GHz, where a binary-weighted bank's largest
          steps are: every code of its two ends, 0..8 and 247..255 (one carry of each depth 0..3 at each
          end, where the bank's curvature shows), and every carry of depth >= 4 as an adjacent pair
@@ -13,14 +17,15 @@ measured here with xmu 0.4, which stalled at no corner run); a run that stops fa
          f = 128 with kick 1 beside its pair; two drift windows (255 -> 0 and 0 -> 255, held 11
          periods each); the power window; the major carries of the band holding 2.5 GHz; 1 ps cap.
 A fine code changes while the ring runs; its period is measured after 0.45 period of settling, at most
-90 ps (the 5 GHz band's 0.45 period; the same cap in the bands run). After a restart 0.3 period is held
-for the first edge past the settling time (dcolib.plan).
+90 ps (the 5 GHz band's 0.45 period; the same cap in the bands run). After a restart the read starts
+at the ring's second out edge: the settling time is a quarter period past the first, whose delay cal
+reads at this corner (dcolib.plan's edge_delay), and 0.4 period is held for the second.
 Each coarse change parks and restarts the ring (so no coarse change is made while it runs: D7 is not
 addressed here). Periods come from cubic-interpolated out crossings at vdd/2 (dcolib.crossings).
 
 Figures (stdout, `name = number`):
-  f_low_ghz           c=0, f=0, kick 0
-  f_high_ghz          c=63, f=255, kick 0 (the honest top for tuning; kick 1 is faster still)
+  f_low_ghz           c=0, f=0, kick 0 (cal)
+  f_high_ghz          c=63, f=255, kick 0 (cal; the honest top for tuning; kick 1 is faster still)
   overlap_codes       least overlap over adjacent band pairs (c, c+1) that reach into 2.5..5.0 GHz.
                       Overlap = fine codes of band c+1 whose frequency lies inside band c's range,
                       counted in band c+1's LSBs: (P(c+1,0) - P(c,255)) / lsb(c+1) + 1, in 0..256,
@@ -32,8 +37,8 @@ Figures (stdout, `name = number`):
                       step ratio, and, in the 2.5 GHz band, the measured major carries 63/64, 127/128,
                       191/192 as a check.
   lsb_ps              mean fine step of the 5 GHz band from its two ends, (P(0) - P(255)) / 255, ps of period
-  coarse_step_max_ps  largest step P(c, f=128) - P(c+1, f=128) over all bands, ps of period, P(c, 128) taken
-                      as the mean of the band's two ends
+  coarse_step_max_ps  largest step P(c, f=128) - P(c+1, f=128) over the bands measured, ps of period,
+                      P(c, 128) taken as the mean of the band's two ends
   coarse_step_min_ps  smallest such step (negative = not monotonic)
   band_5g             the band holding 5.0 GHz nearest its middle fine code
   fine_step_ratio     largest over the steps measured / mean step in the 5 GHz band (D6: <= 1.2); fewer
@@ -42,7 +47,7 @@ Figures (stdout, `name = number`):
   kick_lsb            the kick's period step at the 5 GHz code (band_5g, the fine code nearest 5.0 GHz)
                       over the band's mean LSB, each level read over KICK_N periods
   power_mw            supply power of dco at the fine code nearest 5.0 GHz
-  d0_ps               ref rise at vdd/2 (en high) to the first rising out edge
+  d0_ps               ref rise at vdd/2 (en high) to the first rising out edge (cal, c=63, f=255)
   drift_ps            largest |first settled period - the period 10 periods later| after the code
                       changes 255 -> 0 and 0 -> 255 in the 5 GHz band (a bank with memory drifts here;
                       20 periods later before the bench's cut for CI's time: at tt the 21 periods after
@@ -84,8 +89,16 @@ FINE_HIGH = list(range(247, 256))                               # steps 247 -> 2
 GUARD_MAX = 90e-12  # the settling after a running code change, at most 0.45 of the 5 GHz band's period
 #                     (the fine codes' guard at every corner): the bank's drivers do not slow with the ring;
 #                     with it and a 0.3-period wait after each restart the band figures at tt moved by
-#                     0.6 code of overlap (wlbank 1); the wait is now dcolib.plan's 0.6, since 0.3 left
-#                     2 settled edges at ff_cold (c = 58) once the reference buffer moved the restart
+#                     0.6 code of overlap (wlbank 1); the wait was then dcolib.plan's 0.6, since 0.3 left
+#                     2 settled edges at ff_cold (c = 58) once the reference buffer moved the restart;
+#                     the restarts are now timed from cal's restart delay (RESTART_WAIT)
+BAND_TOL = 1.03     # the bands measured: those estimated to reach into 2.5..5.0 GHz widened by 3 %, and one
+#                     either side (at 1.00 the estimate's -5..+1 % left tt, ff_hot and ss_cold wlbank 2 a band
+#                     short in the CI run of commit 7f498fc's tables)
+BAND_MORE = 3       # bands added on a side where the span's edge band reaches into the range
+RESTART_WAIT = 0.4  # periods held after a restart's settling time, a quarter period past the first out edge
+#                     (dcolib.plan's edge_delay): that edge's half period was 0.49..0.54 of the period at
+#                     every corner in the CI run of commit 7f498fc, and est up to 5 % short
 KICK_N = 8          # periods each kick level is read over at the 5 GHz code (one period scatters 0.078 LSB)
 
 
@@ -120,35 +133,62 @@ def main():
     t0 = time.time()
     log(f"corner {corner}, wlbank {wl}")
 
-    # --- cal: scale the tt window estimate to this corner (fast and slow ends separately)
-    pc, _ = L.measure(header, netlist, [(63, 255, 0), (0, 0, 0)], wd, vdd,
-                      est=lambda c, f, k: 1.6 * L.est_period(c, f, k), name="cal", n_meas=1, maxstep=BAND_STEP,
-                      options=OPTIONS)
+    # --- cal: the range's two ends (f_high, f_low), d0 and the restart delay; scales the tt window
+    # estimate to this corner (fast and slow ends separately)
+    cal = [(63, 255, 0), (63, 255, 0), (0, 0, 0)]        # the first window settles the bank: not read
+    wc = L.plan(cal, lambda c, f, k: 1.6 * L.est_period(c, f, k))
+    vc = L.run(L.deck(header, netlist, wc, maxstep=BAND_STEP, options=OPTIONS), wd, "cal")
+    pc = L.periods(vc, wc, vdd)[1:]
+    d0 = L.first_edge(vc, vdd)
+    delay = (L.restart_delay(vc, L.T_RESTART, vdd, pc[0]), L.restart_delay(vc, wc[2][7], vdd, pc[1]))
     k_hi = pc[0] / L.est_period(63, 255, 0)
     k_lo = pc[1] / L.est_period(0, 0, 0)
 
     def est(c, f, k):
         return L.est_period(c, f, k) * (k_lo + (k_hi - k_lo) * c / 63)
-    log(f"cal {pc[0] * 1e12:.2f} / {pc[1] * 1e12:.2f} ps ({time.time() - t0:.0f} s)")
 
-    # --- bands: every band's two ends; f alternates so a restart never changes f as well
-    codes = []
-    for i, c in enumerate(range(63, -1, -1)):
-        fs = (255, 0) if i % 2 == 0 else (0, 255)
-        codes += [(c, fs[0], 0), (c, fs[1], 0)]
-    pb, d0 = L.measure(header, netlist, codes, wd, vdd, est=est, name="bands", maxstep=BAND_STEP,
-                       options=OPTIONS, guard_max=GUARD_MAX)
-    P0 = np.zeros(64)
-    P255 = np.zeros(64)
-    for (c, f, _), p in zip(codes, pb):
-        (P0 if f == 0 else P255)[c] = p
-    log(f"bands done ({time.time() - t0:.0f} s)")
+    def edge(c):   # restart to first out edge, c = 0 .. 63
+        return delay[1] + (delay[0] - delay[1]) * c / 63
+    log(f"cal {pc[0] * 1e12:.2f} / {pc[1] * 1e12:.2f} ps, restart delay {delay[0] * 1e12:.1f} / "
+        f"{delay[1] * 1e12:.1f} ps ({time.time() - t0:.0f} s)")
+
+    # --- bands: both ends of every band reaching into 2.5..5.0 GHz and of its neighbours, from the
+    # fast end down; f alternates so a restart never changes f as well. A band at the span's edge that
+    # reaches into the range widens it by BAND_MORE bands in a deck of their own
+    P0 = np.full(64, np.nan)
+    P255 = np.full(64, np.nan)
+
+    def bands(lo, hi, name):
+        codes = []
+        for i, c in enumerate(range(hi, lo - 1, -1)):
+            fs = (255, 0) if i % 2 == 0 else (0, 255)
+            codes += [(c, fs[0], 0), (c, fs[1], 0)]
+        pb, _ = L.measure(header, netlist, codes, wd, vdd, est=est, name=name, maxstep=BAND_STEP,
+                          options=OPTIONS, guard_max=GUARD_MAX, edge_delay=edge, wait=RESTART_WAIT)
+        for (c, f, _), p in zip(codes, pb):
+            (P0 if f == 0 else P255)[c] = p
+        log(f"bands {lo}..{hi} done ({time.time() - t0:.0f} s)")
+    lo, hi = L.band_span(est, 2.5e9, 5.0e9, BAND_TOL)
+    bands(lo, hi, "bands")
+    for attempt in range(4):
+        reach = L.reaching(P0, P255, 2.5e9, 5.0e9)
+        low, high = lo > 0 and lo in reach, hi < 63 and hi in reach
+        if not (low or high):
+            break
+        if attempt == 3:
+            raise RuntimeError(f"the bands reaching into 2.5..5.0 GHz pass the span measured, {lo}..{hi}")
+        if low:
+            bands(max(0, lo - BAND_MORE), lo - 1, f"bands{lo - 1}")
+            lo = max(0, lo - BAND_MORE)
+        if high:
+            bands(hi + 1, min(63, hi + BAND_MORE), f"bands{hi + 1}")
+            hi = min(63, hi + BAND_MORE)
 
     # --- the bands that hold 2.5 and 5.0 GHz (nearest their middle code)
     def holding(fhz):
         pt = 1 / fhz
         best = None
-        for c in range(64):
+        for c in range(lo, hi + 1):
             if P255[c] <= pt <= P0[c]:
                 pos = (P0[c] - pt) / (P0[c] - P255[c]) * 255
                 if best is None or abs(pos - 127.5) < abs(best[1] - 127.5):
@@ -157,10 +197,10 @@ def main():
     h5 = holding(5.0e9)
     h25 = holding(2.5e9)
     if h5 is None or h25 is None:
+        print(f"f_low_ghz = {1e-9 / pc[1]:.6g}\nf_high_ghz = {1e-9 / pc[0]:.6g}")
         log("2.5 or 5.0 GHz lies in no band: range not covered")
-    c5 = h5[0] if h5 else 63
-    c25 = h25[0] if h25 else 0
-    f5 = int(round(h5[1])) if h5 else 128
+        return 1
+    c5, c25, f5 = h5[0], h25[0], int(round(h5[1]))
 
     # --- fine: a subset of the 5 GHz band's codes, each read over N_FINE periods: every code of both ends
     # (0..8 and 247..255: one carry of each depth 0..3 at each end, where the bank's curvature shows) and
@@ -182,7 +222,7 @@ def main():
     carries = [(c25, f, 0) for f in (63, 64, 127, 128, 191, 192)]
     codes2 = fine + carries
     w = L.plan(codes2, lambda c, f, k: P0[c] + (P255[c] - P0[c]) * f / 255 - (0.5e-12 if k else 0), n_meas=1,
-               guard_max=GUARD_MAX)
+               guard_max=GUARD_MAX, edge_delay=edge, wait=RESTART_WAIT)
     t1 = time.time()
     vec = L.run(L.deck(header, netlist, w, maxstep=FINE_STEP, options=OPTIONS), wd, "fine")
     log(f"fine run {time.time() - t1:.0f} s, {len(vec['time'])} points, {w[-1][4] * 1e9:.1f} ns")
@@ -214,7 +254,9 @@ def main():
     log(f"fine steps measured: {len(steps5)}; largest at f = {f_big} -> {f_big + 1}")
 
     # bands reaching into 2.5..5.0 GHz
-    inband = [c for c in range(64) if P255[c] <= 1 / 2.5e9 and P0[c] >= 1 / 5.0e9]
+    inband = L.reaching(P0, P255, 2.5e9, 5.0e9)
+    if not inband:
+        raise RuntimeError("no band measured reaches into 2.5..5.0 GHz")
     lsb = (P0 - P255) / 255
     step_pct = [ratio * lsb[c] / P255[c] * 100 for c in inband if c != c5]
     step_pct.append(np.max(np.abs(steps5) / P5[adj + 1]) * 100)
@@ -227,7 +269,7 @@ def main():
         return max(0.0, min(256.0, a, b))
     pairs = [c for c in range(63) if c in inband or c + 1 in inband]
     overlap = min(ov(c) for c in pairs)
-    mid128 = (P0 + P255) / 2
+    mid128 = (P0 + P255)[lo:hi + 1] / 2                # the bands measured
     cstep = mid128[:-1] - mid128[1:]
     cratios = []                                 # R3: coarse steps at a fixed fine code, f = 0 and 255
     for P in (P0, P255):
@@ -240,7 +282,7 @@ def main():
     # write the tuning table for the plot script
     with open(os.path.join(wd, "dco_tuning.csv"), "w") as fh:
         fh.write("# c, period_f0_ps, period_f255_ps\n")
-        for c in range(64):
+        for c in range(lo, hi + 1):
             fh.write(f"{c},{P0[c] * 1e12:.4f},{P255[c] * 1e12:.4f}\n")
     with open(os.path.join(wd, "dco_fine.csv"), "w") as fh:
         fh.write(f"# band {c5}: f, period_ps (the measured codes, each over {N_FINE} periods)\n")
@@ -248,7 +290,7 @@ def main():
             fh.write(f"{f},{p * 1e12:.5f}\n")
     log(f"carry steps in band {c25} (ps): {np.round(carry_steps * 1e12, 4)}; total {time.time() - t0:.0f} s")
 
-    figs = [("f_low_ghz", 1e-9 / P0[0]), ("f_high_ghz", 1e-9 / P255[63]), ("overlap_codes", overlap),
+    figs = [("f_low_ghz", 1e-9 / pc[1]), ("f_high_ghz", 1e-9 / pc[0]), ("overlap_codes", overlap),
             ("fine_step_pct", fine_step_pct), ("lsb_ps", lsb5 * 1e12),
             ("coarse_step_max_ps", np.max(cstep) * 1e12), ("coarse_step_min_ps", np.min(cstep) * 1e12),
             ("band_5g", c5), ("band_2g5", c25), ("fine_step_ratio", ratio), ("kick_codes", kick_codes),
@@ -258,7 +300,7 @@ def main():
     bad = [n for n, v in figs if not np.isfinite(v)]
     for n, v in figs:
         print(f"{n} = {v:.6g}")
-    if bad or h5 is None or h25 is None:
+    if bad:
         log(f"missing or non-finite figures: {bad}")
         return 1
     return 0

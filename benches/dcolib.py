@@ -63,7 +63,7 @@ def crossings(t, v, level, rising=True):
     return out
 
 
-def plan(codes, est, n_meas=1, guard=0.45, margin=1.04, park=None, guard_max=None, wait=0.6):
+def plan(codes, est, n_meas=1, guard=0.45, margin=1.04, park=None, guard_max=None, wait=0.6, edge_delay=None):
     """Windows for a list of (c, f, kick) codes: (c, f, kick, t_start, t_end, t_settled, restart, t_restart).
     A code may carry a fourth element, the periods to hold it (default n_meas).
     est(c, f, kick) is the expected period. A window whose coarse code differs from the previous one parks
@@ -81,8 +81,20 @@ def plan(codes, est, n_meas=1, guard=0.45, margin=1.04, park=None, guard_max=Non
     settling time there comes about d0 - 10 ps after it (d0 22..37 ps at the five corners in the signoff
     run of commit 4ce7cea). With ref through the reference buffer the restart moves with the corner's
     buffer delay against T_BUFFER (tt's), so that edge may come just before the settling time and the
-    next one up to half a period after it: 0.3 left two settled edges at ff_cold, 0.6 holds them."""
+    next one up to half a period after it: 0.3 left two settled edges at ff_cold, 0.6 holds them.
+    edge_delay(c), when given: the corner's measured time (s) from a restart's ref rise (the source's)
+    to the ring's first out edge (restart_delay()); every window that starts the ring (the first and
+    each after a park) then settles a quarter period after that edge, half way to the next, and holds
+    wait periods for the next (0.4 with it: the first half period is 0.49..0.54 of the period). The window
+    after such a start then changes the code at a phase that moves slowly with the period, so its settling
+    time sits on an edge for a span of bands (at ss_hot c = 53..61, where the next edge came half a
+    period later and c = 53 held 2 edges): it holds 0.65 period for its first edge, not 0.5."""
     park = park or (lambda p: max(0.6 * p + 60e-12, PARK_MIN))
+
+    def settled(tr, c, p):   # settling time after a restart at tr
+        if edge_delay is None:
+            return tr + T_BUFFER + 10e-12 + 0.5 * p
+        return tr + edge_delay(c) + 0.25 * p
     t = T_RESTART - 20e-12
     out = []
     prev_c = None
@@ -91,15 +103,16 @@ def plan(codes, est, n_meas=1, guard=0.45, margin=1.04, park=None, guard_max=Non
         n = code[3] if len(code) > 3 else n_meas
         p = est(c, f, k)
         if prev_c is None:
-            ts = T_RESTART + T_BUFFER + 10e-12 + 0.5 * p
+            ts = settled(T_RESTART, c, p)
             out.append((c, f, k, t, ts + margin * (n + wait) * p, ts, False, None))
         elif c != prev_c:
             tr = t + park(p)
-            ts = tr + T_BUFFER + 10e-12 + 0.5 * p
+            ts = settled(tr, c, p)
             out.append((c, f, k, t, ts + margin * (n + wait) * p, ts, True, tr))
         else:
             ts = t + (guard * p if guard_max is None else min(guard * p, guard_max))
-            out.append((c, f, k, t, ts + margin * (n + 0.5) * p, ts, False, None))
+            first = 0.65 if edge_delay is not None and (len(out) == 1 or out[-1][6]) else 0.5
+            out.append((c, f, k, t, ts + margin * (n + first) * p, ts, False, None))
         t = out[-1][4]
         prev_c = c
     return out
@@ -231,6 +244,39 @@ def supply_power(vec, windows, vdd, i):
     sel = (t >= e[0]) & (t <= e[2])
     q = np.trapezoid(-vec["i(vdd)"][sel], t[sel])
     return vdd * q / (t[sel][-1] - t[sel][0])
+
+
+def restart_delay(vec, t_restart, vdd, period):
+    """The source ref's rise at t_restart to the ring's first rising out edge (vdd/2) after it, in s;
+    raises unless out rests low for half a period before it and that edge comes within a period (a
+    ring that ran on, or never started)."""
+    t = vec["time"]
+    v = vec["v(out)"]
+    e = np.sort(np.concatenate([crossings(t, v, vdd / 2, True), crossings(t, v, vdd / 2, False)]))
+    i = np.searchsorted(t, t_restart)
+    if v[i] > vdd / 2 or np.any((e > t_restart - 0.5 * period) & (e <= t_restart)):
+        raise RuntimeError(f"out not resting low before the restart at {t_restart:.4e} s")
+    tout = crossings(t, v, vdd / 2, True)
+    tout = tout[tout > t_restart]
+    if len(tout) == 0 or tout[0] - t_restart > period:
+        raise RuntimeError(f"no out edge within a period of the restart at {t_restart:.4e} s")
+    return tout[0] - t_restart
+
+
+def reaching(p0, p255, f_low, f_high):
+    """Bands whose range reaches into f_low..f_high (Hz), from their periods (s) at f = 0 and 255 (arrays
+    over c; NaN for a band not measured)."""
+    with np.errstate(invalid="ignore"):
+        return [c for c in range(len(p0)) if p255[c] <= 1 / f_low and p0[c] >= 1 / f_high]
+
+
+def band_span(est, f_low, f_high, tol=1.03):
+    """(lowest, highest) coarse code to measure so that every band reaching into f_low..f_high (Hz) and
+    its neighbours are in it, from estimated periods est(c, f, kick), the limits widened by tol."""
+    near = [c for c in range(64) if est(c, 255, 0) <= tol / f_low and est(c, 0, 0) >= 1 / (tol * f_high)]
+    if not near:
+        raise RuntimeError(f"no band estimated to reach into {f_low / 1e9:g}..{f_high / 1e9:g} GHz")
+    return max(0, min(near) - 1), min(63, max(near) + 1)
 
 
 def first_edge(vec, vdd):

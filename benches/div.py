@@ -10,9 +10,12 @@ clk edge. (dco_core's first out rise after enr is the restart's own edge: cells/
 first fb comes N periods after it.)
 
 Figures (standard output, `name = number`):
-  fmax_ghz      highest clk frequency at which N = 20 and N = 10 both divide right (1 GHz steps up
-                from 6 GHz to the first failure, or down from 5 GHz to the first pass, then 0.25 GHz
-                steps above the last pass; 0 when nothing from 3 GHz up passes)
+  fmax_ghz      highest clk frequency at which N = 10 and N = 20 both divide right, on a 0.25 GHz
+                grid from 3 to 20 GHz, found by bisection (six or seven frequencies; N = 20 is run
+                only where N = 10 passed, since N = 10 failed first at every corner of the CI run
+                on record); 0 when nothing from 3 GHz up passes. Where passing falls with the clock
+                this is the figure that the former walk in 1 GHz and then 0.25 GHz steps found from
+                6 GHz up, with 10 to 15 frequencies.
   count_errors  cases that divide wrong among N = 10..20 at 5.0 GHz and N = 10 at 2.5 GHz
   latency_ps    first fb rise less the first clk rise less N clk periods, N = 20, 5 GHz: the
                 divider's part of the restart latency d0 (clk edge to fb edge)
@@ -29,10 +32,8 @@ import sys
 import numpy as np
 
 ROOT = os.getcwd()                       # signoff starts a command bench in the project root
-RUN = os.environ["SIGNOFF_DIR"]
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-VDD = float(os.environ["SIGNOFF_VDD"])
+RUN = HEADER = NETLIST = None            # from signoff's environment, in main()
+VDD = 0.7
 
 T_EN = 300e-12        # en rises here (5 ps ramp), clk low before
 T_SETUP = 10e-12      # en (50 %) to the first rising clk edge (50 %): in dco_core the first out rise
@@ -41,6 +42,7 @@ T_EDGE = 10e-12       # clk rise and fall, 0-100 %, about the ring's own edges
 C_FB = 1.15e-15       # on fb: the route to the PFD (1 fF, cells/beglo.sp) and the PFD's input inverter
                       # (2+2 fins at l=20n, about 0.15 fF); the cell carries fb's local wire
 TMAX = 4e-12          # largest time step (trap); edges are interpolated at vdd/2
+F_GRID = [3.0e9 + 0.25e9 * k for k in range(69)]   # fmax's grid: 3 .. 20 GHz in 0.25 GHz steps
 T_RAMP = 50e-12       # supply and ratio inputs ramp up from 0 at the start: the run begins with
                       # 'uic' (no operating point), the way the chip powers up; en = 0 presets the
                       # divider long before T_EN. (The operating point does not converge at -40 C:
@@ -131,7 +133,29 @@ def check(name, f_hz, n):
     return ok, lat, fb, t, i
 
 
+def highest_pass(passes, grid):
+    """Highest point of an ascending grid at which passes() holds, by bisection (the ends are
+    tested only when the search reaches them); 0.0 when none passes. Assumes passing falls with
+    the grid: it tests about log2(len(grid)) points."""
+    if not grid or any(b <= a for a, b in zip(grid, grid[1:])):
+        raise ValueError("the grid must be ascending and not empty")
+    lo, hi = -1, len(grid)                           # lo passes, hi fails (or lies off the grid)
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if passes(grid[mid]):
+            lo = mid
+        else:
+            hi = mid
+    return grid[lo] if lo >= 0 else 0.0
+
+
 def main():
+    global RUN, HEADER, NETLIST, VDD
+    try:
+        RUN, HEADER, NETLIST = (os.environ[k] for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        VDD = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as exc:
+        fail("signoff's environment is missing or garbled (%s): run through signoff" % exc)
     os.makedirs(RUN, exist_ok=True)
     figures = {}
 
@@ -151,25 +175,12 @@ def main():
     errors += 0 if ok else 1
     figures["count_errors"] = errors
 
-    # ---- fmax: 1 GHz steps from 6 GHz up to the first failure, then 0.25 GHz steps ----
+    # ---- fmax: bisection on the 0.25 GHz grid, N = 10 first ----
     def passes(f):
         tag = ("%.2f" % (f / 1e9)).replace(".", "g")
-        return check("fmax_n20_" + tag, f, 20)[0] and check("fmax_n10_" + tag, f, 10)[0]
+        return check("fmax_n10_" + tag, f, 10)[0] and check("fmax_n20_" + tag, f, 20)[0]
 
-    f_pass, f = 0.0, 6.0e9
-    while f <= 20.0e9 and passes(f):
-        f_pass, f = f, f + 1.0e9
-    if f_pass == 0.0:                                # fails at 6 GHz: step down to the last pass
-        f = 6.0e9 - 1.0e9
-        while f >= 3.0e9 and not passes(f):
-            f -= 1.0e9
-        f_pass = f if f >= 3.0e9 else 0.0            # 0: no frequency from 3 GHz up divides right
-        f += 1.0e9
-    if 0.0 < f_pass < 20.0e9:
-        g = f_pass + 0.25e9
-        while g < f and passes(g):
-            f_pass, g = g, g + 0.25e9
-    figures["fmax_ghz"] = f_pass / 1e9
+    figures["fmax_ghz"] = highest_pass(passes, F_GRID) / 1e9
 
     for k in ("fmax_ghz", "count_errors", "latency_ps", "power_uw"):
         v = figures.get(k)

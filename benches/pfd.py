@@ -11,9 +11,10 @@ reset and the latch's capture at the ref fall, all over within 200 ps of their e
 no decision and only costs simulation time. Decks:
 
   sweep    one e per cycle (T_SHORT) after a restart (en rises 5 ps after a ref rise, as enr from
-           dco_core does): -20, -10 and -5 ps (fb early), -3 .. +12 ps in 1 ps steps (the coarse
-           threshold: m is 2.9..5.3 ps over the corners, 10 at most by its row) and +14 .. +30 ps in
-           2 ps steps (t_rst and the monotonic check above m).
+           dco_core does): +1 .. +12 ps in 1 ps steps (the coarse threshold: m is 2.9..5.3 ps over
+           the corners, 2..10 by its rows; a 1 at +1 ps, the first cycle, stops the bench) and
+           +14 .. +30 ps in 2 ps steps (t_rst and the monotonic check above m). fb early is read
+           in the reset runs (e from -30 ps, 120 resets), so the sweep has no cycle below +1 ps.
   follow   the threshold refined in 0.1 ps steps (T_SHORT cycles); two restarts; 16 cycles at
            m - 5 / m + 5 ps (alternating and in runs); 5 cycles with e = 0..20 ps for the power
            (all these at T = 4 ns).
@@ -435,7 +436,7 @@ def main():
     reset_seeds, reset_res = list(RESET_SEEDS), {}
 
     # ---- sweep: restart in cycle 0 (no fb edge), then one e per cycle -----------------------
-    es = np.round(np.concatenate([[-20.0, -10.0, -5.0], np.arange(-3.0, 12.0 + 1e-9, 1.0),
+    es = np.round(np.concatenate([np.arange(1.0, 12.0 + 1e-9, 1.0),
                                   np.arange(14.0, 30.0 + 1e-9, 2.0)]), 3)
     plan = [{"e": None, "en": 1, "T": T_SHORT}] + [{"e": e * 1e-12, "en": 1, "T": T_SHORT}
                                                   for e in es]
@@ -444,6 +445,8 @@ def main():
     ones = np.nonzero(decs == 1)[0]
     if len(ones) == 0:
         raise BenchError("dec never captured 1 in the sweep")
+    if ones[0] == 0:
+        raise BenchError(f"dec captured 1 at the sweep's first e ({es[0]} ps): threshold below it")
     m_coarse = es[ones[0]]
     nonmono = int(np.sum(decs[ones[0]:] == 0))
     log(f"pfd bench: sweep threshold {m_coarse} ps, {nonmono} zero(s) above it")

@@ -15,12 +15,19 @@ sys.path.insert(0, str(ROOT / "benches"))
 import dcolib  # noqa: E402
 import numerics  # noqa: E402
 import search  # noqa: E402
-from deck import F_TARGET, TREF  # noqa: E402
+from deck import F_TARGET, FREF, TREF  # noqa: E402
 
 BAND_STEP = 3e-12    # the dco bench's band step; the 5 GHz band is read again at FINE_STEP
 GUARD_MAX = 90e-12   # the dco bench's settling cap after a running fine change
 FINE_SPAN = 12       # fine codes read either side of the 5 GHz code
 FINE_PERIODS = 10    # periods a fine code is read over
+FINE_LEAD = 2        # periods of the fine run's first code before its reads (a throw-away window)
+# The band table reads only the bands a cold start or the ramp can visit: from the start bands to
+# the lock bands of the lowest and highest ratio as the calibration run's estimate puts them,
+# BAND_MARGIN beyond (the estimate missed the measured lock band by one at most at every corner
+# in the clean-clone CI run of commit 7f498fc); the bench checks the bands the runs visited.
+BAND_MARGIN = 3
+START_PKG = ROOT / "rtl" / "beglo_start_band_pkg.sv"
 
 T_START = time.monotonic()
 
@@ -39,36 +46,51 @@ def _deck(header, netlist, windows, name, maxstep, ref_period=None, loads=True):
                        extra=search.LOADS + bps if loads else ())
 
 
-def band_table(header, netlist, folder, vdd):
-    """Both ends of every band (f = 0 and 255, kick 0) in one run, windows scaled from two codes at
-    the range's ends, the ring bare as in the dco bench (with the divider and buffer the run took
-    10 minutes); returns {c: (period at f = 0, at f = 255)}."""
-    work = str(Path(folder) / "dco")
+def start_bands(path=START_PKG):
+    """The coarse search's start band at each ratio, from the logic's package: {n: c}."""
+    got = {int(n): int(c) for n, c in re.findall(r"5'd(\d+):\s*return\s+6'd(\d+);", Path(path).read_text())}
+    if sorted(got) != list(range(10, 21)):
+        raise RuntimeError(f"{path}: no start band for every ratio 10..20 (read {sorted(got)})")
+    return got
 
-    # scale the tt estimate to this corner
+
+def calibrate(header, netlist, folder, vdd):
+    """The calibration run: the range's two ends, bare; returns est(c, f, k), the tt estimate
+    scaled to this corner linearly in c."""
     w = dcolib.plan([(63, 255, 0), (63, 255, 0), (0, 0, 0)], lambda c, f, k: 1.6 * dcolib.est_period(c, f, k))
     log("bands: calibration run")
-    vec = dcolib.run(_deck(header, netlist, w, "cal", BAND_STEP, loads=False), work, "cal")
+    vec = dcolib.run(_deck(header, netlist, w, "cal", BAND_STEP, loads=False), str(Path(folder) / "dco"), "cal")
     pc = dcolib.periods(vec, w, vdd)[1:]
     k_hi, k_lo = pc[0] / dcolib.est_period(63, 255, 0), pc[1] / dcolib.est_period(0, 0, 0)
 
     def est(c, f, k):
         return dcolib.est_period(c, f, k) * (k_lo + (k_hi - k_lo) * c / 63)
+    return est
 
-    # read every band's ends; f alternates so a restart never changes f as well
-    codes = []
-    for i, c in enumerate(range(63, -1, -1)):
-        fs = (255, 0) if i % 2 == 0 else (0, 255)
-        codes += [(c, fs[0], 0), (c, fs[1], 0)]
-    codes = [codes[0]] + codes
-    w = dcolib.plan(codes, est, guard_max=GUARD_MAX)
-    log("bands: 64 bands, both ends")
-    vec = dcolib.run(_deck(header, netlist, w, "bands", BAND_STEP, loads=False), work, "bands")
-    p = dcolib.periods(vec, w, vdd)[1:]
-    ends = {c: [0.0, 0.0] for c in range(64)}
-    for (c, f, _), x in zip(codes[1:], p):
-        ends[c][0 if f == 0 else 1] = float(x)
-    return {c: tuple(v) for c, v in ends.items()}
+
+def band_span(est, ratios, above, margin=BAND_MARGIN, starts=None):
+    """The bands a cold start at the given ratios or the ramp can visit, lowest first: every start
+    band, the estimated lock bands at the lowest and highest ratio with margin beyond, and above
+    more bands above the highest ratio's lock (the ramp's other end)."""
+    starts = start_bands() if starts is None else starts
+    table = {c: (est(c, 0, 0), est(c, 255, 0)) for c in range(64)}
+
+    # lock bands on the estimate; a ratio no band holds takes the table's end
+    def lock_band(n, end):
+        try:
+            return band_for(table, n * FREF)[0]
+        except RuntimeError:
+            return end
+    lo = min(min(starts.values()), lock_band(min(ratios), 0) - margin)
+    hi = max(max(starts.values()), lock_band(max(ratios), 63) + above + margin)
+    return list(range(max(lo, 0), min(hi, 63) + 1))
+
+
+def band_table(header, netlist, folder, vdd, bands, est, name="bands"):
+    """Both ends of the given bands (f = 0 and 255, kick 0) in one run, fastest first, windows from
+    est, the ring bare as in the dco bench (with the divider and buffer the run took 10 minutes);
+    returns {c: (period at f = 0, at f = 255)}."""
+    return bands_at(header, netlist, folder, vdd, sorted(bands, reverse=True), est, name)
 
 
 def band_for(ends, freq):
@@ -87,19 +109,19 @@ def fine_run(header, netlist, folder, vdd, ends):
     three fine codes around 5 GHz, FINE_SPAN apart, and the middle one with kick = 1, each over
     FINE_PERIODS periods (half a divider cycle: the divider's states load successive periods
     unevenly, and an even count of them evens that out; the search's whole cycle of 20 made this
-    run 5.5 minutes at tt). Returns (band, codes, periods, kick step, tstart, tq, divider latency,
-    fb edge, reference buffer's delay)."""
+    run 5.5 minutes at tt), after FINE_LEAD periods of the first code from the restart. Returns
+    (band, codes, periods, kick step, tstart, tq, divider latency, fb edge, reference buffer's delay)."""
     c, f_star = band_for(ends, F_TARGET)
     base = int(round(min(max(f_star, FINE_SPAN), 255 - FINE_SPAN)))
     fits = [base - FINE_SPAN, base, base + FINE_SPAN]
     codes = [(c, f, 0) for f in fits] + [(c, base, 1)]
-    codes = [codes[0]] + codes
+    codes = [(*codes[0], FINE_LEAD)] + codes
     pt = 1 / F_TARGET
     w = dcolib.plan(codes, lambda *_: pt, n_meas=FINE_PERIODS, guard=search.FIT_GUARD)
     log(f"fine line: band {c}, codes {fits} and the kick at {base}, at {numerics.FINE_STEP * 1e12:g} ps")
     vec = dcolib.run(_deck(header, netlist, w, "fine", numerics.FINE_STEP, ref_period=TREF),
                      str(Path(folder) / "dco"), "fine")
-    p = dcolib.periods(vec, w, vdd, FINE_PERIODS)[1:]
+    p = dcolib.periods(vec, w[1:], vdd, FINE_PERIODS)
     per = [float(x) for x in p[:3]]
     kick = float(p[1] - p[3])
     tstart = dcolib.first_edge(vec, vdd)
@@ -107,21 +129,44 @@ def fine_run(header, netlist, folder, vdd, ends):
     return c, fits, per, kick, tstart, tq, latency, fb_edge, ref_delay
 
 
-def dco_points(header, netlist, folder, vdd, corner):
-    """The model's point set at this corner (model/phase_model.py's schema): every band's ends, scaled
-    by the 5 GHz band's loaded fine-step line against its bare band-step line at the middle code
-    (the loads and the step move the ring by up to 1 %), the fine line, kick and restart shares."""
-    ends = band_table(header, netlist, folder, vdd)
+def dco_fine(header, netlist, folder, vdd, ratios, above):
+    """The calibration run, the bands near 5 GHz and the fine run: what the ring's noise needs
+    (the 5 GHz code), before the rest of the band table. Returns the state dco_points takes."""
+    est = calibrate(header, netlist, folder, vdd)
+    span = band_span(est, ratios, above)
+    c5 = band_for({c: (est(c, 0, 0), est(c, 255, 0)) for c in range(64)}, F_TARGET)[0]
+    near = [c for c in span if abs(c - c5) <= BAND_MARGIN]
+    log(f"bands: {span[0]}..{span[-1]} for the cold starts and the ramp; first {near[0]}..{near[-1]} around 5 GHz")
+    ends = band_table(header, netlist, folder, vdd, near, est, "bands_5g")
+    fine = fine_run(header, netlist, folder, vdd, ends)
+    slope, icpt = np.polyfit(fine[1], fine[2], 1)
+    code = (fine[0], int(round((1 / F_TARGET - icpt) / slope)))
+    return {"est": est, "span": span, "ends": ends, "fine": fine, "code": code}
+
+
+def dco_points(header, netlist, folder, vdd, corner, first):
+    """The model's point set at this corner (model/phase_model.py's schema) from dco_fine's state and
+    the rest of its bands: each band's ends, scaled by the 5 GHz band's loaded fine-step line
+    against its bare band-step line at the middle code (the loads and the step move the ring by up
+    to 1 %), the fine line, kick and restart shares."""
+    rest = [c for c in first["span"] if c not in first["ends"]]
+    ends = dict(first["ends"])
+    if rest:
+        ends.update(band_table(header, netlist, folder, vdd, rest, first["est"]))
     log("bands done")
-    c, fits, per, kick, tstart, tq, latency, fb_edge, ref_delay = fine_run(header, netlist, folder, vdd, ends)
+    c, fits, per, kick, tstart, tq, latency, fb_edge, ref_delay = first["fine"]
+    if band_for(ends, F_TARGET)[0] != c:
+        raise RuntimeError(f"5 GHz lies nearest the middle of band {band_for(ends, F_TARGET)[0]}, not of band {c} "
+                           f"that the fine run read")
     slope, icpt = np.polyfit(fits, per, 1)
     p0, p255 = ends[c]
     scale = (icpt + slope * fits[1]) / (p0 - (p0 - p255) * fits[1] / 255)
     table = {str(k): [v[0] * scale, v[1] * scale] for k, v in sorted(ends.items())}
     log(f"fine line: LSB {-slope * 1e12:.4f} ps, kick {kick * 1e12:.4f} ps, d0 {(tstart + latency) * 1e12:.1f} ps; "
         f"loaded over bare {scale:.5f}")
-    return {"source": f"model bench at {corner} in {folder}: 64 bare bands at {BAND_STEP * 1e12:g} ps scaled by band "
-                      f"{c}'s loaded line at {numerics.FINE_STEP * 1e12:g} ps; fine line, kick and restart at "
+    lo, hi = min(ends), max(ends)
+    return {"source": f"model bench at {corner} in {folder}: bare bands {lo}..{hi} at {BAND_STEP * 1e12:g} ps scaled "
+                      f"by band {c}'s loaded line at {numerics.FINE_STEP * 1e12:g} ps; fine line, kick and restart at "
                       f"{numerics.FINE_STEP * 1e12:g} ps",
             "f0": F_TARGET, "vdd": vdd, "bands": table, "fine": {"c": c, "codes": fits, "periods": per},
             "kick": kick, "tstart": float(tstart), "tq": float(tq), "div_latency": float(latency),
@@ -208,7 +253,7 @@ def bands_at(header, netlist, folder, vdd, bands, est, name):
         codes += [(c, fs[0], 0), (c, fs[1], 0)]
     codes = [codes[0]] + codes
     w = dcolib.plan(codes, est, guard_max=GUARD_MAX)
-    log(f"{name}: bands {bands[0]}..{bands[-1]}, both ends")
+    log(f"{name}: {len(bands)} bands, {min(bands)}..{max(bands)}, both ends")
     vec = dcolib.run(_deck(header, netlist, w, name, BAND_STEP, loads=False), str(Path(folder) / "dco"), name)
     p = dcolib.periods(vec, w, vdd)[1:]
     ends = {c: [0.0, 0.0] for c in bands}

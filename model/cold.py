@@ -29,9 +29,18 @@ MODEL_SWAPS = {"dco": "dco_pd", "div": "div_pd", "outbuf": "outbuf_beh", "pfd": 
 # (fit of tests/cases): the phase error at all 383 comparisons within 0.77 ps (rms 0.07 ps), the
 # same codes, lock one lock reading (16 cycles, 64 ns) later; 16 s against 119 s. At 5 ps: within
 # 0.51 ps, the same lock time, 32 s; at 10 ps as at 20.
+# The buffered reference crosses vdd/2 at the window's middle (a linear ramp, a lossless delay
+# and a symmetric tanh), so the windows shrank from 8 ps to 2 ps either side. On the 22 cold
+# starts of the clean-clone CI run of commit 7f498fc at tt and ff_cold, rerun so: 112 and 150 s of
+# ngspice for the eleven (about 2.5 times faster), the codes equal until a comparison within a
+# few fs of the threshold parts them near the lock, the phase error within 0.56 ps until then, the
+# lock 124 ns earlier to 64 ns later (two lock readings). At some restarts div_pd's fb bump (enr
+# low, so the PFD is held clear) now crosses vdd/2 and adds a row to the edge table. A larger
+# largest step moved fb's first edges after a restart: at ff_cold, N = 20, by up to 21 ps at 50 ps
+# and 44 ps at 100 ps.
 COLD_MAXSTEP = 20e-12
 FINE_BP = 0.5e-12
-BP_BEFORE, BP_AFTER = 8e-12, 8e-12
+BP_BEFORE, BP_AFTER = 2e-12, 2e-12
 REF_TR = deck.reference.RAMP   # deck.ref_pwl's edges
 OWN_PARTS = ("uo_latch_lvl",)   # the model bench's own behavioural parts, model/<name>.sp
 AFTER_LOCK = 4           # reference cycles run on after the lock flag rises

@@ -176,7 +176,8 @@ def top_text(swaps):
 
 
 def deck(header, netlist, swaps, includes, writes, tstop, *, shifts=(), lock_step=None, done_cycles=None,
-         stop_after=None, maxstep=numerics.MAXSTEP, title="BEGLO loop", pre=(), extra=(), ref_delay=reference.DELAY):
+         stop_after=None, maxstep=numerics.MAXSTEP, tstep=None, title="BEGLO loop", pre=(), extra=(),
+         ref_delay=reference.DELAY):
     """The whole-loop deck: reference, reset, register writes, the co-simulated logic and the top,
     at the loop deck's numerics. swaps: blocks swapped (name -> subckt), whose files are in includes;
     every other block is the transistor cell. The supply ramps up in 100 ps from a zero start (uic):
@@ -231,9 +232,10 @@ def deck(header, netlist, swaps, includes, writes, tstop, *, shifts=(), lock_ste
              "Cspine clk_out 0 {100f*cspread}",
              "* the loop deck's numerics and their breakpoints at the buffered reference's edges",
              *numerics.breakpoints([t + ref_delay for t in rises], tstop),
+             *(numerics.power_up_points() if maxstep > numerics.MAXSTEP else ()),
              *extra,
              f".options {numerics.OPTIONS}",
-             f".tran {maxstep / 4:.3e} {tstop:.6e} 0 {maxstep:.3e} uic",
+             f".tran {tstep or maxstep / 4:.3e} {tstop:.6e} 0 {maxstep:.3e} uic",
              f".save {' '.join('v(' + n + ')' for n in nodes.split())} v(tl) v(done) i(vdd)"
              " i(v.xtop.vmdco) i(v.xtop.vmdiv) i(v.xtop.vmpd) i(v.xtop.vmbuf) i(v.xtop.vmref)",
              ".control",

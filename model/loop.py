@@ -33,7 +33,7 @@ WHOLE_E0_PS = 3.0
 WHOLE_CYCLES = 100   # tloop: reference cycles in gear 2 at least (row lock_tt's span)
 WHOLE_CAP = 116      # tloop's end, in comparisons, where lock comes late: CI's time
 
-SEARCH_SIDE = {"tloop": 4, "loop": 2}   # the DCO search's decks side by side, by bench
+SEARCH_SIDE = {"tloop": 2, "loop": 2}   # the DCO search's decks side by side (it runs two at most)
 
 PHASE_SWAPS = {"dco": "dco_pd", "div": "div_pd", "outbuf": "outbuf_beh"}
 MODEL_SWAPS = {**PHASE_SWAPS, "pfd": "pfd_beh", "gfilt": "gfilt_beh", "uo_latch": "uo_latch_beh"}
@@ -79,7 +79,7 @@ def save_edges(folder, v, vdd, r, e):
 
 
 def locked_deck(header, netlist, swaps, fit_file, writes, d0, e0_ps, rules, min_cycles=0, cap_cycles=360,
-                maxstep=numerics.MAXSTEP):
+                maxstep=numerics.MAXSTEP, tstep=None):
     """A deck read in lock: d0 taken out by a one-time reference shift after the restart, so that the
     first comparison sees m + e0_ps, and the lock-timed step. The run ends once the step has been
     followed for rules.after cycles and min_cycles comparisons have been made, or after cap_cycles
@@ -89,7 +89,8 @@ def locked_deck(header, netlist, swaps, fit_file, writes, d0, e0_ps, rules, min_
     stop_after = Timing.at(t.first_cmp + min_cycles + 1) if min_cycles else None
     text = deck_text(header, netlist, swaps, fit_file, writes, Timing.at(t.first_cmp + cap_cycles),
                      shifts=[(t.first_cmp, shift)], lock_step=(rules.window, rules.step_ps, rules.steps, rules.after),
-                     done_cycles=rules.window + rules.steps * rules.after, stop_after=stop_after, maxstep=maxstep)
+                     done_cycles=rules.window + rules.steps * rules.after, stop_after=stop_after, maxstep=maxstep,
+                     tstep=tstep)
     return text, Timing.at(t.first_cmp) + shift * 1e-12
 
 
@@ -174,7 +175,7 @@ def bench_loop(folder, header, netlist, points, minutes):
               (deck.REG_CTRL, deck.CTRL_WARM)]
     d0 = search.d0_of(points)
     sres, swhy, sv = locked_run(folder / "settle", header, netlist, PHASE_SWAPS, fit_file, writes, d0, SETTLE_E0_PS,
-                                figures.Rules, minutes)
+                                figures.Rules, minutes, maxstep=numerics.PHASE_MAXSTEP, tstep=numerics.MAXSTEP / 4)
     emit(sres)
     # the reference buffer's delay in the settling run (the transistor top's buffer), for the model
     delay = figures.ref_delay(sv, float(deck.corner_env()["vdd"]))
@@ -258,9 +259,7 @@ def main():
     if a.points:
         points = json.loads(Path(a.points).read_text())
     else:
-        # the transistor loop decks run at the fine step, so their band is searched at it too; the
-        # search's decks side by side, four for tloop (the sign-off's longest run, niced up) and
-        # two for each corner of loop
+        # search the band at the fine step, the transistor loop decks' own
         points = search.dco_search(header, netlist, folder, c["vdd"], fine_step=numerics.FINE_STEP,
                                    side=SEARCH_SIDE[a.bench])
     print(f"codes for 5 GHz: c = {points['c5']}, f = {points['f5']:.3f}", file=sys.stderr, flush=True)

@@ -168,7 +168,7 @@ def bare_ends(points):
 
 
 def other_end(header, netlist, folder, vdd, temp, bands, points):
-    """Design review D7, in the second worker while the bandwidth runs: both ends of the given bands
+    """Design review D7, after the cold starts while the ring's noise runs: both ends of the given bands
     at the farther end of -40..125 C (this corner's process and supply), bare as the band table
     reads them; then the ramp harness built. Returns (that temperature, {c: (T at f = 0, at 255)})."""
     other = 125.0 if abs(125.0 - temp) >= abs(temp + 40.0) else -40.0
@@ -258,19 +258,30 @@ def temperature_ramp(folder, fit, points, temp, other, ends, d0_ps, m_ps, w_ps):
     return res
 
 
-def ring_w_ps(a, header, netlist, folder, vdd, points):
+def ring_w_ps(a, header, netlist, folder, vdd, code):
     """The ring's rms phase a reference period: model/ring_noise.py's short measure at the 5 GHz
-    code (BSIM-CMG's default noise parameters: the kit's cards carry none), or the value given."""
+    code (c, f) (BSIM-CMG's default noise parameters: the kit's cards carry none), or the value given."""
     if a.w_ps is not None:
         return a.w_ps, "given"
     import ring_noise
-    code = (points["c5"], int(round(points["f5"])))
     try:
         res = ring_noise.measure(header, netlist, folder / "ring_noise", vdd, code=code, split=1,
                                  **ring_noise.SHORT)
     except ring_noise.NoiseError as err:
         raise BenchError(f"the ring's noise run failed: {err}") from None
     return float(res.w_ps), "measured by model/ring_noise.py, short mode"
+
+
+def unmeasured(res, measured, side=RAMP_SIDE):
+    """Bands that a cold start visited, or that the ramp reads around the N = 20 lock, and that the
+    band table did not measure (the fit holds them as lines through their neighbours)."""
+    need = set()
+    for r in res.values():
+        need |= {int(c) for c in r["rows"][:, 2]}
+    if 20 in res:
+        c_l = int(res[20]["rows"][-1, 2])
+        need |= set(range(max(c_l - side, 0), min(c_l + side, 63) + 1))
+    return sorted(need - {int(c) for c in measured})
 
 
 def noisy_loop(lsb_ps, kick_ps, w_ps):
@@ -303,17 +314,22 @@ def main():
     vdd = c["vdd"]
     log(f"corner {c['corner']}, run folder {folder}")
 
-    # measure the blocks
+    lo, _, hi = a.ratios.partition("-")
+    ratios = range(int(lo), int(hi or lo) + 1)
+
+    # measure the DCO's 5 GHz band, then start the ring's noise (transistors, its own folder) at
+    # its code in a second worker, beside the rest of the band table, the detector and the cold starts
+    pool = ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork"))
     if a.points:
         points = json.loads(Path(a.points).read_text())
+        noise = pool.submit(ring_w_ps, a, header, netlist, folder, vdd, (points["c5"], int(round(points["f5"]))))
     else:
-        points = blocks.dco_points(header, netlist, folder, vdd, c["corner"])
+        first = blocks.dco_fine(header, netlist, folder, vdd, ratios, RAMP_SIDE)
+        noise = pool.submit(ring_w_ps, a, header, netlist, folder, vdd, first["code"])
+        points = blocks.dco_points(header, netlist, folder, vdd, c["corner"], first)
     (folder / "points.json").write_text(json.dumps(points, indent=1))
 
-    # start the ring's noise (transistors, its own folder) beside the detector and the cold starts:
-    # a second worker
-    pool = ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork"))
-    noise = pool.submit(ring_w_ps, a, header, netlist, folder, vdd, points)
+    # measure the detector
     det = blocks.detector(folder / "detector", header, netlist, vdd)
     # take the reference buffer's delay from the DCO's fine run at this corner (ref through refbuf);
     # the detector's deck drives the PFD without the buffer
@@ -337,25 +353,28 @@ def main():
     run_err = max(abs(r[4]) for r in rows) / lsb
     emit("freerun_err_lsb", run_err)
     if max(fit_err, run_err) >= 0.1:
+        pool.shutdown(cancel_futures=True)
         raise BenchError(f"the model is off its own table by {max(fit_err, run_err):.3f} LSB (limit 0.1)")
 
-    # cold starts at every ratio
-    lo, _, hi = a.ratios.partition("-")
-    ratios = range(int(lo), int(hi or lo) + 1)
+    # cold starts at every ratio, on measured bands only
     res, failed = cold_starts(folder, header, fit, swaps, vdd, ratios)
+    missing = unmeasured(res, bare_ends(points))
+    if missing:
+        pool.shutdown(cancel_futures=True)
+        raise BenchError(f"the cold starts or the ramp need bands {missing}, which the band table did not measure")
     if not failed:
         emit("lock_us", max(r["lock_us"] for r in res.values()))
-    # queue the other end's bands around the N = 20 lock behind the ring's noise: the worker
-    # measures them while the bandwidth runs
-    if 20 in res:
-        c_l = int(res[20]["rows"][-1, 2])
-        far = pool.submit(other_end, header, netlist, folder, vdd, c["temp"],
-                          list(range(max(c_l - RAMP_SIDE, 0), min(c_l + RAMP_SIDE, 63) + 1)), points)
-    log("cold starts done; waiting for the ring's noise")
-    w_ps, how = noise.result()
     if 20 not in res:
-        pool.shutdown()
+        pool.shutdown(cancel_futures=True)
         raise BenchError("; ".join(failed + ["no locked cold start at N = 20: no bandwidth and no ramp"]))
+
+    # measure the other end's bands around the N = 20 lock while the ring's noise runs
+    c_l = int(res[20]["rows"][-1, 2])
+    other, ends = other_end(header, netlist, folder, vdd, c["temp"],
+                            list(range(max(c_l - RAMP_SIDE, 0), min(c_l + RAMP_SIDE, 63) + 1)), points)
+    log("cold starts and the other end done; waiting for the ring's noise")
+    w_ps, how = noise.result()
+    pool.shutdown()
 
     # report the ring's noise
     emit("w_ps", w_ps)
@@ -378,10 +397,7 @@ def main():
     else:
         emit("bw_mhz", bw / 1e6)
 
-    # temperature ramp with two carries (D7) on the harness, with the other end the worker measured
-    log("waiting for the other end's bands")
-    other, ends = far.result()
-    pool.shutdown()
+    # temperature ramp with two carries (D7) on the harness, with the other end measured above
     try:
         for k, val in temperature_ramp(folder, fit, points, c["temp"], other, ends, d0_ps, det["m_ps"], w_ps).items():
             emit(k, val)

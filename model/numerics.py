@@ -25,6 +25,14 @@ between chgtol 1e-16 and 1e-17 at tt) and the PFD's reset is where a setting sta
                          falls cost 4..8 % and shorten the ring's period by about 350 ppm at a 4 ps
                          largest step, 2..4 % and about 20 ppm at 1 ps (notes/failures.md)
 
+The settling run of bench loop (the DCO and divider phase-domain, the detector as transistors)
+takes PHASE_MAXSTEP: its phase-domain blocks move smoothly between reference edges, and the
+breakpoint windows hold 4 ps around each edge, where the detector switches. At tt a 20 ps largest
+step took its points from 371 495 to 179 023 and moved no figure beyond 0.0003 ps (spe_ps, pe_pp_ps,
+settle_ns). At ff_cold the same step stopped at 78 ps ("timestep too small", in the supply's ramp),
+so such a deck also takes points every 4 ps through its first 400 ps (power_up_points); so run,
+ff_cold read the same figures to 0.00002 ps on 202 959 points against 410 834 (notes/failures.md).
+
 The model's run of the loop deck (behavioural blocks) takes MODEL_MAXSTEP as its largest step: its
 XSPICE bridges move an edge to the next time point, so at 4 ps its phase detector has a dead band of
 a few ps, in which the phase rests wherever a step leaves it (it settled 2.4 ps away from its lock
@@ -35,10 +43,18 @@ from __future__ import annotations
 TREF = 4e-9
 MAXSTEP = 4e-12
 MODEL_MAXSTEP = 1e-12
+PHASE_MAXSTEP = 20e-12
 FINE_STEP = 1e-12     # 200 steps a 5 GHz period, where a run reads period changes of 0.01 %
 OPTIONS = "method=trap reltol=1e-3 chgtol=1e-16 xmu=0.5 klu minbreak=1e-14"
 SPICEINIT = "set xtrtol=7"
 BP_BEFORE, BP_AFTER, BP_STEP = 40e-12, 120e-12, 4e-12
+
+
+def power_up_points(span=400e-12, step=BP_STEP, name="bq"):
+    """A dummy source's lines with a point every step through the supply's ramp and the first
+    reference edges, for a deck whose largest step is above MAXSTEP."""
+    pts = ["0 0"] + [f"{k * step:.4e} {(k & 1) * 1e-3:g}" for k in range(1, int(round(span / step)) + 1)]
+    return [f"V{name} n{name} 0 pwl({' '.join(pts)})", f"R{name} n{name} 0 1k"]
 
 
 def breakpoints(ref_rises, tstop, step=BP_STEP, name="bp", digits=6, before=BP_BEFORE, after=BP_AFTER):

@@ -107,6 +107,24 @@ def test_plan_steps_both_ways():
     assert all(b[3] == a[4] for a, b in zip(w, w[1:]))
 
 
+def test_plan_changes_c_alone_and_holds_a_period():
+    p = lambda c, f: 400e-12 - 7e-12 * c + 13e-12 * (255 - f) / 255
+    w, marks = band.plan([7, 31], p)
+    for (i0, i1, i2), a in zip(marks, (7, 31)):
+        # every step of c (steady reads and toggles) keeps f
+        for x, y in zip(w[i0:i2], w[i0 + 1:i2]):
+            assert x[0] == y[0] or x[1] == y[1]
+        steady = [x[:2] for x in w[i0 + 1:i1]]
+        assert sorted(steady) == sorted((c, f) for c in (a, a + 1) for f in (0, band.F_CODE, 255))
+        # each code held a period and 1/32; up steps 1/16 of a period apart in phase
+        tog = w[i1:i2]
+        holds = [(x[4] - x[3]) / p(x[0], x[1]) for x in tog]
+        assert np.allclose(holds, 1 + 1 / 32)
+        up = [x[3] for x in tog if x[0] == a + 1]
+        advance = np.diff(up) / (0.5 * (p(a, 128) + p(a + 1, 128)))
+        assert np.allclose(advance % 1, 1 / 16, atol=0.002)
+
+
 def test_truncated_or_empty_input_fails():
     p = lambda c, f: 400e-12 - 7e-12 * c
     w, marks = band.plan([7], p)

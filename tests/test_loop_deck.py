@@ -408,3 +408,20 @@ def test_block_power_sums_every_block():
     del v["i(v.xtop.vmref)"]
     with pytest.raises(KeyError):
         figures.block_power(v, 0.7, 0.0, 4e-9)
+
+
+def test_settling_deck_steps_and_its_power_up_points():
+    # the phase-domain settling run: a 20 ps largest step, 1 ps first step, points through the power-up
+    text, _ = loop.locked_deck(H, N, loop.PHASE_SWAPS, Path("fit.sp"), deck.resume_writes(53, 150.4), 49e-12,
+                               loop.SETTLE_E0_PS, figures.Rules, maxstep=numerics.PHASE_MAXSTEP,
+                               tstep=numerics.MAXSTEP / 4)
+    tran = [ln for ln in text.splitlines() if ln.startswith(".tran")]
+    assert len(tran) == 1 and tran[0].split()[1] == "1.000e-12" and tran[0].split()[4] == "2.000e-11"
+    bq = [ln for ln in text.splitlines() if ln.startswith("Vbq")]
+    assert len(bq) == 1
+    times = [float(x) for x in bq[0].split("pwl(")[1].rstrip(")").split()[::2]]
+    assert times[0] == 0 and abs(times[-1] - 400e-12) < 1e-15 and max(np.diff(times)) < 4.01e-12
+    # the transistor decks keep their step and take no power-up points
+    text, _ = loop.locked_deck(H, N, {}, None, deck.resume_writes(53, 150.4), 49e-12, loop.WHOLE_E0_PS,
+                               figures.WholeRules, maxstep=numerics.FINE_STEP)
+    assert not any(ln.startswith("Vbq") for ln in text.splitlines())

@@ -136,3 +136,52 @@ def test_noisy_loop_prints_its_five_figures():
     assert res["loop_lol"] == 0
     with pytest.raises(ValueError):
         model_bench.noisy_loop(lsb, 0.9 * lsb, float("nan"))
+
+
+def test_start_bands_read_from_the_package(tmp_path):
+    got = blocks.start_bands()
+    assert sorted(got) == list(range(10, 21))
+    assert all(0 <= c <= 63 for c in got.values())
+    assert got[10] < got[20]
+    # a package without every ratio fails
+    pkg = tmp_path / "pkg.sv"
+    pkg.write_text("".join(f"      5'd{n}: return 6'd{n + 20};\n" for n in range(10, 20)))
+    with pytest.raises(RuntimeError):
+        blocks.start_bands(pkg)
+    pkg.write_text("garbled")
+    with pytest.raises(RuntimeError):
+        blocks.start_bands(pkg)
+
+
+def linear_est(c, f, k=0):
+    # 7 ps a band, 0.05 ps a fine code: 2.5 GHz near band 28, 5 GHz near band 56
+    return (600 - 7 * c - 0.05 * f) * 1e-12
+
+
+def test_band_span_from_the_start_bands_to_the_lock_bands():
+    starts = {n: 30 + n for n in range(10, 21)}          # 40..50
+    table = {c: (linear_est(c, 0), linear_est(c, 255)) for c in range(64)}
+    l10, l20 = blocks.band_for(table, 2.5e9)[0], blocks.band_for(table, 5e9)[0]
+    assert (l10, l20) == (28, 56)
+    span = blocks.band_span(linear_est, range(10, 21), 3, margin=2, starts=starts)
+    assert span == list(range(l10 - 2, l20 + 3 + 2 + 1))
+    # the ratios' order does not matter; the start bands widen the span
+    assert blocks.band_span(linear_est, [20, 15, 10], 3, margin=2, starts=starts) == span
+    wide = {n: 5 for n in range(10, 21)}
+    assert blocks.band_span(linear_est, range(10, 21), 0, margin=2, starts=wide)[0] == 5
+    # a ratio no band holds takes the table's end
+    assert blocks.band_span(linear_est, range(10, 31), 0, margin=2, starts=starts)[-1] == 63
+    assert blocks.band_span(linear_est, range(5, 21), 0, margin=2, starts=starts)[0] == 0
+
+
+def test_unmeasured_lists_visited_and_ramp_bands_outside_the_table():
+    def run(cs):
+        rows = np.zeros((len(cs), 6))
+        rows[:, 2] = cs
+        return {"rows": rows}
+    res = {10: run([22, 21, 20, 21]), 20: run([51, 52, 53, 52])}
+    measured = {str(c): None for c in range(20, 56)}
+    assert model_bench.unmeasured(res, measured, side=3) == []
+    assert model_bench.unmeasured(res, {str(c): None for c in range(21, 55)}, side=3) == [20, 55]
+    # without the N = 20 run only the visited bands count
+    assert model_bench.unmeasured({10: res[10]}, {str(c): None for c in range(21, 23)}, side=3) == [20]

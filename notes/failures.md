@@ -931,3 +931,86 @@ an eighth of the tap step from ss_hot to ff_cold.
   ring's table: 5 GHz lies in band 52, three bands below the wrap 55/56, so the measured lock makes
   no carry across it, and a lock placed in band 55 loses lock on the default step, because the step
   into tap 0 is uneven (R3).
+
+## CI within the landing's reach (issue 28, 2026-12-26)
+- **The clean-clone CI run of commit 7f498fc passed the landing's 120 minutes** (stopped at 118 with
+  bench tloop still in its ngspice run): the resized ring's decks and more processes than cores at
+  the sign-off's start (tloop's search four decks wide, each loop corner's two, eight slots) put
+  every run 1.4..2.5 times its time alone. An ngspice DCO deck (the loop search's ends_0 at ff_cold,
+  10.6 ns at 1 ps) ran 275 s in that CI run, 111 s alone, 127..133 s with four copies side by side
+  and 145..168 s with eight (2026-12-26, machine otherwise idle). Cause: the work, not the slots:
+  the benches' ngspice time summed to about 705 core-minutes in that run before the loop's
+  transistor runs and tloop. Fix: each bench's own work cut (below); the benches print their CPU
+  time (/usr/bin/time around each command) and `.ci/run` sums it with the sign-off's own.
+- **The whole transistor deck is the floor of the CI run.** Cut to 40 ns, tloop's deck ran 42 791
+  points (0.93 ps apart: the 26 ns parked before the restart at the 1 ps cap, the running ring at
+  about 0.83 ps set by truncation error) in 570 s of CPU at a load of 9..12, 13.3 ms a point; its
+  442 ns are about 475 000 points, 63 minutes at the 8 ms a point of a quiet machine. A 4 ps cap
+  ran no faster before (the running ring sets the step). Not fixed: tloop stays near 65..80 minutes
+  on CI with its search cut to about 3 (ci_tloop_minutes).
+- **The settling run held a 4 ps largest step that its phase-domain blocks do not need.** With the
+  DCO and divider phase-domain, nothing moves fast between reference edges, where the breakpoint
+  windows already hold 4 ps. A 20 ps cap (the CI run's settling decks at tt and ff_cold rerun here)
+  took the points from 371 495 to 179 023 at tt and from 410 834 to 202 959 at ff_cold, with every
+  figure within 0.0003 ps (spe_ps 4.46996 against 4.47028 at tt, 3.45665 against 3.45667 at ff_cold;
+  pe_pp_ps, settle_ns and locked_ns equal). At ff_cold the 20 ps cap first stopped at 78 ps
+  ("timestep too small", inside the supply's 100 ps ramp). Fix: such a deck takes a point every 4 ps
+  through its first 400 ps (numerics.power_up_points).
+- **The DCO search read 43 decks' codes at ff_cold** (bench loop, 41 CPU-minutes of its 62: two
+  rounds of band ends at 4 ps, the chosen band again at 1 ps, 7 fine codes over 20 periods). Fix:
+  model/search.py reads one code over 4 periods for the corner's scale against the tt table, the
+  chosen band's two ends once at the fine step over 10 periods (half a divider cycle, within
+  5..18 fs of a whole cycle's mean in the CI run's raws), then a secant pair 10 codes either side
+  over 20 periods each: about 20 500 points a corner against 80 000..100 700, 214 s of CPU at tt
+  against 951 s for the old search alone here. The codes against the CI run of commit 7f498fc:
+  tt 52/65.407 (65.387), ff_cold 42/96.201 (96.338, inside the old 7-code line's own scatter of
+  -7..+5 fs), ss_hot 60/82.475 (82.464), ss_cold 56/100.492 (100.481), d0 within 0.006 ps. At
+  ff_hot it picks band 48 where the old search took 49: both hold 5 GHz, and at the loop's 1 ps
+  step 5 GHz sits 70 codes from band 48's middle and 89 from band 49's (the old search judged
+  "nearest the middle" on its 4 ps reads, which run 0.5 % slow). Failures on the way: a band
+  holding 5 GHz at code 250 was rejected (a margin meant for the fine pair; fixed), tests compared
+  seconds with pytest's default 1 ps absolute tolerance (fixed with abs=0), a fine pair 6 codes
+  either side put ff_cold's LSB 1.3 % off (10 codes: 0.8 %).
+- **The dco bench read all 64 bands** (15 of its 20.5 minutes at tt in the CI run), though no row
+  reads a band outside 2.5..5.0 GHz beyond f_low (c = 0, f = 0) and f_high (c = 63, f = 255). Fix:
+  the bands that reach into 2.5..5.0 GHz and one either side (from the calibration's estimate
+  widened by 3 %, with a further deck of three bands on a side whose edge band still reaches the
+  range), f_low, f_high and d0 from the calibration deck, and restarts timed from the restart delay
+  that deck measures: 88.5 simulated ns at tt against 143.6, 445 s of CPU a run against 711 (load
+  about 8). Figures moved within the one-period reads' scatter: overlap +3.0 codes at tt and -2.1 at
+  tt wlbank 2, coarse ratio 1.132 (1.155), fine_step_ratio 1.115 (1.078) and 1.171 at tt wlbank 2
+  (1.123: the fine schedule shifted by 31 ps alone moved it 1.090 -> 1.115); coarse_step_max_ps and
+  _min_ps are now over the measured bands only. Failures on the way: the first restart_delay
+  rejected a first edge later than half a period (band 63: 62.9 ps against 58), fixed to one
+  period; at ss_hot "code c=53 f=0: 2 settled edges in its window" (restarts timed from the
+  measured delay put the next window's settling time on an out edge for 250..300 ps bands), fixed
+  by holding 0.65 period for the first edge after a start.
+- **The model bench measured all 64 bands and a wide window around every cold start's edge.** Fix:
+  the band table covers the start bands to the N = 10 and N = 20 lock bands with 3 bands of margin
+  and the ramp's 3 (bands 19..57 at tt, 0..51 at ff_cold; the bench fails where a cold start or the
+  ramp reaches a band it did not measure), the ring-noise worker starts after the fine run, the
+  cold decks' breakpoint windows are +-2 ps about each reference edge instead of +-8: 12.8 minutes
+  at tt against 26.7 in the CI run (load 7.6 falling to 2.7), 18.0 at ff_cold. Figures within the
+  bench's read scatter: lock_us 1.624 (1.616), bw_mhz 5.345 (5.642; the CI run's own two seeds read
+  5.35 and 6.11), loop_pp95_ps 12.48 (12.72), kick_ps 0.02764 (0.02792: the kick read scatters about
+  6 % between neighbouring codes). A 100 ps largest step in the cold decks matched at tt but moved
+  fb's edges after restarts at ff_cold by up to 44 ps (21 ps at 50 ps): kept at 20 ps.
+- **The band bench held each code 1 + 17/32 periods** and calibrated on every band. Fix: 1 + 1/32
+  periods a hold (the same 16 phases each way), a calibration on c = 0 and 63 and the five pairs,
+  0.6 period of lead-in after a start: 106.4 simulated ns at tt against 150.4, 693 s of CPU against
+  872. The figures moved with the schedule's phase, not its length: on the present core every step
+  at a tap wrap shifts the ring's phase, so the steps gather at one phase that the held fraction of
+  a period sets (31/32 at tt: up steps at 0.852 and down at 0.408 of a period before, 0.86 and 0.907
+  now); at tt a 32 -> 31 step at phase 0.470 now reads a runt (out to 0.224 V and back), and
+  period_dev_lsb reads 1395 (1288), 440.4 at ss_hot (688.7). The same pair held 3 + 1/32 periods
+  read the same runt and 1395.6 LSB: the hold's length does not move them. A 2 ps largest step ran
+  1.76 times faster but scattered a steady period by +-0.035 ps (0.7 LSB) and ran 0.3 % long; 1.5 ps
+  scattered 0.15 LSB: kept at 1 ps.
+- **The divider's fmax walked the 0.25 GHz grid up from 6 GHz** (20 decks at tt). Fix: a bisection
+  on the same grid with N = 10 first and N = 20 only where N = 10 passed (8 decks at tt, 13 at
+  ff_cold), the same fmax at tt, ss_hot and ff_cold (11.75, 8.25, 15.5 GHz); 180 s at tt against
+  311. The pfd bench's sweep now starts at +1 ps (the cycles below it lie under m at every corner,
+  and the reset runs judge fb-early decisions); its three reset runs, 360..391 s a corner, are the
+  numerics' proof at the 4 ps step and stay as they are, so bench pfd stays near 11 minutes a corner
+  here against its budget of 6. Tried and not kept: the mismatch decks from an operating point
+  (2 197 Newton iterations against 1 521) and with shorter spans (10 % fewer).

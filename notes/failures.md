@@ -1014,3 +1014,24 @@ an eighth of the tap step from ss_hot to ff_cold.
   numerics' proof at the 4 ps step and stay as they are, so bench pfd stays near 11 minutes a corner
   here against its budget of 6. Tried and not kept: the mismatch decks from an operating point
   (2 197 Newton iterations against 1 521) and with shorter spans (10 % fewer).
+- **The duty bench searched up to 19 bands in three rounds and read from 0.8 ns** (12..16 minutes a
+  corner in the CI run of commit 7f498fc). Fix: the ends of bands 44 and 58 first, then up to four
+  bands nearest the line through the ends read (two rounds and six bands at every corner), the read
+  from 0.5 ns (20 whole periods as before; a read from the ring's first rise and one from its fifth
+  agreed within 0.004 % at tt), the seed decks without the PFD's breakpoint source (9 % fewer steps
+  at ff_cold, duty within 0.007 %): 6.1 minutes at tt at a light load, 4.7..11 a corner here. The
+  DCO's own duty at out reads as in the CI run (tt 49.74..51.73 % against 49.76..51.74). Failures on
+  the way: chgtol 1e-15 in the seed decks halved the time but stopped ff_cold seed 0 ("singular
+  matrix", then "timestep too small" at the reference driver's first stage), back to 1e-16; tt seed
+  14 read "21 falls between 21 rises" at o2 (the cubic crossing fit on the flat start put a fall at
+  0.80 ns, inside the earlier read start), fixed by reading crossings only from the read start on.
+- **duty_high failed on the resized ring** (55.27 % at ss_cold and 55.11 at ss_hot over 20 seeds in
+  the CI run of commit 7f498fc): the resized ring's out sits at 50.7..51.4 % mean, and outbuf's
+  chain added 1.3..2.0 % more. Fix: outbuf's stage 2 N-heavy (P 4 / N 6) and stage 3 P-heavy
+  (P 20 / N 16), each stage's fins as before, stage 4 unchanged: alone the chain now moves the
+  duty by -0.8..-1.9 %, its edges into the spine and its power as before (19.1/19.2 ps at tt,
+  289 uW), out's load 0.325 fF as before. The duty bench then read 48.73..51.15 % at tt,
+  48.36..52.51 at ss_cold, 47.21..51.56 at ss_hot, 48.68..50.63 at ff_cold and 49.13..51.70 at
+  ff_hot (signoff sim here, 2026-12-26). Stage 4 alone was tried first: 75/75 gave 0.0 % at tt but
+  -1.2 % at ss_hot with 36.6/27.4 ps edges, 66/84 -1.8 and -4.3 %; its slow edges into 100 fF make
+  it two to three times as sensitive at ss_hot.

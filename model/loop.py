@@ -175,7 +175,7 @@ def bench_loop(folder, header, netlist, points, minutes):
               (deck.REG_CTRL, deck.CTRL_WARM)]
     d0 = search.d0_of(points)
     sres, swhy, sv = locked_run(folder / "settle", header, netlist, PHASE_SWAPS, fit_file, writes, d0, SETTLE_E0_PS,
-                                figures.Rules, minutes, maxstep=numerics.PHASE_MAXSTEP, tstep=numerics.MAXSTEP / 4)
+                                figures.Rules, minutes)
     emit(sres)
     # the reference buffer's delay in the settling run (the transistor top's buffer), for the model
     delay = figures.ref_delay(sv, float(deck.corner_env()["vdd"]))

@@ -26,12 +26,11 @@ between chgtol 1e-16 and 1e-17 at tt) and the PFD's reset is where a setting sta
                          largest step, 2..4 % and about 20 ppm at 1 ps (notes/failures.md)
 
 The settling run of bench loop (the DCO and divider phase-domain, the detector as transistors)
-takes PHASE_MAXSTEP: its phase-domain blocks move smoothly between reference edges, and the
-breakpoint windows hold 4 ps around each edge, where the detector switches. At tt a 20 ps largest
-step took its points from 371 495 to 179 023 and moved no figure beyond 0.0003 ps (spe_ps, pe_pp_ps,
-settle_ns). At ff_cold the same step stopped at 78 ps ("timestep too small", in the supply's ramp),
-so such a deck also takes points every 4 ps through its first 400 ps (power_up_points); so run,
-ff_cold read the same figures to 0.00002 ps on 202 959 points against 410 834 (notes/failures.md).
+keeps the 4 ps largest step: a 20 ps cap with 4 ps windows at the reference's edges halved its
+points and moved no figure at tt and ff_cold, but stalled at ss_hot ("timestep too small" at
+480 ns, the clean-clone CI run of commit 052d6d8; notes/failures.md). The model bench's cold
+starts (every block behavioural) run at 20 ps with points every 4 ps through the power-up
+(power_up_points), where the same cap stopped a deck at 78 ps at ff_cold.
 
 The model's run of the loop deck (behavioural blocks) takes MODEL_MAXSTEP as its largest step: its
 XSPICE bridges move an edge to the next time point, so at 4 ps its phase detector has a dead band of
@@ -43,7 +42,6 @@ from __future__ import annotations
 TREF = 4e-9
 MAXSTEP = 4e-12
 MODEL_MAXSTEP = 1e-12
-PHASE_MAXSTEP = 20e-12
 FINE_STEP = 1e-12     # 200 steps a 5 GHz period, where a run reads period changes of 0.01 %
 OPTIONS = "method=trap reltol=1e-3 chgtol=1e-16 xmu=0.5 klu minbreak=1e-14"
 SPICEINIT = "set xtrtol=7"

@@ -410,11 +410,10 @@ def test_block_power_sums_every_block():
         figures.block_power(v, 0.7, 0.0, 4e-9)
 
 
-def test_settling_deck_steps_and_its_power_up_points():
-    # the phase-domain settling run: a 20 ps largest step, 1 ps first step, points through the power-up
+def test_a_deck_above_the_largest_step_takes_power_up_points():
+    # a 20 ps largest step, 1 ps first step, points every 4 ps through the power-up
     text, _ = loop.locked_deck(H, N, loop.PHASE_SWAPS, Path("fit.sp"), deck.resume_writes(53, 150.4), 49e-12,
-                               loop.SETTLE_E0_PS, figures.Rules, maxstep=numerics.PHASE_MAXSTEP,
-                               tstep=numerics.MAXSTEP / 4)
+                               loop.SETTLE_E0_PS, figures.Rules, maxstep=20e-12, tstep=numerics.MAXSTEP / 4)
     tran = [ln for ln in text.splitlines() if ln.startswith(".tran")]
     assert len(tran) == 1 and tran[0].split()[1] == "1.000e-12" and tran[0].split()[4] == "2.000e-11"
     bq = [ln for ln in text.splitlines() if ln.startswith("Vbq")]

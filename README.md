@@ -230,17 +230,21 @@ Figures from the sign-off run of commit 18193c5 (clean-clone .ci/run here, 2026-
   the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the
   pending list `signoff/pending`, which `.ci/run` prints.
 - `.ci/run` installs what the project uses, runs `make test`, then the whole sign-off run, and prints
-  each bench run's start and wall time and the whole run's minutes.
+  each bench run's start, wall time and CPU time (every bench command runs under `/usr/bin/time`,
+  which prints `bench cpu:` with the user and system seconds of the command and its children), the
+  bench runs' CPU summed, the sign-off's own CPU (faults included) and the whole run's minutes.
 - Benches (command benches of `signoff/beglo.toml`, each run once per corner):
   - `tloop` (tt): `model/loop.py --bench tloop`. The DCO searched near 5 GHz at the loop deck's
-    numerics (`model/search.py`, four decks side by side at each step), then the whole transistor loop resumed straight into gear 2 on
+    numerics (`model/search.py`: one code read for the corner's scale against the measured tt band
+    table, the chosen band's two ends, then a secant pair of fine codes, all at the 1 ps step, two
+    decks side by side), then the whole transistor loop resumed straight into gear 2 on
     those codes less half the kick (CTRL = 0x83), the restart latency d0 taken out by a one-time
     reference shift so that the first comparison sees m + 3 ps; 102 comparisons in gear 2 with the
     32-cycle lock window among them, and no phase step (bench loop holds the step). It prints
     `ferr_ppm` (row lock_tt), `power_mw` and the power by block over the lock window (row power), its
     own `spe_ps` and `pe_pp_ps`, and the LSB and kick step fitted from its own half periods.
   - `loop` (every corner): `model/loop.py --bench loop`, the two runs that stand for the whole loop.
-    The search (its fine band at 1 ps steps, two decks side by side at each step); ten reference cycles of the whole transistor deck
+    The same search; ten reference cycles of the whole transistor deck
     resumed in gear 2 (first comparison at m + 8 ps, the reference 16 ps later after the fifth): the
     cycles with a wrong fb or out count (`count_errors`, row lock_count), the decisions that the
     ring's period over the next half period does not follow (`sign_errors`, row lock_sign), the
@@ -252,8 +256,9 @@ Figures from the sign-off run of commit 18193c5 (clean-clone .ci/run here, 2026-
     +10 ps steps 48 cycles apart and the mean settling after them (each step read against its own
     final level, the mean of its last 16 cycles); and the model's run (every block behavioural, the
     same protocol): `settle_diff_pct` (row settle_agree).
-  - `model` (every corner): `model/model_bench.py`. The blocks measured at the corner (band table,
-    5 GHz fine line and kick, detector threshold and delays, restart latency), the phase-domain
+  - `model` (every corner): `model/model_bench.py`. The blocks measured at the corner (band table
+    over the bands a cold start at N = 10..20 or the ramp can visit, the bench failing where one
+    reaches a band it did not measure; 5 GHz fine line and kick, detector threshold and delays, restart latency), the phase-domain
     model fitted to the whole table and checked against it (`fit_err_lsb`, `freerun_err_lsb`),
     cold starts from reset at N = 10..20 with the co-simulated logic (`lock_us`, row lock_time;
     `restart_bias_n10`, `_n20`), the ring's noise by `model/ring_noise.py` in its short mode (in a
@@ -266,8 +271,10 @@ Figures from the sign-off run of commit 18193c5 (clean-clone .ci/run here, 2026-
   - `pn` (tt): `benches/pn.py`. .noise at 50 bias points of one ring cycle and the impulse
     sensitivity function from 180 charge kicks, by source, and `model/budget.py`'s estimate
     `jitter_ps` (row jitter); it writes `pn.json` for `model/plot_pn.py`.
-  - `dco` (benches/dco.py), `pfd` (benches/pfd.py, with the reset runs that prove the loop deck's
-    numerics), `div` (benches/div.py), `logic` (tb/, no corners).
+  - `dco` (benches/dco.py: f_low, f_high and the restart from its calibration deck, the two ends
+    of every band that reaches into 2.5..5.0 GHz and one band either side, the 5 GHz band's fine
+    codes), `pfd` (benches/pfd.py, with the reset runs that prove the loop deck's numerics), `div`
+    (benches/div.py: fmax by bisection on a 0.25 GHz grid), `logic` (tb/, no corners).
   - `band` (every corner): `benches/band.py` steps the coarse code by +-1 at 16 phases of the
     running ring at the 5.0 and 2.5 GHz bands and the tap wraps 7/8, 15/16, 31/32, and prints the
     edges lost, extra or runt (`edge_errors`, row band_edges) and the worst period outside the two

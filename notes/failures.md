@@ -954,8 +954,12 @@ an eighth of the tap step from ss_hot to ff_cold.
   took the points from 371 495 to 179 023 at tt and from 410 834 to 202 959 at ff_cold, with every
   figure within 0.0003 ps (spe_ps 4.46996 against 4.47028 at tt, 3.45665 against 3.45667 at ff_cold;
   pe_pp_ps, settle_ns and locked_ns equal). At ff_cold the 20 ps cap first stopped at 78 ps
-  ("timestep too small", inside the supply's 100 ps ramp). Fix: such a deck takes a point every 4 ps
-  through its first 400 ps (numerics.power_up_points).
+  ("timestep too small", inside the supply's 100 ps ramp), so such a deck takes a point every 4 ps
+  through its first 400 ps (numerics.power_up_points). In the clean-clone CI run of commit 052d6d8
+  the settling run at ss_hot then stalled at 480 ns ("timestep too small", after its ten cycles had
+  read no count or sign error); the run was stopped. Cause: not found (the detector's transistors
+  between the 4 ps windows, or an edge outside them). Fix: the settling run keeps the 4 ps cap; the
+  power-up points serve the model bench's cold decks, which run at 20 ps.
 - **The DCO search read 43 decks' codes at ff_cold** (bench loop, 41 CPU-minutes of its 62: two
   rounds of band ends at 4 ps, the chosen band again at 1 ps, 7 fine codes over 20 periods). Fix:
   model/search.py reads one code over 4 periods for the corner's scale against the tt table, the

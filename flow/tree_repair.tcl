@@ -6,6 +6,9 @@
 set_propagated_clock [all_clocks]
 estimate_parasitics -placement
 set margins [list -setup_margin $::env(SETUP_SLACK_MARGIN) -hold_margin $::env(HOLD_SLACK_MARGIN)]
+# Repair hold to 30 ps first: in one call to the full margin on the logic with the measured start
+# bands, the resizer's hold buffering stopped on ODB-1200 (a load pin it had already moved)
+repair_timing -hold -setup_margin $::env(SETUP_SLACK_MARGIN) -hold_margin 30 -verbose
 repair_timing -hold {*}$margins -verbose
 repair_timing -setup {*}$margins -verbose
 # Legalise what the repair moved

@@ -53,41 +53,56 @@ make lock     # BEGLO's main job on the model: a cold start at tt, N = 20
 from reset through the coarse search, the 63/64 hand-off, fine acquisition and both gears to the lock
 flag (about 20 s, progress on standard error), prints the lock time and the codes found (lock_us =
 1.632, c = 54, f = 156 in a run of `make lock` here, 2026-12-23) and draws the lock transient into `plots/lock_model_tt.png`.
-`make signoff` then runs the whole sign-off (82 minutes on 8 cores in the CI run of commit 18193c5,
-against the 100 that CI's time allows; 90 in the run of commit ec470ca, 102 in that of efca474).
+`make signoff` then runs the whole sign-off (about 121 minutes on 8 cores in the clean-clone CI run of
+commit 241fa6c, against the 75 that issue 28 allows; see Status).
 
 ## Status
 
-Seventh landing (issue "A DCO ring sized for its noise"). Built in it: the ring resized for its noise
-(head, tap chain, c[2:0] loads, tap buffers and tree at three times the first cut's fins with their
-wire grown alike, so the stage delays and the range stay), the c[2:0] loads moved onto tp0 with a
-keeper on each load node and a chain node's share of wire, select lines buffered both ways, a
-320-fin mid driver; the project row dco_coarse_ratio (design review R3); the jitter estimate from the
-discrete loop with the logic's rules (model/budget.py, pn bench's jitter_ps; the held gear 2 kept as
-held_jitter_ps); the noisy loop's peak-to-peak and mean in the model bench (rows loop_noise_pp,
-loop_noise_mean); start bands and the default band step from the measured tt table (rtl/start_band.py,
-`make start-band`), the logic bench's synthetic DCO on the same table, its tap-wrap case and the
-kick's step10 case. The figures below name their runs; the table under Results is still that of the
-sign-off run of commit 18193c5, before the resize.
+Seventh landing (issues "A DCO ring sized for its noise" and "CI within the landing's reach"). The
+figures below and the table under Results are from the sign-off run of commit 241fa6c (clean-clone
+`.ci/run` here, 2026-12-26), unless a figure names another run.
 
-- The resized ring (scratch band runs v12 and v13 and the dco runs of the sign-off run of commit
-  cd6c662 on a clone here, 2026-12-25, stopped after its dco and ten-cycle runs, with the 370-fin
-  driver of that commit): f_low 2.39 GHz at ff_cold (headroom 2.43), f_high 6.22 GHz at ss_hot
-  (headroom 5.15); overlap 65..99 codes where read, 24.4 at ff_hot with the 370-fin driver and 47.2
-  with 320 (scratch run v13, the reason for the change); fine step 0.018..0.035 %; DCO 0.59..0.95
-  mW (0.73 at tt wlbank 2); coarse_step_ratio 1.13 at ff_cold and tt wlbank 2, 1.34 at ff_hot and
-  1.39 at ss_cold against 1.25: the step into tap 0 is left (R3, pending).
-- Jitter (pn bench at tt, signoff sim on the ring of scratch run v7, the same sizes but 0.35 fF load
-  wire and a 370-fin driver): w = 0.895 ps rms a reference period against 1.49 before; 2.42 ps held
-  gear 2; budget.py's discrete loop with the logic's rules on that run's spectrum 2.33 ps (chain
-  1.57, tree 1.13, driver 0.92, the loop itself 0.92). Both are estimates on BSIM-CMG's default noise
-  parameters. The ring before the resize read 4.86 ps on the discrete loop, 6.15 held.
-- Ten transistor cycles (bench loop, that cd6c662 run): no count or sign error at any of the five
-  corners, the fitted LSB within 2.3 % and the kick within 4.9 % of their designs, the whole loop
-  0.90..1.29 mW. The settling runs, the model, tloop, duty, band and pn runs of that run were
-  stopped before they ended and give no figure.
-- The noisy loop (estimate, budget.noisy_loop): 12.3 ps 95th-percentile peak-to-peak at tt and 17.8
-  at ss_hot with the ring noise scaled from the old ring's corners (loop_noise_pp pending).
+That run ended SIGNOFF FAIL on three causes, each mended after it in files that no clean-clone run
+has read yet: bench duty ran past its 16 minutes at ff_cold (now 23), the temperature ramp at ff_hot
+lost lock across the tap wrap 47/48 and printed no ramp_carries (back on `signoff/pending`), and the
+logic's flow stopped in its hold repair on OpenROAD's ODB-1200 (flow/tree_repair.tcl now repairs hold
+to 30 ps first; a flow run by hand then routed), which also left the layout fault nothing to catch.
+Every other row held or failed as `signoff/pending` says.
+
+- The ring sized for its noise: head, tap chain, c[2:0] loads, tap buffers and tree at three times
+  the first cut's fins with their wire grown alike, so the stage delays and the range stay; the
+  c[2:0] loads on tp0 with a keeper on each load node and a chain node's share of wire; select lines
+  buffered both ways; a 320-fin mid driver. Jitter (bench pn at tt, an estimate on BSIM-CMG's default
+  noise parameters): 2.30 ps rms from the discrete loop with the logic's rules (chain 1.55, tree
+  1.11, driver 0.90, the loop itself 0.92), 2.30 with gear 2 held, against 5 and the stretch 3.5;
+  w = 0.906 ps a reference period (1.49 before the resize).
+- The DCO (bench dco, wlbank 1 and 2): f_low 2.391 GHz at ff_cold (headroom 2.43), f_high 6.287 at
+  ss_hot (headroom 5.15), overlap 48.7..124.9 codes (40 asked by the issue), fine step
+  0.026..0.045 %, DCO 0.695 mW at tt. Still open: the coarse steps' evenness (R3, dco_coarse_ratio
+  1.13 at tt, 1.16 at ff_cold, 1.36 at ff_hot, 1.40 at ss_cold and 1.48 at ss_hot against 1.25: the step into tap 0), the fine-step ratio at ff_cold and ff_hot
+  (dco_fine_ratio) and the restart share (dco_restart), each on `signoff/pending`.
+- Duty at clk_out (bench duty, 20 seeds): 47.21..52.51 % at tt, ss_hot, ss_cold and ff_hot; at
+  ff_cold the bench ran past its 16 minutes after 18 seeds (48.7..50.6 % in its log) and the rows
+  took no value there (its minutes are now 23). The means are within 49.5..50.6 %, after outbuf's stages 2 and 3 were skewed to take off the 1.3..2.0 % that the chain
+  added to the resized ring's duty (duty_high read 55.27 % at ss_cold before).
+- The loop (bench loop, every corner): no count or sign error in the ten transistor cycles, static
+  phase 3.48..6.05 ps, peak-to-peak 1.07..2.52 ps, settling within 6.3 % of the model's.
+  The model bench: cold starts locked at N = 10..20 within 2.73 us, bandwidth 4.77..5.68 MHz; the
+  noisy loop's 95th-percentile peak-to-peak 12.5, 18.1, 15.1, 14.7 and 13.7 ps at tt, ss_hot, ss_cold, ff_cold and ff_hot (loop_noise_pp, 15 ps: missed at ss_hot and ss_cold,
+  pending). The temperature ramp carries twice at tt, ss_hot and ss_cold without loss of lock; at
+  ff_cold it loses lock after its second carry and at ff_hot after its first, across the tap wrap
+  47/48 (ramp_carries, ramp_lol pending: one learned step for every pair of bands, U4, R3).
+- Bench tloop: lock_tt +12.2 ppm over 100 cycles in gear 2, power 1.027 mW (DCO 0.719, output buffer
+  0.289), static phase 4.28 ps and 1.46 ps peak-to-peak over its lock window.
+- CI's time: each bench command runs under `/usr/bin/time`, and `.ci/run` prints every run's wall and
+  CPU minutes and their sum. The DCO search of benches loop and tloop reads one code for the corner's
+  scale, the chosen band's ends once and a secant pair (about 20 500 points a corner against
+  80 000..100 700; tloop's search 2.4 minutes), and the dco, model, duty, band, div and pfd
+  benches simulate only what their rows read. In this run: the sign-off about 121 minutes (the bench
+  runs' CPU 700 core-minutes), the whole `.ci/run` about 124, tloop 113.5 (its whole deck 111), loop 37.9..45.8 a corner, model
+  18.4..29.0, dco 5.8..10.5, duty 9.5..14.6 (ff_cold stopped at 16), band 11.0..14.4, pfd 9.4..11.4, div 2.6..3.0, pn 19.1, flow 4.7.
+  Against issue 28's budgets (75 minutes for the whole run, 480 core-minutes, tloop 65, loop 26 a
+  corner) the run is far over: tloop's whole deck runs beside the other benches' 585 core-minutes for its first 90 minutes, at 1.4..2 times its time alone, and the faults take 7.7 minutes after it (ci_tloop_minutes, ci_bench_minutes).
 
 The paragraphs below are from the sign-off run of commit 18193c5, before the resize.
 
@@ -143,54 +158,56 @@ the layout fault's missing figure, mended in commit 00c3974).
   of the uneven steps were found on a branch of the next issue, not yet on main).
 
 Plots (each made by a committed script, from the run named in its title):
-`plots/dco_tuning_tt.png` (benches/dco_plot.py, the dco bench of commit e5c6303 at tt),
+`plots/dco_tuning_tt.png` (benches/dco_plot.py, the dco bench at tt in the sign-off run of commit
+241fa6c: the bands that reach into 2.5..5.0 GHz and one either side, the ones that bench measures),
 `plots/lock_tloop_tt.png` (the whole transistor loop at tt) and `plots/lock_settle_ss_hot.png` (the
 settling run at ss_hot, its worst corner for settle_agree, beside the model's), both by
 model/plot_loop.py through `make plots` from the sign-off run of commit 735d072;
 `plots/lock_model_tt.png` (`make lock`, model/cold.py) and `plots/pn_sources_tt.png`
-(model/plot_pn.py, from the pn bench at tt, signoff sim of commit 46bd5b4's tree);
+(model/plot_pn.py, from the pn bench at tt in the sign-off run of commit 241fa6c);
 `doc/flow_routed.png` (flow/routed_png.py, the routed logic of bench flow in the sign-off run of
 commit efca474).
 
 ## Results
 
 <!-- results: generated by doc/results.py -->
-Figures from the sign-off run of commit 18193c5 (clean-clone .ci/run here, 2026-12-25); a corner with two values holds the row at two settings (wlbank = 1 / 2 where the row is the layout margin). Empty cells: the row is not held at that corner.
+Figures from the sign-off run of commit 241fa6c (clean-clone .ci/run here, 2026-12-26; SIGNOFF FAIL, see Status); a corner with two values holds the row at two settings (wlbank = 1 / 2 where the row is the layout margin). Empty cells: the row is not held at that corner.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|---|
-| lock_tt | -50 .. 50 | ppm | 10.04 |  |  |  |  | met |
-| power | <= 12 | mW | 0.7884 |  |  |  |  | met |
-| power_stretch | <= 6 | mW | 0.7884 |  |  |  |  | unmet (stretch): jitter 6.146 ps rms against <= 5 |
+| lock_tt | -50 .. 50 | ppm | 12.19 |  |  |  |  | met |
+| power | <= 12 | mW | 1.027 |  |  |  |  | met |
+| power_stretch | <= 6 | mW | 1.027 |  |  |  |  | met (stretch) |
 | lock_count | <= 0 | cycles | 0 | 0 | 0 | 0 | 0 | met |
 | lock_sign | <= 0 | cycles | 0 | 0 | 0 | 0 | 0 | met |
-| dco_f_low | <= 2.5 | GHz | 1.695 | 1.209 | 1.475 | 2.265 | 1.848 | met |
-| dco_f_high | >= 5 | GHz | 7.564 | 5.588 | 6.487 | 9.824 | 8.354 | met |
-| dco_overlap | >= 32 | codes | 67.93 | 70.7 | 83.88 | 42.33 | 33.67 | met |
-| dco_fine_step | <= 0.06 | % | 0.03134 | 0.03917 | 0.05293 | 0.04683 | 0.02204 | met |
-| dco_overlap_wl2 | >= 32 | codes | 82.28 | 90.86 | 98.02 | 62.54 | 55.54 | met |
-| dco_fine_step_wl2 | <= 0.06 | % | 0.02888 | 0.05354 | 0.052 | 0.03946 | 0.0243 | met |
-| lock_time | <= 4 | us | 1.728 | 2.196 | 1.988 | 2.236 | 1.932 | met |
-| loop_bandwidth | <= 10 | MHz | 3.932 | 4.155 | 4.996 | 3.811 | 3.381 | met |
-| static_phase | -20 .. 20 | ps | 4.636 | 6.248 | 5.96 | 3.333 | 3.919 | met |
-| phase_pp | <= 15 | ps | 1.254 | 1.777 | 0.6944 | 0.9177 | 1.052 | met |
-| jitter | <= 5 | ps rms | 6.146 (miss) |  |  |  |  | unmet, pending |
-| jitter_stretch | <= 3.5 | ps rms | 6.146 (miss) |  |  |  |  | unmet (stretch): jitter_stretch 6.146 ps rms against <= 3.5 |
-| duty_low | >= 45 | % | 49.43 | 47 | 47.27 | 50.29 | 49.54 | met |
-| duty_high | <= 55 | % | 52.51 | 52.52 | 51.93 | 52.06 | 52.18 | met |
-| settle_agree | <= 20 | % | 1.22 | 3.226 | 6.945 | 1.075 | 2.247 | met |
+| dco_f_low | <= 2.5 | GHz | 1.774 | 1.257 | 1.536 | 2.391 | 1.94 | met |
+| dco_f_high | >= 5 | GHz | 8.593 | 6.287 | 7.318 | 11.26 | 9.556 | met |
+| dco_overlap | >= 32 | codes | 100.8 | 91.93 | 110.8 | 83.91 | 48.7 | met |
+| dco_fine_step | <= 0.06 | % | 0.02572 | 0.03883 | 0.03655 | 0.03671 | 0.02661 | met |
+| dco_overlap_wl2 | >= 32 | codes | 115.5 | 110.2 | 124.9 | 104.5 | 76.22 | met |
+| dco_fine_step_wl2 | <= 0.06 | % | 0.03053 | 0.04512 | 0.04224 | 0.03056 | 0.02575 | met |
+| lock_time | <= 4 | us | 1.624 | 1.94 | 1.872 | 2.288 | 2.728 | met |
+| loop_bandwidth | <= 10 | MHz | 5.345 | 4.865 | 5.675 | 4.77 | 5.182 | met |
+| static_phase | -20 .. 20 | ps | 4.453 | 6.047 | 5.778 | 3.477 | 3.972 | met |
+| phase_pp | <= 15 | ps | 1.479 | 2.517 | 2.098 | 1.069 | 1.265 | met |
+| jitter | <= 5 | ps rms | 2.301 |  |  |  |  | met |
+| jitter_stretch | <= 3.5 | ps rms | 2.301 |  |  |  |  | met (stretch) |
+| duty_low | >= 45 | % | 48.73 | 47.21 | 48.36 |  | 49.13 | no sign-off value; its log reads no value at ff_cold |
+| duty_high | <= 55 | % | 51.15 | 51.56 | 52.51 |  | 51.7 | no sign-off value; its log reads no value at ff_cold |
+| settle_agree | <= 20 | % | 6.25 | 3.448 | 5.263 | 0.0001634 | 6.024 | met |
 | logic_bench | <= 0 | failures | 0 |  |  |  |  | met |
-| flow_setup | >= 0 | ps | 176.9 |  |  |  |  | met |
-| flow_hold | >= 0 | ps | 59.56 |  |  |  |  | met |
-| flow_drc | <= 0 | violations | 0 |  |  |  |  | met |
-| flow_electrical | <= 0 | violations | 0 |  |  |  |  | met |
-| dco_headroom_high | >= 5.15 | GHz | 7.564 | 5.588 | 6.487 | 9.824 | 8.354 | met |
-| dco_headroom_low | <= 2.43 | GHz | 1.695 | 1.209 | 1.475 | 2.265 | 1.848 | met |
-| dco_fine_ratio | <= 1.2 | x | 1.388 (miss) | 1.092 | 1.518 (miss) | 3.067 (miss) | 1.21 (miss) | unmet, pending |
-| dco_power | <= 2.5 | mW | 0.4549 |  |  |  |  | met |
-| dco_restart | <= 20 | ps | 28.55 (miss) | 38.35 (miss) | 33.67 (miss) | 22.09 (miss) | 25.5 (miss) | unmet, pending |
-| band_edges | <= 0 | edges | 0 | 0 | 0 | 0 | 0 | no sign-off value; its log reads met, pending |
-| band_period_dev | <= 1 | LSB | 986.5 (miss) | 1196 (miss) | 700.7 (miss) | 1163 (miss) | 869.1 (miss) | no sign-off value; its log reads unmet, pending |
+| flow_setup | >= 0 | ps |  |  |  |  |  | no value at tt |
+| flow_hold | >= 0 | ps |  |  |  |  |  | no value at tt |
+| flow_drc | <= 0 | violations |  |  |  |  |  | no value at tt |
+| flow_electrical | <= 0 | violations |  |  |  |  |  | no value at tt |
+| dco_headroom_high | >= 5.15 | GHz | 8.593 | 6.287 | 7.318 | 11.26 | 9.556 | met |
+| dco_headroom_low | <= 2.43 | GHz | 1.774 | 1.257 | 1.536 | 2.391 | 1.94 | met |
+| dco_fine_ratio | <= 1.2 | x | 1.115 | 1.068 | 1.174 | 2.251 (miss) | 1.363 (miss) | unmet, pending |
+| dco_power | <= 2.5 | mW | 0.6947 |  |  |  |  | met |
+| dco_restart | <= 20 | ps | 28.57 (miss) | 38.37 (miss) | 33.69 (miss) | 22.11 (miss) | 25.52 (miss) | unmet, pending |
+| dco_coarse_ratio | <= 1.25 | x | 1.132 | 1.477 (miss) | 1.4 (miss) | 1.159 | 1.359 (miss) | unmet, pending |
+| band_edges | <= 0 | edges | 1 (miss) | 0 | 0 | 0 | 0 | no sign-off value; its log reads unmet, pending |
+| band_period_dev | <= 1 | LSB | 1395 (miss) | 440.4 (miss) | 567.3 (miss) | 1061 (miss) | 1256 (miss) | no sign-off value; its log reads unmet, pending |
 | pfd_m_low | >= 2 | ps | 3.9 | 5.3 | 5.1 | 2.9 | 3.4 | met |
 | pfd_m_high | <= 10 | ps | 3.9 | 5.3 | 5.1 | 2.9 | 3.4 | met |
 | pfd_follow | <= 0 | cycles | 0 | 0 | 0 | 0 | 0 | met |
@@ -206,15 +223,17 @@ Figures from the sign-off run of commit 18193c5 (clean-clone .ci/run here, 2026-
 | div_count | <= 0 | cases | 0 | 0 | 0 | 0 | 0 | met |
 | div_power | <= 500 | uW | 12.89 |  |  |  |  | met |
 | div_latency | 0 .. 30 | ps | 21.53 | 28.66 | 25.32 | 16.67 | 18.91 | met |
-| loop_fit_lsb | -15 .. 15 | % | -0.09722 | 0.3732 | 0.5863 | 3.005 | 0.4286 | met |
-| loop_fit_kick | -25 .. 25 | % | 5.023 | 11.19 | 19.52 | 6.963 | 15.33 | met |
-| tloop_static_phase | -20 .. 20 | ps | 4.369 |  |  |  |  | met |
-| tloop_phase_pp | <= 15 | ps | 1.241 |  |  |  |  | met |
+| loop_fit_lsb | -15 .. 15 | % | 0.1286 | 0.01288 | -1.536 | -7.07 | -0.1997 | met |
+| loop_fit_kick | -25 .. 25 | % | 5.163 | 4.476 | -0.7117 | -11.14 | -3.198 | met |
+| tloop_static_phase | -20 .. 20 | ps | 4.278 |  |  |  |  | met |
+| tloop_phase_pp | <= 15 | ps | 1.461 |  |  |  |  | met |
 | tloop_settle_agree | <= 20 | % |  |  |  |  |  | no value at tt, pending |
-| model_fit | <= 0.1 | LSB | 0.001665 | 0.006021 | 0.03196 | 0.04433 | 0.01463 | met |
-| model_freerun | <= 0.1 | LSB | 5.447e-06 | 1.207e-05 | 2.071e-06 | 1.518e-05 | 2.466e-05 | met |
-| ramp_carries | >= 2 | carries |  | 2 | 2 |  | 2 | no value at tt, ff_cold, pending |
-| ramp_lol | <= 0 | flags |  | 1 (miss) | 0 |  | 0 | no value at tt, ff_cold, pending |
+| model_fit | <= 0.1 | LSB | 0.05897 | 0.02623 | 0.08026 | 0.05459 | 0.03232 | met |
+| model_freerun | <= 0.1 | LSB | 1.686e-05 | 1.138e-05 | 9.627e-06 | 1.592e-05 | 2.227e-05 | met |
+| ramp_carries | >= 2 | carries | 2 | 2 | 2 | 2 |  | no value at ff_hot, pending |
+| ramp_lol | <= 0 | flags | 0 | 0 | 0 | 1 (miss) |  | no value at ff_hot, pending |
+| loop_noise_pp | <= 15 | ps | 12.48 | 18.15 (miss) | 15.09 (miss) | 14.66 | 13.71 | unmet, pending |
+| loop_noise_mean | -20 .. 20 | ps | -0.003997 | -8.123e-05 | -0.001785 | -0.008243 | -0.006125 | met |
 <!-- /results -->
 
 ## How it is built and checked

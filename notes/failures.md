@@ -1039,3 +1039,26 @@ an eighth of the tap step from ss_hot to ff_cold.
   ff_hot (signoff sim here, 2026-12-26). Stage 4 alone was tried first: 75/75 gave 0.0 % at tt but
   -1.2 % at ss_hot with 36.6/27.4 ps edges, 66/84 -1.8 and -4.3 %; its slow edges into 100 fF make
   it two to three times as sensitive at ss_hot.
+- **The clean-clone CI run of commit 241fa6c ended SIGNOFF FAIL on two items that no design change
+  caused** (2026-12-26): bench duty at ff_cold ran past its 16 minutes after 18 of its 20 seeds
+  (the seeds ran 50 s each beside seven other runs against about 30 s at a light load), so rows
+  duty_low and duty_high took no value there; and the temperature ramp at ff_hot lost lock at its
+  first carry and printed no figures (row ramp_carries, no longer on the pending list after the
+  signoff sim runs at tt and ff_cold had read two carries). Cause: the duty bench's minutes came
+  from signoff sim runs at lighter loads; at ff_hot the model bench's cold start locks in band 48,
+  one band below the CI run of commit 7f498fc, so the ramp's first carry crosses the tap wrap 47/48
+  on the learned step of 160 codes against the 197.2 that pair measures (U4, R3). Fix: duty's
+  minutes from this run's times (23), ramp_carries back on the pending list with that reason; no
+  clean-clone run has shown the fix yet.
+- **The logic's flow stopped in its hold repair** (the clean-clone CI run of commit 241fa6c: "[ERROR
+  ODB-1200] InsertBufferBeforeLoads: Load pin '_4634_/SN' is not connected to net '_0627_'" after 110
+  iterations of repair_timing -hold at the 65 ps margin), so rows flow_* took no value and the layout
+  fault, whose row then failed without it, could catch nothing. Cause: OpenROAD's resizer on the
+  netlist that the measured start bands (commit 78b079e) gave; the run of commit 7f498fc most likely
+  stopped the same way (its flow ran 5.4 minutes). Tried by hand on that tree: -max_repairs_per_pass
+  1 and -max_buffer_percent 40 stopped at the same pin; a first call to a 30 ps hold margin, then
+  the 65 ps call, repaired hold and global routing read +83.75 ps of setup slack. Fix: that order in
+  flow/tree_repair.tcl.
+- **`.ci/run`'s table of run times stopped at the first run without a CPU line** (duty at ff_cold,
+  stopped at its time-out): grep found no line, and pipefail with set -e ended the EXIT trap. Fix:
+  the lookups take no line as an empty figure, printed 'none'.

@@ -368,10 +368,13 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        The clean-clone CI run of commit 18193c5 (2026-12-25, green, SIGNOFF OPEN): the sign-off 82
        minutes, tloop 74.1, loop 32.7..37.9 a corner, model 15.8..20.2, duty 5.9..9.0, the three
        planted faults caught in 475 s.
-     - met for the whole run: 82 minutes in the green run of commit 18193c5 against 100. Open:
-       tloop's own 75, held in that run by 0.9 minutes and missed in the two before it (80.7, 89.4;
-       about 78 minutes of its whole deck at the 1 ps step; ci_tloop_minutes in signoff/pending),
-       model's 15 and loop's 35 a corner (ci_bench_minutes)
+       The clean-clone CI run of commit 241fa6c (2026-12-26, on the resized ring, every bench's CPU
+       printed): the sign-off about 121 minutes, tloop 113.5 (its search 2.4), loop 37.9..45.8 a
+       corner, the bench runs' CPU 700 core-minutes; SIGNOFF FAIL on duty's time-out at ff_cold, the
+       ramp at ff_hot and the flow's ODB-1200 stop (each mended after it, notes/failures.md).
+     - open: issue 28's 75 minutes and 480 core-minutes are far from met on the resized ring
+       (ci_tloop_minutes, ci_bench_minutes in signoff/pending); the whole deck of tloop, run beside
+       the other benches, is the critical path
 
    * - U6
      - Every deck drove ref from an ideal source with 10 ps edges and no source impedance, though ref

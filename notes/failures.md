@@ -1057,8 +1057,9 @@ an eighth of the tap step from ss_hot to ff_cold.
   netlist that the measured start bands (commit 78b079e) gave; the run of commit 7f498fc most likely
   stopped the same way (its flow ran 5.4 minutes). Tried by hand on that tree: -max_repairs_per_pass
   1 and -max_buffer_percent 40 stopped at the same pin; a first call to a 30 ps hold margin, then
-  the 65 ps call, repaired hold and global routing read +83.75 ps of setup slack. Fix: that order in
-  flow/tree_repair.tcl.
+  the 65 ps call, repaired hold and the flow ran through: setup slack 171.55 ps, hold slack 59.77 ps,
+  no DRC or electrical violation, 0.750 mW at the default activity (flow/run.sh by hand at one
+  core on that tree, 2026-12-26). Fix: that order in flow/tree_repair.tcl.
 - **`.ci/run`'s table of run times stopped at the first run without a CPU line** (duty at ff_cold,
   stopped at its time-out): grep found no line, and pipefail with set -e ended the EXIT trap. Fix:
   the lookups take no line as an empty figure, printed 'none'.

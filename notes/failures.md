@@ -1059,7 +1059,9 @@ an eighth of the tap step from ss_hot to ff_cold.
   1 and -max_buffer_percent 40 stopped at the same pin; a first call to a 30 ps hold margin, then
   the 65 ps call, repaired hold and the flow ran through: setup slack 171.55 ps, hold slack 59.77 ps,
   no DRC or electrical violation, 0.750 mW at the default activity (flow/run.sh by hand at one
-  core on that tree, 2026-12-26). Fix: that order in flow/tree_repair.tcl.
+  core on that tree, 2026-12-26); with tests/faults/flow_regular_vt.patch applied to a copy, the
+  flow stopped after global routing at -130.83 ps of setup slack, as the layout fault must. Fix: that
+  order in flow/tree_repair.tcl.
 - **`.ci/run`'s table of run times stopped at the first run without a CPU line** (duty at ff_cold,
   stopped at its time-out): grep found no line, and pipefail with set -e ended the EXIT trap. Fix:
   the lookups take no line as an empty figure, printed 'none'.

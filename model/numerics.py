@@ -28,9 +28,10 @@ between chgtol 1e-16 and 1e-17 at tt) and the PFD's reset is where a setting sta
 The settling run of bench loop (the DCO and divider phase-domain, the detector as transistors)
 keeps the 4 ps largest step: a 20 ps cap with 4 ps windows at the reference's edges halved its
 points and moved no figure at tt and ff_cold, but stalled at ss_hot ("timestep too small" at
-480 ns, the clean-clone CI run of commit 052d6d8; notes/failures.md). The model bench's cold
-starts (every block behavioural) run at 20 ps with points every 4 ps through the power-up
-(power_up_points), where the same cap stopped a deck at 78 ps at ff_cold.
+480 ns, the clean-clone CI run of commit 052d6d8; notes/failures.md). Before that, the same deck
+at 20 ps had stopped at 78 ps at ff_cold, inside the supply's ramp, so every deck above the 4 ps step
+takes points every 4 ps through its power-up (power_up_points): of the project's decks now only the
+model bench's cold starts (every block behavioural, 20 ps), which ran without them before.
 
 The model's run of the loop deck (behavioural blocks) takes MODEL_MAXSTEP as its largest step: its
 XSPICE bridges move an edge to the next time point, so at 4 ps its phase detector has a dead band of

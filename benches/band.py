@@ -208,14 +208,10 @@ def run_group(header, netlist, wd, name, pairs, p, vdd):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        wd = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as e:
-        log(f"missing environment variable {e}: run through signoff")
+    env = L.signoff_env(log)
+    if env is None:
         return 2
+    header, netlist, wd, vdd = env
     os.makedirs(wd, exist_ok=True)
     deck.spiceinit(Path(wd))
     t0 = time.time()

@@ -120,14 +120,10 @@ def log(msg):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        wd = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as e:
-        log(f"missing environment variable {e}: run through signoff")
+    env = L.signoff_env(log)
+    if env is None:
         return 2
+    header, netlist, wd, vdd = env
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     wl = os.environ.get("SIGNOFF_WLBANK", "1")
     t0 = time.time()

@@ -23,6 +23,17 @@ PARK_PULSE = 100e-12    # ref's park pulse: high this long with en low, which pa
 PARK_MIN = PARK_PULSE + reference.RAMP + 50e-12
 
 
+def signoff_env(log):
+    """The header, netlist, run folder and supply that signoff gives a command bench; None, after a
+    log line, where one of them is missing."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
+                float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as e:
+        log(f"missing environment variable {e}: run through signoff")
+        return None
+
+
 def est_period(c, f=128, kick=0):
     """Rough tt period in s (measured at tt: 7.04 ps a band, 13.1 ps of bank, 0.6 ps of kick); sizes
     windows only."""

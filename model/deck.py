@@ -110,12 +110,25 @@ def setup(folder_arg):
 # ---------------------------------------------------------------------------------------------
 # sources
 
+def rise_time(k, shifts=()):
+    """Reference rise k (mid-swing): (k + 0.5) TREF, and later by every shift (k0, ps) with k0 <= k."""
+    return Timing.at(k) + sum(ps for k0, ps in shifts if k >= k0) * 1e-12
+
+
+def lead_shifts(timing, period):
+    """The shifts of a fast lead-in: rises 1 .. timing.restart come period apart (the writes and the
+    logic's cold start before a resume), and TREF apart from the restart on. The restart resets ring,
+    divider and detector, and the logic's registers hold what was written, so only the deck's time
+    before the restart changes; at the 1 ps largest step it is points taken while the ring waits."""
+    return [(k, (period - TREF) * 1e12) for k in range(1, timing.restart + 1)]
+
+
 def ref_rises(tstop, shifts=()):
     """Reference rises (mid-swing) at (k + 0.5) TREF; shifts is a list of (k0, ps): every rise from
     rise k0 on comes that much later (shifts add up)."""
     out, k = [], 0
     while True:
-        t0 = Timing.at(k) + sum(ps for k0, ps in shifts if k >= k0) * 1e-12
+        t0 = rise_time(k, shifts)
         if t0 > tstop:
             return out
         out.append(t0)
@@ -127,18 +140,18 @@ def ref_pwl(rises, tr=reference.RAMP):
     return "pwl(" + reference.clock_pwl(rises, TREF, tr) + ")"
 
 
-def bus_pwl(writes, t_first):
+def bus_pwl(writes, t_first, period=TREF):
     """PWL sources for we, a3..a0, d7..d0: write j (addr, data) is held over the reference rise at
-    t_first + j TREF (set at the fall before it, cleared at the fall after)."""
+    t_first + j period (set at the fall before it, cleared at the fall after)."""
     names = ["we", "a3", "a2", "a1", "a0"] + [f"d{k}" for k in range(7, -1, -1)]
     levels = {n: [] for n in names}
     for j, (addr, data) in enumerate(writes):
-        t_set = t_first + j * TREF - TREF / 2
+        t_set = t_first + j * period - period / 2
         bits = {"we": 1, "a3": addr >> 3 & 1, "a2": addr >> 2 & 1, "a1": addr >> 1 & 1, "a0": addr & 1}
         bits.update({f"d{k}": data >> k & 1 for k in range(8)})
         for n in names:
             levels[n].append((t_set, bits[n]))
-    t_end = t_first + len(writes) * TREF - TREF / 2
+    t_end = t_first + len(writes) * period - period / 2
     lines = []
     for n in names:
         pts, last = ["0 0"], 0
@@ -176,7 +189,7 @@ def top_text(swaps):
 
 
 def deck(header, netlist, swaps, includes, writes, tstop, *, shifts=(), lock_step=None, done_cycles=None,
-         stop_after=None, maxstep=numerics.MAXSTEP, tstep=None, title="BEGLO loop", pre=(), extra=(),
+         stop_after=None, maxstep=numerics.MAXSTEP, title="BEGLO loop", pre=(), extra=(),
          ref_delay=reference.DELAY):
     """The whole-loop deck: reference, reset, register writes, the co-simulated logic and the top,
     at the loop deck's numerics. swaps: blocks swapped (name -> subckt), whose files are in includes;
@@ -198,8 +211,10 @@ def deck(header, netlist, swaps, includes, writes, tstop, *, shifts=(), lock_ste
     inc += [f".include {ROOT / PARENTS[b]}" for b in transistor if PARENTS[b]]
     inc += [f".include {p}" for p in includes]
     inc += [f".include {ROOT / 'model' / 'ctrl.sp'}", ".include top.sp"]
-    t_first = Timing.at(Timing.first_write)
     rises = ref_rises(tstop, shifts)
+    # hold the writes over their rises, at the lead-in's spacing where the deck has one
+    t_first = rises[Timing.first_write]
+    bus_period = min(TREF, rises[Timing.first_write + 1] - t_first)
     # the ref pin: the tree's transistor buffer, or the PWL itself where refbuf is behavioural
     ideal_pin = "refbuf" in swaps
     lag = reference.DRIVER_DELAY if ideal_pin else 0.0
@@ -224,7 +239,7 @@ def deck(header, netlist, swaps, includes, writes, tstop, *, shifts=(), lock_ste
              "Ctl tl 0 1",
              f"Bdone done 0 V = {' && '.join(done)} ? 1 : 0" if done else "Vdone done 0 0",
              f"Vrst rst_n 0 pwl(0 0 {Timing.rst:.4e} 0 {Timing.rst + 10e-12:.4e} {{vdd}})",
-             *bus_pwl(writes, t_first),
+             *bus_pwl(writes, t_first, bus_period),
              "Xctl vdd 0 ref_buffered dec rst_n we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 en c5 c4 c3 c2 c1 c0",
              "+ f7 f6 f5 f4 f3 f2 f1 f0 kick_en n4 n3 n2 n1 n0 lock lol gear ctrl",
              "Xtop vdd 0 ref en c5 c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 kick_en n4 n3 n2 n1 n0 dec clk_out ref_buffered beglo",
@@ -235,7 +250,7 @@ def deck(header, netlist, swaps, includes, writes, tstop, *, shifts=(), lock_ste
              *(numerics.power_up_points() if maxstep > numerics.MAXSTEP else ()),
              *extra,
              f".options {numerics.OPTIONS}",
-             f".tran {tstep or maxstep / 4:.3e} {tstop:.6e} 0 {maxstep:.3e} uic",
+             f".tran {maxstep / 4:.3e} {tstop:.6e} 0 {maxstep:.3e} uic",
              f".save {' '.join('v(' + n + ')' for n in nodes.split())} v(tl) v(done) i(vdd)"
              " i(v.xtop.vmdco) i(v.xtop.vmdiv) i(v.xtop.vmpd) i(v.xtop.vmbuf) i(v.xtop.vmref)",
              ".control",

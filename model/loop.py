@@ -34,6 +34,9 @@ WHOLE_CYCLES = 100   # tloop: reference cycles in gear 2 at least (row lock_tt's
 WHOLE_CAP = 116      # tloop's end, in comparisons, where lock comes late: CI's time
 
 SEARCH_SIDE = {"tloop": 2, "loop": 2}   # the DCO search's decks side by side (it runs two at most)
+# The reference period before the restart in the decks at the 1 ps step (ten cycles, tloop): the
+# writes and the logic's cold start then take 7 ns, not 28 (deck.lead_shifts)
+LEAD = 1e-9
 
 PHASE_SWAPS = {"dco": "dco_pd", "div": "div_pd", "outbuf": "outbuf_beh"}
 MODEL_SWAPS = {**PHASE_SWAPS, "pfd": "pfd_beh", "gfilt": "gfilt_beh", "uo_latch": "uo_latch_beh"}
@@ -78,20 +81,27 @@ def save_edges(folder, v, vdd, r, e):
                header="ref edge (ns), phase error fb - ref (ps), c, f, lock, gear 2 at that edge")
 
 
+def lead(writes, fast):
+    """The fast lead-in's shifts where the deck takes one, else none."""
+    return deck.lead_shifts(Timing(len(writes)), LEAD) if fast else []
+
+
 def locked_deck(header, netlist, swaps, fit_file, writes, d0, e0_ps, rules, min_cycles=0, cap_cycles=360,
-                maxstep=numerics.MAXSTEP, tstep=None):
+                maxstep=numerics.MAXSTEP, fast_lead=False):
     """A deck read in lock: d0 taken out by a one-time reference shift after the restart, so that the
     first comparison sees m + e0_ps, and the lock-timed step. The run ends once the step has been
     followed for rules.after cycles and min_cycles comparisons have been made, or after cap_cycles
-    comparisons. Returns the text and the first comparison's time."""
+    comparisons. fast_lead: the writes at the LEAD period. Returns the text and the first comparison's
+    time."""
     t = Timing(len(writes))
+    ahead = lead(writes, fast_lead)
     shift = d0 * 1e12 - (deck.M_PS + e0_ps)
-    stop_after = Timing.at(t.first_cmp + min_cycles + 1) if min_cycles else None
-    text = deck_text(header, netlist, swaps, fit_file, writes, Timing.at(t.first_cmp + cap_cycles),
-                     shifts=[(t.first_cmp, shift)], lock_step=(rules.window, rules.step_ps, rules.steps, rules.after),
-                     done_cycles=rules.window + rules.steps * rules.after, stop_after=stop_after, maxstep=maxstep,
-                     tstep=tstep)
-    return text, Timing.at(t.first_cmp) + shift * 1e-12
+    stop_after = deck.rise_time(t.first_cmp + min_cycles + 1, ahead) if min_cycles else None
+    text = deck_text(header, netlist, swaps, fit_file, writes, deck.rise_time(t.first_cmp + cap_cycles, ahead),
+                     shifts=[*ahead, (t.first_cmp, shift)],
+                     lock_step=(rules.window, rules.step_ps, rules.steps, rules.after),
+                     done_cycles=rules.window + rules.steps * rules.after, stop_after=stop_after, maxstep=maxstep)
+    return text, deck.rise_time(t.first_cmp, ahead) + shift * 1e-12
 
 
 def locked_run(folder, header, netlist, swaps, fit_file, writes, d0, e0_ps, rules, minutes, **kw):
@@ -110,14 +120,16 @@ def ten_cycle_deck(header, netlist, points):
     period fit its spread); the first comparison at m + 8 ps, the reference 16 ps later after the
     fifth. No step is longer than numerics.FINE_STEP: the run reads the kick's 0.01 % of period,
     which the loop deck's 4 ps steps blur by 0.04 ps in 8 periods (the search reads this band at the
-    same step). Returns the text and the restart's time."""
+    same step). The writes come at the fast lead-in's period. Returns the text and the restart's
+    time."""
     writes = deck.resume_writes(points["c5"], int(points["f5"]), frac=64)
     t = Timing(len(writes))
+    ahead = lead(writes, True)
     shift = search.d0_of(points) * 1e12 - (deck.M_PS + TEN_E0_PS)
-    shifts = [(t.first_cmp, shift), (t.first_cmp + TEN // 2, TEN_STEP_PS)]
-    tstop = Timing.at(t.first_cmp + TEN) + 0.3e-9
+    shifts = [*ahead, (t.first_cmp, shift), (t.first_cmp + TEN // 2, TEN_STEP_PS)]
+    tstop = deck.rise_time(t.first_cmp + TEN, ahead) + 0.3e-9
     text = deck_text(header, netlist, {}, None, writes, tstop, shifts=shifts, maxstep=numerics.FINE_STEP)
-    return text, Timing.at(t.restart)
+    return text, deck.rise_time(t.restart, ahead)
 
 
 def ten_cycle_run(folder, header, netlist, points, minutes):
@@ -208,7 +220,8 @@ def bench_tloop(folder, header, netlist, points, minutes):
     print("tloop: the whole transistor loop", file=sys.stderr, flush=True)
     # two comparisons more than row lock_tt's span: its first rise then falls after gear 2 has begun
     wres, why, v = locked_run(folder, header, netlist, {}, None, writes, d0, WHOLE_E0_PS, figures.WholeRules,
-                              minutes, min_cycles=WHOLE_CYCLES + 2, cap_cycles=WHOLE_CAP, maxstep=numerics.FINE_STEP)
+                              minutes, min_cycles=WHOLE_CYCLES + 2, cap_cycles=WHOLE_CAP, maxstep=numerics.FINE_STEP,
+                              fast_lead=True)
     emit(wres)
     if why:
         print(f"tloop: no lock figures: {why}", file=sys.stderr)
@@ -224,7 +237,7 @@ def tloop_model(folder, header, netlist, points, minutes, writes, d0, v, wres, w
     vdd = float(deck.corner_env()["vdd"])
     t = Timing(len(writes))
     ref = figures.waves.crossings(v["time"], v[figures.REF], vdd / 2)
-    rows = figures.halves(v, vdd, ref[ref > Timing.at(t.restart) + TREF / 2])
+    rows = figures.halves(v, vdd, ref[ref > deck.rise_time(t.restart, lead(writes, True)) + TREF / 2])
     _, lsb, kstep, sd = figures.period_fit(rows)
     delay = figures.ref_delay(v, vdd)
     emit({"run_lsb_ps": lsb * 1e12, "run_kick_ps": kstep * 1e12, "fit_resid_ps": sd * 1e12, "ref_delay_ps": delay * 1e12})

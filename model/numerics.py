@@ -40,6 +40,8 @@ mean after the +10 ps step); at 1 ps the run costs about a minute more.
 """
 from __future__ import annotations
 
+import reference
+
 TREF = 4e-9
 MAXSTEP = 4e-12
 MODEL_MAXSTEP = 1e-12
@@ -58,11 +60,11 @@ def power_up_points(span=400e-12, step=BP_STEP, name="bq"):
 
 def breakpoints(ref_rises, tstop, step=BP_STEP, name="bp", digits=6, before=BP_BEFORE, after=BP_AFTER):
     """The dummy source's lines: a PWL node with points every step around each reference rise and
-    each fall (TREF / 2 after it)."""
+    each fall (TREF / 2 after it, or reference.fall_times' where the rises are closer)."""
     pts = ["0 0"]
     last = 0.0
     n = int(round((before + after) / step))
-    edges = sorted(t for t0 in ref_rises for t in (t0, t0 + TREF / 2))
+    edges = sorted([*ref_rises, *reference.fall_times(list(ref_rises), TREF)])
     for t0 in edges:
         for j in range(n + 1):
             t = t0 - before + j * step

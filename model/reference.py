@@ -26,11 +26,20 @@ DELAY = 34.3e-12
 DRIVER = Path(__file__).resolve().parents[1] / "benches" / "ref_driver.sp"
 
 
+def fall_times(rises, period):
+    """Each rise's fall: half a period after it, or half the gap to the next rise where that gap is
+    under 0.75 period (a loop deck's fast lead-in before its restart, model/deck.py)."""
+    falls = []
+    for j, t0 in enumerate(rises):
+        gap = rises[j + 1] - t0 if j + 1 < len(rises) else period
+        falls.append(t0 + (gap if gap < 0.75 * period else period) / 2)
+    return falls
+
+
 def clock_pwl(rises, period, ramp=RAMP):
     """A 50 % clock from its rises (mid-swing), ramp-long linear edges: the PWL's points."""
     pts = ["0 0"]
-    for t0 in rises:
-        t1 = t0 + period / 2
+    for t0, t1 in zip(rises, fall_times(rises, period)):
         pts += [f"{t0 - ramp / 2:.6e} 0", f"{t0 + ramp / 2:.6e} {{vdd}}",
                 f"{t1 - ramp / 2:.6e} {{vdd}}", f"{t1 + ramp / 2:.6e} 0"]
     return " ".join(pts)

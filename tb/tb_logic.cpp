@@ -913,6 +913,13 @@ void case_held() {
     held_run(101, 0.05, 0.0);
 }
 
+// the mean phase over the next cycles of a run
+double mean_phase(Run &r, int cycles) {
+    double sum = 0.0;
+    for (int i = 0; i < cycles; ++i) { r.tick(); sum += r.loop.phase; }
+    return sum / cycles;
+}
+
 // the 8-cycle running mean of e after a step: the first cycle from which it stays within 2 ps of
 // the mean before the step (-1 if it never does)
 int settle_cycles(const std::vector<double> &e, double pre) {
@@ -1195,12 +1202,9 @@ void ffhot_run(double kick, bool checked, double lsb = 0.035, const char *corner
                 r.trace = traced(name);
                 resume_locked(r, fr, lsb, kick);
                 bool locked = r.dut->lock;
+                // take the mean phase before the step
+                double pre = mean_phase(r, 64);
                 std::vector<double> e;
-                for (int i = 0; i < 64; ++i) { r.tick(); e.push_back(r.loop.phase); }
-                double pre = 0.0;
-                for (double v : e) pre += v;
-                pre /= e.size();
-                e.clear();
                 r.mark();
                 // +10 ps: the reference 10 ps later, e falls by 10 ps
                 r.loop.phase -= step;
@@ -1264,12 +1268,8 @@ void case_step10() {
                 resume_locked(r, 0.3, lsb, kick);
                 bool locked = r.dut->lock;
                 // take the mean phase before the step
+                double pre = mean_phase(r, 64);
                 std::vector<double> e;
-                for (int i = 0; i < 64; ++i) { r.tick(); e.push_back(r.loop.phase); }
-                double pre = 0.0;
-                for (double v : e) pre += v;
-                pre /= e.size();
-                e.clear();
                 r.mark();
                 // +10 ps: the reference 10 ps later, e falls by 10 ps
                 r.loop.phase -= step;

@@ -116,12 +116,31 @@ def test_resume_writes():
 
 def test_ten_cycle_deck_places_its_comparisons():
     text, t_restart = loop.ten_cycle_deck(H, N, POINTS)
-    assert np.isclose(t_restart, 7.5 * 4e-9)
+    # the fast lead-in: rises 1..7 one LEAD apart, so the restart (rise 7) is at 2 ns + 7 LEAD
+    assert np.isclose(t_restart, 2e-9 + 7 * loop.LEAD)
     # the first comparison sees d0 - shift = m + 8 ps: the reference's rise 8 is later by d0 - m - 8
     d0 = 49.0
-    rises = deck.ref_rises(80e-9, [(8, d0 - deck.M_PS - 8.0), (13, 16.0)])
+    ahead = deck.lead_shifts(deck.Timing(4), loop.LEAD)
+    rises = deck.ref_rises(80e-9, [*ahead, (8, d0 - deck.M_PS - 8.0), (13, 16.0)])
     ln = next(x for x in text.splitlines() if x.startswith("Vrefs0"))
     assert f"{rises[8] - reference.RAMP / 2:.6e}" in ln and f"{rises[13] - reference.RAMP / 2:.6e}" in ln
+
+
+def test_fast_lead_in():
+    ahead = deck.lead_shifts(deck.Timing(4), 1e-9)
+    rises = np.array(deck.ref_rises(60e-9, ahead))
+    d = np.diff(rises)
+    # rise 0 where it was, rises 1..7 1 ns apart, TREF from the restart on
+    assert np.isclose(rises[0], 2e-9) and np.allclose(d[:7], 1e-9) and np.allclose(d[7:], 4e-9)
+    # each fall halfway to the next rise in the lead-in, TREF / 2 after the rise from the restart on
+    falls = np.array(reference.fall_times(list(rises), 4e-9))
+    assert np.allclose(falls[:7] - rises[:7], 0.5e-9) and np.allclose(falls[7:] - rises[7:], 2e-9)
+    # the writes held over rises 2..5 at the lead-in's spacing, set and cleared at its falls
+    text, _ = loop.locked_deck(H, N, {}, None, deck.resume_writes(53, 150.4), 49e-12, loop.WHOLE_E0_PS,
+                               figures.WholeRules, maxstep=numerics.FINE_STEP, fast_lead=True)
+    we = next(x for x in text.splitlines() if x.startswith("Vwe"))
+    t_we = [float(x) for x in we[we.index("pwl(") + 4:].rstrip(")").split()[::2]]
+    assert np.isclose(t_we[1], rises[2] - 0.5e-9) and np.isclose(t_we[-1], rises[5] + 0.5e-9 + 10e-12)
 
 
 def test_bus_writes_resume():
@@ -411,11 +430,11 @@ def test_block_power_sums_every_block():
 
 
 def test_a_deck_above_the_largest_step_takes_power_up_points():
-    # a 20 ps largest step, 1 ps first step, points every 4 ps through the power-up
+    # a 20 ps largest step (5 ps first step), points every 4 ps through the power-up
     text, _ = loop.locked_deck(H, N, loop.PHASE_SWAPS, Path("fit.sp"), deck.resume_writes(53, 150.4), 49e-12,
-                               loop.SETTLE_E0_PS, figures.Rules, maxstep=20e-12, tstep=numerics.MAXSTEP / 4)
+                               loop.SETTLE_E0_PS, figures.Rules, maxstep=20e-12)
     tran = [ln for ln in text.splitlines() if ln.startswith(".tran")]
-    assert len(tran) == 1 and tran[0].split()[1] == "1.000e-12" and tran[0].split()[4] == "2.000e-11"
+    assert len(tran) == 1 and tran[0].split()[1] == "5.000e-12" and tran[0].split()[4] == "2.000e-11"
     bq = [ln for ln in text.splitlines() if ln.startswith("Vbq")]
     assert len(bq) == 1
     times = [float(x) for x in bq[0].split("pwl(")[1].rstrip(")").split()[::2]]

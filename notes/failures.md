@@ -1065,3 +1065,21 @@ an eighth of the tap step from ss_hot to ff_cold.
 - **`.ci/run`'s table of run times stopped at the first run without a CPU line** (duty at ff_cold,
   stopped at its time-out): grep found no line, and pipefail with set -e ended the EXIT trap. Fix:
   the lookups take no line as an empty figure, printed 'none'.
+- **The landing's CI run of commit fc8b643 ended SIGNOFF FAIL on the logic's flow** (2026-12-26,
+  113 minutes in all, tloop 104.5 of them): bench flow passed its 20 minutes beside the other
+  benches (started 56.8 minutes into the sign-off, no CPU line), so rows flow_* took no value and
+  the layout fault failed as one that can catch nothing. The same tree's flow ran through by hand in
+  11.6 minutes at one core on a quiet machine (setup 171.55 ps, hold 59.77 ps, detail routing 7.6
+  minutes in four passes: 638, 73, 74 and 0 violations). Cause: the flow's minutes came from runs at
+  a light load; under CI's load a run here takes about 1.7 times its quiet time. Fix: minutes 26
+  (signoff/beglo.toml), over the CI budget's 15 (listed in signoff/pending); the printed part of
+  that run's log does not name the other spec items that failed.
+- **The ten transistor cycles and tloop spent their lead-in at the 1 ps step** (issue 28): before
+  the restart (rise 7, 30 ns) the writes and the logic's cold start ran at the reference's 4 ns, about
+  28 ns of 1 ps points of which the ring ran 12. Fix: a fast lead-in (model/deck.py lead_shifts):
+  rises 1..7 come 1 ns apart, each fall halfway to the next rise, the writes held over their rises at
+  that spacing; the restart resets ring, divider and detector, so the deck from the restart on is as
+  before, 21 ns earlier. The ten cycles at tt then ran in 10.3 minutes beside two other runs (signoff
+  sim of bench loop here, 2026-12-26) and read fit_lsb_err_pct 0.087 and fit_kick_err_pct 4.89 (0.129
+  and 5.16 in the CI run of commit 241fa6c), power 1.027 mW as before. The settling and model runs
+  (4 ps and behavioural) keep their lead-in.

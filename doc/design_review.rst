@@ -372,6 +372,11 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        printed): the sign-off about 121 minutes, tloop 113.5 (its search 2.4), loop 37.9..45.8 a
        corner, the bench runs' CPU 700 core-minutes; SIGNOFF FAIL on duty's time-out at ff_cold, the
        ramp at ff_hot and the flow's ODB-1200 stop (each mended after it, notes/failures.md).
+       The landing's CI run of commit fc8b643 (2026-12-26): 113 minutes in all, tloop 104.5, loop
+       35.1..39.9 a corner, the bench runs' CPU 664 core-minutes; SIGNOFF FAIL on the flow, stopped
+       at its 20 minutes beside the other benches (11.6 by hand on a quiet machine; now 26). The ten
+       transistor cycles and tloop now write their registers at a 1 ns reference period before the
+       restart (notes/failures.md).
      - open: issue 28's 75 minutes and 480 core-minutes are far from met on the resized ring
        (ci_tloop_minutes, ci_bench_minutes in signoff/pending); the whole deck of tloop, run beside
        the other benches, is the critical path

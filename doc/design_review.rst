@@ -349,7 +349,8 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        measured table.
      - The model bench's temperature ramp (rows ramp_carries, ramp_lol) at every corner: on the
        resized ring the ramp at ff_hot lost lock at a tap wrap whose pair measures 197.2 codes against
-       the learned 160 (see D7), and ff_cold lost lock once after its second carry, whose learned 168 codes met a pair of 156.4 (signoff sim of bench model here, 2026-12-26).
+       the learned 160 (see D7), and ff_cold lost lock once after its second carry, whose learned
+       168 codes met a pair of 156.4 (signoff sim of bench model here, 2026-12-26).
        Next work: even steps at the tap wraps (R3) or a step learned for each kind of boundary.
      - open
 

@@ -104,11 +104,11 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        bench ``band`` (R4); the model bench's temperature ramp at every corner (rows ramp_carries,
        ramp_lol; beglo_ctrl in Verilator against the fitted table moving to its measured far end,
        2^-9 code a cycle): on the resized ring, two carries and no loss of lock at tt, ss_hot and
-       ss_cold, one loss of lock at ff_cold, and at ff_hot no figures: its first carry crossed the tap
-       wrap 47/48 on a learned step of 160 codes against the 197.2 that pair measures (the clean-clone
-       CI run of commit 241fa6c, 2026-12-26); at tt two carries with 15.9 ps of excursion (signoff sim
-       here, commit 45e612a). Before the resize: loss of lock at tt and ff_cold, where the default
-       109 codes met 184.4 and 187.3 (2026-12-24).
+       ss_cold (15.9, 23.7 and 139.4 ps of excursion), loss of lock at ff_cold after its first carry
+       (148 codes against the 164.5 of that pair), and at ff_hot no figures: its first carry crossed
+       the tap wrap 47/48 on a learned step of 160 codes against the 197.2 that pair measures (the
+       clean-clone CI runs of commits 241fa6c and 08fea10, 2026-12-26, alike). Before the resize:
+       loss of lock at tt and ff_cold, where the default 109 codes met 184.4 and 187.3 (2026-12-24).
      - open
 
    * - D8
@@ -349,8 +349,8 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        measured table.
      - The model bench's temperature ramp (rows ramp_carries, ramp_lol) at every corner: on the
        resized ring the ramp at ff_hot lost lock at a tap wrap whose pair measures 197.2 codes against
-       the learned 160 (see D7), and ff_cold lost lock once after its second carry, whose learned
-       168 codes met a pair of 156.4 (signoff sim of bench model here, 2026-12-26).
+       the learned 160 (see D7), and ff_cold lost lock after its first carry, whose 148 codes met a
+       pair of 164.5 (the clean-clone CI run of commit 08fea10, 2026-12-26).
        Next work: even steps at the tap wraps (R3) or a step learned for each kind of boundary.
      - open
 

@@ -53,21 +53,20 @@ make lock     # BEGLO's main job on the model: a cold start at tt, N = 20
 from reset through the coarse search, the 63/64 hand-off, fine acquisition and both gears to the lock
 flag (about 20 s, progress on standard error), prints the lock time and the codes found (lock_us =
 1.632, c = 54, f = 156 in a run of `make lock` here, 2026-12-23) and draws the lock transient into `plots/lock_model_tt.png`.
-`make signoff` then runs the whole sign-off (about 121 minutes on 8 cores in the clean-clone CI run of
-commit 241fa6c, against the 75 that issue 28 allows; see Status).
+`make signoff` then runs the whole sign-off (81 minutes on 8 cores in the clean-clone CI run of
+commit 08fea10, against the 75 that issue 28 allows for the whole `.ci/run`; see Status).
 
 ## Status
 
 Seventh landing (issues "A DCO ring sized for its noise" and "CI within the landing's reach"). The
-figures below and the table under Results are from the sign-off run of commit 241fa6c (clean-clone
-`.ci/run` here, 2026-12-26), unless a figure names another run.
+figures below and the table under Results are from the sign-off run of commit 08fea10 (clean-clone
+`.ci/run` here, 2026-12-26, green), unless a figure names another run.
 
-That run ended SIGNOFF FAIL on three causes, each mended after it in files that no clean-clone run
-has read yet: bench duty ran past its 16 minutes at ff_cold (now 23), the temperature ramp at ff_hot
-lost lock across the tap wrap 47/48 and printed no ramp_carries (back on `signoff/pending`), and the
-logic's flow stopped in its hold repair on OpenROAD's ODB-1200 (flow/tree_repair.tcl now repairs hold
-to 30 ps first; a flow run by hand then routed), which also left the layout fault nothing to catch.
-Every other row held or failed as `signoff/pending` says.
+That run ended SIGNOFF OPEN: every failed row is on `signoff/pending`, and the three planted faults
+were caught. The landing's CI run of commit fc8b643 before it had ended SIGNOFF FAIL on the logic's
+flow, stopped at its 20 minutes beside the other benches (11.6 minutes by hand on a quiet machine; its
+minutes are now 26), and the clean-clone run of commit 241fa6c on duty's time-out at ff_cold, the
+ramp at ff_hot and the flow's ODB-1200 stop (notes/failures.md).
 
 - The ring sized for its noise: head, tap chain, c[2:0] loads, tap buffers and tree at three times
   the first cut's fins with their wire grown alike, so the stage delays and the range stay; the
@@ -79,30 +78,38 @@ Every other row held or failed as `signoff/pending` says.
 - The DCO (bench dco, wlbank 1 and 2): f_low 2.391 GHz at ff_cold (headroom 2.43), f_high 6.287 at
   ss_hot (headroom 5.15), overlap 48.7..124.9 codes (40 asked by the issue), fine step
   0.026..0.045 %, DCO 0.695 mW at tt. Still open: the coarse steps' evenness (R3, dco_coarse_ratio
-  1.13 at tt, 1.16 at ff_cold, 1.36 at ff_hot, 1.40 at ss_cold and 1.48 at ss_hot against 1.25: the step into tap 0), the fine-step ratio at ff_cold and ff_hot
-  (dco_fine_ratio) and the restart share (dco_restart), each on `signoff/pending`.
-- Duty at clk_out (bench duty, 20 seeds): 47.21..52.51 % at tt, ss_hot, ss_cold and ff_hot; at
-  ff_cold the bench ran past its 16 minutes after 18 seeds (48.7..50.6 % in its log) and the rows
-  took no value there (its minutes are now 23). The means are within 49.5..50.6 %, after outbuf's stages 2 and 3 were skewed to take off the 1.3..2.0 % that the chain
-  added to the resized ring's duty (duty_high read 55.27 % at ss_cold before).
+  1.13 at tt, 1.16 at ff_cold, 1.36 at ff_hot, 1.40 at ss_cold and 1.48 at ss_hot against 1.25: the
+  step into tap 0), the fine-step ratio at ff_cold and ff_hot (dco_fine_ratio) and the restart share
+  (dco_restart), each on `signoff/pending`.
+- Duty at clk_out (bench duty, 20 seeds): 47.21..52.51 % at every corner against 45..55 %; the
+  means within 49.5..50.6 %, after outbuf's stages 2 and 3 were skewed to take off the 1.3..2.0 %
+  that the chain added to the resized ring's duty (duty_high read 55.27 % at ss_cold before).
 - The loop (bench loop, every corner): no count or sign error in the ten transistor cycles, static
-  phase 3.48..6.05 ps, peak-to-peak 1.07..2.52 ps, settling within 6.3 % of the model's.
-  The model bench: cold starts locked at N = 10..20 within 2.73 us, bandwidth 4.77..5.68 MHz; the
-  noisy loop's 95th-percentile peak-to-peak 12.5, 18.1, 15.1, 14.7 and 13.7 ps at tt, ss_hot, ss_cold, ff_cold and ff_hot (loop_noise_pp, 15 ps: missed at ss_hot and ss_cold,
-  pending). The temperature ramp carries twice at tt, ss_hot and ss_cold without loss of lock; at
-  ff_cold it loses lock after its second carry and at ff_hot after its first, across the tap wrap
-  47/48 (ramp_carries, ramp_lol pending: one learned step for every pair of bands, U4, R3).
-- Bench tloop: lock_tt +12.2 ppm over 100 cycles in gear 2, power 1.027 mW (DCO 0.719, output buffer
-  0.289), static phase 4.28 ps and 1.46 ps peak-to-peak over its lock window.
+  phase 3.47..6.05 ps, peak-to-peak 0.95..2.52 ps, settling within 10.4 % of the model's (ss_cold;
+  notes/failures.md says how the fast lead-in moved these figures). The model bench: cold starts
+  locked at N = 10..20 within 2.73 us, bandwidth 4.77..5.68 MHz; the noisy loop's 95th-percentile
+  peak-to-peak 12.5, 18.1, 15.1, 14.7 and 13.7 ps at tt, ss_hot, ss_cold, ff_cold and ff_hot
+  (loop_noise_pp, 15 ps: missed at ss_hot and ss_cold, pending). The temperature ramp carries twice
+  at tt, ss_hot and ss_cold without loss of lock; at ff_cold and ff_hot it loses lock after its
+  first carry (148 codes against 164.5; 160 against 197.2 across the tap wrap 47/48), so ramp_carries
+  and ramp_lol are pending: one learned step for every pair of bands (U4, R3).
+- Bench tloop: lock_tt +10.7 ppm over 100 cycles in gear 2, power 1.027 mW (DCO 0.719, output buffer
+  0.289), static phase 4.29 ps and 1.46 ps peak-to-peak over its lock window.
+- The logic's flow (bench flow): setup slack 171.55 ps, hold slack 59.77 ps, no DRC or electrical
+  violation, 0.750 mW at the flow's default activity (logic_power_workload pending).
 - CI's time: each bench command runs under `/usr/bin/time`, and `.ci/run` prints every run's wall and
   CPU minutes and their sum. The DCO search of benches loop and tloop reads one code for the corner's
   scale, the chosen band's ends once and a secant pair (about 20 500 points a corner against
-  80 000..100 700; tloop's search 2.4 minutes), and the dco, model, duty, band, div and pfd
-  benches simulate only what their rows read. In this run: the sign-off about 121 minutes (the bench
-  runs' CPU 700 core-minutes), the whole `.ci/run` about 124, tloop 113.5 (its whole deck 111), loop 37.9..45.8 a corner, model
-  18.4..29.0, dco 5.8..10.5, duty 9.5..14.6 (ff_cold stopped at 16), band 11.0..14.4, pfd 9.4..11.4, div 2.6..3.0, pn 19.1, flow 4.7.
-  Against issue 28's budgets (75 minutes for the whole run, 480 core-minutes, tloop 65, loop 26 a
-  corner) the run is far over: tloop's whole deck runs beside the other benches' 585 core-minutes for its first 90 minutes, at 1.4..2 times its time alone, and the faults take 7.7 minutes after it (ci_tloop_minutes, ci_bench_minutes).
+  80 000..100 700), the dco, model, duty, band, div and pfd benches simulate only what their rows
+  read, and the ten transistor cycles and tloop write their registers at a 1 ns reference period
+  before the restart (21 ns off each deck). In this run: the whole `.ci/run` 82 minutes, the
+  sign-off 81, its CPU 492.9 core-minutes (the bench runs' 480.0); tloop 76.5 (then the faults 5.3),
+  loop 22.6..26.4 a corner, model 12.1..20.8, dco 3.9..7.6, duty 7.0..12.3, band 5.9..9.5, pfd
+  6.1..6.9, pn 13.3, div 1.8..2.2, flow 13.2. Against issue 28's budgets (75 minutes for the whole
+  run, 480 core-minutes for the sign-off, tloop 65) the run is still over; the same work took 113
+  minutes in the landing's run of commit fc8b643 and 124 in the clean-clone run of commit 241fa6c,
+  so this machine's speed moves the figure by more than the cuts did (ci_tloop_minutes,
+  ci_bench_minutes).
 
 The paragraphs below are from the sign-off run of commit 18193c5, before the resize.
 
@@ -159,23 +166,24 @@ the layout fault's missing figure, mended in commit 00c3974).
 
 Plots (each made by a committed script, from the run named in its title):
 `plots/dco_tuning_tt.png` (benches/dco_plot.py, the dco bench at tt in the sign-off run of commit
-241fa6c: the bands that reach into 2.5..5.0 GHz and one either side, the ones that bench measures),
+241fa6c, whose figures the run of commit 08fea10 repeated: the bands that reach into 2.5..5.0 GHz
+and one either side, the ones that bench measures),
 `plots/lock_tloop_tt.png` (the whole transistor loop at tt) and `plots/lock_settle_ss_hot.png` (the
-settling run at ss_hot, its worst corner for settle_agree, beside the model's), both by
-model/plot_loop.py through `make plots` from the sign-off run of commit 735d072;
+settling run at ss_hot beside the model's), both by model/plot_loop.py from the sign-off run of
+commit 08fea10;
 `plots/lock_model_tt.png` (`make lock`, model/cold.py) and `plots/pn_sources_tt.png`
 (model/plot_pn.py, from the pn bench at tt in the sign-off run of commit 241fa6c);
 `doc/flow_routed.png` (flow/routed_png.py, the routed logic of bench flow in the sign-off run of
-commit efca474).
+commit 08fea10).
 
 ## Results
 
 <!-- results: generated by doc/results.py -->
-Figures from the sign-off run of commit 241fa6c (clean-clone .ci/run here, 2026-12-26; SIGNOFF FAIL, see Status); a corner with two values holds the row at two settings (wlbank = 1 / 2 where the row is the layout margin). Empty cells: the row is not held at that corner.
+Figures from the sign-off run of commit 08fea10 (clean-clone .ci/run here, 2026-12-26; SIGNOFF OPEN); a corner with two values holds the row at two settings (wlbank = 1 / 2 where the row is the layout margin). Empty cells: the row is not held at that corner.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|---|
-| lock_tt | -50 .. 50 | ppm | 12.19 |  |  |  |  | met |
+| lock_tt | -50 .. 50 | ppm | 10.74 |  |  |  |  | met |
 | power | <= 12 | mW | 1.027 |  |  |  |  | met |
 | power_stretch | <= 6 | mW | 1.027 |  |  |  |  | met (stretch) |
 | lock_count | <= 0 | cycles | 0 | 0 | 0 | 0 | 0 | met |
@@ -188,18 +196,18 @@ Figures from the sign-off run of commit 241fa6c (clean-clone .ci/run here, 2026-
 | dco_fine_step_wl2 | <= 0.06 | % | 0.03053 | 0.04512 | 0.04224 | 0.03056 | 0.02575 | met |
 | lock_time | <= 4 | us | 1.624 | 1.94 | 1.872 | 2.288 | 2.728 | met |
 | loop_bandwidth | <= 10 | MHz | 5.345 | 4.865 | 5.675 | 4.77 | 5.182 | met |
-| static_phase | -20 .. 20 | ps | 4.453 | 6.047 | 5.778 | 3.477 | 3.972 | met |
-| phase_pp | <= 15 | ps | 1.479 | 2.517 | 2.098 | 1.069 | 1.265 | met |
+| static_phase | -20 .. 20 | ps | 4.376 | 6.049 | 5.817 | 3.473 | 3.942 | met |
+| phase_pp | <= 15 | ps | 1.531 | 2.517 | 2.185 | 0.9509 | 1.23 | met |
 | jitter | <= 5 | ps rms | 2.301 |  |  |  |  | met |
 | jitter_stretch | <= 3.5 | ps rms | 2.301 |  |  |  |  | met (stretch) |
-| duty_low | >= 45 | % | 48.73 | 47.21 | 48.36 |  | 49.13 | no sign-off value; its log reads no value at ff_cold |
-| duty_high | <= 55 | % | 51.15 | 51.56 | 52.51 |  | 51.7 | no sign-off value; its log reads no value at ff_cold |
-| settle_agree | <= 20 | % | 6.25 | 3.448 | 5.263 | 0.0001634 | 6.024 | met |
+| duty_low | >= 45 | % | 48.73 | 47.21 | 48.36 | 48.68 | 49.13 | met |
+| duty_high | <= 55 | % | 51.15 | 51.56 | 52.51 | 50.63 | 51.7 | met |
+| settle_agree | <= 20 | % | 6.25 | 3.448 | 10.35 | 3.571 | 2.439 | met |
 | logic_bench | <= 0 | failures | 0 |  |  |  |  | met |
-| flow_setup | >= 0 | ps |  |  |  |  |  | no value at tt |
-| flow_hold | >= 0 | ps |  |  |  |  |  | no value at tt |
-| flow_drc | <= 0 | violations |  |  |  |  |  | no value at tt |
-| flow_electrical | <= 0 | violations |  |  |  |  |  | no value at tt |
+| flow_setup | >= 0 | ps | 171.6 |  |  |  |  | met |
+| flow_hold | >= 0 | ps | 59.77 |  |  |  |  | met |
+| flow_drc | <= 0 | violations | 0 |  |  |  |  | met |
+| flow_electrical | <= 0 | violations | 0 |  |  |  |  | met |
 | dco_headroom_high | >= 5.15 | GHz | 8.593 | 6.287 | 7.318 | 11.26 | 9.556 | met |
 | dco_headroom_low | <= 2.43 | GHz | 1.774 | 1.257 | 1.536 | 2.391 | 1.94 | met |
 | dco_fine_ratio | <= 1.2 | x | 1.115 | 1.068 | 1.174 | 2.251 (miss) | 1.363 (miss) | unmet, pending |
@@ -223,10 +231,10 @@ Figures from the sign-off run of commit 241fa6c (clean-clone .ci/run here, 2026-
 | div_count | <= 0 | cases | 0 | 0 | 0 | 0 | 0 | met |
 | div_power | <= 500 | uW | 12.89 |  |  |  |  | met |
 | div_latency | 0 .. 30 | ps | 21.53 | 28.66 | 25.32 | 16.67 | 18.91 | met |
-| loop_fit_lsb | -15 .. 15 | % | 0.1286 | 0.01288 | -1.536 | -7.07 | -0.1997 | met |
-| loop_fit_kick | -25 .. 25 | % | 5.163 | 4.476 | -0.7117 | -11.14 | -3.198 | met |
-| tloop_static_phase | -20 .. 20 | ps | 4.278 |  |  |  |  | met |
-| tloop_phase_pp | <= 15 | ps | 1.461 |  |  |  |  | met |
+| loop_fit_lsb | -15 .. 15 | % | 0.08667 | -0.003579 | 0.3387 | -3.036 | -0.1346 | met |
+| loop_fit_kick | -25 .. 25 | % | 4.894 | 4.482 | -1.237 | -12.02 | -3.826 | met |
+| tloop_static_phase | -20 .. 20 | ps | 4.291 |  |  |  |  | met |
+| tloop_phase_pp | <= 15 | ps | 1.464 |  |  |  |  | met |
 | tloop_settle_agree | <= 20 | % |  |  |  |  |  | no value at tt, pending |
 | model_fit | <= 0.1 | LSB | 0.05897 | 0.02623 | 0.08026 | 0.05459 | 0.03232 | met |
 | model_freerun | <= 0.1 | LSB | 1.686e-05 | 1.138e-05 | 9.627e-06 | 1.592e-05 | 2.227e-05 | met |

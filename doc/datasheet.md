@@ -123,26 +123,32 @@ step learned at the first (156 codes) against the 140.7 of its own boundary (des
 signoff sim runs here before (2026-12-24), whose band tables were read with a shorter wait after
 each restart, ss_hot carried twice without loss of lock (179.4 ps, longest run 88).
 
-The sign-off run of commit efca474 on a clean clone (`.ci/run` here, 2026-12-25), bench model:
+The sign-off run of commit 08fea10 on a clean clone (`.ci/run` here, 2026-12-26), bench model on
+the resized ring:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| worst cold start, N = 10..20 (us) | 1.73 | 2.20 | 1.99 | 2.24 | 1.93 |
-| bandwidth at N = 20 (MHz) | 3.93 | 4.15 | 5.00 | 3.81 | 3.38 |
-| rms phase error in the bandwidth run (ps) | 4.64 | 6.59 | 5.31 | 3.06 | 4.37 |
-| ring noise w (ps rms a reference period) | 1.54 | 2.23 | 1.83 | 1.06 | 1.42 |
-| restart bias at N = 10 / 20 (codes) | 6.7 / 4.3 | 5.7 / 3.8 | 4.9 / 3.7 | 8.6 / 3.3 | 6.9 / 2.9 |
-| threshold m, d0 (ps) | 4.0, 52.4 | 5.5, 72.4 | 5.5, 63.3 | 3.0, 39.6 | 3.5, 45.2 |
-| fit error at its points (LSB) | 0.002 | 0.006 | 0.032 | 0.044 | 0.015 |
-| bench time on CI (minutes) | 17.7 | 20.7 | 19.3 | 22.3 | 19.3 |
+| worst cold start, N = 10..20 (us) | 1.62 | 1.94 | 1.87 | 2.29 | 2.73 |
+| bandwidth at N = 20 (MHz) | 5.35 | 4.86 | 5.68 | 4.77 | 5.18 |
+| rms phase error in the bandwidth run (ps) | 2.38 | 3.18 | 2.77 | 2.71 | 2.74 |
+| ring noise w (ps rms a reference period) | 0.91 | 1.34 | 1.13 | 0.95 | 0.90 |
+| restart bias at N = 10 / 20 (codes) | 6.3 / 3.6 | 5.1 / 2.6 | 5.3 / 2.6 | 6.4 / 2.6 | 7.4 / 2.6 |
+| threshold m, d0 (ps) | 4.0, 52.4 | 5.5, 72.3 | 5.5, 63.2 | 3.0, 39.6 | 3.5, 45.3 |
+| fit error at its points (LSB) | 0.059 | 0.026 | 0.080 | 0.055 | 0.032 |
+| bench time on CI (minutes) | 12.3 | 12.1 | 12.6 | 20.8 | 17.0 |
 
-Every cold start locked (row lock_time). The temperature ramp in the same run: two carries at
-ss_hot, ss_cold and ff_hot, loss of lock at ss_hot 293 cycles after its second carry (the step
-learned at the first, 156 codes, against the 140.7 of that boundary), and at tt and ff_cold after
-the first (the default step, 109 codes, against 180.2 and 189.1), so rows ramp_carries and
-ramp_lol are pending with band_step_default.
+Every cold start locked (row lock_time). The temperature ramp in the same run: two carries without
+loss of lock at tt, ss_hot and ss_cold (15.9, 23.7 and 139.4 ps of excursion); at ff_cold lock fell
+335 cycles after the first carry, whose 148 codes met a pair of 164.5, and at ff_hot after the first
+carry across the tap wrap 47/48 (the learned 160 codes against 197.2), after which the harness made
+no figures, so rows ramp_carries and ramp_lol are pending (design review U4, R3). The paragraphs
+and table above it are from the ring before the resize.
 
 ## Jitter
+
+On the resized ring the estimate is 2.30 ps rms (the sign-off run of commit 08fea10; its sources
+are in the table under "Power by block, jitter by source and figure of merit" below). The rest of
+this section is the first-cut ring's, before the resize.
 
 The pn bench's estimate at 5 GHz, tt, integrated 10 kHz..100 MHz (`benches/pn.py`: .noise at 50 bias
 points through one cycle and the impulse sensitivity function from 180 charge kicks, combined in
@@ -291,7 +297,7 @@ reads "not measured".
 
 Each column is `python3 model/budget.py --pn PN.json --at 0.0451404 0.636792` (dco [1]) and `python3 model/budget.py --pn PN.json --at 0.0509516 0.774297` (dco [1]), PN.json from the pn bench's run at tt [1]: the ring noise at tt with wlbank 1 in both columns. These are estimates of the discrete-time model, not simulations of circuits; the transistor loop (benches loop and tloop) is not rerun at wlbank 2.
 
-Runs: [1] the sign-off run of commit 241fa6c (clean-clone .ci/run here, 2026-12-26; SIGNOFF FAIL, see Status).
+Runs: [1] the sign-off run of commit 08fea10 (clean-clone .ci/run here, 2026-12-26; SIGNOFF OPEN).
 <!-- /margins -->
 
 ## Output duty (bench duty)
@@ -301,19 +307,20 @@ numerics) drives the divider at N = 20 and outbuf into the 100 fF spine, as in t
 ref from the reference source through refbuf. Twenty fixed seeds of threshold mismatch (delvtrand on
 every device of dco_core, dco_bank and outbuf, sigvt1/sqrt(nfin x L/20n)); the duty at clk_out is read
 from the vdd/2 crossings over 20 settled periods, untrimmed, and the DCO's own duty at out beside it.
-The sign-off run of commit efca474 (clean-clone `.ci/run` here, 2026-12-25) read, at clk_out over
-the seeds, untrimmed:
+The sign-off run of commit 08fea10 (clean-clone `.ci/run` here, 2026-12-26; the resized ring, with
+outbuf's stages 2 and 3 skewed) read, at clk_out over the seeds, untrimmed:
 
 | corner | clk_out duty, % (min..max) | mean | sigma | the DCO's out, % (min..max) |
 |---|---|---|---|---|
-| tt | 49.43..52.51 | 51.42 | 0.81 | 48.75..50.63 |
-| ss_hot | 47.00..52.52 | 50.18 | 1.50 | 46.77..50.23 |
-| ss_cold | 47.28..51.93 | 49.80 | 1.25 | 46.58..49.61 |
-| ff_cold | 50.29..52.06 | 51.34 | 0.49 | 49.72..50.68 |
-| ff_hot | 49.54..52.18 | 51.13 | 0.68 | 48.84..50.51 |
+| tt | 48.73..51.15 | 49.76 | 0.87 | 49.74..51.73 |
+| ss_hot | 47.21..51.56 | 49.51 | 1.25 | 50.18..52.90 |
+| ss_cold | 48.36..52.51 | 50.55 | 1.15 | 50.18..53.05 |
+| ff_cold | 48.68..50.63 | 49.68 | 0.62 | 49.58..51.36 |
+| ff_hot | 49.13..51.70 | 50.33 | 0.86 | 50.19..52.49 |
 
 against 45..55 (rows duty_low, duty_high; the budget 46..54 holds too). The ss corners set the
-spread: there the DCO's own out reads 46.6..50.2 % over the seeds and clk_out 47.0..52.5 %.
+spread. Before the resize (the run of commit efca474) clk_out read 47.00..52.52 % and the DCO's out
+46.6..50.7 %.
 
 ## Detector and divider
 
@@ -354,14 +361,13 @@ The whole transistor deck runs at about 8 s a simulated ns, so it runs whole onc
   1 ps largest step, and no phase step: the step's catch-up (gear 1 for a few cycles) would leave
   lock_tt no 100 cycles in gear 2 within CI's time, so the loop bench holds the step.
 
-The whole loop at tt (the sign-off run of commit 18193c5, clean-clone `.ci/run` here, 2026-12-25,
-the same figures as that of commit ec470ca before it; ref through the tree's buffer and refbuf) met lock_tt at +10.0 ppm over 100 cycles in gear 2 with
-+4.37 ps of static phase error and 1.24 ps peak-to-peak over its 32-cycle lock window; resumed on
-the 5 GHz code less half the kick (c = 54, f = 156.379 from the search with its decks side by
-side; 156.362 serially in the run of commit efca474, which read +10.7 ppm, +4.41 ps and 1.15 ps),
-its lock flag rose at 166.1 ns, 33 cycles into gear 2. The plot
-plots/lock_tloop_tt.png is of the sign-off run of commit 735d072, before the reference buffer
-(+10.0 ppm, +3.62 ps, 1.25 ps, lock 25 cycles into gear 2). A run here with the +10 ps step still in the protocol (signoff sim of
+The whole loop at tt (the sign-off run of commit 08fea10, clean-clone `.ci/run` here, 2026-12-26;
+ref through the tree's buffer and refbuf) met lock_tt at +10.7 ppm over 100 cycles in gear 2 with
++4.29 ps of static phase error and 1.46 ps peak-to-peak over its 32-cycle lock window; resumed on the
+5 GHz code less half the kick (c = 52, f = 65.407 from the search), after the writes at a 1 ns
+reference period (the restart at 9 ns), its lock flag rose at 113.1 ns, 25 cycles into gear 2. The
+plot plots/lock_tloop_tt.png is of that run. Before the resize (the run of commit 18193c5) it read
++10.0 ppm, +4.37 ps and 1.24 ps. A run here with the +10 ps step still in the protocol (signoff sim of
 bench tloop, commit ba6b9b8's tree) settled it in 100 ns against the model's 160 ns, and its catch-up
 left no 100 cycles in gear 2 for lock_tt, so the step was taken out (notes/failures.md).
 
@@ -388,26 +394,26 @@ settle within three quarters of a period. The cells are the kit's low-threshold 
 transistors are: with the regular ones, dec's half-period path missed setup by 31.4 ps at the slow
 corner (notes/failures.md).
 
-Run: bench flow in the sign-off run of commit efca474 (clean-clone `.ci/run` here, 2026-12-25), at
-the one core that signoff gives a command bench (NUM_CORES = 1 from nproc): ORFS 808 s; the run of
-commits ec470ca and 18193c5, with global routing first, read the same four figures and power. The
+Run: bench flow in the sign-off run of commit 08fea10 (clean-clone `.ci/run` here, 2026-12-26), at
+the one core that signoff gives a command bench (NUM_CORES = 1 from nproc): ORFS 792 s beside the
+other benches; hold is repaired to 30 ps, then to the 65 ps margin, after the tree
+(flow/tree_repair.tcl). The
 floorplan is at 30 % utilisation and a placement density of 0.45 (40 % and 0.60 before, when at
 one core detailed routing ran past the bench's minutes: notes/failures.md). flow/run.sh routes
 globally first and stops a design whose worst setup slack there is below -100 ps, before detailed
 routing (about 8 of the 13 minutes), printing that slack as setup_slack_ps and no other figure: from global routing to the routed design the slack rose by
-79 ps on this design and 92 ps on the regular-threshold fault in that run, so such a design could
-not reach the 50 ps budget. This design read 97.90 ps after global routing (by hand at one core
-here, 2026-12-25, the same figure as in that run).
+79 ps on this design and 92 ps on the regular-threshold fault in the run of commit efca474, so such a design could
+not reach the 50 ps budget. This design read 83.75 ps after global routing in that run.
 
 | figure | value | budget |
 |---|---|---|
-| setup slack, worst of slow and fast | 176.94 ps (slow) | >= 50 ps (row flow_setup: >= 0) |
-| hold slack, worst of slow and fast | 59.56 ps (fast; 138.29 at slow) | >= 50 ps (row flow_hold: >= 0) |
+| setup slack, worst of slow and fast | 171.55 ps (slow) | >= 50 ps (row flow_setup: >= 0) |
+| hold slack, worst of slow and fast | 59.77 ps (fast; 137.44 at slow) | >= 50 ps (row flow_hold: >= 0) |
 | DRC violations after detailed routing | 0 | 0 |
 | slew, capacitance and fanout violators, worse corner | 0 | 0 |
-| power at 250 MHz, the flow's default activity | 0.809 mW (fast; 0.545 at slow) | logic <= 0.2 mW: not met |
-| core, cells | core 971 um^2 (floorplan at 30 %); cells 365 um^2 (38 %), 203 registers | |
-| shortest clock period (slow corner) | 3584 ps (279 MHz) | 4000 ps |
+| power at 250 MHz, the flow's default activity | 0.750 mW (fast; 0.507 at slow) | logic <= 0.2 mW: not met |
+| core, cells | core 954 um^2 (floorplan at 30 %); cells 365 um^2 (38 %), 203 registers | |
+| shortest clock period (slow corner) | 3647 ps (274 MHz) | 4000 ps |
 
 The power is report_power's at the flow's default switching activity on every input and register,
 not a simulated workload of the loop, so it says little of the logic's power in lock, where most
@@ -444,10 +450,10 @@ named under them; a block that no run measured reads "not measured".
 |---|---|---|
 | DCO (dco_core, dco_bank) | 0.7185 | tloop, tt [1] |
 | divider (div_tspc, div_cnt) | 0.01291 | tloop, tt [1] |
-| detector (pfd, gfilt, uo_latch) | 0.005732 | tloop, tt [1] |
+| detector (pfd, gfilt, uo_latch) | 0.005734 | tloop, tt [1] |
 | output buffer into the 100 fF spine | 0.2891 | tloop, tt [1] |
 | reference buffer (refbuf) | 0.0004573 | tloop, tt [1] |
-| logic (beglo_ctrl, flow) | not measured | - |
+| logic (beglo_ctrl, flow) | 0.75 | flow [1] |
 | every transistor block of the loop (row power) | 1.027 | tloop, tt [1] |
 
 | source | ps rms |
@@ -467,25 +473,23 @@ FOM = 10 log10((sigma / 1 s)^2 x P / 1 mW) = -232.6 dB, with sigma = 2.301 ps rm
 | jitter_stretch | jitter <= 3.5 ps rms | power <= 12 mW (row power) | jitter 2.301 (pn, tt [1]), power 1.027 (tloop, tt [1]) | met (stretch) |
 | power_stretch | power <= 6 mW | jitter <= 5 ps rms (row jitter) | power 1.027 (tloop, tt [1]), jitter 2.301 (pn, tt [1]) | met (stretch) |
 
-Runs: [1] the sign-off run of commit 241fa6c (clean-clone .ci/run here, 2026-12-26; SIGNOFF FAIL, see Status).
+Runs: [1] the sign-off run of commit 08fea10 (clean-clone .ci/run here, 2026-12-26; SIGNOFF OPEN).
 <!-- /power -->
 
-In the sign-off run of commit 18193c5 (as in that of ec470ca), the whole transistor loop drew 0.788 mW over its lock window:
-DCO 0.480, output buffer into the 100 fF spine 0.289, divider 0.013, detector 0.006 and the reference
-buffer 0.0005 mW (0.774 mW in the run of commit 735d072, before the reference buffer). The ten
-transistor cycles of bench loop at tt read the same to 0.001 mW (0.789). Row power (12 mW) is met
-by a wide margin. Row power_stretch asks 6 mW at 5 ps of jitter: the power holds, but the jitter
-(6.15 ps) does not, so the row is unmet. Against the jitter budget above, the ring, which sets 6.1
-of the 6.15 ps, draws 0.48 mW.
+In the sign-off run of commit 08fea10 the whole transistor loop drew 1.027 mW over its lock window:
+DCO 0.719, output buffer into the 100 fF spine 0.289, divider 0.013, detector 0.006 and the reference
+buffer 0.0005 mW (0.788 mW in the run of commit 18193c5, before the ring's resize, with the DCO at
+0.480). The ten transistor cycles of bench loop at tt read 1.027 mW too. Row power (12 mW) is met by
+a wide margin, and row power_stretch (6 mW at 5 ps of jitter) holds with the jitter at 2.30 ps.
 
 ## Results
 
 <!-- results: generated by doc/results.py -->
-Figures from the sign-off run of commit 241fa6c (clean-clone .ci/run here, 2026-12-26; SIGNOFF FAIL, see Status); a corner with two values holds the row at two settings (wlbank = 1 / 2 where the row is the layout margin). Empty cells: the row is not held at that corner.
+Figures from the sign-off run of commit 08fea10 (clean-clone .ci/run here, 2026-12-26; SIGNOFF OPEN); a corner with two values holds the row at two settings (wlbank = 1 / 2 where the row is the layout margin). Empty cells: the row is not held at that corner.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|---|
-| lock_tt | -50 .. 50 | ppm | 12.19 |  |  |  |  | met |
+| lock_tt | -50 .. 50 | ppm | 10.74 |  |  |  |  | met |
 | power | <= 12 | mW | 1.027 |  |  |  |  | met |
 | power_stretch | <= 6 | mW | 1.027 |  |  |  |  | met (stretch) |
 | lock_count | <= 0 | cycles | 0 | 0 | 0 | 0 | 0 | met |
@@ -498,18 +502,18 @@ Figures from the sign-off run of commit 241fa6c (clean-clone .ci/run here, 2026-
 | dco_fine_step_wl2 | <= 0.06 | % | 0.03053 | 0.04512 | 0.04224 | 0.03056 | 0.02575 | met |
 | lock_time | <= 4 | us | 1.624 | 1.94 | 1.872 | 2.288 | 2.728 | met |
 | loop_bandwidth | <= 10 | MHz | 5.345 | 4.865 | 5.675 | 4.77 | 5.182 | met |
-| static_phase | -20 .. 20 | ps | 4.453 | 6.047 | 5.778 | 3.477 | 3.972 | met |
-| phase_pp | <= 15 | ps | 1.479 | 2.517 | 2.098 | 1.069 | 1.265 | met |
+| static_phase | -20 .. 20 | ps | 4.376 | 6.049 | 5.817 | 3.473 | 3.942 | met |
+| phase_pp | <= 15 | ps | 1.531 | 2.517 | 2.185 | 0.9509 | 1.23 | met |
 | jitter | <= 5 | ps rms | 2.301 |  |  |  |  | met |
 | jitter_stretch | <= 3.5 | ps rms | 2.301 |  |  |  |  | met (stretch) |
-| duty_low | >= 45 | % | 48.73 | 47.21 | 48.36 |  | 49.13 | no sign-off value; its log reads no value at ff_cold |
-| duty_high | <= 55 | % | 51.15 | 51.56 | 52.51 |  | 51.7 | no sign-off value; its log reads no value at ff_cold |
-| settle_agree | <= 20 | % | 6.25 | 3.448 | 5.263 | 0.0001634 | 6.024 | met |
+| duty_low | >= 45 | % | 48.73 | 47.21 | 48.36 | 48.68 | 49.13 | met |
+| duty_high | <= 55 | % | 51.15 | 51.56 | 52.51 | 50.63 | 51.7 | met |
+| settle_agree | <= 20 | % | 6.25 | 3.448 | 10.35 | 3.571 | 2.439 | met |
 | logic_bench | <= 0 | failures | 0 |  |  |  |  | met |
-| flow_setup | >= 0 | ps |  |  |  |  |  | no value at tt |
-| flow_hold | >= 0 | ps |  |  |  |  |  | no value at tt |
-| flow_drc | <= 0 | violations |  |  |  |  |  | no value at tt |
-| flow_electrical | <= 0 | violations |  |  |  |  |  | no value at tt |
+| flow_setup | >= 0 | ps | 171.6 |  |  |  |  | met |
+| flow_hold | >= 0 | ps | 59.77 |  |  |  |  | met |
+| flow_drc | <= 0 | violations | 0 |  |  |  |  | met |
+| flow_electrical | <= 0 | violations | 0 |  |  |  |  | met |
 | dco_headroom_high | >= 5.15 | GHz | 8.593 | 6.287 | 7.318 | 11.26 | 9.556 | met |
 | dco_headroom_low | <= 2.43 | GHz | 1.774 | 1.257 | 1.536 | 2.391 | 1.94 | met |
 | dco_fine_ratio | <= 1.2 | x | 1.115 | 1.068 | 1.174 | 2.251 (miss) | 1.363 (miss) | unmet, pending |
@@ -533,10 +537,10 @@ Figures from the sign-off run of commit 241fa6c (clean-clone .ci/run here, 2026-
 | div_count | <= 0 | cases | 0 | 0 | 0 | 0 | 0 | met |
 | div_power | <= 500 | uW | 12.89 |  |  |  |  | met |
 | div_latency | 0 .. 30 | ps | 21.53 | 28.66 | 25.32 | 16.67 | 18.91 | met |
-| loop_fit_lsb | -15 .. 15 | % | 0.1286 | 0.01288 | -1.536 | -7.07 | -0.1997 | met |
-| loop_fit_kick | -25 .. 25 | % | 5.163 | 4.476 | -0.7117 | -11.14 | -3.198 | met |
-| tloop_static_phase | -20 .. 20 | ps | 4.278 |  |  |  |  | met |
-| tloop_phase_pp | <= 15 | ps | 1.461 |  |  |  |  | met |
+| loop_fit_lsb | -15 .. 15 | % | 0.08667 | -0.003579 | 0.3387 | -3.036 | -0.1346 | met |
+| loop_fit_kick | -25 .. 25 | % | 4.894 | 4.482 | -1.237 | -12.02 | -3.826 | met |
+| tloop_static_phase | -20 .. 20 | ps | 4.291 |  |  |  |  | met |
+| tloop_phase_pp | <= 15 | ps | 1.464 |  |  |  |  | met |
 | tloop_settle_agree | <= 20 | % |  |  |  |  |  | no value at tt, pending |
 | model_fit | <= 0.1 | LSB | 0.05897 | 0.02623 | 0.08026 | 0.05459 | 0.03232 | met |
 | model_freerun | <= 0.1 | LSB | 1.686e-05 | 1.138e-05 | 9.627e-06 | 1.592e-05 | 2.227e-05 | met |

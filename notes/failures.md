@@ -1083,3 +1083,14 @@ an eighth of the tap step from ss_hot to ff_cold.
   sim of bench loop here, 2026-12-26) and read fit_lsb_err_pct 0.087 and fit_kick_err_pct 4.89 (0.129
   and 5.16 in the CI run of commit 241fa6c), power 1.027 mW as before. The settling and model runs
   (4 ps and behavioural) keep their lead-in.
+- **The fast lead-in moved the loop bench's figures within their limits** (the clean-clone CI run of
+  commit 08fea10 against that of 241fa6c, 2026-12-26; the DCO search unchanged): the ten cycles'
+  LSB fit moved from -7.07 to -3.04 % at ff_cold and from -1.54 to +0.34 % at ss_cold (limit 15), the
+  kick fit from -11.14 to -12.02 % at ff_cold (25), and settle_agree from 5.26 to 10.35 % at ss_cold
+  (20: the settling run's three steps settled in 85.3 ns on the mean, the model's in 77.3, two
+  reference cycles apart) and from 0.0002 to 3.57 % at ff_cold. Cause: the ring, the bank and the
+  divider reach the restart from a different lead-in (the cold start's windows at 1 ns), so the ten
+  cycles read another sample of the kick and the LSB, and the settling run's model takes that kick;
+  settling is read in whole reference cycles, so one cycle moves settle_agree by 4..5 %. No row moved
+  past its limit; tloop's figures moved by its read scatter (lock_tt 12.19 to 10.74 ppm, static phase
+  4.28 to 4.29 ps).

@@ -382,8 +382,11 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        35.1..39.9 a corner, the bench runs' CPU 664 core-minutes; SIGNOFF FAIL on the flow, stopped
        at its 20 minutes beside the other benches (11.6 by hand on a quiet machine; now 26). The ten
        transistor cycles and tloop now write their registers at a 1 ns reference period before the
-       restart (notes/failures.md).
-     - open: issue 28's 75 minutes and 480 core-minutes are far from met on the resized ring
+       restart (notes/failures.md). The clean-clone CI run of commit 08fea10 (2026-12-26, green,
+       SIGNOFF OPEN): the whole ``.ci/run`` 82 minutes, the sign-off's CPU 492.9 core-minutes (the
+       bench runs' 480.0), tloop 76.5 and the faults 5.3 after it, loop 22.6..26.4 a corner, every
+       bench inside its minutes.
+     - open: issue 28's 75 minutes and 480 core-minutes are not yet met on the resized ring
        (ci_tloop_minutes, ci_bench_minutes in signoff/pending); the whole deck of tloop, run beside
        the other benches, is the critical path
 

@@ -187,26 +187,26 @@ stays where the corners need it. The c[2:0] loads sit on tp0, behind the head's 
 unit a switch, a keeper that holds an off load's node at vss, 0.53 fF of wire and a 5-fin dummy
 gate (a chain node's share of wire, so u follows the tap step when cspread and the devices move
 apart). The select lines are buffered both ways, and a 320-fin driver sets mid. The table below is
-from the dco runs of the sign-off run of commit cd6c662 on a clone here (2026-12-25), which had a
-370-fin driver; that run was stopped once its dco and ten-cycle runs had ended, and the corners
-without a value had not. With 320 fins every fine step is about 15 % larger: scratch band run v13 at
-ff_hot read 47.2 codes of least overlap, against 24.4 at 370 fins.
+from the dco runs of the sign-off run of commit 08fea10 (clean-clone `.ci/run` here, 2026-12-26) at
+wlbank 1 (the margin table further down gives wlbank 2 beside it).
 
-| figure | tt (wlbank 2) | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|
-| range, GHz | 1.77..8.50 | 1.54..7.25 | 2.39..11.14 | 1.94..9.46 |
-| fine step in the 5 GHz band, ps | 0.045 | 0.055 | 0.028 | 0.033 |
-| least band overlap, codes | 99.2 | 92.2 | 65.0 | 24.4 |
-| largest fine step, % of period | 0.027 | 0.035 | 0.022 | 0.018 |
-| coarse step largest / smallest (row dco_coarse_ratio, 1.25) | 1.13 | 1.39 | 1.13 | 1.34 |
-| power at 5 GHz, mW | 0.73 | 0.59 | 0.76 | 0.95 |
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| range, GHz | 1.77..8.59 | 1.26..6.29 | 1.54..7.32 | 2.39..11.26 | 1.94..9.56 |
+| fine step in the 5 GHz band, ps | 0.045 | 0.070 | 0.062 | 0.032 | 0.038 |
+| least band overlap, codes | 100.8 | 91.9 | 110.8 | 83.9 | 48.7 |
+| largest fine step, % of period | 0.026 | 0.039 | 0.037 | 0.037 | 0.027 |
+| coarse step largest / smallest (row dco_coarse_ratio, 1.25) | 1.13 | 1.48 | 1.40 | 1.16 | 1.36 |
+| kick, LSB | 0.64 | 0.64 | 0.68 | 0.93 | 0.61 |
+| power at 5 GHz, mW | 0.69 | 0.63 | 0.58 | 0.76 | 0.94 |
 
 The steps inside every tap are even to 0.2..0.4 ps. The step into tap 0 (55 -> 56) is not, because
-tap 0's buffer reads the loaded tp0 itself, and the ratio misses 1.25 there at ss_cold and ff_hot.
-The jitter estimate at tt on the same sizes (pn bench, scratch ring v7 with 0.35 fF of load wire and
-370 fins) is 2.33 ps rms on the discrete loop with the logic's rules and 2.42 ps on gear 2 held,
-with the ring at 0.895 ps rms a reference period, both on BSIM-CMG's default noise parameters. The
-tables that follow are from the ring before the resize.
+tap 0's buffer reads the loaded tp0 itself, and the ratio misses 1.25 there at ss_hot, ss_cold and
+ff_hot.
+The jitter estimate at tt in the same run (bench pn) is 2.30 ps rms on the discrete loop with the
+logic's rules and 2.30 ps on gear 2 held, with the ring at 0.906 ps rms a reference period (-82.2
+dBc/Hz at 1 MHz, 201 fs of cycle jitter), both on BSIM-CMG's default noise parameters. The tables
+that follow are from the ring before the resize.
 
 Single-ended ring whose 6-bit coarse code sets the delay-path length: c[5:3] select one of eight taps,
 four l=40n inverters apart, through a buffered 8:1 transmission-gate tree; c[2:0] switch binary gate

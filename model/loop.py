@@ -32,6 +32,7 @@ SETTLE_E0_PS = 20.0
 WHOLE_E0_PS = 3.0
 WHOLE_CYCLES = 100   # tloop: reference cycles in gear 2 at least (row lock_tt's span)
 WHOLE_CAP = 116      # tloop's end, in comparisons, where lock comes late: CI's time
+WHOLE_FAST_LEAD = True   # tloop writes its registers at the LEAD period (its deck and its halves' read)
 
 SEARCH_SIDE = {"tloop": 2, "loop": 2}   # the DCO search's decks side by side (it runs two at most)
 # The reference period before the restart in the decks at the 1 ps step (ten cycles, tloop): the
@@ -221,7 +222,7 @@ def bench_tloop(folder, header, netlist, points, minutes):
     # two comparisons more than row lock_tt's span: its first rise then falls after gear 2 has begun
     wres, why, v = locked_run(folder, header, netlist, {}, None, writes, d0, WHOLE_E0_PS, figures.WholeRules,
                               minutes, min_cycles=WHOLE_CYCLES + 2, cap_cycles=WHOLE_CAP, maxstep=numerics.FINE_STEP,
-                              fast_lead=True)
+                              fast_lead=WHOLE_FAST_LEAD)
     emit(wres)
     if why:
         print(f"tloop: no lock figures: {why}", file=sys.stderr)
@@ -237,7 +238,7 @@ def tloop_model(folder, header, netlist, points, minutes, writes, d0, v, wres, w
     vdd = float(deck.corner_env()["vdd"])
     t = Timing(len(writes))
     ref = figures.waves.crossings(v["time"], v[figures.REF], vdd / 2)
-    rows = figures.halves(v, vdd, ref[ref > deck.rise_time(t.restart, lead(writes, True)) + TREF / 2])
+    rows = figures.halves(v, vdd, ref[ref > deck.rise_time(t.restart, lead(writes, WHOLE_FAST_LEAD)) + TREF / 2])
     _, lsb, kstep, sd = figures.period_fit(rows)
     delay = figures.ref_delay(v, vdd)
     emit({"run_lsb_ps": lsb * 1e12, "run_kick_ps": kstep * 1e12, "fit_resid_ps": sd * 1e12, "ref_delay_ps": delay * 1e12})

@@ -5,7 +5,8 @@ Reviews were held on the plan and later on the built design, by readers who had 
 findings are folded into the design, and this table is the project's record of them: D1..D8 and
 C1..C5 from the plan (C1..C5 are the cases of a second reading, named "review case 1".."review case
 5" elsewhere in the project), R1..R5 from the first cut as built, T1..T5 from the two-gear tracking, U1..U6 from a reading of the
-built design with the discrete loop run at every corner's measured noise.
+built design with the discrete loop run at every corner's measured noise, V1..V5 from the fifth
+review of the landed duty bench, logic flow and reference buffer.
 
 Severity is high where the loop fails a binding row or never locks, medium where a margin or a figure
 is at risk, low for a record or a run-time issue. Closed means the fix is built and its test or run
@@ -401,6 +402,54 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        top deck does and reads the DCO's duty beside the output's.
      - Every re-measured row of the sign-off; bench duty (out_duty_*). The dco bench's load on out
        comes with the ring's resize.
-     - closed for the reference by the sign-off run of commit efca474 (every row re-measured with the
-       buffer, notes/failures.md); open for the dco and pn benches' load on out (next work: the
-       ring resized for its noise)
+     - closed for the reference in the loop decks by the sign-off run of commit efca474 (every row
+       re-measured with the buffer, notes/failures.md), open for the pfd bench, the model's
+       detector deck and flow/dec_tcq.py, which still drive ref and fb from ideal sources (V2),
+       and for the dco and pn benches' load on out (signoff/pending U6_dco_pn_load)
+
+   * - V1
+     - The SDC gives the logic's outputs -max 1000 ps and -min 0, so f, c and kick_en may settle
+       anywhere in 3 ns with no bound on their skew, and no flop retimes f or c at the DCO; at a
+       major fine carry 25 ps of skew is 0.66 ps of phase at tt (1.05 at ss_hot).
+     - high
+     - The SDC bounds the code bus's arrival window at both flow corners; a project row holds its
+       skew to 25 ps; model/budget.py counts the major-carry glitch as a jitter source.
+     - Not built (signoff/pending V1).
+     - open
+
+   * - V2
+     - The pfd bench, the model's detector measurement and flow/dec_tcq.py drive ref and fb from
+       ideal 10 ps edges; ref_buffered in the DCO and duty decks carries only the DCO's flop and
+       1 fF, not the top's PFD, latch and clock root.
+     - medium
+     - Drive ref through the driver and refbuf and fb through the divider's output stage in those
+       decks; ref_buffered carries the top's loads everywhere.
+     - Not built (signoff/pending V2).
+     - open
+
+   * - V3
+     - Rows duty_low and duty_high hold the worst of 20 seeds (about 1.9 sigma); at ss_hot of the
+       run of commit 54aa8ec 3 sigma reached 45.7..54.7 %.
+     - medium
+     - The duty bench prints mean -/+ 3 sigma at every corner as project rows within 45..55 %.
+     - Not built (signoff/pending V3). In the run of commit 08fea10 the largest sigma is 1.25 % at
+       ss_hot (mean 49.51 %); no 3-sigma row exists yet.
+     - open
+
+   * - V4
+     - The logic's power in the power table is the flow's fast corner at default activity (0.809
+       mW then), and the figure of merit leaves the logic out.
+     - medium
+     - The logic's power at the typical Liberty on a simulated workload in lock; the figure of
+       merit with the logic included.
+     - Not built (signoff/pending logic_power_workload); the power table gives 0.750 mW at the fast
+       corner's default activity (the run of commit 08fea10).
+     - open
+
+   * - V5
+     - The specification's fourth planted fault (a circuit slip that moves a model row) is neither
+       built nor listed.
+     - medium
+     - Built as a fault failing spec:jitter; until then listed under a key with no colon.
+     - Listed (signoff/pending jitter_fault); not built.
+     - open (listed)

@@ -476,6 +476,9 @@ module beglo_ctrl
           f   <= fpre;
           acc <= {fpre, fraction};
         end else if (warm_new) begin
+          // a warm start pulls in only from at most P = 8 codes below the lock code: from further
+          // below f = acc + 8 stays slow, the decision does not reverse, the integral does not
+          // start, and neither error nor loss of lock is set (the datasheet, Registers)
           c <= bov_c;
           f <= fpre;
         end else if (bov_en) begin

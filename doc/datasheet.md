@@ -30,7 +30,7 @@ reference buffer's power is in the power table below.
 
 | addr | name | contents |
 |---|---|---|
-| 0 | RATIO | [4:0] N, 10..20, reset 20; a valid write restarts acquisition; any other value is refused (N kept, error set) |
+| 0 | RATIO | [4:0] N, 10..20, reset 20; a valid write restarts acquisition (a warm start while BAND[7] and CTRL[0] are set); any other value is refused (N kept, error set) |
 | 1 | BAND | [7] band override, [5:0] c |
 | 2 | FINE | [7:0] fine preset f, reset 128 |
 | 3 | CTRL | [0] fine preset enable; [1] resume; [6] write 1 clears LOL and error; [7] write 1 restarts |
@@ -55,6 +55,12 @@ of percent: the loop keeps tracking from gear 1, and a CTRL[7] write or a RATIO 
 
 With BAND[7] and CTRL[0] set and CTRL[1] clear, a restart skips acquisition (warm start: one
 aligned restart on the written codes, then tracking from gear 1). The loop bench starts this way.
+A warm start pulls in only if the written fine code is at most P = 8 codes slower than the lock
+code. From further below the decision does not reverse as the phase error grows, so the integral
+does not start and the loop does not pull in (a lock comes, if at all, only after the phase has
+slipped a whole reference period, microseconds later); neither error nor loss of lock is set. While
+BAND[7] and CTRL[0] are set, every restart, a RATIO write included, is a warm start on the written
+codes.
 With BAND[7] and CTRL[1] set, a restart resumes a stored state: the same aligned restart, then
 tracking in gear 2 from the first comparison on c = BAND[5:0] and an accumulator of FINE + FRAC/128,
 at the settled integral step of 2^-7 code a cycle. CTRL = 0x83 after BAND, FINE and FRAC starts
@@ -553,6 +559,6 @@ Figures from the sign-off run of commit 08fea10 (clean-clone .ci/run here, 2026-
 ## Not yet built
 
 Glitch-free band changes (D7, R4: the band bench runs and misses), a default band step from the
-measured table (the ramp's loss of lock at tt and ff_cold), even coarse steps (R3). `signoff/pending`
-lists each with its reason. The logic's power on a simulated workload (the flow's figure is at its
-default activity; see Logic layout).
+measured table (the ramp's loss of lock at ff_cold and ff_hot), even coarse steps (R3).
+`signoff/pending` lists each with its reason. The logic's power on a simulated workload (the flow's
+figure is at its default activity; see Logic layout).

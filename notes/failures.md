@@ -1094,3 +1094,13 @@ an eighth of the tap step from ss_hot to ff_cold.
   settling is read in whole reference cycles, so one cycle moves settle_agree by 4..5 %. No row moved
   past its limit; tloop's figures moved by its read scatter (lock_tt 12.19 to 10.74 ppm, static phase
   4.28 to 4.29 ps).
+- **The clean-clone CI run of commit d49a66d ended SIGNOFF FAIL on tloop's time-out** (2026-12-27,
+  138 minutes in all): tloop's whole deck passed its 125 minutes of ngspice (127.8 minutes wall, 129.6
+  of CPU), so rows lock_tt, power, tloop_static_phase and tloop_phase_pp took no value; the three
+  planted faults were caught (534 s) and every other failed row is on signoff/pending. Cause: the
+  machine, not the tree (that commit changed only the datasheet and a comment): every bench ran about
+  1.7 times its time in the run of commit 08fea10 (loop 38.3..43.3 minutes a corner against
+  22.6..26.4, pfd 12.2..13.6 against 6.1..6.9, div 3.4..4.0 against 1.8..2.2), and bench div at tt
+  alone on the quiet machine afterwards took 3.2 minutes (signoff sim here). Not fixed: the time-out
+  is kept, since a tloop of over two hours would not fit the landing's 120 minutes either
+  (ci_tloop_minutes).

@@ -190,7 +190,7 @@ def top_text(swaps):
 
 def deck(header, netlist, swaps, includes, writes, tstop, *, shifts=(), lock_step=None, done_cycles=None,
          stop_after=None, maxstep=numerics.MAXSTEP, title="BEGLO loop", pre=(), extra=(),
-         ref_delay=reference.DELAY):
+         ref_delay=reference.DELAY, options=numerics.OPTIONS):
     """The whole-loop deck: reference, reset, register writes, the co-simulated logic and the top,
     at the loop deck's numerics. swaps: blocks swapped (name -> subckt), whose files are in includes;
     every other block is the transistor cell. The supply ramps up in 100 ps from a zero start (uic):
@@ -203,7 +203,7 @@ def deck(header, netlist, swaps, includes, writes, tstop, *, shifts=(), lock_ste
     lines before the options (more breakpoints). ref_delay: the delay from the source's edges to the
     buffered reference's, where the breakpoint windows sit. With refbuf swapped (behavioural) the ref
     pin takes the PWL itself, its rises reference.DRIVER_DELAY later, in place of the tree's
-    transistor buffer."""
+    transistor buffer. options: the deck's .options line."""
     inc = [f".include {header}"]
     transistor = [b for b in PARENTS if b not in swaps]
     if transistor:
@@ -249,7 +249,7 @@ def deck(header, netlist, swaps, includes, writes, tstop, *, shifts=(), lock_ste
              *numerics.breakpoints([t + ref_delay for t in rises], tstop),
              *(numerics.power_up_points() if maxstep > numerics.MAXSTEP else ()),
              *extra,
-             f".options {numerics.OPTIONS}",
+             f".options {options}",
              f".tran {maxstep / 4:.3e} {tstop:.6e} 0 {maxstep:.3e} uic",
              f".save {' '.join('v(' + n + ')' for n in nodes.split())} v(tl) v(done) i(vdd)"
              " i(v.xtop.vmdco) i(v.xtop.vmdiv) i(v.xtop.vmpd) i(v.xtop.vmbuf) i(v.xtop.vmref)",

@@ -35,6 +35,9 @@ WHOLE_CAP = 116      # tloop's end, in comparisons, where lock comes late: CI's 
 WHOLE_FAST_LEAD = True   # tloop writes its registers at the LEAD period (its deck and its halves' read)
 
 SEARCH_SIDE = {"tloop": 2, "loop": 2}   # the DCO search's decks side by side (it runs two at most)
+# the transistor decks' largest step and options, for each bench's search and decks
+STEP_OPTIONS = {"tloop": (numerics.WHOLE_STEP, numerics.WHOLE_OPTIONS),
+                "loop": (numerics.FINE_STEP, numerics.OPTIONS)}
 # The reference period before the restart in the decks at the 1 ps step (ten cycles, tloop): the
 # writes and the logic's cold start then take 7 ns, not 28 (deck.lead_shifts)
 LEAD = 1e-9
@@ -88,12 +91,12 @@ def lead(writes, fast):
 
 
 def locked_deck(header, netlist, swaps, fit_file, writes, d0, e0_ps, rules, min_cycles=0, cap_cycles=360,
-                maxstep=numerics.MAXSTEP, fast_lead=False):
+                maxstep=numerics.MAXSTEP, fast_lead=False, options=numerics.OPTIONS):
     """A deck read in lock: d0 taken out by a one-time reference shift after the restart, so that the
     first comparison sees m + e0_ps, and the lock-timed step. The run ends once the step has been
     followed for rules.after cycles and min_cycles comparisons have been made, or after cap_cycles
-    comparisons. fast_lead: the writes at the LEAD period. Returns the text and the first comparison's
-    time."""
+    comparisons. fast_lead: the writes at the LEAD period. options: the deck's .options line. Returns
+    the text and the first comparison's time."""
     t = Timing(len(writes))
     ahead = lead(writes, fast_lead)
     shift = d0 * 1e12 - (deck.M_PS + e0_ps)
@@ -101,7 +104,8 @@ def locked_deck(header, netlist, swaps, fit_file, writes, d0, e0_ps, rules, min_
     text = deck_text(header, netlist, swaps, fit_file, writes, deck.rise_time(t.first_cmp + cap_cycles, ahead),
                      shifts=[*ahead, (t.first_cmp, shift)],
                      lock_step=(rules.window, rules.step_ps, rules.steps, rules.after),
-                     done_cycles=rules.window + rules.steps * rules.after, stop_after=stop_after, maxstep=maxstep)
+                     done_cycles=rules.window + rules.steps * rules.after, stop_after=stop_after, maxstep=maxstep,
+                     options=options)
     return text, deck.rise_time(t.first_cmp, ahead) + shift * 1e-12
 
 
@@ -221,8 +225,8 @@ def bench_tloop(folder, header, netlist, points, minutes):
     print("tloop: the whole transistor loop", file=sys.stderr, flush=True)
     # two comparisons more than row lock_tt's span: its first rise then falls after gear 2 has begun
     wres, why, v = locked_run(folder, header, netlist, {}, None, writes, d0, WHOLE_E0_PS, figures.WholeRules,
-                              minutes, min_cycles=WHOLE_CYCLES + 2, cap_cycles=WHOLE_CAP, maxstep=numerics.FINE_STEP,
-                              fast_lead=WHOLE_FAST_LEAD)
+                              minutes, min_cycles=WHOLE_CYCLES + 2, cap_cycles=WHOLE_CAP, maxstep=numerics.WHOLE_STEP,
+                              fast_lead=WHOLE_FAST_LEAD, options=numerics.WHOLE_OPTIONS)
     emit(wres)
     if why:
         print(f"tloop: no lock figures: {why}", file=sys.stderr)
@@ -273,9 +277,10 @@ def main():
     if a.points:
         points = json.loads(Path(a.points).read_text())
     else:
-        # search the band at the fine step, the transistor loop decks' own
-        points = search.dco_search(header, netlist, folder, c["vdd"], fine_step=numerics.FINE_STEP,
-                                   side=SEARCH_SIDE[a.bench])
+        # search the band at the transistor loop deck's own step and options
+        step, options = STEP_OPTIONS[a.bench]
+        points = search.dco_search(header, netlist, folder, c["vdd"], fine_step=step,
+                                   side=SEARCH_SIDE[a.bench], options=options)
     print(f"codes for 5 GHz: c = {points['c5']}, f = {points['f5']:.3f}", file=sys.stderr, flush=True)
     (bench_loop if a.bench == "loop" else bench_tloop)(folder, header, netlist, points, a.minutes)
 

@@ -37,6 +37,17 @@ The model's run of the loop deck (behavioural blocks) takes MODEL_MAXSTEP as its
 XSPICE bridges move an edge to the next time point, so at 4 ps its phase detector has a dead band of
 a few ps, in which the phase rests wherever a step leaves it (it settled 2.4 ps away from its lock
 mean after the +10 ps step); at 1 ps the run costs about a minute more.
+
+Bench tloop's whole deck and its own search take WHOLE_STEP (1.5 ps) and WHOLE_OPTIONS (vntol 1e-4
+and abstol 1e-9 on top of OPTIONS), to fit CI's time: at the 1 ps step its 100 cycles in gear 2 ran
+124.5 minutes in a clean-clone CI run on an 8-core machine whose CI stops at 120. On a 60 ns slice of
+that deck at tt (scratch runs, six side by side), the 1.5 ps step cut the run by 21 % and the two
+tolerances by 11 % (3.05 Newton iterations a point against 3.36), and with the tolerances alone the
+phase error followed the 1 ps run's within 0.25 ps over 12 comparisons. The ten-cycle deck at tt with
+both, on a search with both (signoff sim of bench loop on a scratch copy), read the LSB at 0.0465 ps and
+the kick at 0.0265 ps, against 0.0457 and 0.0283 at 1 ps (the clean-clone CI run of commit 5586e97),
+with no sign or count error; a 2 ps step had read a quarter of the kick. Bench loop's ten cycles
+keep FINE_STEP and OPTIONS.
 """
 from __future__ import annotations
 
@@ -47,6 +58,8 @@ MAXSTEP = 4e-12
 MODEL_MAXSTEP = 1e-12
 FINE_STEP = 1e-12     # 200 steps a 5 GHz period, where a run reads period changes of 0.01 %
 OPTIONS = "method=trap reltol=1e-3 chgtol=1e-16 xmu=0.5 klu minbreak=1e-14"
+WHOLE_STEP = 1.5e-12  # bench tloop's whole deck and its search (133 steps a 5 GHz period)
+WHOLE_OPTIONS = f"{OPTIONS} vntol=1e-4 abstol=1e-9"
 SPICEINIT = "set xtrtol=7"
 BP_BEFORE, BP_AFTER, BP_STEP = 40e-12, 120e-12, 4e-12
 

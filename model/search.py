@@ -89,8 +89,9 @@ class SpiceReader:
     after a fine step), at the loop deck's numerics and largest step `step`. Decks of one call run
     side by side, one ngspice thread each."""
 
-    def __init__(self, header, netlist, work, vdd, step):
+    def __init__(self, header, netlist, work, vdd, step, options=numerics.OPTIONS):
         self.header, self.netlist, self.work, self.vdd, self.step = str(header), str(netlist), Path(work), vdd, step
+        self.options = options
 
     def windows(self, codes, n, est):
         # plan the codes; skip SETTLE_SKIP periods more after the restart
@@ -103,7 +104,7 @@ class SpiceReader:
         # place the breakpoints at the buffered reference's edges, as in the loop deck
         t0 = dcolib.T_RESTART + dcolib.T_BUFFER
         text = dcolib.deck(self.header, self.netlist, w, maxstep=self.step, title=f"dco search {name}",
-                           options=numerics.OPTIONS, cload=CLOAD, ref_period=TREF,
+                           options=self.options, cload=CLOAD, ref_period=TREF,
                            extra=LOADS + numerics.breakpoints(
                                [t0 + k * TREF for k in range(int(w[-1][4] / TREF) + 2)], w[-1][4]))
         vec = dcolib.run(text, str(self.work), name)
@@ -294,15 +295,16 @@ def code_for(read, pt=1 / F_TARGET, table=None, side=2):
             "fine": {"c": c, "codes": codes, "periods": [fine[x] for x in codes]}}
 
 
-def dco_search(header, netlist, folder, vdd, fine_step=numerics.MAXSTEP, side=1, read=None, table=None):
+def dco_search(header, netlist, folder, vdd, fine_step=numerics.MAXSTEP, side=1, read=None, table=None,
+               options=numerics.OPTIONS):
     """The corner's DCO near 5 GHz at the loop deck's exact numerics, with its loads in the loop,
-    every read at the largest step fine_step (code_for()). Returns the measured point set
+    every read at the largest step fine_step and the options of the deck it serves (code_for()). Returns the measured point set
     (model/phase_model.py's schema) with c5 and f5 added: the bands read, and every other band the
     tt table scaled by its nearest band read (the loop holds its band, so they fill the fit only).
     side: decks side by side in each step of the search, one ngspice thread each.
     read: the reader (SpiceReader's call) in place of ngspice, for tests."""
     work = Path(folder) / "dco"
-    read = read or SpiceReader(header, netlist, work, vdd, fine_step)
+    read = read or SpiceReader(header, netlist, work, vdd, fine_step, options)
     table = tt_table() if table is None else table
     got = code_for(read, 1 / F_TARGET, table, side)
     bands = scaled(table, got["bands"], got["scale"])

@@ -443,3 +443,35 @@ def test_a_deck_above_the_largest_step_takes_power_up_points():
     text, _ = loop.locked_deck(H, N, {}, None, deck.resume_writes(53, 150.4), 49e-12, loop.WHOLE_E0_PS,
                                figures.WholeRules, maxstep=numerics.FINE_STEP)
     assert not any(ln.startswith("Vbq") for ln in text.splitlines())
+
+
+def test_tloop_numerics():
+    # tloop's search and deck share one step and one options line; bench loop keeps the fine ones
+    assert loop.STEP_OPTIONS["tloop"] == (numerics.WHOLE_STEP, numerics.WHOLE_OPTIONS)
+    assert loop.STEP_OPTIONS["loop"] == (numerics.FINE_STEP, numerics.OPTIONS)
+    assert numerics.WHOLE_OPTIONS.startswith(numerics.OPTIONS + " ")
+    text, _ = loop.locked_deck(H, N, {}, None, deck.resume_writes(53, 150.4), 49e-12, loop.WHOLE_E0_PS,
+                               figures.WholeRules, maxstep=numerics.WHOLE_STEP, fast_lead=True,
+                               options=numerics.WHOLE_OPTIONS)
+    assert f".options {numerics.WHOLE_OPTIONS}\n" in text
+    assert re.search(r"(?m)^\.tran 3\.750e-13 \S+ 0 1\.500e-12 uic$", text)
+
+
+class _Deck(Exception):
+    pass
+
+
+def test_tloop_search_numerics(monkeypatch, tmp_path):
+    # the search's deck carries the step and options that dco_search is given
+    def grab(text, *_):
+        raise _Deck(text)
+
+    monkeypatch.setattr(loop.search.dcolib, "run", grab)
+    reader = loop.search.SpiceReader(H, N, tmp_path, 0.7, numerics.WHOLE_STEP, numerics.WHOLE_OPTIONS)
+    with pytest.raises(_Deck) as got:
+        reader.one([(52, 0), (52, 255)], 4, "ends", lambda c, f: 200e-12, False)
+    text = str(got.value)
+    assert f".options {numerics.WHOLE_OPTIONS}" in text and " 1.500e-12" in text
+    with pytest.raises(_Deck) as got:
+        loop.search.dco_search(H, N, tmp_path, 0.7, fine_step=numerics.WHOLE_STEP, options=numerics.WHOLE_OPTIONS)
+    assert f".options {numerics.WHOLE_OPTIONS}" in str(got.value)

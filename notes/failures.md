@@ -1104,3 +1104,17 @@ an eighth of the tap step from ss_hot to ff_cold.
   alone on the quiet machine afterwards took 3.2 minutes (signoff sim here). Not fixed: the time-out
   is kept, since a tloop of over two hours would not fit the landing's 120 minutes either
   (ci_tloop_minutes).
+- **The landing's CI run of commit 1a2272f stopped at its 120 minutes** (2026-12-27): every bench
+  but tloop had ended (loop 40.2..45.2 minutes a corner, pfd 10.2..11.3, div 2.7..3.4, as slow as the
+  clean-clone run of commit d49a66d), and tloop was still in its whole deck, so the sign-off and the
+  faults never ended. Cause: at the 1 ps step the deck's 425 ns cost about 16.8 s a simulated ns on
+  this machine, 119.5 minutes of the 124.5 that tloop took in the green run of commit 5586e97, and no
+  cut of the search or the lead-in reaches the 30 minutes wanted. Measured on a 60 ns slice of that
+  deck at tt (scratch runs here, six side by side, 1118 s at 1 ps): reltol 2e-3 -3 %, chgtol 1e-15
+  +1 %, vntol 1e-4 with abstol 1e-9 -11 % (phase error within 0.25 ps of the 1 ps run's over 12
+  comparisons), both of those -10 %, a 1.5 ps step -21 % (the ring 0.1 % slower, so the codes of a
+  1 ps search are off). Fix: tloop's deck and its own search take the 1.5 ps step with vntol 1e-4
+  and abstol 1e-9 (numerics.WHOLE_STEP, WHOLE_OPTIONS); the ten-cycle deck at tt with both on a
+  search with both read the LSB at 0.0465 ps and the kick at 0.0265 ps against 0.0457 and 0.0283 at
+  1 ps, with no sign or count error (signoff sim of bench loop on a scratch copy). Bench loop keeps
+  the 1 ps step and the project's options.

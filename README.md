@@ -261,18 +261,19 @@ Figures from the sign-off run of commit 08fea10 (clean-clone .ci/run here, 2026-
   which prints `bench cpu:` with the user and system seconds of the command and its children), the
   bench runs' CPU summed, the sign-off's own CPU (faults included) and the whole run's minutes.
 - Benches (command benches of `signoff/beglo.toml`, each run once per corner):
-  - `tloop` (tt): `model/loop.py --bench tloop`. The DCO searched near 5 GHz at the loop deck's
-    numerics (`model/search.py`: one code read for the corner's scale against the measured tt band
-    table, the chosen band's two ends, then a secant pair of fine codes, all at the 1 ps step, two
-    decks side by side), then the whole transistor loop resumed straight into gear 2 on
-    those codes less half the kick (CTRL = 0x83), the restart latency d0 taken out by a one-time
-    reference shift so that the first comparison sees m + 3 ps; 102 comparisons in gear 2 with the
-    32-cycle lock window among them, and no phase step (bench loop holds the step). It prints
+  - `tloop` (tt): `model/loop.py --bench tloop`. The DCO searched near 5 GHz at the whole deck's
+    own numerics (`model/search.py`: one code read for the corner's scale against the measured tt
+    band table, the chosen band's two ends, then a secant pair of fine codes, two decks side by
+    side; the search and the deck take a 1.5 ps largest step with vntol 1e-4 and abstol 1e-9, which
+    `model/numerics.py` gives with the reasons), then the whole transistor loop resumed straight
+    into gear 2 on those codes less half the kick (CTRL = 0x83), the restart latency d0 taken out by
+    a one-time reference shift so that the first comparison sees m + 3 ps; 102 comparisons in gear 2
+    with the 32-cycle lock window among them, and no phase step (bench loop holds the step). It prints
     `ferr_ppm` (row lock_tt), `power_mw` and the power by block over the lock window (row power), its
     own `spe_ps` and `pe_pp_ps`, and the LSB and kick step fitted from its own half periods.
   - `loop` (every corner): `model/loop.py --bench loop`, the two runs that stand for the whole loop.
-    The same search; ten reference cycles of the whole transistor deck
-    resumed in gear 2 (first comparison at m + 8 ps, the reference 16 ps later after the fifth): the
+    The same search at the 1 ps step and the project's options; ten reference cycles of the whole
+    transistor deck resumed in gear 2 (first comparison at m + 8 ps, the reference 16 ps later after the fifth): the
     cycles with a wrong fb or out count (`count_errors`, row lock_count), the decisions that the
     ring's period over the next half period does not follow (`sign_errors`, row lock_sign), the
     period fit on (f, kick) against the search's LSB and the kick cell's design step

@@ -273,10 +273,10 @@ Figures from the sign-off run of commit 08fea10 (clean-clone .ci/run here, 2026-
     own `spe_ps` and `pe_pp_ps`, and the LSB and kick step fitted from its own half periods.
   - `loop` (every corner): `model/loop.py --bench loop`, the two runs that stand for the whole loop.
     The same search at the 1 ps step and the project's options; ten reference cycles of the whole
-    transistor deck resumed in gear 2 (first comparison at m + 8 ps, the reference 16 ps later
-    after the fifth): the cycles with a wrong fb or out count (`count_errors`, row lock_count), the decisions that the
-    ring's period over the next half period does not follow (`sign_errors`, row lock_sign), the
-    period fit on (f, kick) against the search's LSB and the kick cell's design step
+    transistor deck resumed in gear 2 (first comparison at m + 8 ps, the reference 16 ps later after
+    the fifth): the cycles with a wrong fb or out count (`count_errors`, row lock_count), the
+    decisions that the ring's period over the next half period does not follow (`sign_errors`, row
+    lock_sign), the period fit on (f, kick) against the search's LSB and the kick cell's design step
     (`fit_lsb_err_pct`, `fit_kick_err_pct`) and the power by block; the settling run (pfd, gfilt and
     uo_latch as transistors, the DCO and divider as the phase-domain OpenVAF model fitted to the
     search with the kick those ten cycles measured, a warm start in gear 1 with +20 ps of phase

@@ -1118,3 +1118,11 @@ an eighth of the tap step from ss_hot to ff_cold.
   search with both read the LSB at 0.0465 ps and the kick at 0.0265 ps against 0.0457 and 0.0283 at
   1 ps, with no sign or count error (signoff sim of bench loop on a scratch copy). Bench loop keeps
   the 1 ps step and the project's options.
+  In the clean-clone CI run of commit f2f5b5d (2026-12-27, green, SIGNOFF OPEN, 112 minutes in all)
+  tloop took 100.6 minutes: its search 1.8, its deck 98.8 against 119.5, a cut of 17 % where the
+  slices gave about 29 % (the 1.5 ps slice had 1883 rejected points against 734). Its figures:
+  lock_tt +13.81 ppm, power 1.020 mW, static phase 4.45 ps, 1.42 ps peak-to-peak, LSB 0.0466 ps and
+  kick 0.0278 ps from its own halves (10.74, 1.027, 4.29 and 1.46 at 1 ps). The other benches ran as
+  slowly as in the runs before (loop 41.8..47.7 minutes a corner) and the last of them ended at 102.4
+  minutes, so the run is now as long as the benches' 816.9 core-minutes on eight cores; the faults
+  took 494 s after them. Both ci_tloop_minutes and ci_bench_minutes stay open.

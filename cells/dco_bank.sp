@@ -142,7 +142,7 @@ Cw7 x7 vss {128*0.15f*cspread*wlbank}
 * an LSB, and moves the phase by +-0.27 ps a reference period at N = 20 (+-10 x 0.027 ps): the plan's
 * +-0.1..0.3 ps. A kick held on reads larger (0.035..0.04 ps): the off cell's switch node settles
 * slowly. The model takes this kick in LSBs at every corner (model/loop.py, KICK_LSB). A first
-* size: the final one comes from the ring's noise (the pn bench, a later issue), at the quietest
+* size: the final one comes from the ring's noise (the pn bench), at the quietest
 * corner, where the bandwidth row wants a smaller kick. Gate and drivers as bit 0's (1 fin, l=20n).
 Nnak fak kick vss vss nmos_lvt nfin=1 l=20n
 Npak fak kick vdd vdd pmos_lvt nfin=1 l=20n

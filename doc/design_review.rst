@@ -387,7 +387,7 @@ clone, 2026-12-23), and "runs here" are the signoff sim and hand runs of the ben
        SIGNOFF OPEN): the whole ``.ci/run`` 82 minutes, the sign-off's CPU 492.9 core-minutes (the
        bench runs' 480.0), tloop 76.5 and the faults 5.3 after it, loop 22.6..26.4 a corner, every
        bench inside its minutes.
-     - open: issue 28's 75 minutes and 480 core-minutes are not yet met on the resized ring
+     - open: CI's budgets of 75 minutes and 480 core-minutes are not yet met on the resized ring
        (ci_tloop_minutes, ci_bench_minutes in signoff/pending); the whole deck of tloop, run beside
        the other benches, is the critical path
 

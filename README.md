@@ -54,11 +54,11 @@ from reset through the coarse search, the 63/64 hand-off, fine acquisition and b
 flag (about 20 s, progress on standard error), prints the lock time and the codes found (lock_us =
 1.632, c = 54, f = 156 in a run of `make lock` here, 2026-12-23) and draws the lock transient into `plots/lock_model_tt.png`.
 `make signoff` then runs the whole sign-off (81 minutes on 8 cores in the clean-clone CI run of
-commit 08fea10, against the 75 that issue 28 allows for the whole `.ci/run`; see Status).
+commit 08fea10, against the 75 minutes budgeted for the whole `.ci/run`; see Status).
 
 ## Status
 
-Seventh landing (issues "A DCO ring sized for its noise" and "CI within the landing's reach"). The
+Seventh landing (a DCO ring sized for its noise, and CI within the landing's reach). The
 figures below and the table under Results are from the sign-off run of commit 08fea10 (clean-clone
 `.ci/run` here, 2026-12-26, green), unless a figure names another run.
 
@@ -76,7 +76,7 @@ ramp at ff_hot and the flow's ODB-1200 stop (notes/failures.md).
   1.11, driver 0.90, the loop itself 0.92), 2.30 with gear 2 held, against 5 and the stretch 3.5;
   w = 0.906 ps a reference period (1.49 before the resize).
 - The DCO (bench dco, wlbank 1 and 2): f_low 2.391 GHz at ff_cold (headroom 2.43), f_high 6.287 at
-  ss_hot (headroom 5.15), overlap 48.7..124.9 codes (40 asked by the issue), fine step
+  ss_hot (headroom 5.15), overlap 48.7..124.9 codes (40 asked for), fine step
   0.026..0.045 %, DCO 0.695 mW at tt. Still open: the coarse steps' evenness (R3, dco_coarse_ratio
   1.13 at tt, 1.16 at ff_cold, 1.36 at ff_hot, 1.40 at ss_cold and 1.48 at ss_hot against 1.25: the
   step into tap 0), the fine-step ratio at ff_cold and ff_hot (dco_fine_ratio) and the restart share
@@ -105,7 +105,7 @@ ramp at ff_hot and the flow's ODB-1200 stop (notes/failures.md).
   before the restart (21 ns off each deck). In this run: the whole `.ci/run` 82 minutes, the
   sign-off 81, its CPU 492.9 core-minutes (the bench runs' 480.0); tloop 76.5 (then the faults 5.3),
   loop 22.6..26.4 a corner, model 12.1..20.8, dco 3.9..7.6, duty 7.0..12.3, band 5.9..9.5, pfd
-  6.1..6.9, pn 13.3, div 1.8..2.2, flow 13.2. Against issue 28's budgets (75 minutes for the whole
+  6.1..6.9, pn 13.3, div 1.8..2.2, flow 13.2. Against CI's budgets (75 minutes for the whole
   run, 480 core-minutes for the sign-off, tloop 65) the run is still over; the same work took 113
   minutes in the landing's run of commit fc8b643 and 124 in the clean-clone run of commit 241fa6c,
   so this machine's speed moves the figure by more than the cuts did (ci_tloop_minutes,
@@ -113,8 +113,8 @@ ramp at ff_hot and the flow's ODB-1200 stop (notes/failures.md).
 
 The paragraphs below are from the sign-off run of commit 18193c5, before the resize.
 
-Sixth landing (issue "Duty over mismatch, the logic's flow with its layout fault, wire-load margins
-and power by block, within CI's time"). Built in it: bench duty (rows duty_low, duty_high) at every
+Sixth landing (duty over mismatch, the logic's flow with its layout fault, wire-load margins and
+power by block, within CI's time). Built in it: bench duty (rows duty_low, duty_high) at every
 corner over 20 mismatch seeds; the logic's OpenROAD flow (bench flow, rows flow_setup, flow_hold,
 flow_drc, flow_electrical) with a planted layout fault; the reference driven in every deck through
 the clock tree's last buffer and a reference input buffer of kit inverters (cells/refbuf.sp, design
@@ -153,8 +153,8 @@ the layout fault's missing figure, mended in commit 00c3974).
   default band step and at ss_hot after its second carry, on the step learned at the first (ramp
   rows and band_step_default pending; design review U4).
 - pn bench at tt (that run): 6.15 ps rms estimated jitter against 5 (row jitter, pending after three
-  recorded attempts); the ring's own noise sets nearly all of it, and the ring is resized for it in
-  the next issue.
+  recorded attempts); the ring's own noise sets nearly all of it, and the ring was resized for it
+  afterwards.
 - A band change while the ring runs is not yet glitch-free (design review D7, R4): bench band runs
   inside its minutes at every corner and reads no lost edge but periods off by 700..1196 LSB at the tap
   wraps and its phases unevenly covered, so rows band_edges and band_period_dev take no value.
@@ -162,7 +162,7 @@ the layout fault's missing figure, mended in commit 00c3974).
   band changes (D7, R4), even coarse steps (R3), the DCO's fine-step ratio and restart share, the
   transistor restart bench (D4), the logic's default band step and the ramp rows, the logic's
   power on a workload, and a floating load node in the DCO (dco_floating_load: its fix and the cause
-  of the uneven steps were found on a branch of the next issue, not yet on main).
+  of the uneven steps were found on a later branch, not yet on main).
 
 Plots (each made by a committed script, from the run named in its title):
 `plots/dco_tuning_tt.png` (benches/dco_plot.py, the dco bench at tt in the sign-off run of commit

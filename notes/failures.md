@@ -243,11 +243,11 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   ring-down (the logic bench's lock2 case); attempt 1 of 3 of the loop rows at every corner.
 - **settle_agree 25 % at ss_hot** (transistors 72 ns, model 96 ns): open, attempt 1 of 3.
 - **At ff_hot neither the model nor the transistor loop settled within 28 cycles of the +10 ps step.**
-  Cause: the LSB, and so the kick in ps, is smallest at ff. Open (the kick's final size is the next
-  issue's).
+  Cause: the LSB, and so the kick in ps, is smallest at ff. Open (the kick's final size was left for
+  later work).
 - **The dco bench at the loop deck's numerics lost rows it had met** (dco_fine_step 0.0666 % at
   ss_cold; ff_hot overlap 27.8 codes). Cause: read scatter of the fine run, and the uneven coarse
-  steps of R3. Open (the margins issue).
+  steps of R3. Open (left for the margins work).
 
 ## Lock rule, after the sign-off run of commit 4ce7cea
 - **The lock flag came one or two 16-cycle blocks after the loop settled** (above). Fix: the lock
@@ -346,7 +346,7 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   against a lock mean of +3.7 in 24 cycles; the model at tt in the signoff sim run before it, -6.9 to
   +1.1 against +3.9). Cause: in gear 2 the phase slews at the kick and the 2^-7 integral, about 0.25
   ps a cycle here, so a 10 ps step takes about 40 cycles; row settle_agree then has no value. Open: the
-  bandwidth and the kick are the next issue's (pn bench, row loop_bandwidth); a reading after 24
+  bandwidth and the kick were left for later work (pn bench, row loop_bandwidth); a reading after 24
   cycles needs a larger kick, which the bandwidth row bounds.
 
 ## The two runs and the whole loop resumed in gear 2 (review T1, T2, T4, T5)
@@ -721,7 +721,7 @@ Each failure met while building BEGLO: what failed, its cause, the fix. Newest l
   the logic holds. Not fixed: the power from a simulated workload (the logic bench's activity in lock
   read into the flow's report_power) is not built; listed in signoff/pending.
 
-## Sign-off time with the reference buffer (issue 21's CI, 2026-12-24)
+## Sign-off time with the reference buffer (CI of 2026-12-24)
 - **Bench loop passed its 45 minutes at tt, ff_cold and ss_cold** in the clean-clone CI run of commit
   02467d3 (lost in a machine restart before its verdict; times read from its logs while it ran:
   search about 6.5 minutes, ten cycles about 14, the settling run past 24). The same bench at tt,
@@ -932,7 +932,7 @@ an eighth of the tap step from ss_hot to ff_cold.
   no carry across it, and a lock placed in band 55 loses lock on the default step, because the step
   into tap 0 is uneven (R3).
 
-## CI within the landing's reach (issue 28, 2026-12-26)
+## CI within the landing's reach (2026-12-26)
 - **The clean-clone CI run of commit 7f498fc passed the landing's 120 minutes** (stopped at 118 with
   bench tloop still in its ngspice run): the resized ring's decks and more processes than cores at
   the sign-off's start (tloop's search four decks wide, each loop corner's two, eight slots) put
@@ -1074,7 +1074,7 @@ an eighth of the tap step from ss_hot to ff_cold.
   a light load; under CI's load a run here takes about 1.7 times its quiet time. Fix: minutes 26
   (signoff/beglo.toml), over the CI budget's 15 (listed in signoff/pending); the printed part of
   that run's log does not name the other spec items that failed.
-- **The ten transistor cycles and tloop spent their lead-in at the 1 ps step** (issue 28): before
+- **The ten transistor cycles and tloop spent their lead-in at the 1 ps step**: before
   the restart (rise 7, 30 ns) the writes and the logic's cold start ran at the reference's 4 ns, about
   28 ns of 1 ps points of which the ring ran 12. Fix: a fast lead-in (model/deck.py lead_shifts):
   rises 1..7 come 1 ns apart, each fall halfway to the next rise, the writes held over their rises at

@@ -28,6 +28,7 @@ progress goes to standard error; any failed simulation or missing edge exits non
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -43,6 +44,7 @@ C_FB = 1.15e-15       # on fb: the route to the PFD (1 fF, cells/beglo.sp) and t
                       # (2+2 fins at l=20n, about 0.15 fF); the cell carries fb's local wire
 TMAX = 4e-12          # largest time step (trap); edges are interpolated at vdd/2
 F_GRID = [3.0e9 + 0.25e9 * k for k in range(69)]   # fmax's grid: 3 .. 20 GHz in 0.25 GHz steps
+SIDE = 2              # count cases run side by side
 T_RAMP = 50e-12       # supply and ratio inputs ramp up from 0 at the start: the run begins with
                       # 'uic' (no operating point), the way the chip powers up; en = 0 presets the
                       # divider long before T_EN. (The operating point does not converge at -40 C:
@@ -160,9 +162,12 @@ def main():
     figures = {}
 
     # ---- count errors, latency and power ----
+    # run the count cases side by side, one ngspice thread each
+    cases = [("cnt_n%d_5g" % n, 5.0e9, n) for n in range(10, 21)] + [("cnt_n10_2g5", 2.5e9, 10)]
+    with ThreadPoolExecutor(SIDE) as pool:
+        results = list(pool.map(lambda case: check(*case), cases))
     errors = 0
-    for n in range(10, 21):
-        ok, lat, fb, t, i = check("cnt_n%d_5g" % n, 5.0e9, n)
+    for n, (ok, lat, fb, t, i) in zip(range(10, 21), results):
         errors += 0 if ok else 1
         if n == 20:
             if not ok:
@@ -171,8 +176,7 @@ def main():
             m = (t >= fb[0]) & (t <= fb[2])
             p = -VDD * np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0])
             figures["power_uw"] = p * 1e6
-    ok, *_ = check("cnt_n10_2g5", 2.5e9, 10)
-    errors += 0 if ok else 1
+    errors += 0 if results[-1][0] else 1
     figures["count_errors"] = errors
 
     # ---- fmax: bisection on the 0.25 GHz grid, N = 10 first ----

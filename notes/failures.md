@@ -1126,3 +1126,7 @@ an eighth of the tap step from ss_hot to ff_cold.
   slowly as in the runs before (loop 41.8..47.7 minutes a corner) and the last of them ended at 102.4
   minutes, so the run is now as long as the benches' 816.9 core-minutes on eight cores; the faults
   took 494 s after them. Both ci_tloop_minutes and ci_bench_minutes stay open.
+  Next, for the faults after the benches (494 s in that run, the divider fault's five div runs the
+  longest, about 8 minutes): bench div runs its twelve count cases two side by side, and its figures
+  at tt are unchanged (fmax 11.75 GHz, no count error, latency 21.53 ps, 12.89 uW in 1.7 minutes
+  against 3.0 by signoff sim here; the patched divider of the fault read 5 count errors).

@@ -1130,3 +1130,7 @@ an eighth of the tap step from ss_hot to ff_cold.
   longest, about 8 minutes): bench div runs its twelve count cases two side by side, and its figures
   at tt are unchanged (fmax 11.75 GHz, no count error, latency 21.53 ps, 12.89 uW in 1.7 minutes
   against 3.0 by signoff sim here; the patched divider of the fault read 5 count errors).
+  In the clean-clone CI run of commit 6209c50 (2026-12-27, green, SIGNOFF OPEN, 100 minutes in all,
+  the sign-off 98) the faults took 345 s against 494, tloop 91.4 minutes with the same figures as in
+  the run of commit f2f5b5d, and the last bench run ended at 93.0 minutes; every bench ran a little
+  faster than in that run (loop 36.0..41.7 minutes a corner against 41.8..47.7).

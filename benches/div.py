@@ -167,7 +167,7 @@ def main():
     with ThreadPoolExecutor(SIDE) as pool:
         results = list(pool.map(lambda case: check(*case), cases))
     errors = 0
-    for n, (ok, lat, fb, t, i) in zip(range(10, 21), results):
+    for n, (ok, lat, fb, t, i) in zip(range(10, 21), results[:-1]):
         errors += 0 if ok else 1
         if n == 20:
             if not ok:

@@ -224,9 +224,10 @@ def bench_tloop(folder, header, netlist, points, minutes):
     # the whole transistor loop
     print("tloop: the whole transistor loop", file=sys.stderr, flush=True)
     # two comparisons more than row lock_tt's span: its first rise then falls after gear 2 has begun
+    step, options = STEP_OPTIONS["tloop"]
     wres, why, v = locked_run(folder, header, netlist, {}, None, writes, d0, WHOLE_E0_PS, figures.WholeRules,
-                              minutes, min_cycles=WHOLE_CYCLES + 2, cap_cycles=WHOLE_CAP, maxstep=numerics.WHOLE_STEP,
-                              fast_lead=WHOLE_FAST_LEAD, options=numerics.WHOLE_OPTIONS)
+                              minutes, min_cycles=WHOLE_CYCLES + 2, cap_cycles=WHOLE_CAP, maxstep=step,
+                              fast_lead=WHOLE_FAST_LEAD, options=options)
     emit(wres)
     if why:
         print(f"tloop: no lock figures: {why}", file=sys.stderr)

@@ -298,8 +298,8 @@ def code_for(read, pt=1 / F_TARGET, table=None, side=2):
 def dco_search(header, netlist, folder, vdd, fine_step=numerics.MAXSTEP, side=1, read=None, table=None,
                options=numerics.OPTIONS):
     """The corner's DCO near 5 GHz at the loop deck's exact numerics, with its loads in the loop,
-    every read at the largest step fine_step and the options of the deck it serves (code_for()). Returns the measured point set
-    (model/phase_model.py's schema) with c5 and f5 added: the bands read, and every other band the
+    every read at the largest step fine_step and the options of the deck it serves (code_for()).
+    Returns the measured point set (model/phase_model.py's schema) with c5 and f5 added: the bands read, and every other band the
     tt table scaled by its nearest band read (the loop holds its band, so they fill the fit only).
     side: decks side by side in each step of the search, one ngspice thread each.
     read: the reader (SpiceReader's call) in place of ngspice, for tests."""
